@@ -1,0 +1,99 @@
+namespace eval wireload {}
+
+# Node positions of each element letter; X takes every token between its name
+# and its subcircuit, up to the first parameter.
+proc wireload::nodes {tokens} {
+    set name [lindex $tokens 0]
+    set letter [string tolower [string index $name 0]]
+    switch -- $letter {
+        n { return [lrange $tokens 1 4] }
+        c - r - l - v - i - b - d { return [lrange $tokens 1 2] }
+        e - g { return [lrange $tokens 1 4] }
+        a { return {} }
+        x {
+            set nodes {}
+            foreach token [lrange $tokens 1 end] {
+                if {[string first = $token] >= 0} { break }
+                lappend nodes $token
+            }
+            return [lrange $nodes 0 end-1]
+        }
+        default { error "unknown element $name" }
+    }
+}
+
+# Joins continuation lines and drops comments.
+proc wireload::logical_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "*"} { continue }
+        if {[string index $trimmed 0] eq "+"} {
+            if {![llength $lines]} { error "continuation with nothing before it" }
+            lset lines end "[lindex $lines end] [string range $trimmed 1 end]"
+            continue
+        }
+        lappend lines $trimmed
+    }
+    return $lines
+}
+
+# Returns the text with one {cwire} capacitor on every net of each subcircuit
+# that is not one of its ports or ground. Each net gets exactly one.
+proc wireload::add {text} {
+    set result {}
+    set inside 0
+    set count 0
+    foreach line [split $text \n] {
+        set trimmed [string trim $line]
+        set lower [string tolower $trimmed]
+        if {[string match .subckt* $lower]} {
+            if {$inside} { error "nested .subckt" }
+            set inside 1
+            set header [regsub -all {\s+} $trimmed " "]
+            set ports {}
+            foreach token [lrange [split $header " "] 2 end] {
+                if {[string first = $token] >= 0} { break }
+                lappend ports $token
+            }
+            set body {}
+            lappend result $line
+            continue
+        }
+        if {[string match .ends* $lower]} {
+            if {!$inside} { error ".ends with no .subckt" }
+            set seen [dict create]
+            foreach port $ports { dict set seen $port 1 }
+            dict set seen 0 1
+            set caps {}
+            foreach logical [logical_lines [join $body \n]] {
+                if {[string index $logical 0] eq "."} { continue }
+                foreach node [nodes [regexp -all -inline {\S+} $logical]] {
+                    if {[dict exists $seen $node]} { continue }
+                    dict set seen $node 1
+                    lappend caps "Cw[incr count] $node 0 {cwire}"
+                }
+            }
+            if {[llength $caps]} {
+                lappend result "* WIRE LOAD"
+                lappend result {*}$caps
+            }
+            lappend result $line
+            set inside 0
+            continue
+        }
+        if {$inside} { lappend body $line }
+        lappend result $line
+    }
+    if {$inside} { error ".subckt with no .ends" }
+    return [join $result \n]
+}
+
+proc wireload::add_file {source target} {
+    set in [open $source r]
+    set text [read $in]
+    close $in
+    set out [open $target w]
+    puts -nonewline $out [add $text]
+    close $out
+}
