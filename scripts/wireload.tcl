@@ -22,20 +22,23 @@ proc wireload::nodes {tokens} {
     }
 }
 
-# Joins continuation lines and drops comments.
-proc wireload::logical_lines {text} {
-    set lines {}
+# Groups raw lines into statements: a line and the continuation lines after it.
+# Comments and blank lines stand alone.
+proc wireload::statements {text} {
+    set statements {}
     foreach line [split $text \n] {
         set trimmed [string trim $line]
-        if {$trimmed eq "" || [string index $trimmed 0] eq "*"} { continue }
-        if {[string index $trimmed 0] eq "+"} {
-            if {![llength $lines]} { error "continuation with nothing before it" }
-            lset lines end "[lindex $lines end] [string range $trimmed 1 end]"
-            continue
+        if {[string index $trimmed 0] eq "+" && [llength $statements]} {
+            set last [lindex $statements end]
+            if {[string index [string trim [lindex $last 0]] 0] ni {* ""}} {
+                lset statements end [linsert $last end $line]
+                continue
+            }
         }
-        lappend lines $trimmed
+        if {[string index $trimmed 0] eq "+"} { error "continuation with nothing before it: $line" }
+        lappend statements [list $line]
     }
-    return $lines
+    return $statements
 }
 
 # Returns the text with one {cwire} capacitor on every net of each subcircuit
@@ -44,20 +47,22 @@ proc wireload::add {text} {
     set result {}
     set inside 0
     set count 0
-    foreach line [split $text \n] {
-        set trimmed [string trim $line]
-        set lower [string tolower $trimmed]
+    foreach statement [statements $text] {
+        set joined [string trim [join [lmap line $statement {
+            set line [string trim $line]
+            if {[string index $line 0] eq "+"} { string range $line 1 end } else { set line }
+        }] " "]]
+        set lower [string tolower $joined]
         if {[string match .subckt* $lower]} {
             if {$inside} { error "nested .subckt" }
             set inside 1
-            set header [regsub -all {\s+} $trimmed " "]
             set ports {}
-            foreach token [lrange [split $header " "] 2 end] {
+            foreach token [lrange [regexp -all -inline {\S+} $joined] 2 end] {
                 if {[string first = $token] >= 0} { break }
                 lappend ports $token
             }
             set body {}
-            lappend result $line
+            lappend result {*}$statement
             continue
         }
         if {[string match .ends* $lower]} {
@@ -66,8 +71,8 @@ proc wireload::add {text} {
             foreach port $ports { dict set seen $port 1 }
             dict set seen 0 1
             set caps {}
-            foreach logical [logical_lines [join $body \n]] {
-                if {[string index $logical 0] eq "."} { continue }
+            foreach logical $body {
+                if {$logical eq "" || [string index $logical 0] in {* .}} { continue }
                 foreach node [nodes [regexp -all -inline {\S+} $logical]] {
                     if {[dict exists $seen $node]} { continue }
                     dict set seen $node 1
@@ -78,12 +83,12 @@ proc wireload::add {text} {
                 lappend result "* WIRE LOAD"
                 lappend result {*}$caps
             }
-            lappend result $line
+            lappend result {*}$statement
             set inside 0
             continue
         }
-        if {$inside} { lappend body $line }
-        lappend result $line
+        if {$inside} { lappend body $joined }
+        lappend result {*}$statement
     }
     if {$inside} { error ".subckt with no .ends" }
     return [join $result \n]

@@ -86,7 +86,10 @@ proc spicerun::read_table {path} {
             error "column count changes in $path line [expr {$lines + 1}]"
         }
         foreach value $fields {
-            if {![string is double -strict $value]} { error "not a number in $path: $value" }
+            # Tcl takes nan and inf as doubles
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "not a finite number in $path: $value"
+            }
         }
         lset columns 0 end+1 [lindex $fields 0]
         set index 1

@@ -1,0 +1,55 @@
+// kadra_ctrl with its ports gathered into vectors of at most 32 bits for d_cosim.
+`timescale 1ps / 1ps
+
+// The Icarus shim of d_cosim keeps each port in one 32-bit word, so a wider
+// port never sees its inputs. It takes the ports in declaration order, most
+// significant bit first, which gives one input and one output vector.
+module kadra_cosim #(
+    parameter [6:0] BAND_RESET = 7'd64,
+    parameter [8:0] FINE_RESET = 9'd256,
+    parameter [4:0] DIVN_RESET = 5'd16,
+    parameter [4:0] TRIM_RESET = 5'd16
+) (
+    input  wire [2:0]  clocks,     // ref, div_clk, rst_n
+    input  wire [27:0] q_high,     // q83 to q56
+    input  wire [27:0] q_middle,   // q55 to q28
+    input  wire [27:0] q_low,      // q27 to q0
+    input  wire        mux_state,
+    output wire [6:0]  band,
+    output wire [8:0]  fine,
+    output wire [4:0]  divn,
+    output wire [4:0]  trim,
+    output wire [2:0]  enables     // dco_en, dll_en, bypass
+);
+
+    // The register port is not reached from SPICE, so it stays idle.
+    kadra_ctrl #(
+        .BAND_RESET (BAND_RESET),
+        .FINE_RESET (FINE_RESET),
+        .DIVN_RESET (DIVN_RESET),
+        .TRIM_RESET (TRIM_RESET)
+    ) ctrl (
+        .ref_clk    (clocks[2]),
+        .div_clk    (clocks[1]),
+        .rst_n      (clocks[0]),
+        .reg_addr   (4'd0),
+        .reg_wdata  (16'd0),
+        .reg_write  (1'b0),
+        .reg_rdata  (),
+        .tdc_q      ({q_high, q_middle, q_low}),
+        .mux_state  (mux_state),
+        .band       (band),
+        .fine       (fine),
+        .divn       (divn),
+        .trim       (trim),
+        .dco_en     (enables[2]),
+        .dll_en     (enables[1]),
+        .bypass     (enables[0]),
+        .locked     (),
+        .lost_lock  (),
+        .ref_lost   (),
+        .freq_alarm (),
+        .cal_fail   ()
+    );
+
+endmodule

@@ -1,0 +1,81 @@
+namespace eval cosim {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable parameters {BAND_RESET FINE_RESET DIVN_RESET TRIM_RESET}
+    variable resistance 2k
+}
+
+# Analog nodes in vector order, most significant bit first
+proc cosim::input_nodes {} {
+    set nodes {ref div_clk rst_n}
+    for {set bit 83} {$bit >= 0} {incr bit -1} { lappend nodes q$bit }
+    lappend nodes mux_state
+    return $nodes
+}
+
+proc cosim::output_nodes {} {
+    set nodes {}
+    foreach {name width} {band 7 fine 9 divn 5 trim 5} {
+        for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} { lappend nodes $name$bit }
+    }
+    return [concat $nodes {dco_en dll_en bypass}]
+}
+
+# Compiles the wrapper and the RTL into DIR and returns the .vvp path.
+proc cosim::build {dir {params {}}} {
+    variable root
+    variable parameters
+    file mkdir $dir
+    set vvp [file join [file normalize $dir] kadra_cosim.vvp]
+    file delete $vvp
+
+    set command [list iverilog -g2012 -o $vvp -s kadra_cosim]
+    foreach {name value} $params {
+        if {$name ni $parameters} { error "unknown cosim parameter $name" }
+        if {![string is integer -strict $value] || $value < 0} {
+            error "cosim parameter $name must be a non-negative integer, not '$value'"
+        }
+        lappend command -P kadra_cosim.$name=$value
+    }
+    lappend command [file join $root benches cosim kadra_cosim.v]
+    lappend command {*}[lsort [glob -directory [file join $root rtl] *.sv]]
+
+    if {[catch {exec {*}$command 2>@1} message]} { error "iverilog failed: $message" }
+    if {![file exists $vvp]} { error "iverilog wrote no $vvp" }
+    return $vvp
+}
+
+# SPICE text of the co-simulated logic between the analog nodes. Every bridge
+# and the cosim model carry their own 1 ps delay, because XSPICE defaults to
+# 1 ns. Outputs swing to {vdd} with 10 ps edges behind the source resistance.
+proc cosim::netlist {vvp} {
+    variable resistance
+    if {![file exists $vvp]} { error "no compiled logic at $vvp; run cosim::build" }
+
+    set inputs  [input_nodes]
+    set outputs [output_nodes]
+    set text "* KADRA CONTROL LOGIC IN ICARUS\n"
+
+    append text ".model cosim_logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file normalize $vvp]\"\] delay=1p\n"
+    append text ".model cosim_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p\n"
+    append text ".model cosim_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p\n"
+
+    set analog  {}
+    set digital {}
+    foreach node $inputs {
+        lappend analog $node
+        lappend digital cosim_in_$node
+    }
+    append text "acosim_in \[[join $analog]\] \[[join $digital]\] cosim_adc\n"
+
+    set drivers {}
+    foreach node $outputs { lappend drivers cosim_out_$node }
+    append text "acosim \[[join $digital]\] \[[join $drivers]\] cosim_logic\n"
+
+    set sources {}
+    foreach node $outputs { lappend sources cosim_drive_$node }
+    append text "acosim_out \[[join $drivers]\] \[[join $sources]\] cosim_dac\n"
+    foreach node $outputs {
+        append text "rcosim_$node cosim_drive_$node $node $resistance\n"
+    }
+    return $text
+}

@@ -1,0 +1,239 @@
+namespace eval kadra {
+    variable source_ohms 2k
+    variable code_edge 10p
+    variable output_load 50f
+    variable logic_load 0.6f
+    variable includes ""
+    variable ring_node ""
+    variable transistor_ring_node RING_NODE
+    variable max_step 5p
+    variable step_ps 2.75
+    variable ref_period 2.5e-9
+}
+
+proc kadra::bits {prefix width value} {
+    set bits {}
+    for {set i [expr {$width - 1}]} {$i >= 0} {incr i -1} {
+        lappend bits [list $prefix$i [expr {($value >> $i) & 1}]]
+    }
+    return $bits
+}
+
+proc kadra::names {prefix width} {
+    return [lmap pair [bits $prefix $width 0] { lindex $pair 0 }]
+}
+
+# Code inputs held by sources behind the logic's source resistance, rising
+# from 0 with the logic's edge at the start of the run.
+proc kadra::code_sources {pairs} {
+    variable source_ohms
+    variable code_edge
+    set text ""
+    foreach pair $pairs {
+        lassign $pair net bit
+        set level [expr {$bit ? "{vdd}" : "0"}]
+        append text "V$net ${net}_drive 0 pwl(0 0 $code_edge $level)\n"
+        append text "R$net ${net}_drive $net $source_ohms\n"
+    }
+    return $text
+}
+
+# DCO, divider, mux and output buffer with their loads, no TDC, no logic.
+proc kadra::oscillator_deck {title band fine modulus tstop probes} {
+    variable output_load
+    variable max_step
+    set pairs [concat [list {dco_en 1} {bypass 0} {ref 0}] [bits band 7 $band] [bits fine 9 $fine] [bits divn 5 $modulus]]
+    variable includes
+    set text "$title\n$includes"
+    append text "Vdd vdd 0 {vdd}\n"
+    append text [code_sources $pairs]
+    append text "Xdco dco_en [names band 7] [names fine 9] dco_out vdd 0 dco\n"
+    append text "Xdivider dco_out [names divn 5] div_clk vdd 0 divider\n"
+    append text "Xmux dco_out ref bypass mux_out mux_state vdd 0 clkmux\n"
+    append text "Xout mux_out clk_out vdd 0 outbuf\n"
+    append text "Cout clk_out 0 $output_load\n"
+    append text ".ic [ring_start Xdco]\n"
+    append text ".option method=trap\n"
+    append text ".tran 1p $tstop 0 $max_step\n"
+    append text ".control\nsave $probes\nrun\n"
+    append text "wrdata [file join [spicerun::setting dir] osc.txt] $probes\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Frequency of the DCO output at fixed codes, from its crossings after start-up.
+proc kadra::dco_frequency {band fine modulus} {
+    set deck [oscillator_deck "DCO at band $band fine $fine" $band $fine $modulus 2.2n v(dco_out)]
+    spicerun::run osc $deck
+    lassign [spicerun::read_table [file join [spicerun::setting dir] osc.txt]] time wave
+    set edges [loopmeasure::crossings $time $wave [expr {[spicerun::setting vdd] / 2.0}] rise]
+    set late [lmap t $edges { if {$t < 0.8e-9} continue; set t }]
+    if {[llength $late] < 4} { error "DCO at band $band fine $fine gave [llength $late] edges after start-up" }
+    return [expr {([llength $late] - 1) / ([lindex $late end] - [lindex $late 0]) / 1e9}]
+}
+
+# Range upward from the lowest until the top bank passes the target, then a
+# binary search over the bank, then the fine code by interpolation.
+proc kadra::band_search {target modulus} {
+    set mid 256
+    set range {}
+    for {set r 0} {$r < 4} {incr r} {
+        if {[dco_frequency [expr {32 * $r + 31}] $mid $modulus] >= $target} {
+            set range $r
+            break
+        }
+    }
+    if {$range eq ""} { error "no range reaches $target GHz" }
+
+    set low 0
+    set high 31
+    while {$high - $low > 1} {
+        set bank [expr {($low + $high) / 2}]
+        if {[dco_frequency [expr {32 * $range + $bank}] $mid $modulus] >= $target} {
+            set high $bank
+        } else {
+            set low $bank
+        }
+    }
+
+    set best {}
+    foreach bank [list $low $high] {
+        set band [expr {32 * $range + $bank}]
+        set f1 [dco_frequency $band 128 $modulus]
+        set f2 [dco_frequency $band 384 $modulus]
+        set fine [expr {round(128 + ($f1 - $target) / ($f1 - $f2) * 256)}]
+        set distance [expr {abs($fine - $mid)}]
+        if {$best eq "" || $distance < [lindex $best 2]} {
+            set best [list $band $fine $distance]
+        }
+    }
+    lassign $best band fine
+    if {$fine < 32 || $fine > 479} { error "band $band needs fine code $fine, too close to an end" }
+    return [list $band $fine]
+}
+
+# Rising DIV edges of the free-running oscillator and divider.
+proc kadra::divider_edges {band fine modulus tstop} {
+    set deck [oscillator_deck "Divider phase" $band $fine $modulus $tstop v(div_clk)]
+    spicerun::run osc $deck
+    lassign [spicerun::read_table [file join [spicerun::setting dir] osc.txt]] time wave
+    return [loopmeasure::crossings $time $wave [expr {[spicerun::setting vdd] / 2.0}] rise]
+}
+
+proc kadra::ring_start {instance} {
+    variable ring_node
+    if {$ring_node eq ""} { error "no ring node is set for the DCO start" }
+    return "v($instance.$ring_node)=0"
+}
+
+proc kadra::macro_ports {} {
+    return [concat vdd 0 ref clk_out [names band 7] [names fine 9] [names divn 5] [names trim 5] \
+        dco_en dll_en bypass [lmap m [range 84] { set m q$m }] div_clk mux_state]
+}
+
+proc kadra::range {count} {
+    set values {}
+    for {set i 0} {$i < $count} {incr i} { lappend values $i }
+    return $values
+}
+
+# The whole macro with the logic co-simulated, REF from a source with 20 ps
+# edges behind the logic's source resistance, and every output loaded.
+proc kadra::loop_deck {vvp tref0 tstop initial} {
+    variable includes
+    variable max_step
+    variable source_ohms
+    variable output_load
+    variable logic_load
+    set dir [spicerun::setting dir]
+    set probes {v(ref) v(div_clk) v(code) v(finecode) vdd#branch}
+    set text "KADRA whole loop\n$includes"
+    append text "Vdd vdd 0 {vdd}\n"
+
+    # REFERENCE AND RESET
+    set delay [format %.4e [expr {$tref0 - 10e-12}]]
+    append text "Vref ref_drive 0 pulse(0 {vdd} $delay 20p 20p 1.23n 2.5n)\n"
+    append text "Rref ref_drive ref $source_ohms\n"
+    append text "Vreset rst_n 0 pwl(0 0 0.5n 0 0.51n {vdd})\n"
+
+    # LOGIC
+    append text [cosim::netlist $vvp]
+
+    # MACRO AND LOADS
+    append text "Xana [macro_ports] kadra_analog\n"
+    append text "Cout clk_out 0 $output_load\n"
+    foreach m [range 84] { append text "Cq$m q$m 0 $logic_load\n" }
+    append text "Cstate mux_state 0 $logic_load\n"
+
+    # PROBES
+    append text "Bcode code 0 V = ([join [lmap m [range 84] { set m v(q$m) }] +])/{vdd}\n"
+    append text "Bfine finecode 0 V = ([join [lmap i [range 9] { set i "[expr {1 << $i}]*v(fine$i)" }] +])/{vdd}\n"
+
+    append text ".ic [ring_start Xana.Xdco] $initial\n"
+    append text ".option method=trap\n"
+    append text ".tran 1p $tstop 0 $max_step\n"
+    append text ".control\nsave $probes\nrun\nrusage everything\n"
+    append text "wrdata [file join $dir loop.txt] $probes\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Run cost for the record: devices, time points and CPU time from the log.
+proc kadra::run_statistics {log} {
+    foreach {name pattern} {
+        cpu_seconds {Total analysis time \(seconds\) = ([0-9.eE+-]+)}
+        time_points {Transient timepoints = ([0-9]+)}
+    } {
+        if {![regexp $pattern $log -> value]} { error "the loop log has no $name" }
+        set found($name) $value
+    }
+    spicerun::figure loop_cpu_minutes [format %.1f [expr {$found(cpu_seconds) / 60.0}]]
+    spicerun::figure loop_time_points $found(time_points)
+}
+
+# Lock time, settled point and supply power from the whole-loop waveforms
+# (time, REF, DIV at the TDC inputs, TDC code, fine code, supply current).
+proc kadra::loop_figures {path cycles lock_code} {
+    variable step_ps
+    variable ref_period
+    set vdd [spicerun::setting vdd]
+    lassign [spicerun::read_table $path] time vref vdiv code finecode idd
+
+    set half [expr {$vdd / 2.0}]
+    set ref_edges [lrange [loopmeasure::crossings $time $vref $half rise] 0 [expr {$cycles - 1}]]
+    if {[llength $ref_edges] < $cycles} { error "only [llength $ref_edges] REF edges in the run" }
+    set div_edges [loopmeasure::crossings $time $vdiv $half rise]
+    set pairs [loopmeasure::phase_errors $ref_edges $div_edges 0.5e-9 1.5e-9]
+    set errors [lmap pair $pairs { lindex $pair 1 }]
+    lassign [loopmeasure::lock_cycle $errors [expr {2 * $step_ps * 1e-12}] 16 8] first settled
+
+    # Code just before the capture edge at REF falling
+    set codes {}
+    foreach tref [lrange $ref_edges end-7 end] {
+        lappend codes [loopmeasure::sample $time $code [expr {$tref + $ref_period / 2 - 50e-12}]]
+    }
+    set mean_code [expr {[tcl::mathop::+ {*}$codes] / double([llength $codes])}]
+    if {abs($mean_code - $lock_code) > 2} {
+        error "settled at code [format %.1f $mean_code], not at the lock target $lock_code"
+    }
+
+    set current [loopmeasure::average $time $idd [lindex $ref_edges end-8] [lindex $ref_edges end]]
+
+    spicerun::figure initial_error_ps [format %.2f [expr {([lindex $errors 0] - $settled) * 1e12}]]
+    spicerun::figure settled_delay_ps [format %.2f [expr {$settled * 1e12}]]
+    spicerun::figure settled_code [format %.2f $mean_code]
+    spicerun::figure lock_ns [format %.2f [expr {([lindex $ref_edges $first] - [lindex $ref_edges 0]) * 1e9}]]
+    spicerun::figure power_mw [format %.3f [expr {-$current * $vdd * 1e3}]]
+}
+
+# First REF edge that puts DIV the given error behind the lock point, no
+# earlier than EARLIEST so that the oscillator and divider have started.
+proc kadra::first_ref_edge {div_edges lock_code error earliest} {
+    variable step_ps
+    set lock_delay [expr {$lock_code * $step_ps * 1e-12}]
+    foreach edge $div_edges {
+        set candidate [expr {$edge - $lock_delay - $error}]
+        if {$candidate >= $earliest} { return $candidate }
+    }
+    error "no DIV edge late enough to place the first REF edge"
+}

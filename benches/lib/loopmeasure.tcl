@@ -1,0 +1,110 @@
+namespace eval loopmeasure {}
+
+proc loopmeasure::check_samples {times values} {
+    if {[llength $times] != [llength $values]} { error "time and value lists differ in length" }
+    if {[llength $times] < 2} { error "fewer than two samples" }
+    foreach x [concat $times $values] {
+        if {![string is double -strict $x]} { error "not a number: $x" }
+    }
+}
+
+# Linear interpolation of the crossings of LEVEL, rising or falling.
+proc loopmeasure::crossings {times values level direction} {
+    check_samples $times $values
+    if {$direction ni {rise fall}} { error "direction must be rise or fall" }
+    set edges {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set up [expr {$v0 < $level && $v1 >= $level}]
+        set down [expr {$v0 > $level && $v1 <= $level}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            lappend edges [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $edges
+}
+
+# DIV edge minus REF edge for every REF edge, taking the one DIV edge that
+# falls between EARLY before and LATE after it. Returns {tref error} pairs.
+proc loopmeasure::phase_errors {ref_edges div_edges early late} {
+    if {![llength $ref_edges]} { error "no REF edges" }
+    if {$early + $late >= [lindex $ref_edges 1] - [lindex $ref_edges 0]} {
+        error "search window is not shorter than a reference period"
+    }
+    set pairs {}
+    set index 0
+    foreach tref $ref_edges {
+        set found {}
+        foreach tdiv $div_edges {
+            if {$tdiv > $tref - $early && $tdiv <= $tref + $late} { lappend found $tdiv }
+        }
+        if {[llength $found] != 1} {
+            error "REF edge $index at $tref has [llength $found] DIV edges in its window"
+        }
+        lappend pairs [list $tref [expr {[lindex $found 0] - $tref}]]
+        incr index
+    }
+    return $pairs
+}
+
+# First cycle from which every error stays within TOLERANCE of the settled
+# value (the mean of the last SETTLED errors) to the end of the run, with at
+# least HOLD cycles from there. Returns {cycle settled}.
+proc loopmeasure::lock_cycle {errors tolerance hold settled} {
+    set count [llength $errors]
+    if {$settled < 1 || $settled > $count} { error "cannot settle over $settled of $count cycles" }
+    set sum 0.0
+    foreach e [lrange $errors end-[expr {$settled - 1}] end] { set sum [expr {$sum + $e}] }
+    set target [expr {$sum / $settled}]
+    set first $count
+    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+        if {abs([lindex $errors $k] - $target) > $tolerance} { break }
+        set first $k
+    }
+    if {$count - $first < $hold} {
+        error "not locked: within tolerance for only [expr {$count - $first}] of $hold cycles"
+    }
+    return [list $first $target]
+}
+
+# Time average of VALUES between T0 and T1, trapezoidal, on the samples inside.
+proc loopmeasure::average {times values t0 t1} {
+    check_samples $times $values
+    if {$t1 <= $t0} { error "empty averaging window" }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} { error "averaging window outside the run" }
+    set area 0.0
+    set tp {}
+    foreach t $times v $values {
+        if {$tp ne "" && $t > $t0 && $tp < $t1} {
+            set a [expr {max($tp, $t0)}]
+            set b [expr {min($t, $t1)}]
+            set slope [expr {($v - $vp) / ($t - $tp)}]
+            set va [expr {$vp + $slope * ($a - $tp)}]
+            set vb [expr {$vp + $slope * ($b - $tp)}]
+            set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+        }
+        set tp $t
+        set vp $v
+    }
+    return [expr {$area / ($t1 - $t0)}]
+}
+
+# Value of a waveform at time T, by linear interpolation.
+proc loopmeasure::sample {times values t} {
+    check_samples $times $values
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} { error "sample time $t outside the run" }
+    set tp [lindex $times 0]
+    set vp [lindex $values 0]
+    foreach tn $times vn $values {
+        if {$tn >= $t} {
+            if {$tn == $tp} { return $vn }
+            return [expr {$vp + ($vn - $vp) * ($t - $tp) / ($tn - $tp)}]
+        }
+        set tp $tn
+        set vp $vn
+    }
+    return $vp
+}

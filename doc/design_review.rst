@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it,
+working concrete cases by hand. A second reading of the plan added five more
+cases (S1 to S5). Every case below failed the plan as first written. The table
+gives the fix and the test or run that covers it, or the part that will carry
+that test where the part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Taps and input latches drove 1 to 8 latch inputs, so stage delays
+       followed the load and the TDC had 1 to 2.7 LSB of INL with no mismatch.
+     - Serious
+     - Every tap and both input latches drive 10 latch inputs, with dummy
+       inputs making up the difference, and each line ends in a dummy stage.
+     - tdc bench, ``tdc_inl_nominal`` row (``inl_nominal_lsb`` at most
+       0.3 LSB).
+   * - R2
+     - Single-device starved buffers vary by 3 to 7 % each, and summed over a
+       line the worst INL over 10 seeds reached 1.7 to 3.4 LSB.
+     - Serious
+     - K = 8, delay-setting devices built from parallel instances, INL
+       budgeted as the worst over 84 codes and 10 seeds.
+     - Still to come with the tdc_mismatch bench (``tdc_inl``) and a
+       one-buffer bench over 100 seeds; listed in signoff/pending.
+   * - R3
+     - The DLL settles falling edges and the TDC converts rising ones, so a
+       buffer with unequal rise and fall delays leaves 2.8 to 4.5 ps of ratio
+       error on rising edges.
+     - Serious
+     - Both inverters of a line buffer have the same P/N ratio, fanout and
+       share of starving, so their asymmetries cancel.
+     - tdc bench, ``tdc_ratio_error`` row (``ratio_error_ps`` at most
+       0.6 ps).
+   * - R4
+     - Started with line Y at its slow end, the DLL could pair edges of
+       different cycles and hold a lock one reference period late.
+     - Serious
+     - The control resets to its fast end, and line Y's slowest setting keeps
+       9·τ2 below 8·τ1 + T_ref/2.
+     - tdc bench, ``tdc_dll_rails`` row (``dll_rail_gap_lsb`` at most
+       0.2 LSB, starts from both rails).
+   * - R5
+     - A 56-cycle count cannot tell two adjacent bands apart, and choosing the
+       wrong one pins the fine code at an end with no flag.
+     - Serious
+     - The FLL hands over to the next band when the fine code sits near an
+       end, at most twice, and cal_fail is raised on an end band.
+     - Still to come with the sequencer and the logic bench; listed.
+   * - R6
+     - Edge search kept three DIVN steps in flight against a 228 ps window and
+       reversed for ever.
+     - Serious
+     - One N±1 step, then a wait for the conversion that shows it.
+     - Still to come with the sequencer and the logic bench; listed.
+   * - R7
+     - The DCO gain trim ran before the TDC gain calibration, so the
+       bandwidth was set with the untrimmed step.
+     - Serious
+     - The TDC gain calibration runs first, the gain trim after it and after
+       every TRIM change. The loop was retuned to 19.6 MHz.
+     - Still to come with the sequencer and the model; listed.
+   * - R8
+     - An 84-bit ones count, the multiplier and the PI sum did not fit in half
+       a reference cycle.
+     - Serious
+     - Two-stage pipeline on both edges of ref_clk with K·M precomputed, a loop
+       delay of 1.5 cycles.
+     - Built in tdc_capture and loop_filter, checked by the RTL unit benches
+       (FINE moves exactly 1.5 cycles after the sampled edge). flow_setup is
+       still to come with the flow script; listed.
+   * - R9
+     - A dropout during cold start led to relock with calibrations unfinished.
+     - Serious
+     - Done flags cleared only by reset; relock resumes at the first
+       unfinished step.
+     - Still to come with the sequencer and the logic bench; listed.
+   * - R10
+     - Settling the DLL and searching the trim on the whole TDC took more CPU
+       than CI has.
+     - Serious
+     - Thresholds from one conversion's tap arrival times, trim search on
+       line X alone, DLL lock point by a secant search.
+     - tdc bench run times, recorded in doc/runs.rst.
+   * - R11
+     - A 1 ps time step could double the whole-loop run.
+     - Minor
+     - The first whole-loop run records its step and CPU time.
+     - loop bench at tt (``loop_cpu_minutes``, ``loop_time_points``),
+       recorded in doc/runs.rst.
+   * - R12
+     - The bands allowed ±25 % over corners where the kit alone moves a ring
+       by ±40 %.
+     - Serious
+     - 2-bit range on the ring's header under the 5-bit bank, bands at about
+       3.2 to 11 GHz at tt, divider specified to the highest frequency band
+       search visits.
+     - dco bench at every corner (``dco_low``, ``dco_high``, ``dco_overlap``).
+   * - S1
+     - After lock at −40 °C the part warms to 125 °C or the supply moves by
+       5 %. The ring drifts by more than the fine span left, FINE reaches its
+       end and lock is lost, because BAND moves only during band search.
+     - Serious
+     - In lock, when FINE nears an end, step to the next band and shift FINE
+       by the measured equivalent in the same cycle. On lost lock with REF
+       present, restart from the FLL.
+     - Still to come with the sequencer and the model (a temperature and
+       supply ramp after lock); listed.
+   * - S2
+     - For N below 16 the fourth 2/3 cell is bypassed but still counts, so a
+       single N±1 cycle across 15/16 can make the next output cycle 8 DCO
+       cycles short.
+     - Serious
+     - While N is below 16 the fourth cell is held in the state that begins a
+       full count.
+     - divider bench, 15-16-15 and 16-15-16 sequences on transistors
+       (``div_errors``).
+   * - S3
+     - A write of a new N after lock never restarts band search, so FINE runs
+       to its end and the loop never locks.
+     - Serious
+     - An accepted write that changes N clears the flags from band search on
+       and restarts the sequence there.
+     - Still to come with the sequencer and the logic bench (a 14 to 18 to 14
+       case); listed.
+   * - S4
+     - A dropout during TDC gain calibration resumes the calibration with DIV
+       outside the TDC window, so the measured jump is zero and cal_fail is
+       raised on a good part.
+     - Serious
+     - After any dropout that follows the FLL, edge search and wide phase
+       lock always run before the first unfinished calibration.
+     - Still to come with the sequencer and the logic bench; listed.
+   * - S5
+     - At ff with N = 14 the untrimmed window is narrower than one DCO period,
+       so one N±1 step of edge search can jump across it and repeat until
+       cal_fail.
+     - Serious
+     - If one step flips the code between 0 and 84, slow TRIM, let the DLL
+       settle and repeat.
+     - Still to come with the sequencer and the model (ff cold starts at
+       N = 14 over several initial phases); listed.
