@@ -26,19 +26,29 @@ proc wireload::nodes {tokens} {
 # Comments and blank lines stand alone.
 proc wireload::statements {text} {
     set statements {}
+    set open -1
     foreach line [split $text \n] {
         set trimmed [string trim $line]
-        if {[string index $trimmed 0] eq "+" && [llength $statements]} {
-            set last [lindex $statements end]
-            if {[string index [string trim [lindex $last 0]] 0] ni {* ""}} {
-                lset statements end [linsert $last end $line]
-                continue
-            }
+        if {[string index $trimmed 0] eq "+"} {
+            if {$open < 0} { error "continuation with nothing before it: $line" }
+            lset statements $open [linsert [lindex $statements $open] end $line]
+            continue
         }
-        if {[string index $trimmed 0] eq "+"} { error "continuation with nothing before it: $line" }
         lappend statements [list $line]
+
+        # A comment or blank line may sit between a line and its continuation
+        if {$trimmed ne "" && [string index $trimmed 0] ne "*"} {
+            set open [expr {[llength $statements] - 1}]
+        }
     }
     return $statements
+}
+
+# Drops an inline comment, which ngspice starts with ; or with $ after a blank.
+proc wireload::strip {line} {
+    regsub {;.*$} $line "" line
+    regsub {\s\$.*$} $line "" line
+    return [string trim $line]
 }
 
 # Returns the text with one {cwire} capacitor on every net of each subcircuit
@@ -49,7 +59,8 @@ proc wireload::add {text} {
     set count 0
     foreach statement [statements $text] {
         set joined [string trim [join [lmap line $statement {
-            set line [string trim $line]
+            set line [strip $line]
+            if {[string index $line 0] eq "*"} continue
             if {[string index $line 0] eq "+"} { string range $line 1 end } else { set line }
         }] " "]]
         set lower [string tolower $joined]
@@ -59,7 +70,7 @@ proc wireload::add {text} {
             set ports {}
             foreach token [lrange [regexp -all -inline {\S+} $joined] 2 end] {
                 if {[string first = $token] >= 0} { break }
-                lappend ports $token
+                lappend ports [string tolower $token]
             }
             set body {}
             lappend result {*}$statement
@@ -74,8 +85,8 @@ proc wireload::add {text} {
             foreach logical $body {
                 if {$logical eq "" || [string index $logical 0] in {* .}} { continue }
                 foreach node [nodes [regexp -all -inline {\S+} $logical]] {
-                    if {[dict exists $seen $node]} { continue }
-                    dict set seen $node 1
+                    if {[dict exists $seen [string tolower $node]]} { continue }
+                    dict set seen [string tolower $node] 1
                     lappend caps "Cw[incr count] $node 0 {cwire}"
                 }
             }

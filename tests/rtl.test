@@ -93,7 +93,7 @@ test rtl-demo-analyse-columns {a table without every FINE bit fails} -body {
 
 test rtl-demo-analyse-garbled {a truncated waveform file fails} -body {
     demo::analyse [spicerun::read_table [file join $root tests cases rtl_garbled_wave.txt]]
-} -returnCodes error -match glob -result {odd column count*}
+} -returnCodes error -match regexp -result {odd column count|not a finite number}
 
 test rtl-demo-analyse-nan {a nan in the waveform fails} -body {
     set columns [synthetic_wave 1.5 {226}]

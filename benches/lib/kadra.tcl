@@ -5,7 +5,7 @@ namespace eval kadra {
     variable logic_load 0.6f
     variable includes ""
     variable ring_node ""
-    variable transistor_ring_node RING_NODE
+    variable transistor_ring_node ring1
     variable max_step 5p
     variable step_ps 2.75
     variable ref_period 2.5e-9

@@ -1,0 +1,166 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib spicerun.tcl]
+source [file join $root benches lib dco.tcl]
+
+set vdd [spicerun::setting vdd]
+set threshold [expr {$vdd / 2.0}]
+set edge 10e-12
+set lead 100e-12                ;# ring start after en
+set band_count 128
+set fine_top 511
+set kdco_codes {192 320}
+
+# One setting is {band fine start stop}. Codes reach the DCO through 2 kOhm with
+# 10 ps edges, as the logic's outputs will.
+proc bit_waveform {settings name bit} {
+    global vdd edge
+    set points {}
+    set previous {}
+    foreach setting $settings {
+        lassign $setting band fine start
+        set code [expr {$name eq "band" ? $band : $fine}]
+        set level [expr {(($code >> $bit) & 1) ? $vdd : 0.0}]
+        if {$previous eq ""} {
+            lappend points 0 $level
+        } elseif {$level != $previous} {
+            lappend points [format %.6g $start] $previous [format %.6g [expr {$start + $edge}]] $level
+        }
+        set previous $level
+    }
+    return "pwl([join $points])"
+}
+
+proc deck {name settings step} {
+    global vdd edge
+    set stop [lindex $settings end 3]
+    set text "* $name\n[spicerun::preamble]"
+    append text "vdd vdd 0 {vdd}\n"
+    append text "ven en_drive 0 pwl(0 0 20p 0 [format %.6g [expr {20e-12 + $edge}]] $vdd)\n"
+    append text "ren en_drive en 2k\ncwire_en en 0 {cwire}\n"
+    set pins {}
+    foreach {bus width} {band 7 fine 9} {
+        for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+            append text "v$bus$bit ${bus}${bit}_drive 0 [bit_waveform $settings $bus $bit]\n"
+            append text "r$bus$bit ${bus}${bit}_drive $bus$bit 2k\n"
+            append text "cwire_$bus$bit $bus$bit 0 {cwire}\n"
+            lappend pins $bus$bit
+        }
+    }
+    append text "xdco en [join $pins] out vdd 0 dco\n"
+
+    # DIVIDER AND MUX INPUTS
+    append text "nload1p load1 out vdd vdd pmos_lvt nfin=2\n"
+    append text "nload1n load1 out 0 0 nmos_lvt nfin=2\n"
+    append text "nload2p load2 out vdd vdd pmos_lvt nfin=2\n"
+    append text "nload2n load2 out 0 0 nmos_lvt nfin=2\n"
+
+    # A net with nothing but drains on it stalls the time step at ff, so every
+    # bench net carries its wire load too.
+    append text "cwire_out out 0 {cwire}\ncwire_load1 load1 0 {cwire}\ncwire_load2 load2 0 {cwire}\n"
+
+    append text ".option method=trap\n"
+    append text ".tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $step]\n"
+    append text ".control\nrun\nwrdata $name.txt v(out) i(vdd)\n.endc\n.end\n"
+    spicerun::run $name $text
+    return [spicerun::read_table [file join [spicerun::setting dir] $name.txt]]
+}
+
+# Frequency of each setting, measured after skip of its window.
+proc measure {columns settings skips {cycles 8}} {
+    global threshold
+    array set skip $skips
+    lassign $columns times out
+    set result {}
+    foreach setting $settings {
+        lassign $setting band fine start stop
+        lappend result [dco::frequency $times $out $threshold [expr {$start + $skip($band,$fine)}] $stop $cycles]
+    }
+    return $result
+}
+
+# PROBE
+# The ends of each range give the period estimate for every window that follows,
+# so the sweep adapts to the corner.
+set settings {}
+set time $lead
+for {set range 0} {$range < 4} {incr range} {
+    foreach {band fine} [list [expr {32 * $range}] $fine_top [expr {32 * $range + 31}] 0] {
+        lappend settings [list $band $fine $time [expr {$time + 1.6e-9}]]
+        set skip($band,$fine) 0.4e-9
+        set time [expr {$time + 1.6e-9}]
+    }
+}
+set probe [measure [deck dco_probe $settings 2e-12] $settings [array get skip] 2]
+array unset skip
+foreach setting $settings frequency $probe {
+    lassign $setting band fine
+    set probe_period($band) [expr {1.0 / $frequency}]
+}
+
+# SWEEP
+# Period is close to linear in the bank code, so windows are interpolated between
+# the range ends. Every window holds two settling cycles and nine to measure.
+set table {}
+for {set range 0} {$range < 4} {incr range} {
+    set slow $probe_period([expr {32 * $range}])
+    set fast $probe_period([expr {32 * $range + 31}])
+    set settings {}
+    set time $lead
+    for {set bank 0} {$bank < 32} {incr bank} {
+        set band [expr {32 * $range + $bank}]
+        set period [expr {1.1 * ($fast + ($slow - $fast) * (31 - $bank) / 31.0)}]
+        foreach fine [list 0 $fine_top] {
+            set skip($band,$fine) [expr {2 * $period}]
+            lappend settings [list $band $fine $time [expr {$time + 11 * $period}]]
+            set time [expr {$time + 11 * $period}]
+        }
+    }
+    set frequencies [measure [deck dco_range$range $settings [expr {$fast / 30}]] $settings [array get skip]]
+    foreach {high low} $frequencies {
+        lappend table [list [expr {$high / 1e9}] [expr {$low / 1e9}]]
+    }
+}
+
+# FINE GAIN
+set band_6g4 [dco::nearest_band $table 6.4]
+set period [expr {1.0 / ([lindex $table $band_6g4 0] * 1e9)}]
+set settings {}
+set time $lead
+foreach fine $kdco_codes {
+    set skip($band_6g4,$fine) [expr {2 * $period}]
+    lappend settings [list $band_6g4 $fine $time [expr {$time + 24 * $period}]]
+    set time [expr {$time + 24 * $period}]
+}
+set columns [deck dco_kdco $settings [expr {$period / 100}]]
+lassign [measure $columns $settings [array get skip] 20] f_low_code f_high_code
+set kdco [expr {($f_low_code - $f_high_code) / 1e6 / ([lindex $kdco_codes 1] - [lindex $kdco_codes 0])}]
+
+# Supply power over the second window
+lassign $columns times out supply
+lassign [lindex $settings end] band fine start stop
+set power [expr {-1e3 * $vdd * [dco::average $times $supply [expr {$start + $skip($band,$fine)}] $stop]}]
+
+# FIGURES
+set low_ends {}
+set high_ends {}
+foreach row $table {
+    lappend high_ends [lindex $row 0]
+    lappend low_ends [lindex $row 1]
+}
+lassign [dco::overlap $table] overlap worst_band
+set out [open [file join [spicerun::setting dir] dco_table.txt] w]
+puts $out "# band f_fine0_ghz f_fine511_ghz"
+set band 0
+foreach row $table {
+    puts $out "$band [format %.5f [lindex $row 0]] [format %.5f [lindex $row 1]]"
+    incr band
+}
+close $out
+puts "least overlap between bands $worst_band and [expr {$worst_band + 1}]"
+spicerun::figure f_min_ghz [format %.4f [tcl::mathfunc::min {*}$low_ends]]
+spicerun::figure f_max_ghz [format %.4f [tcl::mathfunc::max {*}$high_ends]]
+spicerun::figure overlap_min_pct [format %.2f $overlap]
+spicerun::figure band_6g4 $band_6g4
+spicerun::figure kdco_mhz_per_lsb [format %.4f $kdco]
+spicerun::figure fine_span_pct [format %.3f [dco::fine_span $table $band_6g4]]
+spicerun::figure power_mw [format %.4f $power]

@@ -1,0 +1,158 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib spicerun.tcl]
+source [file join $here lib divider.tcl]
+
+set supply [spicerun::setting vdd]
+set level [expr {$supply / 2.0}]
+set bits {4 3 2 1 0}
+
+# Moduli of the sequence run, one per output cycle. The first three cover start-up.
+set sequence {
+    16 16 16
+    14 14 14 14
+    16 16 16 16
+    18 18 18 18
+    15 15 16 15 15
+    16 16 15 16 16
+    16
+}
+set startup 3
+
+# DECK
+# DCO stand-in: pulse source behind 2 kOhm and two inverters. Its edges are
+# shortened above 16 GHz so that the pulse keeps a flat top.
+proc stand_in {frequency} {
+    set period [expr {1.0 / $frequency}]
+    set edge [expr {min(15e-12, $period / 4.0)}]
+    set width [expr {$period / 2.0 - $edge}]
+    return "Vsrc src 0 pulse(0 {vdd} 0 $edge $edge $width $period)
+Rsrc src g0 2k
+Ns1 g1 g0 vdd vdd pmos_lvt nfin=2
+Ns2 g1 g0 0 0 nmos_lvt nfin=2
+Ns3 dco g1 vdd vdd pmos_lvt nfin=4
+Ns4 dco g1 0 0 nmos_lvt nfin=4
+"
+}
+
+# Constant modulus behind 2 kOhm, ramped up with the supply.
+proc static_modulus {modulus} {
+    set text ""
+    foreach bit $::bits {
+        set high [expr {($modulus >> $bit) & 1}]
+        set value [expr {$high ? "pwl(0 0 50p {vdd})" : "0"}]
+        append text "Vd$bit s$bit 0 $value\nRd$bit s$bit d$bit 2k\n"
+    }
+    return $text
+}
+
+# Modulus from a state machine that steps on every rising edge of out, as the
+# divided-clock logic does, through bridges with 10 ps edges and 2 kOhm.
+proc sequenced_modulus {moduli} {
+    set states [llength $moduli]
+    set table "* state, five modulus bits, input, next state\n"
+    for {set state 0} {$state < $states} {incr state} {
+        set modulus [lindex $moduli $state]
+        set outputs [lmap bit $::bits { expr {(($modulus >> $bit) & 1) ? "1s" : "0s"} }]
+        set next [expr {min($state + 1, $states - 1)}]
+        foreach input {0 1} { append table "$state $outputs $input -> $next\n" }
+    }
+    set out [open [file join [spicerun::folder] sequence.txt] w]
+    puts -nonewline $out $table
+    close $out
+    set text "Vzero zero 0 0
+Aclock \[out zero\] \[clock_d zero_d\] sense
+.model sense adc_bridge(in_low=$::level in_high=$::level rise_delay=1p fall_delay=1p)
+Astate \[zero_d\] clock_d zero_d \[q4 q3 q2 q1 q0\] sequencer
+.model sequencer d_state(clk_delay=30p reset_delay=30p state_file=\"sequence.txt\" reset_state=0)
+Adrive \[q4 q3 q2 q1 q0\] \[s4 s3 s2 s1 s0\] drive
+.model drive dac_bridge(out_low=0 out_high=$::supply t_rise=10p t_fall=10p)
+"
+    foreach bit $::bits { append text "Rd$bit s$bit d$bit 2k\n" }
+    return $text
+}
+
+proc run_divider {name frequency stop modulus_text} {
+    set step [expr {1.0 / $frequency / 50.0}]
+    set deck "divider bench $name
+[spicerun::preamble divider]
+Vdd vdd 0 pwl(0 0 50p {vdd})
+Vdiv vdiv 0 pwl(0 0 50p {vdd})
+[stand_in $frequency]
+$modulus_text
+Xdut dco d4 d3 d2 d1 d0 out vdiv 0 divider
+* next stage: TDC input latch and logic clock buffer
+Nl1 load out vdd vdd pmos_lvt nfin=4
+Nl2 load out 0 0 nmos_lvt nfin=4
+.option method=trap
+.tran 1p $stop 0 $step uic
+.control
+run
+wrdata $name.txt v(out) v(d4) v(d3) v(d2) v(d1) v(d0) i(Vdiv)
+.endc
+.end
+"
+    spicerun::run $name $deck
+    return [divider::columns [file join [spicerun::folder] $name.txt] {out d4 d3 d2 d1 d0 supply}]
+}
+
+# Output periods in order, each with the modulus that was loaded for it, read
+# from the modulus pins at the rising edge that starts the period.
+proc periods_and_moduli {data} {
+    set times [dict get $data time]
+    set edges [divider::crossings $times [dict get $data out] $::level rise]
+    set moduli {}
+    foreach edge [lrange $edges 0 end-1] {
+        set bits [lmap bit $::bits { divider::value_at $times [dict get $data d$bit] $edge }]
+        lappend moduli [divider::modulus $bits $::supply]
+    }
+    return [list $edges [divider::differences $edges] $moduli]
+}
+
+# SEQUENCE RUN AT 6.4 GHZ
+set frequency 6.4e9
+set unit [expr {1.0 / $frequency}]
+set stop [expr {([::tcl::mathop::+ {*}$sequence] + 20) * $unit}]
+set data [run_divider sequence $frequency $stop [sequenced_modulus $sequence]]
+lassign [periods_and_moduli $data] edges periods moduli
+set periods [lrange $periods $startup end]
+set moduli [lrange $moduli $startup end]
+if {[llength $periods] < [llength $sequence] - $startup} {
+    error "only [llength $periods] checked periods, the sequence has [expr {[llength $sequence] - $startup}]"
+}
+foreach pattern {{14 14} {16 16} {18 18} {15 15 16 15 15} {16 16 15 16 16}} {
+    if {[string first " $pattern " " $moduli "] < 0} { error "the run never applied moduli $pattern" }
+}
+set errors [divider::period_errors $periods $moduli $unit]
+puts "sequence periods in DCO cycles: [lmap p $periods { format %.2f [expr {$p / $unit}] }]"
+
+# POWER AT 6.4 GHZ, N = 16
+set data [run_divider power $frequency [expr {8 * 16 * $unit}] [static_modulus 16]]
+lassign [periods_and_moduli $data] edges periods moduli
+if {[llength $edges] < 6} { error "power run gave [llength $edges] output edges" }
+set errors [expr {$errors + [divider::period_errors [lrange $periods 2 end] [lrange $moduli 2 end] $unit]}]
+set current [divider::mean [dict get $data time] [dict get $data supply] [lindex $edges end-4] [lindex $edges end]]
+set power_mw [expr {-$current * $supply * 1e3}]
+
+# HIGHEST FREQUENCY AT N = 14
+# Bisection between 6.4 and 30 GHz, six tries. A try passes when the
+# last five of nine output periods are 14 input periods each.
+set low 6.4e9
+set high 30e9
+for {set try 0} {$try < 6} {incr try} {
+    set frequency [expr {($low + $high) / 2.0}]
+    set unit [expr {1.0 / $frequency}]
+    set data [run_divider fmax$try $frequency [expr {9 * 14 * $unit}] [static_modulus 14]]
+    set edges [divider::crossings [dict get $data time] [dict get $data out] $level rise]
+    set periods [lrange [divider::differences $edges] 1 end]
+    set pass [expr {[llength $periods] >= 5}]
+    if {$pass} {
+        set periods [lrange $periods end-4 end]
+        set pass [expr {[divider::period_errors $periods {14 14 14 14 14} $unit] == 0}]
+    }
+    puts "fmax try $try: [format %.2f [expr {$frequency / 1e9}]] GHz [expr {$pass ? "divides" : "fails"}]"
+    if {$pass} { set low $frequency } else { set high $frequency }
+}
+
+spicerun::figure div_errors $errors
+spicerun::figure div_fmax_ghz [format %.2f [expr {$low / 1e9}]]
+spicerun::figure div_power_mw [format %.4f $power_mw]

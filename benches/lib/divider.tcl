@@ -1,0 +1,143 @@
+namespace eval divider {}
+
+proc divider::number {value what} {
+    if {![string is double -strict $value]} { error "$what is not a number: '$value'" }
+    return $value
+}
+
+# Both lists must be numeric, of equal length, and time must rise strictly.
+proc divider::check_wave {times values} {
+    if {[llength $times] < 2} { error "waveform has fewer than two points" }
+    if {[llength $times] != [llength $values]} {
+        error "waveform has [llength $times] times and [llength $values] values"
+    }
+    set last ""
+    foreach time $times value $values {
+        number $time "time"
+        number $value "sample"
+        if {$last ne "" && $time <= $last} { error "time does not rise at $time" }
+        set last $time
+    }
+}
+
+# Times where the waveform crosses level in the given direction, interpolated.
+proc divider::crossings {times values level edge} {
+    check_wave $times $values
+    number $level "level"
+    if {$edge ni {rise fall}} { error "edge must be rise or fall, not '$edge'" }
+    set result {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set up [expr {$previous < $level && $value >= $level}]
+        set down [expr {$previous >= $level && $value < $level}]
+        if {($edge eq "rise" && $up) || ($edge eq "fall" && $down)} {
+            set fraction [expr {($level - $previous) / double($value - $previous)}]
+            lappend result [expr {$previous_time + $fraction * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $result
+}
+
+proc divider::differences {list} {
+    set result {}
+    foreach a [lrange $list 0 end-1] b [lrange $list 1 end] {
+        lappend result [expr {$b - $a}]
+    }
+    return $result
+}
+
+proc divider::value_at {times values time} {
+    check_wave $times $values
+    number $time "time"
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time is outside the waveform"
+    }
+    set index [lsearch -sorted -real -bisect $times $time]
+    if {$index >= [llength $times] - 1} { return [lindex $values end] }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Modulus from bit voltages, most significant first. A bit between 20 and 80 %
+# of the supply is neither level and stops the measurement.
+proc divider::modulus {bits supply} {
+    if {![llength $bits]} { error "no modulus bits" }
+    set result 0
+    foreach bit $bits {
+        number $bit "modulus bit"
+        if {$bit > 0.2 * $supply && $bit < 0.8 * $supply} { error "modulus bit at $bit V is neither level" }
+        set result [expr {2 * $result + ($bit >= 0.5 * $supply)}]
+    }
+    return $result
+}
+
+# Periods that are not their expected number of input periods within a quarter.
+proc divider::period_errors {periods expected unit} {
+    if {![llength $periods]} { error "no periods to check" }
+    if {[llength $periods] != [llength $expected]} {
+        error "[llength $periods] periods against [llength $expected] expected counts"
+    }
+    number $unit "input period"
+    if {$unit <= 0} { error "input period must be positive" }
+    set errors 0
+    foreach period $periods count $expected {
+        number $period "period"
+        number $count "expected count"
+        if {abs($period / $unit - $count) > 0.25} { incr errors }
+    }
+    return $errors
+}
+
+# Shortest high or low phase between consecutive crossings of level. The
+# phases before the first and after the last crossing are incomplete and left out.
+proc divider::shortest_phase {times values level} {
+    set edges {}
+    foreach time [crossings $times $values $level rise] { lappend edges [list $time rise] }
+    foreach time [crossings $times $values $level fall] { lappend edges [list $time fall] }
+    set edges [lsort -real -index 0 $edges]
+    if {[llength $edges] < 2} { error "fewer than two crossings of $level" }
+    set shortest ""
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {[lindex $a 1] eq [lindex $b 1]} { error "two [lindex $a 1] crossings in a row at [lindex $b 0]" }
+        set phase [expr {[lindex $b 0] - [lindex $a 0]}]
+        if {$shortest eq "" || $phase < $shortest} { set shortest $phase }
+    }
+    return $shortest
+}
+
+# Trapezoidal mean of the waveform between two times.
+proc divider::mean {times values from to} {
+    check_wave $times $values
+    if {$to <= $from} { error "empty averaging window" }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} { error "averaging window outside the waveform" }
+    set area 0.0
+    set previous_time $from
+    set previous [value_at $times $values $from]
+    foreach time $times value $values {
+        if {$time <= $from} { continue }
+        if {$time >= $to} { break }
+        set area [expr {$area + 0.5 * ($value + $previous) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous $value
+    }
+    set last [value_at $times $values $to]
+    set area [expr {$area + 0.5 * ($last + $previous) * ($to - $previous_time)}]
+    return [expr {$area / ($to - $from)}]
+}
+
+# Columns of a wrdata file with the names given, time first.
+proc divider::columns {path names} {
+    set table [spicerun::read_table $path]
+    if {[llength $table] != [llength $names] + 1} {
+        error "$path has [expr {[llength $table] - 1}] vectors, expected [llength $names]"
+    }
+    set result [dict create time [lindex $table 0]]
+    foreach name $names column [lrange $table 1 end] { dict set result $name $column }
+    return $result
+}

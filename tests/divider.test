@@ -1,0 +1,150 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib spicerun.tcl]
+source [file join $root benches lib divider.tcl]
+
+# Trapezoid clock from 0 to 1 V with 2 ps edges, starting low at t = 0.
+# The first rising edge is centred at start + 1 ps.
+proc square {period high count {start 10e-12}} {
+    set times {0.0}
+    set values {0.0}
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$start + $k * $period}]
+        lappend times $t [expr {$t + 2e-12}] [expr {$t + $high}] [expr {$t + $high + 2e-12}]
+        lappend values 0.0 1.0 1.0 0.0
+    }
+    lappend times [expr {$start + $count * $period}]
+    lappend values 0.0
+    return [list $times $values]
+}
+
+# High pulses between the given rise and fall centres, with 2 ps edges.
+proc pulses {edges} {
+    set times {0.0}
+    set values {0.0}
+    foreach {rise fall} $edges {
+        lappend times [expr {$rise - 1e-12}] [expr {$rise + 1e-12}] [expr {$fall - 1e-12}] [expr {$fall + 1e-12}]
+        lappend values 0.0 1.0 1.0 0.0
+    }
+    lappend times [expr {[lindex $times end] + 50e-12}]
+    lappend values 0.0
+    return [list $times $values]
+}
+
+proc near {a b {tolerance 1e-15}} { expr {abs($a - $b) < $tolerance} }
+proc all_near {list value} {
+    foreach item $list { if {![near $item $value]} { return 0 } }
+    return 1
+}
+
+# CROSSINGS AND PERIODS
+test crossings-rise {rising crossings sit at the middle of each rising edge} -body {
+    lassign [square 100e-12 30e-12 4] times values
+    set edges [divider::crossings $times $values 0.5 rise]
+    list [llength $edges] [near [lindex $edges 0] 11e-12] [near [lindex $edges 3] 311e-12]
+} -result {4 1 1}
+
+test crossings-fall {falling crossings follow the high phase, not the rising edge} -body {
+    lassign [square 100e-12 30e-12 4] times values
+    set edges [divider::crossings $times $values 0.5 fall]
+    near [lindex $edges 0] 41e-12
+} -result 1
+
+test periods-not-doubled {periods equal the clock period, not twice or half} -body {
+    lassign [square 100e-12 30e-12 5] times values
+    all_near [divider::differences [divider::crossings $times $values 0.5 rise]] 100e-12
+} -result 1
+
+test crossings-bad-edge {an unknown edge name is an error} -body {
+    lassign [square 100e-12 30e-12 2] times values
+    divider::crossings $times $values 0.5 both
+} -returnCodes error -match glob -result {edge must be*}
+
+# PERIOD CHECK
+test period-errors-none {exact counts give no error} -body {
+    divider::period_errors {1.6e-9 1.5e-9 1.6e-9} {16 15 16} 100e-12
+} -result 0
+
+test period-errors-short {a cycle eight inputs short is caught} -body {
+    divider::period_errors {1.6e-9 0.8e-9 1.6e-9} {16 16 16} 100e-12
+} -result 1
+
+test period-errors-count-mismatch {lists of unequal length are an error} -body {
+    divider::period_errors {1.6e-9 1.6e-9} {16} 100e-12
+} -returnCodes error -match glob -result {2 periods against 1*}
+
+test period-errors-empty {no periods is an error, not a pass} -body {
+    divider::period_errors {} {} 100e-12
+} -returnCodes error -result {no periods to check}
+
+# MODULUS BITS
+test modulus-decode {bits are read most significant first} -body {
+    list [divider::modulus {0.7 0.0 0.0 0.0 0.0} 0.7] [divider::modulus {0.0 0.7 0.7 0.7 0.7} 0.7]
+} -result {16 15}
+
+test modulus-midlevel {a bit at half supply is an error} -body {
+    divider::modulus {0.7 0.35 0.0 0.0 0.0} 0.7
+} -returnCodes error -match glob -result {*neither level}
+
+# SHORTEST PHASE
+test shortest-high {a 30 % duty clock gives its high phase} -body {
+    lassign [square 100e-12 30e-12 4] times values
+    near [divider::shortest_phase $times $values 0.5] 30e-12
+} -result 1
+
+test shortest-low {a 70 % duty clock gives its low phase} -body {
+    lassign [square 100e-12 70e-12 4] times values
+    near [divider::shortest_phase $times $values 0.5] 30e-12
+} -result 1
+
+test shortest-first-or-last {a short pulse is found whether it comes first or last} -body {
+    set short [pulses {10e-12 30e-12 110e-12 160e-12 210e-12 260e-12}]
+    set long [pulses {10e-12 60e-12 110e-12 160e-12 210e-12 230e-12}]
+    list [near [divider::shortest_phase {*}$short 0.5] 20e-12] [near [divider::shortest_phase {*}$long 0.5] 20e-12]
+} -result {1 1}
+
+test shortest-flat {a waveform that never crosses is an error} -body {
+    divider::shortest_phase {0 1e-12 2e-12} {0 0 0} 0.5
+} -returnCodes error -match glob -result {fewer than two crossings*}
+
+# MEAN
+test mean-duty {the mean of a 30 % duty clock is its duty} -body {
+    lassign [square 100e-12 30e-12 4] times values
+    expr {abs([divider::mean $times $values 10e-12 310e-12] - 0.30) < 1e-9}
+} -result 1
+
+test mean-outside {a window outside the waveform is an error} -body {
+    lassign [square 100e-12 30e-12 2] times values
+    divider::mean $times $values 0 1e-9
+} -returnCodes error -match glob -result {*outside*}
+
+# BAD INPUT
+test wave-empty {an empty waveform is an error} -body {
+    divider::crossings {} {} 0.5 rise
+} -returnCodes error -match glob -result {*fewer than two points}
+
+test wave-garbled {a non-numeric sample is an error} -body {
+    divider::crossings {0 1e-12 2e-12} {0 nan? 1} 0.5 rise
+} -returnCodes error -match glob -result {sample is not a number*}
+
+test wave-time-order {time that goes back is an error} -body {
+    divider::crossings {0 2e-12 1e-12} {0 1 0} 0.5 rise
+} -returnCodes error -match glob -result {time does not rise*}
+
+test file-columns {a wrdata file gives its named vectors} -body {
+    set data [divider::columns [file join $root tests cases div_clock.txt] {out divn}]
+    set edges [divider::crossings [dict get $data time] [dict get $data out] 0.35 rise]
+    list [llength $edges] [near [lindex [divider::differences $edges] 0] 100e-12 1e-16]
+} -result {2 1}
+
+test file-garbled {a file with a broken line is an error} -body {
+    divider::columns [file join $root tests cases div_garbled.txt] {out divn}
+} -returnCodes error -match glob -result {*}
+
+test file-missing {a missing file is an error} -body {
+    divider::columns [file join $root tests cases div_absent.txt] {out}
+} -returnCodes error -match glob -result {missing waveform file*}
+
+cleanupTests
