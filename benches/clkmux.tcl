@@ -6,7 +6,7 @@ set supply [spicerun::setting vdd]
 set level [expr {$supply / 2.0}]
 set dco_period [expr {1.0 / 6.4e9}]
 set ref_period 2.5e-9
-set dwell [expr {4 * $ref_period}]
+set dwell [expr {6 * $ref_period}]
 set first 5e-9
 
 # REQUEST TIMES
@@ -27,6 +27,8 @@ foreach request $requests {
 }
 
 # DECK
+# The step is held to 1 ps because the fast corner stops on a too-small time
+# step with 3 ps.
 set deck "clkmux bench
 [spicerun::preamble]
 Vdd vdd 0 pwl(0 0 50p {vdd})
@@ -53,8 +55,9 @@ Cout clk_out 0 50f
 Nl1 sload state vdd vdd pmos_lvt nfin=1
 Nl2 sload state 0 0 nmos_lvt nfin=1
 
+* The TSPC nodes have no DC operating point, so the run starts from a supply ramp.
 .option method=trap
-.tran 1p $stop 0 [expr {$dco_period / 50}] uic
+.tran 1p $stop 0 1p uic
 .control
 run
 wrdata clkmux.txt v(clk_out) v(mout) v(state) i(Vmux)
@@ -86,8 +89,9 @@ lassign [slice $times [dict get $data mout] $from $stop] window_times window_val
 puts "mux output before the buffer: shortest phase [format %.1f [expr {[divider::shortest_phase $window_times $window_values $level] * 1e12}]] ps"
 
 # SELECTED CLOCK AND STATE
-# Checked over the last 1.5 reference periods of every dwell: the period of
-# CLK_OUT must be the selected clock's within 5 %, and state must agree.
+# Checked over the last 2.5 reference periods of every dwell, which hold at
+# least one whole reference period. Every CLK_OUT period there must be the
+# selected clock's within 5 %, and state must agree.
 set errors 0
 set checks {}
 foreach request $requests {
@@ -97,7 +101,7 @@ foreach request $requests {
 foreach check $checks {
     lassign $check end mode period
     set end [expr {min($end, $stop) - 10e-12}]
-    set begin [expr {$end - 1.5 * $ref_period}]
+    set begin [expr {$end - 2.5 * $ref_period}]
     lassign [slice $times [dict get $data clk_out] $begin $end] check_times check_values
     set periods [divider::differences [divider::crossings $check_times $check_values $level rise]]
     set bad [expr {![llength $periods]}]

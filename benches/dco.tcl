@@ -6,9 +6,12 @@ set vdd [spicerun::setting vdd]
 set threshold [expr {$vdd / 2.0}]
 set edge 10e-12
 set lead 100e-12                ;# ring start after en
-set band_count 128
 set fine_top 511
 set kdco_codes {192 320}
+
+# Trap rings on the buffer's fast edges and the run aborts with steps much above
+# 2 ps, whatever the ring period.
+set step_limit 2e-12
 
 # One setting is {band fine start stop}. Codes reach the DCO through 2 kOhm with
 # 10 ps edges, as the logic's outputs will.
@@ -54,8 +57,8 @@ proc deck {name settings step} {
     append text "nload2p load2 out vdd vdd pmos_lvt nfin=2\n"
     append text "nload2n load2 out 0 0 nmos_lvt nfin=2\n"
 
-    # A net with nothing but drains on it stalls the time step at ff, so every
-    # bench net carries its wire load too.
+    # Every bench net carries its wire load too. Without it the drain-only load
+    # outputs stalled the time step at ff.
     append text "cwire_out out 0 {cwire}\ncwire_load1 load1 0 {cwire}\ncwire_load2 load2 0 {cwire}\n"
 
     append text ".option method=trap\n"
@@ -85,12 +88,12 @@ set settings {}
 set time $lead
 for {set range 0} {$range < 4} {incr range} {
     foreach {band fine} [list [expr {32 * $range}] $fine_top [expr {32 * $range + 31}] 0] {
-        lappend settings [list $band $fine $time [expr {$time + 1.6e-9}]]
+        lappend settings [list $band $fine $time [expr {$time + 2e-9}]]
         set skip($band,$fine) 0.4e-9
-        set time [expr {$time + 1.6e-9}]
+        set time [expr {$time + 2e-9}]
     }
 }
-set probe [measure [deck dco_probe $settings 2e-12] $settings [array get skip] 2]
+set probe [measure [deck dco_probe $settings $step_limit] $settings [array get skip] 1]
 array unset skip
 foreach setting $settings frequency $probe {
     lassign $setting band fine
@@ -115,7 +118,8 @@ for {set range 0} {$range < 4} {incr range} {
             set time [expr {$time + 11 * $period}]
         }
     }
-    set frequencies [measure [deck dco_range$range $settings [expr {$fast / 30}]] $settings [array get skip]]
+    set step [expr {min($step_limit, $fast / 40)}]
+    set frequencies [measure [deck dco_range$range $settings $step] $settings [array get skip]]
     foreach {high low} $frequencies {
         lappend table [list [expr {$high / 1e9}] [expr {$low / 1e9}]]
     }
@@ -131,11 +135,11 @@ foreach fine $kdco_codes {
     lappend settings [list $band_6g4 $fine $time [expr {$time + 24 * $period}]]
     set time [expr {$time + 24 * $period}]
 }
-set columns [deck dco_kdco $settings [expr {$period / 100}]]
+set columns [deck dco_kdco $settings [expr {min($step_limit, $period / 100)}]]
 lassign [measure $columns $settings [array get skip] 20] f_low_code f_high_code
 set kdco [expr {($f_low_code - $f_high_code) / 1e6 / ([lindex $kdco_codes 1] - [lindex $kdco_codes 0])}]
 
-# Supply power over the second window
+# SUPPLY POWER
 lassign $columns times out supply
 lassign [lindex $settings end] band fine start stop
 set power [expr {-1e3 * $vdd * [dco::average $times $supply [expr {$start + $skip($band,$fine)}] $stop]}]

@@ -14,13 +14,14 @@ set sequence {
     18 18 18 18
     15 15 16 15 15
     16 16 15 16 16
+    15 15 15 16
     16
 }
 set startup 3
 
 # DECK
-# DCO stand-in: pulse source behind 2 kOhm and two inverters. Its edges are
-# shortened above 16 GHz so that the pulse keeps a flat top.
+# The DCO stand-in is a pulse source behind 2 kOhm and two inverters. Its
+# edges are shortened above 16 GHz so that the pulse keeps a flat top.
 proc stand_in {frequency} {
     set period [expr {1.0 / $frequency}]
     set edge [expr {min(15e-12, $period / 4.0)}]
@@ -56,14 +57,14 @@ proc sequenced_modulus {moduli} {
         set next [expr {min($state + 1, $states - 1)}]
         foreach input {0 1} { append table "$state $outputs $input -> $next\n" }
     }
-    set out [open [file join [spicerun::folder] sequence.txt] w]
+    set out [open [file join [spicerun::folder] moduli.txt] w]
     puts -nonewline $out $table
     close $out
     set text "Vzero zero 0 0
 Aclock \[out zero\] \[clock_d zero_d\] sense
 .model sense adc_bridge(in_low=$::level in_high=$::level rise_delay=1p fall_delay=1p)
 Astate \[zero_d\] clock_d zero_d \[q4 q3 q2 q1 q0\] sequencer
-.model sequencer d_state(clk_delay=30p reset_delay=30p state_file=\"sequence.txt\" reset_state=0)
+.model sequencer d_state(clk_delay=30p reset_delay=30p state_file=\"moduli.txt\" reset_state=0)
 Adrive \[q4 q3 q2 q1 q0\] \[s4 s3 s2 s1 s0\] drive
 .model drive dac_bridge(out_low=0 out_high=$::supply t_rise=10p t_fall=10p)
 "
@@ -71,8 +72,10 @@ Adrive \[q4 q3 q2 q1 q0\] \[s4 s3 s2 s1 s0\] drive
     return $text
 }
 
+# The step is held to 1 ps or less because the fast corner stops on a
+# too-small time step with 3 ps.
 proc run_divider {name frequency stop modulus_text} {
-    set step [expr {1.0 / $frequency / 50.0}]
+    set step [expr {min(1e-12, 1.0 / $frequency / 50.0)}]
     set deck "divider bench $name
 [spicerun::preamble divider]
 Vdd vdd 0 pwl(0 0 50p {vdd})
@@ -83,6 +86,7 @@ Xdut dco d4 d3 d2 d1 d0 out vdiv 0 divider
 * next stage: TDC input latch and logic clock buffer
 Nl1 load out vdd vdd pmos_lvt nfin=4
 Nl2 load out 0 0 nmos_lvt nfin=4
+* The TSPC nodes have no DC operating point, so the run starts from a supply ramp.
 .option method=trap
 .tran 1p $stop 0 $step uic
 .control
@@ -126,11 +130,16 @@ set errors [divider::period_errors $periods $moduli $unit]
 puts "sequence periods in DCO cycles: [lmap p $periods { format %.2f [expr {$p / $unit}] }]"
 
 # POWER AT 6.4 GHZ, N = 16
-set data [run_divider power $frequency [expr {8 * 16 * $unit}] [static_modulus 16]]
-lassign [periods_and_moduli $data] edges periods moduli
-if {[llength $edges] < 6} { error "power run gave [llength $edges] output edges" }
-set errors [expr {$errors + [divider::period_errors [lrange $periods 2 end] [lrange $moduli 2 end] $unit]}]
-set current [divider::mean [dict get $data time] [dict get $data supply] [lindex $edges end-4] [lindex $edges end]]
+# Averaged over the first four consecutive periods loaded with 16.
+set index -1
+for {set k 0} {$k + 4 <= [llength $moduli]} {incr k} {
+    if {[lrange $moduli $k [expr {$k + 3}]] eq {16 16 16 16}} {
+        set index [expr {$k + $startup}]
+        break
+    }
+}
+if {$index < 0} { error "no four periods at N = 16 for the power figure" }
+set current [divider::mean [dict get $data time] [dict get $data supply] [lindex $edges $index] [lindex $edges [expr {$index + 4}]]]
 set power_mw [expr {-$current * $supply * 1e3}]
 
 # HIGHEST FREQUENCY AT N = 14
@@ -141,7 +150,7 @@ set high 30e9
 for {set try 0} {$try < 6} {incr try} {
     set frequency [expr {($low + $high) / 2.0}]
     set unit [expr {1.0 / $frequency}]
-    set data [run_divider fmax$try $frequency [expr {9 * 14 * $unit}] [static_modulus 14]]
+    set data [run_divider fmax$try $frequency [expr {(9 * 14 + 0.3) * $unit}] [static_modulus 14]]
     set edges [divider::crossings [dict get $data time] [dict get $data out] $level rise]
     set periods [lrange [divider::differences $edges] 1 end]
     set pass [expr {[llength $periods] >= 5}]

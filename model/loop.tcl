@@ -71,10 +71,7 @@ if {"dco" in $transistors} {
 } else {
     set kadra::ring_node phase
 }
-if {"tdc" ni $transistors} {
-    # The behavioural TDC times edges through bridges, which err by up to a step
-    set kadra::max_step 0.5p
-}
+
 
 # PRESET CODES
 if {"dco" in $transistors} {
@@ -99,6 +96,10 @@ if {"tdc" in $transistors} {
 }
 
 # WHOLE LOOP
+if {"tdc" ni $transistors} {
+    # The behavioural TDC times edges through bridges, which err by up to a step
+    set kadra::max_step 0.5p
+}
 set vvp [build_logic $dir $transistors [list BAND_RESET $band FINE_RESET $fine DIVN_RESET $modulus TRIM_RESET 16]]
 set tstop [expr {$tref0 + $cycles * $kadra::ref_period}]
 set log [spicerun::run loop [kadra::loop_deck $vvp $tref0 $tstop $initial]]

@@ -17,7 +17,7 @@ Xdco dco_en band6 band5 band4 band3 band2 band1 band0
 Xdivider dco_out divn4 divn3 divn2 divn1 divn0 div_clk vdd vss divider
 
 * TDC, DLL AND BIAS
-BIAS_LINE
+Xbias vbiasn vbiasp vdd vss bias
 Xtdc ref div_clk dll_en trim4 trim3 trim2 trim1 trim0
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
 + q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27
@@ -25,7 +25,7 @@ Xtdc ref div_clk dll_en trim4 trim3 trim2 trim1 trim0
 + q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55
 + q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66 q67 q68 q69
 + q70 q71 q72 q73 q74 q75 q76 q77 q78 q79 q80 q81 q82 q83
-+ vctrl vdd vss TDC_BIAS_NETS tdc
++ vctrl vdd vss vbiasn vbiasp tdc
 
 * OUTPUT
 Xmux dco_out ref bypass mux_out mux_state vdd vss clkmux

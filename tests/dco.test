@@ -41,6 +41,10 @@ test dco-average-known "average of a constant supply current" -body {
     near [dco::average $times $supply 0 2.5e-9] -1e-4 1e-12
 } -result 1
 
+test dco-average-empty "window with no samples fails" -body {
+    dco::average {0 1e-12 2e-12} {1 1 1} 5e-12 6e-12
+} -returnCodes error -match glob -result "no samples*"
+
 test dco-wave-garbled "garbled waveform file fails" -body {
     spicerun::read_table [file join $cases dco_garbled.txt]
 } -returnCodes error -match glob -result "*3.5O0000e-01"

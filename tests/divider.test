@@ -131,7 +131,12 @@ test wave-garbled {a non-numeric sample is an error} -body {
 
 test wave-time-order {time that goes back is an error} -body {
     divider::crossings {0 2e-12 1e-12} {0 1 0} 0.5 rise
-} -returnCodes error -match glob -result {time does not rise*}
+} -returnCodes error -match glob -result {time falls*}
+
+test wave-repeated-time {repeated print times keep the crossing in place} -body {
+    set edges [divider::crossings {0 1e-12 2e-12 2e-12 2e-12} {0 0 1 1 1} 0.5 rise]
+    near [lindex $edges 0] 1.5e-12
+} -result 1
 
 test file-columns {a wrdata file gives its named vectors} -body {
     set data [divider::columns [file join $root tests cases div_clock.txt] {out divn}]

@@ -5,7 +5,9 @@ proc divider::number {value what} {
     return $value
 }
 
-# Both lists must be numeric, of equal length, and time must rise strictly.
+# Both lists must be numeric and of equal length, and time must never fall.
+# Repeated times are accepted because ngspice prints ten digits and can take
+# several steps within the last one.
 proc divider::check_wave {times values} {
     if {[llength $times] < 2} { error "waveform has fewer than two points" }
     if {[llength $times] != [llength $values]} {
@@ -15,7 +17,7 @@ proc divider::check_wave {times values} {
     foreach time $times value $values {
         number $time "time"
         number $value "sample"
-        if {$last ne "" && $time <= $last} { error "time does not rise at $time" }
+        if {$last ne "" && $time < $last} { error "time falls at $time" }
         set last $time
     }
 }

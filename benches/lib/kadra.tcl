@@ -6,7 +6,7 @@ namespace eval kadra {
     variable includes ""
     variable ring_node ""
     variable transistor_ring_node ring1
-    variable max_step 5p
+    variable max_step {tt 2p ss 1p ff 1p}
     variable step_ps 2.75
     variable ref_period 2.5e-9
 }
@@ -54,7 +54,7 @@ proc kadra::oscillator_deck {title band fine modulus tstop probes} {
     append text "Cout clk_out 0 $output_load\n"
     append text ".ic [ring_start Xdco]\n"
     append text ".option method=trap\n"
-    append text ".tran 1p $tstop 0 $max_step\n"
+    append text ".tran 1p $tstop 0 [step] uic\n"
     append text ".control\nsave $probes\nrun\n"
     append text "wrdata [file join [spicerun::setting dir] osc.txt] $probes\n"
     append text ".endc\n.end\n"
@@ -171,7 +171,7 @@ proc kadra::loop_deck {vvp tref0 tstop initial} {
 
     append text ".ic [ring_start Xana.Xdco] $initial\n"
     append text ".option method=trap\n"
-    append text ".tran 1p $tstop 0 $max_step\n"
+    append text ".tran 1p $tstop 0 [step] uic\n"
     append text ".control\nsave $probes\nrun\nrusage everything\n"
     append text "wrdata [file join $dir loop.txt] $probes\n"
     append text ".endc\n.end\n"
@@ -236,4 +236,14 @@ proc kadra::first_ref_edge {div_edges lock_code error earliest} {
         if {$candidate >= $earliest} { return $candidate }
     }
     error "no DIV edge late enough to place the first REF edge"
+}
+
+# Largest time step at the run's corner. Nodes behind the 2 kOhm source
+# resistance stopped ngspice at ff with steps above about 1 ps.
+proc kadra::step {} {
+    variable max_step
+    if {[llength $max_step] == 1} { return $max_step }
+    set corner [spicerun::setting corner]
+    if {![dict exists $max_step $corner]} { return 1p }
+    return [dict get $max_step $corner]
 }

@@ -7,7 +7,7 @@ pin io vdd
 pin io vss
 
 note "Each enable is synchronised by two falling-edge flops in its own clock domain and waits for the other to clear."
-note "DCO side is TSPC (dynamic while the DCO runs); REF side is static so that en_ref holds through a lost reference."
+note "The DCO side is TSPC and is dynamic while the DCO runs. The REF side is static, so en_ref holds through a lost reference."
 
 # DCO SYNC 1, NOR(bypass, state) ON FALLING DCO
 pmos N1  {u1 bypass vdd vdd} 2

@@ -51,7 +51,7 @@ foreach bit {0 1 2 3 4} {
 # BANK AND FINE CAPACITORS
 # A capacitor in series with an off switch still sees the 0.15 fF wire and the drain
 # of its switch, so each value is solved for its step against that node and not scaled
-# from the LSB.
+# from the LSB. Rows are bit, switch fins and capacitor.
 set bank {
     0 2 0.863f
     1 4 1.613f
@@ -60,27 +60,32 @@ set bank {
     4 32 12.00f
 }
 set fine {
-    0 1 18.2a
-    1 1 26.3a
-    2 1 38.3a
-    3 1 56.6a
-    4 1 85.1a
-    5 1 131a
-    6 2 213a
-    7 2 351a
-    8a 2 351a
-    8b 2 351a
+    0 1 23.3a
+    1 1 33.9a
+    2 1 49.8a
+    3 1 74.5a
+    4 1 114a
+    5 1 179a
+    6 2 297a
+    7 2 505a
+    8a 2 505a
+    8b 2 505a
 }
 foreach stage {1 2 3} {
     foreach {bit fins value} $bank {
         cap Cbank${stage}_$bit "ring$stage stage${stage}_bank$bit" "cscale*$value" "bank step [expr {1 << $bit}] LSB"
-        nmos N$index "stage${stage}_bank$bit bank_gate$bit vss vss" $fins
+        nmos N$index "stage${stage}_bank$bit bank_gate$bit vss vss" $fins "RC near 2 ps with its capacitor"
         incr index
     }
     foreach {bit fins value} $fine {
         set gate fine[string index $bit 0]
-        cap Cfine${stage}_$bit "ring$stage stage${stage}_fine$bit" "cscale*$value" "fine step of $gate"
-        nmos N$index "stage${stage}_fine$bit $gate vss vss" $fins
+        if {$gate eq "fine8"} {
+            set reason "half of fine8, built as a fine7 cell to hold the mid-code step"
+        } else {
+            set reason "fine step [expr {1 << $bit}] LSB"
+        }
+        cap Cfine${stage}_$bit "ring$stage stage${stage}_fine$bit" "cscale*$value" $reason
+        nmos N$index "stage${stage}_fine$bit $gate vss vss" $fins "small drain keeps the off node light"
         incr index
     }
 }

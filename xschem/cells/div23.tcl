@@ -6,7 +6,7 @@ pin out q
 pin io vdd
 pin io vss
 
-note "2/3 cell: qb' = q or (m and p), m' = q and modin, both TSPC, sampled on clk rising"
+note "TSPC 2/3 cell. The count flop holds qb and the modulus flop holds m, both sampled on the rising clock."
 
 # COUNT FLOP, OAI21 FIRST STAGE
 pmos N1  {a clk s1 vdd} 2 "clock next to a, so s1 cannot share charge into it"

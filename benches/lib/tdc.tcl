@@ -1,0 +1,527 @@
+namespace eval tdc {
+    variable ref_period 2.5e-9
+    variable ref_delay 50e-12          ;# first REF edge
+    variable div_lag 115e-12           ;# DIV after REF, near code 42
+    variable edge 20e-12
+    variable source_resistance 2k
+    variable step_target 2.75e-12
+    variable lock_code 42
+    variable lock_tolerance 1e-4       ;# V, about 0.1 ps of 9 tau2
+}
+
+# ARBITER MAP
+
+# Returns {m i j} for the 84 arbiters, latch (i, j) at 9i - 8j = m.
+proc tdc::arbiters {} {
+    set pairs {}
+    for {set m 0} {$m < 84} {incr m} {
+        set found 0
+        for {set i 0} {$i <= 16 && !$found} {incr i} {
+            if {(9 * $i - $m) % 8} { continue }
+            set j [expr {(9 * $i - $m) / 8}]
+            if {$j >= 0 && $j <= 8} {
+                lappend pairs [list $m $i $j]
+                set found 1
+            }
+        }
+        if {!$found} { error "no arbiter for threshold $m" }
+    }
+    return $pairs
+}
+
+# WAVEFORM MEASUREMENTS
+
+# Time of the first crossing of level in the given direction (rise or fall)
+# after time after, by linear interpolation.
+proc tdc::crossing {times values level direction {after -1}} {
+    if {$direction ni {rise fall}} { error "direction must be rise or fall, not $direction" }
+    if {[llength $times] != [llength $values]} { error "times and values differ in length" }
+    if {[llength $times] < 2} { error "too few points for a crossing" }
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {$t < $t0} { error "time runs backwards at $t" }
+        if {$t > $after} {
+            set up [expr {$v0 < $level && $v >= $level}]
+            set down [expr {$v0 > $level && $v <= $level}]
+            if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+                return [expr {$t0 + ($level - $v0) / double($v - $v0) * ($t - $t0)}]
+            }
+        }
+        set t0 $t
+        set v0 $v
+    }
+    error "no $direction crossing of $level after $after"
+}
+
+# Integral of values over times from start to stop (trapezoids, clipped).
+proc tdc::integral {times values start stop} {
+    if {$stop <= $start} { error "empty integration window" }
+    if {[lindex $times 0] > $start || [lindex $times end] < $stop} {
+        error "integration window $start to $stop is outside the waveform"
+    }
+    set sum 0.0
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        set a [expr {max($t0, $start)}]
+        set b [expr {min($t, $stop)}]
+        if {$b > $a && $t > $t0} {
+            set va [expr {$v0 + ($v - $v0) * ($a - $t0) / ($t - $t0)}]
+            set vb [expr {$v0 + ($v - $v0) * ($b - $t0) / ($t - $t0)}]
+            set sum [expr {$sum + 0.5 * ($va + $vb) * ($b - $a)}]
+        }
+        set t0 $t
+        set v0 $v
+    }
+    return $sum
+}
+
+# THRESHOLDS AND LINEARITY
+
+# Thresholds from tap arrival times. xtimes are X0..X16 after REF, ytimes are
+# Y0..Y8 (or more) after DIV, offsets has one entry per arbiter: the Y-minus-X
+# input skew at which that arbiter balances. Arbiter m fires while DIV lags
+# REF by more than its threshold.
+proc tdc::thresholds {xtimes ytimes offsets} {
+    if {[llength $xtimes] < 17} { error "need 17 X tap times, got [llength $xtimes]" }
+    if {[llength $ytimes] < 9} { error "need 9 Y tap times, got [llength $ytimes]" }
+    if {[llength $offsets] != 84} { error "need 84 offsets, got [llength $offsets]" }
+    set result {}
+    foreach pair [arbiters] offset $offsets {
+        lassign $pair m i j
+        lappend result [expr {[lindex $xtimes $i] - [lindex $ytimes $j] + $offset}]
+    }
+    return $result
+}
+
+# Step, range and INL against the least-squares line through the thresholds.
+# The INL is in units of the fitted step, worst magnitude with its sign.
+proc tdc::linearity {thresholds} {
+    set n [llength $thresholds]
+    if {$n < 3} { error "need at least 3 thresholds, got $n" }
+    foreach value $thresholds {
+        if {![string is double -strict $value]} { error "threshold is not a number: $value" }
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    set m 0
+    foreach y $thresholds {
+        set sx [expr {$sx + $m}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $m * $m}]
+        set sxy [expr {$sxy + $m * $y}]
+        incr m
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    set intercept [expr {($sy - $slope * $sx) / $n}]
+    if {$slope <= 0} { error "thresholds do not rise with the code" }
+    set worst 0.0
+    set worst_code 0
+    set m 0
+    foreach y $thresholds {
+        set inl [expr {($y - $intercept - $slope * $m) / $slope}]
+        if {abs($inl) > abs($worst)} {
+            set worst $inl
+            set worst_code $m
+        }
+        incr m
+    }
+    set range [expr {[lindex $thresholds end] - [lindex $thresholds 0]}]
+    return [dict create step [expr {$range / ($n - 1)}] range $range \
+        fit_step $slope inl $worst inl_code $worst_code]
+}
+
+# Rising-edge ratio error 8 tau1 - 9 tau2 from tap times X0..X8 and Y0..Y9.
+proc tdc::ratio_error {xtimes ytimes} {
+    if {[llength $xtimes] < 9 || [llength $ytimes] < 10} { error "need X0..X8 and Y0..Y9" }
+    return [expr {([lindex $xtimes 8] - [lindex $xtimes 0]) - ([lindex $ytimes 9] - [lindex $ytimes 0])}]
+}
+
+# SEARCHES
+
+# Secant search for a zero of the command's result, kept inside any bracket
+# found (Illinois rule). The command is called with one voltage. Returns
+# {x evaluations}, evaluations being a list of {x f}.
+proc tdc::find_zero {command x0 x1 tolerance limit {low -inf} {high inf}} {
+    set f0 [{*}$command $x0]
+    set f1 [{*}$command $x1]
+    set evaluations [list [list $x0 $f0] [list $x1 $f1]]
+    set bracket {}
+    if {$f0 * $f1 <= 0} { set bracket [list $x0 $f0 $x1 $f1] }
+    while {[llength $evaluations] < $limit} {
+        if {$f1 == $f0} { error "flat function at $x0 and $x1" }
+        set x2 [expr {$x1 - $f1 * ($x1 - $x0) / ($f1 - $f0)}]
+        if {[llength $bracket]} {
+            lassign $bracket a fa b fb
+            set lo [expr {min($a, $b)}]
+            set hi [expr {max($a, $b)}]
+            if {$x2 <= $lo || $x2 >= $hi} {
+                set x2 [expr {$a - $fa * ($b - $a) / ($fb - $fa)}]
+            }
+        }
+        set x2 [expr {min(max($x2, $low), $high)}]
+        if {abs($x2 - $x1) < $tolerance} {
+            return [list $x2 $evaluations]
+        }
+        set f2 [{*}$command $x2]
+        lappend evaluations [list $x2 $f2]
+        if {[llength $bracket]} {
+            lassign $bracket a fa b fb
+            if {$f2 * $fb <= 0} {
+                set bracket [list $b $fb $x2 $f2]
+            } else {
+                set bracket [list $a [expr {$fa / 2.0}] $x2 $f2]
+            }
+        } elseif {$f2 * $f1 <= 0} {
+            set bracket [list $x1 $f1 $x2 $f2]
+        }
+        set x0 $x1; set f0 $f1
+        set x1 $x2; set f1 $f2
+        if {abs($x1 - $x0) < $tolerance} {
+            return [list $x1 $evaluations]
+        }
+    }
+    error "no zero within $limit evaluations: $evaluations"
+}
+
+# Largest code in 0..top whose value from the command is at least target, for
+# a command falling with the code, then the nearer of it and the next code.
+# Returns {code value}.
+proc tdc::search_code {command target top} {
+    set low 0
+    set high $top
+    set values [dict create]
+    foreach code [list $low $high] { dict set values $code [{*}$command $code] }
+    if {[dict get $values $low] <= [dict get $values $high]} { error "the value does not fall with the code" }
+    if {[dict get $values $low] < $target} { return [list $low [dict get $values $low]] }
+    if {[dict get $values $high] >= $target} { return [list $high [dict get $values $high]] }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set value [{*}$command $middle]
+        dict set values $middle $value
+        if {$value >= $target} { set low $middle } else { set high $middle }
+    }
+    set below [dict get $values $low]
+    set above [dict get $values $high]
+    if {abs($below - $target) <= abs($above - $target)} { return [list $low $below] }
+    return [list $high $above]
+}
+
+# DECKS
+
+proc tdc::trim_sources {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} { error "trim code must be 0 to 31, not $code" }
+    set text ""
+    foreach bit {4 3 2 1 0} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+        append text "Vtrim$bit trim$bit 0 $level\n"
+    }
+    return $text
+}
+
+proc tdc::clock_source {name node delay} {
+    variable ref_period
+    variable edge
+    variable source_resistance
+    set high [expr {$ref_period / 2 - $edge}]
+    return "V$name ${node}_source 0 pulse(0 {vdd} $delay $edge $edge $high $ref_period)\nR$name ${node}_source $node $source_resistance\n"
+}
+
+# Analysis options. rshunt keeps the operating point solvable at the cold
+# corner, where nodes between two off devices have almost no leakage.
+proc tdc::options {} {
+    return ".option method=trap rshunt=1e10\n"
+}
+
+proc tdc::q_list {} {
+    set names {}
+    for {set m 0} {$m < 84} {incr m} { lappend names q$m }
+    return $names
+}
+
+# The TDC with its bias block, flop-input loads on every output and the DLL
+# control forced to vctrl. State of the input latches and the detector is set
+# by .ic, since each is a latch with no reset at the operating point.
+proc tdc::conversion_deck {preamble trim vctrl stop} {
+    variable ref_delay
+    variable div_lag
+    set text "tdc conversion\n$preamble[options]"
+    append text "Vdd vdd 0 {vdd}\n"
+    append text [clock_source ref ref $ref_delay]
+    append text [clock_source div div [expr {$ref_delay + $div_lag}]]
+    append text [trim_sources $trim]
+    append text "Vdll_en dll_en 0 {vdd}\n"
+    append text "Vforce vctrl 0 $vctrl\n"
+    append text "Xbias vbiasn vbiasp vdd 0 bias\n"
+    set ports "ref div dll_en trim4 trim3 trim2 trim1 trim0 [join [q_list]] vctrl vdd 0 vbiasn"
+    append text "Xtdc $ports tdc\n"
+    foreach q [q_list] {
+        append text "Nload_p_$q ${q}_flop $q vdd vdd pmos_lvt nfin=1\n"
+        append text "Nload_n_$q ${q}_flop $q 0 0 nmos_lvt nfin=1\n"
+        append text "Cwire_$q $q 0 {cwire}\n"
+    }
+    append text [initial_state xtdc]
+    append text ".tran 1p $stop\n"
+    set vectors {v(ref) v(div) i(Vforce) v(xtdc.upb) v(xtdc.dn)}
+    for {set i 0} {$i <= 16} {incr i} { lappend vectors v(xtdc.x$i) }
+    for {set j 0} {$j <= 9} {incr j} { lappend vectors v(xtdc.y$j) }
+    foreach q [q_list] { lappend vectors v($q) }
+    append text ".control\nrun\nwrdata conversion.txt [join $vectors]\n.endc\n.end\n"
+    return $text
+}
+
+# .ic lines that clear the input latches and the detector of a tdc instance.
+proc tdc::initial_state {instance} {
+    set text ".ic"
+    foreach node {xlatch_a.qa xlatch_b.qa xdetector.up xdetector.down} {
+        append text " v($instance.$node)=0"
+    }
+    return "$text\n"
+}
+
+# One cycle with the DLL control forced. Returns a dict: the net pump charge
+# into vctrl over the falling-edge comparison, the tap times after their own
+# clock edge (rising and falling), and the outputs at the REF falling edge.
+proc tdc::evaluate {preamble trim vctrl name} {
+    variable ref_delay
+    variable ref_period
+    set stop [expr {$ref_delay + 0.92 * $ref_period}]
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        spicerun::run $name [conversion_deck $preamble $trim $vctrl $stop]
+        set table [spicerun::read_table [file join [spicerun::setting dir] conversion.txt]]
+        set result [read_conversion $table]
+        if {[dict get $result settled]} { return $result }
+        # The slow end of line Y can leave the detector busy past the stop time.
+        set stop [expr {$stop + 0.5 * $ref_period}]
+    }
+    error "detector still active at $stop s with vctrl = $vctrl"
+}
+
+proc tdc::read_conversion {table} {
+    set times [lindex $table 0]
+    set stop [lindex $times end]
+    set vdd [spicerun::setting vdd]
+    set mid [expr {$vdd / 2.0}]
+    lassign [lrange $table 1 5] ref div force upb dn
+    set ref_rise [crossing $times $ref $mid rise]
+    set ref_fall [crossing $times $ref $mid fall $ref_rise]
+    set div_rise [crossing $times $div $mid rise]
+    set rise_x {}; set rise_y {}; set fall_x {}; set fall_y {}
+    set column 6
+    for {set i 0} {$i <= 16} {incr i} {
+        set wave [lindex $table $column]
+        set up [crossing $times $wave $mid rise]
+        lappend rise_x [expr {$up - $ref_rise}]
+        lappend fall_x [crossing $times $wave $mid fall $up]
+        incr column
+    }
+    for {set j 0} {$j <= 9} {incr j} {
+        set wave [lindex $table $column]
+        set up [crossing $times $wave $mid rise]
+        lappend rise_y [expr {$up - $div_rise}]
+        lappend fall_y [crossing $times $wave $mid fall $up]
+        incr column
+    }
+    set code {}
+    foreach q [q_list] {
+        set wave [lindex $table $column]
+        lappend code [expr {[sample $times $wave $ref_fall] > $mid}]
+        incr column
+    }
+
+    # Net charge into vctrl from before the first falling tap to the end.
+    set start [expr {[lindex $fall_x 0] - 50e-12}]
+    set charge [integral $times $force $start $stop]
+    set busy [expr {[lindex $upb end] < $mid || [lindex $dn end] > $mid}]
+    set late [expr {max([lindex $fall_x 8], [lindex $fall_y 9]) > $stop - 60e-12}]
+    return [dict create charge $charge rise_x $rise_x rise_y $rise_y \
+        fall_x $fall_x fall_y $fall_y code $code lag [expr {$div_rise - $ref_rise}] \
+        settled [expr {!$busy && !$late}]]
+}
+
+proc tdc::sample {times values at} {
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    if {$at < $t0 || $at > [lindex $times end]} { error "sample time $at outside the waveform" }
+    foreach t $times v $values {
+        if {$t >= $at} {
+            if {$t == $t0} { return $v }
+            return [expr {$v0 + ($v - $v0) * ($at - $t0) / ($t - $t0)}]
+        }
+        set t0 $t
+        set v0 $v
+    }
+    return [lindex $values end]
+}
+
+# DLL LOCK POINT
+
+# Lock-point search on the forced control voltage: the voltage at which the
+# pump's net charge per cycle is zero, so the detector's and the pump's own
+# offsets count. Returns a dict with vctrl, the evaluations and the last
+# evaluation's measurements.
+proc tdc::dll_lock_search {preamble trim {start 0.45} {second {}} {limit 6} {tag lock}} {
+    variable lock_tolerance
+    variable last_evaluation
+    variable evaluation_count 0
+    set vdd [spicerun::setting vdd]
+    if {$second eq ""} {
+        set second [expr {$start > $vdd / 2 ? $start - 0.05 : $start + 0.05}]
+    }
+    set command [list tdc::lock_charge $preamble $trim $tag]
+    lassign [find_zero $command $start $second $lock_tolerance $limit 0.0 $vdd] vctrl evaluations
+    return [dict create vctrl $vctrl evaluations $evaluations last $last_evaluation]
+}
+
+proc tdc::lock_charge {preamble trim tag vctrl} {
+    variable last_evaluation
+    variable evaluation_count
+    set result [evaluate $preamble $trim $vctrl ${tag}_[incr evaluation_count]]
+    dict set result vctrl $vctrl
+    set last_evaluation $result
+    return [dict get $result charge]
+}
+
+# The control voltage at lock for a trim code, for benches that preset vctrl.
+proc tdc::dll_lock_point {preamble trim {start 0.45}} {
+    return [dict get [dll_lock_search $preamble $trim $start] vctrl]
+}
+
+# LINE X TRIM
+
+proc tdc::line_x_deck {preamble trim stop} {
+    variable ref_delay
+    variable lock_code
+    set text "line x\n$preamble[options]"
+    append text "Vdd vdd 0 {vdd}\n"
+    append text [clock_source ref ref $ref_delay]
+    append text [trim_sources $trim]
+    append text "Xbias vbiasn vbiasp vdd 0 bias\n"
+    append text "Xtrim trim4 trim3 trim2 trim1 trim0 vbiasn vbnx vbpx vdd 0 tdc_trim\n"
+    append text "Xdrive ref x_start vbnx vbpx vdd 0 tdc_buf\n"
+    append text "Xdrive0 x_start x0 vbnx vbpx vdd 0 tdc_buf\n"
+    for {set i 1} {$i <= 17} {incr i} {
+        set out [expr {$i == 17 ? "x_end" : "x$i"}]
+        append text "Xline$i x[expr {$i - 1}] $out vbnx vbpx vdd 0 tdc_buf\n"
+    }
+
+    # Taps carry the arbiters that fire at the lock code as real arbiters with
+    # Y held low, and the rest as dummies, because a firing arbiter loads its
+    # X input more than one that does not.
+    set firing [lrepeat 17 0]
+    foreach pair [arbiters] {
+        lassign $pair m i j
+        if {$m < $lock_code} { lset firing $i [expr {[lindex $firing $i] + 1}] }
+    }
+    lset firing 8 [expr {[lindex $firing 8] + 1}]
+    for {set i 0} {$i <= 16} {incr i} {
+        for {set k 0} {$k < [lindex $firing $i]} {incr k} {
+            append text "Xfire${i}_$k x$i 0 fire${i}_$k vdd 0 tdc_latch\n"
+        }
+        append text [dummy_fill x$i [expr {10 - [lindex $firing $i]}]]
+    }
+    append text ".tran 1p $stop\n"
+    append text ".control\nrun\nwrdata line_x.txt v(x0) v(x16)\n.endc\n.end\n"
+    return $text
+}
+
+# Dummies for count latch inputs on a tap.
+proc tdc::dummy_fill {tap count} {
+    set text ""
+    foreach size {8 4 2 1} {
+        if {$count >= $size} {
+            set cell [expr {$size == 1 ? "tdc_dummy" : "tdc_dummy$size"}]
+            append text "Xfill_${tap}_$size $tap vdd 0 $cell\n"
+            incr count -$size
+        }
+    }
+    return $text
+}
+
+# tau1 on rising edges for a trim code, line X alone with its tap loads.
+proc tdc::line_x_delay {preamble code} {
+    variable ref_delay
+    set stop [expr {$ref_delay + 0.8e-9}]
+    spicerun::run line_x_$code [line_x_deck $preamble $code $stop]
+    lassign [spicerun::read_table [file join [spicerun::setting dir] line_x.txt]] times x0 x16
+    set mid [expr {[spicerun::setting vdd] / 2.0}]
+    return [expr {([crossing $times $x16 $mid rise] - [crossing $times $x0 $mid rise]) / 16.0}]
+}
+
+# Trim code whose tau1 is nearest 9 steps.
+proc tdc::trim_search {preamble} {
+    variable step_target
+    return [search_code [list tdc::line_x_delay $preamble] [expr {9 * $step_target}] 31]
+}
+
+# ARBITER OFFSET
+
+# One arbiter fed by two line buffers on their own biases, each tap carrying
+# the other nine latch inputs and the next buffer. class is a for line X
+# against line Y, b for the tap-0 arbiter, where both inputs come from
+# buffers on the line Y bias.
+proc tdc::offset_deck {preamble trim vctrl class skew stop} {
+    variable ref_delay
+    set text "arbiter offset\n$preamble[options]"
+    append text "Vdd vdd 0 {vdd}\n"
+    append text [clock_source x x $ref_delay]
+    append text [clock_source y y [expr {$ref_delay + $skew}]]
+    append text [trim_sources $trim]
+    append text "Vforce vctrl 0 $vctrl\n"
+    append text "Xbias vbiasn vbiasp vdd 0 bias\n"
+    append text "Xtrim trim4 trim3 trim2 trim1 trim0 vbiasn vbnx vbpx vdd 0 tdc_trim\n"
+    append text "Xline_y_bias vctrl vbiasn vbny vbpy vdd 0 dll_vi\n"
+    set x_bias [expr {$class eq "a" ? "vbnx vbpx" : "vbny vbpy"}]
+    foreach side {x y} bias [list $x_bias "vbny vbpy"] {
+        append text "X${side}1 $side ${side}1 $bias vdd 0 tdc_buf\n"
+        append text "X${side}2 ${side}1 ${side}_tap $bias vdd 0 tdc_buf\n"
+        append text "X${side}3 ${side}_tap ${side}_next $bias vdd 0 tdc_buf\n"
+        append text "X${side}_fill8 ${side}_tap vdd 0 tdc_dummy8\nX${side}_fill1 ${side}_tap vdd 0 tdc_dummy\n"
+    }
+    append text "Xarbiter x_tap y_tap q vdd 0 tdc_latch\n"
+    append text "Nload_p q_flop q vdd vdd pmos_lvt nfin=1\nNload_n q_flop q 0 0 nmos_lvt nfin=1\nCwire_q q 0 {cwire}\n"
+    append text ".tran 1p $stop\n"
+    append text ".control\nrun\nwrdata offset.txt v(x_tap) v(y_tap) v(q)\n.endc\n.end\n"
+    return $text
+}
+
+# Returns {fired skew} for one source skew: whether the arbiter fired, and
+# the Y-minus-X skew measured at its inputs.
+proc tdc::offset_trial {preamble trim vctrl class skew} {
+    variable ref_delay
+    set stop [expr {$ref_delay + 1.0e-9}]
+    spicerun::run offset_$class [offset_deck $preamble $trim $vctrl $class $skew $stop]
+    lassign [spicerun::read_table [file join [spicerun::setting dir] offset.txt]] times x y q
+    set mid [expr {[spicerun::setting vdd] / 2.0}]
+    set measured [expr {[crossing $times $y $mid rise] - [crossing $times $x $mid rise]}]
+    return [list [expr {[lindex $q end] > $mid}] $measured]
+}
+
+# Input skew at which the arbiter balances, by bisection on the source skew.
+proc tdc::arbiter_offset {preamble trim vctrl class {span 6e-12} {resolution 0.02e-12}} {
+    lassign [offset_trial $preamble $trim $vctrl $class [expr {-$span}]] fired_low skew_low
+    lassign [offset_trial $preamble $trim $vctrl $class $span] fired_high skew_high
+    if {$fired_low || !$fired_high} { error "arbiter class $class does not change state within $span s" }
+    set low [expr {-$span}]
+    set high $span
+    while {$high - $low > $resolution} {
+        set middle [expr {($low + $high) / 2.0}]
+        lassign [offset_trial $preamble $trim $vctrl $class $middle] fired skew
+        if {$fired} {
+            set high $middle
+            set skew_high $skew
+        } else {
+            set low $middle
+            set skew_low $skew
+        }
+    }
+    return [expr {($skew_low + $skew_high) / 2.0}]
+}
+
+# One offset per arbiter: arbiter 0 compares X0 and Y0, both driven on the
+# line Y bias, and every other arbiter a line X tap with a line Y tap.
+proc tdc::arbiter_offsets {preamble trim vctrl} {
+    set line [arbiter_offset $preamble $trim $vctrl a]
+    set tap0 [arbiter_offset $preamble $trim $vctrl b]
+    return [concat [list $tap0] [lrepeat 83 $line]]
+}

@@ -1,0 +1,236 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib spicerun.tcl]
+source [file join $root benches lib tdc.tcl]
+set cases [file join $root tests cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Tap times of an ideal Vernier: X_i = i tau1, Y_j = j tau2, tau1 = 9 d, tau2 = 8 d.
+proc ideal_taps {step} {
+    set x {}
+    set y {}
+    for {set i 0} {$i <= 16} {incr i} { lappend x [expr {9 * $i * $step}] }
+    for {set j 0} {$j <= 9} {incr j} { lappend y [expr {8 * $j * $step}] }
+    return [list $x $y]
+}
+
+# ARBITER MAP
+
+test tdc-arbiters-map "84 arbiters at 9i - 8j = m inside the lines" -body {
+    set bad 0
+    foreach pair [tdc::arbiters] {
+        lassign $pair m i j
+        if {9 * $i - 8 * $j != $m || $i > 16 || $j > 8 || $i < 0 || $j < 0} { incr bad }
+    }
+    list [llength [tdc::arbiters]] $bad [lindex [tdc::arbiters] 83]
+} -result {84 0 {83 11 2}}
+
+# CROSSINGS
+# tdc_edges.txt is 0.7 V, rising from 0 at 100 ps to 0.7 V at 120 ps and falling
+# from 0.7 V at 300 ps to 0 at 340 ps.
+
+test tdc-crossing-rise "rising edge at mid-rail" -body {
+    lassign [spicerun::read_table [file join $cases tdc_edges.txt]] times wave
+    near [tdc::crossing $times $wave 0.35 rise] 110e-12 1e-16
+} -result 1
+
+test tdc-crossing-fall "falling edge, not the rising one" -body {
+    lassign [spicerun::read_table [file join $cases tdc_edges.txt]] times wave
+    near [tdc::crossing $times $wave 0.35 fall] 320e-12 1e-16
+} -result 1
+
+test tdc-crossing-after "a crossing before the start time is skipped" -body {
+    tdc::crossing {0 1 2 3 4} {0 1 0 1 0} 0.5 rise 1.5
+} -result 2.5
+
+test tdc-crossing-none "no crossing fails" -body {
+    tdc::crossing {0 1 2} {0 0.1 0.2} 0.35 rise
+} -returnCodes error -match glob -result "no rise crossing*"
+
+test tdc-crossing-direction "unknown direction fails" -body {
+    tdc::crossing {0 1 2} {0 1 0} 0.5 up
+} -returnCodes error -match glob -result "direction must be*"
+
+test tdc-crossing-lengths "unequal columns fail" -body {
+    tdc::crossing {0 1 2} {0 1} 0.5 rise
+} -returnCodes error -match glob -result "*differ in length"
+
+test tdc-edges-garbled "garbled waveform file fails" -body {
+    spicerun::read_table [file join $cases tdc_garbled.txt]
+} -returnCodes error -match glob -result "*7.0O0000e-01"
+
+test tdc-edges-missing "missing waveform file fails" -body {
+    spicerun::read_table [file join $cases tdc_absent.txt]
+} -returnCodes error -match glob -result "missing waveform file*"
+
+# CHARGE
+
+test tdc-integral-known "2 uA for 30 ps inside the window is 60 aC" -body {
+    set times {0 10e-12 10.001e-12 40e-12 40.001e-12 100e-12}
+    set current {0 0 2e-6 2e-6 0 0}
+    near [tdc::integral $times $current 0 100e-12] 60e-18 0.01e-18
+} -result 1
+
+test tdc-integral-sign "down current gives negative charge" -body {
+    expr {[tdc::integral {0 1 2 3} {0 -1 -1 0} 0 3] < 0}
+} -result 1
+
+test tdc-integral-clipped "window edges interpolate" -body {
+    tdc::integral {0 10} {1 1} 2 5
+} -result 3.0
+
+test tdc-integral-outside "window beyond the waveform fails" -body {
+    tdc::integral {0 1 2} {0 1 0} 0 3
+} -returnCodes error -match glob -result "*outside the waveform"
+
+# THRESHOLDS AND LINEARITY
+
+test tdc-thresholds-ideal "ideal taps give m steps" -body {
+    lassign [ideal_taps 2.75e-12] x y
+    set t [tdc::thresholds $x $y [lrepeat 84 0.0]]
+    list [near [lindex $t 0] 0 1e-18] [near [lindex $t 42] 115.5e-12 1e-18] \
+        [near [lindex $t 83] 228.25e-12 1e-18]
+} -result {1 1 1}
+
+test tdc-thresholds-offset "offsets add to each threshold" -body {
+    lassign [ideal_taps 2.75e-12] x y
+    set offsets [concat {1e-12} [lrepeat 83 0.5e-12]]
+    set t [tdc::thresholds $x $y $offsets]
+    list [near [lindex $t 0] 1e-12 1e-18] [near [lindex $t 1] 3.25e-12 1e-18]
+} -result {1 1}
+
+test tdc-thresholds-swapped "Y arriving later lowers the threshold" -body {
+    set x [lrepeat 17 0.0]
+    set y [lrepeat 10 0.0]
+    lset y 0 5e-12
+    near [lindex [tdc::thresholds $x $y [lrepeat 84 0.0]] 0] -5e-12 1e-18
+} -result 1
+
+test tdc-thresholds-short "missing taps fail" -body {
+    tdc::thresholds [lrepeat 16 0.0] [lrepeat 10 0.0] [lrepeat 84 0.0]
+} -returnCodes error -match glob -result "need 17 X tap times*"
+
+test tdc-thresholds-offsets "wrong offset count fails" -body {
+    lassign [ideal_taps 2.75e-12] x y
+    tdc::thresholds $x $y [lrepeat 83 0.0]
+} -returnCodes error -match glob -result "need 84 offsets*"
+
+test tdc-linearity-ideal "ideal line: step, range, no INL" -body {
+    set t {}
+    for {set m 0} {$m < 84} {incr m} { lappend t [expr {$m * 2.75e-12}] }
+    set r [tdc::linearity $t]
+    list [near [dict get $r step] 2.75e-12 1e-18] [near [dict get $r range] 228.25e-12 1e-17] \
+        [near [dict get $r inl] 0 1e-9]
+} -result {1 1 1}
+
+# A symmetric bow of 1 LSB, m (83 - m) / (83 * 83 / 4). The least-squares line
+# through it is flat at its mean (2/3 LSB for a continuous parabola, 0.6586 for
+# these 84 points), so the worst INL is at the ends.
+test tdc-linearity-bow "bow of 1 LSB gives the least-squares INL" -body {
+    set t {}
+    for {set m 0} {$m < 84} {incr m} {
+        lappend t [expr {($m + $m * (83 - $m) / (83.0 * 83.0 / 4)) * 1e-12}]
+    }
+    set r [tdc::linearity $t]
+    list [near [dict get $r inl] -0.6586 0.001] [expr {[dict get $r inl_code] in {0 83}}]
+} -result {1 1}
+
+test tdc-linearity-worst-late "a late spike wins over an early smaller one" -body {
+    set t {}
+    for {set m 0} {$m < 84} {incr m} { lappend t [expr {$m * 1.0}] }
+    lset t 10 [expr {10 + 0.3}]
+    lset t 60 [expr {60 - 0.5}]
+    set r [tdc::linearity $t]
+    list [dict get $r inl_code] [expr {[dict get $r inl] < -0.45}]
+} -result {60 1}
+
+test tdc-linearity-worst-early "an early spike wins over a later smaller one" -body {
+    set t {}
+    for {set m 0} {$m < 84} {incr m} { lappend t [expr {$m * 1.0}] }
+    lset t 10 [expr {10 + 0.5}]
+    lset t 60 [expr {60 - 0.3}]
+    set r [tdc::linearity $t]
+    list [dict get $r inl_code] [expr {[dict get $r inl] > 0.45}]
+} -result {10 1}
+
+test tdc-linearity-step-scale "INL is in steps, so doubling the step keeps it" -body {
+    set a {}; set b {}
+    for {set m 0} {$m < 84} {incr m} {
+        set bump [expr {$m == 40 ? 0.4 : 0.0}]
+        lappend a [expr {$m + $bump}]
+        lappend b [expr {2 * ($m + $bump)}]
+    }
+    near [dict get [tdc::linearity $a] inl] [dict get [tdc::linearity $b] inl] 1e-9
+} -result 1
+
+test tdc-linearity-garbled "non-numeric threshold fails" -body {
+    tdc::linearity {0 1 x 3}
+} -returnCodes error -match glob -result "threshold is not a number*"
+
+test tdc-linearity-falling "thresholds falling with the code fail" -body {
+    tdc::linearity {3 2 1 0}
+} -returnCodes error -match glob -result "*do not rise*"
+
+# RATIO ERROR
+
+test tdc-ratio-ideal "ideal taps have no ratio error" -body {
+    lassign [ideal_taps 2.75e-12] x y
+    near [tdc::ratio_error $x $y] 0 1e-18
+} -result 1
+
+test tdc-ratio-sign "slow line Y gives a negative error" -body {
+    lassign [ideal_taps 2.75e-12] x y
+    lset y 9 [expr {[lindex $y 9] + 1e-12}]
+    near [tdc::ratio_error $x $y] -1e-12 1e-18
+} -result 1
+
+test tdc-ratio-short "missing Y9 fails" -body {
+    lassign [ideal_taps 2.75e-12] x y
+    tdc::ratio_error $x [lrange $y 0 8]
+} -returnCodes error -match glob -result "need X0..X8 and Y0..Y9"
+
+# SEARCHES
+
+proc cubic {x} { expr {($x - 0.3) * (1 + 4 * ($x - 0.3) * ($x - 0.3))} }
+proc falling {code} { expr {40.0 - $code} }
+
+test tdc-zero-known "secant finds the zero of a cubic" -body {
+    lassign [tdc::find_zero cubic 0.7 0.6 1e-6 12] x evaluations
+    list [near $x 0.3 1e-5] [expr {[llength $evaluations] <= 12}]
+} -result {1 1}
+
+test tdc-zero-other-side "same zero from the other end" -body {
+    lassign [tdc::find_zero cubic 0.0 0.05 1e-6 12] x evaluations
+    near $x 0.3 1e-5
+} -result 1
+
+test tdc-zero-limit "too few evaluations fail" -body {
+    tdc::find_zero cubic 0.7 0.69 1e-9 3
+} -returnCodes error -match glob -result "no zero within 3*"
+
+test tdc-code-known "nearest code to a target" -body {
+    list [tdc::search_code falling 24.6 31] [tdc::search_code falling 24.4 31]
+} -result {{15 25.0} {16 24.0}}
+
+test tdc-code-ends "targets beyond the range give the end codes" -body {
+    list [lindex [tdc::search_code falling 50 31] 0] [lindex [tdc::search_code falling 1 31] 0]
+} -result {0 31}
+
+test tdc-code-rising "a value rising with the code fails" -body {
+    tdc::search_code {expr 1.0 +} 10 31
+} -returnCodes error -match glob -result "*does not fall*"
+
+test tdc-trim-range "trim code outside 0 to 31 fails" -body {
+    tdc::trim_sources 32
+} -returnCodes error -match glob -result "trim code must be*"
+
+test tdc-trim-bits "code 19 sets trim4, trim1 and trim0" -body {
+    regexp -all {\{vdd\}} [tdc::trim_sources 19]
+} -result 3
+
+cleanupTests

@@ -1,0 +1,38 @@
+pin in upb
+pin in dn
+pin in en
+pin io vctrl
+pin in vbiasn
+pin io vdd
+pin io vss
+
+note "Charge pump and loop capacitor. vctrl high is the fast end of line Y, and en low holds it there."
+note "The up sources copy the down current through a replica, so the two match at lock."
+
+# REPLICA
+nmos N1 {up_bias vbiasn vss vss} 4 "same as each down source"
+nmos N2 {up_bias vbiasn vss vss} 4
+nmos N3 {up_bias vbiasn vss vss} 4
+nmos N4 {up_bias vbiasn vss vss} 4
+pmos N5 {up_bias up_bias vdd vdd} 4 "same as each up source"
+pmos N6 {up_bias up_bias vdd vdd} 4
+pmos N7 {up_bias up_bias vdd vdd} 4
+pmos N8 {up_bias up_bias vdd vdd} 4
+
+# UP SOURCE
+pmos N9 {up_source up_bias vdd vdd} 4 "four parallel sources, about 2 uA each"
+pmos N10 {up_source up_bias vdd vdd} 4
+pmos N11 {up_source up_bias vdd vdd} 4
+pmos N12 {up_source up_bias vdd vdd} 4
+pmos N13 {vctrl upb up_source vdd} 4 "switch"
+
+# DOWN SOURCE
+nmos N14 {vctrl dn down_source vss} 4 "switch"
+nmos N15 {down_source vbiasn vss vss} 4 "four parallel sources, about 2 uA each"
+nmos N16 {down_source vbiasn vss vss} 4
+nmos N17 {down_source vbiasn vss vss} 4
+nmos N18 {down_source vbiasn vss vss} 4
+
+# RESET AND LOOP CAPACITOR
+pmos N19 {vctrl en vdd vdd} 2 "pulls vctrl to the fast end while en is low"
+cap C1 {vctrl vss} {cscale*100f} "loop gain near 0.1 a cycle"
