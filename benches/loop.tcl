@@ -11,8 +11,16 @@ set trim 16
 set cycles 40
 set lock_code 42
 
+# The whole loop takes over 30 minutes a corner, so at ss and ff the two
+# shorter runs that the specification allows stand in its place, and those
+# are not built yet.
+if {[spicerun::setting corner] ne "tt"} {
+    puts stderr "loop: the whole-loop run is made at tt only; the two runs that stand in for it at [spicerun::setting corner] are not built yet"
+    exit 1
+}
+
 set dir [spicerun::folder]
-set kadra::includes [spicerun::preamble divider tdc kadra_analog]
+set kadra::includes "[spicerun::preamble divider tdc kadra_analog].option rshunt=1e9\n"
 set kadra::ring_node $kadra::transistor_ring_node
 
 # PRESET CODES
@@ -22,18 +30,24 @@ lassign [kadra::band_search $target_ghz $modulus] band fine
 spicerun::figure preset_band $band
 spicerun::figure preset_fine $fine
 
-# DLL LOCK POINT
+# PRESET VOLTAGES
 set vctrl [tdc::dll_lock_point [spicerun::preamble tdc] $trim]
 spicerun::figure preset_vctrl_v [format %.4f $vctrl]
+set initial "v(Xana.vctrl)=$vctrl [kadra::bias_point $vctrl $trim]"
 
 # REFERENCE PHASE
-set div_edges [kadra::divider_edges $band $fine $modulus 8e-9]
-set tref0 [kadra::first_ref_edge $div_edges $lock_code 30e-12 3e-9]
+set vvp [cosim::build $dir [list BAND_RESET $band FINE_RESET $fine DIVN_RESET $modulus TRIM_RESET $trim]]
+lassign [kadra::place_reference $vvp $initial $lock_code 30e-12] tref0 lock_lag probe_code
+spicerun::figure probe_code [format %.1f $probe_code]
+spicerun::figure lock_lag_ps [format %.2f [expr {$lock_lag * 1e12}]]
 
 # WHOLE LOOP
-set vvp [cosim::build $dir [list BAND_RESET $band FINE_RESET $fine DIVN_RESET $modulus TRIM_RESET $trim]]
+# REF starts two cycles early with the logic in reset, so the filter's first
+# capture sees a TDC whose latches and reset have cycled.
+set tstart [expr {$tref0 - 2 * $kadra::ref_period}]
 set tstop [expr {$tref0 + $cycles * $kadra::ref_period}]
-set log [spicerun::run loop [kadra::loop_deck $vvp $tref0 $tstop "v(Xana.Xtdc.vctrl)=$vctrl"]]
+set log [spicerun::run loop [kadra::loop_deck $vvp $tstart [expr {$tref0 - 0.5e-9}] $tstop $initial]]
 
-kadra::loop_figures [file join $dir loop.txt] $cycles $lock_code
+kadra::loop_figures [file join $dir loop.txt] $cycles $lock_code 2
 kadra::run_statistics $log
+spicerun::figure loop_devices [kadra::device_count [kadra::netlist_files $kadra::includes] kadra_analog]

@@ -4,7 +4,7 @@ source [file join $here lib tdc.tcl]
 
 set preamble [spicerun::preamble tdc]
 set vdd [spicerun::setting vdd]
-set rail_evaluations 8
+set rail_evaluations 9
 
 # LINE X TRIM
 lassign [tdc::trim_search $preamble] trim tau1
@@ -14,8 +14,8 @@ spicerun::figure tau1_ps [format %.3f [expr {$tau1 * 1e12}]]
 # DLL LOCK FROM EACH RAIL
 # The DLL resets to the fast end, so the search from that rail gives the lock
 # point. The search from the slow rail must reach the same one.
-set fast [tdc::dll_lock_search $preamble $trim $vdd [expr {$vdd - 0.1}] $rail_evaluations fast]
-set slow [tdc::dll_lock_search $preamble $trim 0.0 0.1 $rail_evaluations slow]
+set fast [tdc::dll_lock_search $preamble $trim $vdd [expr {$vdd - 0.2}] $rail_evaluations fast]
+set slow [tdc::dll_lock_search $preamble $trim 0.0 0.3 $rail_evaluations slow]
 set lock [dict get $fast last]
 set vctrl [dict get $fast vctrl]
 spicerun::figure vctrl_lock_v [format %.4f $vctrl]
@@ -36,6 +36,8 @@ spicerun::figure step_ps [format %.4f [expr {$step * 1e12}]]
 spicerun::figure range_ps [format %.2f [expr {[dict get $linearity range] * 1e12}]]
 spicerun::figure inl_nominal_lsb [format %.4f [expr {abs([dict get $linearity inl])}]]
 spicerun::figure inl_worst_code [dict get $linearity inl_code]
+spicerun::figure power_tdc_uw [format %.1f [expr {[dict get $lock power] * 1e6}]]
+spicerun::figure power_bias_uw [format %.2f [expr {[dict get $lock bias_power] * 1e6}]]
 spicerun::figure ratio_error_ps [format %.4f [expr {[tdc::ratio_error $rise_x $rise_y] * 1e12}]]
 
 # The gap compares 9 tau2 at the two lock points, in steps.

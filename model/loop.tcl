@@ -64,7 +64,7 @@ foreach block $blocks {
         append includes ".include [file join $root model ${block}_behav.spice]\n"
     }
 }
-append includes ".include [file join $root build netlist kadra_analog.spice]\n"
+append includes ".include [file join $root build netlist kadra_analog.spice]\n.option rshunt=1e9\n"
 set kadra::includes $includes
 if {"dco" in $transistors} {
     set kadra::ring_node $kadra::transistor_ring_node
@@ -82,17 +82,13 @@ if {"dco" in $transistors} {
 spicerun::figure preset_band $band
 spicerun::figure preset_fine $fine
 
-# REFERENCE PHASE
-set div_edges [kadra::divider_edges $band $fine $modulus 8e-9]
-set tref0 [kadra::first_ref_edge $div_edges $lock_code 30e-12 3e-9]
-
 # DLL LOCK POINT
 set initial ""
 if {"tdc" in $transistors} {
     source [file join $root benches lib tdc.tcl]
     set vctrl [tdc::dll_lock_point $includes 16]
     spicerun::figure preset_vctrl_v [format %.4f $vctrl]
-    set initial "v(Xana.Xtdc.vctrl)=$vctrl"
+    set initial "v(Xana.vctrl)=$vctrl [kadra::bias_point $vctrl 16]"
 }
 
 # WHOLE LOOP
@@ -101,8 +97,14 @@ if {"tdc" ni $transistors} {
     set kadra::max_step 0.5p
 }
 set vvp [build_logic $dir $transistors [list BAND_RESET $band FINE_RESET $fine DIVN_RESET $modulus TRIM_RESET 16]]
-set tstop [expr {$tref0 + $cycles * $kadra::ref_period}]
-set log [spicerun::run loop [kadra::loop_deck $vvp $tref0 $tstop $initial]]
 
-kadra::loop_figures [file join $dir loop.txt] $cycles $lock_code
+# REFERENCE PHASE
+lassign [kadra::place_reference $vvp $initial $lock_code 30e-12] tref0 lock_lag probe_code
+spicerun::figure lock_lag_ps [format %.2f [expr {$lock_lag * 1e12}]]
+
+set tstart [expr {$tref0 - 2 * $kadra::ref_period}]
+set tstop [expr {$tref0 + $cycles * $kadra::ref_period}]
+set log [spicerun::run loop [kadra::loop_deck $vvp $tstart [expr {$tref0 - 0.5e-9}] $tstop $initial]]
+
+kadra::loop_figures [file join $dir loop.txt] $cycles $lock_code 2
 kadra::run_statistics $log

@@ -25,7 +25,7 @@ Xtdc ref div_clk dll_en trim4 trim3 trim2 trim1 trim0
 + q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55
 + q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66 q67 q68 q69
 + q70 q71 q72 q73 q74 q75 q76 q77 q78 q79 q80 q81 q82 q83
-+ vctrl vdd vss vbiasn vbiasp tdc
++ vctrl vdd vss vbiasn tdc
 
 * OUTPUT
 Xmux dco_out ref bypass mux_out mux_state vdd vss clkmux

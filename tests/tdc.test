@@ -88,6 +88,14 @@ test tdc-integral-outside "window beyond the waveform fails" -body {
     tdc::integral {0 1 2} {0 1 0} 0 3
 } -returnCodes error -match glob -result "*outside the waveform"
 
+test tdc-power-known "10 uA drawn for a full period at 0.7 V is 7 uW" -body {
+    near [tdc::cycle_power {0 1e-9 2.5e-9} {-10e-6 -10e-6 -10e-6} 0.7] 7e-6 1e-12
+} -result 1
+
+test tdc-power-short "a run short of a period counts its final current" -body {
+    near [tdc::cycle_power {0 1e-9 2e-9} {-20e-6 -20e-6 -10e-6} 0.7] [expr {0.7 * (20e-6 * 1e-9 + 15e-6 * 1e-9 + 10e-6 * 0.5e-9) / 2.5e-9}] 1e-12
+} -result 1
+
 # THRESHOLDS AND LINEARITY
 
 test tdc-thresholds-ideal "ideal taps give m steps" -body {
@@ -212,6 +220,22 @@ test tdc-zero-other-side "same zero from the other end" -body {
 test tdc-zero-limit "too few evaluations fail" -body {
     tdc::find_zero cubic 0.7 0.69 1e-9 3
 } -returnCodes error -match glob -result "no zero within 3*"
+
+test tdc-speed-sign "a fast line Y with down charge reads positive" -body {
+    list [expr {[tdc::speed_error 150e-12 -400e-18 8e-6] > 0}] [expr {[tdc::speed_error 250e-12 400e-18 8e-6] < 0}]
+} -result {1 1}
+
+test tdc-speed-zero "no charge, no error" -body {
+    tdc::speed_error 198e-12 0.0 8e-6
+} -result 0.0
+
+test tdc-speed-known "100 ps short of 200 ps" -body {
+    near [tdc::speed_error 100e-12 -800e-18 8e-6] [expr {1 / 100e-12 - 1 / 200e-12}] 1
+} -result 1
+
+test tdc-speed-impossible "a charge beyond any delay fails" -body {
+    tdc::speed_error 100e-12 1e-15 8e-6
+} -returnCodes error -match glob -result "no line Y delay*"
 
 test tdc-code-known "nearest code to a target" -body {
     list [tdc::search_code falling 24.6 31] [tdc::search_code falling 24.4 31]

@@ -112,12 +112,48 @@ proc kadra::band_search {target modulus} {
     return [list $band $fine]
 }
 
-# Rising DIV edges of the free-running oscillator and divider.
-proc kadra::divider_edges {band fine modulus tstop} {
-    set deck [oscillator_deck "Divider phase" $band $fine $modulus $tstop v(div_clk)]
-    spicerun::run osc $deck
-    lassign [spicerun::read_table [file join [spicerun::setting dir] osc.txt]] time wave
-    return [loopmeasure::crossings $time $wave [expr {[spicerun::setting vdd] / 2.0}] rise]
+# Places the first REF edge that the filter acts on. A first run with REF
+# held low gives the free-running DIV edges; until REF moves, the loop runs
+# exactly as it will in the main run. A second run lets the TDC convert two
+# cycles at a known lag with the logic held in reset, which gives the lag of
+# the lock code in this loop. Returns the time of that REF edge, with the
+# REF start two cycles earlier, so that the TDC and its latches are cycling
+# when the filter starts.
+proc kadra::place_reference {vvp initial lock_code error} {
+    variable step_ps
+    variable ref_period
+    set dir [spicerun::setting dir]
+    set half [expr {[spicerun::setting vdd] / 2.0}]
+
+    # FREE-RUNNING DIV
+    spicerun::run free [loop_deck $vvp 1 1 4.5e-9 $initial free]
+    lassign [spicerun::read_table [file join $dir free.txt]] time vref vdiv
+    set edges [loopmeasure::crossings $time $vdiv $half rise]
+    if {![llength $edges]} { error "no DIV edge in the first 4.5 ns" }
+    set last [lindex $edges end]
+
+    # TWO CONVERSIONS NEAR THE LOCK POINT
+    set nominal [expr {$lock_code * $step_ps * 1e-12 + 15e-12}]
+    set first [expr {$last + $ref_period - $nominal}]
+    set second [expr {$first + $ref_period}]
+    set stop [expr {$second + 0.5 * $ref_period + 0.1e-9}]
+    spicerun::run probe [loop_deck $vvp $first 1 $stop $initial probe]
+    lassign [spicerun::read_table [file join $dir probe.txt]] time vref vdiv code
+    set ref_edges [loopmeasure::crossings $time $vref $half rise]
+    set div_edges [loopmeasure::crossings $time $vdiv $half rise]
+    if {[llength $ref_edges] < 2} { error "the probe run has [llength $ref_edges] REF edges" }
+    lassign [lindex [loopmeasure::phase_errors [lrange $ref_edges 1 1] $div_edges 0.5e-9 1.5e-9] 0] tref lag
+    set count [loopmeasure::sample $time $code [expr {$tref + 0.5 * $ref_period - 50e-12}]]
+    if {$count < 4 || $count > 80} { error "the probe conversion read code $count at a lag of $lag s" }
+    set lock_lag [expr {$lag + ($lock_code - $count) * $step_ps * 1e-12}]
+
+    # MAIN RUN TIMING
+    set late_edges [lmap t $div_edges { if {$t <= $tref} continue; set t }]
+    if {![llength $late_edges]} { error "no DIV edge after the probe conversion" }
+    set period [expr {[lindex $late_edges 0] - [lindex $div_edges end-1]}]
+    if {abs($period - $ref_period) > 0.05 * $ref_period} { error "DIV period $period s is far from the reference period" }
+    set target [expr {[lindex $late_edges 0] + 2 * $period}]
+    return [list [expr {$target - $lock_lag - $error}] $lock_lag $count]
 }
 
 proc kadra::ring_start {instance} {
@@ -139,7 +175,7 @@ proc kadra::range {count} {
 
 # The whole macro with the logic co-simulated, REF from a source with 20 ps
 # edges behind the logic's source resistance, and every output loaded.
-proc kadra::loop_deck {vvp tref0 tstop initial} {
+proc kadra::loop_deck {vvp tref0 release tstop initial {name loop}} {
     variable includes
     variable max_step
     variable source_ohms
@@ -154,7 +190,9 @@ proc kadra::loop_deck {vvp tref0 tstop initial} {
     set delay [format %.4e [expr {$tref0 - 10e-12}]]
     append text "Vref ref_drive 0 pulse(0 {vdd} $delay 20p 20p 1.23n 2.5n)\n"
     append text "Rref ref_drive ref $source_ohms\n"
-    append text "Vreset rst_n 0 pwl(0 0 0.5n 0 0.51n {vdd})\n"
+    set hold [format %.4e $release]
+    set rise [format %.4e [expr {$release + 10e-12}]]
+    append text "Vreset rst_n 0 pwl(0 0 $hold 0 $rise {vdd})\n"
 
     # LOGIC
     append text [cosim::netlist $vvp]
@@ -173,7 +211,7 @@ proc kadra::loop_deck {vvp tref0 tstop initial} {
     append text ".option method=trap\n"
     append text ".tran 1p $tstop 0 [step] uic\n"
     append text ".control\nsave $probes\nrun\nrusage everything\n"
-    append text "wrdata [file join $dir loop.txt] $probes\n"
+    append text "wrdata [file join $dir $name.txt] $probes\n"
     append text ".endc\n.end\n"
     return $text
 }
@@ -193,14 +231,14 @@ proc kadra::run_statistics {log} {
 
 # Lock time, settled point and supply power from the whole-loop waveforms
 # (time, REF, DIV at the TDC inputs, TDC code, fine code, supply current).
-proc kadra::loop_figures {path cycles lock_code} {
+proc kadra::loop_figures {path cycles lock_code skip} {
     variable step_ps
     variable ref_period
     set vdd [spicerun::setting vdd]
     lassign [spicerun::read_table $path] time vref vdiv code finecode idd
 
     set half [expr {$vdd / 2.0}]
-    set ref_edges [lrange [loopmeasure::crossings $time $vref $half rise] 0 [expr {$cycles - 1}]]
+    set ref_edges [lrange [loopmeasure::crossings $time $vref $half rise] $skip [expr {$skip + $cycles - 1}]]
     if {[llength $ref_edges] < $cycles} { error "only [llength $ref_edges] REF edges in the run" }
     set div_edges [loopmeasure::crossings $time $vdiv $half rise]
     set pairs [loopmeasure::phase_errors $ref_edges $div_edges 0.5e-9 1.5e-9]
@@ -226,17 +264,6 @@ proc kadra::loop_figures {path cycles lock_code} {
     spicerun::figure power_mw [format %.3f [expr {-$current * $vdd * 1e3}]]
 }
 
-# First REF edge that puts DIV the given error behind the lock point, no
-# earlier than EARLIEST so that the oscillator and divider have started.
-proc kadra::first_ref_edge {div_edges lock_code error earliest} {
-    variable step_ps
-    set lock_delay [expr {$lock_code * $step_ps * 1e-12}]
-    foreach edge $div_edges {
-        set candidate [expr {$edge - $lock_delay - $error}]
-        if {$candidate >= $earliest} { return $candidate }
-    }
-    error "no DIV edge late enough to place the first REF edge"
-}
 
 # Largest time step at the run's corner. Nodes behind the 2 kOhm source
 # resistance stopped ngspice at ff with steps above about 1 ps.
@@ -246,4 +273,96 @@ proc kadra::step {} {
     set corner [spicerun::setting corner]
     if {![dict exists $max_step $corner]} { return 1p }
     return [dict get $max_step $corner]
+}
+
+# Transistors in one instance of TOP, counted through the subcircuits of the
+# netlist files.
+proc kadra::device_count {files top} {
+    set body [dict create]
+    set current ""
+    foreach path $files {
+        regsub -all {\n\s*\+} [spicerun::read_file $path] " " text
+        foreach line [split $text \n] {
+            set line [string trim $line]
+            set lower [string tolower $line]
+            if {[regexp {^\.subckt\s+(\S+)} $lower -> name]} {
+                set current $name
+                dict set body $current {}
+            } elseif {[string match .ends* $lower]} {
+                set current ""
+            } elseif {$current ne "" && [regexp {^([nx])\S*\s} $lower -> letter]} {
+                if {$letter eq "n"} {
+                    dict lappend body $current n
+                } else {
+                    set tokens [regexp -all -inline {\S+} $lower]
+                    set cell ""
+                    foreach token [lrange $tokens 1 end] {
+                        if {[string first = $token] >= 0} break
+                        set cell $token
+                    }
+                    dict lappend body $current "x $cell"
+                }
+            }
+        }
+    }
+    return [count_in $body [string tolower $top]]
+}
+
+proc kadra::count_in {body cell} {
+    if {![dict exists $body $cell]} { error "no subcircuit $cell in the netlist" }
+    set total 0
+    foreach entry [dict get $body $cell] {
+        if {$entry eq "n"} {
+            incr total
+        } else {
+            incr total [count_in $body [lindex $entry 1]]
+        }
+    }
+    return $total
+}
+
+# Netlist files behind the bench's include lines, one level of .include deep.
+proc kadra::netlist_files {includes} {
+    set files {}
+    foreach line [split $includes \n] {
+        if {![regexp {^\.include\s+"?([^"\s]+)"?} $line -> path]} continue
+        if {$path eq [spicerun::setting header]} continue
+        set inner [regexp -all -inline -line {^\.include\s+"?([^"\s]+)"?} [spicerun::read_file $path]]
+        if {[llength $inner]} {
+            foreach {whole file} $inner { lappend files $file }
+        } else {
+            lappend files $path
+        }
+    }
+    return $files
+}
+
+# Mirror outputs of the bias block, the trim DAC, the line Y bias and the
+# pump replica carry large decoupling capacitors and start slowly from zero,
+# so the whole loop starts them at their operating point.
+proc kadra::bias_point {vctrl trim} {
+    set text "Bias point\n[spicerun::preamble]"
+    append text "Vdd vdd 0 {vdd}\n"
+    append text [code_sources [bits trim 5 $trim]]
+    append text "Vctrl vctrl 0 $vctrl\n"
+    append text "Vup upb 0 {vdd}\nVdown dn 0 0\nVen en 0 {vdd}\n"
+    append text "Xbias vbiasn vbiasp vdd 0 bias\n"
+    append text "Xline_x_bias [names trim 5] vbiasn vbnx vbpx vdd 0 tdc_trim\n"
+    append text "Xline_y_bias vctrl vbiasn vbny vbpy vdd 0 dll_vi\n"
+    append text "Xpump upb dn en vctrl vbiasn vdd 0 dll_cp\n"
+    append text ".option rshunt=1e9\n"
+    append text ".control\nop\nprint v(vbiasn) v(vbiasp) v(vbnx) v(vbpx) v(vbny) v(vbpy) v(xpump.up_bias)\n.endc\n.end\n"
+    set log [spicerun::run bias $text]
+    set targets {
+        vbiasn Xana.vbiasn vbiasp Xana.vbiasp vbnx Xana.Xtdc.vbnx vbpx Xana.Xtdc.vbpx
+        vbny Xana.Xtdc.vbny vbpy Xana.Xtdc.vbpy xpump.up_bias Xana.Xtdc.Xpump.up_bias
+    }
+    set result {}
+    foreach {node target} $targets {
+        if {![regexp -line "^v\\([string map {. \.} $node]\\) = (\\S+)" $log -> value]} {
+            error "no operating point for $node"
+        }
+        lappend result "v($target)=$value"
+    }
+    return [join $result]
 }

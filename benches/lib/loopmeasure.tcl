@@ -31,7 +31,7 @@ proc loopmeasure::crossings {times values level direction} {
 # falls between EARLY before and LATE after it. Returns {tref error} pairs.
 proc loopmeasure::phase_errors {ref_edges div_edges early late} {
     if {![llength $ref_edges]} { error "no REF edges" }
-    if {$early + $late >= [lindex $ref_edges 1] - [lindex $ref_edges 0]} {
+    if {[llength $ref_edges] > 1 && $early + $late >= [lindex $ref_edges 1] - [lindex $ref_edges 0]} {
         error "search window is not shorter than a reference period"
     }
     set pairs {}

@@ -56,6 +56,7 @@ proc spicerun::run {name deck} {
     foreach bad {
         "simulation(s) aborted" "Timestep too small" "doAnalyses: TRAN"
         "Error:" "ERROR:" "error on line" "Fatal error" "fatal error" "Too many iterations"
+        "on non-existent node"
     } {
         if {[string first $bad $text] >= 0} { error "ngspice reported '$bad' in $name.log" }
     }

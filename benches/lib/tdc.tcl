@@ -6,6 +6,7 @@ namespace eval tdc {
     variable source_resistance 2k
     variable step_target 2.75e-12
     variable lock_code 42
+    variable pump_current 8e-6         ;# nominal, sets only the search's path
     variable lock_tolerance 1e-4       ;# V, about 0.1 ps of 9 tau2
 }
 
@@ -148,7 +149,7 @@ proc tdc::find_zero {command x0 x1 tolerance limit {low -inf} {high inf}} {
     set evaluations [list [list $x0 $f0] [list $x1 $f1]]
     set bracket {}
     if {$f0 * $f1 <= 0} { set bracket [list $x0 $f0 $x1 $f1] }
-    while {[llength $evaluations] < $limit} {
+    while 1 {
         if {$f1 == $f0} { error "flat function at $x0 and $x1" }
         set x2 [expr {$x1 - $f1 * ($x1 - $x0) / ($f1 - $f0)}]
         if {[llength $bracket]} {
@@ -162,6 +163,9 @@ proc tdc::find_zero {command x0 x1 tolerance limit {low -inf} {high inf}} {
         set x2 [expr {min(max($x2, $low), $high)}]
         if {abs($x2 - $x1) < $tolerance} {
             return [list $x2 $evaluations]
+        }
+        if {[llength $evaluations] >= $limit} {
+            error "no zero within $limit evaluations: $evaluations"
         }
         set f2 [{*}$command $x2]
         lappend evaluations [list $x2 $f2]
@@ -177,11 +181,7 @@ proc tdc::find_zero {command x0 x1 tolerance limit {low -inf} {high inf}} {
         }
         set x0 $x1; set f0 $f1
         set x1 $x2; set f1 $f2
-        if {abs($x1 - $x0) < $tolerance} {
-            return [list $x1 $evaluations]
-        }
     }
-    error "no zero within $limit evaluations: $evaluations"
 }
 
 # Largest code in 0..top whose value from the command is at least target, for
@@ -227,10 +227,11 @@ proc tdc::clock_source {name node delay} {
     return "V$name ${node}_source 0 pulse(0 {vdd} $delay $edge $edge $high $ref_period)\nR$name ${node}_source $node $source_resistance\n"
 }
 
-# Analysis options. rshunt keeps the operating point solvable at the cold
-# corner, where nodes between two off devices have almost no leakage.
+# Analysis options. rshunt (1 GOhm from every node to ground) keeps the
+# operating point solvable at the cold corner, where nodes between two off
+# devices have almost no leakage. 1e10 still failed there on the whole TDC.
 proc tdc::options {} {
-    return ".option method=trap rshunt=1e10\n"
+    return ".option method=trap rshunt=1e9\n"
 }
 
 proc tdc::q_list {} {
@@ -252,11 +253,12 @@ proc tdc::conversion_deck {preamble trim vctrl stop} {
     append text [trim_sources $trim]
     append text "Vdll_en dll_en 0 {vdd}\n"
     append text "Vforce vctrl 0 $vctrl\n"
-    append text "Xbias vbiasn vbiasp vdd 0 bias\n"
+    append text "Vdd_bias vdd_bias 0 {vdd}\nVdd_load vdd_load 0 {vdd}\n"
+    append text "Xbias vbiasn vbiasp vdd_bias 0 bias\n"
     set ports "ref div dll_en trim4 trim3 trim2 trim1 trim0 [join [q_list]] vctrl vdd 0 vbiasn"
     append text "Xtdc $ports tdc\n"
     foreach q [q_list] {
-        append text "Nload_p_$q ${q}_flop $q vdd vdd pmos_lvt nfin=1\n"
+        append text "Nload_p_$q ${q}_flop $q vdd_load vdd_load pmos_lvt nfin=1\n"
         append text "Nload_n_$q ${q}_flop $q 0 0 nmos_lvt nfin=1\n"
         append text "Cwire_$q $q 0 {cwire}\n"
     }
@@ -266,6 +268,7 @@ proc tdc::conversion_deck {preamble trim vctrl stop} {
     for {set i 0} {$i <= 16} {incr i} { lappend vectors v(xtdc.x$i) }
     for {set j 0} {$j <= 9} {incr j} { lappend vectors v(xtdc.y$j) }
     foreach q [q_list] { lappend vectors v($q) }
+    lappend vectors i(Vdd) i(Vdd_bias)
     append text ".control\nrun\nwrdata conversion.txt [join $vectors]\n.endc\n.end\n"
     return $text
 }
@@ -328,6 +331,9 @@ proc tdc::read_conversion {table} {
         lappend code [expr {[sample $times $wave $ref_fall] > $mid}]
         incr column
     }
+    lassign [lrange $table $column end] supply bias_supply
+    set power [cycle_power $times $supply $vdd]
+    set bias_power [cycle_power $times $bias_supply $vdd]
 
     # Net charge into vctrl from before the first falling tap to the end.
     set start [expr {[lindex $fall_x 0] - 50e-12}]
@@ -336,7 +342,19 @@ proc tdc::read_conversion {table} {
     set late [expr {max([lindex $fall_x 8], [lindex $fall_y 9]) > $stop - 60e-12}]
     return [dict create charge $charge rise_x $rise_x rise_y $rise_y \
         fall_x $fall_x fall_y $fall_y code $code lag [expr {$div_rise - $ref_rise}] \
+        power $power bias_power $bias_power \
         settled [expr {!$busy && !$late}]]
+}
+
+# Mean power over one reference period from t = 0 for a source current, the
+# simulation being shorter than a period only by quiet time after the last
+# edge, which is counted at the final current.
+proc tdc::cycle_power {times current vdd} {
+    variable ref_period
+    set end [expr {min([lindex $times end], $ref_period)}]
+    set charge [integral $times $current [lindex $times 0] $end]
+    set charge [expr {$charge + [sample $times $current $end] * ($ref_period - $end)}]
+    return [expr {-$vdd * $charge / $ref_period}]
 }
 
 proc tdc::sample {times values at} {
@@ -356,34 +374,50 @@ proc tdc::sample {times values at} {
 
 # DLL LOCK POINT
 
-# Lock-point search on the forced control voltage: the voltage at which the
+# Lock-point search on the forced control voltage. The lock point is where the
 # pump's net charge per cycle is zero, so the detector's and the pump's own
-# offsets count. Returns a dict with vctrl, the evaluations and the last
+# offsets count. The search runs on the speed of line Y against the speed that
+# would zero the charge, 1/D - 1/(D - Q/I), with D = 9 tau2 on falling edges
+# and I the nominal pump current, because that is nearly linear in vctrl while
+# the charge itself is not. It is zero exactly where the charge is.
+# Returns a dict with vctrl, the evaluations {vctrl charge} and the last
 # evaluation's measurements.
-proc tdc::dll_lock_search {preamble trim {start 0.45} {second {}} {limit 6} {tag lock}} {
+proc tdc::dll_lock_search {preamble trim {start 0.40} {second {}} {limit 6} {tag lock}} {
     variable lock_tolerance
     variable last_evaluation
     variable evaluation_count 0
+    variable charges {}
     set vdd [spicerun::setting vdd]
-    if {$second eq ""} {
-        set second [expr {$start > $vdd / 2 ? $start - 0.05 : $start + 0.05}]
-    }
-    set command [list tdc::lock_charge $preamble $trim $tag]
-    lassign [find_zero $command $start $second $lock_tolerance $limit 0.0 $vdd] vctrl evaluations
-    return [dict create vctrl $vctrl evaluations $evaluations last $last_evaluation]
+    if {$second eq ""} { set second [expr {$start + 0.01}] }
+    set command [list tdc::lock_error $preamble $trim $tag]
+    lassign [find_zero $command $start $second $lock_tolerance $limit 0.0 $vdd] vctrl
+    return [dict create vctrl $vctrl evaluations $charges last $last_evaluation]
 }
 
-proc tdc::lock_charge {preamble trim tag vctrl} {
+proc tdc::lock_error {preamble trim tag vctrl} {
     variable last_evaluation
     variable evaluation_count
+    variable charges
+    variable pump_current
     set result [evaluate $preamble $trim $vctrl ${tag}_[incr evaluation_count]]
     dict set result vctrl $vctrl
     set last_evaluation $result
-    return [dict get $result charge]
+    set charge [dict get $result charge]
+    lappend charges [list $vctrl $charge]
+    set fall_y [dict get $result fall_y]
+    return [speed_error [expr {[lindex $fall_y 9] - [lindex $fall_y 0]}] $charge $pump_current]
+}
+
+# 1/D - 1/(D - Q/I): positive while line Y is faster than the speed that would
+# zero the charge Q. Fails where that speed is not a delay.
+proc tdc::speed_error {delay charge current} {
+    set target [expr {$delay - $charge / $current}]
+    if {$delay <= 0 || $target <= 0} { error "no line Y delay matches a charge of $charge C" }
+    return [expr {1.0 / $delay - 1.0 / $target}]
 }
 
 # The control voltage at lock for a trim code, for benches that preset vctrl.
-proc tdc::dll_lock_point {preamble trim {start 0.45}} {
+proc tdc::dll_lock_point {preamble trim {start 0.40}} {
     return [dict get [dll_lock_search $preamble $trim $start] vctrl]
 }
 
@@ -419,7 +453,9 @@ proc tdc::line_x_deck {preamble trim stop} {
             append text "Xfire${i}_$k x$i 0 fire${i}_$k vdd 0 tdc_latch\n"
         }
         append text [dummy_fill x$i [expr {10 - [lindex $firing $i]}]]
+        append text "Cwire_x$i x$i 0 {cwire}\n"
     }
+    append text "Cwire_start x_start 0 {cwire}\nCwire_end x_end 0 {cwire}\n"
     append text ".tran 1p $stop\n"
     append text ".control\nrun\nwrdata line_x.txt v(x0) v(x16)\n.endc\n.end\n"
     return $text
@@ -477,6 +513,7 @@ proc tdc::offset_deck {preamble trim vctrl class skew stop} {
         append text "X${side}2 ${side}1 ${side}_tap $bias vdd 0 tdc_buf\n"
         append text "X${side}3 ${side}_tap ${side}_next $bias vdd 0 tdc_buf\n"
         append text "X${side}_fill8 ${side}_tap vdd 0 tdc_dummy8\nX${side}_fill1 ${side}_tap vdd 0 tdc_dummy\n"
+        foreach net [list ${side}1 ${side}_tap ${side}_next] { append text "Cwire_$net $net 0 {cwire}\n" }
     }
     append text "Xarbiter x_tap y_tap q vdd 0 tdc_latch\n"
     append text "Nload_p q_flop q vdd vdd pmos_lvt nfin=1\nNload_n q_flop q 0 0 nmos_lvt nfin=1\nCwire_q q 0 {cwire}\n"
@@ -498,7 +535,7 @@ proc tdc::offset_trial {preamble trim vctrl class skew} {
 }
 
 # Input skew at which the arbiter balances, by bisection on the source skew.
-proc tdc::arbiter_offset {preamble trim vctrl class {span 6e-12} {resolution 0.02e-12}} {
+proc tdc::arbiter_offset {preamble trim vctrl class {span 20e-12} {resolution 0.02e-12}} {
     lassign [offset_trial $preamble $trim $vctrl $class [expr {-$span}]] fired_low skew_low
     lassign [offset_trial $preamble $trim $vctrl $class $span] fired_high skew_high
     if {$fired_low || !$fired_high} { error "arbiter class $class does not change state within $span s" }
