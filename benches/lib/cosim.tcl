@@ -55,7 +55,11 @@ proc cosim::netlist {vvp} {
     set outputs [output_nodes]
     set text "* KADRA CONTROL LOGIC IN ICARUS\n"
 
-    append text ".model cosim_logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file normalize $vvp]\"\] delay=1p\n"
+    # ngspice lowercases the model line, so the file is named relative to the
+    # run folder, where ngspice starts and where the logic is compiled.
+    set name [file tail $vvp]
+    if {$name ne [string tolower $name]} { error "compiled logic $name must have a lower-case name" }
+    append text ".model cosim_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$name\"\] delay=1p\n"
     append text ".model cosim_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p\n"
     append text ".model cosim_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p\n"
 
