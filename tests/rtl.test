@@ -79,8 +79,8 @@ test rtl-demo-analyse-late {a 2.5-cycle delay and a rising code read as such} -b
 } -result {{286 287 288} 1}
 
 test rtl-demo-analyse-crossings {rising and falling crossings are told apart} -body {
-    list [demo::crossings {0 1 2 3 4} {0 1 0 1 0} 0.5 rise] \
-         [demo::crossings {0 1 2 3 4} {0 1 0 1 0} 0.5 fall]
+    list [loopmeasure::crossings {0 1 2 3 4} {0 1 0 1 0} 0.5 rise] \
+         [loopmeasure::crossings {0 1 2 3 4} {0 1 0 1 0} 0.5 fall]
 } -result {{0.5 2.5} {1.5 3.5}}
 
 test rtl-demo-analyse-no-change {a FINE that never moves fails} -body {

@@ -8,6 +8,7 @@ namespace eval demo {
 }
 source [file join $demo::here .. lib spicerun.tcl]
 source [file join $demo::here .. lib cosim.tcl]
+source [file join $demo::here .. lib loopmeasure.tcl]
 
 # STIMULUS
 # REF and the fake TDC code come from sources with 20 ps edges. Bit m of the
@@ -63,26 +64,6 @@ proc demo::deck {vvp} {
 }
 
 # MEASUREMENT
-# Times at which a column crosses a level in one direction, interpolated.
-proc demo::crossings {times values level direction} {
-    if {[llength $times] != [llength $values] || [llength $times] < 2} {
-        error "crossings needs two equal columns of at least two samples"
-    }
-    set found {}
-    set previous_time  [lindex $times 0]
-    set previous_value [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        set rising  [expr {$previous_value < $level && $value >= $level}]
-        set falling [expr {$previous_value > $level && $value <= $level}]
-        if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
-            set fraction [expr {($level - $previous_value) / double($value - $previous_value)}]
-            lappend found [expr {$previous_time + $fraction * ($time - $previous_time)}]
-        }
-        set previous_time  $time
-        set previous_value $value
-    }
-    return $found
-}
 
 # FINE code at every sample, from the voltages of fine0 to fine8.
 proc demo::fine_codes {columns vdd} {
@@ -119,8 +100,8 @@ proc demo::analyse {columns} {
 
     set times [lindex $columns 0]
     set codes [fine_codes $columns $vdd]
-    set rises [crossings $times [lindex $columns 1] [expr {$vdd / 2}] rise]
-    set falls [crossings $times [lindex $columns 1] [expr {$vdd / 2}] fall]
+    set rises [loopmeasure::crossings $times [lindex $columns 1] [expr {$vdd / 2}] rise]
+    set falls [loopmeasure::crossings $times [lindex $columns 1] [expr {$vdd / 2}] fall]
     if {[llength $rises] <= $step_edge} { error "REF has [llength $rises] rising edges, fewer than [expr {$step_edge + 1}]" }
     set step_time [lindex $rises $step_edge]
 
