@@ -33,21 +33,20 @@ spicerun::figure preset_fine $fine
 # PRESET VOLTAGES
 set vctrl [tdc::dll_lock_point [spicerun::preamble tdc] $trim]
 spicerun::figure preset_vctrl_v [format %.4f $vctrl]
-set initial "v(Xana.vctrl)=$vctrl [kadra::bias_point $vctrl $trim]"
+set initial "v(Xana.vctrl)=$vctrl"
 
 # REFERENCE PHASE
 set vvp [cosim::build $dir [list BAND_RESET $band FINE_RESET $fine DIVN_RESET $modulus TRIM_RESET $trim]]
-lassign [kadra::place_reference $vvp $initial $lock_code 30e-12] tref0 lock_lag probe_code
-spicerun::figure probe_code [format %.1f $probe_code]
-spicerun::figure lock_lag_ps [format %.2f [expr {$lock_lag * 1e12}]]
+set settle 8
+set tref0 [kadra::place_reference $vvp $initial $lock_code 30e-12 $settle]
 
 # WHOLE LOOP
-# REF starts two cycles early with the logic in reset, so the filter's first
-# capture sees a TDC whose latches and reset have cycled.
-set tstart [expr {$tref0 - 2 * $kadra::ref_period}]
+# The bias block starts from zero and its mirrors carry large decoupling, so
+# REF runs for some cycles with the logic in reset before the filter starts.
+set tstart [expr {$tref0 - $settle * $kadra::ref_period}]
 set tstop [expr {$tref0 + $cycles * $kadra::ref_period}]
 set log [spicerun::run loop [kadra::loop_deck $vvp $tstart [expr {$tref0 - 0.5e-9}] $tstop $initial]]
 
-kadra::loop_figures [file join $dir loop.txt] $cycles $lock_code 2
+kadra::loop_figures [file join $dir loop.txt] $cycles $lock_code $settle
 kadra::run_statistics $log
 spicerun::figure loop_devices [kadra::device_count [kadra::netlist_files $kadra::includes] kadra_analog]

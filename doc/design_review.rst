@@ -23,7 +23,8 @@ that test where the part is not built yet.
      - Every tap and both input latches drive 10 latch inputs, with dummy
        inputs making up the difference, and each line ends in a dummy stage.
      - tdc bench, ``tdc_inl_nominal`` row (``inl_nominal_lsb`` at most
-       0.3 LSB).
+       0.3 LSB at every corner). Met at tt and ss, missed at ff (0.307 LSB)
+       and listed.
    * - R2
      - Single-device starved buffers vary by 3 to 7 % each, and summed over a
        line the worst INL over 10 seeds reached 1.7 to 3.4 LSB.
@@ -40,7 +41,8 @@ that test where the part is not built yet.
      - Both inverters of a line buffer have the same P/N ratio, fanout and
        share of starving, so their asymmetries cancel.
      - tdc bench, ``tdc_ratio_error`` row (``ratio_error_ps`` at most
-       0.6 ps).
+       0.6 ps at every corner). Met at tt (0.12 ps), missed at ss (0.66 ps)
+       and ff (1.02 ps) and listed.
    * - R4
      - Started with line Y at its slow end, the DLL could pair edges of
        different cycles and hold a lock one reference period late.
@@ -48,7 +50,9 @@ that test where the part is not built yet.
      - The control resets to its fast end, and line Y's slowest setting keeps
        9·τ2 below 8·τ1 + T_ref/2.
      - tdc bench, ``tdc_dll_rails`` row (``dll_rail_gap_lsb`` at most
-       0.2 LSB, starts from both rails).
+       0.2 LSB). The lock point is searched from each rail with the control
+       forced, one cycle an evaluation, rather than by an 80-cycle transient,
+       which would take over 40 minutes a corner.
    * - R5
      - A 56-cycle count cannot tell two adjacent bands apart, and choosing the
        wrong one pins the fine code at an end with no flag.
@@ -90,7 +94,8 @@ that test where the part is not built yet.
      - Serious
      - Thresholds from one conversion's tap arrival times, trim search on
        line X alone, DLL lock point by a secant search.
-     - tdc bench run times, recorded in doc/runs.rst.
+     - tdc bench run times (about 21 to 25 minutes a corner on one thread),
+       recorded in doc/runs.rst.
    * - R11
      - A 1 ps time step could double the whole-loop run.
      - Minor
@@ -123,7 +128,9 @@ that test where the part is not built yet.
      - While N is below 16 the fourth cell is held in the state that begins a
        full count.
      - divider bench, 15-16-15 and 16-15-16 sequences on transistors
-       (``div_errors``).
+       (``divider_count`` row). A copy of the divider without the hold also
+       gave no error at tt, so the bench does not yet show that it would
+       catch the fault; listed.
    * - S3
      - A write of a new N after lock never restarts band search, so FINE runs
        to its end and the loop never locks.

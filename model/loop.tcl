@@ -88,7 +88,7 @@ if {"tdc" in $transistors} {
     source [file join $root benches lib tdc.tcl]
     set vctrl [tdc::dll_lock_point $includes 16]
     spicerun::figure preset_vctrl_v [format %.4f $vctrl]
-    set initial "v(Xana.vctrl)=$vctrl [kadra::bias_point $vctrl 16]"
+    set initial "v(Xana.vctrl)=$vctrl"
 }
 
 # WHOLE LOOP
@@ -99,12 +99,12 @@ if {"tdc" ni $transistors} {
 set vvp [build_logic $dir $transistors [list BAND_RESET $band FINE_RESET $fine DIVN_RESET $modulus TRIM_RESET 16]]
 
 # REFERENCE PHASE
-lassign [kadra::place_reference $vvp $initial $lock_code 30e-12] tref0 lock_lag probe_code
-spicerun::figure lock_lag_ps [format %.2f [expr {$lock_lag * 1e12}]]
+set settle 8
+set tref0 [kadra::place_reference $vvp $initial $lock_code 30e-12 $settle]
 
-set tstart [expr {$tref0 - 2 * $kadra::ref_period}]
+set tstart [expr {$tref0 - $settle * $kadra::ref_period}]
 set tstop [expr {$tref0 + $cycles * $kadra::ref_period}]
 set log [spicerun::run loop [kadra::loop_deck $vvp $tstart [expr {$tref0 - 0.5e-9}] $tstop $initial]]
 
-kadra::loop_figures [file join $dir loop.txt] $cycles $lock_code 2
+kadra::loop_figures [file join $dir loop.txt] $cycles $lock_code $settle
 kadra::run_statistics $log

@@ -1,11 +1,19 @@
 #!/usr/bin/env tclsh
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+# Usage: tclsh scripts/plots.tcl ?RUN_FOLDER RUN_NAME?
 set run [file join $root build signoff kadra.sim.loop spec loop tt]
+set name "signoff sim, bench loop, tt"
+if {[llength $argv] == 2} {
+    lassign $argv run name
+} elseif {[llength $argv]} {
+    puts stderr "usage: tclsh scripts/plots.tcl ?RUN_FOLDER RUN_NAME?"
+    exit 2
+}
 set wavefile [file join $run loop.txt]
 set header [file join $run header.spice]
 set target [file join $root doc lock_tt.png]
-set title "Lock transient, loop bench at tt (schematic transistors, filter co-simulated)"
+set title "Lock transient ($name, schematic transistors, filter co-simulated)"
 
 proc fail {message} {
     puts stderr "plots: $message"

@@ -101,6 +101,14 @@ test average-partial {window edges between samples} -body {
     format %.3f [loopmeasure::average {0 2 4} {0 2 4} 0.5 1.5]
 } -result 1.000
 
+test average-repeated-time {a time point printed twice is taken once} -body {
+    format %.3f [loopmeasure::average {0 1 1 2} {0 1 1 2} 0 2]
+} -result 1.000
+
+test average-backwards {time running backwards fails} -body {
+    loopmeasure::average {0 2 1 3} {0 1 1 2} 0 2
+} -returnCodes error -match glob -result {time runs backwards*}
+
 test average-outside {a window past the run fails} -body {
     loopmeasure::average {0 1 2} {0 1 2} 1 3
 } -returnCodes error -match glob -result {*outside*}

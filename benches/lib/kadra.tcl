@@ -112,48 +112,29 @@ proc kadra::band_search {target modulus} {
     return [list $band $fine]
 }
 
-# Places the first REF edge that the filter acts on. A first run with REF
-# held low gives the free-running DIV edges; until REF moves, the loop runs
-# exactly as it will in the main run. A second run lets the TDC convert two
-# cycles at a known lag with the logic held in reset, which gives the lag of
-# the lock code in this loop. Returns the time of that REF edge, with the
-# REF start two cycles earlier, so that the TDC and its latches are cycling
-# when the filter starts.
-proc kadra::place_reference {vvp initial lock_code error} {
+# Places the first REF edge that the filter acts on, from the DIV edges of a
+# run with REF held low: until REF moves, the loop runs exactly as it will in
+# the main run. REF itself starts SETTLE cycles earlier with the logic held in
+# reset, so that the bias, the DLL and the TDC's latches have cycled when the
+# filter starts. DIV is placed ERROR behind the lock code's nominal lag.
+proc kadra::place_reference {vvp initial lock_code error settle} {
     variable step_ps
     variable ref_period
     set dir [spicerun::setting dir]
     set half [expr {[spicerun::setting vdd] / 2.0}]
 
-    # FREE-RUNNING DIV
-    spicerun::run free [loop_deck $vvp 1 1 4.5e-9 $initial free]
+    spicerun::run free [loop_deck $vvp 1 1 6.5e-9 $initial free]
     lassign [spicerun::read_table [file join $dir free.txt]] time vref vdiv
     set edges [loopmeasure::crossings $time $vdiv $half rise]
-    if {![llength $edges]} { error "no DIV edge in the first 4.5 ns" }
-    set last [lindex $edges end]
+    if {[llength $edges] < 2} { error "fewer than two DIV edges in the first 6.5 ns" }
+    set period [expr {[lindex $edges end] - [lindex $edges end-1]}]
+    if {abs($period - $ref_period) > 0.01 * $ref_period} { error "DIV period $period s is far from the reference period" }
 
-    # TWO CONVERSIONS NEAR THE LOCK POINT
-    set nominal [expr {$lock_code * $step_ps * 1e-12 + 15e-12}]
-    set first [expr {$last + $ref_period - $nominal}]
-    set second [expr {$first + $ref_period}]
-    set stop [expr {$second + 0.5 * $ref_period + 0.1e-9}]
-    spicerun::run probe [loop_deck $vvp $first 1 $stop $initial probe]
-    lassign [spicerun::read_table [file join $dir probe.txt]] time vref vdiv code
-    set ref_edges [loopmeasure::crossings $time $vref $half rise]
-    set div_edges [loopmeasure::crossings $time $vdiv $half rise]
-    if {[llength $ref_edges] < 2} { error "the probe run has [llength $ref_edges] REF edges" }
-    lassign [lindex [loopmeasure::phase_errors [lrange $ref_edges 1 1] $div_edges 0.5e-9 1.5e-9] 0] tref lag
-    set count [loopmeasure::sample $time $code [expr {$tref + 0.5 * $ref_period - 50e-12}]]
-    if {$count < 4 || $count > 80} { error "the probe conversion read code $count at a lag of $lag s" }
-    set lock_lag [expr {$lag + ($lock_code - $count) * $step_ps * 1e-12}]
-
-    # MAIN RUN TIMING
-    set late_edges [lmap t $div_edges { if {$t <= $tref} continue; set t }]
-    if {![llength $late_edges]} { error "no DIV edge after the probe conversion" }
-    set period [expr {[lindex $late_edges 0] - [lindex $div_edges end-1]}]
-    if {abs($period - $ref_period) > 0.05 * $ref_period} { error "DIV period $period s is far from the reference period" }
-    set target [expr {[lindex $late_edges 0] + 2 * $period}]
-    return [list [expr {$target - $lock_lag - $error}] $lock_lag $count]
+    set lag [expr {$lock_code * $step_ps * 1e-12 + $error}]
+    set earliest [expr {($settle + 1) * $ref_period}]
+    set edge [lindex $edges end]
+    while {$edge - $lag < $earliest} { set edge [expr {$edge + $period}] }
+    return [expr {$edge - $lag}]
 }
 
 proc kadra::ring_start {instance} {
@@ -337,32 +318,3 @@ proc kadra::netlist_files {includes} {
     return $files
 }
 
-# Mirror outputs of the bias block, the trim DAC, the line Y bias and the
-# pump replica carry large decoupling capacitors and start slowly from zero,
-# so the whole loop starts them at their operating point.
-proc kadra::bias_point {vctrl trim} {
-    set text "Bias point\n[spicerun::preamble]"
-    append text "Vdd vdd 0 {vdd}\n"
-    append text [code_sources [bits trim 5 $trim]]
-    append text "Vctrl vctrl 0 $vctrl\n"
-    append text "Vup upb 0 {vdd}\nVdown dn 0 0\nVen en 0 {vdd}\n"
-    append text "Xbias vbiasn vbiasp vdd 0 bias\n"
-    append text "Xline_x_bias [names trim 5] vbiasn vbnx vbpx vdd 0 tdc_trim\n"
-    append text "Xline_y_bias vctrl vbiasn vbny vbpy vdd 0 dll_vi\n"
-    append text "Xpump upb dn en vctrl vbiasn vdd 0 dll_cp\n"
-    append text ".option rshunt=1e9\n"
-    append text ".control\nop\nprint v(vbiasn) v(vbiasp) v(vbnx) v(vbpx) v(vbny) v(vbpy) v(xpump.up_bias)\n.endc\n.end\n"
-    set log [spicerun::run bias $text]
-    set targets {
-        vbiasn Xana.vbiasn vbiasp Xana.vbiasp vbnx Xana.Xtdc.vbnx vbpx Xana.Xtdc.vbpx
-        vbny Xana.Xtdc.vbny vbpy Xana.Xtdc.vbpy xpump.up_bias Xana.Xtdc.Xpump.up_bias
-    }
-    set result {}
-    foreach {node target} $targets {
-        if {![regexp -line "^v\\([string map {. \.} $node]\\) = (\\S+)" $log -> value]} {
-            error "no operating point for $node"
-        }
-        lappend result "v($target)=$value"
-    }
-    return [join $result]
-}

@@ -78,7 +78,10 @@ proc loopmeasure::average {times values t0 t1} {
     set area 0.0
     set tp {}
     foreach t $times v $values {
-        if {$tp ne "" && $t > $t0 && $tp < $t1} {
+        if {$tp ne "" && $t < $tp} { error "time runs backwards at $t" }
+
+        # ngspice can print one time point twice; such a pair spans nothing
+        if {$tp ne "" && $t > $tp && $t > $t0 && $tp < $t1} {
             set a [expr {max($tp, $t0)}]
             set b [expr {min($t, $t1)}]
             set slope [expr {($v - $vp) / ($t - $tp)}]

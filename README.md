@@ -24,9 +24,78 @@ KADRA is a 6.4 GHz integer-N all-digital PLL that makes the forwarded clock of a
 
 ## Results
 
-RESULTS_TABLE
+Figures come from `signoff run signoff/kadra.toml` on schematic transistors, with a 0.15 fF wire load on every local net and ideal passives scaled with the corner. Nothing is extracted from a layout yet. The run and bench are named in each row; doc/runs.rst has the run records.
+
+| Row | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+| Whole loop, lock from a 30 ps phase error | 150 ns | LOOP_LOCK | not run | not run | loop | met at tt; ss and ff listed |
+| Whole loop, power in lock at 6.4 GHz | 32 mW | LOOP_POWER | | | loop | met |
+| DCO lowest frequency | 5.6 GHz or less | 2.885 | 1.795 | 4.927 | dco | met |
+| DCO highest frequency | 7.2 GHz or more | 14.445 | 8.942 | 23.314 | dco | met |
+| DCO least band overlap | 10 % or more | 47.2 | 54.3 | 37.1 | dco | met |
+| TDC step after DLL settling | 3.0 ps or less | 2.759 | 2.761 | 2.766 | tdc | met |
+| TDC range | 200 ps or more | 229.0 | 229.1 | 229.5 | tdc | met |
+| TDC INL with no mismatch | 0.3 LSB | 0.130 | 0.213 | 0.307 | tdc | missed at ff, listed |
+| TDC rising-edge ratio error | 0.6 ps | 0.116 | 0.657 | 1.020 | tdc | missed at ss and ff, listed |
+| DLL lock points from both rails | 0.2 LSB | 0.026 | 0.007 | 0.003 | tdc | met |
+| Divider, wrong periods (N = 14, 16, 18, 15-16-15, 16-15-16) | 0 | 0 | 0 | 0 | divider | met |
+| Divider, highest input at N = 14 | 14 GHz or more | 22.3 | 16.7 | 28.9 | divider | met |
+| Mux, shortest output phase while switching | 62 ps or more | 77.6 | 75.9 | 77.8 | clkmux | met |
+| Logic, outputs unknown after reset | 0 | 0 | | | reset (Icarus) | met |
+
+The TDC INL over mismatch, every model row (bandwidth, peaking, jitter, cold start, relock), the model agreement, loss of reference, the mux on the whole loop, the logic bench with the frequency monitor and the logic's flow are not built yet. They stand in signoff/pending with their reasons.
 
 Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is signed off. The current verdict is `SIGNOFF OPEN`: the rows and parts still open are listed in signoff/pending with their reasons, and CI prints that list.
+
+## Blocks
+
+| Block | Cell or level | Devices | What it does |
+|---|---|---|---|
+| DCO | dco | 83 | Three-stage ring with a NAND enable, a 2-bit header range (band6:band5), a 5-bit capacitor bank (band4:band0) and a 9-bit fine array. A larger BAND raises the frequency and a larger FINE lowers it, by about 0.37 MHz a step at 6.4 GHz (tt). |
+| TDC | tdc (hand-written) | 1,392 | Two-dimensional Vernier with K = 8: line X of 16 buffers (tau1 = 24.75 ps, 5-bit trim), line Y of 9 buffers (tau2 = 22 ps, held by the DLL), 84 arbiters at m x 2.75 ps, m = 0 to 83. Every tap drives 10 arbiter inputs. |
+| DLL | dll_pd, dll_cp, dll_vi | inside tdc | Compares the falling edges of X8 and Y9 every cycle and sets line Y's bias. dll_en low holds the control at the fast end. |
+| Divider | divider (hand-written) | 182 | Four 2/3 TSPC cells (divides 8 to 31) and a DCO-clocked retiming flop. While N is below 16 the fourth cell is held at the start of a full count. DIV_CLK is a pulse one DCO period wide. |
+| Bias | bias | 6 | Constant-gm reference with a diode start-up. It feeds the line X trim DAC, the line Y bias and the DLL pump. |
+| Clock mux | clkmux | 82 | Glitch-free 2:1 mux with two-flop synchronisers on each clock's falling edges. |
+| Output buffer | outbuf | 8 | Taper of 2, 6, 16 and 40 fins into 50 fF. |
+| Logic | rtl/kadra_ctrl.sv | | tdc_capture and loop_filter with a small register block. |
+
+The whole analog macro, kadra_analog, holds 1,753 transistors.
+
+## Analog macro ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| vdd, vss | supply | 1 | 0.7 V |
+| ref | in | 1 | 400 MHz reference |
+| clk_out | out | 1 | Output clock, loaded by 50 fF |
+| band6 to band0 | in | 7 | Range (band6:band5) and capacitor bank |
+| fine8 to fine0 | in | 9 | Fine code |
+| divn4 to divn0 | in | 5 | Divider modulus, taken at each DIV_CLK rising edge for the next period |
+| trim4 to trim0 | in | 5 | Line X trim, a larger code gives a shorter tau1 |
+| dco_en, dll_en, bypass | in | 1 | Enables and the mux request (high selects ref) |
+| q0 to q83 | out | 84 | Arbiter outputs, q<sub>m</sub> high when DIV lags REF by more than m steps |
+| div_clk | out | 1 | Divided clock |
+| mux_state | out | 1 | High while clk_out follows ref |
+
+## Loop filter and registers
+
+The TDC code is captured at REF falling and its ones count is registered at the next REF rising. The PI filter (K_P = 93/32, K_I = 89/1024, zero at 1.9 MHz) registers FINE at the following REF falling, so FINE moves 1.5 reference cycles after the sampled REF edge. A count above the lock target of 42 lowers FINE, which speeds the DCO up.
+
+| Address | Register | Access | Fields |
+|---|---|---|---|
+| 0 | CTRL | RW | 0 enable (reset 1, 0 holds the filter), 5:1 N (14 to 18, others refused and flagged), 6 bypass request, 7 monitor enable |
+| 1 | STATUS | RO | 0 locked, 1 lost lock, 2 reference lost, 3 frequency alarm, 4 calibration failed, 5 mux state, 6 N refused, 8 code 0, 9 code 84 |
+| 2 | CODES | RO | 15:9 band, 8:0 fine |
+| 3 | TRIMS | RO | 14:5 gain multiplier, 4:0 trim |
+| 4 | LOOP | RW | 7:0 K_P (5 fractional bits), 15:8 K_I (10 fractional bits) |
+| 6 | CLEAR | WO | clears the sticky flags |
+
+The status bits other than the mux state and the code flags read 0 until the sequencer and the monitors are built.
+
+## How the loop bench runs
+
+The loop bench (benches/loop.tcl) runs the whole macro on transistors with the filter co-simulated in Icarus through d_cosim. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges behind the same resistance. It stands in for band search and the FLL by finding the band and fine code for 6.4 GHz on the DCO with its real loads, finds the DLL's lock point by a secant search, and starts the mirror outputs of the bias at their operating point. A probe conversion with the logic in reset gives the lag of the lock code, and the first REF edge that the filter acts on is placed 30 ps behind it. Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of its settled value for the rest of a 40-cycle run, at least 16 cycles.
 
 ## Using it
 
