@@ -41,7 +41,7 @@ that test where the part is not built yet.
      - Both inverters of a line buffer have the same P/N ratio, fanout and
        share of starving, so their asymmetries cancel.
      - tdc bench, ``tdc_ratio_error`` row (``ratio_error_ps`` at most
-       0.6 ps at every corner). Met at tt (0.12 ps), missed at ss (0.66 ps)
+       0.6 ps at every corner). Met at tt (0.04 ps), missed at ss (0.66 ps)
        and ff (1.02 ps) and listed.
    * - R4
      - Started with line Y at its slow end, the DLL could pair edges of

@@ -48,4 +48,35 @@ cycle from which the error stays within 2 TDC steps (5.5 ps) for the rest of a
 The behavioural runs with the ideal TDC take a 0.5 ps maximum step, because
 that TDC times edges through XSPICE bridges, which err by up to one step.
 
+Block benches
+-------------
+
+Wall time of each bench in ``signoff run signoff/kadra.toml``, one ngspice
+thread a run, with the benches of all three corners sharing 8 cores. The
+figures themselves are in the README's table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (min)
+     - ss (min)
+     - ff (min)
+   * - dco
+     - 6
+     - 9
+     - 5
+   * - tdc
+     - 20
+     - 23
+     - 24
+   * - divider
+     - 6
+     - 5
+     - 5
+   * - clkmux
+     - 2
+     - 2
+     - 2
+
 WHOLE_LOOP_RECORD

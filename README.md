@@ -33,11 +33,11 @@ Figures come from `signoff run signoff/kadra.toml` on schematic transistors, wit
 | DCO lowest frequency | 5.6 GHz or less | 2.885 | 1.795 | 4.927 | dco | met |
 | DCO highest frequency | 7.2 GHz or more | 14.445 | 8.942 | 23.314 | dco | met |
 | DCO least band overlap | 10 % or more | 47.2 | 54.3 | 37.1 | dco | met |
-| TDC step after DLL settling | 3.0 ps or less | 2.759 | 2.761 | 2.766 | tdc | met |
-| TDC range | 200 ps or more | 229.0 | 229.1 | 229.5 | tdc | met |
-| TDC INL with no mismatch | 0.3 LSB | 0.130 | 0.213 | 0.307 | tdc | missed at ff, listed |
-| TDC rising-edge ratio error | 0.6 ps | 0.116 | 0.657 | 1.020 | tdc | missed at ss and ff, listed |
-| DLL lock points from both rails | 0.2 LSB | 0.026 | 0.007 | 0.003 | tdc | met |
+| TDC step after DLL settling | 3.0 ps or less | 2.757 | 2.761 | 2.766 | tdc | met |
+| TDC range | 200 ps or more | 228.8 | 229.1 | 229.5 | tdc | met |
+| TDC INL with no mismatch | 0.3 LSB | 0.120 | 0.213 | 0.307 | tdc | missed at ff, listed |
+| TDC rising-edge ratio error | 0.6 ps | 0.044 | 0.657 | 1.020 | tdc | missed at ss and ff, listed |
+| DLL lock points from both rails | 0.2 LSB | 0.023 | 0.007 | 0.003 | tdc | met |
 | Divider, wrong periods (N = 14, 16, 18, 15-16-15, 16-15-16) | 0 | 0 | 0 | 0 | divider | met |
 | Divider, highest input at N = 14 | 14 GHz or more | 22.3 | 16.7 | 28.9 | divider | met |
 | Mux, shortest output phase while switching | 62 ps or more | 77.6 | 75.9 | 77.8 | clkmux | met |
@@ -95,7 +95,7 @@ The status bits other than the mux state and the code flags read 0 until the seq
 
 ## How the loop bench runs
 
-The loop bench (benches/loop.tcl) runs the whole macro on transistors with the filter co-simulated in Icarus through d_cosim. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges behind the same resistance. It stands in for band search and the FLL by finding the band and fine code for 6.4 GHz on the DCO with its real loads, finds the DLL's lock point by a secant search, and starts the mirror outputs of the bias at their operating point. A probe conversion with the logic in reset gives the lag of the lock code, and the first REF edge that the filter acts on is placed 30 ps behind it. Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of its settled value for the rest of a 40-cycle run, at least 16 cycles.
+The loop bench (benches/loop.tcl) runs the whole macro on transistors with the filter co-simulated in Icarus through d_cosim. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges behind the same resistance. It stands in for band search and the FLL by finding the band and fine code for 6.4 GHz on the DCO with its real loads, and finds the DLL's lock point by a secant search. REF then runs for eight cycles with the logic held in reset, so that the bias, the DLL and the TDC's latches settle, and the first REF edge that the filter acts on is placed 30 ps behind the nominal lag of the lock code (42 steps of 2.75 ps). Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of its settled value for the rest of a 40-cycle run, at least 16 cycles.
 
 ## Using it
 
