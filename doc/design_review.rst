@@ -100,8 +100,9 @@ that test where the part is not built yet.
      - A 1 ps time step could double the whole-loop run.
      - Minor
      - The first whole-loop run records its step and CPU time.
-     - loop bench at tt (``loop_cpu_minutes``, ``loop_time_points``),
-       recorded in doc/runs.rst.
+     - loop bench at tt (``loop_cpu_minutes``, ``loop_time_points``,
+       ``loop_devices``): 1,753 devices, 52,468 time points (about 2 ps a
+       step), 37.5 CPU minutes for 40 cycles, recorded in doc/runs.rst.
    * - R12
      - The bands allowed ±25 % over corners where the kit alone moves a ring
        by ±40 %.

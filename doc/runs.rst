@@ -79,4 +79,25 @@ figures themselves are in the README's table.
      - 2
      - 2
 
-WHOLE_LOOP_RECORD
+Whole loop on transistors
+-------------------------
+
+Every block on transistors (1,753 devices in kadra_analog), the filter
+co-simulated in Icarus, at tt with a 2 ps maximum step.
+
+* First run (``signoff sim``, bench loop, tt, an earlier version of the bench):
+  the DLL control was preset on a node that does not exist, so it started at
+  0 V, and the bias started from zero. The loop locked in 55 ns, settled at
+  code 41.9 with a lag of 152 ps, and drew 0.617 mW in lock. 52,468 time
+  points in 37.5 CPU minutes, an average step of about 2 ps. Its initial error
+  was -8 ps from the settled point, not the 30 ps the row asks for.
+* ``signoff run signoff/kadra.toml``, bench loop, tt: the control preset on the
+  right node and REF started eight cycles before the filter. The bias and its
+  mirrors had not settled when the filter started, the code did not follow the
+  phase until about cycle 25, and the loop then settled at 114 to 116 ps and
+  code 42. The phase stayed within 2 steps for the last 14 of 48 cycles, so no
+  lock time was printed. The main run took about 46 minutes of wall time.
+
+The run time of the whole loop is over the 30 minutes a corner after which the
+specification lets two shorter runs stand in for it at ss and ff; those runs
+are not built yet.

@@ -28,8 +28,8 @@ Figures come from `signoff run signoff/kadra.toml` on schematic transistors, wit
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| Whole loop, lock from a 30 ps phase error | 150 ns | LOOP_LOCK | not run | not run | loop | met at tt; ss and ff listed |
-| Whole loop, power in lock at 6.4 GHz | 32 mW | LOOP_POWER | | | loop | met |
+| Whole loop, lock from a 30 ps phase error | 150 ns | not locked in 48 cycles | not run | not run | loop | listed, see below |
+| Whole loop, power in lock at 6.4 GHz | 32 mW | 0.617 (earlier run) | | | loop | listed |
 | DCO lowest frequency | 5.6 GHz or less | 2.885 | 1.795 | 4.927 | dco | met |
 | DCO highest frequency | 7.2 GHz or more | 14.445 | 8.942 | 23.314 | dco | met |
 | DCO least band overlap | 10 % or more | 47.2 | 54.3 | 37.1 | dco | met |
@@ -42,6 +42,8 @@ Figures come from `signoff run signoff/kadra.toml` on schematic transistors, wit
 | Divider, highest input at N = 14 | 14 GHz or more | 22.3 | 16.7 | 28.9 | divider | met |
 | Mux, shortest output phase while switching | 62 ps or more | 77.6 | 75.9 | 77.8 | clkmux | met |
 | Logic, outputs unknown after reset | 0 | 0 | | | reset (Icarus) | met |
+
+The whole loop on transistors converts and settles at code 42 (a lag of 114 to 116 ps) in the signoff run at tt, but the bias block and its decoupled mirrors start from zero and take about 30 reference cycles to settle, so the run ended with the phase held for 14 of the 16 cycles that lock needs. An earlier run, whose DLL control was preset on the wrong node, locked in 55 ns and drew 0.617 mW. Both runs are recorded in doc/runs.rst, and starting the bias at its operating point is the next step.
 
 The TDC INL over mismatch, every model row (bandwidth, peaking, jitter, cold start, relock), the model agreement, loss of reference, the mux on the whole loop, the logic bench with the frequency monitor and the logic's flow are not built yet. They stand in signoff/pending with their reasons.
 
