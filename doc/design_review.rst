@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand. A second reading of the plan added five more
-cases (S1 to S5). Every case below failed the plan as first written. The table
+cases (S1 to S5), and a reading of the first whole loop and its sign-off run
+added L1 to L9. Every case below failed the design as it then stood. The table
 gives the fix and the test or run that covers it, or the part that will carry
 that test where the part is not built yet.
 
@@ -157,3 +158,76 @@ that test where the part is not built yet.
        settle and repeat.
      - Still to come with the sequencer and the model (ff cold starts at
        N = 14 over several initial phases); listed.
+   * - L1
+     - The whole-loop deck started from 0 V on every node but the ring and the
+       DLL control. The bias and its decoupled mirrors took about 30 cycles to
+       settle, the code did not follow the lag until then, and lock was missed.
+     - Serious
+     - The loop starts from the macro's operating point, solved alone with the
+       logic's reset codes on fixed sources and the ring node and DLL control
+       held by .ic, written by wrnodev and loaded with uic. REF runs two cycles
+       with the logic in reset before the filter acts. dll_en low in reset
+       comes with the sequencer.
+     - loop bench at tt, ``loop_code_lag`` row (``code_lag_error_lsb`` at most
+       2). dll_en from the sequencer is still to come; listed.
+   * - L2
+     - The reset window and the backup set of the TDC rest on RC delays that
+       move by 1.44 times, and the tdc bench converts once, so a window running
+       into the next cycle would not show.
+     - Serious
+     - The tdc bench runs three conversions in a row, judges the last and
+       prints the reset margin.
+     - Still to come with the tdc bench's next revision; listed.
+   * - L3
+     - Line buffers and arbiter inputs are single devices, so 10 mV of
+       mismatch gives several percent a buffer and 1.7 to 3.4 LSB of INL.
+     - Serious
+     - A one-buffer bench over 100 seeds first, then delay-setting devices and
+       arbiter inputs from parallel instances.
+     - Still to come with the tdc_buffer and tdc_mismatch benches; listed.
+   * - L4
+     - The DCO's duty cycle is never measured, while the mux row needs 62 ps
+       phases and the ring's pull-ups run through the header alone.
+     - Serious
+     - The dco bench prints dco_out's high and low phase in the 6.4 GHz band
+       on its real loads, and the clkmux and divider benches take that duty.
+     - Still to come with the dco bench's next revision; listed.
+   * - L5
+     - The whole loop costs about 70 CPU seconds a reference cycle, and CI run
+       times moved by 1.5 to 1.8 times with load, past the tdc bench's
+       time-out.
+     - Serious
+     - The loop starts from its operating point with two settling cycles and
+       runs 30 cycles; every bench's time-out is at least twice its wall time
+       in a full CI run. The settling runs at ss and ff with a behavioural
+       oscillator and divider come with the loop at the corners.
+     - Run records in doc/runs.rst. The runs at ss and ff are still to come;
+       listed.
+   * - L6
+     - The DLL's closed-loop settling has never run on transistors, so a late
+       lock, its settling time and its dead zone would not show.
+     - Serious
+     - The tdc bench closes the DLL from its reset state and prints its
+       settling time and the distance of its lock point from the forced
+       search's.
+     - Still to come with the tdc bench's next revision; listed.
+   * - L7
+     - The divider is tested only at its top frequency, while band search
+       starts from the DCO's lowest.
+     - Minor
+     - The divider bench also counts at the DCO's lowest frequency.
+     - Still to come as the ``divider_fmin`` row; listed.
+   * - L8
+     - The leaf schematics are generated from Tcl descriptions, so they carry
+       no signal flow and are not the source a designer edits.
+     - Minor
+     - The xschem files become the sources, drawn left to right with each
+       device's reason beside it.
+     - Still to come; listed.
+   * - L9
+     - At ss and −40 °C and at ff and 125 °C the tdc bench stops before any
+       figure, so the trim and DLL ranges there are unknown.
+     - Serious
+     - The searches take "slower than the window" as a value, and the trim
+       and DLL ranges are shown to cover the crossings.
+     - Still to come with the crossing runs; listed.

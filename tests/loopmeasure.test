@@ -117,4 +117,38 @@ test sample-interpolates {value between samples} -body {
     loopmeasure::sample {0 1 2} {0 10 40} 1.5
 } -result 25.0
 
+test code-lag-known {codes against lags over a 2.75 ps step} -body {
+    format %.2f [loopmeasure::code_lag_error {42 36 48} {115e-12 99e-12 132e-12} 2.75e-12 83]
+} -result 0.18
+
+test code-lag-worst-either-order {the worst cycle is found first or last} -body {
+    list [format %.1f [loopmeasure::code_lag_error {10 30} {55e-12 82.5e-12} 2.75e-12 83]] \
+        [format %.1f [loopmeasure::code_lag_error {30 10} {82.5e-12 55e-12} 2.75e-12 83]]
+} -result {10.0 10.0}
+
+test code-lag-double-step {a code read at twice the lag shows} -body {
+    expr {[loopmeasure::code_lag_error {84} {115e-12} 2.75e-12 83] > 40}
+} -result 1
+
+test code-lag-sign {a code above and one below the lag count alike} -body {
+    list [format %.1f [loopmeasure::code_lag_error {45} {110e-12} 2.75e-12 83]] \
+        [format %.1f [loopmeasure::code_lag_error {35} {110e-12} 2.75e-12 83]]
+} -result {5.0 5.0}
+
+test code-lag-window {cycles outside the window are passed over} -body {
+    format %.1f [loopmeasure::code_lag_error {0 84 42} {-20e-12 240e-12 115.5e-12} 2.75e-12 83]
+} -result 0.0
+
+test code-lag-none {no lag inside the window fails} -body {
+    loopmeasure::code_lag_error {0 84} {-20e-12 240e-12} 2.75e-12 83
+} -returnCodes error -match glob -result {no cycle*}
+
+test code-lag-garbled {a garbled code fails} -body {
+    loopmeasure::code_lag_error {42 x} {115e-12 110e-12} 2.75e-12 83
+} -returnCodes error -match glob -result {not a number*}
+
+test code-lag-lengths {unequal lists fail} -body {
+    loopmeasure::code_lag_error {42} {115e-12 110e-12} 2.75e-12 83
+} -returnCodes error -match glob -result {*codes for*}
+
 cleanupTests

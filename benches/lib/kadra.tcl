@@ -113,17 +113,17 @@ proc kadra::band_search {target modulus} {
 }
 
 # Places the first REF edge that the filter acts on, from the DIV edges of a
-# run with REF held low: until REF moves, the loop runs exactly as it will in
-# the main run. REF itself starts SETTLE cycles earlier with the logic held in
-# reset, so that the bias, the DLL and the TDC's latches have cycled when the
-# filter starts. DIV is placed ERROR behind the lock code's nominal lag.
-proc kadra::place_reference {vvp initial lock_code error settle} {
+# run with REF held low: until the filter moves FINE, DIV runs exactly as it
+# will in the main run. REF itself starts SETTLE cycles earlier with the logic
+# held in reset, so that the TDC's latches have cycled when the filter starts.
+# DIV is placed ERROR behind the lock code's nominal lag.
+proc kadra::place_reference {vvp initial lock_code error settle {start ""}} {
     variable step_ps
     variable ref_period
     set dir [spicerun::setting dir]
     set half [expr {[spicerun::setting vdd] / 2.0}]
 
-    spicerun::run free [loop_deck $vvp 1 1 6.5e-9 $initial free]
+    spicerun::run free [loop_deck $vvp 1 1 6.5e-9 $initial free $start]
     lassign [spicerun::read_table [file join $dir free.txt]] time vref vdiv
     set edges [loopmeasure::crossings $time $vdiv $half rise]
     if {[llength $edges] < 2} { error "fewer than two DIV edges in the first 6.5 ns" }
@@ -154,14 +154,72 @@ proc kadra::range {count} {
     return $values
 }
 
-# The whole macro with the logic co-simulated, REF from a source with 20 ps
-# edges behind the logic's source resistance, and every output loaded.
-proc kadra::loop_deck {vvp tref0 release tstop initial {name loop}} {
-    variable includes
-    variable max_step
-    variable source_ohms
+# The macro with its loads: 50 fF on the output and a logic input on every
+# TDC output and on the mux state.
+proc kadra::macro_text {} {
     variable output_load
     variable logic_load
+    set text "Xana [macro_ports] kadra_analog\n"
+    append text "Cout clk_out 0 $output_load\n"
+    foreach m [range 84] { append text "Cq$m q$m 0 $logic_load\n" }
+    append text "Cstate mux_state 0 $logic_load\n"
+    return $text
+}
+
+# Operating point of the macro with the logic's reset codes on fixed sources
+# and REF low, written as .ic lines for the loop to start from. The whole loop
+# with the logic co-simulated does not converge at DC, so the macro is solved
+# alone, with its nodes named as in the loop deck. A plain op ignores .ic, so
+# the state comes from the operating point of a 2 ps transient, which holds
+# the ring node and INITIAL.
+proc kadra::operating_point {band fine modulus trim initial} {
+    variable includes
+    variable source_ohms
+    set dir [spicerun::setting dir]
+    set levels [dict create band $band fine $fine divn $modulus trim $trim dco_en 1 dll_en 1 bypass 0]
+    set text "KADRA macro operating point\n$includes"
+    append text "Vdd vdd 0 {vdd}\n"
+    append text "Vref ref_drive 0 0\nRref ref_drive ref $source_ohms\n"
+    foreach node [cosim::output_nodes] {
+        if {![regexp {^(.*?)([0-9]*)$} $node -> name bit] || ![dict exists $levels $name]} {
+            error "no reset level for logic output $node"
+        }
+        set value [dict get $levels $name]
+        if {$bit ne ""} { set value [expr {($value >> $bit) & 1}] }
+        set level [expr {$value ? "{vdd}" : "0"}]
+        append text "Vcosim_$node cosim_drive_$node 0 $level\n"
+        append text "rcosim_$node cosim_drive_$node $node $source_ohms\n"
+    }
+    append text [macro_text]
+    append text ".ic [ring_start Xana.Xdco] $initial\n"
+    append text ".control\ntran 1p 2p\nwrnodev start.ic\n.endc\n.end\n"
+    file delete [file join $dir start.ic]
+    spicerun::run start $text
+
+    # Every node stays in, the supply too: with uic a node without .ic starts
+    # at 0 V, and the supply's first step would kick every capacitor to vdd.
+    set path [file join $dir start.ic]
+    set count 0
+    foreach line [split [spicerun::read_file $path] \n] {
+        if {[string match {\**} $line] || [string trim $line] eq ""} continue
+        if {![regexp {^\.ic v\(([^)]+)\) = (\S+)$} $line -> node value]} {
+            error "unexpected line in the operating point: $line"
+        }
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "operating point of $node is not a number: $value"
+        }
+        incr count
+    }
+    if {$count < 1000} { error "the operating point holds only $count nodes" }
+    return $path
+}
+
+# The whole macro with the logic co-simulated, REF from a source with 20 ps
+# edges behind the logic's source resistance, and every output loaded. START
+# is a file of .ic lines, or empty to start from INITIAL alone.
+proc kadra::loop_deck {vvp tref0 release tstop initial {name loop} {start ""}} {
+    variable includes
+    variable source_ohms
     set dir [spicerun::setting dir]
     set probes {v(ref) v(div_clk) v(code) v(finecode) vdd#branch}
     set text "KADRA whole loop\n$includes"
@@ -179,16 +237,17 @@ proc kadra::loop_deck {vvp tref0 release tstop initial {name loop}} {
     append text [cosim::netlist $vvp]
 
     # MACRO AND LOADS
-    append text "Xana [macro_ports] kadra_analog\n"
-    append text "Cout clk_out 0 $output_load\n"
-    foreach m [range 84] { append text "Cq$m q$m 0 $logic_load\n" }
-    append text "Cstate mux_state 0 $logic_load\n"
+    append text [macro_text]
 
     # PROBES
     append text "Bcode code 0 V = ([join [lmap m [range 84] { set m v(q$m) }] +])/{vdd}\n"
     append text "Bfine finecode 0 V = ([join [lmap i [range 9] { set i "[expr {1 << $i}]*v(fine$i)" }] +])/{vdd}\n"
 
-    append text ".ic [ring_start Xana.Xdco] $initial\n"
+    if {$start eq ""} {
+        append text ".ic [ring_start Xana.Xdco] $initial\n"
+    } else {
+        append text ".include $start\n"
+    }
     append text ".option method=trap\n"
     append text ".tran 1p $tstop 0 [step] uic\n"
     append text ".control\nsave $probes\nrun\nrusage everything\n"
@@ -228,10 +287,12 @@ proc kadra::loop_figures {path cycles lock_code skip} {
 
     # Code just before the capture edge at REF falling
     set codes {}
-    foreach tref [lrange $ref_edges end-7 end] {
+    foreach tref $ref_edges {
         lappend codes [loopmeasure::sample $time $code [expr {$tref + $ref_period / 2 - 50e-12}]]
     }
-    set mean_code [expr {[tcl::mathop::+ {*}$codes] / double([llength $codes])}]
+    set last [lrange $codes end-7 end]
+    set mean_code [expr {[tcl::mathop::+ {*}$last] / double([llength $last])}]
+    set lag_error [loopmeasure::code_lag_error $codes $errors [expr {$step_ps * 1e-12}] 83]
     if {abs($mean_code - $lock_code) > 2} {
         error "settled at code [format %.1f $mean_code], not at the lock target $lock_code"
     }
@@ -241,6 +302,7 @@ proc kadra::loop_figures {path cycles lock_code skip} {
     spicerun::figure initial_error_ps [format %.2f [expr {([lindex $errors 0] - $settled) * 1e12}]]
     spicerun::figure settled_delay_ps [format %.2f [expr {$settled * 1e12}]]
     spicerun::figure settled_code [format %.2f $mean_code]
+    spicerun::figure code_lag_error_lsb [format %.2f $lag_error]
     spicerun::figure lock_ns [format %.2f [expr {([lindex $ref_edges $first] - [lindex $ref_edges 0]) * 1e9}]]
     spicerun::figure power_mw [format %.3f [expr {-$current * $vdd * 1e3}]]
 }

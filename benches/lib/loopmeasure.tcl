@@ -70,6 +70,24 @@ proc loopmeasure::lock_cycle {errors tolerance hold settled} {
     return [list $first $target]
 }
 
+# Largest difference, in steps, between each captured code and its cycle's
+# lag over STEP, over the cycles whose lag lies inside the window of TOP steps.
+proc loopmeasure::code_lag_error {codes lags step top} {
+    if {[llength $codes] != [llength $lags]} { error "[llength $codes] codes for [llength $lags] lags" }
+    if {$step <= 0} { error "the step must be positive" }
+    set worst {}
+    foreach code $codes lag $lags {
+        if {![string is double -strict $code] || ![string is double -strict $lag]} {
+            error "not a number among the codes and lags"
+        }
+        if {$lag <= 0 || $lag >= $top * $step} continue
+        set difference [expr {abs($code - $lag / $step)}]
+        if {$worst eq "" || $difference > $worst} { set worst $difference }
+    }
+    if {$worst eq ""} { error "no cycle has its lag inside the window" }
+    return $worst
+}
+
 # Time average of VALUES between T0 and T1, trapezoidal, on the samples inside.
 proc loopmeasure::average {times values t0 t1} {
     check_samples $times $values

@@ -97,7 +97,7 @@ The status bits other than the mux state and the code flags read 0 until the seq
 
 ## How the loop bench runs
 
-The loop bench (benches/loop.tcl) runs the whole macro on transistors with the filter co-simulated in Icarus through d_cosim. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges behind the same resistance. It stands in for band search and the FLL by finding the band and fine code for 6.4 GHz on the DCO with its real loads, and finds the DLL's lock point by a secant search. REF then runs for eight cycles with the logic held in reset, so that the bias, the DLL and the TDC's latches settle, and the first REF edge that the filter acts on is placed 30 ps behind the nominal lag of the lock code (42 steps of 2.75 ps). Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of its settled value for the rest of a 40-cycle run, at least 16 cycles.
+The loop bench (benches/loop.tcl) runs the whole macro on transistors with the filter co-simulated in Icarus through d_cosim. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges behind the same resistance. It stands in for band search and the FLL by finding the band and fine code for 6.4 GHz on the DCO with its real loads, and a second worker meanwhile finds the DLL's lock point by a secant search. The macro alone, with the logic's reset codes on fixed sources, the ring node held low and the DLL control at its lock point, is then solved for its operating point, which ngspice's wrnodev writes as .ic lines for every node. The loop starts from that state. REF runs for two cycles with the logic held in reset, because the first conversion after the start reads no code, and the first REF edge that the filter acts on is placed 30 ps behind the nominal lag of the lock code (42 steps of 2.75 ps). Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of its settled value for the rest of a 30-cycle run, at least 16 cycles. The bench also prints code_lag_error_lsb, the largest difference between a captured code and its cycle's lag over 2.75 ps, on the cycles whose lag lies inside the TDC's window.
 
 ## Using it
 
