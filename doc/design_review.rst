@@ -95,15 +95,19 @@ that test where the part is not built yet.
      - Serious
      - Thresholds from one conversion's tap arrival times, trim search on
        line X alone, DLL lock point by a secant search.
-     - tdc bench run times (about 21 to 25 minutes a corner on one thread),
-       recorded in doc/runs.rst.
+     - tdc bench run times, recorded in doc/runs.rst: 20 to 24 minutes a
+       corner in the first CI run, 35.9 to 44.4 in the clean-clone run with
+       up to nine single-thread runs on 8 cores.
    * - R11
      - A 1 ps time step could double the whole-loop run.
      - Minor
      - The first whole-loop run records its step and CPU time.
      - loop bench at tt (``loop_cpu_minutes``, ``loop_time_points``,
-       ``loop_devices``): 1,753 devices, 52,468 time points (about 2 ps a
-       step), 37.5 CPU minutes for 40 cycles, recorded in doc/runs.rst.
+       ``loop_devices``): 1,753 devices. The first run took 52,468 time points
+       (about 2 ps a step) and 37.5 CPU minutes for about 41 cycles while the
+       bias started from zero; the run from the operating point took
+       42,119 points and 48.9 CPU minutes for 32 cycles, with 3.8 Newton
+       iterations a point. Both are recorded in doc/runs.rst.
    * - R12
      - The bands allowed ±25 % over corners where the kit alone moves a ring
        by ±40 %.
@@ -169,7 +173,11 @@ that test where the part is not built yet.
        with the logic in reset before the filter acts. dll_en low in reset
        comes with the sequencer.
      - loop bench at tt, ``loop_code_lag`` row (``code_lag_error_lsb`` at most
-       2). dll_en from the sequencer is still to come; listed.
+       2): 1.95 at tt in the clean-clone ``signoff run``, where the loop locked
+       in 17.5 ns.
+       dll_en from the sequencer, and the operating-point start of the DCO
+       runs in band search and of the clkmux and divider benches, are still to
+       come; listed.
    * - L2
      - The reset window and the backup set of the TDC rest on RC delays that
        move by 1.44 times, and the tdc bench converts once, so a window running
@@ -201,8 +209,10 @@ that test where the part is not built yet.
        runs 30 cycles; every bench's time-out is at least twice its wall time
        in a full CI run. The settling runs at ss and ff with a behavioural
        oscillator and divider come with the loop at the corners.
-     - Run records in doc/runs.rst. The runs at ss and ff are still to come;
-       listed.
+     - Run records in doc/runs.rst: the loop bench took 62.2 minutes of wall
+       time and the whole .ci/run 62.5 minutes in the clean-clone run, and
+       every time-out is at least twice its bench's wall time there. The runs
+       at ss and ff and the 2 ps step there are still to come; listed.
    * - L6
      - The DLL's closed-loop settling has never run on transistors, so a late
        lock, its settling time and its dead zone would not show.

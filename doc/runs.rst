@@ -51,33 +51,50 @@ that TDC times edges through XSPICE bridges, which err by up to one step.
 Block benches
 -------------
 
-Wall time of each bench in ``signoff run signoff/kadra.toml``, one ngspice
-thread a run, with the benches of all three corners sharing 8 cores. The
-figures themselves are in the README's table.
+Wall time of each bench in ``signoff run signoff/kadra.toml`` from a clean
+clone through .ci/run, one ngspice thread a run, with the benches of all three
+corners sharing 8 cores (up to nine single-thread runs at once while the loop
+bench's two workers ran). The figures themselves are in the README's table.
+The earlier run is the first CI run, with the loop bench's older start. Each
+bench's time-out in signoff/kadra.toml is at least twice its longest wall time
+in the clean-clone run.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - tt (min)
-     - ss (min)
-     - ff (min)
+     - Earlier run, tt / ss / ff (min)
+     - Clean-clone run, tt / ss / ff (min)
+     - Time-out (min)
    * - dco
-     - 6
-     - 9
-     - 5
+     - 6 / 9 / 5
+     - 12.0 / 18.0 / 9.4
+     - 40
    * - tdc
-     - 20
-     - 23
-     - 24
+     - 20 / 23 / 24
+     - 35.9 / 42.0 / 44.4
+     - 90
    * - divider
-     - 6
-     - 5
-     - 5
+     - 6 / 5 / 5
+     - 11.5 / 11.5 / 11.2
+     - 25
    * - clkmux
-     - 2
-     - 2
-     - 2
+     - 2 / 2 / 2
+     - 5.3 / 5.2 / 4.9
+     - 15
+   * - loop
+     - 46 (main transient) / fails / fails
+     - 62.2 / fails / fails
+     - 125
+
+The loop bench's 62.2 minutes at tt break down as 11 minutes for the band
+search and the DLL's lock-point search side by side, 1 minute for the
+operating point, 4 minutes for the run that places REF and 46 minutes for the
+main transient (46.1 CPU minutes, 42,119 time points). The whole .ci/run took
+62.5 minutes of wall time and 270 CPU minutes. Its loop figures equal those
+of the ``signoff sim`` run below to the printed digit. The loop's time-out of
+125 minutes lies beyond CI's own limit of 120 minutes, which therefore ends a
+hung loop run first.
 
 Whole loop on transistors
 -------------------------
@@ -97,6 +114,33 @@ co-simulated in Icarus, at tt with a 2 ps maximum step.
   phase until about cycle 25, and the loop then settled at 114 to 116 ps and
   code 42. The phase stayed within 2 steps for the last 14 of 48 cycles, so no
   lock time was printed. The main run took about 46 minutes of wall time.
+
+Whole loop from the operating point
+-----------------------------------
+
+The loop bench now solves the macro alone for its operating point (logic reset
+codes on fixed sources, ring node and DLL control held by .ic), loads every
+node of it with uic, lets REF run two cycles with the logic in reset and then
+runs 30 cycles with the filter acting.
+
+* A short run of that deck (14 cycles, made while the start was being
+  debugged, outside the benches) left the supply out of the loaded state. The
+  supply's first step kicked the bias lines above vdd, and the TDC read 0 to
+  25 at lags of 144 to 206 ps. doc/notes/loop-start-supply.md has the cause
+  and the fix. 19,373 time points, 25.1 CPU minutes.
+* ``signoff sim signoff/kadra.toml loop --corner tt``, with the supply in the
+  loaded state: band 58, fine 336, DLL control 0.402 V. The code followed the
+  lag from the second conversion on (code_lag_error_lsb 1.95). The loop
+  locked in 17.5 ns (7 cycles) from 27.0 ps behind its settled lag of
+  117.3 ps, settled at code 41.5 and drew 0.597 mW in lock. The main
+  transient took 42,119 time points and 159,064 Newton iterations (3.8 a
+  point) in 48.9 CPU minutes, about 70 ms a point for 1,753 devices. The
+  whole bench took 66 minutes of wall time with the band search and the DLL's
+  lock-point search run one after the other (17 minutes before the main
+  transient), beside two other single-thread runs.
+
+The band search and the DLL search were then run side by side as two workers,
+which took 10.3 minutes of wall time for the same presets.
 
 The run time of the whole loop is over the 30 minutes a corner after which the
 specification lets two shorter runs stand in for it at ss and ff; those runs

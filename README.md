@@ -24,12 +24,13 @@ KADRA is a 6.4 GHz integer-N all-digital PLL that makes the forwarded clock of a
 
 ## Results
 
-Figures come from `signoff run signoff/kadra.toml` on schematic transistors, with a 0.15 fF wire load on every local net and ideal passives scaled with the corner. Nothing is extracted from a layout yet. The run and bench are named in each row; doc/runs.rst has the run records.
+Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a clean clone, on schematic transistors with a 0.15 fF wire load on every local net and ideal passives scaled with the corner. Nothing is extracted from a layout yet. The bench is named in each row, and doc/runs.rst has the run records.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| Whole loop, lock from a 30 ps phase error | 150 ns | not locked in 48 cycles | not run | not run | loop | listed, see below |
-| Whole loop, power in lock at 6.4 GHz | 32 mW | 0.617 (earlier run) | | | loop | listed |
+| Whole loop, lock from a 30 ps phase error | 150 ns | 17.5 | not built | not built | loop | met at tt, ss and ff listed |
+| Whole loop, power in lock at 6.4 GHz | 32 mW | 0.597 | | | loop | met |
+| Whole loop, captured code against lag (project row) | 2 LSB | 1.95 | | | loop | met |
 | DCO lowest frequency | 5.6 GHz or less | 2.885 | 1.795 | 4.927 | dco | met |
 | DCO highest frequency | 7.2 GHz or more | 14.445 | 8.942 | 23.314 | dco | met |
 | DCO least band overlap | 10 % or more | 47.2 | 54.3 | 37.1 | dco | met |
@@ -43,7 +44,7 @@ Figures come from `signoff run signoff/kadra.toml` on schematic transistors, wit
 | Mux, shortest output phase while switching | 62 ps or more | 77.6 | 75.9 | 77.8 | clkmux | met |
 | Logic, outputs unknown after reset | 0 | 0 | | | reset (Icarus) | met |
 
-The whole loop on transistors converts and settles at code 42 (a lag of 114 to 116 ps) in the signoff run at tt, but the bias block and its decoupled mirrors start from zero and take about 30 reference cycles to settle, so the run ended with the phase held for 14 of the 16 cycles that lock needs. An earlier run, whose DLL control was preset on the wrong node, locked in 55 ns and drew 0.617 mW. Both runs are recorded in doc/runs.rst, and starting the bias at its operating point is the next step.
+The whole loop on transistors locks at tt in 17.5 ns (7 reference cycles) from 27 ps behind its settled lag of 117.3 ps, and draws 0.597 mW in lock (about 62 minutes of wall time for the bench, 46 CPU minutes for its main transient). It starts from the macro's operating point, so the bias, the mirrors and the DLL are at their working point when REF starts, and the TDC's code follows the lag from the second conversion on. The codes read 0.7 to 1.95 steps below lag/2.75 ps throughout, so the loop holds code 42 at 117 ps rather than 115.5 ps. In a 12 ns run from the same state with the logic in reset (made while the start was being debugged, outside the benches), x0 followed REF by 47.6 ps while y0 followed DIV by 45.1 ps, and the closed DLL held 9·τ2 at 194.8 ps against 8·τ1 at 198.8 ps. Both shift the thresholds up. The tdc bench does not close the DLL yet, so its closed-loop lock point is still to be measured there (L6 in doc/design_review.rst). doc/runs.rst records the run and its cost.
 
 The TDC INL over mismatch, every model row (bandwidth, peaking, jitter, cold start, relock), the model agreement, loss of reference, the mux on the whole loop, the logic bench with the frequency monitor and the logic's flow are not built yet. They stand in signoff/pending with their reasons.
 

@@ -9,3 +9,5 @@ The first whole-loop run at tt locked in 55 ns, but its phase error started 8 ps
 The bench now presets the DLL control on the right node, lets REF run for eight cycles with the logic held in reset so that the bias, the DLL and the input latches settle, and then releases the filter. A probe conversion with the control preset read code 49 at a lag of 130 ps, close to the tdc bench, so the first REF edge that the filter acts on is placed 30 ps behind the nominal lag of code 42 (115.5 ps). The printed initial error is measured against the settled value.
 
 In the signoff run that followed, eight cycles were not enough: the bias and its mirrors took about 30 reference cycles to settle, the TDC's code did not follow the phase until the filter had run about 25 cycles, and the loop held its settled phase for 14 of the 16 cycles that lock needs before the run ended. The bias must start at its operating point, which a plain transient from zero does not reach in time; the operating point taken from a separate small deck did not hold in the loop, and why is not yet known.
+
+The bench now starts from the operating point of the macro itself, written by wrnodev with every node, the supply included, and REF runs two cycles before the filter acts (loop-start-supply.md).
