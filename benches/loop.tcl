@@ -2,7 +2,6 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib spicerun.tcl]
 source [file join $here lib loopmeasure.tcl]
 source [file join $here lib cosim.tcl]
-source [file join $here lib tdc.tcl]
 source [file join $here lib kadra.tcl]
 
 set target_ghz 6.4
