@@ -1,10 +1,12 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib spicerun.tcl]
 source [file join $here lib divider.tcl]
+source [file join $here lib dco.tcl]
 
 set supply [spicerun::setting vdd]
 set level [expr {$supply / 2.0}]
-set dco_period [expr {1.0 / 6.4e9}]
+set dco_frequency 6.4e9
+set dco_period [expr {1.0 / $dco_frequency}]
 set ref_period 2.5e-9
 set dwell [expr {6 * $ref_period}]
 set first 5e-9
@@ -27,21 +29,13 @@ foreach request $requests {
 }
 
 # DECK
-# The step is held to 1 ps because the fast corner stops on a too-small time
-# step with 3 ps.
 set deck "clkmux bench
 [spicerun::preamble]
-Vdd vdd 0 pwl(0 0 50p {vdd})
-Vmux vmux 0 pwl(0 0 50p {vdd})
+Vdd vdd 0 {vdd}
+Vmux vmux 0 {vdd}
 
-* DCO stand-in, off the reference grid by 37 ps
-Vsrc src 0 pulse(0 {vdd} 37p 15p 15p [expr {$dco_period / 2 - 15e-12}] $dco_period)
-Rsrc src g0 2k
-Ns1 g1 g0 vdd vdd pmos_lvt nfin=2
-Ns2 g1 g0 0 0 nmos_lvt nfin=2
-Ns3 dco g1 vdd vdd pmos_lvt nfin=4
-Ns4 dco g1 0 0 nmos_lvt nfin=4
-
+* DCO stand-in at this corner's duty, off the reference grid by 37 ps
+[dco::stand_in dco $dco_frequency [spicerun::setting corner] 37e-12]
 * reference and bypass request
 Vref rsrc 0 pulse(0 {vdd} 0 20p 20p [expr {$ref_period / 2 - 20e-12}] $ref_period)
 Rref rsrc ref 2k
@@ -55,18 +49,27 @@ Cout clk_out 0 50f
 Nl1 sload state vdd vdd pmos_lvt nfin=1
 Nl2 sload state 0 0 nmos_lvt nfin=1
 
-* The TSPC nodes have no DC operating point, so the run starts from a supply ramp.
-.option method=trap
-.tran 1p $stop 0 1p uic
+[join [lmap net {dco ref bypass mout state sload} { set net "Cwire_$net $net 0 {cwire}" }] \n]
+
+* The run starts from its operating point with both clocks low. The shunts
+* let the stopped TSPC nodes solve at DC, and the reference-side latches,
+* bistable with REF low, are held in their bypass-low state for it. The step
+* is held to 1 ps because the fast corner stops on a too-small time step with
+* 3 ps.
+.ic v(Xmux.m1)={vdd} v(Xmux.m2)={vdd}
+.option method=trap rshunt=1e9
+.tran 1p $stop 0 1p
 .control
 run
-wrdata clkmux.txt v(clk_out) v(mout) v(state) i(Vmux)
+wrdata clkmux.txt v(clk_out) v(mout) v(state) i(Vmux) v(dco)
 .endc
 .end
 "
 spicerun::run clkmux $deck
-set data [divider::columns [file join [spicerun::folder] clkmux.txt] {clk_out mout state supply}]
+set data [divider::columns [file join [spicerun::folder] clkmux.txt] {clk_out mout state supply dco}]
 set times [dict get $data time]
+lassign [dco::phases $times [dict get $data dco] $level 1e-9 4e-9 8] high low duty
+puts "DCO stand-in at the mux input: high [format %.1f [expr {$high * 1e12}]] ps, low [format %.1f [expr {$low * 1e12}]] ps, duty [format %.2f $duty] %"
 
 
 proc slice {times values from to} {

@@ -1,6 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib spicerun.tcl]
 source [file join $root benches lib dco.tcl]
+source [file join $root benches lib kadra.tcl]
 
 set vdd [spicerun::setting vdd]
 set threshold [expr {$vdd / 2.0}]
@@ -144,6 +145,28 @@ lassign $columns times out supply
 lassign [lindex $settings end] band fine start stop
 set power [expr {-1e3 * $vdd * [dco::average $times $supply [expr {$start + $skip($band,$fine)}] $stop]}]
 
+# DUTY AT 6.4 GHZ
+# Band search may settle in any range that reaches 6.4 GHz, so the duty is
+# taken in each, at the band whose fine code for 6.4 GHz lies nearest
+# mid-scale. The DCO drives the divider, the mux and the output buffer as the
+# macro has them.
+set kadra::includes "[spicerun::preamble divider].option rshunt=1e9\n"
+set kadra::ring_node $kadra::transistor_ring_node
+set duties {}
+foreach setting [dco::range_bands $table 6.4 32 $fine_top] {
+    lassign $setting band fine
+    set deck [kadra::oscillator_deck "DCO duty at band $band fine $fine" $band $fine 16 3n v(dco_out)]
+    spicerun::run duty_band$band $deck
+    lassign [spicerun::read_table [file join [spicerun::setting dir] osc.txt]] times out
+    set frequency [dco::frequency $times $out $threshold 1e-9 3e-9]
+    set phases [dco::phases $times $out $threshold 1e-9 3e-9 8]
+    lappend duties $phases
+    lassign $phases high low duty
+    puts [format "band %d fine %d: %.4f GHz, shortest high %.2f ps, shortest low %.2f ps, duty %.2f %%" \
+        $band $fine [expr {$frequency / 1e9}] [expr {$high * 1e12}] [expr {$low * 1e12}] $duty]
+}
+lassign [dco::worst_phases $duties] high_min low_min duty
+
 # FIGURES
 set low_ends {}
 set high_ends {}
@@ -168,3 +191,6 @@ spicerun::figure band_6g4 $band_6g4
 spicerun::figure kdco_mhz_per_lsb [format %.4f $kdco]
 spicerun::figure fine_span_pct [format %.3f [dco::fine_span $table $band_6g4]]
 spicerun::figure power_mw [format %.4f $power]
+spicerun::figure high_min_ps [format %.2f [expr {$high_min * 1e12}]]
+spicerun::figure low_min_ps [format %.2f [expr {$low_min * 1e12}]]
+spicerun::figure duty_pct [format %.2f $duty]

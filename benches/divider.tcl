@@ -1,8 +1,10 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib spicerun.tcl]
 source [file join $here lib divider.tcl]
+source [file join $here lib dco.tcl]
 
 set supply [spicerun::setting vdd]
+set corner [spicerun::setting corner]
 set level [expr {$supply / 2.0}]
 set bits {4 3 2 1 0}
 
@@ -20,27 +22,17 @@ set sequence {
 set startup 3
 
 # DECK
-# The DCO stand-in is a pulse source behind 2 kOhm and two inverters. Its
-# edges are shortened above 16 GHz so that the pulse keeps a flat top.
+# The DCO stand-in has dco_out's duty at this corner.
 proc stand_in {frequency} {
-    set period [expr {1.0 / $frequency}]
-    set edge [expr {min(15e-12, $period / 4.0)}]
-    set width [expr {$period / 2.0 - $edge}]
-    return "Vsrc src 0 pulse(0 {vdd} 0 $edge $edge $width $period)
-Rsrc src g0 2k
-Ns1 g1 g0 vdd vdd pmos_lvt nfin=2
-Ns2 g1 g0 0 0 nmos_lvt nfin=2
-Ns3 dco g1 vdd vdd pmos_lvt nfin=4
-Ns4 dco g1 0 0 nmos_lvt nfin=4
-"
+    return [dco::stand_in dco $frequency $::corner]
 }
 
-# Constant modulus behind 2 kOhm, ramped up with the supply.
+# Constant modulus behind 2 kOhm.
 proc static_modulus {modulus} {
     set text ""
     foreach bit $::bits {
         set high [expr {($modulus >> $bit) & 1}]
-        set value [expr {$high ? "pwl(0 0 50p {vdd})" : "0"}]
+        set value [expr {$high ? "{vdd}" : "0"}]
         append text "Vd$bit s$bit 0 $value\nRd$bit s$bit d$bit 2k\n"
     }
     return $text
@@ -72,31 +64,34 @@ Adrive \[q4 q3 q2 q1 q0\] \[s4 s3 s2 s1 s0\] drive
     return $text
 }
 
-# The step is held to 1 ps or less because the fast corner stops on a
-# too-small time step with 3 ps.
-proc run_divider {name frequency stop modulus_text} {
-    set step [expr {min(1e-12, 1.0 / $frequency / 50.0)}]
+# The run starts from its operating point with the clock input low. The step
+# is held to 1 ps or less because the fast corner stops on a too-small time
+# step with 3 ps.
+proc run_divider {name frequency stop modulus_text {source ""} {step ""}} {
+    if {$step eq ""} { set step [expr {min(1e-12, 1.0 / $frequency / 50.0)}] }
+    if {$source eq ""} { set source [stand_in $frequency] }
     set deck "divider bench $name
 [spicerun::preamble divider]
-Vdd vdd 0 pwl(0 0 50p {vdd})
-Vdiv vdiv 0 pwl(0 0 50p {vdd})
-[stand_in $frequency]
+Vdd vdd 0 {vdd}
+Vdiv vdiv 0 {vdd}
+$source
 $modulus_text
 Xdut dco d4 d3 d2 d1 d0 out vdiv 0 divider
 * next stage: TDC input latch and logic clock buffer
 Nl1 load out vdd vdd pmos_lvt nfin=4
 Nl2 load out 0 0 nmos_lvt nfin=4
-* The TSPC nodes have no DC operating point, so the run starts from a supply ramp.
-.option method=trap
-.tran 1p $stop 0 $step uic
+[join [lmap net {dco out load d4 d3 d2 d1 d0} { set net "Cwire_$net $net 0 {cwire}" }] \n]
+* The shunts let the stopped TSPC nodes solve at DC.
+.option method=trap rshunt=1e9
+.tran 1p $stop 0 $step
 .control
 run
-wrdata $name.txt v(out) v(d4) v(d3) v(d2) v(d1) v(d0) i(Vdiv)
+wrdata $name.txt v(out) v(d4) v(d3) v(d2) v(d1) v(d0) i(Vdiv) v(dco)
 .endc
 .end
 "
     spicerun::run $name $deck
-    return [divider::columns [file join [spicerun::folder] $name.txt] {out d4 d3 d2 d1 d0 supply}]
+    return [divider::columns [file join [spicerun::folder] $name.txt] {out d4 d3 d2 d1 d0 supply dco}]
 }
 
 # Output periods in order, each with the modulus that was loaded for it, read
@@ -118,6 +113,8 @@ set unit [expr {1.0 / $frequency}]
 set stop [expr {([::tcl::mathop::+ {*}$sequence] + 20) * $unit}]
 set data [run_divider sequence $frequency $stop [sequenced_modulus $sequence]]
 lassign [periods_and_moduli $data] edges periods moduli
+lassign [dco::phases [dict get $data time] [dict get $data dco] $level 1e-9 4e-9 8] high low duty
+puts "DCO stand-in at the divider input: high [format %.1f [expr {$high * 1e12}]] ps, low [format %.1f [expr {$low * 1e12}]] ps, duty [format %.2f $duty] %"
 set periods [lrange $periods $startup end]
 set moduli [lrange $moduli $startup end]
 if {[llength $periods] < [llength $sequence] - $startup} {
@@ -162,6 +159,58 @@ for {set try 0} {$try < 6} {incr try} {
     if {$pass} { set low $frequency } else { set high $frequency }
 }
 
+# LOWEST FREQUENCY
+# The DCO itself at its slowest setting drives the divider, with the mux input
+# beside it as in the macro. Leakage has the longest time to act on the TSPC
+# nodes here, where band search starts. A short run gives the DCO's period,
+# which sets the length of the counting run.
+proc dco_source {band fine} {
+    set text "Vdco_en dco_en_source 0 pwl(0 0 20p 0 30p {vdd})\nRdco_en dco_en_source dco_en 2k\n"
+    set pins {}
+    foreach {bus width code} [list band 7 $band fine 9 $fine] {
+        for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+            set value [expr {(($code >> $bit) & 1) ? "{vdd}" : "0"}]
+            append text "V$bus$bit ${bus}${bit}_source 0 $value\nR$bus$bit ${bus}${bit}_source $bus$bit 2k\n"
+            lappend pins $bus$bit
+        }
+    }
+    append text "Xdco dco_en [join $pins] dco vdd 0 dco\n"
+    append text "Xmux dco 0 0 mux_out mux_state vdd 0 clkmux\n"
+    foreach net [concat dco_en $pins mux_out mux_state] { append text "Cwire_$net $net 0 {cwire}\n" }
+
+    # The stopped ring and the mux's reference-side latches, bistable with REF
+    # low, are held in the states they settle to, as the band search's
+    # operating point needs them at ff.
+    append text ".ic v(Xdco.ring1)={vdd} v(Xmux.m1)={vdd} v(Xmux.m2)={vdd}\n"
+    return $text
+}
+
+# Trap holds the ring's frequency with a 2 ps step, but the fast corner needs
+# 1 ps at the 2 kOhm nodes.
+set fmin_step [expr {$corner eq "ff" ? 1e-12 : 2e-12}]
+set fmin_sequence {16 16 16 18 18 14 14}
+set fmin_startup 2
+set source [dco_source 0 511]
+set data [run_divider fmin_probe 1e9 2.5e-9 [static_modulus 16] $source $fmin_step]
+set clock_edges [divider::crossings [dict get $data time] [dict get $data dco] $level rise]
+set clock_edges [lmap edge $clock_edges { if {$edge < 1e-9} continue; set edge }]
+if {[llength $clock_edges] < 3} { error "the DCO gave [llength $clock_edges] edges between 1 and 2.5 ns at band 0, fine 511" }
+set fmin_period [expr {([lindex $clock_edges end] - [lindex $clock_edges 0]) / ([llength $clock_edges] - 1)}]
+
+set stop [expr {([::tcl::mathop::+ {*}$fmin_sequence] + 20) * $fmin_period}]
+set data [run_divider fmin 1e9 $stop [sequenced_modulus $fmin_sequence] $source $fmin_step]
+lassign [periods_and_moduli $data] edges periods moduli
+set clock_edges [divider::crossings [dict get $data time] [dict get $data dco] $level rise]
+set counts [lrange [divider::cycle_counts $edges $clock_edges] $fmin_startup end]
+set moduli [lrange $moduli $fmin_startup end]
+foreach pattern {16 {18 18} {14 14}} {
+    if {[string first " $pattern " " $moduli "] < 0} { error "the lowest-frequency run never applied moduli $pattern" }
+}
+set fmin_errors [divider::period_errors $counts $moduli 1]
+puts "lowest DCO frequency [format %.3f [expr {1e-9 / $fmin_period}]] GHz, DCO cycles per DIV period: $counts for moduli $moduli"
+
 spicerun::figure div_errors $errors
 spicerun::figure div_fmax_ghz [format %.2f [expr {$low / 1e9}]]
 spicerun::figure div_power_mw [format %.4f $power_mw]
+spicerun::figure fmin_ghz [format %.4f [expr {1e-9 / $fmin_period}]]
+spicerun::figure fmin_errors $fmin_errors

@@ -3,65 +3,147 @@ source [file join $here lib spicerun.tcl]
 source [file join $here lib loopmeasure.tcl]
 source [file join $here lib cosim.tcl]
 source [file join $here lib kadra.tcl]
+source [file join $here lib inlock.tcl]
+source [file join $here .. model loop_model.tcl]
 
-set target_ghz 6.4
 set modulus 16
 set trim 16
 set cycles 30
+set short_cycles 10
 set lock_code 42
+set step_error 30e-12
+set settle 2
 
-# The whole loop takes over 30 minutes a corner, so at ss and ff the two
-# shorter runs that the specification allows stand in its place, and those
-# are not built yet.
-if {[spicerun::setting corner] ne "tt"} {
-    puts stderr "loop: the whole-loop run is made at tt only; the two runs that stand in for it at [spicerun::setting corner] are not built yet"
-    exit 1
-}
-
+set corner [spicerun::setting corner]
 set dir [spicerun::folder]
-set kadra::includes "[spicerun::preamble divider tdc kadra_analog].option rshunt=1e9\n"
+set kadra::includes "[spicerun::preamble divider tdc kadra_analog]$kadra::options"
 set kadra::ring_node $kadra::transistor_ring_node
 
-# PRESET CODES AND VOLTAGES
-# The bench stands in for band search and the FLL: it finds the band and fine
-# code for the target on the DCO with its real loads, as they would. The DLL's
-# lock point does not depend on them, so it is searched meanwhile by a second
-# worker in a folder of its own.
-set ::env(SIGNOFF_DIR) [file join $dir dll]
-set worker [open "|[list tclsh [file join $here lib dll_point.tcl] $trim] 2>@1" r]
-set ::env(SIGNOFF_DIR) $dir
+# Ten cycles of the whole loop started in lock, run beside the settling run
+# as a worker in a folder of its own.
+proc ten_cycles {band fine vctrl start} {
+    global dir lock_code settle short_cycles modulus
+    set initial "v(Xana.vctrl)=$vctrl"
+    set vvp [inlock::logic $dir $band $fine]
+    set tref0 [kadra::place_reference $vvp $initial $lock_code 0 $settle $start]
+    set tfirst [expr {$tref0 - $settle * $kadra::ref_period}]
+    set tstop [expr {$tref0 + ($short_cycles + 1) * $kadra::ref_period}]
+    set deck [kadra::loop_deck $vvp $tfirst [expr {$tref0 - 0.5e-9}] $tstop $initial loop $start {v(Xana.dco_out)}]
+    set log [spicerun::run loop $deck]
 
-if {[catch {kadra::band_search $target_ghz $modulus} found]} {
-    catch {exec kill {*}[pid $worker]}
-    error $found
+    puts "count_errors, sign_errors and code_lag_error_lsb come from ten cycles of the whole transistor loop started in lock"
+    kadra::check_first_update [file join $dir loop.txt] $tref0
+    kadra::cycle_figures [file join $dir loop.txt] $short_cycles $modulus $settle
+    kadra::run_statistics $log
 }
-lassign $found band fine
-spicerun::figure preset_band $band
-spicerun::figure preset_fine $fine
 
-set answer [read $worker]
-if {[catch {close $worker} message]} { error "DLL lock point search failed: $answer $message" }
-set vctrl [lindex [split [string trim $answer] \n] end]
-spicerun::figure preset_vctrl_v [format %.4f $vctrl]
+if {[lindex $argv 0] eq "cycles"} {
+    ten_cycles {*}[lrange $argv 1 end]
+    exit
+}
 
-# The loop starts from the macro's operating point at the preset codes, with
-# the DLL control at its lock point.
+# PRESET CODES AND VOLTAGES
+# The band search stands in for the logic's own search and FLL, and the DLL's
+# lock point is searched meanwhile by a second worker.
+kadra::record_frequencies
+set presets [inlock::presets]
+dict with presets {}
 set initial "v(Xana.vctrl)=$vctrl"
+set fit [kadra::event_fit $band]
+set delay [kadra::divider_delay $band $fine $modulus]
+spicerun::figure divider_delay_ps [format %.2f [expr {$delay * 1e12}]]
+
 set start [kadra::operating_point $band $fine $modulus $trim $initial]
+if {$corner ne "tt"} {
+    set ::env(SIGNOFF_DIR) [file join $dir cycles]
+    set worker [open "|[list tclsh [file join $here loop.tcl] cycles $band $fine $vctrl $start] 2>@1" r]
+    set ::env(SIGNOFF_DIR) $dir
+}
 
-# REFERENCE PHASE
-# The first conversion after the start reads no code, so REF runs two cycles
-# with the logic in reset before the filter acts.
-set vvp [cosim::build $dir [list BAND_RESET $band FINE_RESET $fine DIVN_RESET $modulus TRIM_RESET $trim]]
-set settle 2
-set tref0 [kadra::place_reference $vvp $initial $lock_code 30e-12 $settle $start]
+# Phase-error response of the model, started at the transistor run's initial
+# error, and its largest difference from that run's response. The model's
+# TDC settles a few ps from the nominal lag it is placed against, so a first
+# run finds its settled lag and a second starts the same error from there.
+proc model_error {run lags codes delay} {
+    global corner fit lock_code cycles
+    lassign [loopmeasure::step_fit $codes $lags 84] step offset
+    set set [kadra::model_set $corner $fit [expr {$step * 1e12}] [expr {$offset * 1e12}] \
+        [expr {$delay * 1e12}] "$run run of the loop bench at $corner"]
+    set initial [expr {[lindex $lags 0] - [tcl::mathop::+ {*}[lrange $lags end-7 end]] / 8.0}]
+    set error $initial
+    foreach pass {first second} {
+        set model [model::phase_step $set $::band $::fine $::trim -error $error -cycles $cycles \
+            -lock_code $lock_code -name model_${run}_$pass]
+        set settled [expr {[tcl::mathop::+ {*}[lrange $model end-7 end]] / 8.0}]
+        set error [expr {$error + $initial - ([lindex $model 0] - $settled)}]
+    }
+    spicerun::figure tdc_step_fit_ps [format %.3f [expr {$step * 1e12}]]
+    spicerun::figure model_initial_error_ps [format %.2f [expr {([lindex $model 0] - $settled) * 1e12}]]
+    puts "model_error_pct comes from the $run run against the phase-domain model started at the same error"
+    spicerun::figure model_error_pct [format %.2f [loopmeasure::response_error $lags $model 8]]
+}
 
-# WHOLE LOOP
-set tstart [expr {$tref0 - $settle * $kadra::ref_period}]
-set tstop [expr {$tref0 + $cycles * $kadra::ref_period}]
-set deck [kadra::loop_deck $vvp $tstart [expr {$tref0 - 0.5e-9}] $tstop $initial loop $start]
-set log [spicerun::run loop $deck]
+if {$corner eq "tt"} {
 
-kadra::loop_figures [file join $dir loop.txt] $cycles $lock_code $settle
-kadra::run_statistics $log
-spicerun::figure loop_devices [kadra::device_count [kadra::netlist_files $kadra::includes] kadra_analog]
+    # WHOLE LOOP
+    # REF runs two cycles with the logic in reset, because the first
+    # conversion after the start reads no code, and the first REF edge that
+    # the filter acts on is placed 30 ps behind the lock code's nominal lag.
+    set vvp [inlock::logic $dir $band $fine]
+    set tref0 [kadra::place_reference $vvp $initial $lock_code $step_error $settle $start]
+    set tfirst [expr {$tref0 - $settle * $kadra::ref_period}]
+    set tstop [expr {$tref0 + $cycles * $kadra::ref_period}]
+    set deck [kadra::loop_deck $vvp $tfirst [expr {$tref0 - 0.5e-9}] $tstop $initial loop $start {v(Xana.dco_out)}]
+    set log [spicerun::run loop $deck]
+
+    puts "lock_ns, power_mw, code_lag_error_lsb, count_errors and sign_errors come from the whole transistor loop"
+    set path [file join $dir loop.txt]
+    kadra::check_first_update $path $tref0 1
+    lassign [kadra::loop_figures $path $cycles $lock_code $settle] lags codes
+    kadra::cycle_figures $path $cycles $modulus $settle 0
+    kadra::run_statistics $log
+    spicerun::figure loop_devices [kadra::device_count [kadra::netlist_files $kadra::includes] kadra_analog]
+    model_error whole_loop $lags $codes $delay
+
+} else {
+
+    # SETTLING RUN
+    # The oscillator and the divider are event-driven models inside the
+    # logic's simulator, fitted to this corner's transistor runs, and the TDC,
+    # the DLL and the bias stay on transistors.
+
+    # The ten-cycle worker is stopped if the settling run fails.
+    try {
+        set period [kadra::event_period $fit $fine]
+        set event_delay [expr {$delay - 6e-12}]
+        set tfirst 0.2e-9
+        set tref0 [expr {$tfirst + $settle * $kadra::ref_period}]
+        set lag [expr {$lock_code * $kadra::step_ps * 1e-12 + $step_error}]
+        set dco_start [kadra::event_start $tref0 $lag $period $modulus $event_delay]
+        set params [list BAND_RESET $band FINE_RESET $fine DIVN_RESET $modulus TRIM_RESET $trim PRESET_LOCK 1 \
+            START_FS [expr {round($dco_start * 1e15)}] DELAY_FS [expr {round($event_delay * 1e15)}]]
+        set event_vvp [kadra::event_logic $dir [concat $params $fit]]
+        set edge_error [kadra::event_check $event_vvp $dco_start $period $modulus $event_delay 20]
+        spicerun::figure event_edge_error_ps [format %.4f [expr {$edge_error * 1e12}]]
+
+        set settle_start [kadra::settle_operating_point $fine $trim "v(vctrl)=$vctrl"]
+        set tstop [expr {$tref0 + $cycles * $kadra::ref_period}]
+        set deck [kadra::settle_deck $event_vvp $tfirst [expr {$tref0 - 0.5e-9}] $tstop $settle_start settle]
+        set log [spicerun::run settle $deck]
+
+        puts "lock_ns and model_error_pct come from the settling run (event-driven DCO and divider fitted at $corner, TDC, DLL and bias on transistors)"
+        kadra::check_first_update [file join $dir settle.txt] $tref0 1
+        lassign [kadra::loop_figures [file join $dir settle.txt] $cycles $lock_code $settle settle_] lags codes
+        kadra::run_statistics $log settle
+        model_error settling $lags $codes $delay
+    } on error {message options} {
+        catch {exec kill {*}[pid $worker]}
+        catch {close $worker}
+        return -options $options $message
+    }
+
+    set answer [read $worker]
+    if {[catch {close $worker} message]} { error "the ten-cycle run failed: $answer $message" }
+    puts -nonewline $answer
+}
+

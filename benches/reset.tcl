@@ -1,3 +1,5 @@
+package require json
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib spicerun.tcl]
 
@@ -12,11 +14,39 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 }
 file mkdir $dir
 
-# OUTPUTS UNDER TEST
-set outputs {
-    reg_rdata 16  band 7  fine 9  divn 5  trim 5  dco_en 1  dll_en 1  bypass 1
-    locked 1  lost_lock 1  ref_lost 1  freq_alarm 1  cal_fail 1
+# The RTL folder may be given, for the tests of this script.
+set rtl [file join $root rtl]
+if {[llength $argv]} { set rtl [file normalize [lindex $argv 0]] }
+set sources [lsort [glob -nocomplain -directory $rtl *.sv]]
+if {[llength $sources] == 0} { error "no RTL in $rtl" }
+
+# PORTS
+# Taken from the elaborated design, so every output that kadra_ctrl has is
+# checked, whatever its declaration looks like.
+set json [file join $dir kadra_ctrl_ports.json]
+file delete $json
+set script "read_slang $sources; hierarchy -top kadra_ctrl; write_json $json"
+if {[catch {exec yosys -q -l [file join $dir yosys.log] -p $script >& /dev/null}] || ![file exists $json]} {
+    error "yosys could not elaborate kadra_ctrl; see [file join $dir yosys.log]"
 }
+set netlist [json::json2dict [spicerun::read_file $json]]
+if {![dict exists $netlist modules kadra_ctrl ports]} { error "no ports of kadra_ctrl in $json" }
+
+set clocks {ref_clk div_clk rst_n}
+set inputs {}
+set outputs {}
+dict for {name port} [dict get $netlist modules kadra_ctrl ports] {
+    set width [llength [dict get $port bits]]
+    switch -- [dict get $port direction] {
+        input  { if {$name ni $clocks} { lappend inputs $name $width } }
+        output { lappend outputs $name $width }
+        default { error "port $name of kadra_ctrl is neither input nor output" }
+    }
+}
+foreach name $clocks {
+    if {![dict exists [dict get $netlist modules kadra_ctrl ports] $name]} { error "kadra_ctrl has no $name" }
+}
+if {[llength $outputs] == 0} { error "kadra_ctrl has no outputs" }
 
 # RANDOM INPUTS
 # Drawn here from a fixed seed, so every simulator sees the same vectors.
@@ -27,55 +57,63 @@ proc random_bits {width} {
     return "${width}'b$value"
 }
 
-set cycles 24
-set vectors ""
-for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-    append vectors "        reg_addr = [random_bits 4]; reg_wdata = [random_bits 16];"
-    append vectors " reg_write = [random_bits 1]; mux_state = [random_bits 1];\n"
-    append vectors "        tdc_q = [random_bits 84];\n"
-    append vectors "        @(posedge ref_clk);\n"
-    if {$cycle == 7} {
-        append vectors "        check_outputs(\"in reset\");\n"
-        append vectors "        #300 rst_n = 1'b1;\n"
-    }
-}
-
-set ports {}
-set width 0
-foreach {name bits} $outputs {
-    lappend ports "        .$name ($name)"
-    append declarations "    wire \[[expr {$bits - 1}]:0\] $name;\n"
-    incr width $bits
+proc random_inputs {inputs} {
+    set line "       "
+    foreach {name width} $inputs { append line " $name = [random_bits $width];" }
+    return "$line\n"
 }
 
 # TESTBENCH
-set bench "`timescale 1ps / 1ps
+# Two ways into reset: with both clocks running through it, and with no
+# clock edge at all until after the release, as the transistor benches start.
+proc testbench {inputs outputs preset clocks_in_reset} {
+    set declarations ""
+    set ports {}
+    foreach {name width} [concat $inputs $outputs] {
+        append declarations "    logic \[[expr {$width - 1}]:0\] $name;\n"
+        lappend ports "        .$name ($name)"
+    }
+    set width 0
+    foreach {name bits} $outputs { incr width $bits }
+
+    set vectors ""
+    set cycles 24
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        append vectors [random_inputs $inputs]
+        append vectors "        @(posedge ref_clk);\n"
+    }
+
+    if {$clocks_in_reset} {
+        set entry "        running = 1'b1;\n        #1 rst_n = 1'b0;\n"
+        for {set cycle 0} {$cycle < 8} {incr cycle} {
+            append entry [random_inputs $inputs]
+            append entry "        @(posedge ref_clk);\n"
+        }
+        append entry "        check_outputs(\"in reset\");\n        #300 rst_n = 1'b1;\n"
+    } else {
+        set entry "        #1 rst_n = 1'b0;\n[random_inputs $inputs]"
+        append entry "        #5000 check_outputs(\"in reset\");\n"
+        append entry "        rst_n = 1'b1;\n        #2000 running = 1'b1;\n"
+    }
+
+    return "`timescale 1ps / 1ps
 
 module kadra_reset_tb;
 
-    logic        ref_clk = 1'b0;
-    logic        div_clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic \[3:0\]  reg_addr;
-    logic \[15:0\] reg_wdata;
-    logic        reg_write;
-    logic \[83:0\] tdc_q;
-    logic        mux_state;
+    logic ref_clk = 1'b0;
+    logic div_clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic running = 1'b0;
 $declarations
-    kadra_ctrl ctrl (
+    kadra_ctrl #(.PRESET_LOCK($preset)) ctrl (
         .ref_clk (ref_clk),
         .div_clk (div_clk),
         .rst_n (rst_n),
-        .reg_addr (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_write (reg_write),
-        .tdc_q (tdc_q),
-        .mux_state (mux_state),
 [join $ports ,\n]
     );
 
-    always #1250 ref_clk = ~ref_clk;
-    always #500 div_clk = ~div_clk;
+    always #1250 ref_clk = running && !ref_clk;
+    always #500 div_clk = running && !div_clk;
 
     wire \[[expr {$width - 1}]:0\] observed = {[join [dict keys $outputs] {, }]};
 
@@ -88,42 +126,62 @@ $declarations
     endtask
 
     initial begin
-        #100;
-$vectors
+$entry$vectors
         check_outputs(\"after reset\");
         \$finish;
     end
 
 endmodule
 "
-
-set path [file join $dir kadra_reset_tb.sv]
-set out [open $path w]
-puts $out $bench
-close $out
-
-# RUN
-set vvp [file join $dir kadra_reset_tb.vvp]
-file delete $vvp
-set sources [lsort [glob -directory [file join $root rtl] *.sv]]
-if {[catch {exec iverilog -g2012 -o $vvp -s kadra_reset_tb $path {*}$sources 2>@1} message]} {
-    error "iverilog failed: $message"
 }
-if {[catch {exec vvp -n $vvp 2>@1} log]} { error "vvp failed: $log" }
-set out [open [file join $dir reset.log] w]
-puts $out $log
-close $out
 
-# COUNT
+# Name of bit INDEX of the concatenated outputs, counted from the last one.
+proc bit_name {outputs index} {
+    set pairs {}
+    foreach {name bits} $outputs { set pairs [linsert $pairs 0 [list $name $bits]] }
+    foreach pair $pairs {
+        lassign $pair name bits
+        if {$index < $bits} { return "$name\[$index\]" }
+        incr index -$bits
+    }
+    error "no output bit $index"
+}
+
+# RUNS
+set width 0
+foreach {name bits} $outputs { incr width $bits }
 set unknown {}
-set checked 0
-foreach line [split $log \n] {
-    if {[regexp {^unknown (.+) bit (\d+)$} $line -> when bit]} {
-        if {$bit ni $unknown} { lappend unknown $bit }
-    } elseif {[regexp {^checked (.+) (\d+)$} $line -> when bits]} {
-        if {$bits != $width} { error "checked $bits output bits $when, expected $width" }
-        incr checked
+foreach preset {0 1} {
+    foreach clocks_in_reset {1 0} {
+        set run "preset${preset}_clocks$clocks_in_reset"
+        set path [file join $dir kadra_reset_$run.sv]
+        set out [open $path w]
+        puts $out [testbench $inputs $outputs $preset $clocks_in_reset]
+        close $out
+
+        set vvp [file join $dir kadra_reset_$run.vvp]
+        file delete $vvp
+        if {[catch {exec iverilog -g2012 -o $vvp -s kadra_reset_tb $path {*}$sources 2>@1} message]} {
+            error "iverilog failed: $message"
+        }
+        if {[catch {exec vvp -n $vvp 2>@1} log]} { error "vvp failed: $log" }
+        set logfile [file join $dir reset_$run.log]
+        set out [open $logfile w]
+        puts $out $log
+        close $out
+
+        # COUNT
+        set checked 0
+        foreach line [split $log \n] {
+            if {[regexp {^unknown (.+) bit (\d+)$} $line -> when bit]} {
+                if {$bit ni $unknown} { lappend unknown $bit }
+                puts "$run: [bit_name $outputs $bit] unknown $when"
+            } elseif {[regexp {^checked (.+) (\d+)$} $line -> when bits]} {
+                if {$bits != $width} { error "checked $bits output bits $when, expected $width" }
+                incr checked
+            }
+        }
+        if {$checked != 2} { error "the reset test $run made $checked of its 2 checks; see $logfile" }
     }
 }
-if {$checked != 2} { error "the reset test made $checked of its 2 checks; see [file join $dir reset.log]" }
 spicerun::figure unknown_outputs [llength $unknown]

@@ -3,30 +3,90 @@ source [file join $here lib spicerun.tcl]
 source [file join $here lib tdc.tcl]
 
 set preamble [spicerun::preamble tdc]
-set vdd [spicerun::setting vdd]
-set rail_evaluations 9
+set step_target $tdc::step_target
+set loop_cycles 8
+set keep 4                              ;# cycles averaged for a final value
+set band [expr {0.1 * $step_target}]    ;# settled falling-edge error
+set conversions 3
 
 # LINE X TRIM
 lassign [tdc::trim_search $preamble] trim tau1
 spicerun::figure trim_code $trim
 spicerun::figure tau1_ps [format %.3f [expr {$tau1 * 1e12}]]
 
-# DLL LOCK FROM EACH RAIL
-# The DLL resets to the fast end, so the search from that rail gives the lock
-# point. The search from the slow rail must reach the same one.
-set fast [tdc::dll_lock_search $preamble $trim $vdd [expr {$vdd - 0.2}] $rail_evaluations fast]
-set slow [tdc::dll_lock_search $preamble $trim 0.0 0.3 $rail_evaluations slow]
-set lock [dict get $fast last]
-set vctrl [dict get $fast vctrl]
-spicerun::figure vctrl_lock_v [format %.4f $vctrl]
-spicerun::figure dll_evaluations [expr {[llength [dict get $fast evaluations]] + [llength [dict get $slow evaluations]]}]
+# DLL CLOSED LOOP FROM EACH RAIL
+# From the fast rail the DLL starts as its reset leaves it: dll_en low holds
+# vctrl at the fast end, then goes high. From the slow rail vctrl starts at
+# 0 V. Both runs use the DLL's own loop alone (tdc::dll_loop_deck), since the
+# arbiters beyond it only load taps, which dummies of the same inputs stand in
+# for, and the whole TDC would cost four times as much a cycle. The loop
+# moves the falling-edge error by only a few percent a cycle, so a run to the
+# settled state takes over 100 cycles, beyond this bench's budget; it runs
+# the first cycles, which show each rail's start and direction.
+set jobs {}
+foreach rail {fast slow} {
+    lappend jobs dll_$rail [tdc::dll_loop_deck $preamble $trim $rail $loop_cycles]
+}
+foreach rail {fast slow} folder [tdc::run_parallel $jobs] {
+    set loop($rail) [tdc::read_dll_loop [file join $folder dll_loop.txt] $loop_cycles]
+    set after($rail) [lindex [dict get $loop($rail) vctrl] end]
+}
+foreach rail {fast slow} label {"" _from_slow_rail} {
+    set errors [dict get $loop($rail) errors]
+    spicerun::figure dll_first_error${label}_ps [format %.3f [expr {[lindex $errors 0] * 1e12}]]
+    spicerun::figure dll_last_error${label}_ps [format %.3f [expr {[lindex $errors end] * 1e12}]]
+    spicerun::figure vctrl_after_run${label}_v [format %.4f $after($rail)]
+}
 
-# ARBITER OFFSETS
+# FORCED LOCK POINTS
+# Searches on the closed-loop deck start where each closed-loop run ended.
+# The search on the whole TDC then starts at the lock point found from the
+# fast rail, and the conversions below run at its result.
+foreach rail {fast slow} {
+    set start $after($rail)
+    set search($rail) [tdc::dll_loop_lock $preamble $trim $start [expr {$start + ($rail eq "fast" ? -0.05 : 0.05)}] forced_$rail]
+}
+set loop_lock [dict get $search(fast) vctrl]
+set forced [tdc::forced_lock $preamble $trim $loop_lock [expr {$loop_lock - 0.005}]]
+set vctrl [dict get $forced vctrl]
+spicerun::figure vctrl_lock_v [format %.4f $vctrl]
+spicerun::figure vctrl_loop_deck_lock_v [format %.4f $loop_lock]
+spicerun::figure vctrl_loop_deck_lock_from_slow_rail_v [format %.4f [dict get $search(slow) vctrl]]
+spicerun::figure dll_lock_error_ps [format %.4f [expr {[dict get $search(fast) error] * 1e12}]]
+spicerun::figure dll_evaluations [llength [dict get $forced evaluations]]
+spicerun::figure dll_loop_deck_evaluations [expr {[llength [dict get $search(fast) evaluations]] + [llength [dict get $search(slow) evaluations]]}]
+spicerun::figure line_y_sensitivity_ps_per_mv [format %.4f [expr {[dict get $forced sensitivity] * 1e9}]]
+
+# DLL SETTLING
+# Printed only when the closed-loop run has settled within its cycles.
+set times [dict get $loop(fast) times]
+if {![catch {tdc::settle [dict get $loop(fast) errors] $band $keep} settled]} {
+    lassign $settled index
+    spicerun::figure dll_settle_ns [format %.2f [expr {([lindex $times $index] - [dict get $loop(fast) enable]) * 1e9}]]
+    set last [lrange [dict get $loop(fast) vctrl] end-[expr {$keep - 1}] end]
+    set closed_vctrl [expr {[tcl::mathop::+ {*}$last] / double($keep)}]
+}
+
+# CONVERSIONS IN A ROW AND ARBITER OFFSETS
+# Three conversions at the forced lock point run beside the offset searches.
+set judged [tdc::start judged [tdc::conversions_deck $preamble $trim $vctrl $conversions]]
+if {$tdc::workers < 2} { set judged [tdc::finish $judged] }
 set offsets [tdc::arbiter_offsets $preamble $trim $vctrl]
+if {$tdc::workers >= 2} { set judged [tdc::finish $judged] }
+lassign [tdc::read_conversions [file join $judged conversion.txt] $conversions] results edges
+set lock [lindex $results end]
 spicerun::figure arbiter_offset_ps [format %.3f [expr {[lindex $offsets 1] * 1e12}]]
 spicerun::figure arbiter0_offset_ps [format %.3f [expr {[lindex $offsets 0] * 1e12}]]
 
-# THRESHOLDS
+# RESET WINDOW
+# Each conversion's reset ends at the later of rstb and setb high again and
+# the last taps of both lines low, and must end before the next REF edge.
+set ends [lmap result $results {dict get $result reset_end}]
+lassign [tdc::reset_margin $ends $edges] margin margin_conversion
+spicerun::figure reset_margin_ns [format %.3f [expr {$margin * 1e9}]]
+spicerun::figure reset_margin_conversion $margin_conversion
+
+# THRESHOLDS OF THE LAST CONVERSION
 set rise_x [dict get $lock rise_x]
 set rise_y [dict get $lock rise_y]
 set thresholds [tdc::thresholds $rise_x $rise_y $offsets]
@@ -40,14 +100,19 @@ spicerun::figure power_tdc_uw [format %.1f [expr {[dict get $lock power] * 1e6}]
 spicerun::figure power_bias_uw [format %.2f [expr {[dict get $lock bias_power] * 1e6}]]
 spicerun::figure ratio_error_ps [format %.4f [expr {[tdc::ratio_error $rise_x $rise_y] * 1e12}]]
 
-# The gap compares 9 tau2 at the two lock points, in steps.
-set slow_last [dict get $slow last]
-set line_y_fast [expr {[lindex $rise_y 9] - [lindex $rise_y 0]}]
-set line_y_slow [expr {[lindex [dict get $slow_last rise_y] 9] - [lindex [dict get $slow_last rise_y] 0]}]
-spicerun::figure dll_rail_gap_lsb [format %.4f [expr {abs($line_y_fast - $line_y_slow) / $step}]]
-spicerun::figure vctrl_from_slow_rail_v [format %.4f [dict get $slow vctrl]]
+# DLL LOCK POINTS
+# The searches from both rails are compared on the falling-edge error at
+# which the pump's charge is zero. The closed loop is compared with the
+# forced search on its own deck once it has settled, and that deck's lock
+# point with the whole TDC's.
+set sensitivity [dict get $forced sensitivity]
+spicerun::figure dll_rail_gap_lsb [format %.4f [expr {abs([dict get $search(fast) error] - [dict get $search(slow) error]) / $step}]]
+if {[info exists closed_vctrl]} {
+    spicerun::figure dll_lock_distance_lsb [format %.4f [tdc::lock_distance $closed_vctrl $loop_lock [dict get $search(fast) sensitivity] $step]]
+}
+spicerun::figure dll_deck_offset_lsb [format %.4f [tdc::lock_distance $loop_lock $vctrl $sensitivity $step]]
 
-# CODE OF THE LOCK-POINT CONVERSION
+# CODE OF THE LAST CONVERSION
 # The ones count at the measured DIV lag checks the thresholds against the
 # arbiters' own decisions.
 set ones 0

@@ -1,11 +1,14 @@
-// Control logic of the PLL around the TDC capture, the loop filter and the registers.
+// Control logic of the PLL: capture, loop filter, sequencer, monitors and registers.
 `timescale 1ps / 1ps
 
 module kadra_ctrl #(
-    parameter logic [6:0] BAND_RESET = 7'd64,
-    parameter logic [8:0] FINE_RESET = 9'd256,
-    parameter logic [4:0] DIVN_RESET = 5'd16,
-    parameter logic [4:0] TRIM_RESET = 5'd16
+    parameter logic [6:0] BAND_RESET    = 7'd64,
+    parameter logic [8:0] FINE_RESET    = 9'd256,
+    parameter logic [4:0] DIVN_RESET    = 5'd16,
+    parameter logic [4:0] TRIM_RESET    = 5'd16,
+    parameter bit         PRESET_LOCK   = 1'b0,
+    parameter int         PRESET_HOLD   = 0,
+    parameter int         SETTLE_CYCLES = 160       // DLL from reset, 312.5 ns at ss with margin
 ) (
     input  logic        ref_clk,
     input  logic        div_clk,
@@ -33,94 +36,102 @@ module kadra_ctrl #(
     output logic        cal_fail
 );
 
-    localparam logic [6:0] LOCK_TARGET = 7'd42;
-    localparam logic [9:0] UNITY_GAIN  = 10'd256;     // multiplier 1.0
-    localparam logic [7:0] KP_RESET    = 8'd93;       // 2.906 LSB per code
-    localparam logic [7:0] KI_RESET    = 8'd89;       // 0.0869 LSB per code, zero at 1.9 MHz
-
-    localparam logic [3:0] ADDR_CTRL   = 4'd0;
-    localparam logic [3:0] ADDR_STATUS = 4'd1;
-    localparam logic [3:0] ADDR_CODES  = 4'd2;
-    localparam logic [3:0] ADDR_TRIMS  = 4'd3;
-    localparam logic [3:0] ADDR_LOOP   = 4'd4;
-    localparam logic [3:0] ADDR_CLEAR  = 4'd6;
-
     // REGISTERS
     logic       enable;
     logic [4:0] divn_request;
+    logic       divn_accepted;
     logic       bypass_request;
     logic       monitor_enable;
-    logic       divn_refused;       // sticky, a write of N outside 14 to 18
     logic [7:0] loop_kp;            // final gear, 3.5 fixed point
     logic [7:0] loop_ki;            // final gear, 0.10 fixed point
+    logic [3:0] monitor_threshold;
+    logic [3:0] monitor_horizon;
+    logic       clear;
+    logic       divn_refused;
+    logic [4:0] state;
     logic [9:0] multiplier;
-    logic [1:0] mux_sync;
     logic [6:0] count;
     logic       under_range;
     logic       over_range;
 
-    wire [4:0] divn_written = reg_wdata[5:1];
-    wire       divn_valid   = divn_written >= 5'd14 && divn_written <= 5'd18;
+    reg_block #(.DIVN_RESET(DIVN_RESET)) registers (
+        .ref_clk           (ref_clk),
+        .rst_n             (rst_n),
+        .reg_addr          (reg_addr),
+        .reg_wdata         (reg_wdata),
+        .reg_write         (reg_write),
+        .reg_rdata         (reg_rdata),
+        .enable            (enable),
+        .divn_request      (divn_request),
+        .divn_accepted     (divn_accepted),
+        .bypass_request    (bypass_request),
+        .monitor_enable    (monitor_enable),
+        .loop_kp           (loop_kp),
+        .loop_ki           (loop_ki),
+        .monitor_threshold (monitor_threshold),
+        .monitor_horizon   (monitor_horizon),
+        .clear             (clear),
+        .divn_refused      (divn_refused),
+        .locked            (locked),
+        .lost_lock         (lost_lock),
+        .ref_lost          (ref_lost),
+        .freq_alarm        (freq_alarm),
+        .cal_fail          (cal_fail),
+        .bypass_active     (mux_state),
+        .state             (state),
+        .band              (band),
+        .fine              (fine),
+        .trim              (trim),
+        .multiplier        (multiplier),
+        .under_range       (under_range),
+        .over_range        (over_range)
+    );
+
+    // REFERENCE WATCHDOG
+    // The loss is caught by a flop that ref_lost sets directly, because REF
+    // may have stopped. It holds the filter's restored code at the output
+    // until the sequencer clears it after REF has returned.
+    logic       lost_caught;
+    logic       lost_clear;
+    logic [1:0] caught_sync;
+    logic [1:0] lost_sync;
+
+    ref_watchdog #(.QUIET_RESET(PRESET_LOCK ? 4'd2 : 4'd15)) watchdog (
+        .ref_clk  (ref_clk),
+        .div_clk  (div_clk),
+        .rst_n    (rst_n),
+        .ref_lost (ref_lost)
+    );
+
+    // Reset and the loss share the flop's one asynchronous load. The
+    // watchdog holds ref_lost low in reset, so the two never meet.
+    wire lost_load = ref_lost || !rst_n;
+
+    always_ff @(posedge ref_clk or posedge lost_load) begin
+        if (lost_load)
+            lost_caught <= rst_n;
+        else if (lost_clear)
+            lost_caught <= 1'b0;
+    end
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            enable         <= 1'b1;
-            divn_request   <= DIVN_RESET;
-            bypass_request <= 1'b0;
-            monitor_enable <= 1'b0;
-            divn_refused   <= 1'b0;
-            loop_kp        <= KP_RESET;
-            loop_ki        <= KI_RESET;
-        end else if (reg_write) begin
-            case (reg_addr)
-                ADDR_CTRL: begin
-                    enable         <= reg_wdata[0];
-                    bypass_request <= reg_wdata[6];
-                    monitor_enable <= reg_wdata[7];
-                    if (divn_valid)
-                        divn_request <= divn_written;
-                    else
-                        divn_refused <= 1'b1;
-                end
-                ADDR_LOOP: begin
-                    loop_kp <= reg_wdata[7:0];
-                    loop_ki <= reg_wdata[15:8];
-                end
-                ADDR_CLEAR:
-                    divn_refused <= 1'b0;
-                default: ;
-            endcase
+            caught_sync <= '0;
+            lost_sync   <= '0;
+        end else begin
+            caught_sync <= {caught_sync[0], lost_caught};
+            lost_sync   <= {lost_sync[0], ref_lost};
         end
     end
 
-    // No calibration writes the multiplier yet.
-    assign multiplier = UNITY_GAIN;
-
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            mux_sync <= '0;
-        else
-            mux_sync <= {mux_sync[0], mux_state};
-    end
-
-    // READ PORT
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            reg_rdata <= '0;
-        else
-            case (reg_addr)
-                ADDR_CTRL:   reg_rdata <= {8'd0, monitor_enable, bypass_request, divn_request, enable};
-                ADDR_STATUS: reg_rdata <= {6'd0, over_range, under_range, 1'b0, divn_refused,
-                                           mux_sync[1], cal_fail, freq_alarm, ref_lost,
-                                           lost_lock, locked};
-                ADDR_CODES:  reg_rdata <= {band, fine};
-                ADDR_TRIMS:  reg_rdata <= {1'b0, multiplier, trim};
-                ADDR_LOOP:   reg_rdata <= {loop_ki, loop_kp};
-                default:     reg_rdata <= '0;
-            endcase
-    end
-
     // CAPTURE AND FILTER
+    logic [6:0] target;
+    logic [1:0] gear;
+    logic       hold;
+    logic       preset;
+    logic [8:0] preset_code;
+    logic [8:0] integral;
+
     tdc_capture #(.BITS(84)) capture (
         .ref_clk     (ref_clk),
         .rst_n       (rst_n),
@@ -134,48 +145,198 @@ module kadra_ctrl #(
         .ref_clk     (ref_clk),
         .rst_n       (rst_n),
         .count       (count),
-        .target      (LOCK_TARGET),
+        .target      (target),
         .kp          ({3'd0, loop_kp, 5'd0}),
         .ki          ({8'd0, loop_ki}),
         .multiplier  (multiplier),
-        .preset      (1'b0),
-        .preset_code (FINE_RESET),
-        .hold        (!enable),
-        .fine        (fine)
+        .gear        (gear),
+        .preset      (preset),
+        .preset_code (preset_code),
+        .hold        (hold),
+        .restore     (lost_caught),
+        .fine        (fine),
+        .integral    (integral)
+    );
+
+    // FREQUENCY COUNTER
+    logic        freq_start;
+    logic [7:0]  freq_window;
+    logic [11:0] freq_count;
+    logic        freq_valid;
+
+    freq_counter counter (
+        .ref_clk (ref_clk),
+        .div_clk (div_clk),
+        .rst_n   (rst_n),
+        .start   (freq_start),
+        .window  (freq_window),
+        .count   (freq_count),
+        .valid   (freq_valid)
+    );
+
+    // SEQUENCER
+    logic slip_toggle;
+    logic slip_later;
+    logic slip_shown;
+    logic lock_reached;
+
+    sequencer #(
+        .PRESET_LOCK   (PRESET_LOCK),
+        .PRESET_HOLD   (PRESET_HOLD),
+        .SETTLE_CYCLES (SETTLE_CYCLES),
+        .BAND_RESET    (BAND_RESET),
+        .TRIM_RESET    (TRIM_RESET)
+    ) steps (
+        .ref_clk         (ref_clk),
+        .rst_n           (rst_n),
+        .enable          (enable),
+        .divn            (divn_request),
+        .divn_accepted   (divn_accepted),
+        .clear           (clear),
+        .loop_kp         (loop_kp),
+        .count           (count),
+        .under_range     (under_range),
+        .over_range      (over_range),
+        .fine            (fine),
+        .integral        (integral),
+        .freq_start      (freq_start),
+        .freq_window     (freq_window),
+        .freq_count      (freq_count),
+        .freq_valid      (freq_valid),
+        .ref_lost_caught (caught_sync[1]),
+        .ref_lost_level  (lost_sync[1]),
+        .lost_clear      (lost_clear),
+        .state           (state),
+        .band            (band),
+        .trim            (trim),
+        .multiplier      (multiplier),
+        .target          (target),
+        .gear            (gear),
+        .hold            (hold),
+        .preset          (preset),
+        .preset_code     (preset_code),
+        .slip_toggle     (slip_toggle),
+        .slip_later      (slip_later),
+        .slip_shown      (slip_shown),
+        .dco_en          (dco_en),
+        .dll_en          (dll_en),
+        .locked          (locked),
+        .lost_lock       (lost_lock),
+        .cal_fail        (cal_fail),
+        .lock_reached    (lock_reached)
+    );
+
+    // FREQUENCY MONITOR
+    freq_monitor monitor (
+        .ref_clk     (ref_clk),
+        .div_clk     (div_clk),
+        .rst_n       (rst_n),
+        .enable      (monitor_enable && lock_reached),
+        .threshold   (monitor_threshold),
+        .horizon     (monitor_horizon),
+        .divn        (divn_request),
+        .slip_toggle (slip_toggle),
+        .slip_later  (slip_later),
+        .alarm       (freq_alarm),
+        .slips       ()
     );
 
     // DIVIDER MODULUS
     // N crosses into the DIV domain as a bus, so it is taken only when two
     // successive samples agree. N changes rarely and never twice in a few
-    // DIV cycles, which makes the check sufficient.
-    logic [4:0] divn_meta, divn_sample;
+    // DIV cycles, which makes the check sufficient. A slip request arrives
+    // as a toggle and gives exactly one DIV period at N+1 or N-1; slip_later
+    // has been stable for a REF cycle when the toggle is seen. The divider
+    // takes DIVN at a DIV edge for the next period, so the slipped edge is
+    // the second one after the change, where the acknowledgement toggles.
+    logic [4:0] divn_meta, divn_sample, divn_base;
+    logic [2:0] slip_sync;
+    logic [1:0] slip_stage;
+    logic       slip_ack;
 
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
             divn_meta   <= DIVN_RESET;
             divn_sample <= DIVN_RESET;
+            divn_base   <= DIVN_RESET;
             divn        <= DIVN_RESET;
+            slip_sync   <= '0;
+            slip_stage  <= '0;
+            slip_ack    <= 1'b0;
         end else begin
             divn_meta   <= divn_request;
             divn_sample <= divn_meta;
+            slip_sync   <= {slip_sync[1:0], slip_toggle};
+            slip_stage  <= {slip_stage[0], slip_sync[2] != slip_sync[1]};
+            if (slip_stage[1])
+                slip_ack <= !slip_ack;
             if (divn_sample == divn_meta)
+                divn_base <= divn_sample;
+            if (slip_sync[2] != slip_sync[1])
+                divn <= slip_later ? divn_base + 5'd1 : divn_base - 5'd1;
+            else if (divn_sample == divn_meta)
                 divn <= divn_sample;
+            else
+                divn <= divn_base;
         end
     end
 
-    // ANALOG CONTROLS
-    assign band   = BAND_RESET;
-    assign trim   = TRIM_RESET;
-    assign dco_en = 1'b1;
-    assign dll_en = 1'b1;
-    assign bypass = bypass_request;
+    logic [2:0] ack_sync;
 
-    // STATUS
-    // Lock detect, the watchdog and the monitor are not in this shell yet.
-    assign locked     = 1'b0;
-    assign lost_lock  = 1'b0;
-    assign ref_lost   = 1'b0;
-    assign freq_alarm = 1'b0;
-    assign cal_fail   = 1'b0;
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            ack_sync <= '0;
+        else
+            ack_sync <= {ack_sync[1:0], slip_ack};
+    end
+
+    assign slip_shown = ack_sync[2] != ack_sync[1];
+
+    // DCO ACTIVITY
+    // A Gray counter on DIV, sampled on REF. Any change within eight REF
+    // cycles counts as a running DCO.
+    logic [2:0] div_gray, gray_meta, gray_sync, gray_last;
+    logic [2:0] div_binary;
+    logic [3:0] quiet_cycles;
+    logic       dco_running;
+
+    always_ff @(posedge div_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            div_binary <= '0;
+            div_gray   <= '0;
+        end else begin
+            div_binary <= div_binary + 3'd1;
+            div_gray   <= (div_binary + 3'd1) ^ ((div_binary + 3'd1) >> 1);
+        end
+    end
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gray_meta    <= '0;
+            gray_sync    <= '0;
+            gray_last    <= '0;
+            quiet_cycles <= 4'd8;
+        end else begin
+            gray_meta <= div_gray;
+            gray_sync <= gray_meta;
+            gray_last <= gray_sync;
+            if (gray_sync != gray_last)
+                quiet_cycles <= '0;
+            else if (quiet_cycles != 4'd8)
+                quiet_cycles <= quiet_cycles + 4'd1;
+        end
+    end
+
+    assign dco_running = quiet_cycles != 4'd8;
+
+    // BYPASS REQUEST
+    // The mux is asked to switch only while both of its clocks run, so a
+    // request made without one of them waits.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            bypass <= 1'b0;
+        else if (dco_running && dco_en && !lost_sync[1] && !caught_sync[1])
+            bypass <= bypass_request;
+    end
 
 endmodule

@@ -33,6 +33,12 @@ proc pulses {edges} {
     return [list $times $values]
 }
 
+proc indices {count} {
+    set values {}
+    for {set k 0} {$k < $count} {incr k} { lappend values $k }
+    return $values
+}
+
 proc near {a b {tolerance 1e-15}} { expr {abs($a - $b) < $tolerance} }
 proc all_near {list value} {
     foreach item $list { if {![near $item $value]} { return 0 } }
@@ -78,6 +84,40 @@ test period-errors-count-mismatch {lists of unequal length are an error} -body {
 test period-errors-empty {no periods is an error, not a pass} -body {
     divider::period_errors {} {} 100e-12
 } -returnCodes error -result {no periods to check}
+
+# CYCLE COUNTS
+test cycle-counts-known {input edges are counted from one output edge up to the next} -body {
+    set clock [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12} { expr {$k * 100e-12} }]
+    divider::cycle_counts {50e-12 450e-12 650e-12 1050e-12} $clock
+} -result {4 2 4}
+
+test cycle-counts-edge-on-clock {an output edge on a clock edge counts that clock edge once} -body {
+    set clock [lmap k {0 1 2 3 4 5 6 7 8 9 10} { expr {$k * 100e-12} }]
+    divider::cycle_counts {100e-12 300e-12 700e-12} $clock
+} -result {2 4}
+
+test cycle-counts-errors-both-orders {a short period is an error first or last} -body {
+    set clock [lmap k [indices 60] { expr {$k * 100e-12} }]
+    set first [divider::cycle_counts {50e-12 850e-12 2450e-12 4050e-12} $clock]
+    set last [divider::cycle_counts {50e-12 1650e-12 3250e-12 4050e-12} $clock]
+    list $first [divider::period_errors $first {16 16 16} 1] $last [divider::period_errors $last {16 16 16} 1]
+} -result {{8 16 16} 1 {16 16 8} 1}
+
+test cycle-counts-garbled {a non-numeric edge is an error} -body {
+    divider::cycle_counts {0 1e-9} {0 5e-10 x 1.5e-9}
+} -returnCodes error -match glob -result {clock edge is not a number*}
+
+test cycle-counts-order {edges out of order are an error} -body {
+    divider::cycle_counts {1e-9 0.5e-9} {0 5e-10 1.5e-9}
+} -returnCodes error -match glob -result {output edges out of order*}
+
+test cycle-counts-stopped {a clock that stops before the last output edge is an error} -body {
+    divider::cycle_counts {0 1e-9 2e-9} {0 5e-10 1.5e-9}
+} -returnCodes error -match glob -result {the clock edges end*}
+
+test cycle-counts-one-edge {one output edge is an error} -body {
+    divider::cycle_counts {1e-9} {0 5e-10 1.5e-9}
+} -returnCodes error -result {fewer than two output edges}
 
 # MODULUS BITS
 test modulus-decode {bits are read most significant first} -body {

@@ -1,6 +1,9 @@
 package require tcltest 2.5
 namespace import tcltest::*
-source [file join [file dirname [file normalize [info script]]] .. benches lib loopmeasure.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib loopmeasure.tcl]
+source [file join $here .. benches lib spicerun.tcl]
+source [file join $here .. benches lib kadra.tcl]
 
 # Square wave sampled every 5 ps: high from 100 to 400 ps, rising edge 10 ps long
 proc pulse_wave {} {
@@ -150,5 +153,205 @@ test code-lag-garbled {a garbled code fails} -body {
 test code-lag-lengths {unequal lists fail} -body {
     loopmeasure::code_lag_error {42} {115e-12 110e-12} 2.75e-12 83
 } -returnCodes error -match glob -result {*codes for*}
+
+# DCO edges every 156.25 ps from 10 ps, for counting and delay tests
+proc dco_edges {count} {
+    set edges {}
+    for {set k 0} {$k < $count} {incr k} { lappend edges [expr {10e-12 + 156.25e-12 * $k}] }
+    return $edges
+}
+
+test divider-delay-known {DIV 30 ps after every sixteenth DCO edge} -body {
+    set dco [dco_edges 60]
+    set div [list [expr {[lindex $dco 15] + 30e-12}] [expr {[lindex $dco 31] + 30e-12}]]
+    format %.2f [expr {[loopmeasure::divider_delay $dco $div] * 1e12}]
+} -result 30.00
+
+test divider-delay-none {a DIV edge before every DCO edge fails} -body {
+    loopmeasure::divider_delay [dco_edges 4] {1e-12}
+} -returnCodes error -match glob -result {*no DCO edge before it}
+
+test edge-error-worst-either-order {the worst edge is found first or last} -body {
+    list [format %.2f [expr {[loopmeasure::edge_error {1.0e-9 2.003e-9} {1e-9 2e-9}] * 1e12}]] \
+        [format %.2f [expr {[loopmeasure::edge_error {1.003e-9 2.0e-9} {1e-9 2e-9}] * 1e12}]]
+} -result {3.00 3.00}
+
+test edge-error-count {a missing edge fails} -body {
+    loopmeasure::edge_error {1e-9} {1e-9 2e-9}
+} -returnCodes error -match glob -result {1 edges measured for 2 expected}
+
+test count-right {sixteen DCO edges in every DIV period} -body {
+    set dco [dco_edges 70]
+    set div [lmap k {15 31 47 63} { expr {[lindex $dco $k] + 30e-12} }]
+    loopmeasure::count_errors $dco $div 16
+} -result 0
+
+test count-short-period {a period of fifteen is counted, at either end} -body {
+    set dco [dco_edges 70]
+    set early [lmap k {15 30 46 62} { expr {[lindex $dco $k] + 30e-12} }]
+    set late [lmap k {15 31 47 62} { expr {[lindex $dco $k] + 30e-12} }]
+    list [loopmeasure::count_errors $dco $early 16] [loopmeasure::count_errors $dco $late 16]
+} -result {1 1}
+
+test count-double {a DIV period twice as long counts as an error} -body {
+    set dco [dco_edges 70]
+    loopmeasure::count_errors $dco [lmap k {15 47 63} { expr {[lindex $dco $k] + 30e-12} }] 16
+} -result 1
+
+test count-span {DCO edges that stop before the last DIV edge fail} -body {
+    loopmeasure::count_errors [dco_edges 20] {2e-9 4.5e-9} 16
+} -returnCodes error -match glob -result {*do not span*}
+
+test sign-right {FINE falls as the code rises and rises as it falls} -body {
+    loopmeasure::sign_errors {42 43 43 41} {300 300 297 297} {300 297 297 303}
+} -result {0 2}
+
+test sign-wrong-either-way {FINE moving with the code is an error, up or down} -body {
+    list [loopmeasure::sign_errors {42 44} {300 300} {300 306}] \
+        [loopmeasure::sign_errors {42 40} {300 300} {300 294}]
+} -result {{1 1} {1 1}}
+
+test sign-no-update {a code move with no FINE update is an error} -body {
+    loopmeasure::sign_errors {42 43} {300 300} {300 300}
+} -result {1 1}
+
+test sign-dead-zone {a held code is not judged, whatever FINE does} -body {
+    loopmeasure::sign_errors {42 42 42} {300 300 301} {300 301 302}
+} -result {0 0}
+
+test sign-garbled {a garbled FINE value fails} -body {
+    loopmeasure::sign_errors {42 43} {300 x} {300 297}
+} -returnCodes error -match glob -result {not a number*}
+
+test sign-lengths {unequal lists fail} -body {
+    loopmeasure::sign_errors {42 43} {300} {300 297}
+} -returnCodes error -match glob -result {*differ in count}
+
+test response-same {identical responses agree} -body {
+    set a [lmap k [kadra::range 30] { expr {115e-12 + 30e-12 * pow(0.7, $k)} }]
+    loopmeasure::response_error $a $a 8
+} -result 0.0
+
+test response-offset {a model settled elsewhere is taken from its own end} -body {
+    set a [lmap k [kadra::range 30] { expr {115e-12 + 30e-12 * pow(0.7, $k)} }]
+    set b [lmap x $a { expr {$x + 5e-12} }]
+    format %.3f [loopmeasure::response_error $a $b 8]
+} -result 0.000
+
+test response-half {a model with half the step differs by half the initial error} -body {
+    set a [lmap k [kadra::range 30] { expr {115e-12 + 30e-12 * pow(0.7, $k)} }]
+    set b [lmap k [kadra::range 30] { expr {115e-12 + 15e-12 * pow(0.7, $k)} }]
+    format %.1f [loopmeasure::response_error $a $b 8]
+} -result 50.0
+
+test response-worst-either-order {the worst cycle counts wherever it lies} -body {
+    set a [lrepeat 30 0.0]
+    lset a 0 30e-12
+    set early $a
+    lset early 1 6e-12
+    set late $a
+    lset late 20 -6e-12
+    list [format %.1f [loopmeasure::response_error $a $early 8]] [format %.1f [loopmeasure::response_error $a $late 8]]
+} -result {20.0 20.0}
+
+test response-sign {a response of the wrong sign shows as twice the error} -body {
+    set a [lmap k [kadra::range 30] { expr {30e-12 * pow(0.7, $k)} }]
+    set b [lmap x $a { expr {-$x} }]
+    format %.0f [loopmeasure::response_error $a $b 8]
+} -result 200
+
+test response-lengths {responses of different length fail} -body {
+    loopmeasure::response_error {1 2 3} {1 2} 1
+} -returnCodes error -match glob -result {*measured cycles for*}
+
+test step-fit-known {codes at 2.75 ps steps from a 3 ps offset} -body {
+    set codes {30 35 40 45 0 84}
+    set lags [lmap c $codes { expr {3e-12 + 2.75e-12 * $c} }]
+    lassign [loopmeasure::step_fit $codes $lags 84] step offset
+    list [format %.3f [expr {$step * 1e12}]] [format %.3f [expr {$offset * 1e12}]]
+} -result {2.750 3.000}
+
+test step-fit-flat {codes that never move fail} -body {
+    loopmeasure::step_fit {42 42 42} {115e-12 116e-12 117e-12} 84
+} -returnCodes error -match glob -result {*do not vary}
+
+# EVENT-DRIVEN OSCILLATOR FIT
+
+test event-fit-periods {periods from the recorded frequencies} -body {
+    set kadra::recorded [dict create {58 128} 6.4 {58 384} 6.25]
+    kadra::event_fit 58
+} -result {FINE_LOW 128 FINE_HIGH 384 PERIOD_LOW_FS 156250 PERIOD_HIGH_FS 160000}
+
+test event-fit-missing {a band with no runs fails} -body {
+    set kadra::recorded [dict create {58 128} 6.4]
+    kadra::event_fit 58
+} -returnCodes error -match glob -result {no DCO run at band 58 fine 384*}
+
+test event-period-slope {the period is linear in FINE, a larger code slower} -body {
+    set fit {FINE_LOW 128 FINE_HIGH 384 PERIOD_LOW_FS 156250 PERIOD_HIGH_FS 160000}
+    lmap fine {128 256 384} { format %.3f [expr {[kadra::event_period $fit $fine] * 1e12}] }
+} -result {156.250 158.125 160.000}
+
+test event-start-lag {the DIV edge lands the lag behind the REF edge} -body {
+    set period 156.25e-12
+    set start [kadra::event_start 5.2e-9 145.5e-12 $period 16 30e-12]
+    set edges {}
+    for {set m 1} {$m < 4} {incr m} { lappend edges [expr {$start + ($m * 16 - 1) * $period + 30e-12}] }
+    list [expr {$start >= 0 && $start < 16 * $period}] \
+        [expr {[llength [lmap t $edges { if {abs($t - 5.3455e-9) < 1e-15} { set t } else continue }]] == 1}]
+} -result {1 1}
+
+test event-start-early {a REF edge too early for any start fails} -body {
+    kadra::event_start 1e-9 100e-12 156.25e-12 16 30e-12
+} -returnCodes error -match glob -result {no DCO start*}
+
+test model-set-row {the model row reproduces the fitted periods} -body {
+    set fit {FINE_LOW 128 FINE_HIGH 384 PERIOD_LOW_FS 156250 PERIOD_HIGH_FS 160000}
+    set set [kadra::model_set tt $fit 2.75 3.0 30.0 test]
+    lassign [lindex [dict get $set table] 58] fast slow
+    list [llength [dict get $set table]] [format %.4f [expr {1e3 / $fast}]] [format %.4f [expr {1e3 / $slow}]]
+} -result {128 154.3750 161.8604}
+
+# Runs the event-driven DCO and divider alone in Icarus and returns the DIV
+# rising edges in fs.
+proc event_div_edges {} {
+    global here
+    set vvp [file join [tcltest::temporaryDirectory] loop_event_tb.vvp]
+    exec iverilog -g2012 -o $vvp -s loop_event_tb [file join $here cases loop_event_tb.v] \
+        [file join $here .. model event_dco.v] [file join $here .. model event_divider.v]
+    set edges {}
+    foreach line [split [exec vvp -n $vvp] \n] {
+        if {[regexp {^div (\d+)$} $line -> t]} { lappend edges $t }
+    }
+    file delete $vvp
+    return $edges
+}
+
+test event-divider-first {DIV rises the delay after the sixteenth DCO rising edge} -body {
+    lindex [event_div_edges] 0
+} -result [expr {100000 + 15 * 158125 + 30000}]
+
+test event-divider-periods {DIV periods follow the fine code exactly} -body {
+    set edges [event_div_edges]
+    list [expr {[lindex $edges 1] - [lindex $edges 0]}] [expr {[lindex $edges end] - [lindex $edges end-1]}]
+} -result {2530000 2560000}
+
+# FIRST FINE UPDATE
+
+test first-update-on-time {FINE first moves at the update from the placed edge} -body {
+    kadra::check_first_update [file join $here cases loop_fine_move.txt] 3.5e-9 1
+} -result {}
+
+test first-update-early {a move before the placed edge's update fails} -body {
+    kadra::check_first_update [file join $here cases loop_fine_move.txt] 5e-9
+} -returnCodes error -match glob -result {FINE first moved at 7.260 ns*}
+
+test first-update-late {with STRICT a first move after that update fails} -body {
+    kadra::check_first_update [file join $here cases loop_fine_move.txt] 2e-9 1
+} -returnCodes error -match glob -result {FINE first moved at 7.260 ns*}
+
+test first-update-garbled {a garbled waveform fails} -body {
+    kadra::check_first_update [file join $here cases loop_fine_garbled.txt] 3.5e-9
+} -returnCodes error -match glob -result {not a finite number*}
 
 cleanupTests

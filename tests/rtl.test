@@ -36,9 +36,15 @@ test rtl-tdc-capture {capture, ones count and range flags} -body {
     }
 } -result {}
 
-test rtl-loop-filter {loop delay, sign, gains, saturation, preset and hold} -body {
+test rtl-loop-filter {loop delay, sign, gains, saturation, preset, hold, gears and restore} -body {
     unit_bench loop_filter_tb {tdc_capture loop_filter} {
-        reset loop_delay sign proportional_integral multiplier saturation preset hold
+        reset loop_delay sign proportional_integral multiplier saturation preset hold gear restore
+    }
+} -result {}
+
+test rtl-kadra-ctrl {reset state with and without PRESET_LOCK, settle, preset lock and hold} -body {
+    unit_bench kadra_ctrl_tb {kadra_ctrl reg_block tdc_capture loop_filter sequencer freq_counter ref_watchdog freq_monitor} {
+        preset_reset cold_reset cold_settle preset_lock preset_hold
     }
 } -result {}
 

@@ -257,4 +257,157 @@ test tdc-trim-bits "code 19 sets trim4, trim1 and trim0" -body {
     regexp -all {\{vdd\}} [tdc::trim_sources 19]
 } -result 3
 
+# RESET WINDOW
+# rstb falls at 1.65 ns and rises at 2.30 ns, setb falls at 1.05 ns and rises
+# at 1.70 ns, both as 10 ps ramps.
+
+proc ramp_wave {edges} {
+    set times {0}
+    set values {0.7}
+    foreach {start level} $edges {
+        lappend times [expr {$start - 5e-12}] [expr {$start + 5e-12}]
+        lappend values [lindex $values end] $level
+    }
+    lappend times 3e-9
+    lappend values [lindex $values end]
+    return [list $times $values]
+}
+
+proc reset_waves {rstb_rise setb_rise} {
+    lassign [ramp_wave [list 1.65e-9 0 $rstb_rise 0.7]] rstb_times rstb
+    lassign [ramp_wave [list 1.05e-9 0 $setb_rise 0.7]] setb_times setb
+    set times [lsort -real -unique [concat $rstb_times $setb_times]]
+    set rstb [lmap t $times {tdc::sample $rstb_times $rstb $t}]
+    set setb [lmap t $times {tdc::sample $setb_times $setb $t}]
+    return [list $times $rstb $setb]
+}
+
+test tdc-reset-end-rstb "the reset ends when rstb is high again" -body {
+    lassign [reset_waves 2.30e-9 1.70e-9] times rstb setb
+    near [tdc::reset_end $times $rstb $setb 2.05e-9 1.98e-9 0.35 0.05e-9] 2.30e-9 1e-15
+} -result 1
+
+test tdc-reset-end-line "a line falling last ends the reset" -body {
+    lassign [reset_waves 2.30e-9 1.70e-9] times rstb setb
+    near [tdc::reset_end $times $rstb $setb 2.05e-9 2.41e-9 0.35 0.05e-9] 2.41e-9 1e-15
+} -result 1
+
+test tdc-reset-end-setb "a late backup set ends the reset" -body {
+    lassign [reset_waves 2.30e-9 2.45e-9] times rstb setb
+    near [tdc::reset_end $times $rstb $setb 2.05e-9 1.98e-9 0.35 0.05e-9] 2.45e-9 1e-15
+} -result 1
+
+test tdc-reset-end-stuck "rstb that never rises again fails" -body {
+    lassign [ramp_wave {1.65e-9 0}] times rstb
+    tdc::reset_end $times $rstb $rstb 2.05e-9 1.98e-9 0.35 0.05e-9
+} -returnCodes error -match glob -result "rstb does not fall and rise again*"
+
+test tdc-reset-end-garbled "a line time that is not a number fails" -body {
+    lassign [reset_waves 2.30e-9 1.70e-9] times rstb setb
+    tdc::reset_end $times $rstb $setb 2.05e-9 abc 0.35 0.05e-9
+} -returnCodes error -match glob -result "*not a time*"
+
+test tdc-reset-margin-second "the second window is the worse" -body {
+    lassign [tdc::reset_margin {2.30e-9 4.90e-9} {0.06e-9 2.56e-9 5.06e-9}] margin cycle
+    list [near $margin 0.16e-9 1e-15] $cycle
+} -result {1 2}
+
+test tdc-reset-margin-first "the first window is the worse" -body {
+    lassign [tdc::reset_margin {2.40e-9 4.80e-9} {0.06e-9 2.56e-9 5.06e-9}] margin cycle
+    list [near $margin 0.16e-9 1e-15] $cycle
+} -result {1 1}
+
+test tdc-reset-margin-last "a window with no later edge is left out" -body {
+    lassign [tdc::reset_margin {2.30e-9 4.90e-9 7.30e-9} {0.06e-9 2.56e-9 5.06e-9}] margin cycle
+    list [near $margin 0.16e-9 1e-15] $cycle
+} -result {1 2}
+
+test tdc-reset-margin-none "no edge after any window fails" -body {
+    tdc::reset_margin {2.30e-9} {0.06e-9}
+} -returnCodes error -match glob -result "no REF edge after*"
+
+test tdc-reset-margin-garbled "a garbled end fails" -body {
+    tdc::reset_margin {2.30e-9 x} {0.06e-9 2.56e-9 5.06e-9}
+} -returnCodes error -match glob -result "not a time*"
+
+test tdc-rising-edges "every rising crossing in order" -body {
+    lmap edge [tdc::rising_edges {0 1 2 3 4 5} {0 1 0 1 0 1} 0.5] { format %.1f $edge }
+} -result {0.5 2.5 4.5}
+
+# DLL CLOSED LOOP
+# tdc_dll_loop.txt holds two cycles at 0.7 V: dll_en rising at 0.21 ns, X8
+# falling at 1.90 and 4.40 ns, Y9 at 1.82 and 4.35 ns, and vctrl stepping down
+# from 0.70 V to 0.69 V after the first comparison.
+
+set env(SIGNOFF_VDD) 0.7
+
+test tdc-dll-loop-known "falling-edge errors, comparison times and vctrl" -body {
+    set loop [tdc::read_dll_loop [file join $cases tdc_dll_loop.txt] 2]
+    lassign [dict get $loop errors] first second
+    lassign [dict get $loop times] t1 t2
+    lassign [dict get $loop vctrl] v1 v2
+    list [near [dict get $loop enable] 0.21e-9 1e-15] [near $first 80e-12 1e-15] \
+        [near $second 50e-12 1e-15] [near $t1 1.90e-9 1e-15] [near $t2 4.40e-9 1e-15] \
+        [near $v1 0.70 1e-9] [near $v2 0.69 1e-9]
+} -result {1 1 1 1 1 1 1}
+
+test tdc-dll-loop-sign "Y9 falling after X8 reads negative" -body {
+    lassign [tdc::falling_errors {0 1e-9 1.01e-9 1.1e-9 1.11e-9 3e-9} {0.7 0.7 0 0 0 0} {0.7 0.7 0.7 0.7 0 0} 0.35 0.5e-9 1] edge
+    near [lindex $edge 1] -100e-12 1e-15
+} -result 1
+
+test tdc-dll-loop-no-edge "a cycle without a Y9 falling edge fails" -body {
+    tdc::read_dll_loop [file join $cases tdc_dll_loop_no_edge.txt] 2
+} -returnCodes error -match glob -result "no Y9 falling edge in cycle 2"
+
+test tdc-dll-loop-short "more cycles than the run holds fail" -body {
+    tdc::read_dll_loop [file join $cases tdc_dll_loop.txt] 3
+} -returnCodes error -match glob -result "no X8 falling edge in cycle 3"
+
+test tdc-dll-loop-garbled "a garbled closed-loop file fails" -body {
+    tdc::read_dll_loop [file join $cases tdc_dll_loop_garbled.txt] 2
+} -returnCodes error -match glob -result "odd column count*"
+
+test tdc-settle-known "settles at the first value that stays in the band" -body {
+    tdc::settle {10 5 2.5 1.2 0.6 0.3 0.1 0.05 0 0 0 0 0 0} 0.2 4
+} -result {6 0.0}
+
+test tdc-settle-late "a late excursion wins over an early one" -body {
+    lindex [tdc::settle {0 3 0 0 0 0.5 0 0 0 0 0 0 0 0} 0.2 4] 0
+} -result 6
+
+test tdc-settle-early "an early excursion alone sets the index" -body {
+    lindex [tdc::settle {0 0.5 0 0 0 0 0 0 0 0 0 0 0 0} 0.2 4] 0
+} -result 2
+
+test tdc-settle-drifting "a run that still drifts has not settled" -body {
+    tdc::settle {1.0 0.9 0.8 0.7 0.6 0.5 0.4 0.3 0.2 0.1} 0.2 4
+} -returnCodes error -match glob -result "not settled*"
+
+test tdc-settle-garbled "a garbled value fails" -body {
+    tdc::settle {1 0 0 0 x 0 0 0 0 0} 0.2 4
+} -returnCodes error -match glob -result "not a number*"
+
+test tdc-settle-short "too few values fail" -body {
+    tdc::settle {0 0 0} 0.2 4
+} -returnCodes error -match glob -result "need at least 8*"
+
+# 1 mV at 200 ps/V is 0.2 ps, 0.0727 of a 2.75 ps step.
+test tdc-lock-distance-known "control difference in steps" -body {
+    list [near [tdc::lock_distance 0.401 0.400 -200e-12 2.75e-12] 0.072727 1e-5] \
+        [near [tdc::lock_distance 0.400 0.401 -200e-12 2.75e-12] 0.072727 1e-5]
+} -result {1 1}
+
+test tdc-lock-distance-garbled "a garbled lock point fails" -body {
+    tdc::lock_distance 0.4 {} -200e-12 2.75e-12
+} -returnCodes error -match glob -result "not a number*"
+
+test tdc-lock-distance-step "a zero step fails" -body {
+    tdc::lock_distance 0.4 0.41 -200e-12 0
+} -returnCodes error -match glob -result "step must be positive*"
+
+test tdc-power-later-cycle "a later cycle's power counts from its own start" -body {
+    near [tdc::cycle_power {0 2.5e-9 2.6e-9 5e-9} {0 0 -10e-6 -10e-6} 0.7 2.5e-9] [expr {0.7 * 10e-6 * (0.05e-9 + 2.4e-9) / 2.5e-9}] 1e-12
+} -result 1
+
 cleanupTests

@@ -142,7 +142,7 @@ proc demo::run {dir} {
     set saved [array get ::env SIGNOFF_DIR]
     set ::env(SIGNOFF_DIR) [file normalize $dir]
     set status [catch {
-        set vvp [cosim::build $dir]
+        set vvp [cosim::build $dir {PRESET_LOCK 1}]
         file delete [file join $dir demo.txt]
         spicerun::run demo [deck $vvp]
         set result [analyse [spicerun::read_table [file join $dir demo.txt]]]

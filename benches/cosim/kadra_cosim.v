@@ -5,10 +5,17 @@
 // port never sees its inputs. It takes the ports in declaration order, most
 // significant bit first, which gives one input and one output vector.
 module kadra_cosim #(
-    parameter [6:0] BAND_RESET = 7'd64,
-    parameter [8:0] FINE_RESET = 9'd256,
-    parameter [4:0] DIVN_RESET = 5'd16,
-    parameter [4:0] TRIM_RESET = 5'd16
+    parameter [6:0]  BAND_RESET   = 7'd64,
+    parameter [8:0]  FINE_RESET   = 9'd256,
+    parameter [4:0]  DIVN_RESET   = 5'd16,
+    parameter [4:0]  TRIM_RESET   = 5'd16,
+    parameter [0:0]  PRESET_LOCK  = 1'b0,
+    parameter [15:0] WRITE1_CYCLE = 16'd0,    // REF rising edge after reset release, 0 for none
+    parameter [3:0]  WRITE1_ADDR  = 4'd0,
+    parameter [15:0] WRITE1_DATA  = 16'd0,
+    parameter [15:0] WRITE2_CYCLE = 16'd0,
+    parameter [3:0]  WRITE2_ADDR  = 4'd0,
+    parameter [15:0] WRITE2_DATA  = 16'd0
 ) (
     input  wire [2:0]  clocks,     // ref, div_clk, rst_n
     input  wire [27:0] q_high,     // q83 to q56
@@ -19,22 +26,43 @@ module kadra_cosim #(
     output wire [8:0]  fine,
     output wire [4:0]  divn,
     output wire [4:0]  trim,
-    output wire [2:0]  enables     // dco_en, dll_en, bypass
+    output wire [2:0]  enables,    // dco_en, dll_en, bypass
+    output wire [4:0]  status      // locked, lost_lock, ref_lost, freq_alarm, cal_fail
 );
 
-    // The register port is not reached from SPICE, so it stays idle.
+    // SCRIPTED WRITES
+    // The register port is not reached from SPICE, so up to two writes are
+    // set by parameters. A write is taken at the REF rising edge that ends
+    // the cycle in which reg_write is high.
+    reg [15:0] edges;
+
+    always @(posedge clocks[2] or negedge clocks[0]) begin
+        if (!clocks[0])
+            edges <= 16'd0;
+        else if (edges != 16'hFFFF)
+            edges <= edges + 16'd1;
+    end
+
+    wire write1 = WRITE1_CYCLE != 16'd0 && edges == WRITE1_CYCLE - 16'd1;
+    wire write2 = WRITE2_CYCLE != 16'd0 && edges == WRITE2_CYCLE - 16'd1;
+
+    wire [3:0]  reg_addr  = write1 ? WRITE1_ADDR : write2 ? WRITE2_ADDR : 4'd0;
+    wire [15:0] reg_wdata = write1 ? WRITE1_DATA : write2 ? WRITE2_DATA : 16'd0;
+
+    // CONTROL
     kadra_ctrl #(
-        .BAND_RESET (BAND_RESET),
-        .FINE_RESET (FINE_RESET),
-        .DIVN_RESET (DIVN_RESET),
-        .TRIM_RESET (TRIM_RESET)
+        .BAND_RESET  (BAND_RESET),
+        .FINE_RESET  (FINE_RESET),
+        .DIVN_RESET  (DIVN_RESET),
+        .TRIM_RESET  (TRIM_RESET),
+        .PRESET_LOCK (PRESET_LOCK)
     ) ctrl (
         .ref_clk    (clocks[2]),
         .div_clk    (clocks[1]),
         .rst_n      (clocks[0]),
-        .reg_addr   (4'd0),
-        .reg_wdata  (16'd0),
-        .reg_write  (1'b0),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_write  (write1 || write2),
         .reg_rdata  (),
         .tdc_q      ({q_high, q_middle, q_low}),
         .mux_state  (mux_state),
@@ -45,11 +73,11 @@ module kadra_cosim #(
         .dco_en     (enables[2]),
         .dll_en     (enables[1]),
         .bypass     (enables[0]),
-        .locked     (),
-        .lost_lock  (),
-        .ref_lost   (),
-        .freq_alarm (),
-        .cal_fail   ()
+        .locked     (status[4]),
+        .lost_lock  (status[3]),
+        .ref_lost   (status[2]),
+        .freq_alarm (status[1]),
+        .cal_fail   (status[0])
     );
 
 endmodule

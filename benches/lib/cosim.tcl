@@ -1,6 +1,12 @@
 namespace eval cosim {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable parameters {BAND_RESET FINE_RESET DIVN_RESET TRIM_RESET}
+    # Parameters of the wrapper and the bits each may use
+    variable widths {
+        BAND_RESET 7 FINE_RESET 9 DIVN_RESET 5 TRIM_RESET 5 PRESET_LOCK 1
+        WRITE1_CYCLE 16 WRITE1_ADDR 4 WRITE1_DATA 16
+        WRITE2_CYCLE 16 WRITE2_ADDR 4 WRITE2_DATA 16
+    }
+    variable parameters [dict keys $widths]
     variable resistance 2k
 }
 
@@ -17,13 +23,14 @@ proc cosim::output_nodes {} {
     foreach {name width} {band 7 fine 9 divn 5 trim 5} {
         for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} { lappend nodes $name$bit }
     }
-    return [concat $nodes {dco_en dll_en bypass}]
+    return [concat $nodes {dco_en dll_en bypass} {locked lost_lock ref_lost freq_alarm cal_fail}]
 }
 
 # Compiles the wrapper and the RTL into DIR and returns the .vvp path.
 proc cosim::build {dir {params {}}} {
     variable root
     variable parameters
+    variable widths
     file mkdir $dir
     set vvp [file join [file normalize $dir] kadra_cosim.vvp]
     file delete $vvp
@@ -33,6 +40,9 @@ proc cosim::build {dir {params {}}} {
         if {$name ni $parameters} { error "unknown cosim parameter $name" }
         if {![string is integer -strict $value] || $value < 0} {
             error "cosim parameter $name must be a non-negative integer, not '$value'"
+        }
+        if {$value >= (1 << [dict get $widths $name])} {
+            error "cosim parameter $name is $value, wider than its [dict get $widths $name] bits"
         }
         lappend command -P kadra_cosim.$name=$value
     }

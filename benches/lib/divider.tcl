@@ -79,6 +79,32 @@ proc divider::modulus {bits supply} {
     return $result
 }
 
+# Input clock edges within each output period, counted from one output edge
+# up to but not including the next. Both lists are times in rising order.
+proc divider::cycle_counts {edges clock_edges} {
+    if {[llength $edges] < 2} { error "fewer than two output edges" }
+    foreach list [list $edges $clock_edges] what {"output edge" "clock edge"} {
+        set last ""
+        foreach time $list {
+            number $time $what
+            if {$last ne "" && $time < $last} { error "${what}s out of order at $time" }
+            set last $time
+        }
+    }
+    if {![llength $clock_edges] || [lindex $clock_edges end] < [lindex $edges end]} {
+        error "the clock edges end before the last output edge"
+    }
+    set counts {}
+    foreach start [lrange $edges 0 end-1] end [lrange $edges 1 end] {
+        set count 0
+        foreach time $clock_edges {
+            if {$time >= $start && $time < $end} { incr count }
+        }
+        lappend counts $count
+    }
+    return $counts
+}
+
 # Periods that are not their expected number of input periods within a quarter.
 proc divider::period_errors {periods expected unit} {
     if {![llength $periods]} { error "no periods to check" }

@@ -6,9 +6,12 @@ namespace eval kadra {
     variable includes ""
     variable ring_node ""
     variable transistor_ring_node ring1
-    variable max_step {tt 2p ss 1p ff 1p}
+    variable max_step {tt 2p ss 2p ff 2p}
+    variable options ".option rshunt=1e9 xmu=0.45\n"
+    variable event_step 2p
     variable step_ps 2.75
     variable ref_period 2.5e-9
+    variable recorded {}
 }
 
 proc kadra::bits {prefix width value} {
@@ -39,22 +42,40 @@ proc kadra::code_sources {pairs} {
 }
 
 # DCO, divider, mux and output buffer with their loads, no TDC, no logic.
+# The codes are held from the start and the enable rises after the operating
+# point, which holds the ring stopped, so the header rail starts settled.
 proc kadra::oscillator_deck {title band fine modulus tstop probes} {
     variable output_load
-    variable max_step
-    set pairs [concat [list {dco_en 1} {bypass 0} {ref 0}] [bits band 7 $band] [bits fine 9 $fine] [bits divn 5 $modulus]]
+    variable source_ohms
     variable includes
+    set pairs [concat [list {bypass 0} {ref 0}] [bits band 7 $band] [bits fine 9 $fine] [bits divn 5 $modulus]]
     set text "$title\n$includes"
     append text "Vdd vdd 0 {vdd}\n"
-    append text [code_sources $pairs]
+    foreach pair $pairs {
+        lassign $pair net bit
+        append text "V$net ${net}_drive 0 [expr {$bit ? "{vdd}" : "0"}]\n"
+        append text "R$net ${net}_drive $net $source_ohms\n"
+    }
+    append text "Vdco_en dco_en_drive 0 pwl(0 0 20p 0 30p {vdd})\n"
+    append text "Rdco_en dco_en_drive dco_en $source_ohms\n"
     append text "Xdco dco_en [names band 7] [names fine 9] dco_out vdd 0 dco\n"
     append text "Xdivider dco_out [names divn 5] div_clk vdd 0 divider\n"
     append text "Xmux dco_out ref bypass mux_out mux_state vdd 0 clkmux\n"
     append text "Xout mux_out clk_out vdd 0 outbuf\n"
     append text "Cout clk_out 0 $output_load\n"
-    append text ".ic [ring_start Xdco]\n"
+
+    # Every deck net carries its wire load, as inside the macro. The time step
+    # collapsed at ff on the bypass input without it.
+    foreach net [concat [lmap pair $pairs { lindex $pair 0 }] dco_en dco_out div_clk mux_out mux_state] {
+        append text "Cwire_$net $net 0 {cwire}\n"
+    }
+
+    # The operating point failed at some bands at ff unless the stopped ring
+    # and the mux's reference-side latches, which are bistable with REF low,
+    # are held in the states they settle to.
+    append text ".ic [ring_start Xdco "{vdd}"] v(Xmux.m1)={vdd} v(Xmux.m2)={vdd}\n"
     append text ".option method=trap\n"
-    append text ".tran 1p $tstop 0 [step] uic\n"
+    append text ".tran 1p $tstop 0 [step]\n"
     append text ".control\nsave $probes\nrun\n"
     append text "wrdata [file join [spicerun::setting dir] osc.txt] $probes\n"
     append text ".endc\n.end\n"
@@ -114,9 +135,9 @@ proc kadra::band_search {target modulus} {
 
 # Places the first REF edge that the filter acts on, from the DIV edges of a
 # run with REF held low: until the filter moves FINE, DIV runs exactly as it
-# will in the main run. REF itself starts SETTLE cycles earlier with the logic
-# held in reset, so that the TDC's latches have cycled when the filter starts.
-# DIV is placed ERROR behind the lock code's nominal lag.
+# will in the main run. REF itself starts SETTLE cycles earlier, as early in
+# the run as the DIV edges allow, and DIV is placed ERROR behind the lock
+# code's nominal lag.
 proc kadra::place_reference {vvp initial lock_code error settle {start ""}} {
     variable step_ps
     variable ref_period
@@ -130,17 +151,25 @@ proc kadra::place_reference {vvp initial lock_code error settle {start ""}} {
     set period [expr {[lindex $edges end] - [lindex $edges end-1]}]
     if {abs($period - $ref_period) > 0.01 * $ref_period} { error "DIV period $period s is far from the reference period" }
 
+    # An edge counts only where the period to its neighbour is the settled one,
+    # because the divider's first edge after the start can come early.
     set lag [expr {$lock_code * $step_ps * 1e-12 + $error}]
-    set earliest [expr {($settle + 1) * $ref_period}]
+    set earliest [expr {$settle * $ref_period + 0.2e-9}]
     set edge [lindex $edges end]
+    for {set i [expr {[llength $edges] - 2}]} {$i >= 0} {incr i -1} {
+        set gap [expr {[lindex $edges $i+1] - [lindex $edges $i]}]
+        if {abs($gap - $period) > 0.01 * $period} break
+        if {[lindex $edges $i] - $lag < $earliest} break
+        set edge [lindex $edges $i]
+    }
     while {$edge - $lag < $earliest} { set edge [expr {$edge + $period}] }
     return [expr {$edge - $lag}]
 }
 
-proc kadra::ring_start {instance} {
+proc kadra::ring_start {instance {level 0}} {
     variable ring_node
     if {$ring_node eq ""} { error "no ring node is set for the DCO start" }
-    return "v($instance.$ring_node)=0"
+    return "v($instance.$ring_node)=$level"
 }
 
 proc kadra::macro_ports {} {
@@ -169,36 +198,45 @@ proc kadra::macro_text {} {
 # Operating point of the macro with the logic's reset codes on fixed sources
 # and REF low, written as .ic lines for the loop to start from. The whole loop
 # with the logic co-simulated does not converge at DC, so the macro is solved
-# alone, with its nodes named as in the loop deck. A plain op ignores .ic, so
-# the state comes from the operating point of a 2 ps transient, which holds
-# the ring node and INITIAL.
+# alone, with its nodes named as in the loop deck.
 proc kadra::operating_point {band fine modulus trim initial} {
+    set levels [dict create band $band fine $fine divn $modulus trim $trim dco_en 1 dll_en 1 bypass 0 \
+        locked 0 lost_lock 0 ref_lost 0 freq_alarm 0 cal_fail 0]
+    set text "Vref ref_drive 0 0\nRref ref_drive ref $kadra::source_ohms\n"
+    append text [macro_text]
+    return [solve_start "KADRA macro operating point" [cosim::output_nodes] $levels $text \
+        "[ring_start Xana.Xdco] $initial" 1000]
+}
+
+# Solves BODY with every logic output in NODES held at its level in LEVELS
+# behind the source resistance, and writes the state as .ic lines. A plain op
+# ignores .ic, so the state comes from the operating point of a 2 ps
+# transient, which holds INITIAL.
+proc kadra::solve_start {title nodes levels body initial least {name start}} {
     variable includes
     variable source_ohms
     set dir [spicerun::setting dir]
-    set levels [dict create band $band fine $fine divn $modulus trim $trim dco_en 1 dll_en 1 bypass 0]
-    set text "KADRA macro operating point\n$includes"
+    set text "$title\n$includes"
     append text "Vdd vdd 0 {vdd}\n"
-    append text "Vref ref_drive 0 0\nRref ref_drive ref $source_ohms\n"
-    foreach node [cosim::output_nodes] {
-        if {![regexp {^(.*?)([0-9]*)$} $node -> name bit] || ![dict exists $levels $name]} {
+    foreach node $nodes {
+        if {![regexp {^(.*?)([0-9]*)$} $node -> field bit] || ![dict exists $levels $field]} {
             error "no reset level for logic output $node"
         }
-        set value [dict get $levels $name]
+        set value [dict get $levels $field]
         if {$bit ne ""} { set value [expr {($value >> $bit) & 1}] }
         set level [expr {$value ? "{vdd}" : "0"}]
         append text "Vcosim_$node cosim_drive_$node 0 $level\n"
         append text "rcosim_$node cosim_drive_$node $node $source_ohms\n"
     }
-    append text [macro_text]
-    append text ".ic [ring_start Xana.Xdco] $initial\n"
-    append text ".control\ntran 1p 2p\nwrnodev start.ic\n.endc\n.end\n"
-    file delete [file join $dir start.ic]
-    spicerun::run start $text
+    append text $body
+    append text ".ic $initial\n"
+    append text ".control\ntran 1p 2p\nwrnodev $name.ic\n.endc\n.end\n"
+    file delete [file join $dir $name.ic]
+    spicerun::run $name $text
 
     # Every node stays in, the supply too: with uic a node without .ic starts
     # at 0 V, and the supply's first step would kick every capacitor to vdd.
-    set path [file join $dir start.ic]
+    set path [file join $dir $name.ic]
     set count 0
     foreach line [split [spicerun::read_file $path] \n] {
         if {[string match {\**} $line] || [string trim $line] eq ""} continue
@@ -210,18 +248,19 @@ proc kadra::operating_point {band fine modulus trim initial} {
         }
         incr count
     }
-    if {$count < 1000} { error "the operating point holds only $count nodes" }
+    if {$count < $least} { error "the operating point holds only $count nodes" }
     return $path
 }
 
 # The whole macro with the logic co-simulated, REF from a source with 20 ps
 # edges behind the logic's source resistance, and every output loaded. START
-# is a file of .ic lines, or empty to start from INITIAL alone.
-proc kadra::loop_deck {vvp tref0 release tstop initial {name loop} {start ""}} {
+# is a file of .ic lines, or empty to start from INITIAL alone. EXTRA names
+# further probes, written after the standard ones.
+proc kadra::loop_deck {vvp tref0 release tstop initial {name loop} {start ""} {extra {}}} {
     variable includes
     variable source_ohms
     set dir [spicerun::setting dir]
-    set probes {v(ref) v(div_clk) v(code) v(finecode) vdd#branch}
+    set probes [concat {v(ref) v(div_clk) v(code) v(finecode) vdd#branch} $extra]
     set text "KADRA whole loop\n$includes"
     append text "Vdd vdd 0 {vdd}\n"
 
@@ -257,21 +296,23 @@ proc kadra::loop_deck {vvp tref0 release tstop initial {name loop} {start ""}} {
 }
 
 # Run cost for the record: devices, time points and CPU time from the log.
-proc kadra::run_statistics {log} {
-    foreach {name pattern} {
+proc kadra::run_statistics {log {name loop}} {
+    foreach {key pattern} {
         cpu_seconds {Total analysis time \(seconds\) = ([0-9.eE+-]+)}
         time_points {Transient timepoints = ([0-9]+)}
     } {
-        if {![regexp $pattern $log -> value]} { error "the loop log has no $name" }
-        set found($name) $value
+        if {![regexp $pattern $log -> value]} { error "the $name log has no $key" }
+        set found($key) $value
     }
-    spicerun::figure loop_cpu_minutes [format %.1f [expr {$found(cpu_seconds) / 60.0}]]
-    spicerun::figure loop_time_points $found(time_points)
+    spicerun::figure ${name}_cpu_minutes [format %.1f [expr {$found(cpu_seconds) / 60.0}]]
+    spicerun::figure ${name}_time_points $found(time_points)
 }
 
-# Lock time, settled point and supply power from the whole-loop waveforms
-# (time, REF, DIV at the TDC inputs, TDC code, fine code, supply current).
-proc kadra::loop_figures {path cycles lock_code skip} {
+# Lock time, settled point and supply power from the loop's waveforms (time,
+# REF, DIV at the TDC inputs, TDC code, fine code and, where it was probed,
+# the supply current). The lock time is printed as lock_ns whatever the run,
+# the other figures with PREFIX. Returns the lags and codes of the cycles.
+proc kadra::loop_figures {path cycles lock_code skip {prefix ""}} {
     variable step_ps
     variable ref_period
     set vdd [spicerun::setting vdd]
@@ -286,10 +327,7 @@ proc kadra::loop_figures {path cycles lock_code skip} {
     lassign [loopmeasure::lock_cycle $errors [expr {2 * $step_ps * 1e-12}] 16 8] first settled
 
     # Code just before the capture edge at REF falling
-    set codes {}
-    foreach tref $ref_edges {
-        lappend codes [loopmeasure::sample $time $code [expr {$tref + $ref_period / 2 - 50e-12}]]
-    }
+    set codes [capture_codes $time $code $ref_edges]
     set last [lrange $codes end-7 end]
     set mean_code [expr {[tcl::mathop::+ {*}$last] / double([llength $last])}]
     set lag_error [loopmeasure::code_lag_error $codes $errors [expr {$step_ps * 1e-12}] 83]
@@ -297,19 +335,72 @@ proc kadra::loop_figures {path cycles lock_code skip} {
         error "settled at code [format %.1f $mean_code], not at the lock target $lock_code"
     }
 
-    set current [loopmeasure::average $time $idd [lindex $ref_edges end-8] [lindex $ref_edges end]]
-
-    spicerun::figure initial_error_ps [format %.2f [expr {([lindex $errors 0] - $settled) * 1e12}]]
-    spicerun::figure settled_delay_ps [format %.2f [expr {$settled * 1e12}]]
-    spicerun::figure settled_code [format %.2f $mean_code]
-    spicerun::figure code_lag_error_lsb [format %.2f $lag_error]
+    spicerun::figure ${prefix}initial_error_ps [format %.2f [expr {([lindex $errors 0] - $settled) * 1e12}]]
+    spicerun::figure ${prefix}settled_delay_ps [format %.2f [expr {$settled * 1e12}]]
+    spicerun::figure ${prefix}settled_code [format %.2f $mean_code]
+    spicerun::figure ${prefix}code_lag_error_lsb [format %.2f $lag_error]
     spicerun::figure lock_ns [format %.2f [expr {([lindex $ref_edges $first] - [lindex $ref_edges 0]) * 1e9}]]
-    spicerun::figure power_mw [format %.3f [expr {-$current * $vdd * 1e3}]]
+    if {$idd ne ""} {
+        set current [loopmeasure::average $time $idd [lindex $ref_edges end-8] [lindex $ref_edges end]]
+        spicerun::figure ${prefix}power_mw [format %.3f [expr {-$current * $vdd * 1e3}]]
+    }
+    return [list $errors $codes]
 }
 
+proc kadra::capture_codes {time code ref_edges} {
+    variable ref_period
+    return [lmap tref $ref_edges { loopmeasure::sample $time $code [expr {$tref + $ref_period / 2 - 50e-12}] }]
+}
 
-# Largest time step at the run's corner. Nodes behind the 2 kOhm source
-# resistance stopped ngspice at ff with steps above about 1 ps.
+# Count and correction sign from the whole loop's waveforms, which hold the
+# DCO output in their last column. DIV periods are counted from the first
+# acted-on cycle on, and FINE is read 0.3 ns either side of the REF falling
+# edge at which each cycle's update lands (1.5 cycles after its REF edge).
+proc kadra::cycle_figures {path cycles modulus skip {lag_figure 1}} {
+    variable step_ps
+    variable ref_period
+    set half [expr {[spicerun::setting vdd] / 2.0}]
+    set columns [spicerun::read_table $path]
+    lassign $columns time vref vdiv code finecode
+    set dco [lindex $columns end]
+
+    set ref_edges [lrange [loopmeasure::crossings $time $vref $half rise] $skip [expr {$skip + $cycles - 1}]]
+    if {[llength $ref_edges] < $cycles} { error "only [llength $ref_edges] REF edges in the run" }
+    set div_edges [lmap t [loopmeasure::crossings $time $vdiv $half rise] {
+        if {$t < [lindex $ref_edges 0]} continue
+        set t
+    }]
+    set dco_edges [loopmeasure::crossings $time $dco $half rise]
+    spicerun::figure count_errors [loopmeasure::count_errors $dco_edges $div_edges $modulus]
+    spicerun::figure count_periods [expr {[llength $div_edges] - 1}]
+
+    set codes {}
+    set before {}
+    set after {}
+    foreach tref $ref_edges {
+        set update [expr {$tref + 1.5 * $ref_period}]
+        if {$update + 0.3e-9 > [lindex $time end]} break
+        lappend codes [loopmeasure::sample $time $code [expr {$tref + $ref_period / 2 - 50e-12}]]
+        lappend before [loopmeasure::sample $time $finecode [expr {$update - 0.3e-9}]]
+        lappend after [loopmeasure::sample $time $finecode [expr {$update + 0.3e-9}]]
+    }
+    lassign [loopmeasure::sign_errors $codes $before $after] errors judged
+    if {!$judged} { error "the code never moved, so no correction sign could be judged" }
+    spicerun::figure sign_errors $errors
+    spicerun::figure sign_cycles $judged
+
+    if {$lag_figure} {
+        set lags [lmap pair [loopmeasure::phase_errors $ref_edges [loopmeasure::crossings $time $vdiv $half rise] 0.5e-9 1.5e-9] {
+            lindex $pair 1
+        }]
+        set all_codes [capture_codes $time $code $ref_edges]
+        spicerun::figure code_lag_error_lsb [format %.2f [loopmeasure::code_lag_error $all_codes $lags [expr {$step_ps * 1e-12}] 83]]
+    }
+}
+
+# Largest time step at the run's corner. The damped trapezoid in
+# kadra::options keeps the 2 ps step at ff, where plain trap rang on the nodes
+# behind the 2 kOhm source resistance.
 proc kadra::step {} {
     variable max_step
     if {[llength $max_step] == 1} { return $max_step }
@@ -380,3 +471,224 @@ proc kadra::netlist_files {includes} {
     return $files
 }
 
+
+# SETTLING RUN WITH EVENT-DRIVEN OSCILLATOR
+
+# Keeps every DCO frequency that the band search measures, by band and fine
+# code, so that the event-driven DCO is fitted to the same runs.
+proc kadra::record_frequencies {} {
+    variable recorded
+    set recorded {}
+    trace add execution kadra::dco_frequency leave kadra::keep_frequency
+}
+
+proc kadra::keep_frequency {command code result operation} {
+    variable recorded
+    if {$code != 0} return
+    lassign $command name band fine
+    dict set recorded "$band $fine" $result
+}
+
+# Periods in fs at two fine codes of BAND, from the recorded runs.
+proc kadra::event_fit {band {low 128} {high 384}} {
+    variable recorded
+    set periods {}
+    foreach fine [list $low $high] {
+        if {![dict exists $recorded "$band $fine"]} { error "no DCO run at band $band fine $fine to fit to" }
+        lappend periods [expr {round(1e6 / [dict get $recorded "$band $fine"])}]
+    }
+    return [dict create FINE_LOW $low FINE_HIGH $high PERIOD_LOW_FS [lindex $periods 0] PERIOD_HIGH_FS [lindex $periods 1]]
+}
+
+# Delay from a DCO rising edge to the DIV_CLK rising edge that it clocks,
+# from a short transistor run of the oscillator, the divider and their loads.
+proc kadra::divider_delay {band fine modulus} {
+    set deck [oscillator_deck "Divider delay at band $band fine $fine" $band $fine $modulus 6.2n {v(dco_out) v(div_clk)}]
+    spicerun::run osc $deck
+    lassign [spicerun::read_table [file join [spicerun::setting dir] osc.txt]] time dco div
+    set half [expr {[spicerun::setting vdd] / 2.0}]
+    set dco_edges [loopmeasure::crossings $time $dco $half rise]
+    set div_edges [lrange [loopmeasure::crossings $time $div $half rise] 1 end]
+    return [loopmeasure::divider_delay $dco_edges $div_edges]
+}
+
+# DCO period in s at a fine code, from the fitted periods.
+proc kadra::event_period {fit fine} {
+    dict with fit {}
+    return [expr {1e-15 * ($PERIOD_LOW_FS + ($fine - $FINE_LOW) * ($PERIOD_HIGH_FS - $PERIOD_LOW_FS) / double($FINE_HIGH - $FINE_LOW))}]
+}
+
+proc kadra::event_outputs {} {
+    return [concat [names fine 9] [names trim 5] dll_en div_clk]
+}
+
+# Compiles the logic with the event-driven DCO and divider into DIR.
+proc kadra::event_logic {dir params} {
+    set vvp [file join [file normalize $dir] event_cosim.vvp]
+    file delete $vvp
+    set command [list iverilog -g2012 -o $vvp -s event_cosim]
+    foreach {name value} $params {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "event logic parameter $name must be a non-negative integer, not '$value'"
+        }
+        lappend command -P event_cosim.$name=$value
+    }
+    foreach file {event_cosim.v event_dco.v event_divider.v} {
+        lappend command [file join $cosim::root model $file]
+    }
+    lappend command {*}[lsort [glob -directory [file join $cosim::root rtl] *.sv]]
+    if {[catch {exec {*}$command 2>@1} message]} { error "iverilog failed: $message" }
+    if {![file exists $vvp]} { error "iverilog wrote no $vvp" }
+    return $vvp
+}
+
+# The event logic between the analog nodes, bridged as the logic is in the
+# whole loop: outputs swing with 10 ps edges behind the source resistance.
+proc kadra::event_netlist {vvp} {
+    variable source_ohms
+    if {![file exists $vvp]} { error "no compiled logic at $vvp" }
+    set name [file tail $vvp]
+    set inputs [concat ref rst_n [lmap m [lreverse [range 84]] { set m q$m }]]
+    set outputs [event_outputs]
+    set text ".model event_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$name\"\] delay=1p\n"
+    append text ".model event_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p\n"
+    append text ".model event_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p\n"
+    append text "aevent_in \[[join $inputs]\] \[[join [lmap n $inputs { set n event_in_$n }]]\] event_adc\n"
+    append text "aevent \[[join [lmap n $inputs { set n event_in_$n }]]\] \[[join [lmap n $outputs { set n event_out_$n }]]\] event_logic\n"
+    append text "aevent_out \[[join [lmap n $outputs { set n event_out_$n }]]\] \[[join [lmap n $outputs { set n cosim_drive_$n }]]\] event_dac\n"
+    foreach node $outputs {
+        append text "rcosim_$node cosim_drive_$node $node $source_ohms\n"
+    }
+    return $text
+}
+
+# TDC, DLL and bias with the loads of the macro; DIV_CLK carries its wire.
+proc kadra::settle_body {} {
+    variable logic_load
+    set text "Xbias vbiasn vbiasp vdd 0 bias\n"
+    append text "Xtdc ref div_clk dll_en [names trim 5] [lmap m [range 84] { set m q$m }] vctrl vdd 0 vbiasn tdc\n"
+    foreach m [range 84] { append text "Cq$m q$m 0 $logic_load\n" }
+    append text "Cdiv div_clk 0 {cwire}\n"
+    return $text
+}
+
+# Operating point of the settling run's transistors, REF and DIV low.
+proc kadra::settle_operating_point {fine trim initial} {
+    set levels [dict create fine $fine trim $trim dll_en 1 div_clk 0]
+    set text "Vref ref_drive 0 0\nRref ref_drive ref $kadra::source_ohms\n"
+    append text [settle_body]
+
+    # The input latches and the detector hold no state of their own at DC.
+    foreach node {xlatch_a.qa xlatch_b.qa xdetector.up xdetector.down} { append initial " v(Xtdc.$node)=0" }
+    return [solve_start "KADRA settling run operating point" [event_outputs] $levels $text $initial 500 settle_start]
+}
+
+# The settling run: REF rises first at FIRST, reset is released at RELEASE
+# and the event-driven DCO and divider run inside the logic's simulator.
+proc kadra::settle_deck {vvp first release tstop start name {step ""}} {
+    variable includes
+    variable source_ohms
+    variable event_step
+    if {$step eq ""} { set step $event_step }
+    set dir [spicerun::setting dir]
+    set probes {v(ref) v(div_clk) v(code) v(finecode)}
+    set text "KADRA settling run, event-driven DCO and divider\n$includes"
+    append text "Vdd vdd 0 {vdd}\n"
+
+    # REFERENCE AND RESET
+    set delay [format %.4e [expr {$first - 10e-12}]]
+    append text "Vref ref_drive 0 pulse(0 {vdd} $delay 20p 20p 1.23n 2.5n)\n"
+    append text "Rref ref_drive ref $source_ohms\n"
+    set hold [format %.4e $release]
+    set rise [format %.4e [expr {$release + 10e-12}]]
+    append text "Vreset rst_n 0 pwl(0 0 $hold 0 $rise {vdd})\n"
+
+    # LOGIC, OSCILLATOR AND DIVIDER
+    append text [event_netlist $vvp]
+
+    # TDC, DLL AND BIAS
+    append text [settle_body]
+
+    # PROBES
+    append text "Bcode code 0 V = ([join [lmap m [range 84] { set m v(q$m) }] +])/{vdd}\n"
+    append text "Bfine finecode 0 V = ([join [lmap i [range 9] { set i "[expr {1 << $i}]*v(fine$i)" }] +])/{vdd}\n"
+
+    if {$start ne ""} { append text ".include $start\n" }
+    append text ".option method=trap\n"
+    append text ".tran 1p [format %.5e $tstop] 0 $step uic\n"
+    append text ".control\nsave $probes\nrun\nrusage everything\n"
+    append text "wrdata [file join $dir $name.txt] $probes\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Start of the event DCO that puts a DIV edge LAG behind the REF edge at
+# TREF, as early as the run allows, for a DCO period PERIOD (s), modulus N
+# and divider delay DELAY. Returns the start in s.
+proc kadra::event_start {tref lag period modulus delay} {
+    set divided [expr {$modulus * $period}]
+    set start [expr {$tref + $lag - $delay - ($modulus - 1) * $period}]
+    while {$start - $divided >= 0} { set start [expr {$start - $divided}] }
+    if {$start < 0} { error "no DCO start puts DIV $lag s behind the REF edge at $tref s" }
+    return $start
+}
+
+# DIV_CLK edges of the event divider as seen at the bridge's output, against
+# their expected times, with the logic held in reset and no transistors.
+proc kadra::event_check {vvp start period modulus delay cycles} {
+    variable includes
+    set dir [spicerun::setting dir]
+    set stop [expr {$start + ($cycles * $modulus + 1) * $period}]
+    set text "KADRA event-driven divider timing\n$includes"
+    append text "Vdd vdd 0 {vdd}\nVref ref 0 0\nVreset rst_n 0 0\n"
+    foreach m [range 84] { append text "Vq$m q$m 0 0\n" }
+    append text [event_netlist $vvp]
+    append text "Cdiv div_clk 0 {cwire}\n"
+    foreach node [lrange [event_outputs] 0 end-1] { append text "Cload_$node $node 0 {cwire}\n" }
+    append text ".tran 1p [format %.5e $stop] 0 10p\n"
+    append text ".control\nrun\nwrdata [file join $dir event_check.txt] v(cosim_drive_div_clk)\n.endc\n.end\n"
+    spicerun::run event_check $text
+    lassign [spicerun::read_table [file join $dir event_check.txt]] time drive
+    set measured [loopmeasure::crossings $time $drive [expr {[spicerun::setting vdd] / 2.0}] rise]
+
+    # The bridge adds the logic's 1 ps output delay and half its 10 ps edge.
+    set expected {}
+    for {set m 1} {$m <= $cycles} {incr m} {
+        lappend expected [expr {$start + ($m * $modulus - 1) * $period + $delay + 6e-12}]
+    }
+    return [loopmeasure::edge_error $measured $expected]
+}
+
+# Phase-domain model set for the preset band alone: the band's row comes from
+# the two fitted periods, the TDC step is the one the run itself gives.
+proc kadra::model_set {corner fit step_ps offset_ps delay_ps source} {
+    dict with fit {}
+    set slope [expr {($PERIOD_HIGH_FS - $PERIOD_LOW_FS) / double($FINE_HIGH - $FINE_LOW)}]
+    set fast [expr {1e6 / ($PERIOD_LOW_FS - $slope * $FINE_LOW)}]
+    set slow [expr {1e6 / ($PERIOD_LOW_FS + $slope * (511 - $FINE_LOW))}]
+    set trims {}
+    foreach code {0 8 16 24 31} { lappend trims $code $step_ps }
+    return [dict create source $source corner $corner table [lrepeat 128 [list $fast $slow]] \
+        trims $trims tdc_offset_ps $offset_ps tdc_codes 84 divider_delay_ps $delay_ps dll_settle_ns 0]
+}
+
+# The logic must leave FINE alone until the update from the REF edge at
+# TREF0, the first whose DIV edge the bench placed. With STRICT set, that
+# update must also be the first move, which holds where the placed error is
+# more than a TDC step.
+proc kadra::check_first_update {path tref0 {strict 0}} {
+    variable ref_period
+    lassign [spicerun::read_table $path] time vref vdiv code finecode
+    set initial [lindex $finecode 0]
+    set update [expr {$tref0 + 1.5 * $ref_period}]
+    foreach t $time value $finecode {
+        if {$t < 0.1e-9} { set initial $value; continue }
+        if {abs($value - $initial) > 0.5} {
+            if {$t < $update - 0.2e-9 || ($strict && $t > $update + 0.2e-9)} {
+                error "FINE first moved at [format %.3f [expr {$t * 1e9}]] ns, not at the update from the placed REF edge at [format %.3f [expr {$update * 1e9}]] ns"
+            }
+            return
+        }
+    }
+    error "FINE never moved"
+}

@@ -129,3 +129,132 @@ proc loopmeasure::sample {times values t} {
     }
     return $vp
 }
+
+# Delay from each DIV edge's latest preceding DCO edge, averaged over the DIV
+# edges. Every DIV edge must follow a DCO edge within the run.
+proc loopmeasure::divider_delay {dco_edges div_edges} {
+    if {![llength $div_edges]} { error "no DIV edges" }
+    set sum 0.0
+    foreach tdiv $div_edges {
+        set latest {}
+        foreach tdco $dco_edges {
+            if {$tdco >= $tdiv} break
+            set latest $tdco
+        }
+        if {$latest eq ""} { error "DIV edge at $tdiv has no DCO edge before it" }
+        set sum [expr {$sum + $tdiv - $latest}]
+    }
+    return [expr {$sum / [llength $div_edges]}]
+}
+
+# Largest distance of a measured edge from its expected time, edges taken in
+# order. The counts must agree.
+proc loopmeasure::edge_error {measured expected} {
+    if {[llength $measured] != [llength $expected]} {
+        error "[llength $measured] edges measured for [llength $expected] expected"
+    }
+    if {![llength $expected]} { error "no edges" }
+    set worst 0.0
+    foreach t $measured e $expected {
+        if {![string is double -strict $t] || ![string is double -strict $e]} { error "not a number among the edges" }
+        set worst [expr {max($worst, abs($t - $e))}]
+    }
+    return $worst
+}
+
+# DIV periods that do not hold exactly MODULUS DCO rising edges, counted from
+# each DIV rising edge to the next.
+proc loopmeasure::count_errors {dco_edges div_edges modulus} {
+    if {[llength $div_edges] < 2} { error "fewer than two DIV edges" }
+    if {![llength $dco_edges] || [lindex $dco_edges 0] > [lindex $div_edges 0] || [lindex $dco_edges end] < [lindex $div_edges end]} {
+        error "the DCO edges do not span the DIV edges"
+    }
+    set errors 0
+    foreach start [lrange $div_edges 0 end-1] stop [lrange $div_edges 1 end] {
+        set count 0
+        foreach tdco $dco_edges {
+            if {$tdco >= $start && $tdco < $stop} { incr count }
+        }
+        if {$count != $modulus} { incr errors }
+    }
+    return $errors
+}
+
+# Cycles whose captured code moved and whose FINE update did not move the
+# other way: a code rise means DIV came later, and a larger FINE slows the
+# DCO, so FINE must fall. Cycles where the code held are the dead zone and
+# are not judged. Returns {errors judged}.
+proc loopmeasure::sign_errors {codes before after} {
+    if {[llength $codes] != [llength $before] || [llength $codes] != [llength $after]} {
+        error "codes and FINE values differ in count"
+    }
+    if {[llength $codes] < 2} { error "fewer than two cycles" }
+    foreach x [concat $codes $before $after] {
+        if {![string is double -strict $x]} { error "not a number: $x" }
+    }
+    set errors 0
+    set judged 0
+    for {set k 1} {$k < [llength $codes]} {incr k} {
+        set moved [expr {round([lindex $codes $k]) - round([lindex $codes $k-1])}]
+        if {$moved == 0} continue
+        incr judged
+        set update [expr {round([lindex $after $k]) - round([lindex $before $k])}]
+        if {$update == 0 || ($update > 0) == ($moved > 0)} { incr errors }
+    }
+    return [list $errors $judged]
+}
+
+# Largest difference of two phase-error responses, each taken from its own
+# settled value (the mean of its last SETTLED entries), as a percentage of the
+# first response's initial error.
+proc loopmeasure::response_error {measured model settled} {
+    if {[llength $measured] != [llength $model]} {
+        error "[llength $measured] measured cycles for [llength $model] model cycles"
+    }
+    if {$settled < 1 || $settled > [llength $measured]} { error "cannot settle over $settled cycles" }
+    foreach x [concat $measured $model] {
+        if {![string is double -strict $x]} { error "not a number: $x" }
+    }
+    set ends {}
+    foreach response [list $measured $model] {
+        set tail [lrange $response end-[expr {$settled - 1}] end]
+        lappend ends [expr {[tcl::mathop::+ {*}$tail] / double($settled)}]
+    }
+    lassign $ends end_measured end_model
+    set initial [expr {[lindex $measured 0] - $end_measured}]
+    if {$initial == 0} { error "the measured response has no initial error" }
+    set worst 0.0
+    foreach a $measured b $model {
+        set worst [expr {max($worst, abs(($a - $end_measured) - ($b - $end_model)))}]
+    }
+    return [expr {100.0 * $worst / abs($initial)}]
+}
+
+# TDC step from the captured codes against their lags, by a least-squares
+# line over the cycles whose code lies inside the window. Returns {step
+# offset}, the offset being the lag at code 0.
+proc loopmeasure::step_fit {codes lags top} {
+    if {[llength $codes] != [llength $lags]} { error "[llength $codes] codes for [llength $lags] lags" }
+    set points {}
+    foreach code $codes lag $lags {
+        if {![string is double -strict $code] || ![string is double -strict $lag]} { error "not a number among the codes and lags" }
+        if {$code > 0 && $code < $top} { lappend points [list $code $lag] }
+    }
+    set n [llength $points]
+    if {$n < 3} { error "only $n codes inside the window" }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set spread [expr {$n * $sxx - $sx * $sx}]
+    if {$spread <= 0} { error "the codes inside the window do not vary" }
+    set step [expr {($n * $sxy - $sx * $sy) / $spread}]
+    return [list $step [expr {($sy - $step * $sx) / $n}]]
+}

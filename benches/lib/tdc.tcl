@@ -8,7 +8,10 @@ namespace eval tdc {
     variable lock_code 42
     variable pump_current 8e-6         ;# nominal, sets only the search's path
     variable lock_tolerance 1e-4       ;# V, about 0.1 ps of 9 tau2
+    variable workers 2                 ;# ngspice runs at once, TDC_WORKERS to lower it
+    variable library [file normalize [info script]]
 }
+if {[info exists ::env(TDC_WORKERS)]} { set tdc::workers $::env(TDC_WORKERS) }
 
 # ARBITER MAP
 
@@ -268,7 +271,7 @@ proc tdc::conversion_deck {preamble trim vctrl stop} {
     for {set i 0} {$i <= 16} {incr i} { lappend vectors v(xtdc.x$i) }
     for {set j 0} {$j <= 9} {incr j} { lappend vectors v(xtdc.y$j) }
     foreach q [q_list] { lappend vectors v($q) }
-    lappend vectors i(Vdd) i(Vdd_bias)
+    lappend vectors i(Vdd) i(Vdd_bias) v(xtdc.rstb) v(xtdc.setb)
     append text ".control\nrun\nwrdata conversion.txt [join $vectors]\n.endc\n.end\n"
     return $text
 }
@@ -300,27 +303,58 @@ proc tdc::evaluate {preamble trim vctrl name} {
     error "detector still active at $stop s with vctrl = $vctrl"
 }
 
-proc tdc::read_conversion {table} {
+# Deck of count conversions in a row, run until just after the REF edge that
+# follows the last, so that the last reset window meets a next edge too.
+proc tdc::conversions_deck {preamble trim vctrl count} {
+    variable ref_delay
+    variable ref_period
+    return [conversion_deck $preamble $trim $vctrl [expr {$ref_delay + $count * $ref_period + 50e-12}]]
+}
+
+# Every conversion of a conversions_deck run, one dict each as from evaluate
+# with the end of its reset window, and the REF edges, as {results edges}.
+proc tdc::read_conversions {path count} {
+    set table [spicerun::read_table $path]
     set times [lindex $table 0]
-    set stop [lindex $times end]
+    lassign [lrange $table end-1 end] rstb setb
+    set mid [expr {[spicerun::setting vdd] / 2.0}]
+    set edges [rising_edges $times [lindex $table 1] $mid]
+    set results {}
+    for {set cycle 1} {$cycle <= $count} {incr cycle} {
+        set result [read_conversion $table $cycle]
+        if {![dict get $result settled]} { error "detector still active at the end of conversion $cycle" }
+        if {![dict exists $result reset_end]} {
+            reset_end $times $rstb $setb [lindex [dict get $result fall_x] 16] [lindex [dict get $result fall_y] 9] $mid [lindex $edges $cycle-1]
+        }
+        lappend results $result
+    }
+    return [list $results $edges]
+}
+
+proc tdc::read_conversion {table {cycle 1}} {
+    set times [lindex $table 0]
     set vdd [spicerun::setting vdd]
     set mid [expr {$vdd / 2.0}]
     lassign [lrange $table 1 5] ref div force upb dn
-    set ref_rise [crossing $times $ref $mid rise]
+    set ref_rises [rising_edges $times $ref $mid]
+    if {[llength $ref_rises] < $cycle} { error "no REF edge for conversion $cycle" }
+    set ref_rise [lindex $ref_rises $cycle-1]
+    set next_rise [lindex $ref_rises $cycle]
+    set stop [expr {$next_rise eq "" ? [lindex $times end] : $next_rise}]
     set ref_fall [crossing $times $ref $mid fall $ref_rise]
-    set div_rise [crossing $times $div $mid rise]
+    set div_rise [crossing $times $div $mid rise $ref_rise]
     set rise_x {}; set rise_y {}; set fall_x {}; set fall_y {}
     set column 6
     for {set i 0} {$i <= 16} {incr i} {
         set wave [lindex $table $column]
-        set up [crossing $times $wave $mid rise]
+        set up [crossing $times $wave $mid rise $ref_rise]
         lappend rise_x [expr {$up - $ref_rise}]
         lappend fall_x [crossing $times $wave $mid fall $up]
         incr column
     }
     for {set j 0} {$j <= 9} {incr j} {
         set wave [lindex $table $column]
-        set up [crossing $times $wave $mid rise]
+        set up [crossing $times $wave $mid rise $ref_rise]
         lappend rise_y [expr {$up - $div_rise}]
         lappend fall_y [crossing $times $wave $mid fall $up]
         incr column
@@ -331,29 +365,97 @@ proc tdc::read_conversion {table} {
         lappend code [expr {[sample $times $wave $ref_fall] > $mid}]
         incr column
     }
-    lassign [lrange $table $column end] supply bias_supply
-    set power [cycle_power $times $supply $vdd]
-    set bias_power [cycle_power $times $bias_supply $vdd]
+    lassign [lrange $table $column end] supply bias_supply rstb setb
+    set start [expr {$ref_rise - [lindex $ref_rises 0]}]
+    set power [cycle_power $times $supply $vdd $start]
+    set bias_power [cycle_power $times $bias_supply $vdd $start]
 
     # Net charge into vctrl from before the first falling tap to the end.
-    set start [expr {[lindex $fall_x 0] - 50e-12}]
-    set charge [integral $times $force $start $stop]
-    set busy [expr {[lindex $upb end] < $mid || [lindex $dn end] > $mid}]
+    set window [expr {[lindex $fall_x 0] - 50e-12}]
+    set charge [integral $times $force $window $stop]
+    set busy [expr {[sample $times $upb $stop] < $mid || [sample $times $dn $stop] > $mid}]
     set late [expr {max([lindex $fall_x 8], [lindex $fall_y 9]) > $stop - 60e-12}]
-    return [dict create charge $charge rise_x $rise_x rise_y $rise_y \
+    set result [dict create charge $charge rise_x $rise_x rise_y $rise_y \
         fall_x $fall_x fall_y $fall_y code $code lag [expr {$div_rise - $ref_rise}] \
         power $power bias_power $bias_power \
         settled [expr {!$busy && !$late}]]
+    # A single conversion can stop before its reset window ends, so only
+    # read_conversions insists on the end.
+    if {$rstb ne "" && ![catch {reset_end $times $rstb $setb [lindex $fall_x 16] [lindex $fall_y 9] $mid $ref_rise} end]} {
+        dict set result reset_end $end
+    }
+    return $result
 }
 
-# Mean power over one reference period from t = 0 for a source current, the
-# simulation being shorter than a period only by quiet time after the last
+# Times of every rising crossing of level.
+proc tdc::rising_edges {times values level} {
+    if {[llength $times] != [llength $values]} { error "times and values differ in length" }
+    set edges {}
+    set previous [lindex $values 0]
+    set t0 [lindex $times 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {$previous < $level && $v >= $level} {
+            lappend edges [expr {$t0 + ($level - $previous) / double($v - $previous) * ($t - $t0)}]
+        }
+        set t0 $t
+        set previous $v
+    }
+    return $edges
+}
+
+# RESET WINDOW
+
+# End of a conversion's reset: the later of the input latches' reset (rstb
+# low, then high again), the backup set (setb low, then high again) and the
+# falling edge of each line's last tap, all after the REF edge at start.
+proc tdc::reset_end {times rstb setb x_last y_last level start} {
+    set ends [list $x_last $y_last]
+    foreach {name wave} [list rstb $rstb setb $setb] {
+        if {[catch {
+            set low [crossing $times $wave $level fall $start]
+            lappend ends [crossing $times $wave $level rise $low]
+        } message]} {
+            error "$name does not fall and rise again after $start: $message"
+        }
+    }
+    foreach value $ends {
+        if {![string is double -strict $value]} { error "reset end is not a time: $value" }
+    }
+    return [tcl::mathfunc::max {*}$ends]
+}
+
+# Worst margin from the reset ends to the REF edges that follow them, as
+# {margin cycle}. Each end pairs with the first edge after it; an end with no
+# later edge is left out, but at least one pair must exist.
+proc tdc::reset_margin {ends edges} {
+    set worst {}
+    set cycle 0
+    foreach end $ends {
+        incr cycle
+        foreach value [list $end {*}$edges] {
+            if {![string is double -strict $value]} { error "not a time: $value" }
+        }
+        foreach edge $edges {
+            if {$edge > $end} {
+                set margin [expr {$edge - $end}]
+                if {$worst eq "" || $margin < [lindex $worst 0]} { set worst [list $margin $cycle] }
+                break
+            }
+        }
+    }
+    if {$worst eq ""} { error "no REF edge after any reset end" }
+    return $worst
+}
+
+# Mean power over one reference period from start for a source current, the
+# simulation being shorter than the period only by quiet time after the last
 # edge, which is counted at the final current.
-proc tdc::cycle_power {times current vdd} {
+proc tdc::cycle_power {times current vdd {start 0}} {
     variable ref_period
-    set end [expr {min([lindex $times end], $ref_period)}]
-    set charge [integral $times $current [lindex $times 0] $end]
-    set charge [expr {$charge + [sample $times $current $end] * ($ref_period - $end)}]
+    set start [expr {max($start, [lindex $times 0])}]
+    set end [expr {min([lindex $times end], $start + $ref_period)}]
+    set charge [integral $times $current $start $end]
+    set charge [expr {$charge + [sample $times $current $end] * ($start + $ref_period - $end)}]
     return [expr {-$vdd * $charge / $ref_period}]
 }
 
@@ -419,6 +521,320 @@ proc tdc::speed_error {delay charge current} {
 # The control voltage at lock for a trim code, for benches that preset vctrl.
 proc tdc::dll_lock_point {preamble trim {start 0.40}} {
     return [dict get [dll_lock_search $preamble $trim $start] vctrl]
+}
+
+# DLL CLOSED LOOP
+
+# The DLL's own loop on transistors: both line drivers, line X to tap 9 and
+# line Y to its end stage, every tap with its ten latch inputs as dummies, the
+# detector, the pump with its capacitor, the line Y bias, the trim DAC and the
+# bias block. Sources at the line inputs take the place of the input latches,
+# with the set and reset times of the assembled TDC, so both lines start their
+# falling edges together. The rest of the TDC only loads taps that are not
+# here. start is fast (dll_en low at the operating point, which holds vctrl at
+# the fast end, and high from en_time) or slow (vctrl starts at 0 V, dll_en
+# high throughout). With force, a source holds vctrl there instead.
+proc tdc::dll_loop_deck {preamble trim start cycles {en_time 0.2e-9} {force {}}} {
+    variable ref_delay
+    variable ref_period
+    variable div_lag
+    variable edge
+    variable source_resistance
+    if {$start ni {fast slow}} { error "start must be fast or slow, not $start" }
+    set text "dll closed loop\n$preamble[options]"
+    append text "Vdd vdd 0 {vdd}\n"
+    set reset [expr {$ref_period / 2 + 0.4e-9}]
+    foreach line {x y} delay [list $ref_delay [expr {$ref_delay + $div_lag}]] {
+        set high [expr {$ref_delay + $reset - $delay - $edge}]
+        append text "Vstart_$line start_${line}_source 0 pulse(0 {vdd} $delay $edge $edge $high $ref_period)\n"
+        append text "Rstart_$line start_${line}_source start_$line $source_resistance\n"
+    }
+    append text [trim_sources $trim]
+    if {$start eq "fast"} {
+        set rise [expr {$en_time + $edge}]
+        append text "Vdll_en dll_en_source 0 pwl(0 0 $en_time 0 $rise {vdd})\n"
+    } else {
+        append text "Vdll_en dll_en_source 0 {vdd}\n"
+    }
+    append text "Rdll_en dll_en_source dll_en $source_resistance\n"
+    append text "Xbias vbiasn vbiasp vdd 0 bias\n"
+    append text "Xdrive_x start_x x0 vbny vbpy vdd 0 tdc_buf\n"
+    append text "Xdrive_y start_y y0 vbny vbpy vdd 0 tdc_buf\n"
+    for {set i 1} {$i <= 9} {incr i} {
+        append text "Xline_x$i x[expr {$i - 1}] x$i vbnx vbpx vdd 0 tdc_buf\n"
+    }
+    for {set j 1} {$j <= 9} {incr j} {
+        append text "Xline_y$j y[expr {$j - 1}] y$j vbny vbpy vdd 0 tdc_buf\n"
+    }
+    append text "Xline_y_end y9 y_end vbny vbpy vdd 0 tdc_buf\n"
+    foreach line {x y} detector_tap {8 9} {
+        for {set k 0} {$k <= 9} {incr k} {
+            append text [dummy_fill $line$k [expr {$k == $detector_tap ? 9 : 10}]]
+        }
+    }
+    append text "Xdetector x8 y9 upb dn vdd 0 dll_pd\n"
+    append text "Xpump upb dn dll_en vctrl vbiasn vdd 0 dll_cp\n"
+    append text "Xline_y_bias vctrl vbiasn vbny vbpy vdd 0 dll_vi\n"
+    append text "Xline_x_bias trim4 trim3 trim2 trim1 trim0 vbiasn vbnx vbpx vdd 0 tdc_trim\n"
+    set nets {start_x start_y dll_en vbnx vbpx vbny vbpy y_end upb dn vctrl}
+    for {set k 0} {$k <= 9} {incr k} { lappend nets x$k y$k }
+    foreach net $nets { append text "Cwire_$net $net 0 {cwire}\n" }
+    set state ".ic v(xdetector.up)=0 v(xdetector.down)=0"
+    if {$force ne ""} {
+        append text "Vforce vctrl 0 $force\n"
+    } elseif {$start eq "slow"} {
+        append state " v(vctrl)=0"
+    }
+    append text "$state\n"
+    set stop [expr {$ref_delay + ($cycles - 0.08) * $ref_period}]
+    append text ".tran 1p $stop\n"
+    set vectors "v(vctrl) v(x8) v(y9) v(dll_en)"
+    if {$force ne ""} { append vectors " v(x0) v(y0) i(Vforce)" }
+    append text ".control\nrun\nwrdata dll_loop.txt $vectors\n.endc\n.end\n"
+    return $text
+}
+
+# Per-cycle falling edges of X8 and Y9. X8 falls once a reference period
+# from first, and its Y9 edge is the one within half a period of it. Returns
+# one {time error} a cycle: the X8 edge and X8 less Y9.
+proc tdc::falling_errors {times x8 y9 level first count} {
+    variable ref_period
+    set half [expr {$ref_period / 2.0}]
+    set result {}
+    for {set n 0} {$n < $count} {incr n} {
+        set start [expr {$first + $n * $ref_period}]
+        if {[catch {crossing $times $x8 $level fall $start} x] || $x >= $start + $ref_period} {
+            error "no X8 falling edge in cycle [expr {$n + 1}]"
+        }
+        if {[catch {crossing $times $y9 $level fall [expr {$x - $half}]} y] || $y >= $x + $half} {
+            error "no Y9 falling edge in cycle [expr {$n + 1}]"
+        }
+        lappend result [list $x [expr {$x - $y}]]
+    }
+    return $result
+}
+
+# First index from which every value stays within band of the final value,
+# the mean of the last keep values, as {index final}. The run counts as
+# settled only with at least 2 keep values inside the band.
+proc tdc::settle {values band keep} {
+    set count [llength $values]
+    if {$keep < 1 || $count < 2 * $keep} { error "need at least [expr {2 * $keep}] values, got $count" }
+    foreach value $values {
+        if {![string is double -strict $value]} { error "not a number: $value" }
+    }
+    set final [expr {[tcl::mathop::+ {*}[lrange $values end-[expr {$keep - 1}] end]] / double($keep)}]
+    set index $count
+    for {set n [expr {$count - 1}]} {$n >= 0} {incr n -1} {
+        if {abs([lindex $values $n] - $final) > $band} { break }
+        set index $n
+    }
+    if {$index > $count - 2 * $keep} {
+        error "not settled: only [expr {$count - $index}] of $count values within $band of $final"
+    }
+    return [list $index $final]
+}
+
+# Reads a closed-loop run and returns a dict: the time dll_en rose (0 for a
+# run started with it high), each cycle's comparison time, falling-edge error
+# and vctrl 0.1 ns before its comparison.
+proc tdc::read_dll_loop {path cycles} {
+    variable ref_delay
+    variable ref_period
+    lassign [spicerun::read_table $path] times vctrl x8 y9 en
+    set mid [expr {[spicerun::setting vdd] / 2.0}]
+    if {[lindex $en 0] > $mid} {
+        set enable 0.0
+    } else {
+        set enable [crossing $times $en $mid rise]
+    }
+    set edges [falling_errors $times $x8 $y9 $mid [expr {$ref_delay + $ref_period / 4}] $cycles]
+    set control {}
+    foreach edge $edges {
+        lappend control [sample $times $vctrl [expr {[lindex $edge 0] - 0.1e-9}]]
+    }
+    return [dict create enable $enable times [lmap edge $edges {lindex $edge 0}] \
+        errors [lmap edge $edges {lindex $edge 1}] vctrl $control]
+}
+
+# Closed-loop lock point against the forced one, in TDC steps, through the
+# sensitivity of 9 tau2 to vctrl (s/V).
+proc tdc::lock_distance {closed forced sensitivity step} {
+    foreach value [list $closed $forced $sensitivity $step] {
+        if {![string is double -strict $value]} { error "not a number: $value" }
+    }
+    if {$step <= 0} { error "step must be positive, not $step" }
+    return [expr {abs(($closed - $forced) * $sensitivity) / $step}]
+}
+
+# Forced lock point of the closed-loop deck, by the search of
+# dll_lock_search started from two runs side by side at first and second,
+# so that the closed loop is compared with a forced search on the same
+# circuit. Returns a dict: vctrl at lock, the evaluations {vctrl charge
+# error}, the sensitivity of 9 tau2 on falling edges to vctrl (s/V) from the
+# first two, and the falling-edge error at zero charge, between the last two.
+proc tdc::dll_loop_lock {preamble trim first second {name loop_forced} {limit 12}} {
+    variable lock_tolerance
+    variable loop_cache [dict create]
+    variable loop_charges {}
+    variable loop_count 0
+    variable tag $name
+    set jobs {}
+    foreach vctrl [list $first $second] name [list ${name}_1 ${name}_2] {
+        lappend jobs $name [dll_loop_deck $preamble $trim fast 1 0.2e-9 $vctrl]
+    }
+    set delays {}
+    foreach vctrl [list $first $second] folder [run_parallel $jobs] {
+        if {[catch {read_dll_forced [file join $folder dll_loop.txt]} result]} {
+            set result [dll_forced_long $preamble $trim $vctrl ${tag}_long]
+        }
+        dict set loop_cache $vctrl $result
+        lappend delays [lindex $result 1]
+    }
+    set sensitivity [expr {([lindex $delays 1] - [lindex $delays 0]) / ($second - $first)}]
+    set command [list tdc::dll_loop_error $preamble $trim]
+    lassign [find_zero $command $first $second $lock_tolerance $limit 0.0 [spicerun::setting vdd]] vctrl
+    lassign [lindex $loop_charges end-1] v0 q0 e0
+    lassign [lindex $loop_charges end] v1 q1 e1
+    set error [expr {$q1 == $q0 ? $e1 : $e1 - $q1 * ($e1 - $e0) / ($q1 - $q0)}]
+    return [dict create vctrl $vctrl evaluations $loop_charges sensitivity $sensitivity error $error]
+}
+
+# {charge delay error} of a forced closed-loop deck: the net charge into
+# vctrl from before the falling edges to the end, 9 tau2 on falling edges and
+# the falling-edge error X8 less Y9.
+proc tdc::read_dll_forced {path} {
+    lassign [spicerun::read_table $path] times vctrl x8 y9 en x0 y0 force
+    set mid [expr {[spicerun::setting vdd] / 2.0}]
+    set falls {}
+    foreach wave [list $x0 $y0 $y9 $x8] {
+        lappend falls [crossing $times $wave $mid fall [crossing $times $wave $mid rise]]
+    }
+    lassign $falls fall_x0 fall_y0 fall_y9 fall_x8
+    set charge [integral $times $force [expr {$fall_x0 - 50e-12}] [lindex $times end]]
+    return [list $charge [expr {$fall_y9 - $fall_y0}] [expr {$fall_x8 - $fall_y9}]]
+}
+
+# Near the slow end Y9 can fall after one cycle's stop, so such a point runs
+# again for 1.4 cycles.
+proc tdc::dll_forced_long {preamble trim vctrl name} {
+    spicerun::run $name [dll_loop_deck $preamble $trim fast 1.4 0.2e-9 $vctrl]
+    return [read_dll_forced [file join [spicerun::setting dir] dll_loop.txt]]
+}
+
+proc tdc::dll_loop_error {preamble trim vctrl} {
+    variable loop_cache
+    variable loop_charges
+    variable loop_count
+    variable pump_current
+    variable tag
+    if {[dict exists $loop_cache $vctrl]} {
+        lassign [dict get $loop_cache $vctrl] charge delay error
+    } else {
+        set name ${tag}_[expr {[incr loop_count] + 2}]
+        spicerun::run $name [dll_loop_deck $preamble $trim fast 1 0.2e-9 $vctrl]
+        if {[catch {read_dll_forced [file join [spicerun::setting dir] dll_loop.txt]} result]} {
+            set result [dll_forced_long $preamble $trim $vctrl ${name}_long]
+        }
+        lassign $result charge delay error
+    }
+    lappend loop_charges [list $vctrl $charge $error]
+    return [speed_error $delay $charge $pump_current]
+}
+
+# PARALLEL RUNS
+
+# Starts a deck in its own folder under the run folder, through spicerun::run
+# in a child process so that its log is read as any other run's. Returns a
+# handle for finish.
+proc tdc::start {name deck} {
+    variable library
+    set dir [spicerun::setting dir]
+    set folder [file join $dir $name]
+    set ::env(SIGNOFF_DIR) $folder
+    set channel [open |[list [info nameofexecutable] $library $name 2>@1] r+]
+    set ::env(SIGNOFF_DIR) $dir
+    puts -nonewline $channel $deck
+    chan close $channel write
+    return [list $name $channel $folder]
+}
+
+# Waits for a started deck and returns its folder.
+proc tdc::finish {handle} {
+    lassign $handle name channel folder
+    set output [read $channel]
+    if {[catch {close $channel} message]} {
+        error "$name: [string trim "$output $message"]"
+    }
+    return $folder
+}
+
+# Runs decks side by side, at most workers at a time. jobs is a list of name
+# deck pairs. Returns their folders in order.
+proc tdc::run_parallel {jobs} {
+    variable workers
+    set folders {}
+    set failures {}
+    for {set first 0} {$first < [llength $jobs]} {incr first [expr {2 * $workers}]} {
+        set handles {}
+        foreach {name deck} [lrange $jobs $first [expr {$first + 2 * $workers - 1}]] {
+            lappend handles [start $name $deck]
+        }
+        foreach handle $handles {
+            if {[catch {lappend folders [finish $handle]} message]} { lappend failures $message }
+        }
+    }
+    if {[llength $failures]} { error [join $failures \n] }
+    return $folders
+}
+
+# FORCED LOCK POINT FROM A CLOSE START
+
+# Secant search of tdc::dll_lock_search, started from two conversions run
+# side by side at first and second. Returns a dict: vctrl at lock, the
+# evaluations {vctrl charge}, and the sensitivity of 9 tau2 on falling edges
+# to vctrl (s/V) from the first two.
+proc tdc::forced_lock {preamble trim first second {limit 6}} {
+    variable ref_delay
+    variable ref_period
+    variable lock_tolerance
+    variable evaluation_count 0
+    variable charges {}
+    variable cache [dict create]
+    set stop [expr {$ref_delay + 0.92 * $ref_period}]
+    set jobs {}
+    foreach vctrl [list $first $second] name {forced_1 forced_2} {
+        lappend jobs $name [conversion_deck $preamble $trim $vctrl $stop]
+    }
+    set delays {}
+    foreach vctrl [list $first $second] folder [run_parallel $jobs] {
+        set result [read_conversion [spicerun::read_table [file join $folder conversion.txt]]]
+        if {![dict get $result settled]} { set result [evaluate $preamble $trim $vctrl forced_again] }
+        dict set cache $vctrl $result
+        set fall_y [dict get $result fall_y]
+        lappend delays [expr {[lindex $fall_y 9] - [lindex $fall_y 0]}]
+    }
+    set sensitivity [expr {([lindex $delays 1] - [lindex $delays 0]) / ($second - $first)}]
+    set vdd [spicerun::setting vdd]
+    set command [list tdc::cached_lock_error $preamble $trim]
+    lassign [find_zero $command $first $second $lock_tolerance $limit 0.0 $vdd] vctrl
+    return [dict create vctrl $vctrl evaluations $charges sensitivity $sensitivity]
+}
+
+proc tdc::cached_lock_error {preamble trim vctrl} {
+    variable cache
+    variable charges
+    variable pump_current
+    if {[dict exists $cache $vctrl]} {
+        set result [dict get $cache $vctrl]
+    } else {
+        variable evaluation_count
+        set result [evaluate $preamble $trim $vctrl forced_[expr {[incr evaluation_count] + 2}]]
+    }
+    set charge [dict get $result charge]
+    lappend charges [list $vctrl $charge]
+    set fall_y [dict get $result fall_y]
+    return [speed_error [expr {[lindex $fall_y 9] - [lindex $fall_y 0]}] $charge $pump_current]
 }
 
 # LINE X TRIM
@@ -561,4 +977,12 @@ proc tdc::arbiter_offsets {preamble trim vctrl} {
     set line [arbiter_offset $preamble $trim $vctrl a]
     set tap0 [arbiter_offset $preamble $trim $vctrl b]
     return [concat [list $tap0] [lrepeat 83 $line]]
+}
+
+# WORKER
+# Run as a script, this file runs the deck on its standard input in
+# $SIGNOFF_DIR under the name given.
+if {[info exists ::argv0] && [file normalize $::argv0] eq $tdc::library} {
+    source [file join [file dirname $tdc::library] spicerun.tcl]
+    spicerun::run [lindex $::argv 0] [read stdin]
 }

@@ -17,6 +17,8 @@ module loop_filter_tb;
     logic        preset      = 1'b0;
     logic [8:0]  preset_code = 9'd300;
     logic        hold        = 1'b0;
+    logic [1:0]  gear        = 2'd3;
+    logic        restore     = 1'b0;
     logic [6:0]  count;
     logic        under_range, over_range;
     logic [8:0]  fine;
@@ -27,7 +29,7 @@ module loop_filter_tb;
 
     loop_filter #(.RESET_CODE(9'd256)) dut (
         .ref_clk, .rst_n, .count, .target(7'd42), .kp(KP), .ki(KI),
-        .multiplier, .preset, .preset_code, .hold, .fine
+        .multiplier, .gear, .preset, .preset_code, .hold, .restore, .fine, .integral()
     );
 
     always #(PERIOD / 2) ref_clk = ~ref_clk;
@@ -70,6 +72,7 @@ module loop_filter_tb;
     time        edge_time;
     logic [8:0] held_start, held_end, previous;
     logic       monotonic;
+    logic [8:0] ramp [8];
 
     initial begin
         #(2 * PERIOD + 300);
@@ -187,6 +190,50 @@ module loop_filter_tb;
         hold = 1'b0;
         settle(3);
         check("hold", fine == 9'd300, $sformatf("FINE %0d after hold, expected 300", fine));
+
+        // GEARS
+        // The wide gear doubles K_P and takes four times K_I, so error +10
+        // from 256 gives 256 - 58.1 - 3.5, which rounds to 194.
+        step_code(42, edge_time);
+        preset_code = 9'd256;
+        preset = 1'b1;
+        @(negedge ref_clk);
+        #10 preset = 1'b0;
+        gear = 2'd0;
+        settle(3);
+        step_code(52, edge_time);
+        settle(2);
+        check("gear", fine == 9'd194, $sformatf("wide gear gave FINE %0d, expected 194", fine));
+        gear = 2'd3;
+
+        // RESTORE
+        // A ramp of distinct codes, then restore between two edges: FINE must
+        // at once show the code of four updates back, keep it while the
+        // errors go on, and start from it once restore falls.
+        step_code(42, edge_time);
+        preset_code = 9'd300;
+        preset = 1'b1;
+        @(negedge ref_clk);
+        #10 preset = 1'b0;
+        settle(3);
+        step_code(84, edge_time);
+        for (int i = 0; i < 8; i++) begin
+            @(negedge ref_clk);
+            #10 ramp[i] = fine;
+        end
+        #(PERIOD / 4);
+        restore = 1'b1;
+        #1;
+        check("restore", fine == ramp[3] && ramp[3] != ramp[4] && ramp[3] != ramp[2],
+              $sformatf("FINE %0d on restore, ramp %0d %0d %0d %0d %0d", fine, ramp[2], ramp[3], ramp[4], ramp[5], ramp[7]));
+        settle(3);
+        check("restore", fine == ramp[3], $sformatf("FINE %0d under restore, expected %0d", fine, ramp[3]));
+        step_code(42, edge_time);
+        settle(2);
+        #(PERIOD / 4);
+        restore = 1'b0;
+        settle(3);
+        check("restore", fine == ramp[3], $sformatf("FINE %0d after restore, expected %0d", fine, ramp[3]));
 
         $display("DONE");
         $finish;

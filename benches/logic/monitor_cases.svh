@@ -1,0 +1,282 @@
+// Monitor, watchdog and register cases of the logic bench.
+
+localparam logic [3:0] ADDR_CTRL    = 4'd0;
+localparam logic [3:0] ADDR_STATUS  = 4'd1;
+localparam logic [3:0] ADDR_MONITOR = 4'd5;
+localparam logic [3:0] ADDR_CLEAR   = 4'd6;
+localparam int         FLAG_LIMIT   = 2000;     // 5 us, the longest wait for a flag
+
+// FINE AT EACH REF EDGE
+// Newest first, so fine_history[3] is the code four edges back.
+logic [8:0] fine_history [8];
+
+always @(posedge ref_clk) begin
+    for (int index = 7; index > 0; index--)
+        fine_history[index] = fine_history[index - 1];
+    fine_history[0] = fine;
+end
+
+// Locks at N = 16 and reports a failed lock as the case's failure.
+task automatic lock_for_case(string name, output bit ok);
+    lock_loop(16, ok);
+    if (!ok)
+        report_case(name, 1'b0, $sformatf("no lock before the case, state %0d cal_fail %b", ctrl.state, cal_fail));
+endtask
+
+// CTRL word with N = 16, enable and the monitor set
+function automatic logic [15:0] ctrl_word(logic [4:0] n, bit bypass_request);
+    return {8'd0, 1'b1, bypass_request, n, 1'b1};
+endfunction
+
+// FREQUENCY MONITOR LATENCY
+// The DCO is frozen against BAND and FINE, so the loop cannot pull the 1 %
+// back, and the start is moved against the monitor's quarter boundaries. The
+// error is set against N times REF, not against the period the loop holds,
+// and goes in before the freeze, which takes the period it finds.
+task automatic case_freqmon_latency(output real worst_us);
+    int  starts [4] = '{0, 29, 61, 94};
+    real signs [2]  = '{1.0, -1.0};
+    real latency_us, target_period;
+    bit  ok, all_flagged = 1'b1;
+    realtime onset;
+    string detail = "";
+
+    worst_us = 0.0;
+    foreach (signs[sign_index]) begin
+        foreach (starts[start_index]) begin
+            lock_for_case("freqmon_latency", ok);
+            if (!ok) begin
+                worst_us = FLAG_LIMIT * PERIOD / 1.0e6;
+                return;
+            end
+            wait_ref(starts[start_index]);
+            if (freq_alarm) begin
+                report_case("freqmon_latency", 1'b0, "alarm up before the error");
+                worst_us = FLAG_LIMIT * PERIOD / 1.0e6;
+                return;
+            end
+
+            target_period = PERIOD / (divn_now() * (1.0 + signs[sign_index] / 100.0));
+            set_offset_percent((model.period / target_period - 1.0) * 100.0);
+            freeze_dco(1'b1);
+            onset = $realtime;
+            fork
+                @(posedge freq_alarm);
+                wait_ref(FLAG_LIMIT);
+            join_any
+            disable fork;
+
+            if (freq_alarm) begin
+                latency_us = ($realtime - onset) / 1.0e6;
+            end else begin
+                latency_us = FLAG_LIMIT * PERIOD / 1.0e6;
+                all_flagged = 1'b0;
+            end
+            detail = {detail, $sformatf(" %+.0f%%/%0d: %.3f", signs[sign_index], starts[start_index], latency_us)};
+            if (latency_us > worst_us)
+                worst_us = latency_us;
+        end
+    end
+    report_case("freqmon_latency", all_flagged && worst_us <= 1.0,
+                $sformatf("worst %.3f us, latencies in us by sign and start cycle:%s", worst_us, detail));
+    if (all_flagged && worst_us <= 1.0)
+        $display("freqmon latencies in us by sign and start cycle:%s", detail);
+endtask
+
+// QUIET IN LOCK
+// 100 us of lock with a slow drift of 1 ppm a microsecond, which the loop
+// follows. Any rise of the monitor, lost lock or loss of reference counts.
+task automatic case_false_flags(output int flags);
+    bit ok;
+    int alarm_rises = 0, lost_rises = 0, ref_rises = 0;
+    logic [15:0] status;
+
+    flags = 0;
+    lock_for_case("false_flags", ok);
+    if (!ok) begin
+        flags = 1;
+        return;
+    end
+
+    set_drift_ppm_per_us(1.0);
+    fork
+        forever @(posedge freq_alarm) alarm_rises++;
+        forever @(posedge lost_lock) lost_rises++;
+        forever @(posedge ref_lost) ref_rises++;
+        wait_ref(40000);
+    join_any
+    disable fork;
+    set_drift_ppm_per_us(0.0);
+
+    read_register(ADDR_STATUS, status);
+    flags = alarm_rises + lost_rises + ref_rises + (freq_alarm | lost_lock | ref_lost) + |status[3:1];
+    report_case("false_flags", flags == 0 && locked,
+                $sformatf("over 100 us: %0d alarms, %0d lost locks, %0d reference losses, STATUS %h, locked %b",
+                          alarm_rises, lost_rises, ref_rises, status, locked));
+endtask
+
+// REFUSED N
+// Each value is refused and flagged, N stays 16, and no new cold start
+// begins, which an accepted N would start with the settle step.
+task automatic case_refused_n();
+    int values [4] = '{0, 13, 19, 31};
+    logic [15:0] control, status;
+    bit ok, restarted;
+
+    lock_for_case("refused_n", ok);
+    if (!ok)
+        return;
+    foreach (values[index]) begin
+        restarted = 1'b0;
+        write_register(ADDR_CTRL, ctrl_word(5'(values[index]), 1'b0));
+        repeat (8) begin
+            @(posedge ref_clk);
+            if (ctrl.state < BANK_SEARCH)
+                restarted = 1'b1;
+        end
+        read_register(ADDR_CTRL, control);
+        read_register(ADDR_STATUS, status);
+        report_case($sformatf("refused_n%0d", values[index]),
+                    control[5:1] == 5'd16 && status[6] && divn == 5'd16 && !restarted,
+                    $sformatf("CTRL %h, STATUS %h, divn %0d, cold start %b", control, status, divn, restarted));
+        write_register(ADDR_CLEAR, 16'd0);
+        wait_ref(2);
+        read_register(ADDR_STATUS, status);
+        report_case($sformatf("refused_n%0d_clear", values[index]), !status[6],
+                    $sformatf("STATUS %h after CLEAR", status));
+    end
+endtask
+
+// BYPASS WITH THE DCO OFF
+// The request must wait while the DCO is stopped and reach the mux once it
+// runs again, then go back on a second write.
+task automatic case_bypass_waits();
+    bit ok, early = 1'b0;
+    int cycles = 0;
+
+    lock_for_case("bypass_waits", ok);
+    if (!ok)
+        return;
+    stop_dco();
+    wait_ref(16);
+    write_register(ADDR_CTRL, ctrl_word(5'd16, 1'b1));
+    repeat (64) begin
+        @(posedge ref_clk);
+        if (bypass || mux_state)
+            early = 1'b1;
+    end
+    start_dco();
+    while (!mux_state && cycles < 200) begin
+        @(posedge ref_clk);
+        cycles++;
+    end
+    $display("bypass_waits: mux_state %b %0d cycles after the DCO restarted", mux_state, cycles);
+    report_case("bypass_waits", !early && mux_state && bypass,
+                $sformatf("early %b, mux_state %b %0d cycles after the DCO restarted", early, mux_state, cycles));
+
+    write_register(ADDR_CTRL, ctrl_word(5'd16, 1'b0));
+    cycles = 0;
+    while (mux_state && cycles < 200) begin
+        @(posedge ref_clk);
+        cycles++;
+    end
+    report_case("bypass_returns", !mux_state && !bypass,
+                $sformatf("mux_state %b %0d cycles after the request was dropped", mux_state, cycles));
+endtask
+
+// LOSS OF REFERENCE
+// A 0.3 % offset a few cycles before the loss keeps FINE moving, so the four
+// codes before the loss differ. The flag must rise within four periods of
+// the first missing edge, FINE must switch to the code of four edges before
+// that edge and hold it while REF is missing.
+task automatic case_reference_loss(int lead, string name);
+    bit ok, held = 1'b1, alarm_seen;
+    logic [8:0] restored, recent [4];
+    realtime missing;
+    real periods;
+
+    lock_for_case(name, ok);
+    if (!ok)
+        return;
+    set_offset_percent(0.3);
+    wait_ref(lead);
+    @(posedge ref_clk);
+    #1;
+    stop_reference();
+    missing = $realtime - 1 + PERIOD;
+    for (int index = 0; index < 4; index++)
+        recent[index] = fine_history[index];
+
+    fork
+        @(posedge ref_lost);
+        #(20 * PERIOD);
+    join_any
+    disable fork;
+    periods = ref_lost ? ($realtime - missing) / PERIOD : 20.0;
+    report_case({name, "_flag"}, ref_lost && periods <= 4.0,
+                $sformatf("ref_lost %0.2f periods after the first missing edge", periods));
+    $display("%s: ref_lost %0.2f periods after the first missing edge", name, periods);
+
+    #(PERIOD / 2);
+    restored = fine;
+    repeat (16) begin
+        #(PERIOD);
+        if (fine != restored)
+            held = 1'b0;
+    end
+    $display("%s: FINE %0d, codes at the last four edges %0d %0d %0d %0d (oldest first)",
+             name, restored, recent[3], recent[2], recent[1], recent[0]);
+    report_case({name, "_restore"},
+                ref_lost && restored == recent[3] && held
+                    && recent[3] != recent[2] && recent[3] != recent[0],
+                $sformatf("FINE %0d, codes at the last four edges %0d %0d %0d %0d (oldest first), held %b",
+                          restored, recent[3], recent[2], recent[1], recent[0], held));
+
+    // The monitor must take the return as a fresh start, not as the DIV
+    // cycles that ran while REF was missing.
+    start_reference();
+    alarm_seen = 1'b0;
+    repeat (8) begin
+        @(posedge ref_clk);
+        alarm_seen |= freq_alarm;
+    end
+    report_case({name, "_return"}, !ref_lost, $sformatf("ref_lost %b eight cycles after REF returned", ref_lost));
+    repeat (400) begin
+        @(posedge ref_clk);
+        alarm_seen |= freq_alarm;
+    end
+    report_case({name, "_no_alarm"}, !alarm_seen, "frequency alarm within 1 us of the return");
+endtask
+
+// REGISTER MAP
+task automatic case_registers();
+    logic [15:0] data;
+    bit ok;
+
+    lock_for_case("registers", ok);
+    if (!ok)
+        return;
+    read_register(ADDR_MONITOR, data);
+    report_case("monitor_defaults", data == 16'h00A2, $sformatf("MONITOR %h, threshold 2 and horizon 10 expected", data));
+    write_register(ADDR_MONITOR, 16'h00C3);
+    read_register(ADDR_MONITOR, data);
+    report_case("monitor_write", data == 16'h00C3, $sformatf("MONITOR %h after writing 00c3", data));
+    read_register(ADDR_STATUS, data);
+    report_case("status_locked", data[0] && !data[1] && !data[2] && !data[3] && !data[4],
+                $sformatf("STATUS %h in lock", data));
+endtask
+
+task automatic run_monitor_cases();
+    real latency_us;
+    int  flags;
+
+    case_registers();
+    case_refused_n();
+    case_bypass_waits();
+    case_reference_loss(6, "ref_loss");
+    case_reference_loss(9, "ref_loss_later");
+    case_false_flags(flags);
+    report_figure("false_flags", flags);
+    case_freqmon_latency(latency_us);
+    report_figure("freqmon_latency_us", latency_us);
+endtask

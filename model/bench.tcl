@@ -1,0 +1,218 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach library {spicerun dco tdc} {
+    source [file join $root benches lib $library.tcl]
+}
+foreach library {measure params loop_model} {
+    source [file join $root model $library.tcl]
+}
+
+set corner [spicerun::setting corner]
+set vdd [spicerun::setting vdd]
+set dir [spicerun::folder]
+set ref_period 2.5e-9
+set step_target 2.75e-12
+set trim_codes {0 8 16 24 31}
+set started [clock seconds]
+
+proc elapsed {} {
+    return "[expr {[clock seconds] - $::started}] s"
+}
+
+# A parameter set named on the command line stands in for the block
+# measurements, to rerun the model alone.
+if {[llength $argv] == 1} {
+    set fit [params::read [lindex $argv 0]]
+    set lock_trim [measure::nearest_trim [dict get $fit trims] [expr {$step_target * 1e12}]]
+    puts "parameter set [lindex $argv 0]: [dict get $fit source]"
+} elseif {[llength $argv]} {
+    error "usage: tclsh model/bench.tcl ?PARAMETER_SET?"
+} else {
+    # DCO TUNING TABLE
+    # Decks: the DCO with two inverter loads, codes stepped behind 2 kOhm, each
+    # band at fine 0 and 511 for 1.2 settling periods and 2 measured periods.
+    set table [measure::dco_table [spicerun::preamble] $vdd]
+    puts "dco table measured ([elapsed])"
+
+    # TDC STEP PER TRIM CODE
+    # Decks: line X alone with its bias, trim DAC and tap loads, one conversion a
+    # code. The DLL makes the step tau1 / 9.
+    set tdc_preamble [spicerun::preamble tdc]
+    set ps_trims {}
+    foreach {code step} [measure::trim_steps $tdc_preamble $trim_codes] {
+        lappend ps_trims $code [expr {$step * 1e12}]
+    }
+    set fit [dict create source "model bench, corner $corner, block measurements" corner $corner \
+        table $table trims $ps_trims tdc_offset_ps 0 tdc_codes 84 divider_delay_ps 0 dll_settle_ns 0]
+    set lock_trim 0
+    set best inf
+    for {set code 0} {$code <= 31} {incr code} {
+        set distance [expr {abs([params::step $fit $code] - $step_target * 1e12)}]
+        if {$distance < $best} {
+            set best $distance
+            set lock_trim $code
+        }
+    }
+    if {$lock_trim ni $trim_codes} {
+        foreach {code step} [measure::trim_steps $tdc_preamble $lock_trim] {
+            lappend ps_trims $code [expr {$step * 1e12}]
+        }
+    }
+    puts "trim steps measured ([elapsed])"
+
+    # DLL LOCK POINT, OFFSET AND SETTLING
+    # Decks: the whole TDC with its bias and flop loads, one conversion with the
+    # DLL control forced, from the fast rail to the lock point. Settling walks
+    # the control by each cycle's measured charge over the loop capacitor.
+    set search [measure::dll_search $tdc_preamble $lock_trim $vdd]
+    set last [dict get $search last]
+    set rise_x [dict get $last rise_x]
+    set rise_y [dict get $last rise_y]
+    # q0 compares X0 with Y0, both on line Y's bias, so its threshold moves
+    # little with the control and the conversion nearest the lock point serves.
+    set offset [expr {[lindex $rise_x 0] - [lindex $rise_y 0]}]
+    set lock_step [expr {[dict get $ps_trims $lock_trim] * 1e-12}]
+    set capacitance [measure::pump_capacitance [file join $root build netlist dll_cp.spice] [spicerun::setting cscale]]
+    set settle [measure::dll_settle [dict get $search evaluations] $capacitance $ref_period \
+        [expr {$measure::dll_tolerance_lsb * $lock_step}]]
+    puts "dll lock point [format %.4f [dict get $search vctrl]] V after [llength [dict get $search evaluations]] conversions ([elapsed])"
+
+    # DIVIDER DELAY
+    # Deck: the divider at N = 16 from a 6.4 GHz stand-in behind two inverters.
+    set divider_delay [measure::divider_delay [spicerun::preamble divider] $vdd]
+    puts "divider delay measured ([elapsed])"
+
+    # PARAMETER SET
+    dict set fit trims $ps_trims
+    dict set fit tdc_offset_ps [expr {$offset * 1e12}]
+    dict set fit divider_delay_ps [expr {$divider_delay * 1e12}]
+    dict set fit dll_settle_ns [expr {$settle * 1e9}]
+    params::write [file join $dir model_params.txt] $fit
+    set fit [params::read [file join $dir model_params.txt]]
+
+    set low_ends [lmap row $table { lindex $row 1 }]
+    set high_ends [lmap row $table { lindex $row 0 }]
+    spicerun::figure f_min_ghz [format %.4f [tcl::mathfunc::min {*}$low_ends]]
+    spicerun::figure f_max_ghz [format %.4f [tcl::mathfunc::max {*}$high_ends]]
+    spicerun::figure lock_trim $lock_trim
+    spicerun::figure step_ps [format %.4f [expr {$lock_step * 1e12}]]
+    spicerun::figure range_ps [format %.2f [expr {83 * $lock_step * 1e12}]]
+    spicerun::figure tdc_offset_ps [format %.3f [expr {$offset * 1e12}]]
+    spicerun::figure vctrl_lock_v [format %.4f [dict get $search vctrl]]
+    spicerun::figure dll_settle_ns [format %.2f [expr {$settle * 1e9}]]
+    spicerun::figure divider_delay_ps [format %.2f [expr {$divider_delay * 1e12}]]
+}
+
+# LOCK CODES
+# The band whose fine code for 6.4 GHz lies nearest mid-scale.
+proc fine_for {set band frequency} {
+    lassign [lindex [dict get $set table] $band] high low
+    return [expr {511.0 * (1.0 / $frequency - 1.0 / $high) / (1.0 / $low - 1.0 / $high)}]
+}
+set modulus 16
+set target_ghz [expr {$modulus / $ref_period / 1e9}]
+set lock_fine {}
+for {set band 0} {$band < 128} {incr band} {
+    set fine [fine_for $fit $band $target_ghz]
+    if {$fine < 0 || $fine > 511} { continue }
+    if {$lock_fine eq "" || abs($fine - 255.5) < abs($lock_fine - 255.5)} {
+        set lock_band $band
+        set lock_fine $fine
+    }
+}
+if {$lock_fine eq ""} { error "no band reaches $target_ghz GHz" }
+set lock_fine [expr {round($lock_fine)}]
+spicerun::figure lock_band $lock_band
+spicerun::figure lock_fine $lock_fine
+spicerun::figure kdco_mhz_per_lsb [format %.4f [expr {1e3 * [params::fine_gain $fit $lock_band $lock_fine]}]]
+
+# LOOP GAIN AND TRANSFER
+# The gain trim sets the multiplier from the measured gains, as the RTL
+# computes it. The FINE change at REF falling splits the DIV period after the
+# sampled edge by the lock lag.
+set code_gain [model::code_gain $fit $lock_band $lock_fine $lock_trim $modulus]
+set unity_gain [expr {$code_gain * $model::kp}]
+set multiplier [model::multiplier $unity_gain]
+set gain [expr {$unity_gain * $multiplier}]
+set lock_lag [expr {1e-12 * ([dict get $fit tdc_offset_ps] + $model::lock_code * [params::step $fit $lock_trim])}]
+set split [model::split $lock_lag]
+lassign [model::bandwidth [expr {$code_gain * $multiplier}] $model::kp $model::ki $split] bandwidth peaking
+spicerun::figure gain_unity [format %.4f $unity_gain]
+spicerun::figure multiplier [format %.4f $multiplier]
+spicerun::figure gain [format %.4f $gain]
+spicerun::figure bw_mhz [format %.2f [expr {$bandwidth / 1e6}]]
+spicerun::figure peaking_db [format %.3f $peaking]
+
+# PHASE-STEP CHECK
+# The phase-domain loop with the RTL in preset lock, at a multiplier of one,
+# against the discrete loop that gives the transfer, with the TDC's
+# thresholds and the RTL's rounding added. Both start 30 ps behind the lock
+# code's nominal lag.
+set step_error 30e-12
+set step_cycles 30
+set step_tolerance 0.05
+set lags [model::phase_step $fit $lock_band $lock_fine $lock_trim -modulus $modulus -error $step_error -cycles $step_cycles]
+set discrete [model::quantized_step $fit $lock_band $lock_fine $lock_trim $modulus 1.0 [lindex $lags 0] $step_cycles]
+set linear [model::linear_step $code_gain $model::kp $model::ki $split $step_error $step_cycles]
+set nominal [expr {$lock_lag}]
+set disagreement [expr {[model::largest_difference $discrete $lags] * abs([lindex $discrete 0]) / $step_error}]
+set out [open [file join $dir phase_step.txt] w]
+puts $out "# cycle, lag behind the lock code's nominal lag in ps: phase-domain run, discrete loop, linear loop"
+set cycle 0
+foreach a $lags b $discrete c $linear {
+    puts $out "$cycle [format %.3f [expr {($a - $nominal) * 1e12}]] [format %.3f [expr {($b - $nominal) * 1e12}]] [format %.3f [expr {$c * 1e12}]]"
+    incr cycle
+}
+close $out
+spicerun::figure step_check_pct [format %.2f [expr {100 * $disagreement}]]
+if {$disagreement > $step_tolerance} {
+    error "the phase-domain run and the discrete loop differ by [format %.1f [expr {100 * $disagreement}]] % of the step, over the [expr {100 * $step_tolerance}] % allowed"
+}
+puts "phase step checked ([elapsed])"
+
+# JITTER
+# Device noise of the DCO and the TDC lines, shaped by the loop with the
+# fitted gains.
+source [file join $root model noise.tcl]
+set inputs [noise::measure $lock_band $lock_fine $lock_trim]
+set zero [expr {log(1 + $model::ki / $model::kp) / (2 * acos(-1) * $ref_period)}]
+set report [noise::budget $inputs [dict create gain $gain zero_hz $zero delay_cycles 1.5 \
+    step_ps [params::step $fit $lock_trim] fine_step_hz [expr {1e9 * [params::fine_gain $fit $lock_band $lock_fine]}]] \
+    [file join $dir noise phase_noise.txt]]
+puts $report
+if {![regexp -line {^jitter_ps = } $report]} { error "the noise budget printed no jitter_ps" }
+puts "noise budget done ([elapsed])"
+
+# COLD START AND RELOCK
+# Starts at N = 16 with a 1 us reference dropout 5 us after the reset
+# release. The slow corner also starts at N = 18 and the fast one at N = 14,
+# where a band that cannot reach the target shows, and both start from
+# either end trim code.
+set starts [list [list -modulus 16 -stop 8.5e-6 -dropout {5e-6 1e-6} -name cold16]]
+switch -- $corner {
+    ss { lappend starts {-modulus 18 -name cold18} }
+    ff { lappend starts {-modulus 14 -name cold14} }
+}
+if {$corner in {ss ff}} {
+    lappend starts {-modulus 16 -trim 0 -name trim0} {-modulus 16 -trim 31 -name trim31}
+}
+foreach start $starts {
+    set options [dict merge {-stop 6e-6} $start]
+    set name [dict get $options -name]
+    set result [model::cold_start $fit {*}$options]
+    puts "$name: $result ([elapsed])"
+    foreach line [model::start_figures $name [dict get $options -stop] $result] { puts $line }
+    if {[dict get $result lock] eq ""} { continue }
+
+    # Bandwidth after the calibrations at the codes this start settled on
+    set band [dict get $result band]
+    set fine [dict get $result fine]
+    set trim [dict get $result trim]
+    set modulus_here [dict get $options -modulus]
+    set code_gain_here [model::code_gain $fit $band $fine $trim $modulus_here]
+    set multiplier_here [model::multiplier [expr {$code_gain_here * $model::kp}]]
+    set lag_here [expr {1e-12 * ([dict get $fit tdc_offset_ps] + $model::lock_code * [params::step $fit $trim])}]
+    lassign [model::bandwidth [expr {$code_gain_here * $multiplier_here}] $model::kp $model::ki [model::split $lag_here]] bandwidth peaking
+    puts "$name settles on band $band, fine $fine, trim $trim, multiplier [format %.4f $multiplier_here]"
+    spicerun::figure bw_mhz [format %.2f [expr {$bandwidth / 1e6}]]
+    spicerun::figure peaking_db [format %.3f $peaking]
+}

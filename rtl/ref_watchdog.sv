@@ -1,0 +1,158 @@
+// Flags a missing reference clock, watched from the divided-clock domain.
+`timescale 1ps / 1ps
+
+// REF rising edges are counted in Gray code and sampled on DIV. The flag
+// rises after QUIET consecutive DIV samples show no new REF edge, and falls
+// at the first sample that shows one. QUIET starts at QUIET_RESET and then
+// follows the DIV/REF frequency ratio measured over each 16 DIV cycles:
+//
+//   REF edges in 16 DIV cycles   DIV/REF up to   QUIET
+//   13 or more                   1.33            2
+//   9 to 12                      2.0             3
+//   7 or 8                       2.67            4
+//   5 or 6                       4.0             6
+//   fewer                        unknown         15
+//
+// A running reference leaves QUIET empty samples in a row only above a ratio
+// of QUIET. Each class keeps that above 1.4 times its highest ratio, so a band
+// step that speeds the DCO up by 1.4 times between two measurements raises no
+// flag.
+//
+// Limits. With DIV at the REF frequency the flag rises within four REF
+// periods of the first missing edge, and within three periods plus the DIV
+// lag in lock. A slower DIV flags within five DIV periods of the last REF
+// edge. Until the first ratio measurement, 16 DIV cycles after reset, QUIET
+// is QUIET_RESET. A reference that never starts after reset is not flagged.
+// A stopped DIV freezes the flag, so a reference that stops or returns while
+// the DCO is off is seen only once DIV runs again. The REF count is five bits
+// wide, so DIV must stay above 12.5 MHz for every sample to see it move.
+module ref_watchdog #(
+    parameter logic [3:0] QUIET_RESET = 4'd15    // 2 where DIV is known to start at the REF rate
+) (
+    input  logic ref_clk,
+    input  logic div_clk,
+    input  logic rst_n,
+    output logic ref_lost
+);
+
+    // REF DOMAIN
+    logic [4:0] ref_binary;
+    logic [4:0] ref_gray;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ref_binary <= '0;
+            ref_gray   <= '0;
+        end else begin
+            ref_binary <= ref_binary + 5'd1;
+            ref_gray   <= (ref_binary + 5'd1) ^ ((ref_binary + 5'd1) >> 1);
+        end
+    end
+
+    // DIV DOMAIN RESET
+    logic [1:0] div_reset;
+
+    always_ff @(posedge div_clk or negedge rst_n) begin
+        if (!rst_n)
+            div_reset <= '0;
+        else
+            div_reset <= {div_reset[0], 1'b1};
+    end
+
+    // CROSSING
+    logic [4:0] gray_meta;
+    logic [4:0] gray_sync;
+    logic [4:0] gray_last;
+    logic [4:0] step;
+
+    always_ff @(posedge div_clk or negedge div_reset[1]) begin
+        if (!div_reset[1]) begin
+            gray_meta <= '0;
+            gray_sync <= '0;
+            gray_last <= '0;
+        end else begin
+            gray_meta <= ref_gray;
+            gray_sync <= gray_meta;
+            gray_last <= gray_sync;
+        end
+    end
+
+    function automatic logic [4:0] gray_to_binary(input logic [4:0] gray);
+        for (int bit_index = 0; bit_index < 5; bit_index++)
+            gray_to_binary[bit_index] = ^(gray >> bit_index);
+    endfunction
+
+    // The flag looks only for a change of the Gray code, which keeps its
+    // path short. The count of new edges goes to the ratio a cycle later.
+    wire changed = gray_sync != gray_last;
+
+    always_ff @(posedge div_clk or negedge div_reset[1]) begin
+        if (!div_reset[1])
+            step <= '0;
+        else
+            step <= gray_to_binary(gray_sync) - gray_to_binary(gray_last);
+    end
+
+    // RATIO
+    logic [3:0] cycle;
+    logic [4:0] seen;
+    logic [3:0] quiet_limit;
+    logic [3:0] quiet;
+
+    wire [5:0] seen_next = {1'b0, seen} + {1'b0, step};
+
+    function automatic logic [3:0] limit_for(input logic [4:0] edges);
+        if (edges >= 5'd13)
+            return 4'd2;
+        else if (edges >= 5'd9)
+            return 4'd3;
+        else if (edges >= 5'd7)
+            return 4'd4;
+        else if (edges >= 5'd5)
+            return 4'd6;
+        else
+            return 4'd15;
+    endfunction
+
+    // The class is taken only from a window whose last sample saw an edge,
+    // so a window cut short by a loss cannot raise QUIET and delay the flag.
+    always_ff @(posedge div_clk or negedge div_reset[1]) begin
+        if (!div_reset[1]) begin
+            cycle       <= '0;
+            seen        <= '0;
+            quiet_limit <= QUIET_RESET;
+        end else begin
+            cycle <= cycle + 4'd1;
+            if (cycle == 4'd15) begin
+                seen <= '0;
+                if (changed)
+                    quiet_limit <= limit_for(seen_next[5] ? 5'd31 : seen_next[4:0]);
+            end else begin
+                seen <= seen_next[5] ? 5'd31 : seen_next[4:0];
+            end
+        end
+    end
+
+    // FLAG
+    // Armed by the first REF edge after reset, so that a DCO started before
+    // the reference does not flag a loss at start-up.
+    logic armed;
+
+    always_ff @(posedge div_clk or negedge div_reset[1]) begin
+        if (!div_reset[1]) begin
+            armed    <= 1'b0;
+            quiet    <= '0;
+            ref_lost <= 1'b0;
+        end else if (changed) begin
+            armed    <= 1'b1;
+            quiet    <= '0;
+            ref_lost <= 1'b0;
+        end else if (armed) begin
+            if (quiet != 4'd15)
+                quiet <= quiet + 4'd1;
+            if ({1'b0, quiet} + 5'd1 >= {1'b0, quiet_limit})
+                ref_lost <= 1'b1;
+        end
+    end
+
+endmodule

@@ -1,0 +1,259 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib spicerun.tcl]
+source [file join $root benches lib dco.tcl]
+source [file join $root model measure.tcl]
+source [file join $root model loop_model.tcl]
+set cases [file join $root tests cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# PARAMETER SETS
+# model_params_good.txt: band b runs at 3 + 0.06 b GHz at fine 0 and 0.97
+# times that at fine 511; the step is 2.75 ps at trim 16.
+
+test model-params-read "a good set reads whole" -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    list [llength [dict get $set table]] [dict get $set corner] [dict get $set tdc_codes] \
+        [dict get $set divider_delay_ps] [dict get $set dll_settle_ns] [string match "typed by hand*" [dict get $set source]]
+} -result {128 tt 84 30.000 100.000 1}
+
+test model-params-frequency "period linear in FINE between the band's ends" -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    set middle [expr {2.0 / (1 / 3.0 + 1 / 2.91)}]
+    list [near [params::frequency $set 0 0] 3.0 1e-9] [near [params::frequency $set 0 511] 2.91 1e-9] \
+        [near [params::frequency $set 0 255.5] $middle 1e-9]
+} -result {1 1 1}
+
+test model-params-fine-gain "fine gain is f squared times the period slope, positive" -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    set f [params::frequency $set 10 0]
+    set slope [expr {(1 / 3.5433 - 1 / 3.6530) / 511.0}]
+    near [params::fine_gain $set 10 0] [expr {$f * $f * (1 / (3.6 * 0.97) - 1 / 3.6) / 511.0}] 1e-9
+} -result 1
+
+test model-params-step "step exact at a measured code, between codes linear in speed" -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    set s8 [expr {2.75 * (1 + 0.012 * 8)}]
+    set between [expr {2.0 / (1 / $s8 + 1 / 2.75)}]
+    list [near [params::step $set 16] 2.75 1e-4] [near [params::step $set 12] $between 1e-4]
+} -result {1 1}
+
+test model-params-step-outside "a trim code outside the measured ones fails" -body {
+    params::step [params::read [file join $cases model_params_good.txt]] 40
+} -returnCodes error -match glob -result "*outside the measured codes*"
+
+test model-params-garbled "a letter in a frequency fails" -body {
+    params::read [file join $cases model_params_garbled.txt]
+} -returnCodes error -match glob -result "*line 8: '3.2O100' is not a number*"
+
+test model-params-missing "a missing line fails" -body {
+    params::read [file join $cases model_params_missing.txt]
+} -returnCodes error -match glob -result "*no dll_settle_ns line*"
+
+test model-params-no-file "a missing file fails" -body {
+    params::read [file join $cases no_such_params.txt]
+} -returnCodes error -match glob -result "no model parameter file*"
+
+test model-params-round-trip "writer and reader agree, and the writer refuses a short table" -setup {
+    set path [file join [temporaryDirectory] model_round_trip.txt]
+} -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    dict set set source "round trip"
+    params::write $path $set
+    set again [params::read $path]
+    set short [dict replace $set table [lrange [dict get $set table] 0 126]]
+    list [dict get $again source] [lindex [dict get $again table] 127] [dict get $again trims] \
+        [catch {params::write $path $short} message] $message
+} -cleanup {
+    file delete $path
+} -result {{round trip} {10.62000 10.30140} {0 3.2780 8 3.0140 16 2.7500 24 2.4860 31 2.2550} 1 {parameter set has 127 bands, not 128}}
+
+test model-params-missing-trim "a set without a step for trim 8 fails" -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    dict unset set trims 8
+    params::check $set
+} -returnCodes error -result "parameter set has no step for trim code 8"
+
+# MEASUREMENT PROCS
+
+test model-nearest-trim "nearest step to the target whatever the order" -body {
+    list [measure::nearest_trim {0 3.3 16 2.7 31 2.2} 2.75e0] [measure::nearest_trim {31 2.2 16 2.7 0 3.3} 2.75] \
+        [measure::nearest_trim {0 2.9 8 2.8} 2.75] [measure::nearest_trim {8 2.8 0 2.9} 2.75]
+} -result {16 16 8 8}
+
+test model-nearest-trim-garbled "a step that is not a number fails" -body {
+    measure::nearest_trim {0 3.3 16 x} 2.75
+} -returnCodes error -result "trim 16: bad step 'x'"
+
+test model-bracket-closest "the narrowest sign change, whatever the order" -body {
+    list [measure::bracket {{0.7 -3} {0.3 2} {0.45 -1}}] [measure::bracket {{0.45 -1} {0.3 2} {0.7 -3}}]
+} -result {{0.3 2 0.45 -1} {0.3 2 0.45 -1}}
+
+test model-bracket-none "no sign change gives nothing" -body {
+    measure::bracket {{0.7 -3} {0.55 -2}}
+} -result {}
+
+# A pump that moves the control half way to 0.4 V each cycle on a 100 fF
+# capacitor; 9 tau2 is 100 ps slow at 0.7 V and linear in the control.
+proc pump_conversions {} {
+    set result {}
+    foreach vctrl {0.7 0.55 0.4} {
+        set charge [expr {-0.5 * 100e-15 * ($vctrl - 0.4)}]
+        set delay [expr {200e-12 + 100e-12 * ($vctrl - 0.4) / 0.3}]
+        lappend result [list $vctrl $charge $delay]
+    }
+    return $result
+}
+
+test model-dll-settle-known "seven halvings bring 100 ps within 1 ps" -body {
+    near [measure::dll_settle [pump_conversions] 100e-15 2.5e-9 1e-12] 17.5e-9 1e-15
+} -result 1
+
+test model-dll-settle-capacitor "twice the capacitor takes longer" -body {
+    expr {[measure::dll_settle [pump_conversions] 200e-15 2.5e-9 1e-12] > 3e-8}
+} -result 1
+
+test model-dll-settle-order "the order of the conversions does not matter" -body {
+    near [measure::dll_settle [lreverse [pump_conversions]] 100e-15 2.5e-9 1e-12] 17.5e-9 1e-15
+} -result 1
+
+test model-dll-settle-garbled "a conversion that is not a number fails" -body {
+    measure::dll_settle {{0.7 x 3e-10} {0.4 0 2e-10}} 100e-15 2.5e-9 1e-12
+} -returnCodes error -match glob -result "*non-number 'x'*"
+
+test model-dll-settle-one "one conversion is not enough" -body {
+    measure::dll_settle {{0.7 -1e-15 3e-10}} 100e-15 2.5e-9 1e-12
+} -returnCodes error -result "DLL settling needs at least two conversions"
+
+test model-dll-settle-no-lock "a charge of one sign has no lock point" -body {
+    measure::dll_settle {{0.7 1e-15 3e-10} {0.4 1e-15 2e-10}} 100e-15 2.5e-9 1e-12
+} -returnCodes error -result "the pump's charge does not change sign over the conversions"
+
+test model-pump-capacitance "loop capacitor read and scaled" -body {
+    near [measure::pump_capacitance [file join $cases model_pump.spice] 1.2] 120e-15 1e-20
+} -result 1
+
+test model-pump-capacitance-missing "no capacitor on vctrl fails" -body {
+    measure::pump_capacitance [file join $cases model_params_good.txt] 1.0
+} -returnCodes error -match glob -result "no loop capacitor on vctrl*"
+
+# Input rises through half supply at 97.5 ps and every 100 ps after, the
+# output at 327.5 and 727.5 ps, 30 ps after an input edge, and falls 30 ps later.
+proc edge_waves {} {
+    set times {}
+    set input {}
+    set output {}
+    for {set t 0} {$t <= 1000} {incr t 5} {
+        lappend times [expr {$t * 1e-12}]
+        lappend input [expr {($t % 100) < 50 ? 0.7 : 0.0}]
+        set high [expr {($t >= 330 && $t < 360) || ($t >= 730 && $t < 760)}]
+        lappend output [expr {$high ? 0.7 : 0.0}]
+    }
+    return [list $times $input $output]
+}
+
+test model-edge-delay-known "rising to rising, from the last input edge" -body {
+    lassign [edge_waves] times input output
+    near [measure::edge_delay $times $input $output 0.35] 30e-12 1e-15
+} -result 1
+
+test model-edge-delay-one "a single output edge fails" -body {
+    lassign [edge_waves] times input output
+    measure::edge_delay [lrange $times 0 100] [lrange $input 0 100] [lrange $output 0 100] 0.35
+} -returnCodes error -result "fewer than two output edges"
+
+# LINEAR LOOP
+
+test model-bandwidth-nominal "G = 0.165, even split: 19.6 MHz and 1.2 dB" -body {
+    lassign [model::bandwidth [expr {0.165 / $model::kp}] $model::kp $model::ki 0.5] bandwidth peaking
+    list [near $bandwidth 19.65e6 0.2e6] [near $peaking 1.24 0.05]
+} -result {1 1}
+
+test model-bandwidth-gain "twice the gain is wider and peaks more" -body {
+    lassign [model::bandwidth [expr {0.33 / $model::kp}] $model::kp $model::ki 0.5] bandwidth peaking
+    list [expr {$bandwidth > 30e6}] [expr {$peaking > 2.0}]
+} -result {1 1}
+
+test model-linear-step-first "the first change lands in the third cycle with the split" -body {
+    set errors [model::linear_step 0.1 2.0 0.5 0.6 30.0 4]
+    list [lindex $errors 0] [lindex $errors 1] [near [lindex $errors 2] [expr {30 - 0.6 * 0.1 * 2.5 * 30}] 1e-9]
+} -result {30.0 30.0 1}
+
+test model-linear-step-sign "a positive error falls" -body {
+    set errors [model::linear_step 0.06 2.906 0.087 0.55 30.0 12]
+    expr {[lindex $errors end] < 5 && [lindex $errors 3] < [lindex $errors 2]}
+} -result 1
+
+test model-multiplier "0.165 over the unity gain in 8 fractional bits" -body {
+    list [model::multiplier 0.33] [model::multiplier 0.165] [model::multiplier 0.2]
+} -result {0.5 1.0 0.82421875}
+
+test model-largest-difference "share of the first initial value, either order" -body {
+    list [near [model::largest_difference {30 20 10} {30 24 9}] [expr {4 / 30.0}] 1e-12] \
+        [near [model::largest_difference {30 24 9} {30 20 10}] [expr {4 / 30.0}] 1e-12]
+} -result {1 1}
+
+test model-largest-difference-length "responses of unequal length fail" -body {
+    model::largest_difference {30 20} {30}
+} -returnCodes error -result "responses differ in length"
+
+test model-code-gain "N times the fine period step over the TDC step" -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    set slope [expr {(1 / (3.0 * 0.97) - 1 / 3.0) / 511.0 * 1e-9}]
+    near [model::code_gain $set 0 0 16 16] [expr {16 * $slope / 2.75e-12}] 1e-9
+} -result 1
+
+test model-quantized-still "a lag inside code 42 stays where it is" -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    set lag [expr {(2.0 + 41.5 * 2.75) * 1e-12}]
+    set lags [model::quantized_step $set 57 256 16 16 1.0 $lag 10]
+    expr {abs([lindex $lags end] - $lag) < 1e-18}
+} -result 1
+
+test model-quantized-first-change "late DIV: unchanged for one cycle, then earlier by the split share" -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    set lag [expr {(2.0 + 42 * 2.75 + 30) * 1e-12}]
+    set lags [model::quantized_step $set 57 256 16 16 1.0 $lag 3]
+    # code 53, FINE down by round(11 * 2976 + 11 * 89) / 1024 = 33
+    lassign [lindex [dict get $set table] 57] high low
+    set slope [expr {(1.0 / $low - 1.0 / $high) / 511.0 * 1e-9}]
+    set expected [expr {$lag - (0.5 + $lag / 2.5e-9) * 16 * 33 * $slope}]
+    list [near [lindex $lags 1] $lag 1e-18] [near [lindex $lags 2] $expected 0.02e-12]
+} -result {1 1}
+
+test model-start-figures-locked "lock and relock in microseconds" -body {
+    model::start_figures cold 8.5e-6 {release 3.6e-9 lock 2.5e-6 relock 0.4e-6 cal_fail 0 dropout {5e-6 6e-6}}
+} -result {{lock_us = 2.500} {relock_us = 0.400}}
+
+test model-start-figures-none "no lock flag prints a lower bound that says so" -body {
+    set lines [model::start_figures trim0 6e-6 {release 4e-9 lock {} relock {} cal_fail 1}]
+    list [llength $lines] [lindex $lines 0] [string match "*lower bound*" [lindex $lines 1]] [lindex $lines 2]
+} -result {3 {trim0 raised cal_fail} 1 {lock_us = 5.996}}
+
+test model-start-figures-no-relock "no relock after the dropout prints its bound" -body {
+    lindex [model::start_figures cold 8.5e-6 {release 3.6e-9 lock 2.5e-6 relock {} cal_fail 0 dropout {5e-6 6e-6}}] end
+} -result {relock_us = 2.500}
+
+# PHASE-DOMAIN RUN
+
+test model-phase-step-start "the first lags sit at the placed error" -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] model_phase_step]
+    set ::env(SIGNOFF_VDD) 0.7
+} -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    set lags [model::phase_step $set 57 256 16 -cycles 12]
+    set nominal [expr {(2.0 + 42 * 2.75 + 30) * 1e-12}]
+    list [llength $lags] [near [lindex $lags 0] $nominal 0.1e-12] [expr {[lindex $lags end] < [lindex $lags 0] - 20e-12}]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] model_phase_step]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -result {12 1 1}
+
+cleanupTests
