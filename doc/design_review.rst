@@ -51,29 +51,42 @@ that test where the part is not built yet.
      - The control resets to its fast end, and line Y's slowest setting keeps
        9·τ2 below 8·τ1 + T_ref/2.
      - tdc bench, ``tdc_dll_rails`` row (``dll_rail_gap_lsb`` at most
-       0.2 LSB). The lock point is searched from each rail with the control
-       forced, one cycle an evaluation, rather than by an 80-cycle transient,
-       which would take over 40 minutes a corner.
+       0.2 LSB). The DLL is closed on transistors from each rail for 8 cycles
+       on a cut-down deck (both line drivers, line X to tap 9, line Y, every
+       tap's load, detector, pump, bias), and a forced secant search from
+       each end state gives the zero-charge point. Both rails move the right
+       way and reach the same point. An 80-cycle closed loop from each rail
+       would cost 60 to 90 CPU minutes a rail, so it is not run (L6).
    * - R5
      - A 56-cycle count cannot tell two adjacent bands apart, and choosing the
        wrong one pins the fine code at an end with no flag.
      - Serious
      - The FLL hands over to the next band when the fine code sits near an
        end, at most twice, and cal_fail is raised on an end band.
-     - Still to come with the sequencer and the logic bench; listed.
+     - logic bench: ``r5_band_step`` (10 target positions across one band
+       step times 20 count phases at N = 14, 16 and 18, 600 starts, all
+       locked), ``r5_beyond_top_band`` and ``r5_beyond_bottom_band`` (cal_fail
+       raised). model bench: cold start at ss with N = 18 and at ff with
+       N = 14 (``lock_cold``).
    * - R6
      - Edge search kept three DIVN steps in flight against a 228 ps window and
        reversed for ever.
      - Serious
      - One N±1 step, then a wait for the conversion that shows it.
-     - Still to come with the sequencer and the logic bench; listed.
+     - logic bench: ``r6_edge_search_n14``, ``_n16`` and ``_n18`` (16 return
+       phases over 2.5 ns from both saturated sides, no reversal, relock
+       within 2 µs); model bench ``relock``.
    * - R7
      - The DCO gain trim ran before the TDC gain calibration, so the
        bandwidth was set with the untrimmed step.
      - Serious
      - The TDC gain calibration runs first, the gain trim after it and after
        every TRIM change. The loop was retuned to 19.6 MHz.
-     - Still to come with the sequencer and the model; listed.
+     - logic bench: ``r7_untrimmed_7`` passes (multiplier within 5 %);
+       ``r7_untrimmed_13`` fails, because line X's trim at tt reaches 2.87 ps
+       at best from a step 1.3 times too long, and stays in as a listed miss.
+       model bench: cold starts from TRIM 0 and 31 at ss and ff lock on the
+       same trim and multiplier.
    * - R8
      - An 84-bit ones count, the multiplier and the PI sum did not fit in half
        a reference cycle.
@@ -81,14 +94,18 @@ that test where the part is not built yet.
      - Two-stage pipeline on both edges of ref_clk with K·M precomputed, a loop
        delay of 1.5 cycles.
      - Built in tdc_capture and loop_filter, checked by the RTL unit benches
-       (FINE moves exactly 1.5 cycles after the sampled edge). flow_setup is
-       still to come with the flow script; listed.
+       (FINE moves exactly 1.5 cycles after the sampled edge). The model
+       bench's bandwidth and peaking use that delay, with the DIV period split
+       at REF falling. flow_setup is still to come with the flow script;
+       listed.
    * - R9
      - A dropout during cold start led to relock with calibrations unfinished.
      - Serious
      - Done flags cleared only by reset; relock resumes at the first
        unfinished step.
-     - Still to come with the sequencer and the logic bench; listed.
+     - logic bench: ``r9_dropout_band_search``, ``r9_dropout_fll`` and
+       ``r9_s4_dropout_tdc_calibration`` (1 µs dropouts, each locks with the
+       trims of an uninterrupted run).
    * - R10
      - Settling the DLL and searching the trim on the whole TDC took more CPU
        than CI has.
@@ -124,8 +141,10 @@ that test where the part is not built yet.
      - In lock, when FINE nears an end, step to the next band and shift FINE
        by the measured equivalent in the same cycle. On lost lock with REF
        present, restart from the FLL.
-     - Still to come with the sequencer and the model (a temperature and
-       supply ramp after lock); listed.
+     - logic bench: ``s1_drift_up`` and ``s1_drift_down`` (the model's
+       frequency drifts by 3 % over 100 µs and the loop stays locked). The
+       band step uses the bank step that the gain trim measures in fine
+       LSB.
    * - S2
      - For N below 16 the fourth 2/3 cell is bypassed but still counts, so a
        single N±1 cycle across 15/16 can make the next output cycle 8 DCO
@@ -143,8 +162,7 @@ that test where the part is not built yet.
      - Serious
      - An accepted write that changes N clears the flags from band search on
        and restarts the sequence there.
-     - Still to come with the sequencer and the logic bench (a 14 to 18 to 14
-       case); listed.
+     - logic bench: ``s3_new_n`` (N from 14 to 18 and back to 14).
    * - S4
      - A dropout during TDC gain calibration resumes the calibration with DIV
        outside the TDC window, so the measured jump is zero and cal_fail is
@@ -152,7 +170,7 @@ that test where the part is not built yet.
      - Serious
      - After any dropout that follows the FLL, edge search and wide phase
        lock always run before the first unfinished calibration.
-     - Still to come with the sequencer and the logic bench; listed.
+     - logic bench: ``r9_s4_dropout_tdc_calibration``.
    * - S5
      - At ff with N = 14 the untrimmed window is narrower than one DCO period,
        so one N±1 step of edge search can jump across it and repeat until
@@ -160,8 +178,8 @@ that test where the part is not built yet.
      - Serious
      - If one step flips the code between 0 and 84, slow TRIM, let the DLL
        settle and repeat.
-     - Still to come with the sequencer and the model (ff cold starts at
-       N = 14 over several initial phases); listed.
+     - logic bench: ``s5_ff_n14`` (the ff parameter set at N = 14 from
+       several phases); model bench at ff with N = 14.
    * - L1
      - The whole-loop deck started from 0 V on every node but the ring and the
        DLL control. The bias and its decoupled mirrors took about 30 cycles to
@@ -170,14 +188,17 @@ that test where the part is not built yet.
      - The loop starts from the macro's operating point, solved alone with the
        logic's reset codes on fixed sources and the ring node and DLL control
        held by .ic, written by wrnodev and loaded with uic. REF runs two cycles
-       with the logic in reset before the filter acts. dll_en low in reset
-       comes with the sequencer.
-     - loop bench at tt, ``loop_code_lag`` row (``code_lag_error_lsb`` at most
-       2): 1.95 at tt in the clean-clone ``signoff run``, where the loop locked
-       in 17.5 ns.
-       dll_en from the sequencer, and the operating-point start of the DCO
-       runs in band search and of the clkmux and divider benches, are still to
-       come; listed.
+       with the logic in reset before the filter acts. The sequencer drives
+       dll_en, low in reset for a cold start and high with PRESET_LOCK, where
+       the benches start from the DLL's lock point. The band search's DCO
+       decks and the divider and clkmux benches start from their operating
+       points, with the stopped ring and the mux's reference-side latches held
+       by .ic.
+     - loop bench, ``loop_code_lag`` row (``code_lag_error_lsb`` at most 2)
+       at every corner, and ``kadra::check_first_update``, which fails the
+       bench unless FINE first moves at the placed edge's update. In the clean-clone sign-off run it read 2.04 at tt, 4.58 at ss and 3.67 at ff, missed and listed: ss and ff keep trim 16, which gives steps of 2.37 and 3.10 ps there.
+       kadra::loop_deck without a start file and the model bench's
+       divider-delay deck still start from uic; listed.
    * - L2
      - The reset window and the backup set of the TDC rest on RC delays that
        move by 1.44 times, and the tdc bench converts once, so a window running
@@ -185,7 +206,10 @@ that test where the part is not built yet.
      - Serious
      - The tdc bench runs three conversions in a row, judges the last and
        prints the reset margin.
-     - Still to come with the tdc bench's next revision; listed.
+     - tdc bench, ``tdc_reset_margin`` row (``reset_margin_ns`` at least
+       0.15 ns, the worst of three conversions in a row): 0.365, 0.174 and
+       0.492 ns at tt, ss and ff in the clean-clone sign-off run. The crossings
+       are still to come; listed.
    * - L3
      - Line buffers and arbiter inputs are single devices, so 10 mV of
        mismatch gives several percent a buffer and 1.7 to 3.4 LSB of INL.
@@ -197,22 +221,30 @@ that test where the part is not built yet.
      - The DCO's duty cycle is never measured, while the mux row needs 62 ps
        phases and the ring's pull-ups run through the header alone.
      - Serious
-     - The dco bench prints dco_out's high and low phase in the 6.4 GHz band
-       on its real loads, and the clkmux and divider benches take that duty.
-     - Still to come with the dco bench's next revision; listed.
+     - The dco bench prints dco_out's shortest high and low phase at 6.4 GHz
+       in every range that reaches it, on the divider, mux and output-buffer
+       loads, and the clkmux and divider benches take a stand-in at the duty
+       furthest from 50 %.
+     - dco bench in the clean-clone sign-off run: 76.4/75.3 ps (51.8 %),
+       79.7/71.7 ps (54.1 %) and 72.5/83.7 ps (46.4 %) at tt, ss and ff;
+       clkmux 75.9, 74.0 and 72.7 ps. mux bench on the whole transistor loop
+       at tt: 74.8 ps over a switch to REF and back, both switches ending on
+       the selected clock. The mux bench at ss and ff is not run in CI; listed.
    * - L5
      - The whole loop costs about 70 CPU seconds a reference cycle, and CI run
        times moved by 1.5 to 1.8 times with load, past the tdc bench's
        time-out.
      - Serious
      - The loop starts from its operating point with two settling cycles and
-       runs 30 cycles; every bench's time-out is at least twice its wall time
-       in a full CI run. The settling runs at ss and ff with a behavioural
-       oscillator and divider come with the loop at the corners.
-     - Run records in doc/runs.rst: the loop bench took 62.2 minutes of wall
-       time and the whole .ci/run 62.5 minutes in the clean-clone run, and
-       every time-out is at least twice its bench's wall time there. The runs
-       at ss and ff and the 2 ps step there are still to come; listed.
+       runs 30 cycles. At ss and ff a settling run (event-driven DCO and
+       divider in the logic's simulator, TDC, DLL and bias on transistors) and
+       ten whole-loop cycles run side by side. Every deck takes 2 ps with a
+       damped trapezoid (xmu = 0.45), which stops the ringing on the nodes
+       behind 2 kOhm at ff.
+     - Run records in doc/runs.rst with every bench's wall time in the
+       clean-clone sign-off run. The whole .ci/run took 105.5 minutes at commit 8e7934d, the loop bench at tt 77 minutes of wall time (56.2 CPU minutes in its main transient), and the tdc, model and loop benches at ss and ff 40 to 70 minutes each. The tdc, model and loop benches are over
+       their CPU targets, and CI is over the specification's aim of 30
+       minutes; listed.
    * - L6
      - The DLL's closed-loop settling has never run on transistors, so a late
        lock, its settling time and its dead zone would not show.
@@ -220,13 +252,21 @@ that test where the part is not built yet.
      - The tdc bench closes the DLL from its reset state and prints its
        settling time and the distance of its lock point from the forced
        search's.
-     - Still to come with the tdc bench's next revision; listed.
+     - tdc bench: 8 closed-loop cycles from each rail on a cut-down deck move
+       the right way and reach the same zero-charge point
+       (``dll_rail_gap_lsb`` 0.000 to 0.001). Runs of 40 cycles outside the
+       bench show the DLL keeping 0.95 (tt) to 0.975 (ss) of its error a
+       cycle, about 130 to 200 cycles to settle, so ``dll_settle_ns`` and
+       ``tdc_dll_lock_distance`` are not printed yet. A smaller loop
+       capacitor is the proposed fix; listed.
    * - L7
      - The divider is tested only at its top frequency, while band search
        starts from the DCO's lowest.
      - Minor
      - The divider bench also counts at the DCO's lowest frequency.
-     - Still to come as the ``divider_fmin`` row; listed.
+     - ``divider_fmin`` row, divider bench with the transistor DCO at band 0
+       and fine 511: no wrong period at N = 16, 18 and 14 at 2.885, 1.795 and
+       4.928 GHz (tt, ss and ff, clean-clone sign-off run).
    * - L8
      - The leaf schematics are generated from Tcl descriptions, so they carry
        no signal flow and are not the source a designer edits.

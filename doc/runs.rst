@@ -48,53 +48,71 @@ cycle from which the error stays within 2 TDC steps (5.5 ps) for the rest of a
 The behavioural runs with the ideal TDC take a 0.5 ps maximum step, because
 that TDC times edges through XSPICE bridges, which err by up to one step.
 
-Block benches
--------------
+Benches in the clean-clone sign-off run
+---------------------------------------
 
 Wall time of each bench in ``signoff run signoff/kadra.toml`` from a clean
-clone through .ci/run, one ngspice thread a run, with the benches of all three
-corners sharing 8 cores (up to nine single-thread runs at once while the loop
-bench's two workers ran). The figures themselves are in the README's table.
-The earlier run is the first CI run, with the loop bench's older start. Each
-bench's time-out in signoff/kadra.toml is at least twice its longest wall time
-in the clean-clone run.
+clone through .ci/run, one ngspice thread a run and at most eight benches at
+once, with the tdc, loop, refloss and mux benches running two workers each.
+The latest run is at commit 8e7934d; the whole .ci/run took 105.5 minutes of
+wall time, of which the benches took 96 minutes and the logic fault's rerun of
+the logic bench 8 minutes. The earlier run is the clean-clone run of the
+first whole loop from its operating point (62.5 minutes in all). Each bench's
+time-out in signoff/kadra.toml is at least twice its longest wall time in the
+latest run. refloss and mux run at tt alone and stop at once at ss and ff.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Earlier run, tt / ss / ff (min)
-     - Clean-clone run, tt / ss / ff (min)
+     - Latest run, tt / ss / ff (min)
      - Time-out (min)
    * - dco
-     - 6 / 9 / 5
      - 12.0 / 18.0 / 9.4
-     - 40
+     - 17.5 / 26.5 / 12.8
+     - 60
    * - tdc
-     - 20 / 23 / 24
      - 35.9 / 42.0 / 44.4
+     - 32.8 / 33.4 / 34.4
+     - 110
+   * - model
+     - not built
+     - 34.7 / 42.8 / 38.7
      - 90
-   * - divider
-     - 6 / 5 / 5
-     - 11.5 / 11.5 / 11.2
-     - 25
-   * - clkmux
-     - 2 / 2 / 2
-     - 5.3 / 5.2 / 4.9
-     - 15
    * - loop
-     - 46 (main transient) / fails / fails
      - 62.2 / fails / fails
-     - 125
+     - 78.7 / 56.3 / 56.0
+     - 160
+   * - refloss
+     - not built
+     - 43.1 / stops / stops
+     - 120
+   * - mux
+     - not built
+     - 44.8 / stops / stops
+     - 120
+   * - divider
+     - 11.5 / 11.5 / 11.2
+     - 19.9 / 24.0 / 20.5
+     - 70
+   * - clkmux
+     - 5.3 / 5.2 / 4.9
+     - 5.9 / 5.8 / 5.7
+     - 15
+   * - logic (no corner)
+     - not built
+     - 9.6
+     - 30
 
-The loop bench's 62.2 minutes at tt break down as 11 minutes for the band
-search and the DLL's lock-point search side by side, 1 minute for the
-operating point, 4 minutes for the run that places REF and 46 minutes for the
-main transient (46.1 CPU minutes, 42,119 time points). The whole .ci/run took
-62.5 minutes of wall time and 270 CPU minutes. Its loop figures equal those
-of the ``signoff sim`` run below to the printed digit. The loop's time-out of
-125 minutes lies beyond CI's own limit of 120 minutes, which therefore ends a
-hung loop run first.
+In the latest run the loop bench at tt spent 56.2 CPU minutes on its main
+transient (40,871 points) and the whole bench 78.7 minutes of wall time,
+because it started 19 minutes into the run, behind the dco, tdc and model
+benches, and its band search and DLL search shared the cores with them. At ss
+and ff the settling runs took 36.2 and 35.7 CPU minutes (40,867 and 41,016
+points) and the ten whole-loop cycles 26.4 and 25.1 (17,767 and 17,528
+points). refloss and mux spent 23.0 and 25.3 CPU minutes on their main
+transients (15,497 and 16,988 points).
 
 Whole loop on transistors
 -------------------------
@@ -143,5 +161,57 @@ The band search and the DLL search were then run side by side as two workers,
 which took 10.3 minutes of wall time for the same presets.
 
 The run time of the whole loop is over the 30 minutes a corner after which the
-specification lets two shorter runs stand in for it at ss and ff; those runs
-are not built yet.
+specification lets two shorter runs stand in for it at ss and ff.
+
+Single-bench runs while building the logic, the model and the corner runs
+-----------------------------------------------------------------------
+
+These are ``signoff sim signoff/kadra.toml BENCH --corner C`` runs (or runs
+of the same code outside signoff where said), made while several benches
+shared the 8 cores at a load of 9 to 12, so their wall times are long. The
+clean-clone sign-off run below gives the figures that the README quotes.
+
+* loop at ff, settling run and ten whole-loop cycles side by side: band 18,
+  fine 376, DLL control 0.3906 V, divider delay 22.6 ps. The settling run
+  locked in 22.5 ns from 29.4 ps and settled at code 41.75 and 121.8 ps, with
+  a TDC step fitted to its codes of 3.103 ps (41,016 points, 44.3 CPU
+  minutes). The ten cycles gave no count or sign error and a code_lag_error of
+  3.67 LSB, because trim 16 gives a 3.10 ps step at ff (17,528 points, 30.8 CPU
+  minutes). model_error_pct read 20.32 with the model placed against its
+  nominal lag; the bench now starts the model from its own settled lag, which
+  gives 10.92 % on the same waveforms. 60.5 wall and 77.1 CPU minutes.
+* loop at ss: stopped after 35 minutes, inside its settling run.
+* The event-driven DCO and divider run on a 1 fs tick in Icarus; over 20
+  edges their DIV edge reached the bridge output within 0.0003 fs of its
+  computed time at tt.
+* The settling run at tt with a 4 or 5 ps maximum step moved the first two
+  conversions' codes by up to 7, and 10 ps stopped at the first REF edge, so
+  every loop deck keeps 2 ps.
+* refloss at tt: band 58, fine 359, DLL control 0.402 V. ref_lost rose 3.056
+  periods after the first missing REF edge; FINE was restored to 359, the code
+  of four updates before, and did not move while held; the DCO moved from
+  6.394020 to 6.394869 GHz (+132.8 ppm). 57.0 wall and 42.7 CPU minutes, 27.2
+  in the main transient (15,497 points).
+* mux at tt: CLK_OUT's shortest phase over a switch to REF and back was
+  74.79 ps, a DCO phase rather than one made by a switch, and both switches
+  ended on the selected clock. 59.1 wall and 44.4 CPU minutes, 29.0 in the
+  main transient (16,988 points).
+* model at tt, ss and ff: 28.2, 29.8 and 32.2 CPU minutes (38.0, 39.9 and 44.1
+  wall). At tt the time splits into the DCO table 6 minutes, line X 2, forced
+  DLL conversions 12, noise 7 and the model runs 3.
+* noise budget alone (model/noise.tcl through the corner headers, the plan's
+  loop values): 1.249, 0.986 and 1.429 ps at tt, ss and ff, 5.6 to 5.7 CPU
+  minutes a corner at a 0.5 ps step. A 1 ps step at tt gave the same impulse
+  sensitivity within 1 % and 1.250 ps in 3.3 CPU minutes.
+* tdc at ss and ff (one worker each): 37.3 and 38.2 CPU minutes, 49.5 and
+  45.5 wall. The reset margin was 0.174 ns at ss and 0.492 ns at ff. A tt run
+  of an earlier revision with two workers took 25.8 CPU and 24 wall minutes.
+* DLL closed from reset for 40 cycles at tt and ss (outside the bench, trim
+  16): the falling-edge error went from 78.2 to 24.3 ps at tt and from 32.4 to
+  15.8 ps at ss, keeping 0.949 and 0.975 of itself a cycle over cycles 30 to 40.
+* dco at tt, ss and ff: 14.8, 20.8 and 10.8 CPU minutes (19.5, 27.9 and 14.8
+  wall); divider 17.6, 23.1 and 17.5 (20.0, 24.5 and 22.0 wall, ff outside
+  signoff with the same header); clkmux about 6 minutes a corner.
+* logic: 9.4 CPU minutes (9.7 wall), 600 of which are the R5 sweep of band
+  search starts. The logic fault's patched copy took 9.3 CPU minutes and gave
+  freqmon_latency_us = 5 (the −1 % error never flagged).

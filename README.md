@@ -1,6 +1,6 @@
 # KADRA
 
-KADRA is a 6.4 GHz integer-N all-digital PLL that makes the forwarded clock of a die-to-die link. It multiplies a 400 MHz reference by N = 14 to 18 (5.6 to 7.2 GHz) and is designed on ASAP7 low-threshold FinFETs at 0.7 V. Its phase detector is a two-dimensional Vernier TDC whose line ratio is held by an analog DLL. A three-stage ring DCO, a TSPC divider, a bias block and a glitch-free clock mux with a CMOS output buffer complete the analog macro. SystemVerilog logic captures the TDC code and runs the proportional-integral loop filter.
+KADRA is a 6.4 GHz integer-N all-digital PLL that makes the forwarded clock of a die-to-die link. It multiplies a 400 MHz reference by N = 14 to 18 (5.6 to 7.2 GHz) and is designed on ASAP7 low-threshold FinFETs at 0.7 V. Its phase detector is a two-dimensional Vernier TDC whose line ratio is held by an analog DLL. A three-stage ring DCO, a TSPC divider, a bias block and a glitch-free clock mux with a CMOS output buffer complete the analog macro. SystemVerilog logic starts the loop from reset (band search, a frequency-locked stage, edge search, TDC gain calibration, DCO gain trim and gear-shifted phase lock through a proportional-integral filter), detects lock, loss of lock and loss of reference, runs the frequency monitor and holds a small register block.
 
 ```
                  +-------------------------- kadra_analog ---------------------------+
@@ -28,25 +28,46 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| Whole loop, lock from a 30 ps phase error | 150 ns | 17.5 | not built | not built | loop | met at tt, ss and ff listed |
+| Whole loop, lock from a phase error (tt whole loop; ss, ff settling run) | 150 ns | 20.0 | 17.5 | 22.5 | loop | met |
 | Whole loop, power in lock at 6.4 GHz | 32 mW | 0.597 | | | loop | met |
-| Whole loop, captured code against lag (project row) | 2 LSB | 1.95 | | | loop | met |
+| Model against transistors, phase-step response | 20 % | 21.0 | 2.9 | 10.9 | loop | missed at tt, listed |
+| Whole loop, captured code against lag (project row) | 2 LSB | 2.04 | 4.58 | 3.67 | loop | missed, listed |
+| Whole loop, DIV periods not N DCO periods (project row) | 0 | 0 | 0 | 0 | loop | met |
+| Whole loop, corrections of the wrong sign (project row) | 0 | 0 | 0 | 0 | loop | met |
+| Loss of reference flagged, from the first missing REF edge | 4 periods or less | 3.06 | not run | not run | refloss | met at tt, ss and ff listed |
+| Mux on the whole loop, shortest CLK_OUT phase over both switches | 62 ps or more | 74.8 | not run | not run | mux | met at tt, ss and ff listed |
+| Model, closed-loop bandwidth after gain trim | 14 to 26 MHz | 19.38 to 19.42 | 19.34 to 19.46 | 19.34 to 19.42 | model | met |
+| Model, peaking | 2 dB | 1.23 | 1.23 | 1.23 | model | met |
+| Model, integrated jitter 1 to 200 MHz (estimate from device noise) | 5 ps (stretch 3.5) | 1.25 | 1.00 | 1.43 | model | met, stretch met |
+| Model, lock from cold start (worst start) | 5 µs | 3.33 | 4.17 | 3.41 | model | met |
+| Model, relock after a 1 µs dropout | 2 µs | 0.48 | 0.48 | 0.48 | model | met |
+| Logic bench, failed cases | 0 | 1 | | | logic (Icarus) | missed, listed |
+| Frequency monitor, 1 % error flagged | 1 µs | 0.75 | | | logic (Icarus) | met |
+| Frequency monitor, flags over 100 µs of lock | 0 | 0 | | | logic (Icarus) | met |
+| Logic, outputs unknown after reset | 0 | 0 | | | reset (Icarus) | met |
 | DCO lowest frequency | 5.6 GHz or less | 2.885 | 1.795 | 4.927 | dco | met |
 | DCO highest frequency | 7.2 GHz or more | 14.445 | 8.942 | 23.314 | dco | met |
 | DCO least band overlap | 10 % or more | 47.2 | 54.3 | 37.1 | dco | met |
-| TDC step after DLL settling | 3.0 ps or less | 2.757 | 2.761 | 2.766 | tdc | met |
-| TDC range | 200 ps or more | 228.8 | 229.1 | 229.5 | tdc | met |
-| TDC INL with no mismatch | 0.3 LSB | 0.120 | 0.213 | 0.307 | tdc | missed at ff, listed |
-| TDC rising-edge ratio error | 0.6 ps | 0.044 | 0.657 | 1.020 | tdc | missed at ss and ff, listed |
-| DLL lock points from both rails | 0.2 LSB | 0.023 | 0.007 | 0.003 | tdc | met |
+| DCO at 6.4 GHz, shortest high / low phase on its loads (printed) | | 76.4 / 75.3 | 79.7 / 71.7 | 72.5 / 83.7 | dco | |
+| TDC step after DLL settling | 3.0 ps or less | 2.759 | 2.762 | 2.770 | tdc | met |
+| TDC range | 200 ps or more | 229.0 | 229.2 | 229.9 | tdc | met |
+| TDC INL with no mismatch (project row) | 0.3 LSB | 0.098 | 0.206 | 0.266 | tdc | met |
+| TDC rising-edge ratio error (project row) | 0.6 ps | 0.125 | 0.662 | 1.128 | tdc | missed at ss and ff, listed |
+| DLL lock points from both rails (project row) | 0.2 LSB | 0.000 | 0.000 | 0.001 | tdc | met |
+| DLL closed-loop lock point against the forced search (project row) | 0.2 LSB | not printed | not printed | not printed | tdc | missed, listed |
+| TDC reset margin over three conversions (project row) | 0.15 ns or more | 0.365 | 0.174 | 0.492 | tdc | met |
 | Divider, wrong periods (N = 14, 16, 18, 15-16-15, 16-15-16) | 0 | 0 | 0 | 0 | divider | met |
-| Divider, highest input at N = 14 | 14 GHz or more | 22.3 | 16.7 | 28.9 | divider | met |
-| Mux, shortest output phase while switching | 62 ps or more | 77.6 | 75.9 | 77.8 | clkmux | met |
-| Logic, outputs unknown after reset | 0 | 0 | | | reset (Icarus) | met |
+| Divider, wrong periods at the DCO's lowest frequency (project row) | 0 | 0 | 0 | 0 | divider | met |
+| Divider, highest input at N = 14 (project row) | 14 GHz or more | 22.3 | 16.7 | 28.9 | divider | met |
+| Mux bench, shortest output phase while switching (project row) | 62 ps or more | 75.9 | 74.0 | 72.7 | clkmux | met |
 
-The whole loop on transistors locks at tt in 17.5 ns (7 reference cycles) from 27 ps behind its settled lag of 117.3 ps, and draws 0.597 mW in lock (about 62 minutes of wall time for the bench, 46 CPU minutes for its main transient). It starts from the macro's operating point, so the bias, the mirrors and the DLL are at their working point when REF starts, and the TDC's code follows the lag from the second conversion on. The codes read 0.7 to 1.95 steps below lag/2.75 ps throughout, so the loop holds code 42 at 117 ps rather than 115.5 ps. In a 12 ns run from the same state with the logic in reset (made while the start was being debugged, outside the benches), x0 followed REF by 47.6 ps while y0 followed DIV by 45.1 ps, and the closed DLL held 9·τ2 at 194.8 ps against 8·τ1 at 198.8 ps. Both shift the thresholds up. The tdc bench does not close the DLL yet, so its closed-loop lock point is still to be measured there (L6 in doc/design_review.rst). doc/runs.rst records the run and its cost.
+Every figure is from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit 8e7934d, which took 105.5 minutes of wall time and ended in `SIGNOFF OPEN`. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, except the ss and ff lock and model-agreement figures, which come from the settling run (event-driven DCO and divider fitted at the corner, TDC, DLL and bias on transistors). Count, sign and code-lag figures at ss and ff come from ten whole-loop cycles started in lock. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus.
 
-The TDC INL over mismatch, every model row (bandwidth, peaking, jitter, cold start, relock), the model agreement, loss of reference, the mux on the whole loop, the logic bench with the frequency monitor and the logic's flow are not built yet. They stand in signoff/pending with their reasons.
+The whole loop at tt locked in 20.0 ns from 21.8 ps behind its settled lag of 122.5 ps and drew 0.597 mW in lock. Its preset fine code came out at 359 (336 in the earlier run) after the band search's DCO decks moved to an operating-point start, and the loop settled at code 43.25, where the captured codes read up to 2.04 steps off lag/2.75 ps. At ss and ff the loop keeps trim 16, which gives TDC steps of 2.37 and 3.10 ps there, so the code-lag row misses until the presets take the trim the TDC gain calibration would set. The model's phase-step response agrees with the transistors within 2.9 % at ss and 10.9 % at ff, and misses by 1 % at tt. The refloss and mux benches run at tt alone, because each costs about 45 CPU minutes a corner and CI cannot hold them at every corner yet. Loss of reference was flagged 3.06 periods after the first missing edge, with FINE held at the code of four updates before and the DCO moving by +133 ppm. The mux gave no phase shorter than 74.8 ps over a switch to REF and back.
+
+The closed DLL settles too slowly for the tdc bench to print its closed-loop lock point (it keeps 0.95 to 0.975 of its falling-edge error a cycle), and the TDC's rising-edge ratio error at ss and ff comes mostly from the DLL detector and pump's own offset. The one failing logic-bench case is a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long). The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row.
+
+The TDC INL over mismatch, the logic's flow, the circuit faults, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
 
 Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is signed off. The current verdict is `SIGNOFF OPEN`: the rows and parts still open are listed in signoff/pending with their reasons, and CI prints that list.
 
@@ -61,7 +82,7 @@ Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is sign
 | Bias | bias | 6 | Constant-gm reference with a diode start-up. It feeds the line X trim DAC, the line Y bias and the DLL pump. |
 | Clock mux | clkmux | 82 | Glitch-free 2:1 mux with two-flop synchronisers on each clock's falling edges. |
 | Output buffer | outbuf | 8 | Taper of 2, 6, 16 and 40 fins into 50 fF. |
-| Logic | rtl/kadra_ctrl.sv | | tdc_capture and loop_filter with a small register block. |
+| Logic | rtl/kadra_ctrl.sv | | tdc_capture, loop_filter, sequencer, freq_counter, ref_watchdog, freq_monitor and reg_block. |
 
 The whole analog macro, kadra_analog, holds 1,753 transistors.
 
@@ -81,24 +102,55 @@ The whole analog macro, kadra_analog, holds 1,753 transistors.
 | div_clk | out | 1 | Divided clock |
 | mux_state | out | 1 | High while clk_out follows ref |
 
-## Loop filter and registers
+## Logic
 
-The TDC code is captured at REF falling and its ones count is registered at the next REF rising. The PI filter (K_P = 93/32, K_I = 89/1024, zero at 1.9 MHz) registers FINE at the following REF falling, so FINE moves 1.5 reference cycles after the sampled REF edge. A count above the lock target of 42 lowers FINE, which speeds the DCO up.
+The TDC code is captured at REF falling and its ones count is registered at the next REF rising. The PI filter registers FINE at the following REF falling, so FINE moves 1.5 reference cycles after the sampled REF edge. A count above the lock target of 42 lowers FINE, which speeds the DCO up. The filter has four gears (K_P times 2, 1.5, 1.25 and 1, K_I times 4, 2.25, 1.5 and 1), and the final gear with unity multiplier gives K_P = 93/32 and K_I = 89/1024, a zero at 1.9 MHz. K_P and K_I are multiplied by the gain multiplier whenever the gear or the multiplier changes.
+
+From reset the sequencer runs the steps below, each setting a done flag that only reset clears. After a reference dropout it resumes at the first unfinished step, with edge search and wide phase lock first. An accepted write of a new N restarts from band search. In lock, FINE near an end steps the band by one with the integrator shifted by the measured bank step, and a lost lock with the reference present restarts from the FLL. cal_fail is raised when FINE stays pinned on an end band, when the trim search ends on an end code, or when a step takes twice its budget. On loss of reference the filter restores the FINE code of four updates before and holds it, so the output keeps running.
+
+| Code | State (STATUS 15:11) | What happens |
+|---|---|---|
+| 0 | Settle | DLL and bias start from reset, 160 reference cycles |
+| 1 | Range search | 16-cycle counts, range from the lowest upward |
+| 2 | Bank search | Seven steps of a radix-below-2 search over the 5-bit bank, 56-cycle counts |
+| 3 | FLL | Frequency loop on FINE from the code's slope and the counter, band hand-over at most twice |
+| 4 | Edge search | One N±1 step, then a wait for the conversion that shows it |
+| 5 | Wide phase lock | Widest gear, target code 42 |
+| 6 | TDC gain calibration | Target code 12, one N+1 cycle per trial, line X trim searched in 5 steps |
+| 7 | DCO gain trim | Filter frozen, FINE stepped, code slope measured, multiplier set for G = 0.165 |
+| 8 | Gear shift | Three steps to the final gear |
+| 9 | Lock detect | Code within ±2 of target for 16 cycles |
+| 10 | Locked | |
+| 11 | Holdover | Reference lost, FINE held |
+| 12 | Failed | cal_fail raised |
+
+The reference watchdog runs in the DIV domain and flags a missing reference within four reference periods (3.05 periods in lock in the logic bench). The frequency monitor counts the phase slip of the DCO against N times REF, in DCO cycles, with a ±1 dead zone over its horizon, and raises the frequency alarm when the slip passes the threshold. With its reset settings (threshold 2 slips, horizon 1 µs) the logic bench saw a 1 % frequency error flagged within 0.53 µs (+1 %) and 0.75 µs (−1 %). By construction it never flags an error below 0.5 %. The bypass request reaches the mux only while both REF and the DCO run.
 
 | Address | Register | Access | Fields |
 |---|---|---|---|
-| 0 | CTRL | RW | 0 enable (reset 1, 0 holds the filter), 5:1 N (14 to 18, others refused and flagged), 6 bypass request, 7 monitor enable |
-| 1 | STATUS | RO | 0 locked, 1 lost lock, 2 reference lost, 3 frequency alarm, 4 calibration failed, 5 mux state, 6 N refused, 8 code 0, 9 code 84 |
+| 0 | CTRL | RW | 0 enable (reset 1, 0 holds the filter and pauses the sequencer), 5:1 N (reset 16, values outside 14 to 18 are refused and flagged), 6 bypass request, 7 monitor enable (reset 1) |
+| 1 | STATUS | RO | 0 locked, 1 lost lock (sticky), 2 reference lost (sticky), 3 frequency alarm (sticky), 4 calibration failed, 5 mux state, 6 N refused (sticky), 8 code 0, 9 code 84, 15:11 sequencer state |
 | 2 | CODES | RO | 15:9 band, 8:0 fine |
 | 3 | TRIMS | RO | 14:5 gain multiplier, 4:0 trim |
-| 4 | LOOP | RW | 7:0 K_P (5 fractional bits), 15:8 K_I (10 fractional bits) |
-| 6 | CLEAR | WO | clears the sticky flags |
+| 4 | LOOP | RW | 7:0 K_P (5 fractional bits, reset 93), 15:8 K_I (10 fractional bits, reset 89) |
+| 5 | MONITOR | RW | 3:0 alarm threshold in slips beyond the dead zone (reset 2), 7:4 horizon in 0.1 µs (reset 10) |
+| 6 | CLEAR | WO | Any write clears the sticky flags whose source is low |
 
-The status bits other than the mux state and the code flags read 0 until the sequencer and the monitors are built.
+Reads return one REF cycle after the address is set, and unused addresses read 0. STATUS keeps reference lost sticky because the register port runs on REF and could not show it otherwise.
 
-## How the loop bench runs
+## How the loop benches run
 
-The loop bench (benches/loop.tcl) runs the whole macro on transistors with the filter co-simulated in Icarus through d_cosim. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges behind the same resistance. It stands in for band search and the FLL by finding the band and fine code for 6.4 GHz on the DCO with its real loads, and a second worker meanwhile finds the DLL's lock point by a secant search. The macro alone, with the logic's reset codes on fixed sources, the ring node held low and the DLL control at its lock point, is then solved for its operating point, which ngspice's wrnodev writes as .ic lines for every node. The loop starts from that state. REF runs for two cycles with the logic held in reset, because the first conversion after the start reads no code, and the first REF edge that the filter acts on is placed 30 ps behind the nominal lag of the lock code (42 steps of 2.75 ps). Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of its settled value for the rest of a 30-cycle run, at least 16 cycles. The bench also prints code_lag_error_lsb, the largest difference between a captured code and its cycle's lag over 2.75 ps, on the cycles whose lag lies inside the TDC's window.
+The loop bench (benches/loop.tcl) runs the macro with the logic co-simulated in Icarus through d_cosim and the logic built with PRESET_LOCK, which starts it in phase lock at the final gear on the preset codes. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges behind the same resistance. The bench stands in for band search and the FLL by finding the band and fine code for 6.4 GHz on the DCO with its real loads, while a second worker finds the DLL's lock point by a secant search. The macro alone, with the logic's reset codes on fixed sources, the ring node held low and the DLL control at its lock point, is solved for its operating point, which ngspice's wrnodev writes as .ic lines for every node, and the loop starts from that state. REF runs two cycles with the logic in reset, and the first REF edge that the filter acts on is placed 30 ps behind the nominal lag of the lock code (42 steps of 2.75 ps). Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of its settled value for the rest of the run, at least 16 cycles. The bench also prints code_lag_error_lsb, count_errors (DIV periods that are not N DCO periods) and sign_errors (cycles whose FINE update does not oppose a move of the code), and model_error_pct against the model's response to the same step.
+
+At tt the whole transistor loop runs 30 cycles. At ss and ff, where it would take over 30 CPU minutes, the two runs that the specification allows stand in. The settling run has the DCO and divider event-driven in the logic's own Icarus design, fitted to transistor runs of the DCO and divider at that corner, with the TDC, DLL and bias on transistors. Ten cycles of the whole transistor loop started in lock give the count and sign errors. Every figure names its run in the bench's output. All of these decks take a 2 ps maximum step with a damped trapezoid (`.option xmu=0.45`).
+
+The refloss and mux benches start the whole transistor loop in lock the same way (benches/lib/inlock.tcl). refloss stops REF after four locked cycles and counts the reference periods from the first missing edge to ref_lost. mux writes CTRL to ask for the bypass and later for the DCO, and takes CLK_OUT's shortest high or low phase over both switches.
+
+## Model
+
+The model bench (model/bench.tcl) measures the blocks at its corner on transistors (every band at fine 0 and 511, line X's step at trim codes 0 to 31, forced conversions of the whole TDC at the DLL's lock point, the divider's delay), fits the model and runs it. The model is a phase-domain ngspice loop with a Verilog-A DCO and divider compiled by OpenVAF, 84 comparators at the measured thresholds and the project's RTL in d_cosim. It prints the closed-loop bandwidth and peaking from the fitted gains, the RTL's 1.5-cycle delay and the trimmed multiplier, checked against its own phase-step response, the cold-start and relock times, and the integrated jitter from the noise budget (model/noise.tcl and model/noise_budget.py). The jitter is an estimate from the DCO's simulated impulse sensitivity (40 charge kicks in one transient) and device noise from .noise at 16 points of the cycle, with the TDC, DLL, divider, mux and buffer terms estimated from their devices' noise. ngspice's devices are silent in transient, so no run gives random jitter directly. doc/phase_noise.png shows the phase noise by source and doc/dco_tuning.png the DCO's tuning curves.
+
+The logic bench (benches/logic.tcl) is self-checking SystemVerilog in Icarus. It closes the loops around a real-number model of the macro with the model's equations and the three parameter sets that the model bench fitted at tt, ss and ff (tests/cases/logic_params_*.txt), so 100 µs of lock takes seconds. Each case prints one line.
 
 ## Using it
 
@@ -122,7 +174,7 @@ Other targets: `make netlist`, `make rtl`, `make unit` (own tests only), `make p
 | spice/ | Hand-written levels above the leaves: tdc, divider, kadra_analog |
 | rtl/ | Synthesisable SystemVerilog of the logic |
 | benches/ | Command benches run by `signoff`, and their measurement code in benches/lib |
-| model/ | Behavioural blocks and the behavioural loop |
+| model/ | Phase-domain loop model (Verilog-A DCO and divider, block measurements and fit), noise budget, and the event-driven DCO and divider of the settling runs |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | Tests of the measurement code and the RTL unit benches |
 | doc/ | Design review table, run records, design notes and plots |
