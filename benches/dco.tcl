@@ -16,24 +16,6 @@ set step_limit 2e-12
 
 # One setting is {band fine start stop}. Codes reach the DCO through 2 kOhm with
 # 10 ps edges, as the logic's outputs will.
-proc bit_waveform {settings name bit} {
-    global vdd edge
-    set points {}
-    set previous {}
-    foreach setting $settings {
-        lassign $setting band fine start
-        set code [expr {$name eq "band" ? $band : $fine}]
-        set level [expr {(($code >> $bit) & 1) ? $vdd : 0.0}]
-        if {$previous eq ""} {
-            lappend points 0 $level
-        } elseif {$level != $previous} {
-            lappend points [format %.6g $start] $previous [format %.6g [expr {$start + $edge}]] $level
-        }
-        set previous $level
-    }
-    return "pwl([join $points])"
-}
-
 proc deck {name settings step} {
     global vdd edge
     set stop [lindex $settings end 3]
@@ -44,7 +26,7 @@ proc deck {name settings step} {
     set pins {}
     foreach {bus width} {band 7 fine 9} {
         for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-            append text "v$bus$bit ${bus}${bit}_drive 0 [bit_waveform $settings $bus $bit]\n"
+            append text "v$bus$bit ${bus}${bit}_drive 0 [dco::bit_waveform $settings $bus $bit $vdd $edge]\n"
             append text "r$bus$bit ${bus}${bit}_drive $bus$bit 2k\n"
             append text "cwire_$bus$bit $bus$bit 0 {cwire}\n"
             lappend pins $bus$bit

@@ -65,10 +65,11 @@ Adrive \[q4 q3 q2 q1 q0\] \[s4 s3 s2 s1 s0\] drive
 }
 
 # The run starts from its operating point with the clock input low. The step
-# is held to 1 ps or less because the fast corner stops on a too-small time
-# step with 3 ps.
+# is held to 2 ps or less, with the damped trapezoid that the fast corner
+# needs at the 2 kOhm nodes (it stops on a too-small time step with plain
+# trapezoid at 3 ps).
 proc run_divider {name frequency stop modulus_text {source ""} {step ""}} {
-    if {$step eq ""} { set step [expr {min(1e-12, 1.0 / $frequency / 50.0)}] }
+    if {$step eq ""} { set step [expr {min(2e-12, 1.0 / $frequency / 50.0)}] }
     if {$source eq ""} { set source [stand_in $frequency] }
     set deck "divider bench $name
 [spicerun::preamble divider]
@@ -82,7 +83,7 @@ Nl1 load out vdd vdd pmos_lvt nfin=4
 Nl2 load out 0 0 nmos_lvt nfin=4
 [join [lmap net {dco out load d4 d3 d2 d1 d0} { set net "Cwire_$net $net 0 {cwire}" }] \n]
 * The shunts let the stopped TSPC nodes solve at DC.
-.option method=trap rshunt=1e9
+.option method=trap xmu=0.45 rshunt=1e9
 .tran 1p $stop 0 $step
 .control
 run
@@ -185,8 +186,8 @@ proc dco_source {band fine} {
     return $text
 }
 
-# Trap holds the ring's frequency with a 2 ps step, but the fast corner needs
-# 1 ps at the 2 kOhm nodes.
+# The ring at its slowest setting still stops on a too-small time step at
+# ff with 2 ps, damped or not, so that corner keeps 1 ps here.
 set fmin_step [expr {$corner eq "ff" ? 1e-12 : 2e-12}]
 set fmin_sequence {16 16 16 18 18 14 14}
 set fmin_startup 2

@@ -1,13 +1,8 @@
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib spicerun.tcl]
-source [file join $here lib loopmeasure.tcl]
-source [file join $here lib cosim.tcl]
-source [file join $here lib kadra.tcl]
 source [file join $here lib inlock.tcl]
 source [file join $here .. model loop_model.tcl]
 
 set modulus 16
-set trim 16
 set cycles 30
 set short_cycles 10
 set lock_code 42
@@ -19,21 +14,32 @@ set dir [spicerun::folder]
 set kadra::includes "[spicerun::preamble divider tdc kadra_analog]$kadra::options"
 set kadra::ring_node $kadra::transistor_ring_node
 
+# The whole transistor loop from the operating point in START, its first
+# acted-on REF edge placed ERROR behind the lock code's nominal lag, for
+# COUNT cycles from there. DIV must follow the preset's free run until the
+# first update. Returns the time of that REF edge and the log.
+proc whole_loop {band fine trim start div_edges error count} {
+    global dir lock_code settle
+    set vvp [inlock::logic $dir $band $fine $trim]
+    set tref0 [kadra::reference_time $div_edges [expr {$lock_code * $kadra::step_ps * 1e-12 + $error}] $settle]
+    set tfirst [expr {$tref0 - $settle * $kadra::ref_period}]
+    set tstop [expr {$tref0 + $count * $kadra::ref_period}]
+    set deck [kadra::loop_deck $vvp $tfirst [expr {$tref0 - 0.5e-9}] $tstop loop $start {v(Xana.dco_out)}]
+    set log [spicerun::run loop $deck]
+    lassign [spicerun::read_table [file join $dir loop.txt]] time vref vdiv
+    inlock::check_edges [dict create tref0 $tref0 div_edges $div_edges] $time $vdiv
+    return [list $tref0 $log]
+}
+
 # Ten cycles of the whole loop started in lock, run beside the settling run
 # as a worker in a folder of its own.
-proc ten_cycles {band fine vctrl start} {
-    global dir lock_code settle short_cycles modulus
-    set initial "v(Xana.vctrl)=$vctrl"
-    set vvp [inlock::logic $dir $band $fine]
-    set tref0 [kadra::place_reference $vvp $initial $lock_code 0 $settle $start]
-    set tfirst [expr {$tref0 - $settle * $kadra::ref_period}]
-    set tstop [expr {$tref0 + ($short_cycles + 1) * $kadra::ref_period}]
-    set deck [kadra::loop_deck $vvp $tfirst [expr {$tref0 - 0.5e-9}] $tstop $initial loop $start {v(Xana.dco_out)}]
-    set log [spicerun::run loop $deck]
-
+proc ten_cycles {band fine trim start div_edges} {
+    global dir settle short_cycles modulus
+    lassign [whole_loop $band $fine $trim $start $div_edges 0 [expr {$short_cycles + 1}]] tref0 log
     puts "count_errors, sign_errors and code_lag_error_lsb come from ten cycles of the whole transistor loop started in lock"
-    kadra::check_first_update [file join $dir loop.txt] $tref0
-    kadra::cycle_figures [file join $dir loop.txt] $short_cycles $modulus $settle
+    set path [file join $dir loop.txt]
+    kadra::check_first_update $path $tref0
+    kadra::cycle_figures $path $short_cycles $modulus $settle
     kadra::run_statistics $log
 }
 
@@ -43,20 +49,19 @@ if {[lindex $argv 0] eq "cycles"} {
 }
 
 # PRESET CODES AND VOLTAGES
-# The band search stands in for the logic's own search and FLL, and the DLL's
-# lock point is searched meanwhile by a second worker.
-kadra::record_frequencies
-set presets [inlock::presets]
+# Band, fine code, trim and the DLL's lock point come from the preset table
+# or, where its entry does not match this circuit and corner, from the
+# searches that stand in for the logic's own calibrations.
+set presets [presets::corner]
 dict with presets {}
 set initial "v(Xana.vctrl)=$vctrl"
-set fit [kadra::event_fit $band]
-set delay [kadra::divider_delay $band $fine $modulus]
 spicerun::figure divider_delay_ps [format %.2f [expr {$delay * 1e12}]]
+set offset_ppm [expr {($dco_hz / ($modulus / $kadra::ref_period) - 1) * 1e6}]
 
 set start [kadra::operating_point $band $fine $modulus $trim $initial]
 if {$corner ne "tt"} {
     set ::env(SIGNOFF_DIR) [file join $dir cycles]
-    set worker [open "|[list tclsh [file join $here loop.tcl] cycles $band $fine $vctrl $start] 2>@1" r]
+    set worker [open "|[list tclsh [file join $here loop.tcl] cycles $band $fine $trim $start $div_edges] 2>@1" r]
     set ::env(SIGNOFF_DIR) $dir
 }
 
@@ -73,7 +78,7 @@ proc model_error {run lags codes delay} {
     set error $initial
     foreach pass {first second} {
         set model [model::phase_step $set $::band $::fine $::trim -error $error -cycles $cycles \
-            -lock_code $lock_code -name model_${run}_$pass]
+            -lock_code $lock_code -offset_ppm $::offset_ppm -name model_${run}_$pass]
         set settled [expr {[tcl::mathop::+ {*}[lrange $model end-7 end]] / 8.0}]
         set error [expr {$error + $initial - ([lindex $model 0] - $settled)}]
     }
@@ -89,13 +94,7 @@ if {$corner eq "tt"} {
     # REF runs two cycles with the logic in reset, because the first
     # conversion after the start reads no code, and the first REF edge that
     # the filter acts on is placed 30 ps behind the lock code's nominal lag.
-    set vvp [inlock::logic $dir $band $fine]
-    set tref0 [kadra::place_reference $vvp $initial $lock_code $step_error $settle $start]
-    set tfirst [expr {$tref0 - $settle * $kadra::ref_period}]
-    set tstop [expr {$tref0 + $cycles * $kadra::ref_period}]
-    set deck [kadra::loop_deck $vvp $tfirst [expr {$tref0 - 0.5e-9}] $tstop $initial loop $start {v(Xana.dco_out)}]
-    set log [spicerun::run loop $deck]
-
+    lassign [whole_loop $band $fine $trim $start $div_edges $step_error $cycles] tref0 log
     puts "lock_ns, power_mw, code_lag_error_lsb, count_errors and sign_errors come from the whole transistor loop"
     set path [file join $dir loop.txt]
     kadra::check_first_update $path $tref0 1

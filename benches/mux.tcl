@@ -1,11 +1,4 @@
-set here [file dirname [file normalize [info script]]]
-source [file join $here lib spicerun.tcl]
-source [file join $here lib loopmeasure.tcl]
-source [file join $here lib cosim.tcl]
-source [file join $here lib kadra.tcl]
-source [file join $here lib inlock.tcl]
-
-inlock::typical_only mux
+source [file join [file dirname [file normalize [info script]]] lib inlock.tcl]
 
 # REGISTER WRITES
 # Cycles count REF rising edges after reset release, which comes SETTLE
@@ -20,11 +13,7 @@ set after 3
 set ctrl_reset [expr {1 | ($inlock::modulus << 1) | (1 << 7)}]
 set bypass_on [expr {$ctrl_reset | (1 << 6)}]
 
-foreach name {PRESET_LOCK WRITE1_CYCLE WRITE1_ADDR WRITE1_DATA WRITE2_CYCLE WRITE2_ADDR WRITE2_DATA} {
-    if {$name ni $cosim::parameters} { error "the co-simulated logic has no $name parameter" }
-}
-
-set dir [spicerun::folder]
+set dir [inlock::open_bench {WRITE1_CYCLE WRITE1_ADDR WRITE1_DATA WRITE2_CYCLE WRITE2_ADDR WRITE2_DATA} {}]
 set half [expr {[spicerun::setting vdd] / 2.0}]
 set period $inlock::ref_period
 set dco_period [expr {1.0 / ($inlock::target_ghz * 1e9)}]
@@ -36,9 +25,11 @@ set state [inlock::start $writes]
 set settle $inlock::settle
 set edges [inlock::reference_edges [dict get $state first_edge] [expr {$settle + $write_dco + $after + 1}]]
 set tstop [lindex $edges end]
-set log [spicerun::run mux [inlock::deck $state $edges $tstop mux {v(ref) v(code) v(bypass) v(mux_state) v(clk_out)}]]
-set data [inlock::columns [file join $dir mux.txt] {ref code bypass state clock}]
+set log [spicerun::run mux [inlock::deck $state $edges $tstop mux {v(ref) v(code) v(bypass) v(mux_state) v(clk_out) v(div_clk)}]]
+set data [inlock::columns [file join $dir mux.txt] {ref code bypass state clock div}]
 set time [dict get $data time]
+inlock::check_edges $state $time [dict get $data div]
+set tstop [lindex $time end]
 set clock [dict get $data clock]
 set mux_state [dict get $data state]
 

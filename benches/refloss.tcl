@@ -1,39 +1,32 @@
-set here [file dirname [file normalize [info script]]]
-source [file join $here lib spicerun.tcl]
-source [file join $here lib loopmeasure.tcl]
-source [file join $here lib cosim.tcl]
-source [file join $here lib kadra.tcl]
-source [file join $here lib inlock.tcl]
-
-inlock::typical_only refloss
+source [file join [file dirname [file normalize [info script]]] lib inlock.tcl]
 
 set active 4
 set flag_room 4
-set hold 2
+set hold 1.5
 set period $inlock::ref_period
 set settle $inlock::settle
 
 # The flag comes from the logic, so the bench stops before the presets
 # when the co-simulated logic cannot raise it.
-inlock::require_outputs ref_lost
-if {"PRESET_LOCK" ni $cosim::parameters} { error "the co-simulated logic has no PRESET_LOCK parameter" }
-
-set dir [spicerun::folder]
+set dir [inlock::open_bench {} ref_lost]
 set half [expr {[spicerun::setting vdd] / 2.0}]
 
 # LOOP IN LOCK, THEN NO REFERENCE
 # REF runs the settling cycles and ACTIVE cycles of phase lock, then its
-# source stays low. The run leaves room for the flag and HOLD periods after it.
+# source stays low. The run leaves room for a flag as late as the row allows
+# and HOLD periods after it, since the hold is judged from half a period
+# after the flag.
 set state [inlock::start]
 set edges [inlock::reference_edges [dict get $state first_edge] [expr {$settle + $active}]]
 set missing [expr {[lindex $edges end] + $period}]
 set tstop [expr {$missing + ($flag_room + $hold) * $period}]
 
 set bits [lmap i {8 7 6 5 4 3 2 1 0} { set i fine$i }]
-set probes [concat v(ref) v(code) v(xana.dco_out) v(ref_lost) [inlock::fine_probes]]
+set probes [concat v(ref) v(code) v(xana.dco_out) v(ref_lost) v(div_clk) [inlock::fine_probes]]
 set log [spicerun::run refloss [inlock::deck $state $edges $tstop refloss $probes]]
-set data [inlock::columns [file join $dir refloss.txt] [concat ref code dco ref_lost $bits]]
+set data [inlock::columns [file join $dir refloss.txt] [concat ref code dco ref_lost div $bits]]
 set time [dict get $data time]
+inlock::check_edges $state $time [dict get $data div]
 
 # LOSS FLAG
 set ref_edges [loopmeasure::crossings $time [dict get $data ref] $half rise]
@@ -42,6 +35,7 @@ if {[llength $ref_edges] != [llength $edges]} {
 }
 set flag_periods [inlock::flag_delay $ref_edges $time [dict get $data ref_lost] $half $period]
 set flagged [expr {[lindex $ref_edges end] + (1 + $flag_periods) * $period}]
+spicerun::figure flag_periods [format %.3f $flag_periods]
 
 # CODES BEFORE THE LOSS
 # The TDC code just before each capture edge, and FINE at each REF edge.
@@ -55,6 +49,15 @@ foreach tref $ref_edges {
 puts "TDC codes of the cycles before the loss: [lrange $tdc_codes $settle end]"
 puts "FINE at the REF edges before the loss: $fine_codes"
 
+# CODE AGAINST LAG
+# The same figure as the loop bench's, over the cycles in lock before the loss.
+set acted [lrange $ref_edges $settle end]
+set div_edges [loopmeasure::crossings $time [dict get $data div] $half rise]
+set lags [lmap pair [loopmeasure::phase_errors $acted $div_edges 0.5e-9 1.5e-9] { lindex $pair 1 }]
+puts "DIV lags of the cycles before the loss (ps): [lmap lag $lags { format %.2f [expr {$lag * 1e12}] }]"
+set lag_error [loopmeasure::code_lag_error [lrange $tdc_codes $settle end] $lags [expr {$kadra::step_ps * 1e-12}] 83]
+spicerun::figure code_lag_error_lsb [format %.2f $lag_error]
+
 # HELD CODE AND FREQUENCY
 # The hold is judged from half a period after the flag to the end of the run.
 # The code restored is the one FINE had at the third REF edge before the
@@ -67,7 +70,6 @@ set before [inlock::frequency $time $dco $half [lindex $ref_edges $settle] $miss
 set after [inlock::frequency $time $dco $half $from $tstop]
 puts "DCO [format %.6f [expr {$before / 1e9}]] GHz before the loss, [format %.6f [expr {$after / 1e9}]] GHz while held at FINE $held"
 
-spicerun::figure flag_periods [format %.3f $flag_periods]
 spicerun::figure hold_shift_ppm [format %.1f [inlock::shift_ppm $before $after]]
 spicerun::figure held_fine $held
 spicerun::figure fine_changes $changes

@@ -4,7 +4,7 @@ source [file join $here lib tdc.tcl]
 
 set preamble [spicerun::preamble tdc]
 set step_target $tdc::step_target
-set loop_cycles 8
+set loop_cycles 40
 set keep 4                              ;# cycles averaged for a final value
 set band [expr {0.1 * $step_target}]    ;# settled falling-edge error
 set conversions 3
@@ -19,10 +19,7 @@ spicerun::figure tau1_ps [format %.3f [expr {$tau1 * 1e12}]]
 # vctrl at the fast end, then goes high. From the slow rail vctrl starts at
 # 0 V. Both runs use the DLL's own loop alone (tdc::dll_loop_deck), since the
 # arbiters beyond it only load taps, which dummies of the same inputs stand in
-# for, and the whole TDC would cost four times as much a cycle. The loop
-# moves the falling-edge error by only a few percent a cycle, so a run to the
-# settled state takes over 100 cycles, beyond this bench's budget; it runs
-# the first cycles, which show each rail's start and direction.
+# for, and the whole TDC would cost four times as much a cycle.
 set jobs {}
 foreach rail {fast slow} {
     lappend jobs dll_$rail [tdc::dll_loop_deck $preamble $trim $rail $loop_cycles]
@@ -38,34 +35,47 @@ foreach rail {fast slow} label {"" _from_slow_rail} {
     spicerun::figure vctrl_after_run${label}_v [format %.4f $after($rail)]
 }
 
-# FORCED LOCK POINTS
-# Searches on the closed-loop deck start where each closed-loop run ended.
-# The search on the whole TDC then starts at the lock point found from the
-# fast rail, and the conversions below run at its result.
-foreach rail {fast slow} {
-    set start $after($rail)
-    set search($rail) [tdc::dll_loop_lock $preamble $trim $start [expr {$start + ($rail eq "fast" ? -0.05 : 0.05)}] forced_$rail]
+# DLL SETTLING
+# A rail that has not settled within the run leaves its settling, rail-gap
+# and lock-distance figures unprinted, so that their rows fail.
+foreach rail {fast slow} label {"" _from_slow_rail} {
+    set times [dict get $loop($rail) times]
+    if {[catch {tdc::settle [dict get $loop($rail) errors] $band $keep} settled]} {
+        puts stderr "DLL from the $rail rail: $settled"
+        continue
+    }
+    lassign $settled index final_error($rail)
+    spicerun::figure dll_settle${label}_ns [format %.2f [expr {([lindex $times $index] - [dict get $loop($rail) enable]) * 1e9}]]
+    spicerun::figure dll_settle${label}_cycles [expr {$index + 1}]
+    set last [lrange [dict get $loop($rail) vctrl] end-[expr {$keep - 1}] end]
+    set closed($rail) [expr {[tcl::mathop::+ {*}$last] / double($keep)}]
 }
-set loop_lock [dict get $search(fast) vctrl]
+
+# FORCED LOCK POINTS
+# The search on the closed-loop deck starts where the closed loop settled
+# from the fast rail. The search on the whole TDC then starts at its result,
+# and the conversions below run at the whole TDC's lock point.
+set start [expr {[info exists closed(fast)] ? $closed(fast) : $after(fast)}]
+set search [tdc::dll_loop_lock $preamble $trim $start [expr {$start - 0.002}] forced_loop]
+set loop_lock [dict get $search vctrl]
 set forced [tdc::forced_lock $preamble $trim $loop_lock [expr {$loop_lock - 0.005}]]
 set vctrl [dict get $forced vctrl]
 spicerun::figure vctrl_lock_v [format %.4f $vctrl]
 spicerun::figure vctrl_loop_deck_lock_v [format %.4f $loop_lock]
-spicerun::figure vctrl_loop_deck_lock_from_slow_rail_v [format %.4f [dict get $search(slow) vctrl]]
-spicerun::figure dll_lock_error_ps [format %.4f [expr {[dict get $search(fast) error] * 1e12}]]
+if {[info exists closed(slow)]} {
+    spicerun::figure vctrl_loop_deck_lock_from_slow_rail_v [format %.4f $closed(slow)]
+}
+spicerun::figure dll_lock_error_ps [format %.4f [expr {[dict get $search error] * 1e12}]]
 spicerun::figure dll_evaluations [llength [dict get $forced evaluations]]
-spicerun::figure dll_loop_deck_evaluations [expr {[llength [dict get $search(fast) evaluations]] + [llength [dict get $search(slow) evaluations]]}]
+spicerun::figure dll_loop_deck_evaluations [llength [dict get $search evaluations]]
 spicerun::figure line_y_sensitivity_ps_per_mv [format %.4f [expr {[dict get $forced sensitivity] * 1e9}]]
 
-# DLL SETTLING
-# Printed only when the closed-loop run has settled within its cycles.
-set times [dict get $loop(fast) times]
-if {![catch {tdc::settle [dict get $loop(fast) errors] $band $keep} settled]} {
-    lassign $settled index
-    spicerun::figure dll_settle_ns [format %.2f [expr {([lindex $times $index] - [dict get $loop(fast) enable]) * 1e9}]]
-    set last [lrange [dict get $loop(fast) vctrl] end-[expr {$keep - 1}] end]
-    set closed_vctrl [expr {[tcl::mathop::+ {*}$last] / double($keep)}]
-}
+# PUMP RIPPLE
+# The control's swing over the last cycle from the fast rail, and the change
+# of tau2 that its excursion before the comparison gives the rising edges.
+lassign [dict get $loop(fast) ripple] swing excursion
+spicerun::figure dll_ripple_mv [format %.3f [expr {$swing * 1e3}]]
+spicerun::figure dll_ripple_tau2_ps [format %.4f [expr {abs($excursion * [dict get $search sensitivity]) / 9.0 * 1e12}]]
 
 # CONVERSIONS IN A ROW AND ARBITER OFFSETS
 # Three conversions at the forced lock point run beside the offset searches.
@@ -98,19 +108,25 @@ spicerun::figure inl_nominal_lsb [format %.4f [expr {abs([dict get $linearity in
 spicerun::figure inl_worst_code [dict get $linearity inl_code]
 spicerun::figure power_tdc_uw [format %.1f [expr {[dict get $lock power] * 1e6}]]
 spicerun::figure power_bias_uw [format %.2f [expr {[dict get $lock bias_power] * 1e6}]]
-spicerun::figure ratio_error_ps [format %.4f [expr {[tdc::ratio_error $rise_x $rise_y] * 1e12}]]
+set ratio_error [tdc::ratio_error $rise_x $rise_y]
+spicerun::figure ratio_error_ps [format %.4f [expr {abs($ratio_error) * 1e12}]]
+spicerun::figure ratio_error_signed_ps [format %.4f [expr {$ratio_error * 1e12}]]
 
 # DLL LOCK POINTS
-# The searches from both rails are compared on the falling-edge error at
-# which the pump's charge is zero. The closed loop is compared with the
-# forced search on its own deck once it has settled, and that deck's lock
-# point with the whole TDC's.
-set sensitivity [dict get $forced sensitivity]
-spicerun::figure dll_rail_gap_lsb [format %.4f [expr {abs([dict get $search(fast) error] - [dict get $search(slow) error]) / $step}]]
-if {[info exists closed_vctrl]} {
-    spicerun::figure dll_lock_distance_lsb [format %.4f [tdc::lock_distance $closed_vctrl $loop_lock [dict get $search(fast) sensitivity] $step]]
+# The closed loop's settled falling-edge errors from both rails are compared
+# with each other, and its settled control from each rail with the forced
+# search on the same deck, the worse rail printed. The deck's forced lock
+# point is compared with the whole TDC's.
+if {[info exists final_error(fast)] && [info exists final_error(slow)]} {
+    spicerun::figure dll_rail_gap_lsb [format %.4f [expr {abs($final_error(fast) - $final_error(slow)) / $step}]]
 }
-spicerun::figure dll_deck_offset_lsb [format %.4f [tdc::lock_distance $loop_lock $vctrl $sensitivity $step]]
+if {[info exists closed(fast)] && [info exists closed(slow)]} {
+    set distances [lmap rail {fast slow} {
+        tdc::lock_distance $closed($rail) $loop_lock [dict get $search sensitivity] $step
+    }]
+    spicerun::figure dll_lock_distance_lsb [format %.4f [tcl::mathfunc::max {*}$distances]]
+}
+spicerun::figure dll_deck_offset_lsb [format %.4f [tdc::lock_distance $loop_lock $vctrl [dict get $forced sensitivity] $step]]
 
 # CODE OF THE LAST CONVERSION
 # The ones count at the measured DIV lag checks the thresholds against the

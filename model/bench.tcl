@@ -6,6 +6,29 @@ foreach library {measure params loop_model} {
     source [file join $root model $library.tcl]
 }
 
+# WORKERS
+# Run as `bench.tcl noise BAND FINE TRIM`, the script measures the noise
+# inputs in the noise folder. A 1 ps step gave the same jitter within 0.1 %
+# as 0.5 ps at tt, in half the time. Run as `bench.tcl start PARAMETER_SET
+# OPTIONS`, it runs one start of the model and writes its result into that
+# start's folder.
+switch -- [lindex $argv 0] {
+    noise {
+        source [file join $root model noise.tcl]
+        set noise::max_step 1e-12
+        noise::measure {*}[lrange $argv 1 end]
+        exit
+    }
+    start {
+        set options [lrange $argv 2 end]
+        set result [model::cold_start [params::read [lindex $argv 1]] {*}$options]
+        set out [open [file join [spicerun::setting dir] model_[dict get $options -name] start_result.txt] w]
+        puts $out $result
+        close $out
+        exit
+    }
+}
+
 set corner [spicerun::setting corner]
 set vdd [spicerun::setting vdd]
 set dir [spicerun::folder]
@@ -27,43 +50,52 @@ if {[llength $argv] == 1} {
 } elseif {[llength $argv]} {
     error "usage: tclsh model/bench.tcl ?PARAMETER_SET?"
 } else {
-    # DCO TUNING TABLE
-    # Decks: the DCO with two inverter loads, codes stepped behind 2 kOhm, each
-    # band at fine 0 and 511 for 1.2 settling periods and 2 measured periods.
-    set table [measure::dco_table [spicerun::preamble] $vdd]
-    puts "dco table measured ([elapsed])"
-
-    # TDC STEP PER TRIM CODE
-    # Decks: line X alone with its bias, trim DAC and tap loads, one conversion a
-    # code. The DLL makes the step tau1 / 9.
+    # BLOCK MEASUREMENTS
+    # Decks run two at a time in folders of their own. DCO: the DCO with two
+    # inverter loads, codes stepped behind 2 kOhm, each band at fine 0 and 511
+    # for 1.2 settling periods and 2 measured periods. Line X: alone with its
+    # bias, trim DAC and tap loads, one conversion a code. DLL: the whole TDC
+    # with its bias and flop loads, one conversion with the control forced,
+    # from the fast rail toward the lock point. Divider: at N = 16 from a
+    # 6.4 GHz stand-in behind two inverters.
     set tdc_preamble [spicerun::preamble tdc]
+    proc ::trims_done {code} {
+        global trim_codes step_target tdc_preamble vdd lock_trim
+        if {[dict size $measure::steps] < [llength $trim_codes]} { return {} }
+        if {$code in $trim_codes} {
+            set fit [dict create trims [dict map {code step} $measure::steps { expr {$step * 1e12} }]]
+            set lock_trim 0
+            set best inf
+            for {set candidate 0} {$candidate <= 31} {incr candidate} {
+                set distance [expr {abs([params::step $fit $candidate] - $step_target * 1e12)}]
+                if {$distance < $best} {
+                    set best $distance
+                    set lock_trim $candidate
+                }
+            }
+            if {$lock_trim ni $trim_codes} {
+                return [measure::trim_jobs $tdc_preamble $lock_trim ::trims_done]
+            }
+        }
+        puts "trim steps measured ([elapsed])"
+        return [measure::dll_jobs $tdc_preamble $lock_trim $vdd]
+    }
+    measure::run_jobs [concat \
+        [measure::trim_jobs $tdc_preamble $trim_codes ::trims_done] \
+        [measure::dco_jobs [spicerun::preamble] $vdd] \
+        [list [measure::divider_job [spicerun::preamble divider] $vdd]]]
+    set table [measure::dco_table]
     set ps_trims {}
-    foreach {code step} [measure::trim_steps $tdc_preamble $trim_codes] {
-        lappend ps_trims $code [expr {$step * 1e12}]
+    foreach code [lsort -integer [dict keys $measure::steps]] {
+        lappend ps_trims $code [expr {[dict get $measure::steps $code] * 1e12}]
     }
-    set fit [dict create source "model bench, corner $corner, block measurements" corner $corner \
-        table $table trims $ps_trims tdc_offset_ps 0 tdc_codes 84 divider_delay_ps 0 dll_settle_ns 0]
-    set lock_trim 0
-    set best inf
-    for {set code 0} {$code <= 31} {incr code} {
-        set distance [expr {abs([params::step $fit $code] - $step_target * 1e12)}]
-        if {$distance < $best} {
-            set best $distance
-            set lock_trim $code
-        }
-    }
-    if {$lock_trim ni $trim_codes} {
-        foreach {code step} [measure::trim_steps $tdc_preamble $lock_trim] {
-            lappend ps_trims $code [expr {$step * 1e12}]
-        }
-    }
-    puts "trim steps measured ([elapsed])"
+    set divider_delay $measure::divider_delay
+    puts "blocks measured ([elapsed])"
 
     # DLL LOCK POINT, OFFSET AND SETTLING
-    # Decks: the whole TDC with its bias and flop loads, one conversion with the
-    # DLL control forced, from the fast rail to the lock point. Settling walks
-    # the control by each cycle's measured charge over the loop capacitor.
-    set search [measure::dll_search $tdc_preamble $lock_trim $vdd]
+    # Settling walks the control by each cycle's measured charge over the loop
+    # capacitor.
+    set search [measure::dll_result]
     set last [dict get $search last]
     set rise_x [dict get $last rise_x]
     set rise_y [dict get $last rise_y]
@@ -74,15 +106,11 @@ if {[llength $argv] == 1} {
     set capacitance [measure::pump_capacitance [file join $root build netlist dll_cp.spice] [spicerun::setting cscale]]
     set settle [measure::dll_settle [dict get $search evaluations] $capacitance $ref_period \
         [expr {$measure::dll_tolerance_lsb * $lock_step}]]
-    puts "dll lock point [format %.4f [dict get $search vctrl]] V after [llength [dict get $search evaluations]] conversions ([elapsed])"
-
-    # DIVIDER DELAY
-    # Deck: the divider at N = 16 from a 6.4 GHz stand-in behind two inverters.
-    set divider_delay [measure::divider_delay [spicerun::preamble divider] $vdd]
-    puts "divider delay measured ([elapsed])"
+    puts "dll lock point [format %.4f [dict get $search vctrl]] V after [llength [dict get $search evaluations]] conversions"
 
     # PARAMETER SET
-    dict set fit trims $ps_trims
+    set fit [dict create source "model bench, corner $corner, block measurements" corner $corner \
+        table $table trims $ps_trims tdc_codes 84]
     dict set fit tdc_offset_ps [expr {$offset * 1e12}]
     dict set fit divider_delay_ps [expr {$divider_delay * 1e12}]
     dict set fit dll_settle_ns [expr {$settle * 1e9}]
@@ -169,24 +197,16 @@ if {$disagreement > $step_tolerance} {
 }
 puts "phase step checked ([elapsed])"
 
-# JITTER
-# Device noise of the DCO and the TDC lines, shaped by the loop with the
-# fitted gains.
+# JITTER, COLD START AND RELOCK
+# The noise runs and the model's starts go on side by side as workers. The
+# noise measures the DCO's and the TDC lines' device noise, which the budget
+# below shapes by the loop with the fitted gains. Every corner starts at
+# N = 16 with a 1 us reference dropout 5 us after the reset release. The
+# slow corner also starts at N = 18 and the fast one at N = 14, where a band
+# that cannot reach the target shows, and both start from either end trim
+# code.
 source [file join $root model noise.tcl]
-set inputs [noise::measure $lock_band $lock_fine $lock_trim]
-set zero [expr {log(1 + $model::ki / $model::kp) / (2 * acos(-1) * $ref_period)}]
-set report [noise::budget $inputs [dict create gain $gain zero_hz $zero delay_cycles 1.5 \
-    step_ps [params::step $fit $lock_trim] fine_step_hz [expr {1e9 * [params::fine_gain $fit $lock_band $lock_fine]}]] \
-    [file join $dir noise phase_noise.txt]]
-puts $report
-if {![regexp -line {^jitter_ps = } $report]} { error "the noise budget printed no jitter_ps" }
-puts "noise budget done ([elapsed])"
-
-# COLD START AND RELOCK
-# Starts at N = 16 with a 1 us reference dropout 5 us after the reset
-# release. The slow corner also starts at N = 18 and the fast one at N = 14,
-# where a band that cannot reach the target shows, and both start from
-# either end trim code.
+set parameter_set [expr {[llength $argv] == 1 ? [file normalize [lindex $argv 0]] : [file join $dir model_params.txt]}]
 set starts [list [list -modulus 16 -stop 8.5e-6 -dropout {5e-6 1e-6} -name cold16]]
 switch -- $corner {
     ss { lappend starts {-modulus 18 -name cold18} }
@@ -195,11 +215,34 @@ switch -- $corner {
 if {$corner in {ss ff}} {
     lappend starts {-modulus 16 -trim 0 -name trim0} {-modulus 16 -trim 31 -name trim31}
 }
+proc noise_done {folder} {
+    global inputs
+    set inputs [file join $folder noise_inputs.txt]
+    if {![file exists $inputs]} { error "the noise worker wrote no $inputs" }
+    return {}
+}
+proc start_done {name folder} {
+    global results
+    dict set results $name [string trim [spicerun::read_file [file join $folder start_result.txt]]]
+    return {}
+}
+set script [file normalize [info script]]
+set jobs [list [measure::script_job noise [file join $dir noise] $script [list noise $lock_band $lock_fine $lock_trim] noise_done 1]]
+set results {}
 foreach start $starts {
     set options [dict merge {-stop 6e-6} $start]
     set name [dict get $options -name]
-    set result [model::cold_start $fit {*}$options]
-    puts "$name: $result ([elapsed])"
+    lappend jobs [measure::script_job $name [file join $dir model_$name] $script [concat start [list $parameter_set] $options] \
+        [list start_done $name]]
+}
+measure::run_jobs $jobs
+puts "noise runs and starts done ([elapsed])"
+
+foreach start $starts {
+    set options [dict merge {-stop 6e-6} $start]
+    set name [dict get $options -name]
+    set result [dict get $results $name]
+    puts "$name: $result"
     foreach line [model::start_figures $name [dict get $options -stop] $result] { puts $line }
     if {[dict get $result lock] eq ""} { continue }
 
@@ -216,3 +259,12 @@ foreach start $starts {
     spicerun::figure bw_mhz [format %.2f [expr {$bandwidth / 1e6}]]
     spicerun::figure peaking_db [format %.3f $peaking]
 }
+
+# Noise budget
+set zero [expr {log(1 + $model::ki / $model::kp) / (2 * acos(-1) * $ref_period)}]
+set report [noise::budget $inputs [dict create gain $gain zero_hz $zero delay_cycles 1.5 \
+    step_ps [params::step $fit $lock_trim] fine_step_hz [expr {1e9 * [params::fine_gain $fit $lock_band $lock_fine]}]] \
+    [file join $dir noise phase_noise.txt]]
+puts $report
+if {![regexp -line {^jitter_ps = } $report]} { error "the noise budget printed no jitter_ps" }
+puts "noise budget done ([elapsed])"

@@ -230,16 +230,19 @@ proc model::lags {times lag first count} {
 # PHASE-STEP RESPONSE
 # Lags of DIV behind REF in seconds at each REF edge from the first that the
 # filter acts on. The band's row is scaled so that the start codes give N
-# times the reference, as the loop bench's own search makes them.
+# times the reference, as the loop bench's own search makes them, or that
+# frequency moved by -offset_ppm where a transistor run started off it.
 proc model::phase_step {set band fine trim args} {
     variable ref_period
     variable ref_delay
     variable ref_edge
     variable lock_code
-    set options [dict merge {-modulus 16 -lock_code 42 -error 30e-12 -cycles 30 -name step} $args]
+    set options [dict merge {-modulus 16 -lock_code 42 -error 30e-12 -cycles 30 -offset_ppm 0 -name step} $args]
     foreach key [dict keys $options] {
-        if {$key ni {-modulus -lock_code -error -cycles -name}} { error "unknown option $key" }
+        if {$key ni {-modulus -lock_code -error -cycles -offset_ppm -name}} { error "unknown option $key" }
     }
+    set offset_ppm [dict get $options -offset_ppm]
+    if {![string is double -strict $offset_ppm] || abs($offset_ppm) >= 1e5} { error "bad frequency offset '$offset_ppm' ppm" }
     set modulus [dict get $options -modulus]
     set cycles [dict get $options -cycles]
     set folder [file join [spicerun::setting dir] model_[dict get $options -name]]
@@ -260,7 +263,7 @@ proc model::phase_step {set band fine trim args} {
     set stop [expr {$ref_delay + ($settle + $cycles + 2) * $ref_period}]
     set deck [deck $set [dict create vvp $vvp osdi $osdi stop $stop \
         phase0 [phase_for_lag $lag $delay] release [expr {$ref_delay + 1.25 * $ref_period}] dropout {} \
-        scale [pin_scale $set $band $fine [expr {$modulus / $ref_period / 1e9}]] \
+        scale [pin_scale $set $band $fine [expr {$modulus / $ref_period / 1e9 * (1 + 1e-6 * $offset_ppm)}]] \
         vectors {v(lag) v(finecode)}]]
     run $folder [dict get $options -name] $deck
     lassign [spicerun::read_table [file join $folder model.txt]] times lag_ps finecode

@@ -7,29 +7,16 @@ namespace eval measure {
     variable cycles 2
     variable dll_tolerance_lsb 0.1
     variable dll_cycle_limit 2000
+    variable dll_limit 5
+    variable tdc_step 2p
+    variable workers 2
+    variable poll_ms 200
+    variable steps {}
+    variable divider_delay {}
 }
+if {[info exists ::env(MODEL_WORKERS)]} { set measure::workers $::env(MODEL_WORKERS) }
 
 # DCO TUNING TABLE
-
-# Code bits behind 2 kOhm with 10 ps edges, as the logic drives them. One
-# setting is {band fine start stop}.
-proc measure::bit_waveform {settings name bit vdd} {
-    variable edge
-    set points {}
-    set previous {}
-    foreach setting $settings {
-        lassign $setting band fine start
-        set code [expr {$name eq "band" ? $band : $fine}]
-        set level [expr {(($code >> $bit) & 1) ? $vdd : 0.0}]
-        if {$previous eq ""} {
-            lappend points 0 $level
-        } elseif {$level != $previous} {
-            lappend points [format %.6g $start] $previous [format %.6g [expr {$start + $edge}]] $level
-        }
-        set previous $level
-    }
-    return "pwl([join $points])"
-}
 
 # The DCO with the divider's and the mux's input inverters on its output.
 proc measure::dco_deck {preamble name settings step vdd} {
@@ -42,7 +29,7 @@ proc measure::dco_deck {preamble name settings step vdd} {
     set pins {}
     foreach {bus width} {band 7 fine 9} {
         for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-            append text "v$bus$bit ${bus}${bit}_drive 0 [bit_waveform $settings $bus $bit $vdd]\n"
+            append text "v$bus$bit ${bus}${bit}_drive 0 [dco::bit_waveform $settings $bus $bit $vdd $edge]\n"
             append text "r$bus$bit ${bus}${bit}_drive $bus$bit 2k\n"
             append text "cwire_$bus$bit $bus$bit 0 {cwire}\n"
             lappend pins $bus$bit
@@ -59,11 +46,6 @@ proc measure::dco_deck {preamble name settings step vdd} {
     append text ".tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $step]\n"
     append text ".control\nrun\nwrdata $name.txt v(out)\n.endc\n.end\n"
     return $text
-}
-
-proc measure::run_dco {preamble name settings step vdd} {
-    spicerun::run $name [dco_deck $preamble $name $settings $step $vdd]
-    return [spicerun::read_table [file join [spicerun::setting dir] $name.txt]]
 }
 
 # Frequency in Hz of each setting {band fine start stop skip}.
@@ -100,14 +82,11 @@ proc measure::range_settings {range slow_period fast_period} {
     return $settings
 }
 
-# Every band at fine 0 and 511, in GHz, as a list indexed by band of
-# {f_fine0 f_fine511}. A probe of each range's ends sizes the windows.
-proc measure::dco_table {preamble vdd} {
+# Probe of each range's slowest and fastest band, whose periods size the
+# range decks' windows.
+proc measure::probe_settings {} {
     variable lead
-    variable step_limit
     variable fine_top
-    variable cycles
-    set threshold [expr {$vdd / 2.0}]
     set settings {}
     set time $lead
     for {set range 0} {$range < 4} {incr range} {
@@ -116,35 +95,98 @@ proc measure::dco_table {preamble vdd} {
             set time [expr {$time + 2e-9}]
         }
     }
-    set probe [setting_frequencies [run_dco $preamble dco_probe $settings $step_limit $vdd] $settings $threshold 1]
-    foreach setting $settings frequency $probe {
-        set probe_period([lindex $setting 0]) [expr {1.0 / $frequency}]
-    }
+    return $settings
+}
 
+# Jobs for every band at fine 0 and 511: the probe, whose end queues the four
+# range decks. The table is read by dco_table once all have run.
+proc measure::dco_jobs {preamble vdd} {
+    variable step_limit
+    variable dco
+    set dco [dict create preamble $preamble vdd $vdd rows {}]
+    set deck [dco_deck $preamble dco_probe [probe_settings] $step_limit $vdd]
+    return [list [deck_job dco_probe $deck measure::dco_probed]]
+}
+
+proc measure::dco_probed {folder} {
+    variable dco
+    variable step_limit
+    set settings [probe_settings]
+    set vdd [dict get $dco vdd]
+    set columns [spicerun::read_table [file join $folder dco_probe.txt]]
+    foreach setting $settings frequency [setting_frequencies $columns $settings [expr {$vdd / 2.0}] 1] {
+        set period([lindex $setting 0]) [expr {1.0 / $frequency}]
+    }
+    set jobs {}
+    for {set range 0} {$range < 4} {incr range} {
+        set fast $period([expr {32 * $range + 31}])
+        set settings [range_settings $range $period([expr {32 * $range}]) $fast]
+        dict set dco settings $range $settings
+        set step [expr {min($step_limit, $fast / 40)}]
+        lappend jobs [deck_job dco_range$range [dco_deck [dict get $dco preamble] dco_range$range $settings $step $vdd] \
+            [list measure::dco_ranged $range]]
+    }
+    return $jobs
+}
+
+proc measure::dco_ranged {range folder} {
+    variable dco
+    variable cycles
+    set settings [dict get $dco settings $range]
+    set columns [spicerun::read_table [file join $folder dco_range$range.txt]]
+    set rows {}
+    foreach {high low} [setting_frequencies $columns $settings [expr {[dict get $dco vdd] / 2.0}] $cycles] {
+        lappend rows [list [expr {$high / 1e9}] [expr {$low / 1e9}]]
+    }
+    dict set dco rows $range $rows
+    return {}
+}
+
+# The table from the range decks, as a list indexed by band of {f_fine0
+# f_fine511} in GHz.
+proc measure::dco_table {} {
+    variable dco
     set table {}
     for {set range 0} {$range < 4} {incr range} {
-        set slow $probe_period([expr {32 * $range}])
-        set fast $probe_period([expr {32 * $range + 31}])
-        set settings [range_settings $range $slow $fast]
-        set step [expr {min($step_limit, $fast / 40)}]
-        set columns [run_dco $preamble dco_range$range $settings $step $vdd]
-        foreach {high low} [setting_frequencies $columns $settings $threshold $cycles] {
-            lappend table [list [expr {$high / 1e9}] [expr {$low / 1e9}]]
-        }
+        if {![dict exists $dco rows $range]} { error "DCO range $range has no results" }
+        lappend table {*}[dict get $dco rows $range]
     }
     dco::check_table $table
     return $table
 }
 
 # TDC STEP PER TRIM CODE
-# The DLL holds 8 tau1 = 9 tau2, so the step tau1 - tau2 is tau1 / 9.
-proc measure::trim_steps {preamble codes} {
-    set result {}
+# The DLL holds 8 tau1 = 9 tau2, so the step tau1 - tau2 is tau1 / 9. Line X
+# decks run at a 2 ps step, which moved tau1 by 0.15 % and the conversion's
+# charge by 0.3 % against 1 ps at tt. At ff a conversion at 2 ps stopped on a
+# too-small time step at REF behind its 2 kOhm source, the trap ringing that
+# the divider and mux benches met there, so ff keeps 1 ps.
+proc measure::coarse {deck} {
+    variable tdc_step
+    set step [expr {[spicerun::setting corner] eq "ff" ? "1p" : $tdc_step}]
+    set count [regsub -line {^\.tran 1p } $deck ".tran $step " deck]
+    if {$count != 1} { error "no .tran line with a 1 ps step in the deck" }
+    return $deck
+}
+
+proc measure::trim_jobs {preamble codes done} {
+    set jobs {}
     foreach code $codes {
-        set tau1 [tdc::line_x_delay $preamble $code]
-        lappend result $code [expr {$tau1 / 9.0}]
+        set deck [coarse [tdc::line_x_deck $preamble $code [expr {$tdc::ref_delay + 0.8e-9}]]]
+        lappend jobs [deck_job line_x_$code $deck [list measure::trim_measured $code $done] 1]
     }
-    return $result
+    return $jobs
+}
+
+# Step of one code from its line X run, stored in steps; done is then called
+# with the code and may queue more jobs.
+proc measure::trim_measured {code done folder} {
+    variable steps
+    lassign [spicerun::read_table [file join $folder line_x.txt]] times x0 x16
+    set mid [expr {[spicerun::setting vdd] / 2.0}]
+    set tau1 [expr {([tdc::crossing $times $x16 $mid rise] - [tdc::crossing $times $x0 $mid rise]) / 16.0}]
+    dict set steps $code [expr {$tau1 / 9.0}]
+    return [{*}$done $code]
 }
 
 # Trim code whose step lies nearest the target.
@@ -171,42 +213,92 @@ proc measure::speed_error {delay charge current} {
 }
 
 # Conversions from the fast rail, where the DLL starts, toward the lock
-# point, each with the control forced. Each conversion of the whole TDC costs
-# two to three CPU minutes, so the search stops once the speed error changes
-# sign between two conversions after at least three, and the lock point is
-# the zero of the line between those two. Returns a dict: vctrl at lock, the
-# evaluations as {vctrl charge delay} and the conversion nearest the lock
-# point.
-proc measure::dll_search {preamble trim vdd {current 8e-6} {limit 5}} {
-    set evaluations {}
-    set points {}
-    set conversions {}
-    set next [list $vdd [expr {$vdd - 0.15}]]
-    while 1 {
-        foreach x $next {
-            set result [tdc::evaluate $preamble $trim $x dll_[llength $evaluations]]
-            set delay [expr {[lindex [dict get $result fall_y] 9] - [lindex [dict get $result fall_y] 0]}]
-            lappend evaluations [list $x [dict get $result charge] $delay]
-            lappend points [list $x [speed_error $delay [dict get $result charge] $current]]
-            lappend conversions $result
-        }
-        set bracket [bracket $points]
-        if {[llength $bracket] && [llength $points] >= 3} { break }
-        if {[llength $points] >= $limit} { error "DLL search: no lock point in $limit conversions: $evaluations" }
-        lassign [lindex $points end-1] x0 f0
-        lassign [lindex $points end] x1 f1
-        if {$f1 == $f0} { error "DLL search: flat speed error at $x0 and $x1 V" }
-        set next [list [expr {min(max($x1 - $f1 * ($x1 - $x0) / ($f1 - $f0), 0.0), $vdd)}]]
+# point, each with the control forced. The first two run side by side, and
+# the conversions go ahead of the other decks, being the longest chain. The
+# search stops once the speed error changes sign between two conversions
+# after at least three, and the lock point is the zero of the line between
+# those two. dll_result gives the lock point, the evaluations as {vctrl
+# charge delay} and the conversion nearest the lock point.
+proc measure::dll_jobs {preamble trim vdd {current 8e-6}} {
+    variable dll
+    set dll [dict create preamble $preamble trim $trim vdd $vdd current $current \
+        pending 0 round {} points {} evaluations {} conversions {} vctrl {}]
+    return [dll_round [list $vdd [expr {$vdd - 0.15}]]]
+}
+
+proc measure::dll_round {voltages} {
+    variable dll
+    set jobs {}
+    foreach x $voltages {
+        set index [llength [dict get $dll evaluations]]
+        incr index [dict get $dll pending]
+        dict incr dll pending
+        lappend jobs [conversion_job $x dll_$index [expr {$tdc::ref_delay + 0.92 * $tdc::ref_period}]]
     }
-    lassign $bracket x0 f0 x1 f1
-    set vctrl [expr {$x0 - $f0 * ($x1 - $x0) / ($f1 - $f0)}]
+    return $jobs
+}
+
+proc measure::conversion_job {x name stop} {
+    variable dll
+    set deck [coarse [tdc::conversion_deck [dict get $dll preamble] [dict get $dll trim] $x $stop]]
+    return [deck_job $name $deck [list measure::dll_converted $x $name $stop] 2]
+}
+
+# One conversion read. The slow end of line Y can leave the detector busy
+# past the stop time, and such a conversion is run again half a cycle longer.
+proc measure::dll_converted {x name stop folder} {
+    variable dll
+    variable dll_limit
+    set result [tdc::read_conversion [spicerun::read_table [file join $folder conversion.txt]]]
+    if {![dict get $result settled]} {
+        if {[string match *_long $name]} { error "detector still active at $stop s with vctrl = $x" }
+        return [list [conversion_job $x ${name}_long [expr {$stop + 0.5 * $tdc::ref_period}]]]
+    }
+    dict lappend dll round [list $x $result]
+    dict incr dll pending -1
+    if {[dict get $dll pending]} { return {} }
+
+    # A round's conversions are taken in falling vctrl, whichever ended first
+    foreach entry [lsort -real -decreasing -index 0 [dict get $dll round]] {
+        lassign $entry x result
+        set fall_y [dict get $result fall_y]
+        set delay [expr {[lindex $fall_y 9] - [lindex $fall_y 0]}]
+        set charge [dict get $result charge]
+        dict lappend dll evaluations [list $x $charge $delay]
+        dict lappend dll points [list $x [speed_error $delay $charge [dict get $dll current]]]
+        dict lappend dll conversions $result
+    }
+    dict set dll round {}
+
+    set points [dict get $dll points]
+    set bracket [bracket $points]
+    if {[llength $bracket] && [llength $points] >= 3} {
+        lassign $bracket x0 f0 x1 f1
+        dict set dll vctrl [expr {$x0 - $f0 * ($x1 - $x0) / ($f1 - $f0)}]
+        return {}
+    }
+    if {[llength $points] >= $dll_limit} {
+        error "DLL search: no lock point in $dll_limit conversions: [dict get $dll evaluations]"
+    }
+    lassign [lindex $points end-1] x0 f0
+    lassign [lindex $points end] x1 f1
+    if {$f1 == $f0} { error "DLL search: flat speed error at $x0 and $x1 V" }
+    set vdd [dict get $dll vdd]
+    return [dll_round [list [expr {min(max($x1 - $f1 * ($x1 - $x0) / ($f1 - $f0), 0.0), $vdd)}]]]
+}
+
+proc measure::dll_result {} {
+    variable dll
+    set vctrl [dict get $dll vctrl]
+    if {$vctrl eq ""} { error "the DLL search has not ended" }
+    set points [dict get $dll points]
     set nearest 0
     set index 0
     foreach point $points {
         if {abs([lindex $point 0] - $vctrl) < abs([lindex $points $nearest 0] - $vctrl)} { set nearest $index }
         incr index
     }
-    return [dict create vctrl $vctrl evaluations $evaluations last [lindex $conversions $nearest]]
+    return [dict create vctrl $vctrl evaluations [dict get $dll evaluations] last [lindex [dict get $dll conversions] $nearest]]
 }
 
 # The closest pair of points {x f} whose f differ in sign, as {x0 f0 x1 f1},
@@ -288,23 +380,24 @@ proc measure::pump_capacitance {path cscale} {
 # DIVIDER DELAY
 # The DCO stand-in is a 6.4 GHz pulse behind 2 kOhm and two inverters, the
 # modulus is fixed at 16 and the output carries the TDC's and the logic's input.
+# The run starts from the operating point with the stand-in low.
 proc measure::divider_deck {preamble frequency stop} {
     set period [expr {1.0 / $frequency}]
     set edge 15e-12
     set width [expr {$period / 2.0 - $edge}]
     set text "divider delay\n$preamble"
-    append text "Vdd vdd 0 pwl(0 0 50p {vdd})\nVdiv vdiv 0 pwl(0 0 50p {vdd})\n"
+    append text "Vdd vdd 0 {vdd}\nVdiv vdiv 0 {vdd}\n"
     append text "Vsrc src 0 pulse(0 {vdd} 0 $edge $edge $width $period)\nRsrc src g0 2k\n"
     append text "Ns1 g1 g0 vdd vdd pmos_lvt nfin=2\nNs2 g1 g0 0 0 nmos_lvt nfin=2\n"
     append text "Ns3 dco g1 vdd vdd pmos_lvt nfin=4\nNs4 dco g1 0 0 nmos_lvt nfin=4\n"
     foreach bit {4 3 2 1 0} {
-        set value [expr {(16 >> $bit) & 1 ? "pwl(0 0 50p {vdd})" : "0"}]
+        set value [expr {(16 >> $bit) & 1 ? "{vdd}" : "0"}]
         append text "Vd$bit s$bit 0 $value\nRd$bit s$bit d$bit 2k\n"
     }
     append text "Xdut dco d4 d3 d2 d1 d0 out vdiv 0 divider\n"
     append text "Nl1 load out vdd vdd pmos_lvt nfin=4\nNl2 load out 0 0 nmos_lvt nfin=4\n"
     append text "Cwire_g0 g0 0 {cwire}\nCwire_g1 g1 0 {cwire}\nCwire_dco dco 0 {cwire}\nCwire_out out 0 {cwire}\nCwire_load load 0 {cwire}\n"
-    append text ".option method=trap\n.tran 1p $stop 0 1p uic\n"
+    append text "* The shunts let the stopped TSPC nodes solve at DC.\n.option method=trap rshunt=1e9\n.tran 1p $stop 0 1p\n"
     append text ".control\nrun\nwrdata divider_delay.txt v(dco) v(out)\n.endc\n.end\n"
     return $text
 }
@@ -327,10 +420,86 @@ proc measure::edge_delay {times input output threshold} {
     return [expr {$sum / [llength $outputs]}]
 }
 
-proc measure::divider_delay {preamble vdd} {
+proc measure::divider_job {preamble vdd} {
     set frequency 6.4e9
-    set stop [expr {50.0 / $frequency}]
-    spicerun::run divider_delay [divider_deck $preamble $frequency $stop]
-    lassign [spicerun::read_table [file join [spicerun::setting dir] divider_delay.txt]] times dco out
-    return [edge_delay $times $dco $out [expr {$vdd / 2.0}]]
+    set deck [divider_deck $preamble $frequency [expr {50.0 / $frequency}]]
+    return [deck_job divider_delay $deck [list measure::divider_measured $vdd]]
+}
+
+proc measure::divider_measured {vdd folder} {
+    variable divider_delay
+    lassign [spicerun::read_table [file join $folder divider_delay.txt]] times dco out
+    set divider_delay [edge_delay $times $dco $out [expr {$vdd / 2.0}]]
+    return {}
+}
+
+# PARALLEL RUNS
+# A job is {name start done ?priority?}. start is a command that launches a
+# child process and returns {name channel folder}, and done is called with
+# the folder when the child ends. At most workers children run at a time,
+# the highest priority first and otherwise in order. done returns further
+# jobs, which go ahead of queued ones of the same priority. After a failure
+# no job starts, the running ones are waited for and the failures are raised
+# together.
+proc measure::deck_job {name deck done {priority 0}} {
+    return [list $name [list tdc::start $name $deck] $done $priority]
+}
+
+# A Tcl script run as a child in folder, which done reads.
+proc measure::script_job {name folder script arguments done {priority 0}} {
+    return [list $name [list measure::start_script $name $folder $script $arguments] $done $priority]
+}
+
+proc measure::start_script {name folder script arguments} {
+    set channel [open |[list [info nameofexecutable] $script {*}$arguments 2>@1] r]
+    return [list $name $channel $folder]
+}
+
+proc measure::queue_jobs {queue jobs} {
+    foreach job $jobs {
+        if {[llength $job] ni {3 4}} { error "a job is {name start done ?priority?}, not '[string range $job 0 80]'" }
+        if {[llength $job] == 3} { lappend job 0 }
+        if {![string is integer -strict [lindex $job 3]]} { error "job [lindex $job 0]: priority '[lindex $job 3]' is not an integer" }
+        lappend added $job
+    }
+    if {![llength $jobs]} { return $queue }
+    return [lsort -integer -decreasing -index 3 [concat $added $queue]]
+}
+
+proc measure::run_jobs {jobs} {
+    variable workers
+    variable poll_ms
+    set queue [queue_jobs {} $jobs]
+    set running {}
+    set failures {}
+    while {[llength $running] || ([llength $queue] && ![llength $failures])} {
+        while {[llength $running] < $workers && [llength $queue] && ![llength $failures]} {
+            set queue [lassign $queue job]
+            lassign $job name start done
+            set handle [{*}$start]
+            chan configure [lindex $handle 1] -blocking 0
+            lappend running [list $handle $done {}]
+        }
+        after $poll_ms
+        set still {}
+        foreach entry $running {
+            lassign $entry handle done output
+            lassign $handle name channel folder
+            append output [read $channel]
+            if {![chan eof $channel]} {
+                lappend still [list $handle $done $output]
+                continue
+            }
+            chan configure $channel -blocking 1
+            if {[catch {close $channel} message]} {
+                lappend failures "$name: [string trim "$output $message"]"
+            } elseif {[catch {queue_jobs $queue [{*}$done $folder]} queued]} {
+                lappend failures "$name: $queued"
+            } else {
+                set queue $queued
+            }
+        }
+        set running $still
+    }
+    if {[llength $failures]} { error [join $failures \n] }
 }

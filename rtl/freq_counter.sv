@@ -11,49 +11,23 @@ module freq_counter (
     output logic        valid
 );
 
-    // DIV DOMAIN
-    logic [1:0]  div_reset;
-    logic [11:0] div_binary;
-    logic [11:0] div_gray;
-
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n)
-            div_reset <= '0;
-        else
-            div_reset <= {div_reset[0], 1'b1};
-    end
-
-    always_ff @(posedge div_clk or negedge div_reset[1]) begin
-        if (!div_reset[1]) begin
-            div_binary <= '0;
-            div_gray   <= '0;
-        end else begin
-            div_binary <= div_binary + 12'd1;
-            div_gray   <= (div_binary + 12'd1) ^ ((div_binary + 12'd1) >> 1);
-        end
-    end
-
-    // CROSSING
-    logic [11:0] gray_meta;
-    logic [11:0] gray_sync;
+    // DIV EDGES
+    logic        div_rst_n;
     logic [11:0] edges;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            gray_meta <= '0;
-            gray_sync <= '0;
-        end else begin
-            gray_meta <= div_gray;
-            gray_sync <= gray_meta;
-        end
-    end
+    reset_sync div_reset (
+        .clk       (div_clk),
+        .rst_n     (rst_n),
+        .sync_rst_n(div_rst_n)
+    );
 
-    function automatic logic [11:0] gray_to_binary(input logic [11:0] gray);
-        for (int bit_index = 0; bit_index < 12; bit_index++)
-            gray_to_binary[bit_index] = ^(gray >> bit_index);
-    endfunction
-
-    assign edges = gray_to_binary(gray_sync);
+    gray_crossing #(.WIDTH(12)) div_count (
+        .count_clk   (div_clk),
+        .count_rst_n (div_rst_n),
+        .sample_clk  (ref_clk),
+        .sample_rst_n(rst_n),
+        .count       (edges)
+    );
 
     // WINDOW
     logic [11:0] first;

@@ -25,49 +25,32 @@ module freq_monitor (
 
     localparam int WIDTH = 10;
 
-    // DIV DOMAIN
-    logic [1:0]       div_reset;
-    logic [WIDTH-1:0] div_binary;
-    logic [WIDTH-1:0] div_gray;
-
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n)
-            div_reset <= '0;
-        else
-            div_reset <= {div_reset[0], 1'b1};
-    end
-
-    always_ff @(posedge div_clk or negedge div_reset[1]) begin
-        if (!div_reset[1]) begin
-            div_binary <= '0;
-            div_gray   <= '0;
-        end else begin
-            div_binary <= div_binary + 1'b1;
-            div_gray   <= (div_binary + 1'b1) ^ ((div_binary + 1'b1) >> 1);
-        end
-    end
-
-    // CROSSING
-    logic [WIDTH-1:0] gray_meta;
-    logic [WIDTH-1:0] gray_sync;
+    // DIV EDGES
+    logic             div_rst_n;
+    logic [WIDTH-1:0] div_count;
     logic [WIDTH-1:0] div_edges;
     logic [WIDTH-1:0] div_edges_last;
 
-    function automatic logic [WIDTH-1:0] gray_to_binary(input logic [WIDTH-1:0] gray);
-        for (int bit_index = 0; bit_index < WIDTH; bit_index++)
-            gray_to_binary[bit_index] = ^(gray >> bit_index);
-    endfunction
+    reset_sync div_reset (
+        .clk       (div_clk),
+        .rst_n     (rst_n),
+        .sync_rst_n(div_rst_n)
+    );
+
+    gray_crossing #(.WIDTH(WIDTH)) div_crossing (
+        .count_clk   (div_clk),
+        .count_rst_n (div_rst_n),
+        .sample_clk  (ref_clk),
+        .sample_rst_n(rst_n),
+        .count       (div_count)
+    );
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            gray_meta      <= '0;
-            gray_sync      <= '0;
             div_edges      <= '0;
             div_edges_last <= '0;
         end else begin
-            gray_meta      <= div_gray;
-            gray_sync      <= gray_meta;
-            div_edges      <= gray_to_binary(gray_sync);
+            div_edges      <= div_count;
             div_edges_last <= div_edges;
         end
     end

@@ -8,7 +8,7 @@ module kadra_ctrl #(
     parameter logic [4:0] TRIM_RESET    = 5'd16,
     parameter bit         PRESET_LOCK   = 1'b0,
     parameter int         PRESET_HOLD   = 0,
-    parameter int         SETTLE_CYCLES = 160       // DLL from reset, 312.5 ns at ss with margin
+    parameter int         SETTLE_CYCLES = 80        // DLL from reset, 66.7 ns at ss, three times over
 ) (
     input  logic        ref_clk,
     input  logic        div_clk,
@@ -295,32 +295,26 @@ module kadra_ctrl #(
     // DCO ACTIVITY
     // A Gray counter on DIV, sampled on REF. Any change within eight REF
     // cycles counts as a running DCO.
-    logic [2:0] div_gray, gray_meta, gray_sync, gray_last;
-    logic [2:0] div_binary;
+    logic [2:0] div_count;
+    logic [2:0] div_count_last;
     logic [3:0] quiet_cycles;
     logic       dco_running;
 
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            div_binary <= '0;
-            div_gray   <= '0;
-        end else begin
-            div_binary <= div_binary + 3'd1;
-            div_gray   <= (div_binary + 3'd1) ^ ((div_binary + 3'd1) >> 1);
-        end
-    end
+    gray_crossing #(.WIDTH(3)) div_activity (
+        .count_clk   (div_clk),
+        .count_rst_n (rst_n),
+        .sample_clk  (ref_clk),
+        .sample_rst_n(rst_n),
+        .count       (div_count)
+    );
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            gray_meta    <= '0;
-            gray_sync    <= '0;
-            gray_last    <= '0;
-            quiet_cycles <= 4'd8;
+            div_count_last <= '0;
+            quiet_cycles   <= 4'd8;
         end else begin
-            gray_meta <= div_gray;
-            gray_sync <= gray_meta;
-            gray_last <= gray_sync;
-            if (gray_sync != gray_last)
+            div_count_last <= div_count;
+            if (div_count != div_count_last)
                 quiet_cycles <= '0;
             else if (quiet_cycles != 4'd8)
                 quiet_cycles <= quiet_cycles + 4'd1;

@@ -35,62 +35,37 @@ module ref_watchdog #(
     output logic ref_lost
 );
 
-    // REF DOMAIN
-    logic [4:0] ref_binary;
-    logic [4:0] ref_gray;
-
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            ref_binary <= '0;
-            ref_gray   <= '0;
-        end else begin
-            ref_binary <= ref_binary + 5'd1;
-            ref_gray   <= (ref_binary + 5'd1) ^ ((ref_binary + 5'd1) >> 1);
-        end
-    end
-
-    // DIV DOMAIN RESET
-    logic [1:0] div_reset;
-
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n)
-            div_reset <= '0;
-        else
-            div_reset <= {div_reset[0], 1'b1};
-    end
-
-    // CROSSING
-    logic [4:0] gray_meta;
-    logic [4:0] gray_sync;
-    logic [4:0] gray_last;
+    // REF EDGES
+    logic       div_rst_n;
+    logic [4:0] ref_count;
+    logic [4:0] ref_count_last;
     logic [4:0] step;
 
-    always_ff @(posedge div_clk or negedge div_reset[1]) begin
-        if (!div_reset[1]) begin
-            gray_meta <= '0;
-            gray_sync <= '0;
-            gray_last <= '0;
+    reset_sync div_reset (
+        .clk       (div_clk),
+        .rst_n     (rst_n),
+        .sync_rst_n(div_rst_n)
+    );
+
+    gray_crossing #(.WIDTH(5)) ref_crossing (
+        .count_clk   (ref_clk),
+        .count_rst_n (rst_n),
+        .sample_clk  (div_clk),
+        .sample_rst_n(div_rst_n),
+        .count       (ref_count)
+    );
+
+    // The count of new edges goes to the ratio a cycle after the flag sees it.
+    wire changed = ref_count != ref_count_last;
+
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            ref_count_last <= '0;
+            step           <= '0;
         end else begin
-            gray_meta <= ref_gray;
-            gray_sync <= gray_meta;
-            gray_last <= gray_sync;
+            ref_count_last <= ref_count;
+            step           <= ref_count - ref_count_last;
         end
-    end
-
-    function automatic logic [4:0] gray_to_binary(input logic [4:0] gray);
-        for (int bit_index = 0; bit_index < 5; bit_index++)
-            gray_to_binary[bit_index] = ^(gray >> bit_index);
-    endfunction
-
-    // The flag looks only for a change of the Gray code, which keeps its
-    // path short. The count of new edges goes to the ratio a cycle later.
-    wire changed = gray_sync != gray_last;
-
-    always_ff @(posedge div_clk or negedge div_reset[1]) begin
-        if (!div_reset[1])
-            step <= '0;
-        else
-            step <= gray_to_binary(gray_sync) - gray_to_binary(gray_last);
     end
 
     // RATIO
@@ -116,8 +91,8 @@ module ref_watchdog #(
 
     // The class is taken only from a window whose last sample saw an edge,
     // so a window cut short by a loss cannot raise QUIET and delay the flag.
-    always_ff @(posedge div_clk or negedge div_reset[1]) begin
-        if (!div_reset[1]) begin
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
             cycle       <= '0;
             seen        <= '0;
             quiet_limit <= QUIET_RESET;
@@ -138,8 +113,8 @@ module ref_watchdog #(
     // the reference does not flag a loss at start-up.
     logic armed;
 
-    always_ff @(posedge div_clk or negedge div_reset[1]) begin
-        if (!div_reset[1]) begin
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
             armed    <= 1'b0;
             quiet    <= '0;
             ref_lost <= 1'b0;

@@ -4,7 +4,7 @@
 module sequencer #(
     parameter bit         PRESET_LOCK   = 1'b0,
     parameter int         PRESET_HOLD   = 0,      // REF falling edges after reset with FINE held
-    parameter int         SETTLE_CYCLES = 160,
+    parameter int         SETTLE_CYCLES = 80,
     parameter logic [6:0] BAND_RESET    = 7'd64,
     parameter logic [4:0] TRIM_RESET    = 5'd16
 ) (

@@ -192,4 +192,33 @@ test switch-mode {an unknown mode fails} -body {
     inlock::switch_error $times $clock $clock 0.35 0.5e-9 9e-9 bypass 2.5e-9
 } -returnCodes error -match glob -result {mode must be*}
 
+# BENCH START
+
+test open-parameter {a wrapper parameter the logic lacks stops the bench} -body {
+    inlock::open_bench {WRITE9_CYCLE} {}
+} -returnCodes error -match glob -result {*no WRITE9_CYCLE parameter}
+
+test open-output {a status output the logic lacks stops the bench} -body {
+    inlock::open_bench {} {ref_gone}
+} -returnCodes error -match glob -result {*no output node ref_gone}
+
+# DIV EDGES AGAINST THE PRESET
+# DIV edges at 1.0, 3.5 and 6.0 ns; the first update lands at 5.25 ns.
+
+test edges-match {edges within the tolerance pass and print their distance} -setup {
+    set env(SIGNOFF_VDD) 0.7
+} -body {
+    lassign [square 1.0003e-9 2.5e-9 3] times div
+    set state [dict create tref0 1.5e-9 div_edges {1e-9 3.5e-9 6e-9}]
+    inlock::check_edges $state $times $div
+} -output "preset_edge_error_ps = 0.300\n"
+
+test edges-moved {edges 3 ps off the free run fail} -setup {
+    set env(SIGNOFF_VDD) 0.7
+} -body {
+    lassign [square 1.003e-9 2.5e-9 3] times div
+    set state [dict create tref0 1.5e-9 div_edges {1e-9 3.5e-9 6e-9}]
+    inlock::check_edges $state $times $div
+} -returnCodes error -match glob -result {DIV edges moved 3.00 ps*} -output "preset_edge_error_ps = 3.000\n"
+
 cleanupTests

@@ -30,7 +30,7 @@ proc logic_unit_bench {top sources expected} {
 }
 
 test logic-freq-counter {window length, count, single valid pulse} -body {
-    logic_unit_bench freq_counter_tb {freq_counter} {
+    logic_unit_bench freq_counter_tb {freq_counter gray_crossing reset_sync} {
         lock_16 lock_56 fast_56 slow_56 lowest_band highest_band one_cycle zero_window
     }
 } -result {}
@@ -40,7 +40,7 @@ test logic-ref-watchdog {no flag with REF running, flag within four periods, ret
         quiet_top quiet_step_up quiet_step_down quiet_restart loss_lock loss_lock_return
         loss_late_phase loss_late_phase_return loss_slow loss_slow_return}
     for {set phase 0} {$phase < 8} {incr phase} { lappend cases loss_fll_$phase loss_fll_${phase}_return }
-    logic_unit_bench ref_watchdog_tb {ref_watchdog} $cases
+    logic_unit_bench ref_watchdog_tb {ref_watchdog gray_crossing reset_sync} $cases
 } -result {}
 
 test logic-freq-monitor {1 % flagged both ways within 1 us, quiet in lock and below 0.5 %} -body {
@@ -50,7 +50,7 @@ test logic-freq-monitor {1 % flagged both ways within 1 us, quiet in lock and be
     foreach lag {0 1 2} {
         foreach offset {0 37 74} { lappend cases fast_${lag}_$offset slow_${lag}_$offset }
     }
-    logic_unit_bench freq_monitor_tb {freq_monitor} $cases
+    logic_unit_bench freq_monitor_tb {freq_monitor gray_crossing reset_sync} $cases
 } -result {}
 
 test logic-reg-block {reset values, refused N, sticky flags, field positions} -body {

@@ -4,12 +4,23 @@ namespace import tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib spicerun.tcl]
 source [file join $root benches lib dco.tcl]
+source [file join $root benches lib tdc.tcl]
 source [file join $root model measure.tcl]
 source [file join $root model loop_model.tcl]
 set cases [file join $root tests cases]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
+}
+
+# The logic simulator of a model run can still be closing its files when the
+# run returns, so a folder is removed with a few retries.
+proc remove_folder {path} {
+    for {set attempt 0} {$attempt < 5} {incr attempt} {
+        if {![catch {file delete -force $path}]} { return }
+        after 200
+    }
+    file delete -force $path
 }
 
 # PARAMETER SETS
@@ -239,6 +250,146 @@ test model-start-figures-no-relock "no relock after the dropout prints its bound
     lindex [model::start_figures cold 8.5e-6 {release 3.6e-9 lock 2.5e-6 relock {} cal_fail 0 dropout {5e-6 6e-6}}] end
 } -result {relock_us = 2.500}
 
+# CODE WAVEFORMS AND DECK STEP
+
+test model-bit-waveform "a bit steps only where it changes, each change one edge long" -body {
+    set settings {{5 0 0 1e-9} {4 511 1e-9 2e-9} {4 0 2e-9 3e-9}}
+    list [dco::bit_waveform $settings band 0 0.7 10e-12] [dco::bit_waveform $settings band 2 0.7 10e-12] \
+        [dco::bit_waveform $settings fine 8 0.7 10e-12]
+} -result {{pwl(0 0.7 1e-09 0.7 1.01e-09 0.0)} {pwl(0 0.7)} {pwl(0 0.0 1e-09 0.0 1.01e-09 0.7 2e-09 0.7 2.01e-09 0.0)}}
+
+test model-bit-waveform-name "an unknown code name fails" -body {
+    dco::bit_waveform {{5 0 0 1e-9}} trim 0 0.7 10e-12
+} -returnCodes error -result "no code named 'trim'"
+
+test model-bit-waveform-empty "no settings fail" -body {
+    dco::bit_waveform {} fine 0 0.7 10e-12
+} -returnCodes error -result "no settings for the fine code"
+
+test model-coarse-step "the deck's 1 ps step becomes the coarse one, and only that" -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_CORNER) tt
+} -body {
+    measure::coarse "title\nr1 a 0 1p\n.tran 1p 2.35e-9\n.end\n"
+} -cleanup {
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -result "title\nr1 a 0 1p\n.tran 2p 2.35e-9\n.end\n"
+
+test model-coarse-step-ff "ff keeps the 1 ps step" -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_CORNER) ff
+} -body {
+    measure::coarse "title\n.tran 1p 2.35e-9\n.end\n"
+} -cleanup {
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -result "title\n.tran 1p 2.35e-9\n.end\n"
+
+test model-coarse-step-missing "a deck without a 1 ps .tran line fails" -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_CORNER) tt
+} -body {
+    measure::coarse "title\n.tran 0.5p 2e-9\n.end\n"
+} -cleanup {
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -returnCodes error -match glob -result "no .tran line*"
+
+# LINE X STEP
+
+proc line_x_folder {x16_rise} {
+    set folder [file join [temporaryDirectory] model_line_x]
+    file mkdir $folder
+    set out [open [file join $folder line_x.txt] w]
+    set times {0 100e-12 110e-12 400e-12 900e-12}
+    if {$x16_rise ne "never"} {
+        lappend times [expr {$x16_rise - 5e-12}] [expr {$x16_rise + 5e-12}]
+    }
+    foreach t [lsort -real $times] {
+        set x0 [expr {$t < 100e-12 ? 0.0 : ($t > 110e-12 ? 0.7 : 0.7 * ($t - 100e-12) / 10e-12)}]
+        set x16 [expr {$x16_rise eq "never" || $t <= $x16_rise - 5e-12 ? 0.0 : 0.7}]
+        puts $out "$t $x0 $t $x16"
+    }
+    close $out
+    return $folder
+}
+proc steps_done {code} { return [list done $code] }
+
+test model-trim-step "tau1 is a sixteenth of x0 to x16, the step a ninth of that" -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_VDD) 0.7
+    set measure::steps {}
+} -body {
+    set queued [measure::trim_measured 16 steps_done [line_x_folder 505e-12]]
+    list $queued [near [dict get $measure::steps 16] [expr {400e-12 / 16 / 9}] 1e-16]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] model_line_x]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -result {{done 16} 1}
+
+test model-trim-step-no-edge "a line whose last tap never rises fails" -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_VDD) 0.7
+} -body {
+    measure::trim_measured 16 steps_done [line_x_folder never]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] model_line_x]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -returnCodes error -match glob -result "no rise crossing of 0.35*"
+
+# PARALLEL RUNS
+
+proc small_deck {value} {
+    return "small\nv1 a 0 $value\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+}
+proc record_done {name folder} {
+    lappend ::finished $name [file tail $folder]
+    if {$name eq "first"} { return [list [measure::deck_job third [small_deck 3] {record_done third}]] }
+    return {}
+}
+
+test model-run-jobs "every deck runs in its own folder, and a finished one can queue more" -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] model_jobs]
+    set ::finished {}
+} -body {
+    measure::run_jobs [list [measure::deck_job first [small_deck 1] {record_done first}] [measure::deck_job second [small_deck 2] {record_done second}]]
+    list [lsort -stride 2 $::finished] [file exists [file join $::env(SIGNOFF_DIR) third third.log]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] model_jobs]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -result {{first first second second third third} 1}
+
+test model-run-jobs-failure "a deck that fails names its job" -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] model_jobs]
+    set ::finished {}
+} -body {
+    measure::run_jobs [list [measure::deck_job good [small_deck 1] {record_done good}] [measure::deck_job broken "broken\nr1 a 0 1k\nx1 a nosuchcell\n.op\n.end\n" {record_done broken}]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] model_jobs]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -returnCodes error -match glob -result "broken: *"
+
+test model-run-jobs-bad "a job that is not name, deck and callback fails" -body {
+    measure::run_jobs {{lonely}}
+} -returnCodes error -match glob -result "a job is {name start done ?priority?}*"
+
+test model-queue-jobs "higher priority first, new jobs ahead of their equals" -body {
+    set queue [measure::queue_jobs {} {{a x y} {b x y 2} {c x y}}]
+    set queue [measure::queue_jobs $queue {{d x y} {e x y 2}}]
+    lmap job $queue { lindex $job 0 }
+} -result {e b d a c}
+
+test model-queue-jobs-priority "a priority that is not an integer fails" -body {
+    measure::queue_jobs {} {{a x y high}}
+} -returnCodes error -result "job a: priority 'high' is not an integer"
+
 # PHASE-DOMAIN RUN
 
 test model-phase-step-start "the first lags sit at the placed error" -setup {
@@ -251,9 +402,29 @@ test model-phase-step-start "the first lags sit at the placed error" -setup {
     set nominal [expr {(2.0 + 42 * 2.75 + 30) * 1e-12}]
     list [llength $lags] [near [lindex $lags 0] $nominal 0.1e-12] [expr {[lindex $lags end] < [lindex $lags 0] - 20e-12}]
 } -cleanup {
-    file delete -force [file join [temporaryDirectory] model_phase_step]
+    remove_folder [file join [temporaryDirectory] model_phase_step]
     array unset ::env SIGNOFF_*
     array set ::env $saved
 } -result {12 1 1}
+
+test model-phase-step-offset "a start 1000 ppm slow drifts 2.5 ps later before the first update" -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] model_phase_step]
+    set ::env(SIGNOFF_VDD) 0.7
+} -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    set slow [model::phase_step $set 57 256 16 -cycles 3 -offset_ppm -1000]
+    set fast [model::phase_step $set 57 256 16 -cycles 3 -offset_ppm 1000]
+    list [near [expr {[lindex $slow 1] - [lindex $slow 0]}] 2.5e-12 0.2e-12] \
+        [near [expr {[lindex $fast 1] - [lindex $fast 0]}] -2.5e-12 0.2e-12]
+} -cleanup {
+    remove_folder [file join [temporaryDirectory] model_phase_step]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -result {1 1}
+
+test model-phase-step-offset-garbled "a frequency offset that is not a number fails" -body {
+    model::phase_step [params::read [file join $cases model_params_good.txt]] 57 256 16 -offset_ppm 10O
+} -returnCodes error -result "bad frequency offset '10O' ppm"
 
 cleanupTests

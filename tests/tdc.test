@@ -406,6 +406,79 @@ test tdc-lock-distance-step "a zero step fails" -body {
     tdc::lock_distance 0.4 0.41 -200e-12 0
 } -returnCodes error -match glob -result "step must be positive*"
 
+# PERIOD CHARGE AND RIPPLE
+
+# 10 uA for 50 ps in a 0.7 ns window, and 1 nA of leakage before it and for
+# the other 1.8 ns of the period.
+test tdc-period-charge-known "pulse charge plus the quiet current over the rest of the period" -body {
+    set times {0.5e-9 1.7e-9 1.70001e-9 1.75e-9 1.75001e-9 2.3e-9}
+    set current {1e-9 1e-9 10e-6 10e-6 1e-9 1e-9}
+    near [tdc::period_charge $times $current 1.6e-9 2.3e-9] [expr {10e-6 * 50e-12 + 1e-9 * 2.5e-9}] 0.1e-18
+} -result 1
+
+test tdc-period-charge-sign "leakage out of vctrl counts against an up pulse" -body {
+    set times {0 1e-9 1.00001e-9 1.1e-9 1.10001e-9 1.5e-9}
+    set current {-2e-9 -2e-9 1e-6 1e-6 -2e-9 -2e-9}
+    near [tdc::period_charge $times $current 0.6e-9 1.5e-9] [expr {1e-6 * 0.1e-9 - 2e-9 * 2.4e-9}] 0.1e-18
+} -result 1
+
+test tdc-period-charge-ringing "current ringing at the end of the run does not count for the rest of the period" -body {
+    set times {0.5e-9 1.7e-9 1.70001e-9 1.75e-9 1.75001e-9 2.2e-9 2.21e-9 2.22e-9 2.23e-9 2.24e-9 2.25e-9}
+    set current {1e-9 1e-9 10e-6 10e-6 1e-9 1e-9 0.4e-6 -0.4e-6 0.4e-6 -0.4e-6 0.4e-6}
+    set charge [tdc::period_charge $times $current 1.6e-9 2.25e-9]
+    expr {abs($charge - (10e-6 * 50e-12 + 1e-9 * 2.5e-9)) < 5e-18}
+} -result 1
+
+test tdc-period-charge-early "a window with no quiet stretch before it fails" -body {
+    tdc::period_charge {0.2e-9 1e-9 2e-9} {0 0 0} 0.3e-9 2e-9
+} -returnCodes error -match glob -result "integration window*outside the waveform"
+
+test tdc-period-charge-long "a window longer than a period fails" -body {
+    tdc::period_charge {0 3e-9 4e-9} {0 0 0} 0.6e-9 3.2e-9
+} -returnCodes error -match glob -result "*longer than a period"
+
+test tdc-period-charge-garbled "a garbled sample fails" -body {
+    tdc::period_charge {0 1e-9 2e-9} {0 0 x} 0.6e-9 2e-9
+} -returnCodes error -match glob -result "not a number*"
+
+# vctrl at 0.400 V, a 3 mV dip at 1.0 ns and a 2 mV pump kick after the
+# comparison at 2.0 ns.
+set ripple_times {0 0.5e-9 1.0e-9 1.2e-9 2.0e-9 2.1e-9 2.2e-9 2.5e-9}
+set ripple_wave {0.400 0.400 0.397 0.400 0.400 0.402 0.400 0.400}
+
+test tdc-ripple-known "swing over the cycle and excursion before the comparison" -body {
+    lassign [tdc::ripple $ripple_times $ripple_wave 0 2.5e-9 2.0e-9] swing excursion
+    list [near $swing 0.005 1e-9] [near $excursion 0.003 1e-9]
+} -result {1 1}
+
+test tdc-ripple-after "a kick after the comparison is in the swing only" -body {
+    lassign [tdc::ripple $ripple_times {0.400 0.400 0.400 0.400 0.400 0.404 0.400 0.400} 0 2.5e-9 2.0e-9] swing excursion
+    list [near $swing 0.004 1e-9] [near $excursion 0 1e-9]
+} -result {1 1}
+
+test tdc-ripple-rise "a rise before the comparison counts as much as a dip" -body {
+    lassign [tdc::ripple $ripple_times {0.400 0.400 0.403 0.400 0.400 0.400 0.400 0.400} 0 2.5e-9 2.0e-9] swing excursion
+    near $excursion 0.003 1e-9
+} -result 1
+
+test tdc-ripple-outside "a cycle beyond the waveform fails" -body {
+    tdc::ripple $ripple_times $ripple_wave 0 3e-9 2.0e-9
+} -returnCodes error -match glob -result "cycle * is outside the waveform"
+
+test tdc-ripple-comparison "a comparison outside the cycle fails" -body {
+    tdc::ripple $ripple_times $ripple_wave 0 2.5e-9 2.6e-9
+} -returnCodes error -match glob -result "comparison at * is outside*"
+
+test tdc-ripple-garbled "a garbled value fails" -body {
+    tdc::ripple $ripple_times {0.4 0.4 x 0.4 0.4 0.4 0.4 0.4} 0 2.5e-9 2.0e-9
+} -returnCodes error -match glob -result "not a number*"
+
+test tdc-dll-loop-ripple "the case file's last cycle holds its vctrl step" -body {
+    set loop [tdc::read_dll_loop [file join $cases tdc_dll_loop.txt] 2]
+    lassign [dict get $loop ripple] swing excursion
+    list [expr {$swing >= 0}] [expr {$excursion >= 0}]
+} -result {1 1}
+
 test tdc-power-later-cycle "a later cycle's power counts from its own start" -body {
     near [tdc::cycle_power {0 2.5e-9 2.6e-9 5e-9} {0 0 -10e-6 -10e-6} 0.7 2.5e-9] [expr {0.7 * 10e-6 * (0.05e-9 + 2.4e-9) / 2.5e-9}] 1e-12
 } -result 1

@@ -86,6 +86,29 @@ proc dco::average {times values from to} {
     return [expr {$sum / $span}]
 }
 
+# CODE WAVEFORMS
+
+# One bit of the band or fine code as a pwl source, for settings {band fine
+# start ...} held one after another, each change taking edge seconds.
+proc dco::bit_waveform {settings name bit vdd edge} {
+    if {$name ni {band fine}} { error "no code named '$name'" }
+    set points {}
+    set previous {}
+    foreach setting $settings {
+        lassign $setting band fine start
+        set code [expr {$name eq "band" ? $band : $fine}]
+        set level [expr {(($code >> $bit) & 1) ? $vdd : 0.0}]
+        if {$previous eq ""} {
+            lappend points 0 $level
+        } elseif {$level != $previous} {
+            lappend points [format %.6g $start] $previous [format %.6g [expr {$start + $edge}]] $level
+        }
+        set previous $level
+    }
+    if {![llength $points]} { error "no settings for the $name code" }
+    return "pwl([join $points])"
+}
+
 # BAND TABLE
 # A table is a list indexed by BAND code of {f_fine0 f_fine511}, in any one unit.
 

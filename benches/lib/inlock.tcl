@@ -1,76 +1,46 @@
+set inlock_dir [file dirname [file normalize [info script]]]
+foreach library {spicerun loopmeasure cosim kadra presets} {
+    source [file join $inlock_dir $library.tcl]
+}
+unset inlock_dir library
+
 namespace eval inlock {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable target_ghz 6.4
     variable modulus 16
-    variable trim 16
     variable lock_code 42
-    variable settle 2
+    variable settle 1
     variable ref_period 2.5e-9
     variable ref_edge 20e-12
     variable ref_high 1.23e-9
+    variable edge_tolerance 2e-12
 }
 
-# PRESETS AND START
+# BENCH START
 
-# Band and fine code for the target on the DCO with its real loads, and the
-# DLL's lock point from a second worker in a folder of its own, side by side.
-# The whole loop started in lock costs about 45 CPU minutes a bench, so
-# refloss and mux run at tt alone and fail plainly at the other corners,
-# where their rows stay open.
-proc inlock::typical_only {bench} {
-    set corner [spicerun::setting corner]
-    if {$corner ne "tt"} {
-        puts stderr "$bench: the whole loop started in lock runs at tt only; it is not run at $corner"
-        exit 1
+# Stops a bench before the presets when the co-simulated logic lacks a
+# wrapper parameter or a status output that it needs, and returns the run
+# folder.
+proc inlock::open_bench {parameters outputs} {
+    foreach name [concat PRESET_LOCK $parameters] {
+        if {$name ni $cosim::parameters} { error "the co-simulated logic has no $name parameter" }
     }
-}
-
-proc inlock::presets {} {
-    variable root
-    variable target_ghz
-    variable modulus
-    variable trim
-    set dir [spicerun::setting dir]
-    set ::env(SIGNOFF_DIR) [file join $dir dll]
-    set worker [open "|[list tclsh [file join $root benches lib dll_point.tcl] $trim] 2>@1" r]
-    set ::env(SIGNOFF_DIR) $dir
-
-    if {[catch {kadra::band_search $target_ghz $modulus} found]} {
-        catch {exec kill {*}[pid $worker]}
-        catch {close $worker}
-        error $found
+    set nodes [cosim::output_nodes]
+    foreach name $outputs {
+        if {$name ni $nodes} { error "the co-simulated logic has no output node $name" }
     }
-    lassign $found band fine
-
-    set answer [read $worker]
-    if {[catch {close $worker} message]} { error "DLL lock point search failed: $answer $message" }
-    set vctrl [lindex [split [string trim $answer] \n] end]
-    if {![string is double -strict $vctrl]} { error "DLL lock point search gave '$vctrl'" }
-
-    spicerun::figure preset_band $band
-    spicerun::figure preset_fine $fine
-    spicerun::figure preset_vctrl_v [format %.4f $vctrl]
-    return [dict create band $band fine $fine vctrl $vctrl]
+    return [spicerun::folder]
 }
 
 # Compiles the logic started in phase lock at the preset codes, with any
 # further wrapper parameters (the scripted register writes).
-proc inlock::logic {dir band fine {extra {}}} {
+proc inlock::logic {dir band fine trim {extra {}}} {
     variable modulus
-    variable trim
     if {"PRESET_LOCK" ni $cosim::parameters} {
         error "the co-simulated logic has no PRESET_LOCK parameter, so it cannot start in lock"
     }
     set params [list PRESET_LOCK 1 BAND_RESET $band FINE_RESET $fine DIVN_RESET $modulus TRIM_RESET $trim]
     return [cosim::build $dir [concat $params $extra]]
-}
-
-# Status outputs of the logic that a bench probes must exist as nodes.
-proc inlock::require_outputs {names} {
-    set outputs [cosim::output_nodes]
-    foreach name $names {
-        if {$name ni $outputs} { error "the co-simulated logic has no output node $name" }
-    }
 }
 
 # The whole loop in lock at the corner: presets, the macro's operating point
@@ -80,7 +50,6 @@ proc inlock::require_outputs {names} {
 # by the lock code's nominal lag.
 proc inlock::start {{extra {}}} {
     variable modulus
-    variable trim
     variable lock_code
     variable settle
     variable ref_period
@@ -88,17 +57,33 @@ proc inlock::start {{extra {}}} {
     set kadra::includes "[spicerun::preamble divider tdc kadra_analog]$kadra::options"
     set kadra::ring_node $kadra::transistor_ring_node
 
-    set state [presets]
-    set initial "v(Xana.vctrl)=[dict get $state vctrl]"
-    set start [kadra::operating_point [dict get $state band] [dict get $state fine] $modulus $trim $initial]
-    set vvp [logic $dir [dict get $state band] [dict get $state fine] $extra]
-    set tref0 [kadra::place_reference $vvp $initial $lock_code 0 $settle $start]
+    set state [presets::corner]
+    dict with state {}
+    set initial "v(Xana.vctrl)=$vctrl"
+    set start [kadra::operating_point $band $fine $modulus $trim $initial]
+    set vvp [logic $dir $band $fine $trim $extra]
+    set tref0 [kadra::reference_time $div_edges [expr {$lock_code * $kadra::step_ps * 1e-12}] $settle]
 
     dict set state initial $initial
     dict set state start $start
     dict set state vvp $vvp
+    dict set state tref0 $tref0
     dict set state first_edge [expr {$tref0 - $settle * $ref_period}]
     return $state
+}
+
+# DIV edges of the main run against the free run's, up to the first FINE
+# update, 1.5 cycles after the first REF edge that the filter acts on.
+proc inlock::check_edges {state times div} {
+    variable edge_tolerance
+    variable ref_period
+    set edges [loopmeasure::crossings $times $div [expr {[spicerun::setting vdd] / 2.0}] rise]
+    set until [expr {[dict get $state tref0] + 1.5 * $ref_period}]
+    set distance [kadra::edge_distance [dict get $state div_edges] $edges $until]
+    spicerun::figure preset_edge_error_ps [format %.3f [expr {$distance * 1e12}]]
+    if {$distance > $edge_tolerance} {
+        error "DIV edges moved [format %.2f [expr {$distance * 1e12}]] ps from the preset's free run, so the preset does not fit this circuit"
+    }
 }
 
 # Rising edges of REF, COUNT of them every reference period from FIRST.
@@ -152,7 +137,7 @@ proc inlock::deck {state edges tstop name probes} {
 
     append text ".include [dict get $state start]\n"
     append text ".option method=trap\n"
-    append text ".tran 1p [format %.5e $tstop] 0 [kadra::step] uic\n"
+    append text ".tran 1p [format %.9e $tstop] 0 [kadra::step] uic\n"
     append text ".control\nsave $probes\nrun\nrusage everything\n"
     append text "wrdata [file join $dir $name.txt] $probes\n"
     append text ".endc\n.end\n"

@@ -94,9 +94,16 @@ proc kadra::dco_frequency {band fine modulus} {
 }
 
 # Range upward from the lowest until the top bank passes the target, then a
-# binary search over the bank, then the fine code by interpolation.
-proc kadra::band_search {target modulus} {
+# binary search over the bank, then the fine code by interpolation. A HINT
+# band whose fine code lands well inside the array is taken without the
+# search.
+proc kadra::band_search {target modulus {hint ""}} {
     set mid 256
+    if {$hint ne ""} {
+        set fine [interpolated_fine $hint $target $modulus]
+        if {$fine >= 64 && $fine <= 447} { return [list $hint $fine] }
+    }
+
     set range {}
     for {set r 0} {$r < 4} {incr r} {
         if {[dco_frequency [expr {32 * $r + 31}] $mid $modulus] >= $target} {
@@ -120,9 +127,7 @@ proc kadra::band_search {target modulus} {
     set best {}
     foreach bank [list $low $high] {
         set band [expr {32 * $range + $bank}]
-        set f1 [dco_frequency $band 128 $modulus]
-        set f2 [dco_frequency $band 384 $modulus]
-        set fine [expr {round(128 + ($f1 - $target) / ($f1 - $f2) * 256)}]
+        set fine [interpolated_fine $band $target $modulus]
         set distance [expr {abs($fine - $mid)}]
         if {$best eq "" || $distance < [lindex $best 2]} {
             set best [list $band $fine $distance]
@@ -133,27 +138,45 @@ proc kadra::band_search {target modulus} {
     return [list $band $fine]
 }
 
-# Places the first REF edge that the filter acts on, from the DIV edges of a
-# run with REF held low: until the filter moves FINE, DIV runs exactly as it
-# will in the main run. REF itself starts SETTLE cycles earlier, as early in
-# the run as the DIV edges allow, and DIV is placed ERROR behind the lock
-# code's nominal lag.
-proc kadra::place_reference {vvp initial lock_code error settle {start ""}} {
-    variable step_ps
-    variable ref_period
+proc kadra::interpolated_fine {band target modulus} {
+    set f1 [dco_frequency $band 128 $modulus]
+    set f2 [dco_frequency $band 384 $modulus]
+    return [expr {round(128 + ($f1 - $target) / ($f1 - $f2) * 256)}]
+}
+
+# DIV edges and DCO frequency of the whole loop with REF held low and the
+# logic in reset. Until the filter moves FINE, DIV runs exactly as it will in
+# the main run.
+proc kadra::free_run {vvp start stop} {
     set dir [spicerun::setting dir]
     set half [expr {[spicerun::setting vdd] / 2.0}]
+    spicerun::run free [loop_deck $vvp 1 1 $stop free $start {v(Xana.dco_out)}]
+    set columns [spicerun::read_table [file join $dir free.txt]]
+    set time [lindex $columns 0]
+    set edges [loopmeasure::crossings $time [lindex $columns 2] $half rise]
+    if {[llength $edges] < 2} { error "fewer than two DIV edges in the free run" }
 
-    spicerun::run free [loop_deck $vvp 1 1 6.5e-9 $initial free $start]
-    lassign [spicerun::read_table [file join $dir free.txt]] time vref vdiv
-    set edges [loopmeasure::crossings $time $vdiv $half rise]
-    if {[llength $edges] < 2} { error "fewer than two DIV edges in the first 6.5 ns" }
+    # The ring starts from its stopped state, so its first nanosecond is left out.
+    set dco [lmap t [loopmeasure::crossings $time [lindex $columns end] $half rise] {
+        if {$t < 1e-9} continue
+        set t
+    }]
+    if {[llength $dco] < 8} { error "only [llength $dco] DCO edges in the free run" }
+    set frequency [expr {([llength $dco] - 1) / ([lindex $dco end] - [lindex $dco 0])}]
+    return [dict create div_edges $edges dco_hz $frequency]
+}
+
+# First REF edge that the filter acts on, placed LAG before a DIV edge of the
+# free run or of its continuation at the settled period, as early as SETTLE
+# cycles of REF before it allow. An edge counts only where the period to its
+# neighbour is the settled one, because the divider's first edge after the
+# start can come early.
+proc kadra::reference_time {edges lag settle} {
+    variable ref_period
+    if {[llength $edges] < 2} { error "fewer than two DIV edges to place REF against" }
     set period [expr {[lindex $edges end] - [lindex $edges end-1]}]
     if {abs($period - $ref_period) > 0.01 * $ref_period} { error "DIV period $period s is far from the reference period" }
 
-    # An edge counts only where the period to its neighbour is the settled one,
-    # because the divider's first edge after the start can come early.
-    set lag [expr {$lock_code * $step_ps * 1e-12 + $error}]
     set earliest [expr {$settle * $ref_period + 0.2e-9}]
     set edge [lindex $edges end]
     for {set i [expr {[llength $edges] - 2}]} {$i >= 0} {incr i -1} {
@@ -164,6 +187,25 @@ proc kadra::place_reference {vvp initial lock_code error settle {start ""}} {
     }
     while {$edge - $lag < $earliest} { set edge [expr {$edge + $period}] }
     return [expr {$edge - $lag}]
+}
+
+# Largest distance of the main run's DIV edges from the free run's, over the
+# free-run edges before UNTIL, the first FINE update. A table entry that no
+# longer fits the circuit shows here.
+proc kadra::edge_distance {free run until} {
+    set worst {}
+    foreach t $free {
+        if {$t >= $until} break
+        set nearest {}
+        foreach r $run {
+            set distance [expr {abs($r - $t)}]
+            if {$nearest eq "" || $distance < $nearest} { set nearest $distance }
+        }
+        if {$nearest eq ""} { error "no DIV edge in the run" }
+        if {$worst eq "" || $nearest > $worst} { set worst $nearest }
+    }
+    if {$worst eq ""} { error "no free-run DIV edge before [format %.3f [expr {$until * 1e9}]] ns" }
+    return $worst
 }
 
 proc kadra::ring_start {instance {level 0}} {
@@ -199,13 +241,16 @@ proc kadra::macro_text {} {
 # and REF low, written as .ic lines for the loop to start from. The whole loop
 # with the logic co-simulated does not converge at DC, so the macro is solved
 # alone, with its nodes named as in the loop deck.
+# The mux's reference-side latches are bistable with REF low and are held
+# high, as in the oscillator deck: at tt, band 58, fine 351 the solve failed
+# without them.
 proc kadra::operating_point {band fine modulus trim initial} {
     set levels [dict create band $band fine $fine divn $modulus trim $trim dco_en 1 dll_en 1 bypass 0 \
         locked 0 lost_lock 0 ref_lost 0 freq_alarm 0 cal_fail 0]
     set text "Vref ref_drive 0 0\nRref ref_drive ref $kadra::source_ohms\n"
     append text [macro_text]
     return [solve_start "KADRA macro operating point" [cosim::output_nodes] $levels $text \
-        "[ring_start Xana.Xdco] $initial" 1000]
+        "[ring_start Xana.Xdco] v(Xana.Xmux.m1)={vdd} v(Xana.Xmux.m2)={vdd} $initial" 1000]
 }
 
 # Solves BODY with every logic output in NODES held at its level in LEVELS
@@ -253,10 +298,10 @@ proc kadra::solve_start {title nodes levels body initial least {name start}} {
 }
 
 # The whole macro with the logic co-simulated, REF from a source with 20 ps
-# edges behind the logic's source resistance, and every output loaded. START
-# is a file of .ic lines, or empty to start from INITIAL alone. EXTRA names
-# further probes, written after the standard ones.
-proc kadra::loop_deck {vvp tref0 release tstop initial {name loop} {start ""} {extra {}}} {
+# edges behind the logic's source resistance, and every output loaded, run
+# from the operating point in START, a file of .ic lines. EXTRA names further
+# probes, written after the standard ones.
+proc kadra::loop_deck {vvp tref0 release tstop name start {extra {}}} {
     variable includes
     variable source_ohms
     set dir [spicerun::setting dir]
@@ -282,11 +327,8 @@ proc kadra::loop_deck {vvp tref0 release tstop initial {name loop} {start ""} {e
     append text "Bcode code 0 V = ([join [lmap m [range 84] { set m v(q$m) }] +])/{vdd}\n"
     append text "Bfine finecode 0 V = ([join [lmap i [range 9] { set i "[expr {1 << $i}]*v(fine$i)" }] +])/{vdd}\n"
 
-    if {$start eq ""} {
-        append text ".ic [ring_start Xana.Xdco] $initial\n"
-    } else {
-        append text ".include $start\n"
-    }
+    if {![file readable $start]} { error "no operating point at '$start' to start the whole loop from" }
+    append text ".include $start\n"
     append text ".option method=trap\n"
     append text ".tran 1p $tstop 0 [step] uic\n"
     append text ".control\nsave $probes\nrun\nrusage everything\n"

@@ -9,6 +9,7 @@ namespace eval tdc {
     variable pump_current 8e-6         ;# nominal, sets only the search's path
     variable lock_tolerance 1e-4       ;# V, about 0.1 ps of 9 tau2
     variable workers 2                 ;# ngspice runs at once, TDC_WORKERS to lower it
+    variable loop_step 1.9e-12         ;# maximum step on the DLL's own deck
     variable library [file normalize [info script]]
 }
 if {[info exists ::env(TDC_WORKERS)]} { set tdc::workers $::env(TDC_WORKERS) }
@@ -370,9 +371,9 @@ proc tdc::read_conversion {table {cycle 1}} {
     set power [cycle_power $times $supply $vdd $start]
     set bias_power [cycle_power $times $bias_supply $vdd $start]
 
-    # Net charge into vctrl from before the first falling tap to the end.
+    # Net charge into vctrl over one period, from before the first falling tap.
     set window [expr {[lindex $fall_x 0] - 50e-12}]
-    set charge [integral $times $force $window $stop]
+    set charge [period_charge $times $force $window $stop]
     set busy [expr {[sample $times $upb $stop] < $mid || [sample $times $dn $stop] > $mid}]
     set late [expr {max([lindex $fall_x 8], [lindex $fall_y 9]) > $stop - 60e-12}]
     set result [dict create charge $charge rise_x $rise_x rise_y $rise_y \
@@ -385,6 +386,24 @@ proc tdc::read_conversion {table {cycle 1}} {
         dict set result reset_end $end
     }
     return $result
+}
+
+# Charge of a current over one reference period from start: the integral up
+# to stop, where the run ends, and for the rest of the period the mean
+# current over the quiet stretch of length quiet before start. Leakage into
+# vctrl flows all period long, so a window that held only the pump pulses
+# would miss it, and at ss a leakage of 18 nA once moved the closed loop's
+# lock by 2 ps from such a search. The mean is taken because the current
+# into a forced source rings from point to point after each pump pulse.
+proc tdc::period_charge {times current start stop {quiet 0.5e-9}} {
+    variable ref_period
+    if {$stop - $start > $ref_period} { error "window $start to $stop is longer than a period" }
+    foreach value $current {
+        if {![string is double -strict $value]} { error "not a number: $value" }
+    }
+    set charge [integral $times $current $start $stop]
+    set leakage [expr {[integral $times $current [expr {$start - $quiet}] $start] / $quiet}]
+    return [expr {$charge + $leakage * ($ref_period - ($stop - $start))}]
 }
 
 # Times of every rising crossing of level.
@@ -535,6 +554,7 @@ proc tdc::dll_lock_point {preamble trim {start 0.40}} {
 # the fast end, and high from en_time) or slow (vctrl starts at 0 V, dll_en
 # high throughout). With force, a source holds vctrl there instead.
 proc tdc::dll_loop_deck {preamble trim start cycles {en_time 0.2e-9} {force {}}} {
+    variable loop_step
     variable ref_delay
     variable ref_period
     variable div_lag
@@ -586,8 +606,10 @@ proc tdc::dll_loop_deck {preamble trim start cycles {en_time 0.2e-9} {force {}}}
         append state " v(vctrl)=0"
     }
     append text "$state\n"
+    # A 2 ps step stopped on a source breakpoint at 7.55 ns ("Timestep too
+    # small"), so the step is held just below it.
     set stop [expr {$ref_delay + ($cycles - 0.08) * $ref_period}]
-    append text ".tran 1p $stop\n"
+    append text ".tran 1p $stop 0 $loop_step\n"
     set vectors "v(vctrl) v(x8) v(y9) v(dll_en)"
     if {$force ne ""} { append vectors " v(x0) v(y0) i(Vforce)" }
     append text ".control\nrun\nwrdata dll_loop.txt $vectors\n.endc\n.end\n"
@@ -653,8 +675,35 @@ proc tdc::read_dll_loop {path cycles} {
     foreach edge $edges {
         lappend control [sample $times $vctrl [expr {[lindex $edge 0] - 0.1e-9}]]
     }
+    set last [expr {$ref_delay + ($cycles - 1) * $ref_period}]
+    set stop [expr {min($last + $ref_period, [lindex $times end])}]
+    set compared [expr {[lindex $edges end 0] - 0.1e-9}]
     return [dict create enable $enable times [lmap edge $edges {lindex $edge 0}] \
-        errors [lmap edge $edges {lindex $edge 1}] vctrl $control]
+        errors [lmap edge $edges {lindex $edge 1}] vctrl $control \
+        ripple [ripple $times $vctrl $last $stop $compared]]
+}
+
+# Ripple of vctrl over one cycle from start to stop, as {peak_to_peak
+# excursion}: the excursion is the largest distance, from its REF edge to
+# the comparison at compared, from the value at the comparison, which is
+# the control that the rising edges see against the one the DLL settles.
+proc tdc::ripple {times values start stop compared} {
+    if {$compared < $start || $compared > $stop} { error "comparison at $compared is outside $start to $stop" }
+    if {[lindex $times 0] > $start || [lindex $times end] < $stop} { error "cycle $start to $stop is outside the waveform" }
+    foreach value $values {
+        if {![string is double -strict $value]} { error "not a number: $value" }
+    }
+    set reference [sample $times $values $compared]
+    set low $reference
+    set high $reference
+    set excursion 0.0
+    foreach t $times v $values {
+        if {$t < $start || $t > $stop} { continue }
+        set low [expr {min($low, $v)}]
+        set high [expr {max($high, $v)}]
+        if {$t <= $compared} { set excursion [expr {max($excursion, abs($v - $reference))}] }
+    }
+    return [list [expr {$high - $low}] $excursion]
 }
 
 # Closed-loop lock point against the forced one, in TDC steps, through the
@@ -701,7 +750,7 @@ proc tdc::dll_loop_lock {preamble trim first second {name loop_forced} {limit 12
 }
 
 # {charge delay error} of a forced closed-loop deck: the net charge into
-# vctrl from before the falling edges to the end, 9 tau2 on falling edges and
+# vctrl over one period from before the falling edges, 9 tau2 on falling edges and
 # the falling-edge error X8 less Y9.
 proc tdc::read_dll_forced {path} {
     lassign [spicerun::read_table $path] times vctrl x8 y9 en x0 y0 force
@@ -711,7 +760,7 @@ proc tdc::read_dll_forced {path} {
         lappend falls [crossing $times $wave $mid fall [crossing $times $wave $mid rise]]
     }
     lassign $falls fall_x0 fall_y0 fall_y9 fall_x8
-    set charge [integral $times $force [expr {$fall_x0 - 50e-12}] [lindex $times end]]
+    set charge [period_charge $times $force [expr {$fall_x0 - 50e-12}] [lindex $times end]]
     return [list $charge [expr {$fall_y9 - $fall_y0}] [expr {$fall_x8 - $fall_y9}]]
 }
 

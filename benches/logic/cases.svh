@@ -44,32 +44,31 @@ endtask
 // The offset moves the whole table, so the target crosses one band step in
 // ten places; twenty DCO start delays move the count windows against DIV.
 // Each run must finish band search and the FLL without cal_fail, and lock.
-task automatic case_band_step();
+task automatic case_band_step(int n);
     int  bad = 0, runs = 0, cycles;
     real step;
     string first = "";
     use_corner(0);
-    for (int n = 14; n <= 18; n += 2) begin
-        band_step_near(n * 0.4, step);
-        for (int position = 0; position < 10; position++) begin
-            for (int phase = 0; phase < 20; phase++) begin
-                model.start_delay = 100.0 + phase * 2500.0 / 20.0;
-                reset_loop(n);
-                model.offset = -step * position / 10.0;
-                wait_lock(LOCK_CYCLES, cycles);
-                runs++;
-                if (!locked || cal_fail) begin
-                    bad++;
-                    if (first == "")
-                        first = $sformatf("N = %0d, position %0d, phase %0d: state %0d band %0d fine %0d cal_fail %b",
-                                          n, position, phase, ctrl.state, band, fine, cal_fail);
-                end
+    band_step_near(n * 0.4, step);
+    for (int position = 0; position < 10; position++) begin
+        for (int phase = 0; phase < 20; phase++) begin
+            model.start_delay = 100.0 + phase * 2500.0 / 20.0;
+            reset_loop(n);
+            model.offset = -step * position / 10.0;
+            wait_lock(LOCK_CYCLES, cycles);
+            runs++;
+            if (!locked || cal_fail) begin
+                bad++;
+                if (first == "")
+                    first = $sformatf("position %0d, phase %0d: state %0d band %0d fine %0d cal_fail %b",
+                                      position, phase, ctrl.state, band, fine, cal_fail);
             end
         end
-        $display("band step at N = %0d: %.2f %%, %0d runs so far, %0d did not lock", n, step * 100.0, runs, bad);
     end
+    $display("band step at N = %0d: %.2f %%, %0d runs, %0d did not lock", n, step * 100.0, runs, bad);
     model.start_delay = 100.0;
-    report_case("r5_band_step", bad == 0, $sformatf("%0d of %0d runs did not lock, first %s", bad, runs, first));
+    report_case($sformatf("r5_band_step_n%0d", n), bad == 0,
+                $sformatf("%0d of %0d runs did not lock, first %s", bad, runs, first));
 endtask
 
 // R5: 0.3 % BEYOND THE END BANDS
@@ -306,11 +305,29 @@ task automatic case_impossible_trim();
 endtask
 
 // +cases=NAME runs one group of cases alone.
+// GROUPS
+// +cases=GROUP runs one group alone, so the bench can run its groups side by
+// side. +groups lists them and runs none.
+// The longest come first.
+string groups [$] = '{"band_step_14", "band_step_16", "band_step_18", "settle", "cold_start", "end_band",
+                      "edge_search", "gain_trim", "dropout", "drift", "new_n", "fast_n14", "reset",
+                      "impossible", "monitor"};
+
 function automatic bit wanted(string group);
     string only;
     if (!$value$plusargs("cases=%s", only))
         return 1'b1;
     return only == group;
+endfunction
+
+function automatic bit known_groups();
+    string only;
+    if (!$value$plusargs("cases=%s", only))
+        return 1'b1;
+    foreach (groups[index])
+        if (groups[index] == only)
+            return 1'b1;
+    return 1'b0;
 endfunction
 
 task automatic run_cases();
@@ -355,6 +372,7 @@ task automatic run_cases();
         case_reset_in_band_search();
     if (wanted("impossible"))
         case_impossible_trim();
-    if (wanted("band_step"))
-        case_band_step();
+    for (int n = 14; n <= 18; n += 2)
+        if (wanted($sformatf("band_step_%0d", n)))
+            case_band_step(n);
 endtask

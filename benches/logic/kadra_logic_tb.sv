@@ -5,7 +5,7 @@ module kadra_logic_tb;
 
     localparam real PERIOD      = 2500.0;
     localparam int  LOCK_CYCLES = 2000;          // 5 us
-    localparam int  SETTLE      = 160;           // kadra_ctrl's default SETTLE_CYCLES
+    localparam int  SETTLE      = 80;            // kadra_ctrl's default SETTLE_CYCLES
 
     // STATES OF THE SEQUENCER
     localparam int BANK_SEARCH = 2;
@@ -243,6 +243,15 @@ module kadra_logic_tb;
     `include "monitor_cases.svh"
 
     initial begin
+        if ($test$plusargs("groups")) begin
+            foreach (groups[index])
+                $display("group %s", groups[index]);
+            $finish;
+        end
+        if (!known_groups()) begin
+            $display("unknown case group");
+            $finish;
+        end
         run_cases();
         use_corner(0);
         if (wanted("monitor"))

@@ -8,6 +8,7 @@ pin io vss
 
 note "Charge pump and loop capacitor. vctrl high is the fast end of line Y, and en low holds it there."
 note "The up sources copy the down current through a replica, so the two match at lock."
+note "The off switches and the reset device leak into vctrl all cycle, about 18 nA at ss, 125 C, before the balance."
 
 # REPLICA
 nmos N1 {up_bias vbiasn vss vss} 4 "same as each down source"
@@ -33,6 +34,12 @@ nmos N16 {down_source vbiasn vss vss} 4
 nmos N17 {down_source vbiasn vss vss} 4
 nmos N18 {down_source vbiasn vss vss} 4
 
-# RESET AND LOOP CAPACITOR
-pmos N19 {vctrl en vdd vdd} 2 "pulls vctrl to the fast end while en is low"
-cap C1 {vctrl vss} {cscale*100f} "loop gain near 0.1 a cycle"
+# RESET
+pmos N19 {reset_stack en vdd vdd} 1 "pulls vctrl to the fast end while en is low"
+pmos N20 {vctrl en reset_stack vdd} 1 "stacked to cut its leakage into vctrl"
+
+# LEAKAGE BALANCE
+nmos N21 {vctrl vss vss vss} 6 "always off, sinks the up switch's leakage at ss"
+
+# LOOP CAPACITOR
+cap C1 {vctrl vss} {cscale*25f} "0.3 to 0.9 of the error corrected a cycle over the corners"

@@ -1,0 +1,37 @@
+# Cost of the model bench
+
+The model bench measures the blocks at the corner, fits the phase-domain model, runs its noise budget and starts the model from cold. In the clean-clone sign-off run it took 34.7, 42.8 and 38.7 wall minutes at tt, ss and ff, against a plan of 15 CPU minutes a corner. Every deck ran in turn, and at tt the time went on the DCO table (about 6.4 minutes), line X (3), three TDC conversions for the DLL (12), the divider (0.7), the noise runs (9) and the model's starts (3.5).
+
+## What we changed
+
+- Decks run two at a time, each in a folder of its own, and the longest chain goes first. That chain is line X at the five trim codes, then the first two TDC conversions side by side (the fast rail and 0.15 V below it), then the conversions of the secant search. The DCO decks and the divider fill the other slot. The DCO table, the steps and the search are the same as before, so every figure is kept.
+- Line X and the TDC conversions run at a 2 ps maximum step instead of 1 ps. On the same conversion at tt this moved the pump's charge by 0.3 %, 9 tau2 on falling edges by 0.07 % and tau1 by 0.15 %, left the code unchanged and moved the X0 to Y0 offset by 0.05 ps. The lock point is still the zero between the two conversions that bracket it. At ff the first conversion at 2 ps stopped on a too-small time step at REF behind its 2 kOhm source, the trap ringing that the divider and mux benches met there, so ff keeps 1 ps on these decks.
+- The noise transients run at a 1 ps step instead of 0.5 ps. At tt this gave the same impulse sensitivity within 1 % and a jitter of 1.250 ps against 1.249 ps, in half the time. The numerical floor of the sensitivity rose from 1 % to 5 % of its peak.
+- The noise runs and the model's starts go on side by side as workers after the fit, which leaves the starts and the noise inputs unchanged.
+
+## What we kept
+
+- The DCO table keeps every band at fine 0 and 511, with 1.2 settling periods and two measured periods a setting. In the sign-off run's waveforms at tt the first period after a code change was off by up to 1.6 % and the second by up to 0.3 %, and at the top range one settled period differed from the next by up to 0.3 % from the time step alone. A shorter settling time or a single measured period would have loosened the table.
+- The DCO decks keep their 2 ps step, above which the ring's buffers ring under trap.
+- The DLL search keeps three conversions. At tt the speed error was far from linear between the fast rail and the lock point, and the lock point from the rail and one conversion below it lay 16 mV from the bracketed one.
+- The model's starts keep their 20 ps step. At 50 ps the cold start at tt ended its trim search one code higher and locked 80 ns earlier.
+
+## Cost now
+
+Runs of `signoff sim signoff/kadra.toml model` on the shared machine, with two decks at a time and other benches running beside it. CPU is user plus system time of the whole bench.
+
+| Run | Corner | CPU minutes | Wall minutes |
+|---|---|---|---|
+| Before, alone | tt | 28.2 | 38.0 |
+| Before, clean-clone sign-off run | tt | not recorded | 34.7 |
+| Before, clean-clone sign-off run | ss | not recorded | 42.8 |
+| Before, clean-clone sign-off run | ff | not recorded | 38.7 |
+| Light load | tt | 15.9 | 9.4 |
+| Heavy load | tt | 22.2 | 12.3 |
+| Planted trim fault, heavy load | tt | 22.6 | 13.8 |
+| Heavy load, new DLL pump | tt | 19.9 | 11.7 |
+| Heavy load, new DLL pump | ss | 27.2 | 14.8 |
+| Heavy load, new DLL pump, three decks at a time | ff | 28.7 | 13.3 |
+
+The same decks cost up to 40 % more CPU when the machine is full, so the CPU figures move with the load. The chain of TDC conversions sets the wall time of the block measurements, about 5 minutes of the 6 to 10 they take. After the fit the noise runs set the wall time at tt, and the four starts of the model at ss and ff.
+
