@@ -192,10 +192,10 @@ set fmin_step [expr {$corner eq "ff" ? 1e-12 : 2e-12}]
 set fmin_sequence {16 16 16 18 18 14 14}
 set fmin_startup 2
 set source [dco_source 0 511]
-set data [run_divider fmin_probe 1e9 2.5e-9 [static_modulus 16] $source $fmin_step]
+set data [run_divider fmin_probe 1e9 3.5e-9 [static_modulus 16] $source $fmin_step]
 set clock_edges [divider::crossings [dict get $data time] [dict get $data dco] $level rise]
 set clock_edges [lmap edge $clock_edges { if {$edge < 1e-9} continue; set edge }]
-if {[llength $clock_edges] < 3} { error "the DCO gave [llength $clock_edges] edges between 1 and 2.5 ns at band 0, fine 511" }
+if {[llength $clock_edges] < 3} { error "the DCO gave [llength $clock_edges] edges between 1 and 3.5 ns at band 0, fine 511" }
 set fmin_period [expr {([lindex $clock_edges end] - [lindex $clock_edges 0]) / ([llength $clock_edges] - 1)}]
 
 set stop [expr {([::tcl::mathop::+ {*}$fmin_sequence] + 20) * $fmin_period}]

@@ -196,9 +196,12 @@ that test where the part is not built yet.
        by .ic.
      - loop bench, ``loop_code_lag`` row (``code_lag_error_lsb`` at most 2)
        at every corner, and ``kadra::check_first_update``, which fails the
-       bench unless FINE first moves at the placed edge's update. In the clean-clone sign-off run it read 2.04 at tt, 4.58 at ss and 3.67 at ff, missed and listed: ss and ff keep trim 16, which gives steps of 2.37 and 3.10 ps there.
-       kadra::loop_deck without a start file and the model bench's
-       divider-delay deck still start from uic; listed.
+       bench unless FINE first moves at the placed edge's update. Every
+       whole-loop deck now needs an operating point, and the model bench's
+       divider-delay deck starts from its own. In the clean-clone sign-off
+       run at 9206e25 the row read 2.50, 1.49 and 2.36 at tt, ss and ff, with
+       the corner's trim and a refined fine code in the presets; tt and ff
+       are missed and listed.
    * - L2
      - The reset window and the backup set of the TDC rest on RC delays that
        move by 1.44 times, and the tdc bench converts once, so a window running
@@ -225,11 +228,11 @@ that test where the part is not built yet.
        in every range that reaches it, on the divider, mux and output-buffer
        loads, and the clkmux and divider benches take a stand-in at the duty
        furthest from 50 %.
-     - dco bench in the clean-clone sign-off run: 76.4/75.3 ps (51.8 %),
-       79.7/71.7 ps (54.1 %) and 72.5/83.7 ps (46.4 %) at tt, ss and ff;
-       clkmux 75.9, 74.0 and 72.7 ps. mux bench on the whole transistor loop
-       at tt: 74.8 ps over a switch to REF and back, both switches ending on
-       the selected clock. The mux bench at ss and ff is not run in CI; listed.
+     - dco bench in the clean-clone sign-off run at 9206e25: 76.4/75.3 ps
+       (51.8 %), 79.7/71.7 ps (54.1 %) and 72.5/83.7 ps (46.4 %) at tt, ss
+       and ff; clkmux 75.9, 74.0 and 72.7 ps. mux bench on the whole
+       transistor loop, a switch to REF and back with both switches ending on
+       the selected clock: 74.6, 74.5 and 71.4 ps.
    * - L5
      - The whole loop costs about 70 CPU seconds a reference cycle, and CI run
        times moved by 1.5 to 1.8 times with load, past the tdc bench's
@@ -242,23 +245,29 @@ that test where the part is not built yet.
        damped trapezoid (xmu = 0.45), which stops the ringing on the nodes
        behind 2 kOhm at ff.
      - Run records in doc/runs.rst with every bench's wall time in the
-       clean-clone sign-off run. The whole .ci/run took 105.5 minutes at commit 8e7934d, the loop bench at tt 77 minutes of wall time (56.2 CPU minutes in its main transient), and the tdc, model and loop benches at ss and ff 40 to 70 minutes each. The tdc, model and loop benches are over
-       their CPU targets, and CI is over the specification's aim of 30
-       minutes; listed.
+       clean-clone sign-off run. The whole-loop benches take their presets
+       from a table keyed by the netlists (benches/presets.txt), the model
+       bench runs its decks two at a time and the logic bench its case groups
+       four at a time. The whole .ci/run at 9206e25 took 110.9 minutes,
+       with refloss and mux now at every corner; the tdc bench grew to 47 to
+       51 minutes a corner with its closed DLL runs. CI is over the
+       specification's aim of 30 minutes and the plan's 75; listed.
    * - L6
      - The DLL's closed-loop settling has never run on transistors, so a late
        lock, its settling time and its dead zone would not show.
      - Serious
      - The tdc bench closes the DLL from its reset state and prints its
        settling time and the distance of its lock point from the forced
-       search's.
-     - tdc bench: 8 closed-loop cycles from each rail on a cut-down deck move
-       the right way and reach the same zero-charge point
-       (``dll_rail_gap_lsb`` 0.000 to 0.001). Runs of 40 cycles outside the
-       bench show the DLL keeping 0.95 (tt) to 0.975 (ss) of its error a
-       cycle, about 130 to 200 cycles to settle, so ``dll_settle_ns`` and
-       ``tdc_dll_lock_distance`` are not printed yet. A smaller loop
-       capacitor is the proposed fix; listed.
+       search's. The first closed runs kept 0.95 to 0.975 of the error a
+       cycle, so dll_cp's loop capacitor went from 100 to 25 fF, with a
+       stacked reset device and an off NMOS that balances the leakage into
+       the control at 125 °C. The sequencer's settle step is 80 cycles.
+     - tdc bench, ``tdc_dll_lock_distance`` row (``dll_lock_distance_lsb``
+       at most 0.2 LSB) and ``tdc_dll_rails`` row, both from 40-cycle closed
+       runs from each rail: settling 49.2, 66.7 and 34.2 ns from the fast
+       rail, lock distance 0.037, 0.106 and 0.048 LSB, rail gap 0.000, 0.004
+       and 0.000 LSB at tt, ss and ff in the clean-clone sign-off run at
+       9206e25. Logic bench, ``settle_covers_dll``.
    * - L7
      - The divider is tested only at its top frequency, while band search
        starts from the DCO's lowest.

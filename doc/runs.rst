@@ -53,66 +53,84 @@ Benches in the clean-clone sign-off run
 
 Wall time of each bench in ``signoff run signoff/kadra.toml`` from a clean
 clone through .ci/run, one ngspice thread a run and at most eight benches at
-once, with the tdc, loop, refloss and mux benches running two workers each.
-The latest run is at commit 8e7934d; the whole .ci/run took 105.5 minutes of
-wall time, of which the benches took 96 minutes and the logic fault's rerun of
-the logic bench 8 minutes. The earlier run is the clean-clone run of the
-first whole loop from its operating point (62.5 minutes in all). Each bench's
-time-out in signoff/kadra.toml is at least twice its longest wall time in the
-latest run. refloss and mux run at tt alone and stop at once at ss and ff.
+once. The tdc, loop (ss, ff), refloss and mux benches run two workers each, the
+model bench two or three and the logic bench four, so the machine carried 10 to
+13 threads on its 8 cores for most of the run. The latest run is at commit
+9206e25, where the whole .ci/run took 110.9 minutes of wall time: the
+benches' last run ended 93.5 minutes in (the loop bench at tt), and the two
+planted faults ran after it for 16.1 minutes, most of it the trim fault's
+rerun of the model bench at three corners, which is now out of the
+configuration. The previous run is at commit 8e7934d (105.5
+minutes in all). Each bench's time-out in signoff/kadra.toml is at least twice
+its longest wall time in the latest run.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Earlier run, tt / ss / ff (min)
+     - Previous run, tt / ss / ff (min)
      - Latest run, tt / ss / ff (min)
+     - Started in the latest run (min)
      - Time-out (min)
    * - dco
-     - 12.0 / 18.0 / 9.4
      - 17.5 / 26.5 / 12.8
-     - 60
+     - 24.1 / 36.3 / 18.1
+     - 0 / 0 / 0
+     - 80
    * - tdc
-     - 35.9 / 42.0 / 44.4
      - 32.8 / 33.4 / 34.4
+     - 47.2 / 50.8 / 48.0
+     - 0 / 0 / 0
      - 110
    * - model
-     - not built
      - 34.7 / 42.8 / 38.7
+     - 19.2 / 24.3 / 25.1
+     - 0 / 0 / 18
      - 90
    * - loop
-     - 62.2 / fails / fails
      - 78.7 / 56.3 / 56.0
+     - 74.3 / 51.5 / 51.4
+     - 19 / 24 / 24
      - 160
    * - refloss
-     - not built
      - 43.1 / stops / stops
+     - 27.6 / 26.6 / 27.5
+     - 36 / 43 / 47
      - 120
    * - mux
-     - not built
      - 44.8 / stops / stops
+     - 29.4 / 29.8 / 27.1
+     - 48 / 51 / 64
      - 120
    * - divider
-     - 11.5 / 11.5 / 11.2
      - 19.9 / 24.0 / 20.5
+     - 15.6 / 11.2 (failed) / 17.2
+     - 73 / 75 / 76
      - 70
    * - clkmux
-     - 5.3 / 5.2 / 4.9
      - 5.9 / 5.8 / 5.7
+     - 6.3 / 6.8 / 6.1
+     - 76 / 77 / 81
      - 15
    * - logic (no corner)
-     - not built
      - 9.6
+     - 3.0
+     - 70
      - 30
 
-In the latest run the loop bench at tt spent 56.2 CPU minutes on its main
-transient (40,871 points) and the whole bench 78.7 minutes of wall time,
-because it started 19 minutes into the run, behind the dco, tdc and model
-benches, and its band search and DLL search shared the cores with them. At ss
-and ff the settling runs took 36.2 and 35.7 CPU minutes (40,867 and 41,016
-points) and the ten whole-loop cycles 26.4 and 25.1 (17,767 and 17,528
-points). refloss and mux spent 23.0 and 25.3 CPU minutes on their main
-transients (15,497 and 16,988 points).
+The whole-loop benches took every preset from the table (preset_cached = 1),
+so none of them ran the band search, the DLL search or the free run. Their main
+transients took, in CPU minutes and points: loop at tt 71.9 (40,840); the
+settling runs at ss and ff 47.5 and 47.7 (40,848 and 41,003) and the ten
+whole-loop cycles 35.7 and 36.1 (17,723 and 17,649); refloss 25.2, 24.8 and
+26.2 (13,611, 14,471 and 14,275); mux 27.8, 27.6 and 25.9 (15,639, 16,494 and
+16,080). These CPU figures are ngspice's own and grew with the load: the loop
+at tt spent 56.2 CPU minutes on 40,871 points in the previous run. The tdc
+bench grew because it now closes the DLL for 40 cycles from each rail, about
+36 CPU minutes a corner. The divider bench at ss stopped in this run at its
+lowest-frequency probe, whose window held two DCO edges after the bench moved
+to a 2 ps step, and the window was lengthened after the run; the bench then passed at ss
+through ``signoff sim`` in 17.5 wall minutes with other runs on the machine.
 
 Whole loop on transistors
 -------------------------

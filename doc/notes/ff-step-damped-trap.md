@@ -17,6 +17,10 @@ A damped trapezoid does. With `.option xmu=0.45` both decks ran at ff with a 2 p
 | ff, band 40 | 2 ps, trap | stopped at 0.53 ns on bypass | |
 | ff, band 40 | 2 ps, xmu = 0.45 | 8.06165 | +0.11 % |
 
-The loop bench now runs a 2 ps maximum step at every corner with xmu = 0.45 in every deck it builds, the band search's DCO runs included. The 0.1 % offset is common to the band search and the loop, so the preset fine code absorbs it. The divider and clkmux benches still take 1 ps.
+The loop bench now runs a 2 ps maximum step at every corner with xmu = 0.45 in every deck it builds, the band search's DCO runs included. The 0.1 % offset is common to the band search and the loop, so the preset fine code absorbs it. The clkmux bench still takes 1 ps.
 
 The settling run at ss and ff, whose oscillator and divider are event-driven, keeps 2 ps as well. With 4 and 5 ps the TDC read 54 and 50 in the first two conversions at tt where 2 ps read 47 and 42 at the same lags, and 10 ps stopped at the first REF edge.
+
+## Divider bench
+
+The divider bench moved to 2 ps with xmu = 0.45 as well. Its counting runs at 6.4 GHz and its top-frequency tries gave the same figures (28.89 GHz at ff), but two things needed care. The ring at its slowest setting at ff still stops on a too-small time step at 2 ps, damped or not, so that run keeps 1 ps at ff. At ss the probe that measures the slowest ring's period saw only two DCO edges between 1 and 2.5 ns in the clean-clone sign-off run at 9206e25 (the damped start is a little later), and the bench stopped there. The probe now runs to 3.5 ns.
