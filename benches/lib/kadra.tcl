@@ -655,7 +655,8 @@ proc kadra::settle_deck {vvp first release tstop start name {step ""}} {
     append text "Bcode code 0 V = ([join [lmap m [range 84] { set m v(q$m) }] +])/{vdd}\n"
     append text "Bfine finecode 0 V = ([join [lmap i [range 9] { set i "[expr {1 << $i}]*v(fine$i)" }] +])/{vdd}\n"
 
-    if {$start ne ""} { append text ".include $start\n" }
+    if {![file readable $start]} { error "no operating point at '$start' to start the settling run from" }
+    append text ".include $start\n"
     append text ".option method=trap\n"
     append text ".tran 1p [format %.5e $tstop] 0 $step uic\n"
     append text ".control\nsave $probes\nrun\nrusage everything\n"
