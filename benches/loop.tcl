@@ -4,7 +4,6 @@ source [file join $here .. model loop_model.tcl]
 
 set modulus 16
 set cycles 30
-set short_cycles 10
 set lock_code 42
 set step_error 30e-12
 set settle 2
@@ -31,23 +30,6 @@ proc whole_loop {band fine trim start div_edges error count} {
     return [list $tref0 $log]
 }
 
-# Ten cycles of the whole loop started in lock, run beside the settling run
-# as a worker in a folder of its own.
-proc ten_cycles {band fine trim start div_edges} {
-    global dir settle short_cycles modulus
-    lassign [whole_loop $band $fine $trim $start $div_edges 0 [expr {$short_cycles + 1}]] tref0 log
-    puts "count_errors, sign_errors and code_lag_error_lsb come from ten cycles of the whole transistor loop started in lock"
-    set path [file join $dir loop.txt]
-    kadra::check_first_update $path $tref0
-    kadra::cycle_figures $path $short_cycles $modulus $settle
-    kadra::run_statistics $log
-}
-
-if {[lindex $argv 0] eq "cycles"} {
-    ten_cycles {*}[lrange $argv 1 end]
-    exit
-}
-
 # PRESET CODES AND VOLTAGES
 # Band, fine code, trim and the DLL's lock point come from the preset table
 # or, where its entry does not match this circuit and corner, from the
@@ -59,11 +41,6 @@ spicerun::figure divider_delay_ps [format %.2f [expr {$delay * 1e12}]]
 set offset_ppm [expr {($dco_hz / ($modulus / $kadra::ref_period) - 1) * 1e6}]
 
 set start [kadra::operating_point $band $fine $modulus $trim $initial]
-if {$corner ne "tt"} {
-    set ::env(SIGNOFF_DIR) [file join $dir cycles]
-    set worker [open "|[list tclsh [file join $here loop.tcl] cycles $band $fine $trim $start $div_edges] 2>@1" r]
-    set ::env(SIGNOFF_DIR) $dir
-}
 
 # Phase-error response of the model, started at the transistor run's initial
 # error, and its largest difference from that run's response. The model's
@@ -88,61 +65,16 @@ proc model_error {run lags codes delay} {
     spicerun::figure model_error_pct [format %.2f [loopmeasure::response_error $lags $model 8]]
 }
 
-if {$corner eq "tt"} {
-
-    # WHOLE LOOP
-    # REF runs two cycles with the logic in reset, because the first
-    # conversion after the start reads no code, and the first REF edge that
-    # the filter acts on is placed 30 ps behind the lock code's nominal lag.
-    lassign [whole_loop $band $fine $trim $start $div_edges $step_error $cycles] tref0 log
-    puts "lock_ns, power_mw, code_lag_error_lsb, count_errors and sign_errors come from the whole transistor loop"
-    set path [file join $dir loop.txt]
-    kadra::check_first_update $path $tref0 1
-    lassign [kadra::loop_figures $path $cycles $lock_code $settle] lags codes
-    kadra::cycle_figures $path $cycles $modulus $settle 0
-    kadra::run_statistics $log
-    spicerun::figure loop_devices [kadra::device_count [kadra::netlist_files $kadra::includes] kadra_analog]
-    model_error whole_loop $lags $codes $delay
-
-} else {
-
-    # SETTLING RUN
-    # The oscillator and the divider are event-driven models inside the
-    # logic's simulator, fitted to this corner's transistor runs, and the TDC,
-    # the DLL and the bias stay on transistors.
-
-    # The ten-cycle worker is stopped if the settling run fails.
-    try {
-        set period [kadra::event_period $fit $fine]
-        set event_delay [expr {$delay - 6e-12}]
-        set tfirst 0.2e-9
-        set tref0 [expr {$tfirst + $settle * $kadra::ref_period}]
-        set lag [expr {$lock_code * $kadra::step_ps * 1e-12 + $step_error}]
-        set dco_start [kadra::event_start $tref0 $lag $period $modulus $event_delay]
-        set params [list BAND_RESET $band FINE_RESET $fine DIVN_RESET $modulus TRIM_RESET $trim PRESET_LOCK 1 \
-            START_FS [expr {round($dco_start * 1e15)}] DELAY_FS [expr {round($event_delay * 1e15)}]]
-        set event_vvp [kadra::event_logic $dir [concat $params $fit]]
-        set edge_error [kadra::event_check $event_vvp $dco_start $period $modulus $event_delay 20]
-        spicerun::figure event_edge_error_ps [format %.4f [expr {$edge_error * 1e12}]]
-
-        set settle_start [kadra::settle_operating_point $fine $trim "v(vctrl)=$vctrl"]
-        set tstop [expr {$tref0 + $cycles * $kadra::ref_period}]
-        set deck [kadra::settle_deck $event_vvp $tfirst [expr {$tref0 - 0.5e-9}] $tstop $settle_start settle]
-        set log [spicerun::run settle $deck]
-
-        puts "lock_ns and model_error_pct come from the settling run (event-driven DCO and divider fitted at $corner, TDC, DLL and bias on transistors)"
-        kadra::check_first_update [file join $dir settle.txt] $tref0 1
-        lassign [kadra::loop_figures [file join $dir settle.txt] $cycles $lock_code $settle settle_] lags codes
-        kadra::run_statistics $log settle
-        model_error settling $lags $codes $delay
-    } on error {message options} {
-        catch {exec kill {*}[pid $worker]}
-        catch {close $worker}
-        return -options $options $message
-    }
-
-    set answer [read $worker]
-    if {[catch {close $worker} message]} { error "the ten-cycle run failed: $answer $message" }
-    puts -nonewline $answer
-}
-
+# WHOLE LOOP
+# REF runs two cycles with the logic in reset, because the first conversion
+# after the start reads no code, and the first REF edge that the filter acts
+# on is placed 30 ps behind the lock code's nominal lag.
+lassign [whole_loop $band $fine $trim $start $div_edges $step_error $cycles] tref0 log
+puts "lock_ns, power_mw, model_error_pct, code_lag_error_lsb, count_errors and sign_errors come from the whole transistor loop"
+set path [file join $dir loop.txt]
+kadra::check_first_update $path $tref0 1
+lassign [kadra::loop_figures $path $cycles $lock_code $settle] lags codes
+kadra::cycle_figures $path $cycles $modulus $settle 0
+kadra::run_statistics $log
+spicerun::figure loop_devices [kadra::device_count [kadra::netlist_files $kadra::includes] kadra_analog]
+model_error whole_loop $lags $codes $delay

@@ -275,35 +275,22 @@ test step-fit-flat {codes that never move fail} -body {
     loopmeasure::step_fit {42 42 42} {115e-12 116e-12 117e-12} 84
 } -returnCodes error -match glob -result {*do not vary}
 
-# EVENT-DRIVEN OSCILLATOR FIT
+# DCO PERIOD FIT
 
-test event-fit-periods {periods from the recorded frequencies} -body {
+test period-fit-periods {periods from the recorded frequencies} -body {
     set kadra::recorded [dict create {58 128} 6.4 {58 384} 6.25]
-    kadra::event_fit 58
+    kadra::period_fit 58
 } -result {FINE_LOW 128 FINE_HIGH 384 PERIOD_LOW_FS 156250 PERIOD_HIGH_FS 160000}
 
-test event-fit-missing {a band with no runs fails} -body {
+test period-fit-missing {a band with no runs fails} -body {
     set kadra::recorded [dict create {58 128} 6.4]
-    kadra::event_fit 58
+    kadra::period_fit 58
 } -returnCodes error -match glob -result {no DCO run at band 58 fine 384*}
 
-test event-period-slope {the period is linear in FINE, a larger code slower} -body {
+test fit-period-slope {the period is linear in FINE, a larger code slower} -body {
     set fit {FINE_LOW 128 FINE_HIGH 384 PERIOD_LOW_FS 156250 PERIOD_HIGH_FS 160000}
-    lmap fine {128 256 384} { format %.3f [expr {[kadra::event_period $fit $fine] * 1e12}] }
+    lmap fine {128 256 384} { format %.3f [expr {[kadra::fit_period $fit $fine] * 1e12}] }
 } -result {156.250 158.125 160.000}
-
-test event-start-lag {the DIV edge lands the lag behind the REF edge} -body {
-    set period 156.25e-12
-    set start [kadra::event_start 5.2e-9 145.5e-12 $period 16 30e-12]
-    set edges {}
-    for {set m 1} {$m < 4} {incr m} { lappend edges [expr {$start + ($m * 16 - 1) * $period + 30e-12}] }
-    list [expr {$start >= 0 && $start < 16 * $period}] \
-        [expr {[llength [lmap t $edges { if {abs($t - 5.3455e-9) < 1e-15} { set t } else continue }]] == 1}]
-} -result {1 1}
-
-test event-start-early {a REF edge too early for any start fails} -body {
-    kadra::event_start 1e-9 100e-12 156.25e-12 16 30e-12
-} -returnCodes error -match glob -result {no DCO start*}
 
 test model-set-row {the model row reproduces the fitted periods} -body {
     set fit {FINE_LOW 128 FINE_HIGH 384 PERIOD_LOW_FS 156250 PERIOD_HIGH_FS 160000}
@@ -311,30 +298,6 @@ test model-set-row {the model row reproduces the fitted periods} -body {
     lassign [lindex [dict get $set table] 58] fast slow
     list [llength [dict get $set table]] [format %.4f [expr {1e3 / $fast}]] [format %.4f [expr {1e3 / $slow}]]
 } -result {128 154.3750 161.8604}
-
-# Runs the event-driven DCO and divider alone in Icarus and returns the DIV
-# rising edges in fs.
-proc event_div_edges {} {
-    global here
-    set vvp [file join [tcltest::temporaryDirectory] loop_event_tb.vvp]
-    exec iverilog -g2012 -o $vvp -s loop_event_tb [file join $here cases loop_event_tb.v] \
-        [file join $here .. model event_dco.v] [file join $here .. model event_divider.v]
-    set edges {}
-    foreach line [split [exec vvp -n $vvp] \n] {
-        if {[regexp {^div (\d+)$} $line -> t]} { lappend edges $t }
-    }
-    file delete $vvp
-    return $edges
-}
-
-test event-divider-first {DIV rises the delay after the sixteenth DCO rising edge} -body {
-    lindex [event_div_edges] 0
-} -result [expr {100000 + 15 * 158125 + 30000}]
-
-test event-divider-periods {DIV periods follow the fine code exactly} -body {
-    set edges [event_div_edges]
-    list [expr {[lindex $edges 1] - [lindex $edges 0]}] [expr {[lindex $edges end] - [lindex $edges end-1]}]
-} -result {2530000 2560000}
 
 # FIRST FINE UPDATE
 

@@ -8,7 +8,6 @@ namespace eval kadra {
     variable transistor_ring_node ring1
     variable max_step {tt 2p ss 2p ff 2p}
     variable options ".option rshunt=1e9 xmu=0.45\n"
-    variable event_step 2p
     variable step_ps 2.75
     variable ref_period 2.5e-9
     variable recorded {}
@@ -279,8 +278,8 @@ proc kadra::solve_start {title nodes levels body initial least {name start}} {
     file delete [file join $dir $name.ic]
     spicerun::run $name $text
 
-    # Every node stays in, the supply too: with uic a node without .ic starts
-    # at 0 V, and the supply's first step would kick every capacitor to vdd.
+    # Every node stays in, the supply too, so that the loop's own operating
+    # point is held at exactly this state.
     set path [file join $dir $name.ic]
     set count 0
     foreach line [split [spicerun::read_file $path] \n] {
@@ -327,10 +326,14 @@ proc kadra::loop_deck {vvp tref0 release tstop name start {extra {}}} {
     append text "Bcode code 0 V = ([join [lmap m [range 84] { set m v(q$m) }] +])/{vdd}\n"
     append text "Bfine finecode 0 V = ([join [lmap i [range 9] { set i "[expr {1 << $i}]*v(fine$i)" }] +])/{vdd}\n"
 
+    # The transient solves its operating point with every node held at the
+    # written state. With uic the device charges start from nothing instead,
+    # the first step kicked the bias lines by up to 60 mV, the DLL then moved
+    # its control by 10 mV, and the first conversions misread by 2 codes.
     if {![file readable $start]} { error "no operating point at '$start' to start the whole loop from" }
     append text ".include $start\n"
     append text ".option method=trap\n"
-    append text ".tran 1p $tstop 0 [step] uic\n"
+    append text ".tran 1p $tstop 0 [step]\n"
     append text ".control\nsave $probes\nrun\nrusage everything\n"
     append text "wrdata [file join $dir $name.txt] $probes\n"
     append text ".endc\n.end\n"
@@ -514,10 +517,10 @@ proc kadra::netlist_files {includes} {
 }
 
 
-# SETTLING RUN WITH EVENT-DRIVEN OSCILLATOR
+# DCO PERIOD FIT
 
 # Keeps every DCO frequency that the band search measures, by band and fine
-# code, so that the event-driven DCO is fitted to the same runs.
+# code, so that the period fit of the preset band uses the same runs.
 proc kadra::record_frequencies {} {
     variable recorded
     set recorded {}
@@ -532,7 +535,7 @@ proc kadra::keep_frequency {command code result operation} {
 }
 
 # Periods in fs at two fine codes of BAND, from the recorded runs.
-proc kadra::event_fit {band {low 128} {high 384}} {
+proc kadra::period_fit {band {low 128} {high 384}} {
     variable recorded
     set periods {}
     foreach fine [list $low $high] {
@@ -540,6 +543,12 @@ proc kadra::event_fit {band {low 128} {high 384}} {
         lappend periods [expr {round(1e6 / [dict get $recorded "$band $fine"])}]
     }
     return [dict create FINE_LOW $low FINE_HIGH $high PERIOD_LOW_FS [lindex $periods 0] PERIOD_HIGH_FS [lindex $periods 1]]
+}
+
+# DCO period in s at a fine code, from the fitted periods.
+proc kadra::fit_period {fit fine} {
+    dict with fit {}
+    return [expr {1e-15 * ($PERIOD_LOW_FS + ($fine - $FINE_LOW) * ($PERIOD_HIGH_FS - $PERIOD_LOW_FS) / double($FINE_HIGH - $FINE_LOW))}]
 }
 
 # Delay from a DCO rising edge to the DIV_CLK rising edge that it clocks,
@@ -552,154 +561,6 @@ proc kadra::divider_delay {band fine modulus} {
     set dco_edges [loopmeasure::crossings $time $dco $half rise]
     set div_edges [lrange [loopmeasure::crossings $time $div $half rise] 1 end]
     return [loopmeasure::divider_delay $dco_edges $div_edges]
-}
-
-# DCO period in s at a fine code, from the fitted periods.
-proc kadra::event_period {fit fine} {
-    dict with fit {}
-    return [expr {1e-15 * ($PERIOD_LOW_FS + ($fine - $FINE_LOW) * ($PERIOD_HIGH_FS - $PERIOD_LOW_FS) / double($FINE_HIGH - $FINE_LOW))}]
-}
-
-proc kadra::event_outputs {} {
-    return [concat [names fine 9] [names trim 5] dll_en div_clk]
-}
-
-# Compiles the logic with the event-driven DCO and divider into DIR.
-proc kadra::event_logic {dir params} {
-    set vvp [file join [file normalize $dir] event_cosim.vvp]
-    file delete $vvp
-    set command [list iverilog -g2012 -o $vvp -s event_cosim]
-    foreach {name value} $params {
-        if {![string is integer -strict $value] || $value < 0} {
-            error "event logic parameter $name must be a non-negative integer, not '$value'"
-        }
-        lappend command -P event_cosim.$name=$value
-    }
-    foreach file {event_cosim.v event_dco.v event_divider.v} {
-        lappend command [file join $cosim::root model $file]
-    }
-    lappend command {*}[lsort [glob -directory [file join $cosim::root rtl] *.sv]]
-    if {[catch {exec {*}$command 2>@1} message]} { error "iverilog failed: $message" }
-    if {![file exists $vvp]} { error "iverilog wrote no $vvp" }
-    return $vvp
-}
-
-# The event logic between the analog nodes, bridged as the logic is in the
-# whole loop: outputs swing with 10 ps edges behind the source resistance.
-proc kadra::event_netlist {vvp} {
-    variable source_ohms
-    if {![file exists $vvp]} { error "no compiled logic at $vvp" }
-    set name [file tail $vvp]
-    set inputs [concat ref rst_n [lmap m [lreverse [range 84]] { set m q$m }]]
-    set outputs [event_outputs]
-    set text ".model event_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$name\"\] delay=1p\n"
-    append text ".model event_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p\n"
-    append text ".model event_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p\n"
-    append text "aevent_in \[[join $inputs]\] \[[join [lmap n $inputs { set n event_in_$n }]]\] event_adc\n"
-    append text "aevent \[[join [lmap n $inputs { set n event_in_$n }]]\] \[[join [lmap n $outputs { set n event_out_$n }]]\] event_logic\n"
-    append text "aevent_out \[[join [lmap n $outputs { set n event_out_$n }]]\] \[[join [lmap n $outputs { set n cosim_drive_$n }]]\] event_dac\n"
-    foreach node $outputs {
-        append text "rcosim_$node cosim_drive_$node $node $source_ohms\n"
-    }
-    return $text
-}
-
-# TDC, DLL and bias with the loads of the macro; DIV_CLK carries its wire.
-proc kadra::settle_body {} {
-    variable logic_load
-    set text "Xbias vbiasn vbiasp vdd 0 bias\n"
-    append text "Xtdc ref div_clk dll_en [names trim 5] [lmap m [range 84] { set m q$m }] vctrl vdd 0 vbiasn tdc\n"
-    foreach m [range 84] { append text "Cq$m q$m 0 $logic_load\n" }
-    append text "Cdiv div_clk 0 {cwire}\n"
-    return $text
-}
-
-# Operating point of the settling run's transistors, REF and DIV low.
-proc kadra::settle_operating_point {fine trim initial} {
-    set levels [dict create fine $fine trim $trim dll_en 1 div_clk 0]
-    set text "Vref ref_drive 0 0\nRref ref_drive ref $kadra::source_ohms\n"
-    append text [settle_body]
-
-    # The input latches and the detector hold no state of their own at DC.
-    foreach node {xlatch_a.qa xlatch_b.qa xdetector.up xdetector.down} { append initial " v(Xtdc.$node)=0" }
-    return [solve_start "KADRA settling run operating point" [event_outputs] $levels $text $initial 500 settle_start]
-}
-
-# The settling run: REF rises first at FIRST, reset is released at RELEASE
-# and the event-driven DCO and divider run inside the logic's simulator.
-proc kadra::settle_deck {vvp first release tstop start name {step ""}} {
-    variable includes
-    variable source_ohms
-    variable event_step
-    if {$step eq ""} { set step $event_step }
-    set dir [spicerun::setting dir]
-    set probes {v(ref) v(div_clk) v(code) v(finecode)}
-    set text "KADRA settling run, event-driven DCO and divider\n$includes"
-    append text "Vdd vdd 0 {vdd}\n"
-
-    # REFERENCE AND RESET
-    set delay [format %.4e [expr {$first - 10e-12}]]
-    append text "Vref ref_drive 0 pulse(0 {vdd} $delay 20p 20p 1.23n 2.5n)\n"
-    append text "Rref ref_drive ref $source_ohms\n"
-    set hold [format %.4e $release]
-    set rise [format %.4e [expr {$release + 10e-12}]]
-    append text "Vreset rst_n 0 pwl(0 0 $hold 0 $rise {vdd})\n"
-
-    # LOGIC, OSCILLATOR AND DIVIDER
-    append text [event_netlist $vvp]
-
-    # TDC, DLL AND BIAS
-    append text [settle_body]
-
-    # PROBES
-    append text "Bcode code 0 V = ([join [lmap m [range 84] { set m v(q$m) }] +])/{vdd}\n"
-    append text "Bfine finecode 0 V = ([join [lmap i [range 9] { set i "[expr {1 << $i}]*v(fine$i)" }] +])/{vdd}\n"
-
-    if {![file readable $start]} { error "no operating point at '$start' to start the settling run from" }
-    append text ".include $start\n"
-    append text ".option method=trap\n"
-    append text ".tran 1p [format %.5e $tstop] 0 $step uic\n"
-    append text ".control\nsave $probes\nrun\nrusage everything\n"
-    append text "wrdata [file join $dir $name.txt] $probes\n"
-    append text ".endc\n.end\n"
-    return $text
-}
-
-# Start of the event DCO that puts a DIV edge LAG behind the REF edge at
-# TREF, as early as the run allows, for a DCO period PERIOD (s), modulus N
-# and divider delay DELAY. Returns the start in s.
-proc kadra::event_start {tref lag period modulus delay} {
-    set divided [expr {$modulus * $period}]
-    set start [expr {$tref + $lag - $delay - ($modulus - 1) * $period}]
-    while {$start - $divided >= 0} { set start [expr {$start - $divided}] }
-    if {$start < 0} { error "no DCO start puts DIV $lag s behind the REF edge at $tref s" }
-    return $start
-}
-
-# DIV_CLK edges of the event divider as seen at the bridge's output, against
-# their expected times, with the logic held in reset and no transistors.
-proc kadra::event_check {vvp start period modulus delay cycles} {
-    variable includes
-    set dir [spicerun::setting dir]
-    set stop [expr {$start + ($cycles * $modulus + 1) * $period}]
-    set text "KADRA event-driven divider timing\n$includes"
-    append text "Vdd vdd 0 {vdd}\nVref ref 0 0\nVreset rst_n 0 0\n"
-    foreach m [range 84] { append text "Vq$m q$m 0 0\n" }
-    append text [event_netlist $vvp]
-    append text "Cdiv div_clk 0 {cwire}\n"
-    foreach node [lrange [event_outputs] 0 end-1] { append text "Cload_$node $node 0 {cwire}\n" }
-    append text ".tran 1p [format %.5e $stop] 0 10p\n"
-    append text ".control\nrun\nwrdata [file join $dir event_check.txt] v(cosim_drive_div_clk)\n.endc\n.end\n"
-    spicerun::run event_check $text
-    lassign [spicerun::read_table [file join $dir event_check.txt]] time drive
-    set measured [loopmeasure::crossings $time $drive [expr {[spicerun::setting vdd] / 2.0}] rise]
-
-    # The bridge adds the logic's 1 ps output delay and half its 10 ps edge.
-    set expected {}
-    for {set m 1} {$m <= $cycles} {incr m} {
-        lappend expected [expr {$start + ($m * $modulus - 1) * $period + $delay + 6e-12}]
-    }
-    return [loopmeasure::edge_error $measured $expected]
 }
 
 # Phase-domain model set for the preset band alone: the band's row comes from

@@ -4,7 +4,7 @@ namespace eval presets {
     variable library [file normalize [info script]]
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable table [file join $root benches presets.txt]
-    variable version 2
+    variable version 3
     variable target_ghz 6.4
     variable modulus 16
     variable free_stop 6.5e-9
@@ -176,7 +176,7 @@ proc presets::lookup {entries corner key} {
 
 # Fit of the band's periods in fs, scaled so that it gives PERIOD (s) at FINE.
 proc presets::anchored_fit {fit fine period} {
-    set ratio [expr {$period / [kadra::event_period $fit $fine]}]
+    set ratio [expr {$period / [kadra::fit_period $fit $fine]}]
     dict with fit {
         set PERIOD_LOW_FS [expr {round($PERIOD_LOW_FS * $ratio)}]
         set PERIOD_HIGH_FS [expr {round($PERIOD_HIGH_FS * $ratio)}]
@@ -188,7 +188,7 @@ proc presets::anchored_fit {fit fine period} {
 # and the band's slope from the fit.
 proc presets::refined_fine {fit fine period target_hz} {
     set anchored [anchored_fit $fit $fine $period]
-    set slope [expr {[kadra::event_period $anchored 1] - [kadra::event_period $anchored 0]}]
+    set slope [expr {[kadra::fit_period $anchored 1] - [kadra::fit_period $anchored 0]}]
     if {$slope <= 0} { error "the fit's period does not rise with the fine code" }
     set code [expr {round($fine + (1.0 / $target_hz - $period) / $slope)}]
     if {$code < 32 || $code > 479} { error "the macro's DCO needs fine code $code, too close to an end" }
@@ -226,7 +226,7 @@ proc presets::search {corner key hint} {
     try {
         kadra::record_frequencies
         lassign [kadra::band_search $target_ghz $modulus $band_hint] band fine_search
-        set fit [kadra::event_fit $band]
+        set fit [kadra::period_fit $band]
         set delay [kadra::divider_delay $band $fine_search $modulus]
     } on error {message options} {
         if {$workers >= 2} {
