@@ -4,9 +4,10 @@ source [file join $here lib tdc.tcl]
 
 set preamble [spicerun::preamble tdc]
 set step_target $tdc::step_target
-set loop_cycles 40
+set loop_cycles 40                      ;# most cycles of a closed-loop run
 set keep 4                              ;# cycles averaged for a final value
 set band [expr {0.1 * $step_target}]    ;# settled falling-edge error
+set margin 2                            ;# settled cycles beyond the 2 keep needed
 set conversions 3
 
 # LINE X TRIM
@@ -19,13 +20,15 @@ spicerun::figure tau1_ps [format %.3f [expr {$tau1 * 1e12}]]
 # vctrl at the fast end, then goes high. From the slow rail vctrl starts at
 # 0 V. Both runs use the DLL's own loop alone (tdc::dll_loop_deck), since the
 # arbiters beyond it only load taps, which dummies of the same inputs stand in
-# for, and the whole TDC would cost four times as much a cycle.
+# for, and the whole TDC would cost four times as much a cycle. Each run ends
+# once the last 2 keep + margin falling-edge errors lie within band of the
+# mean of the last keep, or after loop_cycles (tdc::settle_control).
 set jobs {}
 foreach rail {fast slow} {
-    lappend jobs dll_$rail [tdc::dll_loop_deck $preamble $trim $rail $loop_cycles]
+    lappend jobs dll_$rail [tdc::dll_loop_deck $preamble $trim $rail $loop_cycles 0.2e-9 {} [list $band $keep $margin]]
 }
 foreach rail {fast slow} folder [tdc::run_parallel $jobs] {
-    set loop($rail) [tdc::read_dll_loop [file join $folder dll_loop.txt] $loop_cycles]
+    set loop($rail) [tdc::read_dll_loop [file join $folder dll_loop.txt]]
     set after($rail) [lindex [dict get $loop($rail) vctrl] end]
 }
 foreach rail {fast slow} label {"" _from_slow_rail} {
@@ -33,6 +36,7 @@ foreach rail {fast slow} label {"" _from_slow_rail} {
     spicerun::figure dll_first_error${label}_ps [format %.3f [expr {[lindex $errors 0] * 1e12}]]
     spicerun::figure dll_last_error${label}_ps [format %.3f [expr {[lindex $errors end] * 1e12}]]
     spicerun::figure vctrl_after_run${label}_v [format %.4f $after($rail)]
+    spicerun::figure dll_run_cycles$label [llength $errors]
 }
 
 # DLL SETTLING
@@ -41,7 +45,7 @@ foreach rail {fast slow} label {"" _from_slow_rail} {
 foreach rail {fast slow} label {"" _from_slow_rail} {
     set times [dict get $loop($rail) times]
     if {[catch {tdc::settle [dict get $loop($rail) errors] $band $keep} settled]} {
-        puts stderr "DLL from the $rail rail: $settled"
+        puts stderr "DLL from the $rail rail, [llength [dict get $loop($rail) errors]] cycles: $settled"
         continue
     }
     lassign $settled index final_error($rail)

@@ -483,4 +483,101 @@ test tdc-power-later-cycle "a later cycle's power counts from its own start" -bo
     near [tdc::cycle_power {0 2.5e-9 2.6e-9 5e-9} {0 0 -10e-6 -10e-6} 0.7 2.5e-9] [expr {0.7 * 10e-6 * (0.05e-9 + 2.4e-9) / 2.5e-9}] 1e-12
 } -result 1
 
+
+# SETTLED STOP OF THE CLOSED LOOP
+# Sources stand in for the DLL: X8 falls at 0.75 of a period after each REF
+# edge, and Y9 earlier by the error of that cycle in a case file (ps, one a
+# line, "none" where Y9 does not fall). ngspice runs the control section of
+# tdc::settle_control on them with the bench's band and keep.
+
+proc settle_case {name} {
+    set in [open [file join $::cases $name] r]
+    set errors {}
+    foreach line [split [read $in] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        lappend errors $line
+    }
+    close $in
+    return $errors
+}
+
+proc settle_deck {errors cycles margin} {
+    set delay $tdc::ref_delay
+    set period $tdc::ref_period
+    set text "settled stop\nVx8 x8 0 pulse(0 0.7 $delay 20p 20p 1.845n $period)\n"
+    set points {0 0}
+    set n 0
+    foreach error $errors {
+        set rise [expr {$delay + $n * $period}]
+        lappend points $rise [lindex $points end] [expr {$rise + 20e-12}] 0.7
+        if {$error ne "none"} {
+            set fall [expr {$delay + 0.75 * $period + $n * $period - $error * 1e-12}]
+            lappend points [expr {$fall - 10e-12}] 0.7 [expr {$fall + 10e-12}] 0
+        }
+        incr n
+    }
+    append text "Vy9 y9 0 pwl([join $points])\nVvctrl vctrl 0 0.4\nVdll_en dll_en 0 0.7\n"
+    append text ".tran 1p [tdc::loop_stop $cycles] 0 10p\n"
+    append text [tdc::settle_control $cycles "v(vctrl) v(x8) v(y9) v(dll_en)" 0.275e-12 4 $margin]
+    return "$text.end\n"
+}
+
+proc settle_run {name cycles margin} {
+    spicerun::run settle [settle_deck [settle_case $name] $cycles $margin]
+    return [tdc::read_dll_loop [file join $::env(SIGNOFF_DIR) dll_loop.txt]]
+}
+
+set settle_setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] tdc_settle]
+}
+set settle_cleanup {
+    file delete -force [file join [temporaryDirectory] tdc_settle]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+}
+
+test tdc-settle-stop-known "the run ends 2 keep + margin cycles after the settling cycle" -setup $settle_setup -body {
+    set loop [settle_run tdc_settle_run.txt 24 2]
+    set errors [dict get $loop errors]
+    lassign [tdc::settle $errors 0.275e-12 4] index final
+    set shorter [llength [dict get [settle_run tdc_settle_run.txt 24 0] errors]]
+    list [llength $errors] $index [near $final 0 1e-15] [near [lindex $errors 0] 40e-12 1e-15] \
+        [near [lindex $errors 7] 0.3e-12 1e-15] $shorter
+} -cleanup $settle_cleanup -result {18 8 1 1 1 16}
+
+test tdc-settle-stop-cap "a run that never settles runs to the cap and does not settle" -setup $settle_setup -body {
+    set errors [dict get [settle_run tdc_settle_drift.txt 14 2] errors]
+    list [llength $errors] [catch {tdc::settle $errors 0.275e-12 4} message] $message
+} -cleanup $settle_cleanup -match glob -result {14 1 {not settled*}}
+
+test tdc-settle-stop-no-edge "a cycle without a Y9 falling edge fails the run" -setup $settle_setup -body {
+    settle_run tdc_settle_no_edge.txt 12 2
+} -cleanup $settle_cleanup -returnCodes error -match glob -result "ngspice reported 'Error:'*"
+
+test tdc-settle-control-band "a band that is not a positive number fails" -body {
+    tdc::settle_control 40 "v(x8) v(y9)" x 4 2
+} -returnCodes error -match glob -result "band must be positive*"
+
+test tdc-settle-control-short "a cap below 2 keep + margin fails" -body {
+    tdc::settle_control 9 "v(x8) v(y9)" 0.275e-12 4 2
+} -returnCodes error -result "9 cycles cannot hold 10 settled ones"
+
+test tdc-loop-cycles-known "a run ending just past a cycle's end holds that many cycles" -body {
+    list [tdc::loop_cycles [expr {[tdc::loop_stop 18] + 1e-12}]] [tdc::loop_cycles [tdc::loop_stop 40]]
+} -result {18 40}
+
+test tdc-loop-cycles-cut "a run cut short between cycle ends fails" -body {
+    tdc::loop_cycles [expr {[tdc::loop_stop 18] + 1e-9}]
+} -returnCodes error -match glob -result "the run ends at * not at the end of a cycle"
+
+test tdc-loop-cycles-garbled "a run end that is not a time fails" -body {
+    tdc::loop_cycles abc
+} -returnCodes error -match glob -result "run end is not a time*"
+
+test tdc-dll-loop-counted "a file that ends between cycle ends fails when its cycles are counted" -body {
+    tdc::read_dll_loop [file join $cases tdc_dll_loop.txt]
+} -returnCodes error -match glob -result "the run ends at 5.5*"
+
 cleanupTests

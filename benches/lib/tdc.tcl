@@ -552,8 +552,10 @@ proc tdc::dll_lock_point {preamble trim {start 0.40}} {
 # falling edges together. The rest of the TDC only loads taps that are not
 # here. start is fast (dll_en low at the operating point, which holds vctrl at
 # the fast end, and high from en_time) or slow (vctrl starts at 0 V, dll_en
-# high throughout). With force, a source holds vctrl there instead.
-proc tdc::dll_loop_deck {preamble trim start cycles {en_time 0.2e-9} {force {}}} {
+# high throughout). With force, a source holds vctrl there instead. With
+# settle, a list {band keep margin}, the run ends once the loop has settled
+# (tdc::settle_control), and cycles is the most it runs.
+proc tdc::dll_loop_deck {preamble trim start cycles {en_time 0.2e-9} {force {}} {settle {}}} {
     variable loop_step
     variable ref_delay
     variable ref_period
@@ -608,11 +610,67 @@ proc tdc::dll_loop_deck {preamble trim start cycles {en_time 0.2e-9} {force {}}}
     append text "$state\n"
     # A 2 ps step stopped on a source breakpoint at 7.55 ns ("Timestep too
     # small"), so the step is held just below it.
-    set stop [expr {$ref_delay + ($cycles - 0.08) * $ref_period}]
-    append text ".tran 1p $stop 0 $loop_step\n"
+    append text ".tran 1p [loop_stop $cycles] 0 $loop_step\n"
     set vectors "v(vctrl) v(x8) v(y9) v(dll_en)"
     if {$force ne ""} { append vectors " v(x0) v(y0) i(Vforce)" }
-    append text ".control\nrun\nwrdata dll_loop.txt $vectors\n.endc\n.end\n"
+    if {$settle eq ""} {
+        append text ".control\nrun\nwrdata dll_loop.txt $vectors\n.endc\n.end\n"
+    } else {
+        if {$force ne ""} { error "a forced control does not settle" }
+        append text "[settle_control $cycles $vectors {*}$settle].end\n"
+    }
+    return $text
+}
+
+# End of a closed-loop run of cycles reference cycles: 0.08 of a period
+# before the REF edge that follows the last, after its falling-edge
+# comparison and its pump pulses.
+proc tdc::loop_stop {cycles} {
+    variable ref_delay
+    variable ref_period
+    return [expr {$ref_delay + ($cycles - 0.08) * $ref_period}]
+}
+
+# Control section that ends a closed-loop run once it has settled. The run
+# stops where a run of 1, 2, ... cycles would end, and ngspice measures the
+# falling-edge error X8 less Y9 of the cycle just finished, with the windows
+# of tdc::falling_errors. It ends at the first cycle count whose last
+# 2 keep + margin errors all lie within band of the mean of the last keep,
+# so that tdc::settle finds at least 2 keep + margin settled cycles in it,
+# or else at cycles. A missing edge fails the measurement, which ngspice
+# reports as an error. vectors are written to dll_loop.txt.
+proc tdc::settle_control {cycles vectors band keep margin} {
+    variable ref_delay
+    variable ref_period
+    foreach {name value} [list cycles $cycles keep $keep margin $margin] {
+        if {![string is integer -strict $value] || $value < 0} { error "$name must be a whole number, not $value" }
+    }
+    if {![string is double -strict $band] || $band <= 0} { error "band must be positive, not $band" }
+    if {$keep < 1} { error "keep must be at least 1" }
+    set length [expr {2 * $keep + $margin}]
+    if {$cycles < $length} { error "$cycles cycles cannot hold $length settled ones" }
+    set mid [expr {[spicerun::setting vdd] / 2.0}]
+    set half [expr {$ref_period / 2.0}]
+    set text ".control\nsave $vectors\n"
+    append text "let errors = vector($cycles) * 0\nlet settled = 0\n"
+    for {set n 1} {$n <= $cycles} {incr n} {
+        set start [expr {$ref_delay + $ref_period / 4 + ($n - 1) * $ref_period}]
+        if {$n > 1} { append text "if settled = 0\ndelete all\n" }
+        if {$n < $cycles} { append text "stop when time > [format %.6e [loop_stop $n]]\n" }
+        append text [expr {$n == 1 ? "run" : "resume"}] \n
+        append text "unlet x8_fall y9_from y9_fall\n"
+        append text "meas tran x8_fall when v(x8)=$mid fall=1 from=[format %.6e $start]\n"
+        append text "let y9_from = x8_fall - $half\n"
+        append text "meas tran y9_fall when v(y9)=$mid fall=1 from=\$&y9_from\n"
+        append text "let errors\[[expr {$n - 1}]\] = x8_fall - y9_fall\n"
+        if {$n >= $length} {
+            append text "let final = mean(errors\[[expr {$n - $keep}],[expr {$n - 1}]\])\n"
+            append text "let spread = vecmax(abs(errors\[[expr {$n - $length}],[expr {$n - 1}]\] - final))\n"
+            append text "if spread <= $band\nlet settled = 1\necho settled after $n cycles\nend\n"
+        }
+        if {$n > 1} { append text "end\n" }
+    }
+    append text "wrdata dll_loop.txt $vectors\nrusage everything\n.endc\n"
     return $text
 }
 
@@ -659,11 +717,13 @@ proc tdc::settle {values band keep} {
 
 # Reads a closed-loop run and returns a dict: the time dll_en rose (0 for a
 # run started with it high), each cycle's comparison time, falling-edge error
-# and vctrl 0.1 ns before its comparison.
-proc tdc::read_dll_loop {path cycles} {
+# and vctrl 0.1 ns before its comparison. With no cycles given, the run
+# holds as many as end where it ends (tdc::loop_cycles).
+proc tdc::read_dll_loop {path {cycles {}}} {
     variable ref_delay
     variable ref_period
     lassign [spicerun::read_table $path] times vctrl x8 y9 en
+    if {$cycles eq ""} { set cycles [loop_cycles [lindex $times end]] }
     set mid [expr {[spicerun::setting vdd] / 2.0}]
     if {[lindex $en 0] > $mid} {
         set enable 0.0
@@ -681,6 +741,21 @@ proc tdc::read_dll_loop {path cycles} {
     return [dict create enable $enable times [lmap edge $edges {lindex $edge 0}] \
         errors [lmap edge $edges {lindex $edge 1}] vctrl $control \
         ripple [ripple $times $vctrl $last $stop $compared]]
+}
+
+# Number of cycles of a closed-loop run that ends at end, which must be where
+# a run of that many cycles ends (tdc::loop_stop), give or take 0.01 of a
+# period, since a run stopped once settled ends at the first time point past
+# it. Any other end is a run cut short.
+proc tdc::loop_cycles {end} {
+    variable ref_delay
+    variable ref_period
+    if {![string is double -strict $end]} { error "run end is not a time: $end" }
+    set cycles [expr {round(($end - $ref_delay) / $ref_period + 0.08)}]
+    if {$cycles < 1 || abs($end - [loop_stop $cycles]) > 0.01 * $ref_period} {
+        error "the run ends at $end s, not at the end of a cycle"
+    }
+    return $cycles
 }
 
 # Ripple of vctrl over one cycle from start to stop, as {peak_to_peak
