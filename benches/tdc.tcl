@@ -22,7 +22,8 @@ spicerun::figure tau1_ps [format %.3f [expr {$tau1 * 1e12}]]
 # arbiters beyond it only load taps, which dummies of the same inputs stand in
 # for, and the whole TDC would cost four times as much a cycle. Each run ends
 # once the last 2 keep + margin falling-edge errors lie within band of the
-# mean of the last keep, or after loop_cycles (tdc::settle_control).
+# mean of the last keep, or after loop_cycles (tdc::settle_control). The two
+# runs go side by side, since each takes several minutes.
 set jobs {}
 foreach rail {fast slow} {
     lappend jobs dll_$rail [tdc::dll_loop_deck $preamble $trim $rail $loop_cycles 0.2e-9 {} [list $band $keep $margin]]
@@ -82,11 +83,11 @@ spicerun::figure dll_ripple_mv [format %.3f [expr {$swing * 1e3}]]
 spicerun::figure dll_ripple_tau2_ps [format %.4f [expr {abs($excursion * [dict get $search sensitivity]) / 9.0 * 1e12}]]
 
 # CONVERSIONS IN A ROW AND ARBITER OFFSETS
-# Three conversions at the forced lock point run beside the offset searches.
-set judged [tdc::start judged [tdc::conversions_deck $preamble $trim $vctrl $conversions]]
-if {$tdc::workers < 2} { set judged [tdc::finish $judged] }
+# Three conversions at the forced lock point, then the offset searches. The
+# conversions take about 8 minutes at tt and the offset searches about one,
+# so a second worker running them side by side would save only that minute.
+set judged [lindex [tdc::run_parallel [list judged [tdc::conversions_deck $preamble $trim $vctrl $conversions]] 1] 0]
 set offsets [tdc::arbiter_offsets $preamble $trim $vctrl]
-if {$tdc::workers >= 2} { set judged [tdc::finish $judged] }
 lassign [tdc::read_conversions [file join $judged conversion.txt] $conversions] results edges
 set lock [lindex $results end]
 spicerun::figure arbiter_offset_ps [format %.3f [expr {[lindex $offsets 1] * 1e12}]]

@@ -53,14 +53,28 @@ proc spicerun::run {name deck} {
     cd $here
     set text [read_file $log]
     if {$status} { error "ngspice failed on $name.sp: $message" }
+    set bad [failure $text]
+    if {$bad ne ""} { error "ngspice reported '$bad' in $name.log" }
+    return $text
+}
+
+# The first sign of a failed or aborted simulation in a log, or "" for none.
+# A run paused at a stop breakpoint reports the pause as "doAnalyses:" and a
+# message, then "simulation interrupted", which ngspice prints only for a
+# pause. The message is the last one left by a step the analysis recovered
+# from, such as the operating point's first try before gmin stepping, or
+# "pause requested" where there is none, so such a pair is no failure. An
+# analysis that fails ends in "simulation(s) aborted" instead.
+proc spicerun::failure {text} {
+    regsub -all {doAnalyses: [^\n]*\n(?:[ \t]*\n)*[ \t]*(?:\w+ )?simulation interrupted[ \t]*(?=\n|$)} $text "" text
     foreach bad {
         "simulation(s) aborted" "Timestep too small" "doAnalyses: TRAN"
         "Error:" "ERROR:" "error on line" "Fatal error" "fatal error" "Too many iterations"
         "on non-existent node"
     } {
-        if {[string first $bad $text] >= 0} { error "ngspice reported '$bad' in $name.log" }
+        if {[string first $bad $text] >= 0} { return $bad }
     }
-    return $text
+    return ""
 }
 
 proc spicerun::read_file {path} {

@@ -792,9 +792,10 @@ proc tdc::lock_distance {closed forced sensitivity step} {
 }
 
 # Forced lock point of the closed-loop deck, by the search of
-# dll_lock_search started from two runs side by side at first and second,
-# so that the closed loop is compared with a forced search on the same
-# circuit. Returns a dict: vctrl at lock, the evaluations {vctrl charge
+# dll_lock_search started from two runs at first and second, so that the
+# closed loop is compared with a forced search on the same circuit. The two
+# runs go one after the other: each takes about 10 s at tt, too little for a
+# second worker to shorten the bench. Returns a dict: vctrl at lock, the evaluations {vctrl charge
 # error}, the sensitivity of 9 tau2 on falling edges to vctrl (s/V) from the
 # first two, and the falling-edge error at zero charge, between the last two.
 proc tdc::dll_loop_lock {preamble trim first second {name loop_forced} {limit 12}} {
@@ -808,7 +809,7 @@ proc tdc::dll_loop_lock {preamble trim first second {name loop_forced} {limit 12
         lappend jobs $name [dll_loop_deck $preamble $trim fast 1 0.2e-9 $vctrl]
     }
     set delays {}
-    foreach vctrl [list $first $second] folder [run_parallel $jobs] {
+    foreach vctrl [list $first $second] folder [run_parallel $jobs 1] {
         if {[catch {read_dll_forced [file join $folder dll_loop.txt]} result]} {
             set result [dll_forced_long $preamble $trim $vctrl ${tag}_long]
         }
@@ -893,15 +894,17 @@ proc tdc::finish {handle} {
     return $folder
 }
 
-# Runs decks side by side, at most workers at a time. jobs is a list of name
-# deck pairs. Returns their folders in order.
-proc tdc::run_parallel {jobs} {
+# Runs decks side by side, at most workers at a time, or at_once where
+# given. jobs is a list of name deck pairs. Returns their folders in order.
+proc tdc::run_parallel {jobs {at_once {}}} {
     variable workers
+    set count [expr {$at_once eq "" ? $workers : min($workers, $at_once)}]
+    if {![string is integer -strict $count] || $count < 1} { error "runs at once must be a whole number from 1, not $count" }
     set folders {}
     set failures {}
-    for {set first 0} {$first < [llength $jobs]} {incr first [expr {2 * $workers}]} {
+    for {set first 0} {$first < [llength $jobs]} {incr first [expr {2 * $count}]} {
         set handles {}
-        foreach {name deck} [lrange $jobs $first [expr {$first + 2 * $workers - 1}]] {
+        foreach {name deck} [lrange $jobs $first [expr {$first + 2 * $count - 1}]] {
             lappend handles [start $name $deck]
         }
         foreach handle $handles {
@@ -915,7 +918,7 @@ proc tdc::run_parallel {jobs} {
 # FORCED LOCK POINT FROM A CLOSE START
 
 # Secant search of tdc::dll_lock_search, started from two conversions run
-# side by side at first and second. Returns a dict: vctrl at lock, the
+# side by side at first and second, about 3 minutes each at tt. Returns a dict: vctrl at lock, the
 # evaluations {vctrl charge}, and the sensitivity of 9 tau2 on falling edges
 # to vctrl (s/V) from the first two.
 proc tdc::forced_lock {preamble trim first second {limit 6}} {
