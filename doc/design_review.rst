@@ -263,11 +263,14 @@ that test where the part is not built yet.
        stacked reset device and an off NMOS that balances the leakage into
        the control at 125 °C. The sequencer's settle step is 80 cycles.
      - tdc bench, ``tdc_dll_lock_distance`` row (``dll_lock_distance_lsb``
-       at most 0.2 LSB) and ``tdc_dll_rails`` row, both from 40-cycle closed
-       runs from each rail: settling 49.2, 66.7 and 34.2 ns from the fast
-       rail, lock distance 0.037, 0.106 and 0.048 LSB, rail gap 0.000, 0.004
-       and 0.000 LSB at tt, ss and ff in the clean-clone sign-off run at
-       9206e25. Logic bench, ``settle_covers_dll``.
+       at most 0.2 LSB) and ``tdc_dll_rails`` row, both from closed runs
+       from each rail: settling 49.2, 66.7 and 34.2 ns from the fast rail,
+       lock distance 0.037, 0.106 and 0.048 LSB, rail gap 0.000, 0.004 and
+       0.000 LSB at tt, ss and ff from 40-cycle runs in the clean-clone
+       sign-off run at 9206e25. Each run now ends ten cycles into its
+       settled stretch (at most 40 cycles): 29 and 21 cycles at tt, 36 and
+       21 at ss, with the same settling times and a rail gap of 0.000 and
+       0.022 LSB. Logic bench, ``settle_covers_dll``.
    * - L7
      - The divider is tested only at its top frequency, while band search
        starts from the DCO's lowest.

@@ -199,6 +199,21 @@ clean-clone sign-off run below gives the figures that the README quotes.
   nominal lag; the bench now starts the model from its own settled lag, which
   gives 10.92 % on the same waveforms. 60.5 wall and 77.1 CPU minutes.
 * loop at ss: stopped after 35 minutes, inside its settling run.
+* tdc at tt with the closed-loop runs ended once settled, beside the same
+  bench with 40-cycle runs at a load of 6 to 9: the runs from the fast and
+  slow rails ended after 29 and 21 cycles (16.6 CPU minutes for both, against
+  about 27 for two 40-cycle runs), and the bench took 39.8 CPU and 30.0 wall
+  minutes against 50.3 and 33.0. Every figure matched to its last digit but
+  the last errors (−0.228 against −0.227 ps, a cycle 29 or 21 against cycle
+  40), dll_ripple_mv (3.546 against 3.545) and the figures of the forced
+  search on the closed-loop deck, which started 0.5 µV away and stops within
+  its 0.1 mV tolerance: dll_lock_error_ps −0.1669 against −0.1703,
+  dll_lock_distance_lsb 0.0381 against 0.0370 and dll_deck_offset_lsb
+  0.1171 against 0.1160. At ss the runs ended after 36 and 21 cycles (10.0
+  and 5.8 CPU minutes), with settling in 66.72 ns (cycle 27), a rail gap of
+  0.022 LSB against 0.004 from 40 cycles, since the slow rail's error still
+  fell by about 0.02 ps a cycle, and a lock distance of 0.095 LSB; 44.0 CPU
+  and 36.0 wall minutes.
 * The event-driven DCO and divider run on a 1 fs tick in Icarus; over 20
   edges their DIV edge reached the bridge output within 0.0003 fs of its
   computed time at tt.

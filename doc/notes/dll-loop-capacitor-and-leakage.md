@@ -12,7 +12,7 @@ With 100 fF the closed loop corrected only 5 % (tt) and 2.5 % (ss) of its fallin
 | ss | 0.27 | about cycle 27, 68 ns (extrapolated) | about −0.1 ps |
 | ff | about 1, one small undershoot | cycle 14, 34.2 ns | +0.59 ps |
 
-These come from 30-cycle runs of the DLL's own deck (the deck of tdc::dll_loop_deck: both line drivers, line X to tap 9, line Y to its end stage, every tap with its ten latch inputs as dummies, the detector, the pump, the line Y bias, the trim DAC and the bias block), started from the fast rail with dll_en rising at 0.2 ns, at a 1.9 ps maximum step, outside the bench. Settled means every later cycle within 0.1 of a step (0.275 ps) of the mean of the last four. At ss the run ended at 0.02 ps with the error still falling by 0.73 a cycle, so its settling cycle is an extrapolation. The tdc bench runs 40 cycles from each rail and prints the settling time itself.
+These come from 30-cycle runs of the DLL's own deck (the deck of tdc::dll_loop_deck: both line drivers, line X to tap 9, line Y to its end stage, every tap with its ten latch inputs as dummies, the detector, the pump, the line Y bias, the trim DAC and the bias block), started from the fast rail with dll_en rising at 0.2 ns, at a 1.9 ps maximum step, outside the bench. Settled means every later cycle within 0.1 of a step (0.275 ps) of the mean of the last four. At ss the run ended at 0.02 ps with the error still falling by 0.73 a cycle, so its settling cycle is an extrapolation. The tdc bench closes the loop from each rail, ends each run ten cycles into the settled stretch (at most 40 cycles) and prints the settling time itself.
 
 Far from lock the loop slews. From the fast rail the first ten cycles move vctrl by 25 to 60 mV each, where line Y's delay hardly depends on it. The ff corner has the highest gain and still settles without ringing, which is why we did not go below 25 fF. A smaller capacitor would speed ss but push ff past one and into ringing.
 
