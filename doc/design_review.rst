@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand. A second reading of the plan added five more
-cases (S1 to S5), and a reading of the first whole loop and its sign-off run
-added L1 to L9. Every case below failed the design as it then stood. The table
+cases (S1 to S5), a reading of the first whole loop and its sign-off run
+added L1 to L9, and a reading of the calibration work added M1 to M11 and six
+smaller cases. Every case below failed the design as it then stood. The table
 gives the fix and the test or run that covers it, or the part that will carry
 that test where the part is not built yet.
 
@@ -187,7 +188,8 @@ that test where the part is not built yet.
      - Serious
      - The loop starts from the macro's operating point, solved alone with the
        logic's reset codes on fixed sources and the ring node and DLL control
-       held by .ic, written by wrnodev and loaded with uic. REF runs two cycles
+       held by .ic and written by wrnodev. The loop's transient solves its own
+       operating point with every node held at that state (M7). REF runs two cycles
        with the logic in reset before the filter acts. The sequencer drives
        dll_en, low in reset for a cold start and high with PRESET_LOCK, where
        the benches start from the DLL's lock point. The band search's DCO
@@ -199,9 +201,10 @@ that test where the part is not built yet.
        bench unless FINE first moves at the placed edge's update. Every
        whole-loop deck now needs an operating point, and the model bench's
        divider-delay deck starts from its own. In the clean-clone sign-off
-       run at 9206e25 the row read 2.50, 1.49 and 2.36 at tt, ss and ff, with
-       the corner's trim and a refined fine code in the presets; tt and ff
-       are missed and listed.
+       run at 9206e25 the row read 2.50, 1.49 and 2.36 at tt, ss and ff. With
+       the start mended (M7) and the whole loop at every corner, ``signoff
+       sim`` gave 1.39, 1.30 and 1.65, and the tt preset holds the DLL
+       search's own lock point.
    * - L2
      - The reset window and the backup set of the TDC rest on RC delays that
        move by 1.44 times, and the tdc bench converts once, so a window running
@@ -239,11 +242,12 @@ that test where the part is not built yet.
        time-out.
      - Serious
      - The loop starts from its operating point with two settling cycles and
-       runs 30 cycles. At ss and ff a settling run (event-driven DCO and
-       divider in the logic's simulator, TDC, DLL and bias on transistors) and
-       ten whole-loop cycles run side by side. Every deck takes 2 ps with a
+       runs 30 cycles, at every corner, since the settling run with an
+       event-driven DCO and divider took as many points as the whole loop and
+       cost more with its ten whole-loop cycles. The tdc bench's closed DLL
+       runs end two cycles after they settle. Every deck takes 2 ps with a
        damped trapezoid (xmu = 0.45), which stops the ringing on the nodes
-       behind 2 kOhm at ff.
+       behind 2 kOhm at ff; 3 ps stopped the band search's DCO deck at ff.
      - Run records in doc/runs.rst with every bench's wall time in the
        clean-clone sign-off run. The whole-loop benches take their presets
        from a table keyed by the netlists (benches/presets.txt), the model
@@ -293,3 +297,102 @@ that test where the part is not built yet.
      - The searches take "slower than the window" as a value, and the trim
        and DLL ranges are shown to cover the crossings.
      - Still to come with the crossing runs; listed.
+   * - M1
+     - Starved line buffers spread by about 11 % a stage under 10 mV of
+       mismatch, which gives a median worst INL of 4.3 LSB over 10 seeds.
+     - Serious
+     - Line buffers at full overdrive with their delay set by load, and the
+       trim and the DLL acting on that load.
+     - Still to come with the tdc_buffer and tdc_mismatch benches; listed.
+   * - M2
+     - A falling-edge DLL leaves each die its own rising-edge ratio error,
+       since rise and fall delays vary independently under mismatch.
+     - Serious
+     - A DLL that calibrates the rising edges, or each edge's spread brought to
+       about 1.4 %.
+     - Still to come with tdc_mismatch and ``ratio_error_ps`` from rising
+       edges; listed.
+   * - M3
+     - In lock the band steps at REF rising and its FINE preset lands at the
+       next REF falling, which moved the code by 8 to 10 steps.
+     - Serious
+     - Band and FINE preset change on the same edge.
+     - Still to come with the logic's pipelined filter; the drift cases of
+       the logic bench will fail on a band step that moves the code by more
+       than 2 steps.
+   * - M4
+     - Reference dropouts of 3, 4, 1,027 and 1,028 periods left a false,
+       sticky frequency alarm.
+     - Serious
+     - The monitor is held while the reference is lost and starts a new
+       horizon on its return.
+     - Still to come, a logic-bench case with dropouts of 3, 4, 1,021, 1,027
+       and 2,051 periods.
+   * - M5
+     - A second loss of reference soon after a return was flagged up to 16
+       periods after its first missing edge.
+     - Serious
+     - The watchdog's quiet limit after a return is never wider than steady
+       lock's.
+     - Still to come, a logic-bench case with a second loss after 1 to 20
+       returned periods.
+   * - M6
+     - model_agreement compared the transistors with a model fitted to the
+       same run's codes.
+     - Serious
+     - The compared model takes its parameters from block measurements made
+       at the corner beside the whole-loop transient.
+     - Still to come, with a planted 30 % TDC gain error that must fail
+       ``model_agreement``.
+   * - M7
+     - The first conversions after the start read 2 to 4 codes off at a
+       constant lag, and the loop's gain fit and ``code_lag_error`` took them
+       in.
+     - Serious
+     - ``uic`` started the devices' charges from nothing, so the first step
+       kicked the bias lines by up to 60 mV and the DLL control by 10 mV.
+       The loop's transient now solves its own operating point with every
+       node held at the written state (doc/notes/loop-start-charge-kick.md,
+       which also explains the steady offset of about 1.3 codes).
+     - ``loop_code_lag`` at every corner, from every cycle the filter acts
+       on: 1.39, 1.30 and 1.65 in ``signoff sim`` runs at tt, ss and ff. The
+       ``loop.tdc_gain_error_pct`` row is still to come.
+   * - M8
+     - With the reference stopped the DLL control falls by about 90 mV in
+       1 µs at tt, and neither model carries the drift.
+     - Serious
+     - Find and mend the leak, or hold the control or wait for the DLL after
+       the return, and give the models the measured drift.
+     - Still to come, the tdc bench's control drift over 1 µs as a row and
+       relock with the drift.
+   * - M9
+     - The stand-in runs at ss and ff cost as much as the whole loop, and CI
+       took 45 to 111 minutes on machines of one kind.
+     - Serious
+     - The whole loop at every corner, DLL runs ended once settled, the
+       longest benches first and about one thread a core.
+     - The whole loop runs at every corner and the tdc bench's DLL runs end
+       two cycles after they settle (doc/runs.rst). CI within 60 minutes is
+       still to come; listed under L5.
+   * - M10
+     - The loss-of-reference capture is an asynchronous-load flop that the
+       flow's synthesis leaves unmapped.
+     - Serious
+     - A capture flop that the kit's cells and the slang front end both take.
+     - Still to come with the flow bench.
+   * - M11
+     - The filter's half-cycle PI stage arrives 1.8 ns late at the slow
+       library.
+     - Serious
+     - Full-cycle pipeline stages with the loop retuned to their delay.
+     - Still to come with the flow bench, ``flow_setup``.
+   * - M, smaller
+     - Smaller cases: the refloss bench's preset logic starts the watchdog
+       with a quiet limit of 2, the preset key does not hash the search code,
+       the logic bench's parameter sets are compared with nothing, the DCO's
+       phase noise estimate has no independent check, the model's bandwidth
+       takes its multiplier from a Tcl copy of the trim, and K_P and K_I
+       written 0 loop between two steps without cal_fail.
+     - Minor
+     - Each as the review gives it.
+     - Still to come.

@@ -182,7 +182,7 @@ The run time of the whole loop is over the 30 minutes a corner after which the
 specification lets two shorter runs stand in for it at ss and ff.
 
 Single-bench runs while building the logic, the model and the corner runs
------------------------------------------------------------------------
+-------------------------------------------------------------------------
 
 These are ``signoff sim signoff/kadra.toml BENCH --corner C`` runs (or runs
 of the same code outside signoff where said), made while several benches
@@ -248,3 +248,44 @@ clean-clone sign-off run below gives the figures that the README quotes.
 * logic: 9.4 CPU minutes (9.7 wall), 600 of which are the R5 sweep of band
   search starts. The logic fault's patched copy took 9.3 CPU minutes and gave
   freqmon_latency_us = 5 (the −1 % error never flagged).
+
+Whole loop from its own operating point at every corner
+-------------------------------------------------------
+
+Made while the loop's start was mended and the settling run was replaced by
+the whole loop at ss and ff. Every run here is a ``signoff sim`` run (or the
+same deck run by hand where said) with eight to ten threads on the 8 cores.
+
+* Ten cycles of the loop deck at tt with the logic held in reset the whole
+  time (a deck outside the benches, 13,031 points, 16.3 CPU minutes), started
+  with ``uic`` from the macro's operating point as the benches then did. The
+  first 10 fs step drew 0.54 A from the supply, the line headers' bias lines
+  started 58 mV (line X) and 44 mV (line Y) above their written values, the
+  DLL control rose from 0.402 to 0.412 V over the first cycle, and at a
+  constant lag of 114 ps the codes read 45, 40, 40, 40, 41, 41, 41, 41, 42
+  with line Y at 21.3 to 22.0 ps a stage. doc/notes/loop-start-charge-kick.md
+  has the cause.
+* The same deck without ``uic``, 6.5 ns by hand: the transient's operating
+  point converged at once with every node held, the first step drew 1.1 mA,
+  every bias line and the control stayed at their written values, and the
+  first conversion after the settling cycle read 39 at 111.1 ps with line X at
+  24.75 ps and line Y at 21.95 ps a stage (3,293 points, 4.7 CPU minutes).
+* loop at tt, ss and ff, whole transistor loop, 30 cycles from the operating
+  point at a 2 ps step, presets searched afresh (the table's version was
+  raised with the start): lock 15.0, 17.5 and 22.5 ns; code_lag_error_lsb
+  1.39, 1.30 and 1.65; model_error_pct 6.32, 3.99 and 4.57; power 0.597,
+  0.741 and 0.659 mW; no count or sign error; step fitted to the codes 2.676,
+  2.639 and 2.697 ps. Main transients 40,826, 41,820 and 42,772 points in
+  66.9, 65.4 and 70.7 CPU minutes. At tt the operating point now converged at
+  the DLL search's own 0.40141 V. These runs made the preset table.
+* refloss at tt from the new table: ref_lost 3.051 periods after the first
+  missing edge, code_lag_error_lsb 1.15 in lock, FINE held at 351, the DCO
+  +109 ppm while held (13,594 points, 23.4 CPU minutes). mux at tt: shortest
+  CLK_OUT phase 74.74 ps, both switches ended on the selected clock (15,592
+  points, 26.5 CPU minutes).
+* loop at tt with a 3 ps maximum step on every deck, presets searched at that
+  step: lock 15.0 ns, code_lag_error_lsb 1.43, model_error_pct 7.23, no count
+  or sign error, 29,345 points in 53.4 CPU minutes (109 ms a point against
+  about 95 at 2 ps). At ff the band search's first DCO deck stopped with
+  "Timestep too small" on the bypass input, a net behind 2 kOhm, so every
+  deck keeps 2 ps.

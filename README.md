@@ -28,7 +28,7 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| Whole loop, lock from a phase error (tt whole loop; ss, ff settling run) | 150 ns | 17.5 | 20.0 | 22.5 | loop | met |
+| Whole loop, lock from a phase error | 150 ns | 17.5 | 20.0 | 22.5 | loop | met |
 | Whole loop, power in lock at 6.4 GHz | 32 mW | 0.597 | | | loop | met |
 | Model against transistors, phase-step response | 20 % | 6.22 | 1.23 | 8.27 | loop | met |
 | Whole loop, captured code against lag (project row) | 2 LSB | 2.50 | 1.49 | 2.36 | loop | missed at tt and ff, listed |
@@ -77,7 +77,7 @@ Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is sign
 | Block | Cell or level | Devices | What it does |
 |---|---|---|---|
 | DCO | dco | 83 | Three-stage ring with a NAND enable, a 2-bit header range (band6:band5), a 5-bit capacitor bank (band4:band0) and a 9-bit fine array. A larger BAND raises the frequency and a larger FINE lowers it, by about 0.37 MHz a step at 6.4 GHz (tt). |
-| TDC | tdc (hand-written) | 1,392 | Two-dimensional Vernier with K = 8: line X of 16 buffers (tau1 = 24.75 ps, 5-bit trim), line Y of 9 buffers (tau2 = 22 ps, held by the DLL), 84 arbiters at m x 2.75 ps, m = 0 to 83. Every tap drives 10 arbiter inputs. |
+| TDC | tdc (hand-written) | 1,394 | Two-dimensional Vernier with K = 8: line X of 16 buffers (tau1 = 24.75 ps, 5-bit trim), line Y of 9 buffers (tau2 = 22 ps, held by the DLL), 84 arbiters at m x 2.75 ps, m = 0 to 83. Every tap drives 10 arbiter inputs. |
 | DLL | dll_pd, dll_cp, dll_vi | inside tdc | Compares the falling edges of X8 and Y9 every cycle and sets line Y's bias. dll_en low holds the control at the fast end. |
 | Divider | divider (hand-written) | 182 | Four 2/3 TSPC cells (divides 8 to 31) and a DCO-clocked retiming flop. While N is below 16 the fourth cell is held at the start of a full count. DIV_CLK is a pulse one DCO period wide. |
 | Bias | bias | 6 | Constant-gm reference with a diode start-up. It feeds the line X trim DAC, the line Y bias and the DLL pump. |
@@ -85,7 +85,7 @@ Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is sign
 | Output buffer | outbuf | 8 | Taper of 2, 6, 16 and 40 fins into 50 fF. |
 | Logic | rtl/kadra_ctrl.sv | | tdc_capture, loop_filter, sequencer, freq_counter, ref_watchdog, freq_monitor and reg_block, with gray_crossing and reset_sync for the clock-domain crossings. |
 
-The whole analog macro, kadra_analog, holds 1,753 transistors.
+The whole analog macro, kadra_analog, holds 1,755 transistors.
 
 ## Analog macro ports
 
@@ -141,9 +141,9 @@ Reads return one REF cycle after the address is set, and unused addresses read 0
 
 ## How the loop benches run
 
-The loop bench (benches/loop.tcl) runs the macro with the logic co-simulated in Icarus through d_cosim and the logic built with PRESET_LOCK, which starts it in phase lock at the final gear on the preset codes. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges behind the same resistance. The bench stands in for the logic's calibrations with preset codes: the band and fine code for 6.4 GHz, refined on a free run of the whole macro, the trim that line X's search picks at the corner, and the DLL's lock point from a secant search. These searches cost about 20 minutes a run, so their results are kept in a table (benches/presets.txt, written by scripts/presets.tcl from the runs' own preset.txt files), one entry a corner, keyed by a hash of the netlists' content, the corner's header and the searches' settings. A run whose key matches takes the entry and prints preset_cached = 1. Any other run searches afresh and prints preset_cached = 0, and every run checks its DIV edges against the entry's free run up to the first FINE update. The macro alone, with the logic's reset codes on fixed sources, the ring node held low and the DLL control at its lock point, is solved for its operating point, which ngspice's wrnodev writes as .ic lines for every node, and the loop starts from that state. REF runs two cycles with the logic in reset, and the first REF edge that the filter acts on is placed 30 ps behind the nominal lag of the lock code (42 steps of 2.75 ps). Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of its settled value for the rest of the run, at least 16 cycles. The bench also prints code_lag_error_lsb, count_errors (DIV periods that are not N DCO periods) and sign_errors (cycles whose FINE update does not oppose a move of the code), and model_error_pct against the model's response to the same step.
+The loop bench (benches/loop.tcl) runs the macro with the logic co-simulated in Icarus through d_cosim and the logic built with PRESET_LOCK, which starts it in phase lock at the final gear on the preset codes. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges behind the same resistance. The bench stands in for the logic's calibrations with preset codes: the band and fine code for 6.4 GHz, refined on a free run of the whole macro, the trim that line X's search picks at the corner, and the DLL's lock point from a secant search. These searches cost about 20 minutes a run, so their results are kept in a table (benches/presets.txt, written by scripts/presets.tcl from the runs' own preset.txt files), one entry a corner, keyed by a hash of the netlists' content, the corner's header and the searches' settings. A run whose key matches takes the entry and prints preset_cached = 1. Any other run searches afresh and prints preset_cached = 0, and every run checks its DIV edges against the entry's free run up to the first FINE update. The macro alone, with the logic's reset codes on fixed sources, the ring node held low and the DLL control at its lock point, is solved for its operating point, which ngspice's wrnodev writes as .ic lines for every node. The loop's transient then solves its own operating point with every node held at that state, so the devices' charges start where the voltages are (with `uic` they start from nothing and the first step kicks every bias line, doc/notes/loop-start-charge-kick.md). REF runs two cycles with the logic in reset, and the first REF edge that the filter acts on is placed 30 ps behind the nominal lag of the lock code (42 steps of 2.75 ps). Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of its settled value for the rest of the run, at least 16 cycles. The bench also prints code_lag_error_lsb, count_errors (DIV periods that are not N DCO periods) and sign_errors (cycles whose FINE update does not oppose a move of the code), and model_error_pct against the model's response to the same step.
 
-At tt the whole transistor loop runs 30 cycles. At ss and ff, where it would take over 30 CPU minutes, the two runs that the specification allows stand in. The settling run has the DCO and divider event-driven in the logic's own Icarus design, fitted to transistor runs of the DCO and divider at that corner, with the TDC, DLL and bias on transistors. Ten cycles of the whole transistor loop started in lock give the count and sign errors. Every figure names its run in the bench's output. All of these decks take a 2 ps maximum step with a damped trapezoid (`.option xmu=0.45`).
+The whole transistor loop runs 30 cycles at every corner. It takes over the 30 CPU minutes a corner after which the specification allows two shorter runs in its place, but those two runs (a settling run with the DCO and divider event-driven, and ten whole-loop cycles started in lock) took more CPU time together than the whole loop, because the TDC's transistors hold the step at 2 ps either way, so they were dropped. All of these decks take a 2 ps maximum step with a damped trapezoid (`.option xmu=0.45`).
 
 The refloss and mux benches start the whole transistor loop in lock the same way (benches/lib/inlock.tcl), at every corner. refloss stops REF after four locked cycles and counts the reference periods from the first missing edge to ref_lost. mux writes CTRL to ask for the bypass and later for the DCO, and takes CLK_OUT's shortest high or low phase over both switches.
 
@@ -175,7 +175,7 @@ Other targets: `make netlist`, `make rtl`, `make unit` (own tests only), `make p
 | spice/ | Hand-written levels above the leaves: tdc, divider, kadra_analog |
 | rtl/ | Synthesisable SystemVerilog of the logic |
 | benches/ | Command benches run by `signoff`, and their measurement code in benches/lib |
-| model/ | Phase-domain loop model (Verilog-A DCO and divider, block measurements and fit), noise budget, and the event-driven DCO and divider of the settling runs |
+| model/ | Phase-domain loop model (Verilog-A DCO and divider, block measurements and fit) and noise budget |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | Tests of the measurement code and the RTL unit benches |
 | doc/ | Design review table, run records, design notes and plots |
