@@ -202,9 +202,9 @@ that test where the part is not built yet.
        whole-loop deck now needs an operating point, and the model bench's
        divider-delay deck starts from its own. In the clean-clone sign-off
        run at 9206e25 the row read 2.50, 1.49 and 2.36 at tt, ss and ff. With
-       the start mended (M7) and the whole loop at every corner, ``signoff
-       sim`` gave 1.39, 1.30 and 1.65, and the tt preset holds the DLL
-       search's own lock point.
+       the start mended (M7) and the whole loop at every corner, the
+       clean-clone run at 67bb450 gave 1.39, 1.30 and 1.65, and the tt preset
+       holds the DLL search's own lock point.
    * - L2
      - The reset window and the backup set of the TDC rest on RC delays that
        move by 1.44 times, and the tdc bench converts once, so a window running
@@ -252,10 +252,10 @@ that test where the part is not built yet.
        clean-clone sign-off run. The whole-loop benches take their presets
        from a table keyed by the netlists (benches/presets.txt), the model
        bench runs its decks two at a time and the logic bench its case groups
-       four at a time. The whole .ci/run at 9206e25 took 110.9 minutes,
-       with refloss and mux now at every corner; the tdc bench grew to 47 to
-       51 minutes a corner with its closed DLL runs. CI is over the
-       specification's aim of 30 minutes and the plan's 75; listed.
+       four at a time. The whole .ci/run took 110.9 minutes at 9206e25 and
+       78.7 at 67bb450, with the loop bench at ff ending last (from minute 27
+       to 77). CI is over the specification's aim of 30 minutes and the
+       plan's 75; listed.
    * - L6
      - The DLL's closed-loop settling has never run on transistors, so a late
        lock, its settling time and its dead zone would not show.
@@ -355,8 +355,8 @@ that test where the part is not built yet.
        node held at the written state (doc/notes/loop-start-charge-kick.md,
        which also explains the steady offset of about 1.3 codes).
      - ``loop_code_lag`` at every corner, from every cycle the filter acts
-       on: 1.39, 1.30 and 1.65 in ``signoff sim`` runs at tt, ss and ff. The
-       ``loop.tdc_gain_error_pct`` row is still to come.
+       on: 1.39, 1.30 and 1.65 at tt, ss and ff in the clean-clone run at
+       67bb450. The ``loop.tdc_gain_error_pct`` row is still to come.
    * - M8
      - With the reference stopped the DLL control falls by about 90 mV in
        1 µs at tt, and neither model carries the drift.

@@ -52,17 +52,17 @@ Benches in the clean-clone sign-off run
 ---------------------------------------
 
 Wall time of each bench in ``signoff run signoff/kadra.toml`` from a clean
-clone through .ci/run, one ngspice thread a run and at most eight benches at
-once. The tdc, loop (ss, ff), refloss and mux benches run two workers each, the
-model bench two or three and the logic bench four, so the machine carried 10 to
-13 threads on its 8 cores for most of the run. The latest run is at commit
-9206e25, where the whole .ci/run took 110.9 minutes of wall time: the
-benches' last run ended 93.5 minutes in (the loop bench at tt), and the two
-planted faults ran after it for 16.1 minutes, most of it the trim fault's
-rerun of the model bench at three corners, which is now out of the
-configuration. The previous run is at commit 8e7934d (105.5
-minutes in all). Each bench's time-out in signoff/kadra.toml is at least twice
-its longest wall time in the latest run.
+clone through .ci/run, with ../shared beside it and an empty HOME, one ngspice
+thread a run and at most eight benches at once. The latest run is at commit
+67bb450: the whole .ci/run took 78.7 minutes of wall time, the benches 75.4
+(the loop bench at ff ended last) and the one planted fault in the
+configuration, the logic's, 1.6 minutes. The tdc bench and the model bench
+run two workers each during their searches, so the machine carried 9 to 12
+threads on its 8 cores for the first hour. The previous run is at commit
+9206e25 (110.9 minutes in all, 93.5 for the benches and 16.1 for two faults),
+when the loop at ss and ff was a settling run beside ten whole-loop cycles and
+the tdc bench's DLL runs took 40 cycles. Each bench's time-out in
+signoff/kadra.toml is at least twice its longest wall time in either run.
 
 .. list-table::
    :header-rows: 1
@@ -73,64 +73,60 @@ its longest wall time in the latest run.
      - Started in the latest run (min)
      - Time-out (min)
    * - dco
-     - 17.5 / 26.5 / 12.8
      - 24.1 / 36.3 / 18.1
-     - 0 / 0 / 0
+     - 23.6 / 32.0 / 17.8
+     - 1 / 1 / 1
      - 80
    * - tdc
-     - 32.8 / 33.4 / 34.4
      - 47.2 / 50.8 / 48.0
-     - 0 / 0 / 0
+     - 37.9 / 42.8 / 36.4
+     - 1 / 1 / 1
      - 110
    * - model
-     - 34.7 / 42.8 / 38.7
      - 19.2 / 24.3 / 25.1
-     - 0 / 0 / 18
+     - 18.8 / 25.6 / 20.3
+     - 1 / 1 / 19
      - 90
    * - loop
-     - 78.7 / 56.3 / 56.0
      - 74.3 / 51.5 / 51.4
-     - 19 / 24 / 24
+     - 49.8 / 49.3 / 50.1
+     - 20 / 25 / 27
      - 160
    * - refloss
-     - 43.1 / stops / stops
      - 27.6 / 26.6 / 27.5
-     - 36 / 43 / 47
+     - 18.0 / 17.0 / 16.8
+     - 33 / 38 / 39
      - 120
    * - mux
-     - 44.8 / stops / stops
      - 29.4 / 29.8 / 27.1
-     - 48 / 51 / 64
+     - 18.2 / 18.0 / 16.8
+     - 39 / 44 / 51
      - 120
    * - divider
-     - 19.9 / 24.0 / 20.5
      - 15.6 / 11.2 (failed) / 17.2
-     - 73 / 75 / 76
+     - 9.4 / 11.4 / 9.7
+     - 56 / 57 / 58
      - 70
    * - clkmux
-     - 5.9 / 5.8 / 5.7
      - 6.3 / 6.8 / 6.1
-     - 76 / 77 / 81
+     - 3.5 / 3.7 / 3.4
+     - 62 / 66 / 66
      - 15
    * - logic (no corner)
-     - 9.6
      - 3.0
-     - 70
+     - 1.9
+     - 55
      - 30
 
-The whole-loop benches took every preset from the table (preset_cached = 1),
-so none of them ran the band search, the DLL search or the free run. Their main
-transients took, in CPU minutes and points: loop at tt 71.9 (40,840); the
-settling runs at ss and ff 47.5 and 47.7 (40,848 and 41,003) and the ten
-whole-loop cycles 35.7 and 36.1 (17,723 and 17,649); refloss 25.2, 24.8 and
-26.2 (13,611, 14,471 and 14,275); mux 27.8, 27.6 and 25.9 (15,639, 16,494 and
-16,080). These CPU figures are ngspice's own and grew with the load: the loop
-at tt spent 56.2 CPU minutes on 40,871 points in the previous run. The tdc
-bench grew because it now closes the DLL for 40 cycles from each rail, about
-36 CPU minutes a corner. The divider bench at ss stopped in this run at its
-lowest-frequency probe, whose window held two DCO edges after the bench moved
-to a 2 ps step, and the window was lengthened after the run; the bench then passed at ss
-through ``signoff sim`` in 17.5 wall minutes with other runs on the machine.
+Every whole-loop bench took its presets from the table (preset_cached = 1).
+Their main transients took, in CPU minutes and points: loop 47.4, 46.8 and
+48.3 (40,826, 41,820 and 42,772 at tt, ss and ff); refloss 16.5, 15.3 and
+15.6 (13,594, 14,452 and 14,258); mux 16.9, 16.7 and 15.7 (15,592, 16,501 and
+16,028). These CPU figures are ngspice's own and grow with the load: the
+same loop transient at tt took 66.9 CPU minutes in a ``signoff sim`` run beside
+nine other threads, and 71.9 in the previous sign-off run. The tdc bench's
+closed DLL runs ended after 29 and 21 cycles (tt), 36 and 21 (ss) and 23 and
+17 (ff) from the fast and slow rails, against 40 each before.
 
 Whole loop on transistors
 -------------------------

@@ -28,14 +28,14 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| Whole loop, lock from a phase error | 150 ns | 17.5 | 20.0 | 22.5 | loop | met |
+| Whole loop, lock from a phase error | 150 ns | 15.0 | 17.5 | 22.5 | loop | met |
 | Whole loop, power in lock at 6.4 GHz | 32 mW | 0.597 | | | loop | met |
-| Model against transistors, phase-step response | 20 % | 6.22 | 1.23 | 8.27 | loop | met |
-| Whole loop, captured code against lag (project row) | 2 LSB | 2.50 | 1.49 | 2.36 | loop | missed at tt and ff, listed |
+| Model against transistors, phase-step response | 20 % | 6.32 | 3.99 | 4.57 | loop | met |
+| Whole loop, captured code against lag (project row) | 2 LSB | 1.39 | 1.30 | 1.65 | loop | met |
 | Whole loop, DIV periods not N DCO periods (project row) | 0 | 0 | 0 | 0 | loop | met |
 | Whole loop, corrections of the wrong sign (project row) | 0 | 0 | 0 | 0 | loop | met |
 | Loss of reference flagged, from the first missing REF edge | 4 periods or less | 3.05 | 3.05 | 3.05 | refloss | met |
-| Mux on the whole loop, shortest CLK_OUT phase over both switches | 62 ps or more | 74.6 | 74.5 | 71.4 | mux | met |
+| Mux on the whole loop, shortest CLK_OUT phase over both switches | 62 ps or more | 74.7 | 74.5 | 71.4 | mux | met |
 | Model, closed-loop bandwidth after gain trim | 14 to 26 MHz | 19.34 to 19.38 | 19.42 | 19.34 to 19.42 | model | met |
 | Model, peaking | 2 dB | 1.23 | 1.23 | 1.23 | model | met |
 | Model, integrated jitter 1 to 200 MHz (estimate from device noise) | 5 ps (stretch 3.5) | 1.25 | 0.98 | 1.44 | model | met, stretch met |
@@ -53,8 +53,8 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 | TDC range | 200 ps or more | 228.9 | 229.0 | 229.8 | tdc | met |
 | TDC INL with no mismatch (project row) | 0.3 LSB | 0.056 | 0.044 | 0.226 | tdc | met |
 | TDC rising-edge ratio error (project row) | 0.6 ps | 0.285 | 0.379 | 0.884 | tdc | missed at ff, listed |
-| DLL closed-loop lock points from both rails (project row) | 0.2 LSB | 0.000 | 0.004 | 0.000 | tdc | met |
-| DLL closed-loop lock point against the forced search (project row) | 0.2 LSB | 0.037 | 0.106 | 0.048 | tdc | met |
+| DLL closed-loop lock points from both rails (project row) | 0.2 LSB | 0.000 | 0.022 | 0.000 | tdc | met |
+| DLL closed-loop lock point against the forced search (project row) | 0.2 LSB | 0.038 | 0.095 | 0.048 | tdc | met |
 | DLL settling from reset, fast rail (printed) | | 49.2 ns | 66.7 ns | 34.2 ns | tdc | |
 | TDC reset margin over three conversions (project row) | 0.15 ns or more | 0.365 | 0.174 | 0.491 | tdc | met |
 | Divider, wrong periods (N = 14, 16, 18, 15-16-15, 16-15-16) | 0 | 0 | 0 | 0 | divider | met |
@@ -62,11 +62,11 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 | Divider, highest input at N = 14 (project row) | 14 GHz or more | 22.6 | 16.7 | 28.9 | divider | met |
 | Mux bench, shortest output phase while switching (project row) | 62 ps or more | 75.9 | 74.0 | 72.7 | clkmux | met |
 
-Every figure is from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit 9206e25, which took 110.9 minutes of wall time and ended in `SIGNOFF FAIL` for two faults of the run, both fixed after it: the divider bench stopped at ss at its lowest-frequency probe, whose window was too short after the bench moved to a 2 ps step (the divider figures at ss come from `signoff sim signoff/kadra.toml divider --corner ss` after the fix, 17.5 wall minutes), and the planted trim fault was not caught, because its patch changed only the cell's description and not the schematic that the run netlists. Without that fault's rerun of the model bench, which is now out of the configuration, the run would have taken about 95 minutes. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, except the ss and ff lock and model-agreement figures, which come from the settling run (event-driven DCO and divider fitted at the corner, TDC, DLL and bias on transistors). Count, sign and code-lag figures at ss and ff come from ten whole-loop cycles started in lock. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus.
+Every figure is from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit 67bb450, which took 78.7 minutes of wall time and ended in `SIGNOFF OPEN`. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus.
 
-Every whole-loop run started from the preset table (preset_cached = 1 at every corner). The whole loop at tt locked in 17.5 ns from 27.4 ps behind its settled lag and drew 0.597 mW in lock. Its codes followed the lag with a fitted step of 2.96 ps, against 2.76 ps in the tdc bench, so the captured code read up to 2.50 steps off lag/2.75 ps. At ff the same figure is 2.36 from a fitted 3.11 ps step, and at ss, where the presets now carry trim 9, it is 1.49. The model, started at the whole loop's own DCO frequency, follows the transistors' phase-step response within 6.2 % at tt, 1.2 % at ss and 8.3 % at ff. Loss of reference was flagged 3.05 periods after the first missing edge at every corner, with FINE held at the code of four updates before. The mux gave no CLK_OUT phase shorter than 71.4 ps (ff) over a switch to REF and back.
+Every whole-loop run started from the preset table (preset_cached = 1 at every corner). The whole loop locked in 15.0, 17.5 and 22.5 ns (tt, ss, ff) from 26.9 to 29.1 ps behind its settled lag and drew 0.597 mW in lock at tt. It now starts from an operating point that its own transient solves with every node held at the written state, so the first conversions read the lag as the later ones do (doc/notes/loop-start-charge-kick.md), and the captured code stays within 1.65 steps of the lag over 2.75 ps at every corner. The codes sit about 1.3 steps below that line, mostly because REF reaches input latch A through 2 kOhm with a slower edge than DIV_CLK reaches latch B. The model follows the transistors' phase-step response within 6.3 % at tt, 4.0 % at ss and 4.6 % at ff. Loss of reference was flagged 3.05 periods after the first missing edge at every corner, with FINE held at the code of four updates before. The mux gave no CLK_OUT phase shorter than 71.4 ps (ff) over a switch to REF and back.
 
-The DLL now settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, and its closed-loop lock point lies within 0.11 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.88 ps) comes mostly from the DLL detector and pump's own offset. The one failing logic-bench case is a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long), studied in doc/notes/trim-dac-range.md. The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault for the model (the trim DAC's top bit drawn with one fin) is out of the configuration for CI time, and it is listed with its state in signoff/pending.
+The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, the tdc bench's closed runs end two cycles after they settle, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.88 ps) comes mostly from the DLL detector and pump's own offset. The one failing logic-bench case is a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long), studied in doc/notes/trim-dac-range.md. The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault for the model (the trim DAC's top bit drawn with one fin) is out of the configuration for CI time, and it is listed with its state in signoff/pending.
 
 The TDC INL over mismatch, the logic's flow, the circuit fault on a short bench, the layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
 
