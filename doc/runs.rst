@@ -285,3 +285,9 @@ same deck run by hand where said) with eight to ten threads on the 8 cores.
   about 95 at 2 ps). At ff the band search's first DCO deck stopped with
   "Timestep too small" on the bypass input, a net behind 2 kOhm, so every
   deck keeps 2 ps.
+* model at ss and ff on a copy with the planted trim fault
+  (tests/faults/trim_msb_one_fin.patch), side by side at a low load, about 17
+  wall minutes: at ff the trim search ended on code 31, cold start raised
+  cal_fail (lock_us 8.496, relock_us 2.497, both lower bounds); at ss, whose
+  lock trim is 9, the search settled on code 24, which the fault makes nine
+  units, and every model row was met (lock_us 3.59 and 3.62, relock_us 0.476).
