@@ -74,7 +74,7 @@ puts "lock_ns, power_mw, model_error_pct, code_lag_error_lsb, count_errors and s
 set path [file join $dir loop.txt]
 kadra::check_first_update $path $tref0 1
 lassign [kadra::loop_figures $path $cycles $lock_code $settle] lags codes
-kadra::cycle_figures $path $cycles $modulus $settle 0
+kadra::cycle_figures $path $cycles $modulus $settle
 kadra::run_statistics $log
 spicerun::figure loop_devices [kadra::device_count [kadra::netlist_files $kadra::includes] kadra_analog]
 model_error whole_loop $lags $codes $delay

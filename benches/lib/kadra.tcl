@@ -401,8 +401,7 @@ proc kadra::capture_codes {time code ref_edges} {
 # DCO output in their last column. DIV periods are counted from the first
 # acted-on cycle on, and FINE is read 0.3 ns either side of the REF falling
 # edge at which each cycle's update lands (1.5 cycles after its REF edge).
-proc kadra::cycle_figures {path cycles modulus skip {lag_figure 1}} {
-    variable step_ps
+proc kadra::cycle_figures {path cycles modulus skip} {
     variable ref_period
     set half [expr {[spicerun::setting vdd] / 2.0}]
     set columns [spicerun::read_table $path]
@@ -433,14 +432,6 @@ proc kadra::cycle_figures {path cycles modulus skip {lag_figure 1}} {
     if {!$judged} { error "the code never moved, so no correction sign could be judged" }
     spicerun::figure sign_errors $errors
     spicerun::figure sign_cycles $judged
-
-    if {$lag_figure} {
-        set lags [lmap pair [loopmeasure::phase_errors $ref_edges [loopmeasure::crossings $time $vdiv $half rise] 0.5e-9 1.5e-9] {
-            lindex $pair 1
-        }]
-        set all_codes [capture_codes $time $code $ref_edges]
-        spicerun::figure code_lag_error_lsb [format %.2f [loopmeasure::code_lag_error $all_codes $lags [expr {$step_ps * 1e-12}] 83]]
-    }
 }
 
 # Largest time step at the run's corner. The damped trapezoid in
