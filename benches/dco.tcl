@@ -2,6 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib spicerun.tcl]
 source [file join $root benches lib dco.tcl]
 source [file join $root benches lib kadra.tcl]
+source [file join $root model measure.tcl]
 
 set vdd [spicerun::setting vdd]
 set threshold [expr {$vdd / 2.0}]
@@ -64,46 +65,28 @@ proc measure {columns settings skips {cycles 8}} {
     return $result
 }
 
-# PROBE
-# The ends of each range give the period estimate for every window that follows,
-# so the sweep adapts to the corner.
-set settings {}
-set time $lead
-for {set range 0} {$range < 4} {incr range} {
-    foreach {band fine} [list [expr {32 * $range}] $fine_top [expr {32 * $range + 31}] 0] {
-        lappend settings [list $band $fine $time [expr {$time + 2e-9}]]
-        set skip($band,$fine) 0.4e-9
-        set time [expr {$time + 2e-9}]
-    }
-}
-set probe [measure [deck dco_probe $settings $step_limit] $settings [array get skip] 1]
-array unset skip
-foreach setting $settings frequency $probe {
-    lassign $setting band fine
-    set probe_period($band) [expr {1.0 / $frequency}]
+# PROBE AND SWEEP
+# The table is measured exactly as the model bench measures it, on the same
+# decks and windows. The probe's range ends size every window of the sweep,
+# so the sweep adapts to the corner. Each setting settles for 1.2 periods and
+# is measured over two, which moved the table by at most 0.2 % against nine
+# periods after two of settling (see the DCO bench cost note).
+set preamble [spicerun::preamble]
+set settings [measure::probe_settings]
+spicerun::run dco_probe [measure::dco_deck $preamble dco_probe $settings $measure::step_limit $vdd]
+set columns [spicerun::read_table [file join [spicerun::setting dir] dco_probe.txt]]
+foreach setting $settings frequency [measure::setting_frequencies $columns $settings $threshold 1] {
+    set probe_period([lindex $setting 0]) [expr {1.0 / $frequency}]
 }
 
-# SWEEP
-# Period is close to linear in the bank code, so windows are interpolated between
-# the range ends. Every window holds two settling cycles and nine to measure.
 set table {}
 for {set range 0} {$range < 4} {incr range} {
-    set slow $probe_period([expr {32 * $range}])
     set fast $probe_period([expr {32 * $range + 31}])
-    set settings {}
-    set time $lead
-    for {set bank 0} {$bank < 32} {incr bank} {
-        set band [expr {32 * $range + $bank}]
-        set period [expr {1.1 * ($fast + ($slow - $fast) * (31 - $bank) / 31.0)}]
-        foreach fine [list 0 $fine_top] {
-            set skip($band,$fine) [expr {2 * $period}]
-            lappend settings [list $band $fine $time [expr {$time + 11 * $period}]]
-            set time [expr {$time + 11 * $period}]
-        }
-    }
-    set step [expr {min($step_limit, $fast / 40)}]
-    set frequencies [measure [deck dco_range$range $settings $step] $settings [array get skip]]
-    foreach {high low} $frequencies {
+    set settings [measure::range_settings $range $probe_period([expr {32 * $range}]) $fast]
+    set step [expr {min($measure::step_limit, $fast / 40)}]
+    spicerun::run dco_range$range [measure::dco_deck $preamble dco_range$range $settings $step $vdd]
+    set columns [spicerun::read_table [file join [spicerun::setting dir] dco_range$range.txt]]
+    foreach {high low} [measure::setting_frequencies $columns $settings $threshold $measure::cycles] {
         lappend table [list [expr {$high / 1e9}] [expr {$low / 1e9}]]
     }
 }

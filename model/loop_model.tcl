@@ -6,6 +6,8 @@ namespace eval model {
     variable start 100e-12             ;# the oscillator runs from here
     variable max_step 20e-12
     variable backup_window 0.85e-9     ;# a DIV this far before REF is read in the next conversion
+    variable check_first 1e-6          ;# first look at the lock flag in a start
+    variable check_interval 0.25e-6    ;# 100 reference cycles
     variable lock_code 42
     variable kp [expr {93 / 32.0}]
     variable ki [expr {89 / 1024.0}]
@@ -307,10 +309,13 @@ proc model::cold_start {set args} {
         dropout $dropout scale {} vectors {v(locked) v(cal_fail) v(bandcode) v(finecode) v(trimcode)}]]
     # Output every 0.5 ns is enough for flags read in microseconds.
     set deck [string map [list ".tran 1p $stop" ".options interp\n.tran 0.5n $stop"] $deck]
-    run $folder [dict get $options -name] $deck
-    lassign [spicerun::read_table [file join $folder model.txt]] times locked cal_fail band fine trim
     set vdd [spicerun::setting vdd]
     set level [expr {$vdd / 2}]
+    set after [expr {[llength $dropout] ? [lindex $dropout 1] : $release}]
+    set count [regsub "\nrun\n" $deck "\n[lock_control $stop $after $level]" deck]
+    if {$count != 1} { error "the start's deck has no single run line" }
+    run $folder [dict get $options -name] $deck
+    lassign [spicerun::read_table [file join $folder model.txt]] times locked cal_fail band fine trim
     set result [dict create release $release lock {} relock {} cal_fail [expr {[tcl::mathfunc::max {*}$cal_fail] > $level}] \
         band [expr {round([lindex $band end])}] fine [expr {round([lindex $fine end])}] trim [expr {round([lindex $trim end])}]]
     set first [first_rise $times $locked $level $release]
@@ -322,6 +327,39 @@ proc model::cold_start {set args} {
         dict set result dropout $dropout
     }
     return $result
+}
+
+# Control lines that end a start once its lock flag has stayed up over a
+# whole check interval that begins at or after the time after (the end of a
+# dropout, where there is one). In every start so far band, trim and the lock
+# flag stayed put after the lock and FINE moved by a few codes, so the rest
+# of the run bought nothing. A start that never locks runs to stop. Each
+# check deletes the last breakpoint, which would otherwise stop the resumed
+# run again at once.
+proc model::lock_control {stop after level} {
+    variable check_first
+    variable check_interval
+    set checks {}
+    for {set n 0} {$check_first + $n * $check_interval < $stop - 1e-12} {incr n} {
+        lappend checks [expr {$check_first + $n * $check_interval}]
+    }
+    lappend checks {}
+    set text "let done = 0\n"
+    set previous {}
+    set index 0
+    foreach check $checks {
+        if {$index} { append text "if done = 0\ndelete all\n" }
+        if {$check ne ""} { append text "stop when time > [format %.6e $check]\n" }
+        append text [expr {$index ? "resume" : "run"}] \n
+        if {$check ne "" && $previous ne "" && $previous >= $after - 1e-12} {
+            append text "let low = vecmin(v(locked) + 10 * (time lt [format %.6e $previous]))\n"
+            append text "if low gt $level\nlet done = 1\nend\n"
+        }
+        if {$index} { append text "end\n" }
+        set previous $check
+        incr index
+    }
+    return $text
 }
 
 # Lines that a start prints: lock_us and, after a dropout, relock_us. A

@@ -250,6 +250,25 @@ test model-start-figures-no-relock "no relock after the dropout prints its bound
     lindex [model::start_figures cold 8.5e-6 {release 3.6e-9 lock 2.5e-6 relock {} cal_fail 0 dropout {5e-6 6e-6}}] end
 } -result {relock_us = 2.500}
 
+test model-lock-control-checks "a check every 0.25 us from 1 us, the last leg running to the stop" -setup {
+    set text [model::lock_control 2e-6 0 0.35]
+} -body {
+    list [regexp -all -line {^stop when time > } $text] [regexp -all -line {^resume$} $text] \
+        [regexp -all -line {^run$} $text] [regexp -all -line {^delete all$} $text] \
+        [lindex [regexp -all -inline -line {^stop when time > \S+$} $text] end]
+} -result {4 4 1 4 {stop when time > 1.750000e-06}}
+
+test model-lock-control-after "the lock flag is read only over intervals that begin at or after the dropout's end" -setup {
+    set text [model::lock_control 2e-6 1.5e-6 0.35]
+} -body {
+    regexp -all -inline -line {^let low = .*$} $text
+} -result {{let low = vecmin(v(locked) + 10 * (time lt 1.500000e-06))}}
+
+test model-lock-control-blocks "every if has its end" -body {
+    set text [model::lock_control 8.5e-6 6e-6 0.35]
+    expr {[regexp -all -line {^if } $text] == [regexp -all -line {^end$} $text]}
+} -result 1
+
 # CODE WAVEFORMS AND DECK STEP
 
 test model-bit-waveform "a bit steps only where it changes, each change one edge long" -body {
