@@ -66,11 +66,11 @@ proc measure {columns settings skips {cycles 8}} {
 }
 
 # PROBE AND SWEEP
-# The table is measured exactly as the model bench measures it, on the same
-# decks and windows. The probe's range ends size every window of the sweep,
-# so the sweep adapts to the corner. Each setting settles for 1.2 periods and
-# is measured over two, which moved the table by at most 0.2 % against nine
-# periods after two of settling (see the DCO bench cost note).
+# The table is measured on the model bench's decks and windows. The probe's
+# range ends size every window, so the sweep adapts to the corner. Each
+# setting settles for 1.2 periods and is measured over two. Against nine
+# periods after two of settling this moved no band end by more than 0.13 %
+# at any corner, the time step's own scatter from one period to the next.
 set preamble [spicerun::preamble]
 set settings [measure::probe_settings]
 spicerun::run dco_probe [measure::dco_deck $preamble dco_probe $settings $measure::step_limit $vdd]

@@ -8,6 +8,7 @@ The model bench measures the blocks at the corner, fits the phase-domain model, 
 - Line X and the TDC conversions run at a 2 ps maximum step instead of 1 ps. On the same conversion at tt this moved the pump's charge by 0.3 %, 9 tau2 on falling edges by 0.07 % and tau1 by 0.15 %, left the code unchanged and moved the X0 to Y0 offset by 0.05 ps. The lock point is still the zero between the two conversions that bracket it. At ff the first conversion at 2 ps stopped on a too-small time step at REF behind its 2 kOhm source, the trap ringing that the divider and mux benches met there, so ff keeps 1 ps on these decks.
 - The noise transients run at a 1 ps step instead of 0.5 ps. At tt this gave the same impulse sensitivity within 1 % and a jitter of 1.250 ps against 1.249 ps, in half the time. The numerical floor of the sensitivity rose from 1 % to 5 % of its peak.
 - The noise runs and the model's starts go on side by side as workers after the fit, which leaves the starts and the noise inputs unchanged.
+- A start of the model now ends once its lock flag has stayed up over a whole check interval of 100 reference cycles, checked every 0.25 us from 1 us. After a dropout only intervals that begin after the reference returns count, so the relock is kept. A start that never locks still runs to its stop, as the trim fault's do. In every start of the clean-clone run and of the trim fault's runs, band, trim and the lock flag stayed put after the lock (the dropout aside) and FINE wandered over 5 to 7 codes, so the rest of the run bought nothing. At tt and ss cold16 now ends at 6.75 us instead of 8.5 us, and at ss the three starts without a dropout end at 4.0 us instead of 6 us.
 
 ## What we kept
 
@@ -15,6 +16,11 @@ The model bench measures the blocks at the corner, fits the phase-domain model, 
 - The DCO decks keep their 2 ps step, above which the ring's buffers ring under trap.
 - The DLL search keeps three conversions. At tt the speed error was far from linear between the fast rail and the lock point, and the lock point from the rail and one conversion below it lay 16 mV from the bracketed one.
 - The model's starts keep their 20 ps step. At 50 ps the cold start at tt ended its trim search one code higher and locked 80 ns earlier.
+- The TDC conversions keep 2 ps at tt and ss. At 3 ps both conversions we tried at tt (the control at 0.55 V and at 0.30 V) stopped on a too-small time step at REF, 0.17 and 0.19 ns into the run.
+- The conversions keep their length of 0.92 of a reference period. Line X's last falling tap comes at 2.17 to 2.19 ns of the 2.35 ns run at tt, and the bench needs it 60 ps before the end, so at most 0.1 ns could go.
+- The DLL search cannot take fewer than three conversions, whatever its start. The settling walk starts from the conversion at the fast rail, and the lock point needs two more that bracket it.
+- The divider deck keeps 50 DCO periods. At ss its first output edge after the start came at 2.56 ns and the last one averaged at 7.56 ns of the 7.8 ns run.
+- The DCO table keeps every band at fine 0 and 511. Fitting each range's periods from its single-bit bands with a quadratic term (seven bands of 32) left errors up to 0.15 % against the dco bench's nine-period tables at 67bb450, and nine bands up to 0.09 %, with fine spans within 1 to 2 %. The measured bands would need four or more cycles each to keep that accuracy, so the table would cost about 40 % of today's. We have not tried it, because the lock band, the fine gain and the band search of the starts would move with the fit.
 
 ## Cost now
 
