@@ -56,11 +56,15 @@ The fine gain and the duty come from their own decks, which did not change. They
 
 ## Cost now
 
-Runs of `signoff sim signoff/kadra.toml dco` on the shared 8-core machine with other benches running. CPU is user plus system time of the whole bench, and ngspice CPU is the sum over its decks.
+Runs of `signoff sim signoff/kadra.toml dco` on the shared 8-core machine with other benches running. CPU is user plus system time of the whole bench, and ngspice CPU is the sum over its decks. Load is the number of busy threads from `uptime` during the run.
 
 | Run | Corner | ngspice CPU (min) | CPU (min) | Wall (min) | Load (threads) |
 |---|---|---|---|---|---|
+| Clean-clone sign-off run, before | tt / ss / ff | not recorded | not recorded | 23.6 / 32.0 / 17.8 | 9 to 12 |
 | dco_before_tt | tt | 10.6 | 11.1 | 11.2 | 1 to 6 |
+| dco_before_ss, at 7ac0c2b in a second clone | ss | 21.0 | 21.8 | 22.6 | 7 to 8 |
 | dco_after_tt | tt | 4.4 | 4.9 | 4.9 | 5 |
 | dco_after_ss | ss | 8.0 | 8.4 | 8.6 | 7 to 8 |
 | dco_after_ff | ff | 4.3 | 4.7 | 4.8 | 7 |
+
+At ss, the slowest corner, the bench now takes 8.4 CPU minutes at a load of 7 to 8 threads, where the same decks cost up to 30 % more than on an idle core, against 21.8 before. The time-out in signoff/kadra.toml is 25 minutes, about three times the longest wall time after the change.
