@@ -68,4 +68,4 @@ The runs below were made at 7ac0c2b (before) and at 25822be (after the starts en
 
 With the planted trim fault (one fin on the trim DAC's top bit) the cold start at tt still raised cal_fail, ended its trim search on code 31 and never raised the lock flag, so it ran to its stop and lock_cold failed at 8.496 us (relock 2.497 us).
 
-At tt the change only shortens cold16, by about 20 s of CPU, which the heavier load of the later run more than hid. At ss and ff it takes a third to a half off each of the three starts without a dropout, which end at 4.0 us (ss) and 3.25 us (ff). At ss the four starts took 241 CPU seconds against 359 before, while the same block decks cost up to 50 % more in the run after the change than in the one before, from the load alone, so the totals of the two runs cannot be compared. The bench stays well over its plan of 10 CPU minutes a corner. The TDC conversions, the DCO table and the noise transients, which make up 80 % of it, are each at the shortest step and length that we found to keep their figures, and the next cut would be the fitted DCO table described above. The time-out in signoff/kadra.toml is 35 minutes, about two and a half times the longest wall time after the change.
+At tt the change only shortens cold16, by about 20 s of CPU, which the heavier load of the later run more than hid. At ss and ff it takes a third to a half off each of the three starts without a dropout, which end at 4.0 us (ss) and 3.25 us (ff). At ss the four starts took 241 CPU seconds against 359 before, while the same block decks cost up to 50 % more in the run after the change than in the one before, from the load alone, so the totals of the two runs cannot be compared. The bench stays well over its plan of 10 CPU minutes a corner. The TDC conversions, the DCO table and the noise transients, which make up 80 % of it, are each at the shortest step and length that we found to keep their figures, and the next cut would be the fitted DCO table described above. The time-out in signoff/kadra.toml is 45 minutes, three times the longest wall time after the change, because the clean-clone run took 25.6 minutes at ss under a heavier load than ours.
