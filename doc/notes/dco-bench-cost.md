@@ -20,7 +20,7 @@ The range decks took 596 of the bench's 668 CPU seconds.
 
 ## What we changed
 
-The table is now measured on the model bench's own decks and windows (model/measure.tcl): each setting settles for 1.2 estimated periods and is measured over two whole cycles, in a window of 4.2 estimated periods plus 15 %. The range decks fell from 272,000 to 110,000 time points at tt. Both benches now produce the same table from the same decks, and at tt the two tables agreed to the last printed digit. The probe, the fine-gain and power deck, the duty decks and the 2 ps step are unchanged.
+The table is now measured on the model bench's own decks and windows (model/measure.tcl): each setting settles for 1.2 estimated periods and is measured over two whole cycles, in a window of 4.2 estimated periods plus 15 %. The range decks fell from 272,000 to 110,000 time points at tt. Both benches now produce the same table from the same decks, and in the runs after the change the two tables agreed to the last printed digit at every corner. The probe, the fine-gain and power deck, the duty decks and the 2 ps step are unchanged.
 
 We checked the windows on the old runs' own waveforms, whose windows hold nine periods after every code change:
 
