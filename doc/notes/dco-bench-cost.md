@@ -4,7 +4,7 @@ The dco bench measures the DCO's tuning table (every band at fine 0 and 511), th
 
 ## Where the time went
 
-The table is one probe deck and one long transient a range, each on the DCO with the divider's and mux's input inverters as its load (87 devices). The codes step through 2 kOhm inside the transient, so no deck pays for a start-up per setting. Every deck is held to a 2 ps step, so the cost follows the simulated time. Before the change each setting took eleven estimated periods plus 10 %: two to settle and nine to measure, with every whole cycle in the window used (at least eight).
+The table is one probe deck and one long transient a range, each on the DCO with the divider's and mux's input inverters as its load (87 devices). The codes step through 2 kOhm inside the transient, so no deck pays for a start-up per setting. Every deck runs at a maximum step of 2 ps or less, so the cost follows the simulated time. Before the change each setting took eleven estimated periods plus 10 %: two to settle and nine to measure, with every whole cycle in the window used (at least eight).
 
 | Deck (tt, before) | Simulated (ns) | Time points | Devices | ngspice CPU (s) |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ In the runs after the change no band end moved by more than 0.13 % (0.03 % rms) 
 
 ## Figures before and after
 
-Before is the run dco_before_tt at tt and the clean-clone sign-off run at 67bb450 at ss and ff (the bench's code is the same). After is dco_after_tt, dco_after_ss and dco_after_ff, all at 25822be.
+Before is the run dco_before_tt at tt and the clean-clone sign-off run at 67bb450 at ss and ff (the bench's code is the same, and dco_before_ss at 7ac0c2b gave the same figures). After is dco_after_tt, dco_after_ss and dco_after_ff, all at 25822be.
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
