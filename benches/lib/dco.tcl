@@ -219,7 +219,7 @@ proc dco::fine_span {table band} {
 # that reach 6.4 GHz) in its signoff sim runs: band 68 at tt, band 110 at ss
 # and band 18 at ff. Change it whenever those runs move.
 namespace eval dco {
-    variable duty {tt 51.80 ss 54.10 ff 46.41}
+    variable duty {tt 51.81 ss 54.10 ff 46.41}
 }
 
 # Pulse source behind 2 kOhm in place of dco_out, at the corner's duty. With
