@@ -10,28 +10,79 @@ set band [expr {0.1 * $step_target}]    ;# settled falling-edge error
 set margin 2                            ;# settled cycles beyond the 2 keep needed
 set conversions 3
 
+namespace eval bench {}
+
 # LINE X TRIM
-lassign [tdc::trim_search $preamble] trim tau1
+proc bench::trim {} {
+    upvar #0 preamble preamble trim trim tau1 tau1
+    lassign [tdc::trim_search $preamble 1] trim tau1
+}
+
+tdc::run_chains {trim 0 bench::trim}
 spicerun::figure trim_code $trim
 spicerun::figure tau1_ps [format %.3f [expr {$tau1 * 1e12}]]
 
-# DLL CLOSED LOOP FROM EACH RAIL
-# From the fast rail the DLL starts as its reset leaves it: dll_en low holds
-# vctrl at the fast end, then goes high. From the slow rail vctrl starts at
-# 0 V. Both runs use the DLL's own loop alone (tdc::dll_loop_deck), since the
-# arbiters beyond it only load taps, which dummies of the same inputs stand in
-# for, and the whole TDC would cost four times as much a cycle. Each run ends
-# once the last 2 keep + margin falling-edge errors lie within band of the
-# mean of the last keep, or after loop_cycles (tdc::settle_control). The two
-# runs go side by side, since each takes several minutes.
-set jobs {}
-foreach rail {fast slow} {
-    lappend jobs dll_$rail [tdc::dll_loop_deck $preamble $trim $rail $loop_cycles 0.2e-9 {} [list $band $keep $margin]]
-}
-foreach rail {fast slow} folder [tdc::run_parallel $jobs] {
+# CHAINS
+# Three chains share the two workers. The DLL closes from the fast rail,
+# then the closed-loop deck's forced search starts where it settled. The
+# lock chain first finds the closed-loop deck's lock point from 0.40 V, only
+# to start the whole TDC's forced search from it and from the slope of its
+# speed error, then runs the conversions at the whole TDC's lock point beside
+# the arbiter offset searches. The DLL closing from the slow rail fills the
+# other worker.
+#
+# Both closed-loop runs use the DLL's own loop alone (tdc::dll_loop_deck),
+# since the arbiters beyond it only load taps, which dummies of the same
+# inputs stand in for, and the whole TDC would cost four times as much a
+# cycle. From the fast rail the DLL starts as its reset leaves it: dll_en low
+# holds vctrl at the fast end, then goes high. From the slow rail vctrl
+# starts at 0 V. Each run ends once the last 2 keep + margin falling-edge
+# errors lie within band of the mean of the last keep, or after loop_cycles
+# (tdc::settle_control).
+
+proc bench::closed_loop {rail} {
+    upvar #0 preamble preamble trim trim loop_cycles cycles band band keep keep margin margin
+    upvar #0 loop loop after after search search
+    set deck [tdc::dll_loop_deck $preamble $trim $rail $cycles 0.2e-9 {} [list $band $keep $margin]]
+    set folder [tdc::run_deck dll_$rail $deck]
     set loop($rail) [tdc::read_dll_loop [file join $folder dll_loop.txt]]
     set after($rail) [lindex [dict get $loop($rail) vctrl] end]
+    if {$rail ne "fast"} { return }
+    if {[catch {settled_control fast} start]} { set start $after(fast) }
+    set search [tdc::dll_loop_lock $preamble $trim $start [expr {$start - 0.002}] forced_loop]
 }
+
+# Mean control over the last keep cycles of a settled run.
+proc bench::settled_control {rail} {
+    upvar #0 loop loop band band keep keep
+    tdc::settle [dict get $loop($rail) errors] $band $keep
+    set last [lrange [dict get $loop($rail) vctrl] end-[expr {$keep - 1}] end]
+    return [expr {[tcl::mathop::+ {*}$last] / double($keep)}]
+}
+
+proc bench::lock {} {
+    upvar #0 preamble preamble trim trim conversions conversions
+    upvar #0 seed seed forced forced vctrl vctrl judged judged
+    set seed [tdc::dll_loop_lock $preamble $trim 0.40 0.41 loop_seed]
+    set start [dict get $seed vctrl]
+    set forced [tdc::forced_lock_near $preamble $trim $start [dict get $seed slope]]
+    set vctrl [dict get $forced vctrl]
+    tdc::spawn offsets 0 bench::offsets
+    set judged [tdc::run_deck judged [tdc::conversions_deck $preamble $trim $vctrl $conversions]]
+}
+
+proc bench::offsets {} {
+    upvar #0 preamble preamble trim trim vctrl vctrl offsets offsets
+    set offsets [tdc::arbiter_offsets $preamble $trim $vctrl]
+}
+
+tdc::run_chains {
+    dll_fast 2 {bench::closed_loop fast}
+    lock 2 bench::lock
+    dll_slow 0 {bench::closed_loop slow}
+}
+
+# DLL CLOSED LOOP FROM EACH RAIL
 foreach rail {fast slow} label {"" _from_slow_rail} {
     set errors [dict get $loop($rail) errors]
     spicerun::figure dll_first_error${label}_ps [format %.3f [expr {[lindex $errors 0] * 1e12}]]
@@ -52,27 +103,23 @@ foreach rail {fast slow} label {"" _from_slow_rail} {
     lassign $settled index final_error($rail)
     spicerun::figure dll_settle${label}_ns [format %.2f [expr {([lindex $times $index] - [dict get $loop($rail) enable]) * 1e9}]]
     spicerun::figure dll_settle${label}_cycles [expr {$index + 1}]
-    set last [lrange [dict get $loop($rail) vctrl] end-[expr {$keep - 1}] end]
-    set closed($rail) [expr {[tcl::mathop::+ {*}$last] / double($keep)}]
+    set closed($rail) [bench::settled_control $rail]
 }
 
 # FORCED LOCK POINTS
-# The search on the closed-loop deck starts where the closed loop settled
-# from the fast rail. The search on the whole TDC then starts at its result,
-# and the conversions below run at the whole TDC's lock point.
-set start [expr {[info exists closed(fast)] ? $closed(fast) : $after(fast)}]
-set search [tdc::dll_loop_lock $preamble $trim $start [expr {$start - 0.002}] forced_loop]
+# The search on the closed-loop deck started where the closed loop settled
+# from the fast rail, and the conversions ran at the whole TDC's lock point.
 set loop_lock [dict get $search vctrl]
-set forced [tdc::forced_lock $preamble $trim $loop_lock [expr {$loop_lock - 0.005}]]
-set vctrl [dict get $forced vctrl]
 spicerun::figure vctrl_lock_v [format %.4f $vctrl]
 spicerun::figure vctrl_loop_deck_lock_v [format %.4f $loop_lock]
+spicerun::figure vctrl_loop_deck_seed_v [format %.4f [dict get $seed vctrl]]
 if {[info exists closed(slow)]} {
     spicerun::figure vctrl_loop_deck_lock_from_slow_rail_v [format %.4f $closed(slow)]
 }
 spicerun::figure dll_lock_error_ps [format %.4f [expr {[dict get $search error] * 1e12}]]
 spicerun::figure dll_evaluations [llength [dict get $forced evaluations]]
 spicerun::figure dll_loop_deck_evaluations [llength [dict get $search evaluations]]
+spicerun::figure dll_loop_deck_seed_evaluations [llength [dict get $seed evaluations]]
 spicerun::figure line_y_sensitivity_ps_per_mv [format %.4f [expr {[dict get $forced sensitivity] * 1e9}]]
 
 # PUMP RIPPLE
@@ -83,11 +130,6 @@ spicerun::figure dll_ripple_mv [format %.3f [expr {$swing * 1e3}]]
 spicerun::figure dll_ripple_tau2_ps [format %.4f [expr {abs($excursion * [dict get $search sensitivity]) / 9.0 * 1e12}]]
 
 # CONVERSIONS IN A ROW AND ARBITER OFFSETS
-# Three conversions at the forced lock point, then the offset searches. The
-# conversions take about 8 minutes at tt and the offset searches about one,
-# so a second worker running them side by side would save only that minute.
-set judged [lindex [tdc::run_parallel [list judged [tdc::conversions_deck $preamble $trim $vctrl $conversions]] 1] 0]
-set offsets [tdc::arbiter_offsets $preamble $trim $vctrl]
 lassign [tdc::read_conversions [file join $judged conversion.txt] $conversions] results edges
 set lock [lindex $results end]
 spicerun::figure arbiter_offset_ps [format %.3f [expr {[lindex $offsets 1] * 1e12}]]
@@ -132,6 +174,25 @@ if {[info exists closed(fast)] && [info exists closed(slow)]} {
     spicerun::figure dll_lock_distance_lsb [format %.4f [tcl::mathfunc::max {*}$distances]]
 }
 spicerun::figure dll_deck_offset_lsb [format %.4f [tdc::lock_distance $loop_lock $vctrl [dict get $forced sensitivity] $step]]
+
+# RUN COST
+# Time points and ngspice CPU of each part of the bench, and the transistors
+# of each kind of deck.
+set total 0.0
+dict for {part cost} $tdc::costs {
+    spicerun::figure cost_${part}_runs [dict get $cost runs]
+    spicerun::figure cost_${part}_points [dict get $cost points]
+    spicerun::figure cost_${part}_cpu_s [format %.1f [dict get $cost seconds]]
+    set total [expr {$total + [dict get $cost seconds]}]
+}
+spicerun::figure ngspice_cpu_min [format %.2f [expr {$total / 60.0}]]
+foreach {kind deck} [list \
+    line_x [tdc::line_x_deck $preamble $trim 1e-9] \
+    dll_loop [tdc::dll_loop_deck $preamble $trim fast 1] \
+    conversion [tdc::conversion_deck $preamble $trim $vctrl 1e-9] \
+    offset [tdc::offset_deck $preamble $trim $vctrl a 0 1e-9]] {
+    spicerun::figure devices_$kind [tdc::device_count $deck]
+}
 
 # CODE OF THE LAST CONVERSION
 # The ones count at the measured DIV lag checks the thresholds against the

@@ -221,6 +221,22 @@ test tdc-zero-limit "too few evaluations fail" -body {
     tdc::find_zero cubic 0.7 0.69 1e-9 3
 } -returnCodes error -match glob -result "no zero within 3*"
 
+test tdc-newton-known "the step to the zero of a line" -body {
+    near [tdc::newton_step 2e8 -4e11 1e-4 0.01] 0.5e-3 1e-12
+} -result 1
+
+test tdc-newton-short "a step below the shortest is lengthened, keeping its sign" -body {
+    list [tdc::newton_step 1e6 1e11 1e-4 0.01] [tdc::newton_step 0 1e11 1e-4 0.01]
+} -result {-0.0001 0.0001}
+
+test tdc-newton-long "a step beyond the longest is cut" -body {
+    tdc::newton_step 1e12 -1e11 1e-4 0.01
+} -result 0.01
+
+test tdc-newton-flat "a zero slope fails" -body {
+    tdc::newton_step 1e6 0 1e-4 0.01
+} -returnCodes error -result "zero slope"
+
 test tdc-speed-sign "a fast line Y with down charge reads positive" -body {
     list [expr {[tdc::speed_error 150e-12 -400e-18 8e-6] > 0}] [expr {[tdc::speed_error 250e-12 400e-18 8e-6] < 0}]
 } -result {1 1}
@@ -248,6 +264,10 @@ test tdc-code-ends "targets beyond the range give the end codes" -body {
 test tdc-code-rising "a value rising with the code fails" -body {
     tdc::search_code {expr 1.0 +} 10 31
 } -returnCodes error -match glob -result "*does not fall*"
+
+test tdc-trim-known "a code already run is not run again" -body {
+    tdc::line_x_known "" {0 30e-12 31 20e-12} 31
+} -result 20e-12
 
 test tdc-trim-range "trim code outside 0 to 31 fails" -body {
     tdc::trim_sources 32
@@ -579,5 +599,99 @@ test tdc-loop-cycles-garbled "a run end that is not a time fails" -body {
 test tdc-dll-loop-counted "a file that ends between cycle ends fails when its cycles are counted" -body {
     tdc::read_dll_loop [file join $cases tdc_dll_loop.txt]
 } -returnCodes error -match glob -result "the run ends at 5.5*"
+
+# CHAINS OF RUNS
+# Small RC decks stand in for the bench's, run one at a time so that the
+# order in which they start is fixed.
+
+proc rc_deck {{extra ""}} {
+    return "rc\nV1 a 0 pulse(0 0.7 5p 10p 10p 20p 100p)\nR1 a b 1k\nC1 b 0 1f\n$extra.tran 1p 50p\n.control\nrun\nwrdata rc.txt v(b)\n.endc\n.end\n"
+}
+
+set chain_setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] tdc_chains]
+    set saved_workers $tdc::workers
+    set tdc::workers 1
+    set tdc::costs [dict create]
+    set ::chain_log {}
+}
+set chain_cleanup {
+    file delete -force [file join [temporaryDirectory] tdc_chains]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    set tdc::workers $saved_workers
+}
+
+proc chain_low {} {
+    tdc::run_deck low_1 [rc_deck]
+    lappend ::chain_log low
+}
+
+proc chain_high {} {
+    set folders [tdc::await [list high_1 [rc_deck] high_2 [rc_deck]]]
+    lappend ::chain_log high [lmap folder $folders { file tail $folder }]
+    tdc::spawn spawned 0 chain_spawned
+}
+
+proc chain_spawned {} {
+    set folder [tdc::run_deck spawned_1 [rc_deck]]
+    lappend ::chain_log spawned [file exists [file join $folder rc.txt]]
+}
+
+test tdc-chains-order "a higher priority starts first, then the older deck, and a spawned chain runs" -setup $chain_setup -body {
+    tdc::run_chains {low 0 chain_low high 1 chain_high}
+    set ::chain_log
+} -cleanup $chain_cleanup -result {high {high_1 high_2} low spawned 1}
+
+test tdc-chains-cost "each part's runs and time points are counted" -setup $chain_setup -body {
+    tdc::run_chains {high 1 chain_high}
+    list [dict get $tdc::costs high runs] [expr {[dict get $tdc::costs high points] > 10}] \
+        [expr {[dict get $tdc::costs high seconds] >= 0}] [dict get $tdc::costs spawned runs]
+} -cleanup $chain_cleanup -result {2 1 1 1}
+
+test tdc-chains-deck-fails "a failed deck fails its chain and the run" -setup $chain_setup -body {
+    tdc::run_chains [list bad 0 [list tdc::run_deck bad_1 [rc_deck "Xmissing a b nothing\n"]]]
+} -cleanup $chain_cleanup -returnCodes error -match glob -result "*bad*"
+
+test tdc-chains-script-fails "an error in a chain stops the run" -setup $chain_setup -body {
+    proc chain_broken {} { tdc::run_deck broken_1 [rc_deck]; error "broken after its deck" }
+    tdc::run_chains {broken 0 chain_broken low 0 chain_low}
+} -cleanup $chain_cleanup -returnCodes error -result "broken: broken after its deck"
+
+test tdc-chains-outside "outside a chain a deck runs in the run folder" -setup $chain_setup -body {
+    set folder [tdc::run_deck alone_1 [rc_deck]]
+    list [expr {$folder eq $::env(SIGNOFF_DIR)}] [file exists [file join $folder rc.txt]] [dict get $tdc::costs alone runs]
+} -cleanup $chain_cleanup -result {1 1 1}
+
+# RUN COST
+
+test tdc-rusage-added "a cost report goes into the control section once" -body {
+    set deck [tdc::with_rusage [rc_deck]]
+    list [regexp -all {rusage everything} $deck] [regexp -all {rusage everything} [tdc::with_rusage $deck]] \
+        [string match "*rusage everything\n.endc\n.end\n" $deck]
+} -result {1 1 1}
+
+test tdc-rusage-no-control "a deck with no control section fails" -body {
+    tdc::with_rusage "rc\nR1 a 0 1k\n.end\n"
+} -returnCodes error -match glob -result "*no control section*"
+
+test tdc-cost-part "retries and numbers join their part" -body {
+    lmap name {forced_again forced_4 loop_seed_3_long dll_fast line_x_16 judged} { tdc::cost_part $name }
+} -result {forced forced loop_seed dll_fast line_x judged}
+
+test tdc-cost-log "a log without time points fails" -body {
+    set path [makeFile "no report\n" tdc_cost.log]
+    tdc::record_cost bare_1 $path
+} -cleanup { removeFile tdc_cost.log } -returnCodes error -match glob -result "no time points*"
+
+test tdc-devices-nested "transistors are counted through nested subcircuits" -body {
+    set path [makeFile ".subckt inv a y vdd vss\nN1 y a vdd vdd pmos_lvt nfin=2\nN2 y a vss vss nmos_lvt\n+ nfin=2\n.ends\n.subckt pair a y vdd vss\nX1 a m vdd vss inv\nX2 m y vdd vss inv\n.ends\n" tdc_cells.spice]
+    tdc::device_count "deck\n.include $path\nXp in out vdd 0 pair\nXi in x vdd 0 inv m=1\nNtop x in 0 0 nmos_lvt nfin=1\nR1 x 0 1k\n.control\nmeas tran rise when v(x)=0.35\n.endc\n.end\n"
+} -cleanup { removeFile tdc_cells.spice } -result 7
+
+test tdc-devices-missing "an instance of an unknown subcircuit fails" -body {
+    tdc::device_count "deck\nXp in out vdd 0 nothing\n.end\n"
+} -returnCodes error -result "no subcircuit nothing"
 
 cleanupTests

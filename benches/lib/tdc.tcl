@@ -11,7 +11,14 @@ namespace eval tdc {
     variable workers 2                 ;# ngspice runs at once, TDC_WORKERS to lower it
     variable loop_step 1.9e-12         ;# maximum step on the DLL's own deck
     variable library [file normalize [info script]]
+    variable searches [dict create]    ;# closed-loop deck searches by name
+    variable costs [dict create]       ;# runs, points and CPU seconds by part
+    variable chains [dict create]      ;# running chains and their priorities
+    variable waiting {}
+    variable failures {}
+    variable sequence 0
 }
+namespace eval tdc::chain {}
 if {[info exists ::env(TDC_WORKERS)]} { set tdc::workers $::env(TDC_WORKERS) }
 
 # ARBITER MAP
@@ -294,8 +301,8 @@ proc tdc::evaluate {preamble trim vctrl name} {
     variable ref_period
     set stop [expr {$ref_delay + 0.92 * $ref_period}]
     for {set attempt 0} {$attempt < 2} {incr attempt} {
-        spicerun::run $name [conversion_deck $preamble $trim $vctrl $stop]
-        set table [spicerun::read_table [file join [spicerun::setting dir] conversion.txt]]
+        set folder [run_deck $name [conversion_deck $preamble $trim $vctrl $stop]]
+        set table [spicerun::read_table [file join $folder conversion.txt]]
         set result [read_conversion $table]
         if {[dict get $result settled]} { return $result }
         # The slow end of line Y can leave the detector busy past the stop time.
@@ -793,36 +800,39 @@ proc tdc::lock_distance {closed forced sensitivity step} {
 
 # Forced lock point of the closed-loop deck, by the search of
 # dll_lock_search started from two runs at first and second, so that the
-# closed loop is compared with a forced search on the same circuit. The two
-# runs go one after the other: each takes about 10 s at tt, too little for a
-# second worker to shorten the bench. Returns a dict: vctrl at lock, the evaluations {vctrl charge
-# error}, the sensitivity of 9 tau2 on falling edges to vctrl (s/V) from the
-# first two, and the falling-edge error at zero charge, between the last two.
+# closed loop is compared with a forced search on the same circuit. Each run
+# takes about 10 s at tt. Searches under different names keep apart, so two
+# chains can search at once. Returns a dict: vctrl at lock, the evaluations
+# {vctrl charge error}, the sensitivity of 9 tau2 on falling edges to vctrl
+# (s/V) from the first two, the falling-edge error at zero charge, between
+# the last two, and the slope of the speed error (1/s per V) between them.
 proc tdc::dll_loop_lock {preamble trim first second {name loop_forced} {limit 12}} {
     variable lock_tolerance
-    variable loop_cache [dict create]
-    variable loop_charges {}
-    variable loop_count 0
-    variable tag $name
+    variable searches
+    dict set searches $name [dict create cache {} charges {} speeds {} count 0]
     set jobs {}
-    foreach vctrl [list $first $second] name [list ${name}_1 ${name}_2] {
-        lappend jobs $name [dll_loop_deck $preamble $trim fast 1 0.2e-9 $vctrl]
+    foreach vctrl [list $first $second] job [list ${name}_1 ${name}_2] {
+        lappend jobs $job [dll_loop_deck $preamble $trim fast 1 0.2e-9 $vctrl]
     }
     set delays {}
-    foreach vctrl [list $first $second] folder [run_parallel $jobs 1] {
+    foreach vctrl [list $first $second] folder [await $jobs 1] job [list ${name}_1 ${name}_2] {
         if {[catch {read_dll_forced [file join $folder dll_loop.txt]} result]} {
-            set result [dll_forced_long $preamble $trim $vctrl ${tag}_long]
+            set result [dll_forced_long $preamble $trim $vctrl ${job}_long]
         }
-        dict set loop_cache $vctrl $result
+        dict set searches $name cache $vctrl $result
         lappend delays [lindex $result 1]
     }
     set sensitivity [expr {([lindex $delays 1] - [lindex $delays 0]) / ($second - $first)}]
-    set command [list tdc::dll_loop_error $preamble $trim]
+    set command [list tdc::dll_loop_error $preamble $trim $name]
     lassign [find_zero $command $first $second $lock_tolerance $limit 0.0 [spicerun::setting vdd]] vctrl
-    lassign [lindex $loop_charges end-1] v0 q0 e0
-    lassign [lindex $loop_charges end] v1 q1 e1
+    set charges [dict get $searches $name charges]
+    lassign [lindex $charges end-1] v0 q0 e0
+    lassign [lindex $charges end] v1 q1 e1
     set error [expr {$q1 == $q0 ? $e1 : $e1 - $q1 * ($e1 - $e0) / ($q1 - $q0)}]
-    return [dict create vctrl $vctrl evaluations $loop_charges sensitivity $sensitivity error $error]
+    lassign [lindex [dict get $searches $name speeds] end-1] v0 f0
+    lassign [lindex [dict get $searches $name speeds] end] v1 f1
+    set slope [expr {($f1 - $f0) / ($v1 - $v0)}]
+    return [dict create vctrl $vctrl evaluations $charges sensitivity $sensitivity error $error slope $slope]
 }
 
 # {charge delay error} of a forced closed-loop deck: the net charge into
@@ -843,28 +853,31 @@ proc tdc::read_dll_forced {path} {
 # Near the slow end Y9 can fall after one cycle's stop, so such a point runs
 # again for 1.4 cycles.
 proc tdc::dll_forced_long {preamble trim vctrl name} {
-    spicerun::run $name [dll_loop_deck $preamble $trim fast 1.4 0.2e-9 $vctrl]
-    return [read_dll_forced [file join [spicerun::setting dir] dll_loop.txt]]
+    set folder [run_deck $name [dll_loop_deck $preamble $trim fast 1.4 0.2e-9 $vctrl]]
+    return [read_dll_forced [file join $folder dll_loop.txt]]
 }
 
-proc tdc::dll_loop_error {preamble trim vctrl} {
-    variable loop_cache
-    variable loop_charges
-    variable loop_count
+proc tdc::dll_loop_error {preamble trim search vctrl} {
+    variable searches
     variable pump_current
-    variable tag
-    if {[dict exists $loop_cache $vctrl]} {
-        lassign [dict get $loop_cache $vctrl] charge delay error
+    if {[dict exists $searches $search cache $vctrl]} {
+        lassign [dict get $searches $search cache $vctrl] charge delay error
     } else {
-        set name ${tag}_[expr {[incr loop_count] + 2}]
-        spicerun::run $name [dll_loop_deck $preamble $trim fast 1 0.2e-9 $vctrl]
-        if {[catch {read_dll_forced [file join [spicerun::setting dir] dll_loop.txt]} result]} {
+        set count [dict get $searches $search count]
+        dict set searches $search count [incr count]
+        set name ${search}_[expr {$count + 2}]
+        set folder [run_deck $name [dll_loop_deck $preamble $trim fast 1 0.2e-9 $vctrl]]
+        if {[catch {read_dll_forced [file join $folder dll_loop.txt]} result]} {
             set result [dll_forced_long $preamble $trim $vctrl ${name}_long]
         }
         lassign $result charge delay error
     }
-    lappend loop_charges [list $vctrl $charge $error]
-    return [speed_error $delay $charge $pump_current]
+    set charges [dict get $searches $search charges]
+    dict set searches $search charges [lappend charges [list $vctrl $charge $error]]
+    set speed [speed_error $delay $charge $pump_current]
+    set speeds [dict get $searches $search speeds]
+    dict set searches $search speeds [lappend speeds [list $vctrl $speed]]
+    return $speed
 }
 
 # PARALLEL RUNS
@@ -915,12 +928,248 @@ proc tdc::run_parallel {jobs {at_once {}}} {
     return $folders
 }
 
+# CHAINS OF RUNS
+# A chain is a command that tdc::run_chains runs as a coroutine. Its decks go
+# through run_deck or await, which queue them for the workers and resume the
+# chain when they have ended, so several chains share the workers. A queued
+# deck of a higher priority starts first, and of equal ones the older. Outside
+# a chain run_deck runs in the run folder itself and await through
+# run_parallel, as the searches of the other benches call them.
+
+# Runs a deck and returns the folder that holds its log and output.
+proc tdc::run_deck {name deck} {
+    set deck [with_rusage $deck]
+    if {[info coroutine] ne ""} {
+        return [lindex [await [list $name $deck]] 0]
+    }
+    spicerun::run $name $deck
+    set folder [spicerun::setting dir]
+    record_cost $name [file join $folder $name.log]
+    return $folder
+}
+
+# Runs name deck pairs and returns their folders in order.
+proc tdc::await {jobs {at_once {}}} {
+    variable waiting
+    variable requests
+    variable sequence
+    variable chains
+    if {[llength $jobs] % 2 || ![llength $jobs]} { error "jobs must be name deck pairs" }
+    set reported {}
+    foreach {name deck} $jobs { lappend reported $name [with_rusage $deck] }
+    set jobs $reported
+    set chain [info coroutine]
+    if {$chain eq ""} {
+        set folders [run_parallel $jobs $at_once]
+        foreach {name deck} $jobs folder $folders {
+            record_cost $name [file join $folder $name.log]
+        }
+        return $folders
+    }
+    set request [incr sequence]
+    set requests($request) [dict create chain $chain left [expr {[llength $jobs] / 2}] folders {} failures {}]
+    set index 0
+    foreach {name deck} $jobs {
+        lappend waiting [list [dict get $chains $chain] [incr sequence] $request $index $name $deck]
+        incr index
+    }
+    lassign [yield] code value
+    return -code $code $value
+}
+
+# Starts a chain, which runs until its first deck. Called from a chain, the
+# new one joins the chains that tdc::run_chains drives.
+proc tdc::spawn {name priority command} {
+    variable chains
+    variable failures
+    if {![string is integer -strict $priority]} { error "priority must be an integer, not $priority" }
+    set chain ::tdc::chain::$name
+    if {[dict exists $chains $chain]} { error "a chain $name is running" }
+    dict set chains $chain $priority
+    if {[catch {coroutine $chain {*}$command} message]} {
+        lappend failures "$name: $message"
+    }
+    if {![llength [info commands $chain]]} { dict unset chains $chain }
+}
+
+# Runs the chains, a list of name priority command triples, until every one
+# has returned, at most workers decks at a time. After a failure no deck
+# starts, the running ones are waited for and the failures are raised together.
+proc tdc::run_chains {list} {
+    variable workers
+    variable waiting {}
+    variable chains [dict create]
+    variable failures {}
+    variable requests
+    array unset requests
+    if {![string is integer -strict $workers] || $workers < 1} { error "workers must be a whole number from 1, not $workers" }
+    foreach {name priority command} $list { spawn $name $priority $command }
+    set running {}
+    while 1 {
+        while {[llength $running] < $workers && [llength $waiting] && ![llength $failures]} {
+            set waiting [lsort -integer -increasing -index 1 $waiting]
+            set waiting [lsort -integer -decreasing -index 0 $waiting]
+            set waiting [lassign $waiting job]
+            lassign $job priority order request index name deck
+            set handle [start $name $deck]
+            chan configure [lindex $handle 1] -blocking 0
+            lappend running [list $handle $request $index ""]
+        }
+        if {![llength $running]} {
+            if {[llength $failures]} { break }
+            if {[dict size $chains]} { error "chains wait with no deck queued: [dict keys $chains]" }
+            break
+        }
+        after 200
+        set still {}
+        foreach entry $running {
+            lassign $entry handle request index output
+            lassign $handle name channel folder
+            append output [read $channel]
+            if {![chan eof $channel]} {
+                lappend still [list $handle $request $index $output]
+                continue
+            }
+            chan configure $channel -blocking 1
+            if {[catch {close $channel} message]} {
+                dict lappend requests($request) failures "$name: [string trim "$output $message"]"
+            } elseif {[catch {record_cost $name [file join $folder $name.log]} message]} {
+                dict lappend requests($request) failures "$name: $message"
+            }
+            dict set requests($request) folders $index $folder
+            dict incr requests($request) left -1
+            if {[dict get $requests($request) left] == 0} { resume $request }
+        }
+        set running $still
+    }
+    if {[llength $failures]} { error [join $failures \n] }
+}
+
+# Hands a finished request's folders, or its failures, to its chain.
+proc tdc::resume {request} {
+    variable requests
+    variable chains
+    variable failures
+    set entry $requests($request)
+    unset requests($request)
+    set chain [dict get $entry chain]
+    if {[llength [dict get $entry failures]]} {
+        set answer [list error [join [dict get $entry failures] \n]]
+    } else {
+        set folders [dict get $entry folders]
+        set answer [list ok [lmap index [lsort -integer [dict keys $folders]] { dict get $folders $index }]]
+    }
+    if {[catch {$chain $answer} message]} {
+        lappend failures "[namespace tail $chain]: $message"
+    }
+    if {![llength [info commands $chain]]} { dict unset chains $chain }
+}
+
+# RUN COST
+
+# Adds a report of the run's time points and CPU time to a deck's control
+# section, unless it already asks for one.
+proc tdc::with_rusage {deck} {
+    if {[string first "\nrusage " $deck] >= 0} { return $deck }
+    if {![regsub {\n\.endc\n} $deck "\nrusage everything\n.endc\n" deck]} {
+        error "the deck has no control section to report its run cost in"
+    }
+    return $deck
+}
+
+# Adds a run's time points and CPU seconds from its log to the cost of its
+# part, the run's name without its number and retry suffix.
+proc tdc::record_cost {name log} {
+    variable costs
+    set text [spicerun::read_file $log]
+    if {![regexp {Transient timepoints = ([0-9]+)} $text -> points]} { error "no time points in $log" }
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} { error "no analysis time in $log" }
+    set part [cost_part $name]
+    foreach key {runs points seconds} value [list 1 $points $seconds] {
+        dict set costs $part $key [expr {[dict exists $costs $part $key] ? [dict get $costs $part $key] + $value : $value}]
+    }
+}
+
+proc tdc::cost_part {name} {
+    regsub {(_again|_long)$} $name "" name
+    regsub {_[0-9]+$} $name "" name
+    return $name
+}
+
+# Transistors in a deck, through its subcircuits, from the netlists it
+# includes (files ending in .spice) and its own lines.
+proc tdc::device_count {deck} {
+    set definitions [dict create]
+    set top [subcircuit_lines $deck definitions]
+    set counted [dict create]
+    return [count_devices $top $definitions counted]
+}
+
+# Instance lines outside any .subckt or control section of a netlist text,
+# with continuations joined. Subcircuits found on the way, in this text and in the .spice files
+# it includes, are added to the dict named by definitions.
+proc tdc::subcircuit_lines {text definitions} {
+    upvar 1 $definitions found
+    regsub -all {\n\+} $text " " text
+    set top {}
+    set current ""
+    set control 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        set words [regexp -all -inline {\S+} $line]
+        switch -nocase -- [lindex $words 0] {
+            .include {
+                set path [string trim [lindex $words 1] {"'}]
+                if {[string match *.spice $path]} {
+                    if {![file exists $path]} { error "no netlist $path" }
+                    subcircuit_lines [spicerun::read_file $path] found
+                }
+            }
+            .subckt { set current [string tolower [lindex $words 1]]; dict set found $current {} }
+            .ends { set current "" }
+            .control { set control 1 }
+            .endc { set control 0 }
+            default {
+                if {$control} { continue }
+                if {$current eq ""} {
+                    lappend top $line
+                } else {
+                    dict lappend found $current $line
+                }
+            }
+        }
+    }
+    return $top
+}
+
+proc tdc::count_devices {lines definitions counted} {
+    upvar 1 $counted memo
+    set count 0
+    foreach line $lines {
+        switch -- [string toupper [string index $line 0]] {
+            N - M { incr count }
+            X {
+                set words [lsearch -all -inline -not [lrange [regexp -all -inline {\S+} $line] 1 end] *=*]
+                set cell [string tolower [lindex $words end]]
+                if {![dict exists $memo $cell]} {
+                    if {![dict exists $definitions $cell]} { error "no subcircuit $cell" }
+                    dict set memo $cell [count_devices [dict get $definitions $cell] $definitions memo]
+                }
+                incr count [dict get $memo $cell]
+            }
+        }
+    }
+    return $count
+}
+
 # FORCED LOCK POINT FROM A CLOSE START
 
-# Secant search of tdc::dll_lock_search, started from two conversions run
-# side by side at first and second, about 3 minutes each at tt. Returns a dict: vctrl at lock, the
-# evaluations {vctrl charge}, and the sensitivity of 9 tau2 on falling edges
-# to vctrl (s/V) from the first two.
+# Secant search of tdc::dll_lock_search, started from two conversions at
+# first and second, about 3 minutes each at tt, which run side by side where
+# two workers are free. Returns a dict: vctrl at lock, the evaluations
+# {vctrl charge}, and the sensitivity of 9 tau2 on falling edges to vctrl
+# (s/V) from the first two.
 proc tdc::forced_lock {preamble trim first second {limit 6}} {
     variable ref_delay
     variable ref_period
@@ -934,7 +1183,7 @@ proc tdc::forced_lock {preamble trim first second {limit 6}} {
         lappend jobs $name [conversion_deck $preamble $trim $vctrl $stop]
     }
     set delays {}
-    foreach vctrl [list $first $second] folder [run_parallel $jobs] {
+    foreach vctrl [list $first $second] folder [await $jobs] {
         set result [read_conversion [spicerun::read_table [file join $folder conversion.txt]]]
         if {![dict get $result settled]} { set result [evaluate $preamble $trim $vctrl forced_again] }
         dict set cache $vctrl $result
@@ -946,6 +1195,59 @@ proc tdc::forced_lock {preamble trim first second {limit 6}} {
     set command [list tdc::cached_lock_error $preamble $trim]
     lassign [find_zero $command $first $second $lock_tolerance $limit 0.0 $vdd] vctrl
     return [dict create vctrl $vctrl evaluations $charges sensitivity $sensitivity]
+}
+
+# As forced_lock, but started from one conversion at first and a second
+# where slope, the speed error's slope (1/s per V) taken from the closed-loop
+# deck, puts the zero. A start that close needs no third conversion, as a
+# second point 5 mV away does. The second point lies at least lock_tolerance
+# and at most 10 mV from the first, and the sensitivity is taken over that
+# span.
+proc tdc::forced_lock_near {preamble trim first slope {limit 6}} {
+    variable lock_tolerance
+    variable pump_current
+    variable evaluation_count 0
+    variable charges {}
+    variable cache [dict create]
+    if {![string is double -strict $slope] || $slope == 0} { error "slope must be a nonzero number, not $slope" }
+    set result [forced_point $preamble $trim $first forced_1]
+    set fall_y [dict get $result fall_y]
+    set delay [expr {[lindex $fall_y 9] - [lindex $fall_y 0]}]
+    set step [newton_step [speed_error $delay [dict get $result charge] $pump_current] $slope $lock_tolerance 0.01]
+    set second [expr {$first + $step}]
+    set other [forced_point $preamble $trim $second forced_2]
+    set fall_y [dict get $other fall_y]
+    set sensitivity [expr {([lindex $fall_y 9] - [lindex $fall_y 0] - $delay) / $step}]
+    set command [list tdc::cached_lock_error $preamble $trim]
+    lassign [find_zero $command $first $second $lock_tolerance $limit 0.0 [spicerun::setting vdd]] vctrl
+    return [dict create vctrl $vctrl evaluations $charges sensitivity $sensitivity second $second]
+}
+
+# Step to the zero of a function of value error and slope, at least shortest
+# and at most longest long.
+proc tdc::newton_step {error slope shortest longest} {
+    foreach value [list $error $slope] {
+        if {![string is double -strict $value]} { error "not a number: $value" }
+    }
+    if {$slope == 0} { error "zero slope" }
+    set step [expr {-$error / double($slope)}]
+    set step [expr {max(-$longest, min($longest, $step))}]
+    if {abs($step) < $shortest} { set step [expr {$step < 0 ? -$shortest : $shortest}] }
+    return $step
+}
+
+# One conversion at vctrl, again for longer where the detector is still busy,
+# kept in the search's cache.
+proc tdc::forced_point {preamble trim vctrl name} {
+    variable ref_delay
+    variable ref_period
+    variable cache
+    set stop [expr {$ref_delay + 0.92 * $ref_period}]
+    set folder [run_deck $name [conversion_deck $preamble $trim $vctrl $stop]]
+    set result [read_conversion [spicerun::read_table [file join $folder conversion.txt]]]
+    if {![dict get $result settled]} { set result [evaluate $preamble $trim $vctrl ${name}_again] }
+    dict set cache $vctrl $result
+    return $result
 }
 
 proc tdc::cached_lock_error {preamble trim vctrl} {
@@ -1019,18 +1321,39 @@ proc tdc::dummy_fill {tap count} {
 
 # tau1 on rising edges for a trim code, line X alone with its tap loads.
 proc tdc::line_x_delay {preamble code} {
+    set folder [run_deck line_x_$code [line_x_run_deck $preamble $code]]
+    return [line_x_read $folder]
+}
+
+# As line_x_delay, but codes in known, a dict of code and tau1, are not run
+# again.
+proc tdc::line_x_known {preamble known code} {
+    if {[dict exists $known $code]} { return [dict get $known $code] }
+    return [line_x_delay $preamble $code]
+}
+
+proc tdc::line_x_run_deck {preamble code} {
     variable ref_delay
-    set stop [expr {$ref_delay + 0.8e-9}]
-    spicerun::run line_x_$code [line_x_deck $preamble $code $stop]
-    lassign [spicerun::read_table [file join [spicerun::setting dir] line_x.txt]] times x0 x16
+    return [line_x_deck $preamble $code [expr {$ref_delay + 0.8e-9}]]
+}
+
+proc tdc::line_x_read {folder} {
+    lassign [spicerun::read_table [file join $folder line_x.txt]] times x0 x16
     set mid [expr {[spicerun::setting vdd] / 2.0}]
     return [expr {([crossing $times $x16 $mid rise] - [crossing $times $x0 $mid rise]) / 16.0}]
 }
 
-# Trim code whose tau1 is nearest 9 steps.
-proc tdc::trim_search {preamble} {
+# Trim code whose tau1 is nearest 9 steps. With ends, both end codes run
+# side by side first, which leaves the search and its result as they are.
+proc tdc::trim_search {preamble {ends 0}} {
     variable step_target
-    return [search_code [list tdc::line_x_delay $preamble] [expr {9 * $step_target}] 31]
+    set known [dict create]
+    if {$ends} {
+        set jobs {}
+        foreach code {0 31} { lappend jobs line_x_$code [line_x_run_deck $preamble $code] }
+        foreach code {0 31} folder [await $jobs] { dict set known $code [line_x_read $folder] }
+    }
+    return [search_code [list tdc::line_x_known $preamble $known] [expr {9 * $step_target}] 31]
 }
 
 # ARBITER OFFSET
@@ -1070,8 +1393,8 @@ proc tdc::offset_deck {preamble trim vctrl class skew stop} {
 proc tdc::offset_trial {preamble trim vctrl class skew} {
     variable ref_delay
     set stop [expr {$ref_delay + 1.0e-9}]
-    spicerun::run offset_$class [offset_deck $preamble $trim $vctrl $class $skew $stop]
-    lassign [spicerun::read_table [file join [spicerun::setting dir] offset.txt]] times x y q
+    set folder [run_deck offset_$class [offset_deck $preamble $trim $vctrl $class $skew $stop]]
+    lassign [spicerun::read_table [file join $folder offset.txt]] times x y q
     set mid [expr {[spicerun::setting vdd] / 2.0}]
     set measured [expr {[crossing $times $y $mid rise] - [crossing $times $x $mid rise]}]
     return [list [expr {[lindex $q end] > $mid}] $measured]
