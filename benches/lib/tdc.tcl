@@ -1165,44 +1165,15 @@ proc tdc::count_devices {lines definitions counted} {
 
 # FORCED LOCK POINT FROM A CLOSE START
 
-# Secant search of tdc::dll_lock_search, started from two conversions at
-# first and second, about 3 minutes each at tt, which run side by side where
-# two workers are free. Returns a dict: vctrl at lock, the evaluations
-# {vctrl charge}, and the sensitivity of 9 tau2 on falling edges to vctrl
-# (s/V) from the first two.
-proc tdc::forced_lock {preamble trim first second {limit 6}} {
-    variable ref_delay
-    variable ref_period
-    variable lock_tolerance
-    variable evaluation_count 0
-    variable charges {}
-    variable cache [dict create]
-    set stop [expr {$ref_delay + 0.92 * $ref_period}]
-    set jobs {}
-    foreach vctrl [list $first $second] name {forced_1 forced_2} {
-        lappend jobs $name [conversion_deck $preamble $trim $vctrl $stop]
-    }
-    set delays {}
-    foreach vctrl [list $first $second] folder [await $jobs] {
-        set result [read_conversion [spicerun::read_table [file join $folder conversion.txt]]]
-        if {![dict get $result settled]} { set result [evaluate $preamble $trim $vctrl forced_again] }
-        dict set cache $vctrl $result
-        set fall_y [dict get $result fall_y]
-        lappend delays [expr {[lindex $fall_y 9] - [lindex $fall_y 0]}]
-    }
-    set sensitivity [expr {([lindex $delays 1] - [lindex $delays 0]) / ($second - $first)}]
-    set vdd [spicerun::setting vdd]
-    set command [list tdc::cached_lock_error $preamble $trim]
-    lassign [find_zero $command $first $second $lock_tolerance $limit 0.0 $vdd] vctrl
-    return [dict create vctrl $vctrl evaluations $charges sensitivity $sensitivity]
-}
-
-# As forced_lock, but started from one conversion at first and a second
-# where slope, the speed error's slope (1/s per V) taken from the closed-loop
-# deck, puts the zero. A start that close needs no third conversion, as a
-# second point 5 mV away does. The second point lies at least lock_tolerance
-# and at most 10 mV from the first, and the sensitivity is taken over that
-# span.
+# Secant search of tdc::dll_lock_search on the whole TDC, started from one
+# conversion at first and a second where slope, the speed error's slope
+# (1/s per V) taken from the closed-loop deck, puts the zero. Each conversion
+# takes about 2 CPU minutes at tt. From so close a start the secant through the
+# two needs no third conversion, where a second point 5 mV away left the
+# secant 0.08 mV off at tt. The second point lies at least lock_tolerance and
+# at most 10 mV from the first. Returns a dict: vctrl at lock, the
+# evaluations {vctrl charge}, the sensitivity of 9 tau2 on falling edges to
+# vctrl (s/V) over the first two, and the second point.
 proc tdc::forced_lock_near {preamble trim first slope {limit 6}} {
     variable lock_tolerance
     variable pump_current
