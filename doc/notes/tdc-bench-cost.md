@@ -25,7 +25,7 @@ The bench took 26.8 CPU minutes (user and system) and 19.9 wall minutes. Every d
 - The trim search runs both end codes side by side, then bisects as before.
 - Every deck that the bench runs reports its time points and CPU time (`rusage`). The bench prints them per part (cost_PART_runs, cost_PART_points, cost_PART_cpu_s and the sum ngspice_cpu_min) with the transistors of each kind of deck (devices_line_x, devices_dll_loop, devices_conversion, devices_offset).
 
-The steps, the length of every transient, the settling test of the closed-loop runs and the number of conversions are unchanged. tdc::trim_search, tdc::dll_lock_point and the procs that the model bench uses give the same results as before, and their decks now carry a `rusage` line.
+The steps, the length of every transient, the settling test of the closed-loop runs and the number of conversions are unchanged. tdc::trim_search, tdc::dll_lock_point and the procs that the model bench uses give the same results as before, and their decks now carry a `rusage` line. The trim search with its end codes side by side picked the same code and tau1 at every corner, and tdc::dll_lock_point at tt (trim 16, from 0.40 V, through benches/lib/dll_point.tcl) gave 0.4014107629618914 V with the code before and after the change.
 
 ## Figures that moved
 
