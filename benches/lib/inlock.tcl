@@ -137,7 +137,7 @@ proc inlock::deck {state edges tstop name probes} {
 
     append text ".include [dict get $state start]\n"
     append text ".option method=trap\n"
-    append text ".tran 1p [format %.9e $tstop] 0 [kadra::step]\n"
+    append text ".tran 1p [format %.9e $tstop] 0 [kadra::step loop_step]\n"
     append text ".control\nsave $probes\nrun\nrusage everything\n"
     append text "wrdata [file join $dir $name.txt] $probes\n"
     append text ".endc\n.end\n"

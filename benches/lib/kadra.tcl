@@ -7,6 +7,7 @@ namespace eval kadra {
     variable ring_node ""
     variable transistor_ring_node ring1
     variable max_step {tt 2p ss 2p ff 2p}
+    variable loop_step {tt 3p ss 3p ff 3p}
     variable options ".option rshunt=1e9 xmu=0.45\n"
     variable step_ps 2.75
     variable ref_period 2.5e-9
@@ -333,7 +334,7 @@ proc kadra::loop_deck {vvp tref0 release tstop name start {extra {}}} {
     if {![file readable $start]} { error "no operating point at '$start' to start the whole loop from" }
     append text ".include $start\n"
     append text ".option method=trap\n"
-    append text ".tran 1p $tstop 0 [step]\n"
+    append text ".tran 1p $tstop 0 [step loop_step]\n"
     append text ".control\nsave $probes\nrun\nrusage everything\n"
     append text "wrdata [file join $dir $name.txt] $probes\n"
     append text ".endc\n.end\n"
@@ -434,15 +435,19 @@ proc kadra::cycle_figures {path cycles modulus skip} {
     spicerun::figure sign_cycles $judged
 }
 
-# Largest time step at the run's corner. The damped trapezoid in
+# Largest time step at the run's corner, from max_step for the block decks
+# and from loop_step for the whole-loop transients. The damped trapezoid in
 # kadra::options keeps the 2 ps step at ff, where plain trap rang on the nodes
-# behind the 2 kOhm source resistance.
-proc kadra::step {} {
-    variable max_step
-    if {[llength $max_step] == 1} { return $max_step }
+# behind the 2 kOhm source resistance. The DCO deck of the band search still
+# stops at ff with "Timestep too small" on the bypass input at 3 ps.
+proc kadra::step {{table max_step}} {
+    if {$table ni {max_step loop_step}} { error "no step table $table" }
+    variable $table
+    set steps [set $table]
+    if {[llength $steps] == 1} { return $steps }
     set corner [spicerun::setting corner]
-    if {![dict exists $max_step $corner]} { return 1p }
-    return [dict get $max_step $corner]
+    if {![dict exists $steps $corner]} { return 1p }
+    return [dict get $steps $corner]
 }
 
 # Transistors in one instance of TOP, counted through the subcircuits of the

@@ -57,7 +57,7 @@ proc presets::settings {} {
     variable modulus
     variable free_stop
     return [list version $version target_ghz $target_ghz modulus $modulus lock_code $inlock::lock_code \
-        step [kadra::step] options [string trim $kadra::options] source_ohms $kadra::source_ohms \
+        step [kadra::step] loop_step [kadra::step loop_step] options [string trim $kadra::options] source_ohms $kadra::source_ohms \
         code_edge $kadra::code_edge output_load $kadra::output_load logic_load $kadra::logic_load \
         free_stop $free_stop trim_target_ps 2.75]
 }
