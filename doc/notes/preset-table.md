@@ -20,7 +20,7 @@ Each entry holds what the searches find at one corner:
 | dco_ghz | the macro's DCO frequency at the preset codes, from the free run |
 | div_edges_ns | DIV rising edges of the free run, with REF held low and the logic in reset |
 
-The key hashes the content of every netlist file that the bench includes (the leaf cells behind the corner's netlist and the hand-written levels), with comment lines and blank lines left out, so the exporter's path comments and the clone's location do not count. It adds the corner header's lines (models, temperature, supply, rscale, cscale, cwire) and the search settings: target frequency, modulus, lock code, maximum step, analysis options, source resistance, code edge, loads, free-run length and a version number that changes with the search code. A `--at cwire=...` run therefore misses, as it must.
+The key hashes the content of every netlist file that the bench includes (the leaf cells behind the corner's netlist and the hand-written levels), with comment lines and blank lines left out, so the exporter's path comments and the clone's location do not count. It adds the corner header's lines (models, temperature, supply, rscale, cscale, cwire) and the search settings: target frequency, modulus, lock code, the maximum step of the block decks and that of the whole-loop transients, analysis options, source resistance, code edge, loads, free-run length and a version number that changes with the search code. A `--at cwire=...` run therefore misses, as it must.
 
 On a match the bench prints `preset_cached = 1` and the run that made the entry. On a miss it prints `preset_cached = 0` and runs the searches, starting from the table's older entry for the corner where there is one. Either way it writes its entry to preset.txt in its run folder. A missing or garbled table, or an entry with a missing, repeated, unknown or out-of-range field, fails the reader. A miss only costs time.
 
@@ -31,7 +31,7 @@ Every main transient checks its own DIV edges against the entry's free-run edges
 - A worker runs the line X trim search of the tdc library, which sets 9 tau1 to 9 x 2.75 ps as the logic's TDC gain calibration does, and then the DLL's forced lock-point search at that trim. The presets had kept trim 16, which gave TDC steps of 2.37 ps at ss and 3.10 ps at ff in the whole loop.
 - The band search runs meanwhile on the DCO with the divider, mux and output buffer as loads, and the divider delay is measured at its result.
 - The DLL control is rounded to 10 uV, as the entry keeps it, before anything uses it, so that a run from the entry starts from exactly the operating point that the search solved.
-- The whole macro's DCO then runs freely at those codes. Its frequency differs from the small deck's (about 800 ppm low at tt, fine 359), so the fine code is moved by the band's slope and the free run repeated until the code moves by at most one step. The fit of the event-driven DCO is scaled to the macro's period.
+- The whole macro's DCO then runs freely at those codes, at the main transients' step. Its frequency differs from the small deck's (about 800 ppm low at tt, fine 359), so the fine code is moved by the band's slope and the free run repeated until the code moves by at most one step. The fit of the event-driven DCO is scaled to the macro's period.
 
 `PRESET_WORKERS=1` runs the worker's searches after the band search, on one core. Where the table holds an older entry for the corner, its band is tried first (two DCO runs instead of about twelve), the DLL search starts at its control voltage, and the free runs start at its fine-code correction.
 
@@ -54,8 +54,8 @@ The four cycles in lock before the loss cover the code that the logic restores (
 
 | Corner | Band | Fine (search) | Trim | vctrl (V) | DCO (ppm from 6.4 GHz) | Made by |
 |---|---|---|---|---|---|---|
-| tt | 58 | 351 (359) | 16 | 0.40198 | -36 | free run at fixed codes |
-| ss | 110 | 236 (249) | 9 | 0.39786 | +34 | refloss at ss, a miss |
-| ff | 18 | 377 (376) | 18 | 0.39833 | +15 | mux at ff, a miss |
+| tt | 58 | 352 (359) | 16 | 0.40141 | +27.5 | loop at tt, a miss |
+| ss | 110 | 244 (249) | 9 | 0.39786 | +44.1 | loop at ss, a miss |
+| ff | 18 | 378 (376) | 18 | 0.39833 | -21.1 | loop at ff, a miss |
 
-The tt entry was not made by a full search. The search gave 0.40141 V for the DLL control, and the macro's operating point did not converge at band 58, fine 351 with that value (macro-operating-point-mux.md). It did converge with 0.40198 V, the lock point that the same search gave before the last change to the DLL's pump and to its charge measurement (0.4 ps of 9 tau2 away), so the entry was made by a free run at those codes.
+Every entry was made by the full search in a loop run at its corner, with the free run at the whole loop's 3 ps step. The fine codes moved from the 2 ps table's 351, 236 and 377 because the ring runs faster at 3 ps, by 635 ppm at ss.
