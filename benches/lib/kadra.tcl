@@ -146,7 +146,8 @@ proc kadra::interpolated_fine {band target modulus} {
 
 # DIV edges and DCO frequency of the whole loop with REF held low and the
 # logic in reset. Until the filter moves FINE, DIV runs exactly as it will in
-# the main run.
+# the main run. It must take the main run's step, because the ring ran 635 ppm
+# faster at ss with 3 ps than with 2 ps.
 proc kadra::free_run {vvp start stop} {
     set dir [spicerun::setting dir]
     set half [expr {[spicerun::setting vdd] / 2.0}]

@@ -6,7 +6,7 @@ Every whole-loop transient (the loop, refloss and mux main runs and the presets'
 
 The step is kept in two tables in benches/lib/kadra.tcl, `max_step` for the block decks and `loop_step` for the whole loop, both set per corner. With 3 ps on every deck the band search's first DCO deck stopped at ff with "Timestep too small" on the bypass input, a static net behind the 2 kOhm source resistance, so the block decks stay at 2 ps. The whole loop ran at 3 ps at every corner.
 
-The free run must use the main transient's step, because the ring's frequency moves with the step and the free run's DIV edges place REF and are checked against the main run's to within 2 ps. We ran the free-run decks of the 2 ps loop runs again at 3 ps, from the same operating points and codes:
+The free run must use the main transient's step, because the ring's frequency moves with the step and the free run's DIV edges place REF and are checked against the main run's to within 2 ps. We ran the free-run decks of the 2 ps loop runs at f3961d6 (the runs that made the previous table) again at 3 ps, outside the bench, from the same operating points and codes:
 
 | Corner | DCO at 2 ps (GHz) | DCO at 3 ps (GHz) | Shift | Last DIV edge moved |
 |---|---|---|---|---|
@@ -18,7 +18,7 @@ At ss a 2 ps free run would have failed the edge check of a 3 ps main run. The p
 
 ## Agreement with 2 ps
 
-We compared each 3 ps loop run with the 2 ps loop run that made the previous table. Both were made by the same deck text (the deck code has not changed since that run, only the measurement code), each with the presets searched at its own step, and both place the first acted-on REF edge 30 ps behind the lock code's nominal lag. Codes are the TDC codes captured in each acted-on cycle, lags the DIV lag behind REF in the same cycle.
+We compared each 3 ps loop run with the 2 ps loop run at f3961d6 that made the previous table. The code that writes the deck has not changed since then, only the measurement code, so both ran the same deck text, each with the presets searched at its own step, and both place the first acted-on REF edge 30 ps behind the lock code's nominal lag. Codes are the TDC codes captured in each acted-on cycle, lags the DIV lag behind REF in the same cycle.
 
 | Corner | Worst code difference, cycles 0 to 25 | Worst lag difference | Settled code, 2 ps / 3 ps | Settled lag, 2 ps / 3 ps |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ We compared each 3 ps loop run with the 2 ps loop run that made the previous tab
 | ss | 1 (5 of 26 cycles) | 1.27 ps | 41.00 / 41.00 | 115.25 / 113.87 ps |
 | ff | 1 (5 of 26 cycles) | 0.94 ps | 41.00 / 41.25 | 116.40 / 116.87 ps |
 
-The settled figures are the means of each run's last eight cycles. In lock the loop dithers between codes 41 and 42, and the one-code differences fall in that dither and in the steepest cycles of the step response, where the lag crosses a code edge. The settled lags differ by at most 1.38 ps (half a step) at ss, where both runs settle at code 41.
+The settled figures are the means of each run's last eight cycles. In lock the loop dithers between codes 41 and 42, and the one-code differences fall in that dither and in the steepest cycles of the step response, where the lag crosses a code edge. The settled lags differ by 0.34, 1.38 and 0.47 ps at tt, ss and ff, at most half a step, and at ss both runs settle at code 41.
 
 | Figure | tt, 2 ps / 3 ps | ss, 2 ps / 3 ps | ff, 2 ps / 3 ps |
 |---|---|---|---|
@@ -38,15 +38,26 @@ The settled figures are the means of each run's last eight cycles. In lock the l
 | power_mw | 0.597 / 0.598 | 0.741 / 0.742 | 0.659 / 0.660 |
 | initial_error_ps | 26.91 / 27.37 | 29.13 / 30.33 | 27.30 / 26.96 |
 
-The lock at ss moved by one cycle because of the settled lag, not the response. Cycle 7 had the same lag in both runs (119.43 and 119.41 ps), which lay 4.18 ps from the 2 ps run's settled lag and 5.54 ps from the 3 ps run's, against the 5.5 ps (two steps) that lock allows. Cut to the same 26 cycles, the 2 ps run settles at 114.92 ps and still locks at 17.5 ns, so the move comes from the step. At 2 ps the settled lag at ss also drifted up by 1.5 ps between cycles 17 and 20, at the same code.
+model_error_pct moved by up to 2.3 points, well inside the row's 20 %, with the comparison now over 26 cycles. The lock at ss moved by one cycle because of the settled lag, not the response. Cycle 7 had the same lag in both runs (119.43 and 119.41 ps), which lay 4.18 ps from the 2 ps run's settled lag and 5.54 ps from the 3 ps run's, against the 5.5 ps (two steps) that lock allows. Cut to the same 26 cycles, the 2 ps run settles at 114.92 ps and still locks at 17.5 ns, so the move comes from the step. At 2 ps the settled lag at ss also drifted up by 1.5 ps between cycles 17 and 20, at the same code.
 
-refloss at 3 ps gave the same flag and restored code as at 2 ps. At tt, against the 2 ps run from the previous table: flag_periods 3.051 and 3.05, code_lag_error_lsb 1.15 and 0.92, hold_shift_ppm +109 and +125, FINE held at the preset (351 and 352) with no change, restore_error_lsb 0 in both. FINE dithered between the preset and 3 codes above it before the loss, and the held code is the lower one, so the DCO runs a little faster while held in both runs.
+refloss at 3 ps gave the same flag, held code and restored code as at 2 ps. The 2 ps runs at ss and ff were made for this comparison at 7ac0c2b, with the previous table, and the one at tt is the run from that table at tt.
+
+| Figure | tt, 2 ps / 3 ps | ss, 2 ps / 3 ps | ff, 2 ps / 3 ps |
+|---|---|---|---|
+| flag_periods | 3.051 / 3.05 | 3.051 / 3.05 | 3.051 / 3.051 |
+| code_lag_error_lsb | 1.15 / 0.92 | 0.97 / 0.96 | 1.53 / 1.52 |
+| held_fine (the preset) | 351 / 352 | 236 / 244 | 377 / 378 |
+| fine_changes, restore_error_lsb | 0, 0 / 0, 0 | 0, 0 / 0, 0 | 0, 0 / 0, 0 |
+| hold_shift_ppm | +109 / +125 | +161 / +192 | +196 / +374 |
+| DCO while held (GHz) | 6.398942 / 6.399414 | 6.399869 / 6.400004 | 6.399765 / 6.399537 |
+
+FINE dithers between the preset and 3 to 6 codes above it before the loss, and the held code is the lower one, so the DCO runs faster while held in every run. The held frequencies of the two steps lie within 74 ppm of each other. The shift is taken against the mean frequency of the four cycles before the loss, while FINE still moves. At ff that mean came out 214 ppm lower at 3 ps, where the TDC read 40, 40, 41 and 42 in those cycles against 40, 40, 40 and 41 at 2 ps. hold_shift_ppm has no row.
 
 mux at 3 ps gave CLK_OUT's shortest phase as 74.50, 74.58 and 71.21 ps at tt, ss and ff, against 74.74, 74.53 and 71.43 ps at 2 ps in the clean-clone sign-off run at 67bb450, with both switches ending on the selected clock. The mux state rose 13.80, 13.82 and 13.79 ns after the bypass write and fell 6.29, 6.31 and 6.28 ns after the DCO write.
 
 ## Length
 
-The lock row counts 16 cycles of hold within two steps of the settled lag, and ff locks 9 cycles after the first acted-on REF edge, so the run needs at least 25 acted-on cycles. It runs 26, which leaves one cycle of room at ff and none to spare at lower cost: with 22 the ss and ff runs would have ended before their hold. The settled code, the power and the model comparison take the last eight cycles as before, the model runs the same 26 cycles, and count and sign errors cover every acted-on cycle.
+The lock row counts 16 cycles of hold within two steps of the settled lag, and ff locks 9 cycles after the first acted-on REF edge, so the run needs at least 25 acted-on cycles. It runs 26, one cycle of room at ff. With 22 the runs at ss and ff (lock at 17.5 and 22.5 ns at 2 ps) would have ended before 16 cycles of hold, and the bench stops with "not locked" in that case. The settled code, the power and the model comparison take the last eight cycles as before, the model runs the same 26 cycles, and count and sign errors cover every acted-on cycle.
 
 refloss and mux keep their lengths, which their figures set:
 
@@ -56,6 +67,8 @@ refloss and mux keep their lengths, which their figures set:
 ## Cost
 
 Runs of `signoff sim` on the shared 8-core machine. Load is the one-minute load average from `uptime` at the start and end of each run, the three runs of a batch included. CPU is ngspice's own for the main transient and user plus system of the whole bench. The loop runs searched their presets with `PRESET_WORKERS=1` (17 to 21 minutes of their wall time), since the key changed.
+
+The loop at tt from the committed table took 31.5 ngspice CPU minutes and 32.5 wall minutes with only the three runs of its batch on the machine, about 73 ms a point against the 56 ms that 1,755 devices at 32 us would give. That is still above the budget's 30 minutes a corner, and refloss and mux, at 12.3 to 13.5 CPU minutes, sit at or a little above their 12.
 
 | Bench | Corner | Step | Points | ngspice CPU (min) | Bench CPU (min) | Wall (min) | Load | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -77,3 +90,6 @@ Runs of `signoff sim` on the shared 8-core machine. Load is the one-minute load 
 | mux | tt | 3 ps | 10,868 | 12.5 | 13.4 | 13.4 | 1.5 to 5.0 | build/signoff/mux_tt |
 | mux | ss | 3 ps | 11,022 | 12.8 | 13.7 | 13.7 | 1.5 to 4.8 | build/signoff/mux_ss |
 | mux | ff | 3 ps | 11,130 | 13.5 | 14.4 | 14.4 | 1.5 to 3.5 | build/signoff/mux_ff |
+| refloss, for the comparison | ss | 2 ps | 14,452 | 16.6 | 17.6 | 17.6 | 1.0 to 2.8 | build/base/build/signoff/refloss2_ss, at 7ac0c2b |
+| refloss, for the comparison | ff | 2 ps | 14,258 | 16.3 | 17.1 | 17.1 | 1.0 to 3.4 | build/base/build/signoff/refloss2_ff, at 7ac0c2b |
+| loop, 26 cycles, from the table | tt | 3 ps | 25,717 | 31.5 | 32.5 | 32.5 | 2.1 to 3.1 | build/signoff/loopc_tt |
