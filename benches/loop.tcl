@@ -2,10 +2,10 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib inlock.tcl]
 source [file join $here .. model loop_model.tcl]
 
-# The lock row counts 16 cycles of hold, and ff locked 9 cycles after the
-# first acted-on REF edge, so 26 cycles leave one cycle of room.
+# The model comparison spans 30 reference cycles from the phase step, which
+# also leaves the lock rule its 16 cycles of hold after lock at ff (cycle 9).
 set modulus 16
-set cycles 26
+set cycles 30
 set lock_code 42
 set step_error 30e-12
 set settle 2

@@ -1,6 +1,6 @@
 # Whole-loop step and length
 
-Every whole-loop transient (the loop, refloss and mux main runs and the presets' free run) now runs at a 3 ps maximum step instead of 2 ps. The block decks of the preset searches keep 2 ps: the band search's DCO deck, the divider delay, and the line X trim and DLL lock-point searches of the worker. The loop bench runs 2 settling cycles and 26 acted-on cycles instead of 30. The lengths of refloss and mux are unchanged.
+Every whole-loop transient (the loop, refloss and mux main runs and the presets' free run) now runs at a 3 ps maximum step instead of 2 ps. The block decks of the preset searches keep 2 ps: the band search's DCO deck, the divider delay, and the line X trim and DLL lock-point searches of the worker. The loop bench keeps 2 settling cycles and 30 acted-on cycles. The lengths of refloss and mux are unchanged.
 
 ## Step
 
@@ -57,7 +57,7 @@ mux at 3 ps gave CLK_OUT's shortest phase as 74.50, 74.58 and 71.21 ps at tt, ss
 
 ## Length
 
-The lock row counts 16 cycles of hold within two steps of the settled lag, and ff locks 9 cycles after the first acted-on REF edge, so the run needs at least 25 acted-on cycles. It runs 26, one cycle of room at ff. With 22 the runs at ss and ff (lock at 17.5 and 22.5 ns at 2 ps) would have ended before 16 cycles of hold, and the bench stops with "not locked" in that case. The settled code, the power and the model comparison take the last eight cycles as before, the model runs the same 26 cycles, and count and sign errors cover every acted-on cycle.
+The lock row counts 16 cycles of hold within two steps of the settled lag, and ff locks 9 cycles after the first acted-on REF edge, so the run needs at least 25 acted-on cycles. The comparison runs above were made with 26 acted-on cycles. We went back to 30, because the model-agreement row is defined over 30 reference cycles of the phase-step response, and a shorter run would compare fewer. The settled code, the power and the model comparison take the last eight cycles, the model runs the same cycles as the transistors, and count and sign errors cover every acted-on cycle.
 
 refloss and mux keep their lengths, which their figures set:
 
