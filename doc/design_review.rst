@@ -245,17 +245,19 @@ that test where the part is not built yet.
        runs 30 cycles, at every corner, since the settling run with an
        event-driven DCO and divider took as many points as the whole loop and
        cost more with its ten whole-loop cycles. The tdc bench's closed DLL
-       runs end two cycles after they settle. Every deck takes 2 ps with a
-       damped trapezoid (xmu = 0.45), which stops the ringing on the nodes
-       behind 2 kOhm at ff; 3 ps stopped the band search's DCO deck at ff.
+       runs end two cycles after they settle, and its decks run in two
+       chains on its two workers. The whole-loop transients take 3 ps and the
+       block decks 2 ps, with a damped trapezoid (xmu = 0.45); 3 ps stopped
+       the band search's DCO deck at ff. The dco bench measures its table on
+       the model bench's decks, with two measured periods a setting.
      - Run records in doc/runs.rst with every bench's wall time in the
        clean-clone sign-off run. The whole-loop benches take their presets
-       from a table keyed by the netlists (benches/presets.txt), the model
-       bench runs its decks two at a time and the logic bench its case groups
-       four at a time. The whole .ci/run took 110.9 minutes at 9206e25 and
-       78.7 at 67bb450, with the loop bench at ff ending last (from minute 27
-       to 77). CI is over the specification's aim of 30 minutes and the
-       plan's 75; listed.
+       from a table keyed by the netlists and both steps (benches/presets.txt),
+       the model bench runs its decks two at a time and the logic bench its
+       case groups four at a time. The benches took 75.4 minutes at 67bb450
+       and 72 at 5726fe1, with the loop bench at ff ending last both times,
+       and the two planted faults now run after them. CI is over the
+       specification's aim of 30 minutes and the plan's 75; listed.
    * - L6
      - The DLL's closed-loop settling has never run on transistors, so a late
        lock, its settling time and its dead zone would not show.
@@ -371,9 +373,13 @@ that test where the part is not built yet.
      - Serious
      - The whole loop at every corner, DLL runs ended once settled, the
        longest benches first and about one thread a core.
-     - The whole loop runs at every corner and the tdc bench's DLL runs end
-       two cycles after they settle (doc/runs.rst). CI within 60 minutes is
-       still to come; listed under L5.
+     - The whole loop runs at every corner at a 3 ps step, and the tdc
+       bench's DLL runs end two cycles after they settle (doc/runs.rst,
+       doc/notes/loop-bench-step.md). In the sign-off run at 5726fe1 the
+       tdc and model benches' second workers put 13 to 14 threads on the 8
+       cores for the first 28 minutes, and the loop's CPU time a point rose
+       from about 73 to 100 ms. CI within 60 minutes is still to come;
+       listed under L5.
    * - M10
      - The loss-of-reference capture is an asynchronous-load flop that the
        flow's synthesis leaves unmapped.

@@ -54,15 +54,26 @@ Benches in the clean-clone sign-off run
 Wall time of each bench in ``signoff run signoff/kadra.toml`` from a clean
 clone through .ci/run, with ../shared beside it and an empty HOME, one ngspice
 thread a run and at most eight benches at once. The latest run is at commit
-67bb450: the whole .ci/run took 78.7 minutes of wall time, the benches 75.4
-(the loop bench at ff ended last) and the one planted fault in the
-configuration, the logic's, 1.6 minutes. The tdc bench and the model bench
-run two workers each during their searches, so the machine carried 9 to 12
-threads on its 8 cores for the first hour. The previous run is at commit
-9206e25 (110.9 minutes in all, 93.5 for the benches and 16.1 for two faults),
-when the loop at ss and ff was a settling run beside ten whole-loop cycles and
-the tdc bench's DLL runs took 40 cycles. Each bench's time-out in
-signoff/kadra.toml is at least twice its longest wall time in either run.
+5726fe1, on a machine idle before it started. The whole .ci/run took 89
+minutes: the benches 72 (the loop bench at ff ended last) and the two planted
+faults 17 after them, and it failed. The trim DAC fault's entry had no build
+step, so its copy ran the model bench on the unpatched netlists and nothing
+failed; the entry now rebuilds the netlists (``build = "make netlist"``),
+which this run did not test. The tdc bench and the model bench run two workers
+each during their searches, so the machine carried 13 to 14 threads on its 8
+cores for the first 28 minutes, and every run's CPU time grew with it: the
+tdc bench's decks took 48 to 52 ngspice CPU minutes a corner, against 25 to 34
+in single runs at a load of 2 to 8. The previous run is at commit 67bb450
+(78.7 minutes in all, 75.4 for the benches and 1.6 for the one fault then in
+the configuration). Between the two, the dco bench measures its table on the
+model bench's decks, the tdc bench runs its decks in two chains on its two
+workers with a closer start for the whole TDC's lock search, the model's
+starts end once the lock flag has held for 100 cycles, and every whole-loop
+transient takes a 3 ps step (doc/notes/dco-bench-cost.md,
+doc/notes/tdc-bench-cost.md, doc/notes/model-bench-cost.md,
+doc/notes/loop-bench-step.md). Each bench's time-out in signoff/kadra.toml is
+at least twice its wall time in the runs that set it; the divider bench took
+22.2 minutes here against its 70, and the clkmux bench 8.5 against its 15.
 
 .. list-table::
    :header-rows: 1
@@ -73,60 +84,59 @@ signoff/kadra.toml is at least twice its longest wall time in either run.
      - Started in the latest run (min)
      - Time-out (min)
    * - dco
-     - 24.1 / 36.3 / 18.1
      - 23.6 / 32.0 / 17.8
+     - 10.5 / 14.9 / 7.4
      - 1 / 1 / 1
-     - 80
+     - 25
    * - tdc
-     - 47.2 / 50.8 / 48.0
      - 37.9 / 42.8 / 36.4
+     - 27.4 / 28.0 / 27.6
      - 1 / 1 / 1
-     - 110
+     - 60
    * - model
-     - 19.2 / 24.3 / 25.1
      - 18.8 / 25.6 / 20.3
-     - 1 / 1 / 19
-     - 90
+     - 17.6 / 20.8 / 20.6
+     - 1 / 1 / 9
+     - 45
    * - loop
-     - 74.3 / 51.5 / 51.4
      - 49.8 / 49.3 / 50.1
-     - 20 / 25 / 27
-     - 160
+     - 52.8 / 49.7 / 53.5
+     - 12 / 16 / 19
+     - 120
    * - refloss
-     - 27.6 / 26.6 / 27.5
      - 18.0 / 17.0 / 16.8
-     - 33 / 38 / 39
-     - 120
+     - 17.2 / 14.4 / 16.0
+     - 22 / 29 / 29
+     - 60
    * - mux
-     - 29.4 / 29.8 / 27.1
      - 18.2 / 18.0 / 16.8
-     - 39 / 44 / 51
-     - 120
+     - 16.7 / 16.1 / 20.1
+     - 29 / 29 / 39
+     - 60
    * - divider
-     - 15.6 / 11.2 (failed) / 17.2
      - 9.4 / 11.4 / 9.7
-     - 56 / 57 / 58
+     - 18.6 / 22.2 / 20.3
+     - 45 / 45 / 46
      - 70
    * - clkmux
-     - 6.3 / 6.8 / 6.1
      - 3.5 / 3.7 / 3.4
-     - 62 / 66 / 66
+     - 6.3 / 8.5 / 7.5
+     - 46 / 52 / 59
      - 15
    * - logic (no corner)
-     - 3.0
      - 1.9
-     - 55
+     - 2.7
+     - 43
      - 30
 
 Every whole-loop bench took its presets from the table (preset_cached = 1).
-Their main transients took, in CPU minutes and points: loop 47.4, 46.8 and
-48.3 (40,826, 41,820 and 42,772 at tt, ss and ff); refloss 16.5, 15.3 and
-15.6 (13,594, 14,452 and 14,258); mux 16.9, 16.7 and 15.7 (15,592, 16,501 and
-16,028). These CPU figures are ngspice's own and grow with the load: the
-same loop transient at tt took 66.9 CPU minutes in a ``signoff sim`` run beside
-nine other threads, and 71.9 in the previous sign-off run. The tdc bench's
-closed DLL runs ended after 29 and 21 cycles (tt), 36 and 21 (ss) and 23 and
-17 (ff) from the fast and slow rails, against 40 each before.
+Their main transients took, in ngspice CPU minutes and points: loop 50.4,
+47.9 and 51.4 (29,345, 27,972 and 30,568 at tt, ss and ff); refloss 15.4, 13.1
+and 14.8 (9,730, 9,675 and 10,132); mux 15.5, 14.9 and 19.2 (10,868, 11,022
+and 11,130). The loop's points fell by 28 % against the 2 ps run at 67bb450,
+while its CPU time rose by 6 %, because this run carried more threads than
+cores while the loop ran (about 100 ms a point, against about 70 before and 73
+in a single run at a load of 2).
 
 Whole loop on transistors
 -------------------------

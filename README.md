@@ -29,13 +29,13 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
 | Whole loop, lock from a phase error | 150 ns | 15.0 | 17.5 | 22.5 | loop | met |
-| Whole loop, power in lock at 6.4 GHz | 32 mW | 0.597 | | | loop | met |
-| Model against transistors, phase-step response | 20 % | 6.32 | 3.99 | 4.57 | loop | met |
-| Whole loop, captured code against lag (project row) | 2 LSB | 1.39 | 1.30 | 1.65 | loop | met |
+| Whole loop, power in lock at 6.4 GHz | 32 mW | 0.598 | | | loop | met |
+| Model against transistors, phase-step response | 20 % | 5.73 | 2.76 | 6.77 | loop | met |
+| Whole loop, captured code against lag (project row) | 2 LSB | 1.43 | 1.42 | 1.64 | loop | met |
 | Whole loop, DIV periods not N DCO periods (project row) | 0 | 0 | 0 | 0 | loop | met |
 | Whole loop, corrections of the wrong sign (project row) | 0 | 0 | 0 | 0 | loop | met |
 | Loss of reference flagged, from the first missing REF edge | 4 periods or less | 3.05 | 3.05 | 3.05 | refloss | met |
-| Mux on the whole loop, shortest CLK_OUT phase over both switches | 62 ps or more | 74.7 | 74.5 | 71.4 | mux | met |
+| Mux on the whole loop, shortest CLK_OUT phase over both switches | 62 ps or more | 74.5 | 74.6 | 71.2 | mux | met |
 | Model, closed-loop bandwidth after gain trim | 14 to 26 MHz | 19.34 to 19.38 | 19.42 | 19.34 to 19.42 | model | met |
 | Model, peaking | 2 dB | 1.23 | 1.23 | 1.23 | model | met |
 | Model, integrated jitter 1 to 200 MHz (estimate from device noise) | 5 ps (stretch 3.5) | 1.25 | 0.98 | 1.44 | model | met, stretch met |
@@ -46,13 +46,13 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 | Frequency monitor, flags over 100 µs of lock | 0 | 0 | | | logic (Icarus) | met |
 | Logic, outputs unknown after reset | 0 | 0 | | | reset (Icarus) | met |
 | DCO lowest frequency | 5.6 GHz or less | 2.885 | 1.795 | 4.927 | dco | met |
-| DCO highest frequency | 7.2 GHz or more | 14.445 | 8.942 | 23.314 | dco | met |
-| DCO least band overlap | 10 % or more | 47.2 | 54.3 | 37.1 | dco | met |
+| DCO highest frequency | 7.2 GHz or more | 14.448 | 8.944 | 23.342 | dco | met |
+| DCO least band overlap | 10 % or more | 47.9 | 53.5 | 38.3 | dco | met |
 | DCO at 6.4 GHz, shortest high / low phase on its loads (printed) | | 76.4 / 75.3 | 79.7 / 71.7 | 72.5 / 83.7 | dco | |
 | TDC step after DLL settling | 3.0 ps or less | 2.758 | 2.759 | 2.769 | tdc | met |
 | TDC range | 200 ps or more | 228.9 | 229.0 | 229.8 | tdc | met |
-| TDC INL with no mismatch (project row) | 0.3 LSB | 0.056 | 0.044 | 0.226 | tdc | met |
-| TDC rising-edge ratio error (project row) | 0.6 ps | 0.285 | 0.379 | 0.884 | tdc | missed at ff, listed |
+| TDC INL with no mismatch (project row) | 0.3 LSB | 0.058 | 0.044 | 0.226 | tdc | met |
+| TDC rising-edge ratio error (project row) | 0.6 ps | 0.296 | 0.380 | 0.884 | tdc | missed at ff, listed |
 | DLL closed-loop lock points from both rails (project row) | 0.2 LSB | 0.000 | 0.022 | 0.000 | tdc | met |
 | DLL closed-loop lock point against the forced search (project row) | 0.2 LSB | 0.038 | 0.095 | 0.048 | tdc | met |
 | DLL settling from reset, fast rail (printed) | | 49.2 ns | 66.7 ns | 34.2 ns | tdc | |
@@ -62,15 +62,15 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 | Divider, highest input at N = 14 (project row) | 14 GHz or more | 22.6 | 16.7 | 28.9 | divider | met |
 | Mux bench, shortest output phase while switching (project row) | 62 ps or more | 75.9 | 74.0 | 72.7 | clkmux | met |
 
-Every figure is from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit 67bb450, which took 78.7 minutes of wall time and ended in `SIGNOFF OPEN`. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus.
+Every figure is from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit 5726fe1 (doc/runs.rst has its times). Every row below was judged in that run, whose spec check ended open with the rows listed in signoff/pending. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus.
 
-Every whole-loop run started from the preset table (preset_cached = 1 at every corner). The whole loop locked in 15.0, 17.5 and 22.5 ns (tt, ss, ff) from 26.9 to 29.1 ps behind its settled lag and drew 0.597 mW in lock at tt. It now starts from an operating point that its own transient solves with every node held at the written state, so the first conversions read the lag as the later ones do (doc/notes/loop-start-charge-kick.md), and the captured code stays within 1.65 steps of the lag over 2.75 ps at every corner. The codes sit about 1.3 steps below that line, mostly because REF reaches input latch A through 2 kOhm with a slower edge than DIV_CLK reaches latch B. The model follows the transistors' phase-step response within 6.3 % at tt, 4.0 % at ss and 4.6 % at ff. Loss of reference was flagged 3.05 periods after the first missing edge at every corner, with FINE held at the code of four updates before. The mux gave no CLK_OUT phase shorter than 71.4 ps (ff) over a switch to REF and back.
+Every whole-loop run started from the preset table (preset_cached = 1 at every corner) and ran at a 3 ps maximum step. The whole loop locked in 15.0, 17.5 and 22.5 ns (tt, ss, ff) and drew 0.598 mW in lock at tt. It starts from an operating point that its own transient solves with every node held at the written state, so the first conversions read the lag as the later ones do (doc/notes/loop-start-charge-kick.md), and the captured code stays within 1.64 steps of the lag over 2.75 ps at every corner. The codes sit about 1.3 steps below that line, mostly because REF reaches input latch A through 2 kOhm with a slower edge than DIV_CLK reaches latch B. The model follows the transistors' phase-step response within 5.7 % at tt, 2.8 % at ss and 6.8 % at ff. Loss of reference was flagged 3.05 periods after the first missing edge at every corner, with FINE held at the code of four updates before. The mux gave no CLK_OUT phase shorter than 71.2 ps (ff) over a switch to REF and back.
 
-The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, the tdc bench's closed runs end two cycles after they settle, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.88 ps) comes mostly from the DLL detector and pump's own offset. The one failing logic-bench case is a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long), studied in doc/notes/trim-dac-range.md. The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault for the model (the trim DAC's top bit drawn with one fin) is out of the configuration for CI time, and it is listed with its state in signoff/pending.
+The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, the tdc bench's closed runs end two cycles after they settle, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.88 ps) comes mostly from the DLL detector and pump's own offset. The one failing logic-bench case is a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long), studied in doc/notes/trim-dac-range.md. The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault (the trim DAC's top bit drawn with one fin) is aimed at the model's lock_cold row. In the sign-off run at 5726fe1 its entry did not rebuild the netlists, so nothing failed and the run ended in `SIGNOFF FAIL`; the entry now runs `make netlist` on the patched copy.
 
-The TDC INL over mismatch, the logic's flow, the circuit fault on a short bench, the layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
+The TDC INL over mismatch, the logic's flow, the circuit fault on a short transistor bench, the layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
 
-Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is signed off. The current verdict is `SIGNOFF OPEN`: the rows and parts still open are listed in signoff/pending with their reasons, and CI prints that list.
+Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is signed off. The last sign-off run, at 5726fe1, ended in `SIGNOFF FAIL` on the trim fault's entry above, with every failing row of the spec check listed in signoff/pending with its reason; CI prints that list.
 
 ## Blocks
 
