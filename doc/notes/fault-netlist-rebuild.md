@@ -8,4 +8,4 @@ The configuration now simulates the configured netlists in build/netlist, which 
 
 ## Fix
 
-The entry runs `build = "make netlist"` on the patched copy. On a copy patched by hand and rebuilt with `make netlist`, build/netlist/tdc_trim.spice carries `N11 bit4 vbiasn vss vss nmos_lvt nfin=1`, and `signoff sim signoff/kadra.toml model --corner tt` on that copy found the lock trim on code 31, raised cal_fail in the cold start and missed lock_cold (8.496 µs against 5) and relock (2.497 µs against 2). The sign-off run with the new entry is still to be made. Every circuit fault entry must rebuild what the benches read.
+The entry runs `build = "make netlist"` on the patched copy. On a copy patched by hand and rebuilt with `make netlist`, build/netlist/tdc_trim.spice carries `N11 bit4 vbiasn vss vss nmos_lvt nfin=1`, and `signoff sim signoff/kadra.toml model` on that copy at tt and at ff found the lock trim on code 31, raised cal_fail in the cold start and missed lock_cold (8.496 µs against 5) and relock (2.497 µs against 2). The sign-off run with the new entry is still to be made. Every circuit fault entry must rebuild what the benches read.
