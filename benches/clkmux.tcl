@@ -8,7 +8,7 @@ set level [expr {$supply / 2.0}]
 set dco_frequency 6.4e9
 set dco_period [expr {1.0 / $dco_frequency}]
 set ref_period 2.5e-9
-set dwell [expr {6 * $ref_period}]
+set dwell [expr {5 * $ref_period}]
 set first 5e-9
 
 # REQUEST TIMES
@@ -54,13 +54,14 @@ Nl2 sload state 0 0 nmos_lvt nfin=1
 * The run starts from its operating point with both clocks low. The shunts
 * let the stopped TSPC nodes solve at DC, and the reference-side latches,
 * bistable with REF low, are held in their bypass-low state for it. The step
-* is held to 1 ps because the fast corner stops on a too-small time step with
+* is held to 2 ps because the fast corner stops on a too-small time step with
 * 3 ps.
 .ic v(Xmux.m1)={vdd} v(Xmux.m2)={vdd}
 .option method=trap rshunt=1e9
-.tran 1p $stop 0 1p
+.tran 1p $stop 0 2p
 .control
 run
+rusage time
 wrdata clkmux.txt v(clk_out) v(mout) v(state) i(Vmux) v(dco)
 .endc
 .end

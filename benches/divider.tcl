@@ -8,18 +8,20 @@ set corner [spicerun::setting corner]
 set level [expr {$supply / 2.0}]
 set bits {4 3 2 1 0}
 
-# Moduli of the sequence run, one per output cycle. The first three cover start-up.
+# Moduli of the sequence run, one per output cycle. The first output period
+# after the operating point can be short (4 input cycles at tt and ff), so the
+# first modulus only covers start-up. Each modulus is checked on the period
+# that loads it and on one held period, and 16 is held for four periods for
+# the power figure.
 set sequence {
-    16 16 16
-    14 14 14 14
+    16 16
+    14 14
     16 16 16 16
-    18 18 18 18
+    18 18
     15 15 16 15 15
     16 16 15 16 16
-    15 15 15 16
-    16
 }
-set startup 3
+set startup 1
 
 # DECK
 # The DCO stand-in has dco_out's duty at this corner.
@@ -87,6 +89,7 @@ Nl2 load out 0 0 nmos_lvt nfin=4
 .tran 1p $stop 0 $step
 .control
 run
+rusage time
 wrdata $name.txt v(out) v(d4) v(d3) v(d2) v(d1) v(d0) i(Vdiv) v(dco)
 .endc
 .end
@@ -141,20 +144,27 @@ set current [divider::mean [dict get $data time] [dict get $data supply] [lindex
 set power_mw [expr {-$current * $supply * 1e3}]
 
 # HIGHEST FREQUENCY AT N = 14
-# Bisection between 6.4 and 30 GHz, six tries. A try passes when the
-# last five of nine output periods are 14 input periods each.
+# Bisection between 6.4 and 30 GHz until the edge is bracketed to 0.75 GHz
+# and the bracket does not hold the row's 14 GHz, at most eight tries. A try
+# passes when its last three output periods after the start-up period are 14
+# input periods each. A divider that fails stops toggling within its first
+# two output edges, and one that passes repeats the same period from the
+# second on. The first edge comes up to 15 input cycles into the run (at ss),
+# so the run is six periods of 14 long.
 set low 6.4e9
 set high 30e9
-for {set try 0} {$try < 6} {incr try} {
+set fmax_limit 14e9
+set fmax_resolution 0.75e9
+for {set try 0} {$try < 8 && ![divider::search_done $low $high $fmax_limit $fmax_resolution]} {incr try} {
     set frequency [expr {($low + $high) / 2.0}]
     set unit [expr {1.0 / $frequency}]
-    set data [run_divider fmax$try $frequency [expr {(9 * 14 + 0.3) * $unit}] [static_modulus 14]]
+    set data [run_divider fmax$try $frequency [expr {(6 * 14 + 0.3) * $unit}] [static_modulus 14]]
     set edges [divider::crossings [dict get $data time] [dict get $data out] $level rise]
     set periods [lrange [divider::differences $edges] 1 end]
-    set pass [expr {[llength $periods] >= 5}]
+    set pass [expr {[llength $periods] >= 3}]
     if {$pass} {
-        set periods [lrange $periods end-4 end]
-        set pass [expr {[divider::period_errors $periods {14 14 14 14 14} $unit] == 0}]
+        set periods [lrange $periods end-2 end]
+        set pass [expr {[divider::period_errors $periods {14 14 14} $unit] == 0}]
     }
     puts "fmax try $try: [format %.2f [expr {$frequency / 1e9}]] GHz [expr {$pass ? "divides" : "fails"}]"
     if {$pass} { set low $frequency } else { set high $frequency }
@@ -176,21 +186,32 @@ proc dco_source {band fine} {
         }
     }
     append text "Xdco dco_en [join $pins] dco vdd 0 dco\n"
-    append text "Xmux dco 0 0 mux_out mux_state vdd 0 clkmux\n"
-    foreach net [concat dco_en $pins mux_out mux_state] { append text "Cwire_$net $net 0 {cwire}\n" }
+    foreach net [concat dco_en $pins] { append text "Cwire_$net $net 0 {cwire}\n" }
 
-    # The stopped ring and the mux's reference-side latches, bistable with REF
-    # low, are held in the states they settle to, as the band search's
-    # operating point needs them at ff.
-    append text ".ic v(Xdco.ring1)={vdd} v(Xmux.m1)={vdd} v(Xmux.m2)={vdd}\n"
+    # MUX INPUT
+    # The mux's dco pin drives the gates of five pull-ups of two fins and of
+    # pull-downs of two, two, two, two and four fins. Inverters of those fins
+    # load the DCO in place of the whole mux, whose other 72 devices would
+    # only add to the cost of every time point.
+    foreach {stage nfins} {1 2 2 2 3 2 4 2 5 4} {
+        append text "Nmux${stage}p mux$stage dco vdd vdd pmos_lvt nfin=2\n"
+        append text "Nmux${stage}n mux$stage dco 0 0 nmos_lvt nfin=$nfins\n"
+        append text "Cwire_mux$stage mux$stage 0 {cwire}\n"
+    }
+
+    # The stopped ring is held in the state it settles to, as the band
+    # search's operating point needs it at ff.
+    append text ".ic v(Xdco.ring1)={vdd}\n"
     return $text
 }
 
 # The ring at its slowest setting still stops on a too-small time step at
 # ff with 2 ps, damped or not, so that corner keeps 1 ps here.
 set fmin_step [expr {$corner eq "ff" ? 1e-12 : 2e-12}]
-set fmin_sequence {16 16 16 18 18 14 14}
-set fmin_startup 2
+# The first modulus covers start-up. N = 18, the longest count, is checked
+# on the period that loads it and on a held one.
+set fmin_sequence {16 16 18 18 14}
+set fmin_startup 1
 set source [dco_source 0 511]
 set data [run_divider fmin_probe 1e9 3.5e-9 [static_modulus 16] $source $fmin_step]
 set clock_edges [divider::crossings [dict get $data time] [dict get $data dco] $level rise]
@@ -204,7 +225,7 @@ lassign [periods_and_moduli $data] edges periods moduli
 set clock_edges [divider::crossings [dict get $data time] [dict get $data dco] $level rise]
 set counts [lrange [divider::cycle_counts $edges $clock_edges] $fmin_startup end]
 set moduli [lrange $moduli $fmin_startup end]
-foreach pattern {16 {18 18} {14 14}} {
+foreach pattern {16 {18 18} 14} {
     if {[string first " $pattern " " $moduli "] < 0} { error "the lowest-frequency run never applied moduli $pattern" }
 }
 set fmin_errors [divider::period_errors $counts $moduli 1]

@@ -192,4 +192,29 @@ test file-missing {a missing file is an error} -body {
     divider::columns [file join $root tests cases div_absent.txt] {out}
 } -returnCodes error -match glob -result {missing waveform file*}
 
+# SEARCH
+test search-wide {a bracket wider than the resolution goes on} -body {
+    divider::search_done 21.15e9 24.1e9 14e9 0.75e9
+} -result 0
+
+test search-narrow {a narrow bracket above the limit stops} -body {
+    divider::search_done 22.62e9 23.36e9 14e9 0.75e9
+} -result 1
+
+test search-below {a narrow bracket below the limit stops} -body {
+    divider::search_done 12.5e9 13.2e9 14e9 0.75e9
+} -result 1
+
+test search-straddles {a narrow bracket holding the limit goes on} -body {
+    divider::search_done 13.8e9 14.3e9 14e9 0.75e9
+} -result 0
+
+test search-empty {a bracket with its ends swapped is an error} -body {
+    divider::search_done 23e9 22e9 14e9 0.75e9
+} -returnCodes error -match glob -result {search bracket is empty*}
+
+test search-garbled {a non-numeric end is an error} -body {
+    divider::search_done 22e9 high 14e9 0.75e9
+} -returnCodes error -match glob -result {high end is not a number*}
+
 cleanupTests

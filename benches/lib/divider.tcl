@@ -169,3 +169,15 @@ proc divider::columns {path names} {
     foreach name $names column [lrange $table 1 end] { dict set result $name $column }
     return $result
 }
+
+# A bisection between a passing low and a failing high frequency can stop once
+# the bracket is no wider than resolution and lies wholly on one side of limit.
+proc divider::search_done {low high limit resolution} {
+    foreach value [list $low $high $limit $resolution] what {"low end" "high end" "limit" "resolution"} {
+        number $value $what
+    }
+    if {$high <= $low} { error "search bracket is empty: $low to $high" }
+    if {$resolution <= 0} { error "resolution must be positive" }
+    if {$high - $low > $resolution} { return 0 }
+    return [expr {$low >= $limit || $high <= $limit}]
+}
