@@ -147,10 +147,9 @@ set power_mw [expr {-$current * $supply * 1e3}]
 # Bisection between 6.4 and 30 GHz until the edge is bracketed to 0.75 GHz
 # and the bracket does not hold the row's 14 GHz, at most eight tries. A try
 # passes when its last three output periods after the start-up period are 14
-# input periods each. A divider that fails stops toggling within its first
-# two output edges, and one that passes repeats the same period from the
-# second on. The first edge comes up to 15 input cycles into the run (at ss),
-# so the run is six periods of 14 long.
+# input periods each. A failing divider stops toggling within two output
+# edges. The first edge can come 15 input cycles into the run (ss), so each
+# try runs for six periods of 14.
 set low 6.4e9
 set high 30e9
 set fmax_limit 14e9
@@ -208,6 +207,7 @@ proc dco_source {band fine} {
 # The ring at its slowest setting still stops on a too-small time step at
 # ff with 2 ps, damped or not, so that corner keeps 1 ps here.
 set fmin_step [expr {$corner eq "ff" ? 1e-12 : 2e-12}]
+
 # The first modulus covers start-up. N = 18, the longest count, is checked
 # on the period that loads it and on a held one.
 set fmin_sequence {16 16 18 18 14}
