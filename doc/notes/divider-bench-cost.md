@@ -17,7 +17,7 @@ The bench took 15.6 CPU minutes and 16.2 wall minutes in that run. At ss the low
 
 What the figures need was less than what ran:
 
-- The sequence deck dropped three start-up periods, though only the first is ever wrong (4 input cycles at tt and ff, a full 16 at ss, where the first edge comes 16 cycles later). Each constant modulus ran for four periods, where the period that loads it and one held period check it. The tail 15 15 15 16 repeats transitions that the 15-16-15 and 16-15-16 patterns already hold.
+- The sequence deck dropped three start-up periods, though only the first is ever wrong (4 input cycles at tt and ff; at ss the first edge comes 16 cycles into the run and the first period is a full 16). Each constant modulus ran for four periods, where the period that loads it and one held period check it. The tail 15 15 15 16 repeats transitions that the 15-16-15 and 16-15-16 patterns already hold.
 - In the bisection a divider that fails stops toggling within its first two output edges, at every corner, and one that passes repeats 14 from its second period on. Nine periods, five of them checked, showed nothing that three do not. The sixth try halved the bracket from 0.74 to 0.37 GHz, while the figures lie 2.7 GHz or more above the row's 14 GHz and the bracket's passing end is the one reported.
 - The lowest-frequency deck dropped two start-up periods, though its first period held 16 DCO cycles at every corner, and carried the whole mux for a load on the DCO's output of ten gates. Its other 72 transistors were a fifth of the deck.
 
@@ -29,7 +29,7 @@ What the figures need was less than what ran:
 - The mux in the lowest-frequency decks is replaced by five inverters whose gates match those on the mux's dco pin (pull-ups of two fins, pull-downs of two, two, two, two and four fins). The decks carry 277 transistors instead of 349. The .ic on the mux's latches went with it.
 - Every deck prints its analysis time (`rusage time`).
 
-The steps, the stand-in, the pass rules and the probe are unchanged. A 3 ps step on the sequence deck stopped on a too-small time step at 0.19 ns at ff, with the damped trapezoid, so the deck keeps 2 ps.
+The steps, the stand-in, the probe and the quarter-period tolerance on every period are unchanged. A 3 ps step on the sequence deck stopped on a too-small time step at 0.19 ns at ff, with the damped trapezoid, so the deck keeps 2 ps.
 
 ## Figures before and after
 
@@ -56,6 +56,9 @@ Runs of `signoff sim signoff/kadra.toml divider` on the shared 8-core machine. C
 | div_tt_b | tt | 8.7 | 8.4 | 8.9 | 7.7 to 9.5 |
 | div_ss_a | ss | 10.4 | 10.1 | 10.6 | 6.6 to 9.2 |
 | div_ff_a | ff | 8.8 | 8.6 | 9.1 | 7.1 to 9.2 |
+| div_tt_c, at 6cb21ef | tt | 10.0 | 10.0 | 10.3 | 6.6 to 9.4 |
+
+The ngspice minutes of each part after the change:
 
 | Deck (after) | tt (min) | ss (min) | ff (min) |
 |---|---|---|---|
@@ -64,4 +67,4 @@ Runs of `signoff sim signoff/kadra.toml divider` on the shared 8-core machine. C
 | Lowest-frequency probe | 0.4 | 0.5 | 0.6 |
 | Lowest-frequency count | 3.3 | 4.3 | 3.2 |
 
-At tt the same bench cost 46 % less CPU than before at the same load. At about 1.4 times the idle cost per point at this load, the bench comes to about 6 minutes of one idle core at tt and ff and about 7 at ss, where the lowest-frequency count is 28,431 points at 2 ps. The time-out in signoff/kadra.toml is 35 minutes, 3.3 times the longest wall time after the change, with room for runs at a higher load than these.
+At tt the bench cost 46 % less CPU than before, in two runs side by side. The run div_tt_c, with only comments changed since 07b9bda, gave the same figures. At about 1.4 times the idle cost per point at this load, the bench comes to 6 to 7.5 minutes of one idle core a corner, still above the plan's 6. The largest part left is the lowest-frequency count at ss, 28,431 points at 2 ps on 277 transistors. The time-out in signoff/kadra.toml is 35 minutes, 3.3 times the longest wall time after the change, with room for runs at a higher load than these.
