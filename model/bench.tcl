@@ -9,9 +9,10 @@ foreach library {measure params loop_model} {
 # WORKERS
 # Run as `bench.tcl noise BAND FINE TRIM`, the script measures the noise
 # inputs in the noise folder. A 1 ps step gave the same jitter within 0.1 %
-# as 0.5 ps at tt, in half the time. Run as `bench.tcl start PARAMETER_SET
-# OPTIONS`, it runs one start of the model and writes its result into that
-# start's folder.
+# as 0.5 ps at tt, in half the time, while 1.5 and 2 ps raised it by 3 and
+# 4 %, from the larger numerical floor of the impulse sensitivity. Run as
+# `bench.tcl start PARAMETER_SET OPTIONS`, it runs one start of the model and
+# writes its result into that start's folder.
 switch -- [lindex $argv 0] {
     noise {
         source [file join $root model noise.tcl]
@@ -35,55 +36,90 @@ set dir [spicerun::folder]
 set ref_period 2.5e-9
 set step_target 2.75e-12
 set trim_codes {0 8 16 24 31}
+set modulus 16
+set script [file normalize [info script]]
 set started [clock seconds]
 
 proc elapsed {} {
     return "[expr {[clock seconds] - $::started}] s"
 }
 
-# A parameter set named on the command line stands in for the block
-# measurements, to rerun the model alone.
-if {[llength $argv] == 1} {
-    set fit [params::read [lindex $argv 0]]
-    set lock_trim [measure::nearest_trim [dict get $fit trims] [expr {$step_target * 1e12}]]
-    puts "parameter set [lindex $argv 0]: [dict get $fit source]"
-} elseif {[llength $argv]} {
-    error "usage: tclsh model/bench.tcl ?PARAMETER_SET?"
-} else {
-    # BLOCK MEASUREMENTS
-    # Decks run two at a time in folders of their own. DCO: the DCO with two
-    # inverter loads, codes stepped behind 2 kOhm, each band at fine 0 and 511
-    # for 1.2 settling periods and 2 measured periods. Line X: alone with its
-    # bias, trim DAC and tap loads, one conversion a code. DLL: the whole TDC
-    # with its bias and flop loads, one conversion with the control forced,
-    # from the fast rail toward the lock point. Divider: at N = 16 from a
-    # 6.4 GHz stand-in behind two inverters.
-    set tdc_preamble [spicerun::preamble tdc]
-    proc ::trims_done {code} {
-        global trim_codes step_target tdc_preamble vdd lock_trim
-        if {[dict size $measure::steps] < [llength $trim_codes]} { return {} }
-        if {$code in $trim_codes} {
-            set fit [dict create trims [dict map {code step} $measure::steps { expr {$step * 1e12} }]]
-            set lock_trim 0
-            set best inf
-            for {set candidate 0} {$candidate <= 31} {incr candidate} {
-                set distance [expr {abs([params::step $fit $candidate] - $step_target * 1e12)}]
-                if {$distance < $best} {
-                    set best $distance
-                    set lock_trim $candidate
-                }
-            }
-            if {$lock_trim ni $trim_codes} {
-                return [measure::trim_jobs $tdc_preamble $lock_trim ::trims_done]
-            }
+# LOCK CODES
+# The band whose fine code for 6.4 GHz lies nearest mid-scale.
+proc fine_for {set band frequency} {
+    lassign [lindex [dict get $set table] $band] high low
+    return [expr {511.0 * (1.0 / $frequency - 1.0 / $high) / (1.0 / $low - 1.0 / $high)}]
+}
+
+proc lock_codes {set} {
+    global modulus ref_period
+    set target_ghz [expr {$modulus / $ref_period / 1e9}]
+    set lock_fine {}
+    for {set band 0} {$band < 128} {incr band} {
+        set fine [fine_for $set $band $target_ghz]
+        if {$fine < 0 || $fine > 511} { continue }
+        if {$lock_fine eq "" || abs($fine - 255.5) < abs($lock_fine - 255.5)} {
+            set lock_band $band
+            set lock_fine $fine
         }
-        puts "trim steps measured ([elapsed])"
-        return [measure::dll_jobs $tdc_preamble $lock_trim $vdd]
     }
-    measure::run_jobs [concat \
-        [measure::trim_jobs $tdc_preamble $trim_codes ::trims_done] \
-        [measure::dco_jobs [spicerun::preamble] $vdd] \
-        [list [measure::divider_job [spicerun::preamble divider] $vdd]]]
+    if {$lock_fine eq ""} { error "no band reaches $target_ghz GHz" }
+    return [list $lock_band [expr {round($lock_fine)}]]
+}
+
+# NOISE AND STARTS
+# The noise runs and the model's starts go on as workers beside the block
+# decks. The noise measures the DCO's and the TDC lines' device noise, which
+# the budget shapes by the loop with the fitted gains, and needs only the
+# lock codes. Every corner starts at N = 16 with a 1 us reference dropout
+# 5 us after the reset release. The slow corner also starts at N = 18 and the
+# fast one at N = 14, where a band that cannot reach the target shows, and
+# both start from either end trim code.
+set starts [list [list -modulus 16 -stop 8.5e-6 -dropout {5e-6 1e-6} -name cold16]]
+switch -- $corner {
+    ss { lappend starts {-modulus 18 -name cold18} }
+    ff { lappend starts {-modulus 14 -name cold14} }
+}
+if {$corner in {ss ff}} {
+    lappend starts {-modulus 16 -trim 0 -name trim0} {-modulus 16 -trim 31 -name trim31}
+}
+set results {}
+
+proc noise_job {} {
+    global dir script lock_band lock_fine lock_trim
+    return [measure::script_job noise [file join $dir noise] $script [list noise $lock_band $lock_fine $lock_trim] noise_done 3]
+}
+
+proc noise_done {folder} {
+    global inputs
+    set inputs [file join $folder noise_inputs.txt]
+    if {![file exists $inputs]} { error "the noise worker wrote no $inputs" }
+    return {}
+}
+
+proc start_jobs {parameter_set} {
+    global dir script starts
+    set jobs {}
+    foreach start $starts {
+        set options [dict merge {-stop 6e-6} $start]
+        set name [dict get $options -name]
+        lappend jobs [measure::script_job $name [file join $dir model_$name] $script [concat start [list $parameter_set] $options] \
+            [list start_done $name]]
+    }
+    return $jobs
+}
+
+proc start_done {name folder} {
+    global results
+    dict set results $name [string trim [spicerun::read_file [file join $folder start_result.txt]]]
+    return {}
+}
+
+# PARAMETER SET FROM THE BLOCKS
+# Settling walks the control by each cycle's measured charge over the loop
+# capacitor.
+proc fit_blocks {} {
+    global root dir corner ref_period lock_trim fit
     set table [measure::dco_table]
     set ps_trims {}
     foreach code [lsort -integer [dict keys $measure::steps]] {
@@ -92,9 +128,6 @@ if {[llength $argv] == 1} {
     set divider_delay $measure::divider_delay
     puts "blocks measured ([elapsed])"
 
-    # DLL LOCK POINT, OFFSET AND SETTLING
-    # Settling walks the control by each cycle's measured charge over the loop
-    # capacitor.
     set search [measure::dll_result]
     set last [dict get $search last]
     set rise_x [dict get $last rise_x]
@@ -108,7 +141,6 @@ if {[llength $argv] == 1} {
         [expr {$measure::dll_tolerance_lsb * $lock_step}]]
     puts "dll lock point [format %.4f [dict get $search vctrl]] V after [llength [dict get $search evaluations]] conversions"
 
-    # PARAMETER SET
     set fit [dict create source "model bench, corner $corner, block measurements" corner $corner \
         table $table trims $ps_trims tdc_codes 84]
     dict set fit tdc_offset_ps [expr {$offset * 1e12}]
@@ -130,114 +162,136 @@ if {[llength $argv] == 1} {
     spicerun::figure divider_delay_ps [format %.2f [expr {$divider_delay * 1e12}]]
 }
 
-# LOCK CODES
-# The band whose fine code for 6.4 GHz lies nearest mid-scale.
-proc fine_for {set band frequency} {
-    lassign [lindex [dict get $set table] $band] high low
-    return [expr {511.0 * (1.0 / $frequency - 1.0 / $high) / (1.0 / $low - 1.0 / $high)}]
-}
-set modulus 16
-set target_ghz [expr {$modulus / $ref_period / 1e9}]
-set lock_fine {}
-for {set band 0} {$band < 128} {incr band} {
-    set fine [fine_for $fit $band $target_ghz]
-    if {$fine < 0 || $fine > 511} { continue }
-    if {$lock_fine eq "" || abs($fine - 255.5) < abs($lock_fine - 255.5)} {
-        set lock_band $band
-        set lock_fine $fine
-    }
-}
-if {$lock_fine eq ""} { error "no band reaches $target_ghz GHz" }
-set lock_fine [expr {round($lock_fine)}]
-spicerun::figure lock_band $lock_band
-spicerun::figure lock_fine $lock_fine
-spicerun::figure kdco_mhz_per_lsb [format %.4f [expr {1e3 * [params::fine_gain $fit $lock_band $lock_fine]}]]
-
-# LOOP GAIN AND TRANSFER
+# LOOP GAIN, TRANSFER AND PHASE STEP
 # The gain trim sets the multiplier from the measured gains, as the RTL
 # computes it. The FINE change at REF falling splits the DIV period after the
-# sampled edge by the lock lag.
-set code_gain [model::code_gain $fit $lock_band $lock_fine $lock_trim $modulus]
-set unity_gain [expr {$code_gain * $model::kp}]
-set multiplier [model::multiplier $unity_gain]
-set gain [expr {$unity_gain * $multiplier}]
-set lock_lag [expr {1e-12 * ([dict get $fit tdc_offset_ps] + $model::lock_code * [params::step $fit $lock_trim])}]
-set split [model::split $lock_lag]
-lassign [model::bandwidth [expr {$code_gain * $multiplier}] $model::kp $model::ki $split] bandwidth peaking
-spicerun::figure gain_unity [format %.4f $unity_gain]
-spicerun::figure multiplier [format %.4f $multiplier]
-spicerun::figure gain [format %.4f $gain]
-spicerun::figure bw_mhz [format %.2f [expr {$bandwidth / 1e6}]]
-spicerun::figure peaking_db [format %.3f $peaking]
+# sampled edge by the lock lag. The phase-step check runs the phase-domain
+# loop with the RTL in preset lock, at a multiplier of one, against the
+# discrete loop that gives the transfer, with the TDC's thresholds and the
+# RTL's rounding added. Both start 30 ps behind the lock code's nominal lag.
+proc loop_figures {} {
+    global fit dir modulus lock_band lock_fine lock_trim gain
+    spicerun::figure lock_band $lock_band
+    spicerun::figure lock_fine $lock_fine
+    spicerun::figure kdco_mhz_per_lsb [format %.4f [expr {1e3 * [params::fine_gain $fit $lock_band $lock_fine]}]]
 
-# PHASE-STEP CHECK
-# The phase-domain loop with the RTL in preset lock, at a multiplier of one,
-# against the discrete loop that gives the transfer, with the TDC's
-# thresholds and the RTL's rounding added. Both start 30 ps behind the lock
-# code's nominal lag.
-set step_error 30e-12
-set step_cycles 30
-set step_tolerance 0.05
-set lags [model::phase_step $fit $lock_band $lock_fine $lock_trim -modulus $modulus -error $step_error -cycles $step_cycles]
-set discrete [model::quantized_step $fit $lock_band $lock_fine $lock_trim $modulus 1.0 [lindex $lags 0] $step_cycles]
-set linear [model::linear_step $code_gain $model::kp $model::ki $split $step_error $step_cycles]
-set nominal [expr {$lock_lag}]
-set disagreement [expr {[model::largest_difference $discrete $lags] * abs([lindex $discrete 0]) / $step_error}]
-set out [open [file join $dir phase_step.txt] w]
-puts $out "# cycle, lag behind the lock code's nominal lag in ps: phase-domain run, discrete loop, linear loop"
-set cycle 0
-foreach a $lags b $discrete c $linear {
-    puts $out "$cycle [format %.3f [expr {($a - $nominal) * 1e12}]] [format %.3f [expr {($b - $nominal) * 1e12}]] [format %.3f [expr {$c * 1e12}]]"
-    incr cycle
-}
-close $out
-spicerun::figure step_check_pct [format %.2f [expr {100 * $disagreement}]]
-if {$disagreement > $step_tolerance} {
-    error "the phase-domain run and the discrete loop differ by [format %.1f [expr {100 * $disagreement}]] % of the step, over the [expr {100 * $step_tolerance}] % allowed"
-}
-puts "phase step checked ([elapsed])"
+    set code_gain [model::code_gain $fit $lock_band $lock_fine $lock_trim $modulus]
+    set unity_gain [expr {$code_gain * $model::kp}]
+    set multiplier [model::multiplier $unity_gain]
+    set gain [expr {$unity_gain * $multiplier}]
+    set lock_lag [expr {1e-12 * ([dict get $fit tdc_offset_ps] + $model::lock_code * [params::step $fit $lock_trim])}]
+    set split [model::split $lock_lag]
+    lassign [model::bandwidth [expr {$code_gain * $multiplier}] $model::kp $model::ki $split] bandwidth peaking
+    spicerun::figure gain_unity [format %.4f $unity_gain]
+    spicerun::figure multiplier [format %.4f $multiplier]
+    spicerun::figure gain [format %.4f $gain]
+    spicerun::figure bw_mhz [format %.2f [expr {$bandwidth / 1e6}]]
+    spicerun::figure peaking_db [format %.3f $peaking]
 
-# JITTER, COLD START AND RELOCK
-# The noise runs and the model's starts go on side by side as workers. The
-# noise measures the DCO's and the TDC lines' device noise, which the budget
-# below shapes by the loop with the fitted gains. Every corner starts at
-# N = 16 with a 1 us reference dropout 5 us after the reset release. The
-# slow corner also starts at N = 18 and the fast one at N = 14, where a band
-# that cannot reach the target shows, and both start from either end trim
-# code.
-source [file join $root model noise.tcl]
-set parameter_set [expr {[llength $argv] == 1 ? [file normalize [lindex $argv 0]] : [file join $dir model_params.txt]}]
-set starts [list [list -modulus 16 -stop 8.5e-6 -dropout {5e-6 1e-6} -name cold16]]
-switch -- $corner {
-    ss { lappend starts {-modulus 18 -name cold18} }
-    ff { lappend starts {-modulus 14 -name cold14} }
+    set step_error 30e-12
+    set step_cycles 30
+    set step_tolerance 0.05
+    set lags [model::phase_step $fit $lock_band $lock_fine $lock_trim -modulus $modulus -error $step_error -cycles $step_cycles]
+    set discrete [model::quantized_step $fit $lock_band $lock_fine $lock_trim $modulus 1.0 [lindex $lags 0] $step_cycles]
+    set linear [model::linear_step $code_gain $model::kp $model::ki $split $step_error $step_cycles]
+    set nominal [expr {$lock_lag}]
+    set disagreement [expr {[model::largest_difference $discrete $lags] * abs([lindex $discrete 0]) / $step_error}]
+    set out [open [file join $dir phase_step.txt] w]
+    puts $out "# cycle, lag behind the lock code's nominal lag in ps: phase-domain run, discrete loop, linear loop"
+    set cycle 0
+    foreach a $lags b $discrete c $linear {
+        puts $out "$cycle [format %.3f [expr {($a - $nominal) * 1e12}]] [format %.3f [expr {($b - $nominal) * 1e12}]] [format %.3f [expr {$c * 1e12}]]"
+        incr cycle
+    }
+    close $out
+    spicerun::figure step_check_pct [format %.2f [expr {100 * $disagreement}]]
+    if {$disagreement > $step_tolerance} {
+        error "the phase-domain run and the discrete loop differ by [format %.1f [expr {100 * $disagreement}]] % of the step, over the [expr {100 * $step_tolerance}] % allowed"
+    }
+    puts "phase step checked ([elapsed])"
 }
-if {$corner in {ss ff}} {
-    lappend starts {-modulus 16 -trim 0 -name trim0} {-modulus 16 -trim 31 -name trim31}
+
+# A parameter set named on the command line stands in for the block
+# measurements, to rerun the model alone.
+if {[llength $argv] == 1} {
+    set parameter_set [file normalize [lindex $argv 0]]
+    set fit [params::read $parameter_set]
+    set lock_trim [measure::nearest_trim [dict get $fit trims] [expr {$step_target * 1e12}]]
+    puts "parameter set [lindex $argv 0]: [dict get $fit source]"
+    lassign [lock_codes $fit] lock_band lock_fine
+    loop_figures
+    measure::run_jobs [concat [list [noise_job]] [start_jobs $parameter_set]]
+} elseif {[llength $argv]} {
+    error "usage: tclsh model/bench.tcl ?PARAMETER_SET?"
+} else {
+    # BLOCK MEASUREMENTS
+    # Decks run two at a time in folders of their own. DCO: the DCO with two
+    # inverter loads, codes stepped behind 2 kOhm, each band at fine 0 and 511
+    # for 1.2 settling periods and 2 measured periods. Line X: alone with its
+    # bias, trim DAC and tap loads, one conversion a code. DLL: the whole TDC
+    # with its bias and flop loads, one conversion with the control forced,
+    # from the fast rail toward the lock point. Divider: at N = 16 from a
+    # 6.4 GHz stand-in behind two inverters. The divider goes first beside
+    # line X. After that the decks a finished one queues go ahead of older
+    # ones, so the DLL search and the DCO table each move on as soon as a deck
+    # is read.
+    set tdc_preamble [spicerun::preamble tdc]
+    set lock_trim {}
+    proc ::trims_done {code} {
+        global trim_codes step_target tdc_preamble vdd lock_trim
+        if {[dict size $measure::steps] < [llength $trim_codes]} { return {} }
+        if {$code in $trim_codes} {
+            set fit [dict create trims [dict map {code step} $measure::steps { expr {$step * 1e12} }]]
+            set best inf
+            for {set candidate 0} {$candidate <= 31} {incr candidate} {
+                set distance [expr {abs([params::step $fit $candidate] - $step_target * 1e12)}]
+                if {$distance < $best} {
+                    set best $distance
+                    set nearest $candidate
+                }
+            }
+            if {$nearest ni $trim_codes} {
+                set lock_trim $nearest
+                return [measure::trim_jobs $tdc_preamble $nearest ::trims_done]
+            }
+            set lock_trim $nearest
+        }
+        set ::trims_measured 1
+        puts "trim steps measured ([elapsed])"
+        return [measure::dll_jobs $tdc_preamble $lock_trim $vdd]
+    }
+
+    # The noise goes as soon as the lock codes are known, from the table as
+    # the parameter set rounds it, and the starts once every block is in.
+    set trims_measured 0
+    set noise_queued 0
+    set fitted 0
+    proc ::blocks_progress {} {
+        global trims_measured noise_queued fitted lock_band lock_fine dir
+        set jobs {}
+        if {!$noise_queued && $trims_measured && [measure::dco_measured]} {
+            set table [lmap row [measure::dco_table] { lmap value $row { format %.5f $value } }]
+            lassign [lock_codes [dict create table $table]] lock_band lock_fine
+            lappend jobs [noise_job]
+            set noise_queued 1
+        }
+        if {!$fitted && $noise_queued && [measure::dll_measured] && $measure::divider_delay ne ""} {
+            fit_blocks
+            loop_figures
+            lappend jobs {*}[start_jobs [file join $dir model_params.txt]]
+            set fitted 1
+        }
+        return $jobs
+    }
+    measure::run_jobs [concat \
+        [measure::trim_jobs $tdc_preamble $trim_codes ::trims_done] \
+        [measure::dco_jobs [spicerun::preamble] $vdd] \
+        [list [measure::divider_job [spicerun::preamble divider] $vdd]]] ::blocks_progress
+    if {!$fitted} { error "the block measurements ended without a parameter set" }
 }
-proc noise_done {folder} {
-    global inputs
-    set inputs [file join $folder noise_inputs.txt]
-    if {![file exists $inputs]} { error "the noise worker wrote no $inputs" }
-    return {}
-}
-proc start_done {name folder} {
-    global results
-    dict set results $name [string trim [spicerun::read_file [file join $folder start_result.txt]]]
-    return {}
-}
-set script [file normalize [info script]]
-set jobs [list [measure::script_job noise [file join $dir noise] $script [list noise $lock_band $lock_fine $lock_trim] noise_done 1]]
-set results {}
-foreach start $starts {
-    set options [dict merge {-stop 6e-6} $start]
-    set name [dict get $options -name]
-    lappend jobs [measure::script_job $name [file join $dir model_$name] $script [concat start [list $parameter_set] $options] \
-        [list start_done $name]]
-}
-measure::run_jobs $jobs
 puts "noise runs and starts done ([elapsed])"
 
+# STARTS
 foreach start $starts {
     set options [dict merge {-stop 6e-6} $start]
     set name [dict get $options -name]
@@ -260,7 +314,8 @@ foreach start $starts {
     spicerun::figure peaking_db [format %.3f $peaking]
 }
 
-# Noise budget
+# NOISE BUDGET
+source [file join $root model noise.tcl]
 set zero [expr {log(1 + $model::ki / $model::kp) / (2 * acos(-1) * $ref_period)}]
 set report [noise::budget $inputs [dict create gain $gain zero_hz $zero delay_cycles 1.5 \
     step_ps [params::step $fit $lock_trim] fine_step_hz [expr {1e9 * [params::fine_gain $fit $lock_band $lock_fine]}]] \

@@ -142,6 +142,13 @@ proc measure::dco_ranged {range folder} {
     return {}
 }
 
+# True once every range deck has been read.
+proc measure::dco_measured {} {
+    variable dco
+    if {![info exists dco] || ![dict exists $dco rows]} { return 0 }
+    return [expr {[dict size [dict get $dco rows]] == 4}]
+}
+
 # The table from the range decks, as a list indexed by band of {f_fine0
 # f_fine511} in GHz.
 proc measure::dco_table {} {
@@ -173,7 +180,7 @@ proc measure::trim_jobs {preamble codes done} {
     set jobs {}
     foreach code $codes {
         set deck [coarse [tdc::line_x_deck $preamble $code [expr {$tdc::ref_delay + 0.8e-9}]]]
-        lappend jobs [deck_job line_x_$code $deck [list measure::trim_measured $code $done] 1]
+        lappend jobs [deck_job line_x_$code $deck [list measure::trim_measured $code $done]]
     }
     return $jobs
 }
@@ -213,9 +220,8 @@ proc measure::speed_error {delay charge current} {
 }
 
 # Conversions from the fast rail, where the DLL starts, toward the lock
-# point, each with the control forced. The first two run side by side, and
-# the conversions go ahead of the other decks, being the longest chain. The
-# search stops once the speed error changes sign between two conversions
+# point, each with the control forced. The first two are queued together.
+# The search stops once the speed error changes sign between two conversions
 # after at least three, and the lock point is the zero of the line between
 # those two. dll_result gives the lock point, the evaluations as {vctrl
 # charge delay} and the conversion nearest the lock point.
@@ -241,7 +247,7 @@ proc measure::dll_round {voltages} {
 proc measure::conversion_job {x name stop} {
     variable dll
     set deck [coarse [tdc::conversion_deck [dict get $dll preamble] [dict get $dll trim] $x $stop]]
-    return [deck_job $name $deck [list measure::dll_converted $x $name $stop] 2]
+    return [deck_job $name $deck [list measure::dll_converted $x $name $stop]]
 }
 
 # One conversion read. The slow end of line Y can leave the detector busy
@@ -285,6 +291,12 @@ proc measure::dll_converted {x name stop folder} {
     if {$f1 == $f0} { error "DLL search: flat speed error at $x0 and $x1 V" }
     set vdd [dict get $dll vdd]
     return [dll_round [list [expr {min(max($x1 - $f1 * ($x1 - $x0) / ($f1 - $f0), 0.0), $vdd)}]]]
+}
+
+# True once the DLL search has found its lock point.
+proc measure::dll_measured {} {
+    variable dll
+    return [expr {[info exists dll] && [dict get $dll vctrl] ne ""}]
 }
 
 proc measure::dll_result {} {
@@ -423,7 +435,7 @@ proc measure::edge_delay {times input output threshold} {
 proc measure::divider_job {preamble vdd} {
     set frequency 6.4e9
     set deck [divider_deck $preamble $frequency [expr {50.0 / $frequency}]]
-    return [deck_job divider_delay $deck [list measure::divider_measured $vdd]]
+    return [deck_job divider_delay $deck [list measure::divider_measured $vdd] 1]
 }
 
 proc measure::divider_measured {vdd folder} {
@@ -438,9 +450,10 @@ proc measure::divider_measured {vdd folder} {
 # child process and returns {name channel folder}, and done is called with
 # the folder when the child ends. At most workers children run at a time,
 # the highest priority first and otherwise in order. done returns further
-# jobs, which go ahead of queued ones of the same priority. After a failure
-# no job starts, the running ones are waited for and the failures are raised
-# together.
+# jobs, which go ahead of queued ones of the same priority. each, if given,
+# is called after every done and may queue jobs in the same way. After a
+# failure no job starts, the running ones are waited for and the failures are
+# raised together.
 proc measure::deck_job {name deck done {priority 0}} {
     return [list $name [list tdc::start $name $deck] $done $priority]
 }
@@ -466,7 +479,7 @@ proc measure::queue_jobs {queue jobs} {
     return [lsort -integer -decreasing -index 3 [concat $added $queue]]
 }
 
-proc measure::run_jobs {jobs} {
+proc measure::run_jobs {jobs {each {}}} {
     variable workers
     variable poll_ms
     set queue [queue_jobs {} $jobs]
@@ -497,6 +510,11 @@ proc measure::run_jobs {jobs} {
                 lappend failures "$name: $queued"
             } else {
                 set queue $queued
+                if {[llength $each] && [catch {queue_jobs $queue [{*}$each]} queued]} {
+                    lappend failures "after $name: $queued"
+                } elseif {[llength $each]} {
+                    set queue $queued
+                }
             }
         }
         set running $still

@@ -420,6 +420,20 @@ proc noise::spectrum {frequencies total flicker} {
 
 # IMPULSE SENSITIVITY
 
+# Length of both transients: the lead, two windows without a kick, one window
+# a kick and one after the last, with 2 % in hand for a DCO below the target.
+# Both runs cost in proportion, so the length is no longer than the schedule
+# needs.
+proc noise::run_length {} {
+    variable nodes
+    variable lead
+    variable window_cycles
+    variable phases_per_node
+    variable target_hz
+    set kicks [expr {[llength $nodes] * ($phases_per_node + 1)}]
+    return [expr {$lead + ($kicks + 3) * $window_cycles * 1.02 / $target_hz}]
+}
+
 # One unkicked and one kicked transient of the DCO. Returns the rows
 # {node phase rad_per_coulomb charge floor_rad_per_coulomb}, the rising edges
 # and period of the unkicked run, its waveforms and the CPU seconds of both.
@@ -430,9 +444,7 @@ proc noise::impulse_sensitivity {band fine} {
     variable phases_per_node
     variable target_hz
     set vdd [spicerun::setting vdd]
-    set kicks [expr {[llength $nodes] * ($phases_per_node + 1)}]
-    set windows [expr {$kicks + 4}]
-    set stop [expr {$lead + $windows * $window_cycles * 1.1 / $target_hz}]
+    set stop [run_length]
 
     lassign [transient unkicked $band $fine $stop {}] reference cpu_reference
     set reference_edges [crossings [lindex $reference 0] [lindex $reference 1] [expr {$vdd / 2.0}] rise]

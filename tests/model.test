@@ -395,6 +395,53 @@ test model-run-jobs-failure "a deck that fails names its job" -setup {
     array set ::env $saved
 } -returnCodes error -match glob -result "broken: *"
 
+proc record_each {} {
+    lappend ::finished each [llength $::finished]
+    if {!$::each_queued && "second" in $::finished} {
+        set ::each_queued 1
+        return [list [measure::deck_job fourth [small_deck 4] {record_done fourth}]]
+    }
+    return {}
+}
+
+test model-run-jobs-each "the command given runs after every job and can queue more" -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] model_jobs]
+    set ::finished {}
+    set ::each_queued 0
+} -body {
+    measure::run_jobs [list [measure::deck_job first [small_deck 1] {record_done first}] [measure::deck_job second [small_deck 2] {record_done second}]] record_each
+    list [llength [lsearch -all $::finished each]] [file exists [file join $::env(SIGNOFF_DIR) fourth fourth.log]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] model_jobs]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -result {4 1}
+
+test model-dco-measured "the table counts as measured once all four ranges are read" -setup {
+    set saved [expr {[info exists measure::dco] ? $measure::dco : ""}]
+} -body {
+    set measure::dco [dict create rows {}]
+    set before [measure::dco_measured]
+    foreach range {0 1 2} { dict set measure::dco rows $range {{7.0 6.8}} }
+    set three [measure::dco_measured]
+    dict set measure::dco rows 3 {{7.0 6.8}}
+    list $before $three [measure::dco_measured]
+} -cleanup {
+    set measure::dco $saved
+} -result {0 0 1}
+
+test model-dll-measured "the DLL search counts as measured once it has a lock point" -setup {
+    set saved [expr {[info exists measure::dll] ? $measure::dll : ""}]
+} -body {
+    set measure::dll [dict create vctrl {}]
+    set before [measure::dll_measured]
+    dict set measure::dll vctrl 0.43
+    list $before [measure::dll_measured]
+} -cleanup {
+    set measure::dll $saved
+} -result {0 1}
+
 test model-run-jobs-bad "a job that is not name, deck and callback fails" -body {
     measure::run_jobs {{lonely}}
 } -returnCodes error -match glob -result "a job is {name start done ?priority?}*"

@@ -116,6 +116,20 @@ test noise-schedule-short "too short a run for the kicks is an error" -body {
     noise::schedule {0 150e-12 300e-12 450e-12} 150e-12
 } -returnCodes error -match glob -result "*too short*"
 
+proc ring_edges {frequency stop} {
+    set edges {}
+    for {set n 0} {$n / $frequency <= $stop} {incr n} { lappend edges [expr {$n / $frequency}] }
+    return $edges
+}
+
+test noise-run-length "the run holds the schedule down to 3 % below the target, not 5 %" -body {
+    set stop [noise::run_length]
+    set slow [expr {0.97 * $noise::target_hz}]
+    set slower [expr {0.95 * $noise::target_hz}]
+    list [llength [noise::schedule [ring_edges $slow $stop] [expr {1 / $slow}]]] \
+        [catch {noise::schedule [ring_edges $slower $stop] [expr {1 / $slower}]}]
+} -result {44 1}
+
 test noise-bias-points "node voltages at phases of a late whole cycle" -body {
     # ring1 ramps at 1 V/ns, so its value is the time in ns
     set times {}
