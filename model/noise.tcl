@@ -422,8 +422,6 @@ proc noise::spectrum {frequencies total flicker} {
 
 # Length of both transients: the lead, two windows without a kick, one window
 # a kick and one after the last, with 2 % in hand for a DCO below the target.
-# Both runs cost in proportion, so the length is no longer than the schedule
-# needs.
 proc noise::run_length {} {
     variable nodes
     variable lead
@@ -438,11 +436,7 @@ proc noise::run_length {} {
 # {node phase rad_per_coulomb charge floor_rad_per_coulomb}, the rising edges
 # and period of the unkicked run, its waveforms and the CPU seconds of both.
 proc noise::impulse_sensitivity {band fine} {
-    variable nodes
     variable lead
-    variable window_cycles
-    variable phases_per_node
-    variable target_hz
     set vdd [spicerun::setting vdd]
     set stop [run_length]
 
