@@ -1,71 +1,84 @@
 # Cost of the model bench
 
-The model bench measures the blocks at the corner, fits the phase-domain model, runs its noise budget and starts the model from cold. In the clean-clone sign-off run it took 34.7, 42.8 and 38.7 wall minutes at tt, ss and ff, against a plan of 15 CPU minutes a corner. Every deck ran in turn, and at tt the time went on the DCO table (about 6.4 minutes), line X (3), three TDC conversions for the DLL (12), the divider (0.7), the noise runs (9) and the model's starts (3.5).
+The model bench measures the blocks at the corner, fits the phase-domain model, runs its noise budget and starts the model from cold. Its decks run two at a time, each in a folder of its own, and the noise measurement and the model's starts run as workers of the bench in the same two slots. The plan allows 10 minutes of one idle core a corner. In the clean-clone sign-off run at 5726fe1 the bench took 17.6, 20.8 and 20.6 wall minutes at tt, ss and ff, with 13 to 14 threads on the 8 cores.
 
-## Where the time goes
+## Decks and workers
 
-At tt, in the run model_before_tt at 7ac0c2b, the bench's ngspice decks took about 16.1 CPU minutes of the bench's 16.8, split as below. The three conversions and the DCO table are 60 % of it.
-
-| Runs (tt) | Devices | Time points each | ngspice CPU (s) |
+| Job | Devices | Needs | ngspice CPU at tt (s) |
 |---|---|---|---|
-| Three TDC conversions for the DLL, 2.35 ns each | 1,568 | 1,205 | 332 |
-| DCO probe and four range decks | 87 | 8,106 probe, 110,000 in all | 274 |
-| Noise: unkicked and kicked DCO transients, then .noise | 85 | 42,500 | 173 |
-| Cold start with the dropout (cold16) | behavioural | | 98 |
-| Line X at five trim codes | 730 | 439 | about 50 |
-| Divider delay, 50 DCO periods | 188 | 8,405 | 41 |
+| Line X at trim codes 0, 8, 16, 24 and 31, and the lock trim code where it lies between them, 2 ps (1 ps at ff) | 730 | nothing | 68 |
+| Divider delay, 50 DCO periods at 1 ps | 188 | nothing | 40 |
+| DCO probe, then the four range decks, 2 ps or less | 87 | nothing | 21 and 248 |
+| Three TDC conversions for the DLL, 2.35 ns each at 2 ps (1 ps at ff) | 1,568 | the lock trim | 358 |
+| Noise: unkicked and kicked DCO transients at 1 ps, .noise at 16 bias points, stage noise | 85 | the lock trim and the DCO table | 212 |
+| Model starts (cold16 at every corner, cold18, trim0 and trim31 at ss, cold14, trim0 and trim31 at ff) | behavioural | every block | 105 at tt, 276 at ss |
+
+The ngspice CPU is that of run model_after_tt (ss for the starts), read per process while the bench ran, at a load of 4 to 9 threads. The DLL search is a chain. The conversions at the fast rail and 0.15 V below it go first, then one at the secant's zero, and the lock point is the zero between the two conversions that bracket it. The noise needs only the lock codes, which come from the DCO table and the lock trim.
+
+## Where the time went
+
+In the clean-clone run at 5726fe1 the bench ran the block decks first, then the fit, then the noise and the starts side by side. The decks were busy for the time below, summed over both slots, from the times of their files.
+
+| Corner | Block decks (s) | Noise (s) | Starts (s) | Wall (s) | Idle in both slots (s) |
+|---|---|---|---|---|---|
+| tt | 1,299 | 385 | 130 | 1,056 | 298 |
+| ss | 1,587 | 344 | 425 | 1,248 | 140 |
+| ff | 1,634 | 316 | 400 | 1,235 | 120 |
+
+The block decks kept both slots busy, apart from 35 to 65 s at each corner. At tt the single start took 130 s while the noise took 385 s, so one slot stood idle for about 4 minutes at the end, and the noise alone set the last 6.4 minutes of the run. At ss and ff the starts and the noise took about the same time, and the bench was bound by the sum of its decks. The longest chain is the DCO table followed by the noise (at tt 555 s and 385 s), and next the DLL conversions followed by the fit and the starts.
 
 ## What we changed
 
-- Decks run two at a time, each in a folder of its own, and the longest chain goes first. That chain is line X at the five trim codes, then the first two TDC conversions side by side (the fast rail and 0.15 V below it), then the conversions of the secant search. The DCO decks and the divider fill the other slot. The DCO table, the steps and the search are the same as before, so every figure is kept.
-- Line X and the TDC conversions run at a 2 ps maximum step instead of 1 ps. On the same conversion at tt this moved the pump's charge by 0.3 %, 9 tau2 on falling edges by 0.07 % and tau1 by 0.15 %, left the code unchanged and moved the X0 to Y0 offset by 0.05 ps. The lock point is still the zero between the two conversions that bracket it. At ff the first conversion at 2 ps stopped on a too-small time step at REF behind its 2 kOhm source, the trap ringing that the divider and mux benches met there, so ff keeps 1 ps on these decks.
-- The noise transients run at a 1 ps step instead of 0.5 ps. At tt this gave the same impulse sensitivity within 1 % and a jitter of 1.250 ps against 1.249 ps, in half the time. The numerical floor of the sensitivity rose from 1 % to 5 % of its peak.
-- The noise runs and the model's starts go on side by side as workers after the fit, which leaves the starts and the noise inputs unchanged.
-- A start of the model now ends once its lock flag has stayed up over a whole check interval of 100 reference cycles, checked every 0.25 us from 1 us. After a dropout only intervals that begin after the reference returns count, so the relock is kept. A start that never locks still runs to its stop, as the trim fault's do. In every start of the clean-clone run and of the trim fault's runs, band, trim and the lock flag stayed put after the lock (the dropout aside) and FINE wandered over 5 to 7 codes, so the rest of the run bought nothing. At tt and ss cold16 now ends at 6.75 us instead of 8.5 us, and at ss the three starts without a dropout end at 4.0 us instead of 6 us.
+- The noise worker is queued as soon as the DCO table and the lock trim are known, and goes ahead of every deck then waiting. The lock codes are taken from the table rounded as the parameter set writes it, so they are the codes the fit reads back. The fit, the phase-step check and the starts follow as soon as the last block deck is read, while the noise may still be running. At tt in model_after_tt the noise started 4.8 minutes into the run and the DLL's last conversion ended at 8.7 minutes. The noise ended at the same time, so cold16 then ran alone for its 2 minutes. At ss and ff both slots stayed busy to within 42 and 11 s of the end.
+- The divider deck goes first beside line X, being short and independent. After that the decks that a finished deck queues go ahead of the older ones, so the DCO ranges follow the probe at once and the table is ready for the noise early. A list schedule with the decks' times of model_base_tt, and the noise taken as 265 s, gave 632 s at tt for this order against 698 s with the DLL conversions first.
+- The noise transients are as long as the kicks need, which is two clean windows, one window a kick and one after the last, with 2 % in hand for a DCO below 6.4 GHz. They were 10 % longer before. The kick times are unchanged, and a unit test checks that the schedule fits down to 3 % below the target. The bias points for .noise now come from a cycle near 38 ns instead of 42 ns, which moved jitter_dco_ps at tt from 1.1696 to 1.1700 ps and jitter_ps from 1.2493 to 1.2496 ps. At tt the impulse sensitivity, the phase noise and the check kick kept every printed digit.
+
+Decks, steps, lengths, searches and starts are otherwise the same as before.
 
 ## What we kept
 
-- The DCO table keeps every band at fine 0 and 511, with 1.2 settling periods and two measured periods a setting. The dco bench now measures its table on the same decks. In the sign-off run's waveforms at tt the first period after a code change was off by up to 1.6 % and the second by up to 0.3 %, and at the top range one settled period differed from the next by up to 0.3 % from the time step alone. A shorter settling time or a single measured period would have loosened the table.
-- The DCO decks keep their 2 ps step, above which the ring's buffers ring under trap.
-- The DLL search keeps three conversions. At tt the speed error was far from linear between the fast rail and the lock point, and the lock point from the rail and one conversion below it lay 16 mV from the bracketed one.
-- The model's starts keep their 20 ps step. At 50 ps the cold start at tt ended its trim search one code higher and locked 80 ns earlier.
-- The TDC conversions keep 2 ps at tt and ss. At 3 ps both conversions we tried at tt (the control at 0.55 V and at 0.30 V) stopped on a too-small time step at REF, 0.17 and 0.19 ns into the run.
-- The conversions keep their length of 0.92 of a reference period. The reading needs every tap's falling edge, and line X's last one falls at 2.17 to 2.19 ns of the 2.35 ns run at tt, so at most 0.15 ns (6 %) could go. Cut at 2.1 ns, the waveforms of model_before_tt lose that edge.
-- The DLL search cannot take fewer than three conversions, whatever its start. The settling walk starts from the conversion at the fast rail, and the lock point needs two more that bracket it.
-- The divider deck keeps 50 DCO periods. At ss its first output edge after the start came at 2.56 ns and the last one averaged at 7.56 ns of the 7.8 ns run.
-- We did not fit the table from fewer bands. Fitting each range's periods from its single-bit bands with a quadratic term (seven bands of 32) left errors up to 0.15 % against the dco bench's nine-period tables at 67bb450, and nine bands up to 0.09 %, with fine spans within 1 to 2 %. The measured bands would need four or more cycles each to keep that accuracy, so the table would cost about 40 % of today's. We have not tried it, because the lock band, the fine gain and the band search of the starts would move with the fit.
+We tried the following at tt on the lock codes of the clean-clone run (band 58, fine 338, trim 16), each through the same budget with the same loop parameters.
+
+| Noise transients | Transient CPU (s) | ISF floor (rad/fC) | isf_check_pct | jitter_ps |
+|---|---|---|---|---|
+| 1 ps, 0.2 fC kicks, 10 phases a node (as run before) | 242 in model_base_tt | 0.004 to 0.005 | 2.68 | 1.2492 |
+| 1.5 ps | 173 | 0.007 to 0.009 | 15.47 | 1.2840 |
+| 2 ps | 115 | 0.011 to 0.015 | 17.47 | 1.3008 |
+| 2 ps, 0.4 fC kicks | 111 | 0.006 to 0.008 | 22.22 | 1.2798 |
+| 1 ps, every other phase of the run above (6 a node) | none | | | 1.1944 |
+
+The numerical floor of the impulse sensitivity grows with the step and adds to its rms, so 1.5 and 2 ps raised the jitter by 2.8 and 4.1 %. A larger kick lowered the floor, but its check kick of 0.8 fC disagreed with the table by 22 %. Fewer phases a node moved the jitter by 4.4 % the other way, because the interpolated sensitivity misses its peaks. The step, the kick charge and the 44 kicks (10 phases a node and one check a node) therefore stay.
+
+- The divider deck keeps its 1 ps step. At 2 ps the deck of model_base_tt took 4,506 time points instead of 8,405, but the delay moved from 29.16 to 29.57 ps.
+- The DLL search keeps three conversions. The settling walk needs the one at the fast rail, and the lock point needs two that bracket it, so a better start could narrow the bracket but not save a conversion.
+- The DCO decks and windows stay as they are. The dco bench measures its table on the same decks, and the note on that bench gives the reasons for the 2 ps step, the 1.2 settling periods and the two measured periods.
+- The starts keep their 20 ps step and the 100-cycle lock check.
+- Line X and the conversions keep 1 ps at ff. With 2 ps and the damped trapezoid (xmu = 0.45) that the loop bench takes, line X at trim 18 ran in 439 time points instead of 864, but its step came out 0.23 % shorter (2.7553 against 2.7617 ps), and the reading of the conversion at 0.585 V stopped on a falling edge that did not come after 61 ps.
+
+The bench is now bound by the sum of its decks at every corner. Its decks took 19, 27 and 30 minutes at tt, ss and ff on a machine carrying 4 to 10 threads, which is 10, 13 and 15 minutes on two slots. The plan's 10 minutes of one idle core a corner cannot be met without fewer or cheaper decks, and every deck above is at the step and length that its figures need.
+
+## Earlier changes
+
+- Line X and the TDC conversions run at a 2 ps step instead of 1 ps, except at ff, where the first conversion at 2 ps stopped on a too-small time step at REF behind its 2 kOhm source. On the same conversion at tt the pump's charge moved by 0.3 %, 9 tau2 on falling edges by 0.07 % and tau1 by 0.15 %. At 3 ps both conversions tried at tt stopped on a too-small time step at REF.
+- The noise transients run at 1 ps instead of 0.5 ps. At tt this gave the same impulse sensitivity within 1 % and a jitter of 1.250 ps against 1.249 ps.
+- A start ends once its lock flag has stayed up over a whole check interval of 100 reference cycles, checked every 0.25 us from 1 us. After a dropout only intervals that begin after the reference returns count, so the relock is kept. A start that never locks runs to its stop, as the trim fault's do.
+- The conversions keep their length of 0.92 of a reference period, because line X's last tap falls at 2.17 to 2.19 ns of the 2.35 ns run at tt. The divider deck keeps 50 DCO periods, because at ss its last averaged edge came at 7.56 ns of the 7.8 ns run.
 
 ## Cost now
 
-Runs of `signoff sim signoff/kadra.toml model` on the shared machine, with two decks at a time and other benches running beside it. CPU is user plus system time of the whole bench.
+Runs of `signoff sim signoff/kadra.toml model` on the shared 8-core machine. CPU is user plus system time of the whole bench, and ngspice CPU is the sum over the bench's ngspice processes, read from the process table every 0.5 s. Load is the one-minute load average during the run, which counts the bench's own two runs.
 
-| Run | Corner | CPU minutes | Wall minutes |
-|---|---|---|---|
-| Before, alone | tt | 28.2 | 38.0 |
-| Before, clean-clone sign-off run | tt | not recorded | 34.7 |
-| Before, clean-clone sign-off run | ss | not recorded | 42.8 |
-| Before, clean-clone sign-off run | ff | not recorded | 38.7 |
-| Light load | tt | 15.9 | 9.4 |
-| Heavy load | tt | 22.2 | 12.3 |
-| Planted trim fault, heavy load | tt | 22.6 | 13.8 |
-| Heavy load, new DLL pump | tt | 19.9 | 11.7 |
-| Heavy load, new DLL pump | ss | 27.2 | 14.8 |
-| Heavy load, new DLL pump, three decks at a time | ff | 28.7 | 13.3 |
-
-The same decks cost up to 40 % more CPU when the machine is full, so the CPU figures move with the load. The chain of TDC conversions sets the wall time of the block measurements, about 5 minutes of the 6 to 10 they take. After the fit the noise runs set the wall time at tt, and the four starts of the model at ss and ff.
-
-The runs below were made at 7ac0c2b (before) and at 25822be (after the starts end at the lock), with two decks at a time. The model's code at 7ac0c2b is that of 67bb450, so the clean-clone run serves as the one before at ss and ff. Load is the number of busy threads from `uptime` on the 8 cores during the run, and ngspice CPU is the sum over the bench's decks. Every figure that the bench prints, rows and parameters alike, came out the same after the change, except the FINE code that a start settles on, read earlier: trim0 at ss ended on 209 instead of 208, and cold16 and trim0 at ff on 105 instead of 106. The bandwidth and peaking printed from those codes did not change in their printed digits.
-
-| Run | Corner | ngspice CPU (min) | CPU (min) | Wall (min) | Load (threads) |
+| Run | Corner | ngspice CPU (min) | CPU (min) | Wall (min) | Load |
 |---|---|---|---|---|---|
-| Clean-clone sign-off run at 67bb450, before | tt / ss / ff | not recorded | not recorded | 18.8 / 25.6 / 20.3 | 9 to 12 |
-| model_before_tt | tt | about 16.1 | 16.8 | 9.3 | 1 to 6 |
-| model_before_ss, at 7ac0c2b in a second clone | ss | 23.1 | 24.1 | 12.9 | 7 to 8 |
-| model_after_tt | tt | 19.2 | 19.9 | 11.6 | 7 to 8 |
-| model_after_ss | ss | 25.2 | 26.3 | 14.1 | 7 to 8 |
-| model_after_ff | ff | 22.0 | 23.0 | 12.3 | 4 to 8 |
-| Planted trim fault, one deck at a time, fault_model_tt | tt | 17.1 | 17.9 | 18.5 | 7 to 8 |
+| Clean-clone sign-off run at 5726fe1 | tt / ss / ff | not recorded | not recorded | 17.6 / 20.8 / 20.6 | 13 to 14 threads |
+| model_base_tt, at fb34567 | tt | not recorded | 21.0 | 12.1 | 1 to 8 |
+| model_after_tt, at 3d45525 | tt | 17.6 | 17.9 | 10.8 | 4 to 9 |
+| model_after_ss, at 3d45525 | ss | 24.5 | 25.0 | 13.8 | 4 to 10 |
+| model_after_ff, at 3d45525 | ff | 28.5 | 29.1 | 15.3 | 5 to 9 |
+| Planted trim fault, fault_model_tt | tt | 21.3 | 21.7 | 12.9 | 6 to 9 |
 
-With the planted trim fault (one fin on the trim DAC's top bit) the cold start at tt still raised cal_fail, ended its trim search on code 31 and never raised the lock flag, so it ran to its stop and lock_cold failed at 8.496 us (relock 2.497 us).
+Every figure that the bench printed in model_after_tt, model_after_ss and model_after_ff is the same as in the clean-clone run, except jitter_dco_ps and jitter_ps at tt (above) and, at ff, dco_pn_10mhz_dbc (-101.86 to -101.87 dBc), jitter_dco_ps (1.3454 to 1.3451 ps) and jitter_ps (1.4398 to 1.4396 ps), all from the later bias points. model_base_tt printed the same figures as the clean-clone run at tt.
 
-At tt the change only shortens cold16, by about 20 s of CPU, which the heavier load of the later run more than hid. At ss and ff it takes a third to a half off each of the three starts without a dropout, which end at 4.0 us (ss) and 3.25 us (ff). At ss the four starts took 241 CPU seconds against 359 before, while the same block decks cost up to 50 % more in the run after the change than in the one before, from the load alone, so the totals of the two runs cannot be compared. The bench stays well over its plan of 10 CPU minutes a corner. The TDC conversions, the DCO table and the noise transients, which make up 80 % of it, are each at the shortest step and length that we found to keep their figures, and the next cut would be the fitted DCO table described above. The time-out in signoff/kadra.toml is 45 minutes, three times the longest wall time after the change, because the clean-clone run took 25.6 minutes at ss under a heavier load than ours.
+The planted trim fault (one fin on the trim DAC's top bit) ran on a second clone at 4c2639c (which only drops unused declarations from 3d45525), patched and rebuilt with `make netlist`. The bench chose lock trim 31 (step 2.7579 ps), the cold start raised cal_fail, ended its trim search on code 31 and never raised the lock flag, so it ran to its stop and lock_cold failed at 8.496 us (relock 2.497 us), as before the change.
+
+The time-out in signoff/kadra.toml is 46 minutes, twice the longest wall time after the change (15.3 minutes at ff) and half as much again, because the load dropped below 8 threads during the runs.
