@@ -9,6 +9,7 @@ set keep 4                              ;# cycles averaged for a final value
 set band [expr {0.1 * $step_target}]    ;# settled falling-edge error
 set margin 2                            ;# settled cycles beyond the 2 keep needed
 set conversions 3
+set tdc::conversion_source_stepping 1
 
 namespace eval bench {}
 

@@ -265,6 +265,58 @@ test tdc-code-rising "a value rising with the code fails" -body {
     tdc::search_code {expr 1.0 +} 10 31
 } -returnCodes error -match glob -result "*does not fall*"
 
+# tau1 of a trim DAC whose current rises a little less than linearly
+proc line_x_model {code} {
+    incr ::line_x_calls
+    expr {36.3 / (1.0 + 0.0265 * $code - 0.00012 * $code * $code)}
+}
+
+test tdc-interpolate-same "the same code as the bisection for every target" -body {
+    set differ {}
+    for {set target 19.0} {$target <= 37.0} {set target [expr {$target + 0.05}]} {
+        if {[tdc::interpolate_code line_x_model $target 31] ne [tdc::search_code line_x_model $target 31]} {
+            lappend differ $target
+        }
+    }
+    set differ
+} -result {}
+
+test tdc-interpolate-fewer "no more runs than the bisection" -body {
+    set worse {}
+    for {set target 19.0} {$target <= 37.0} {set target [expr {$target + 0.05}]} {
+        set ::line_x_calls 0
+        tdc::interpolate_code line_x_model $target 31
+        set interpolated $::line_x_calls
+        set ::line_x_calls 0
+        tdc::search_code line_x_model $target 31
+        if {$interpolated > $::line_x_calls} { lappend worse $target }
+    }
+    set worse
+} -result {}
+
+test tdc-interpolate-known "nearest code to a target" -body {
+    list [tdc::interpolate_code falling 24.6 31] [tdc::interpolate_code falling 24.4 31]
+} -result {{15 25.0} {16 24.0}}
+
+test tdc-interpolate-ends "targets beyond the range give the end codes" -body {
+    list [lindex [tdc::interpolate_code falling 50 31] 0] [lindex [tdc::interpolate_code falling 1 31] 0]
+} -result {0 31}
+
+test tdc-interpolate-negative "a value that is not positive fails" -body {
+    tdc::interpolate_code {expr 10.0 -} 5 31
+} -returnCodes error -match glob -result "*not positive*"
+
+test tdc-options-source-stepping "source stepping skips gmin stepping" -body {
+    list [regexp {gminsteps=0} [tdc::options]] [regexp {gminsteps=0} [tdc::options 1]]
+} -result {0 1}
+
+test tdc-conversion-source-stepping "the conversion deck follows its switch" -body {
+    set tdc::conversion_source_stepping 1
+    set with [regexp {gminsteps=0} [tdc::conversion_deck "" 16 0.4 1e-9]]
+    set tdc::conversion_source_stepping 0
+    list $with [regexp {gminsteps=0} [tdc::conversion_deck "" 16 0.4 1e-9]]
+} -cleanup { set tdc::conversion_source_stepping 0 } -result {1 0}
+
 test tdc-trim-known "a code already run is not run again" -body {
     tdc::line_x_known "" {0 30e-12 31 20e-12} 31
 } -result 20e-12
@@ -685,13 +737,21 @@ test tdc-cost-log "a log without time points fails" -body {
     tdc::record_cost bare_1 $path
 } -cleanup { removeFile tdc_cost.log } -returnCodes error -match glob -result "no time points*"
 
-test tdc-devices-nested "transistors are counted through nested subcircuits" -body {
+test tdc-devices-nested "transistors are counted through nested subcircuits" -setup {
+    set ::saved_header [array get ::env SIGNOFF_HEADER]
+    set ::env(SIGNOFF_HEADER) [makeFile "* header\n" tdc_header.spice]
+} -body {
     set path [makeFile ".subckt inv a y vdd vss\nN1 y a vdd vdd pmos_lvt nfin=2\nN2 y a vss vss nmos_lvt\n+ nfin=2\n.ends\n.subckt pair a y vdd vss\nX1 a m vdd vss inv\nX2 m y vdd vss inv\n.ends\n" tdc_cells.spice]
     tdc::device_count "deck\n.include $path\nXp in out vdd 0 pair\nXi in x vdd 0 inv m=1\nNtop x in 0 0 nmos_lvt nfin=1\nR1 x 0 1k\n.control\nmeas tran rise when v(x)=0.35\n.endc\n.end\n"
-} -cleanup { removeFile tdc_cells.spice } -result 7
+} -cleanup {
+    removeFile tdc_cells.spice
+    removeFile tdc_header.spice
+    unset ::env(SIGNOFF_HEADER)
+    array set ::env $::saved_header
+} -result 7
 
 test tdc-devices-missing "an instance of an unknown subcircuit fails" -body {
     tdc::device_count "deck\nXp in out vdd 0 nothing\n.end\n"
-} -returnCodes error -result "no subcircuit nothing"
+} -returnCodes error -match glob -result "no subcircuit nothing*"
 
 cleanupTests

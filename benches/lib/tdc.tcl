@@ -10,6 +10,7 @@ namespace eval tdc {
     variable lock_tolerance 1e-4       ;# V, about 0.1 ps of 9 tau2
     variable workers 2                 ;# ngspice runs at once, TDC_WORKERS to lower it
     variable loop_step 1.9e-12         ;# maximum step on the DLL's own deck
+    variable conversion_source_stepping 0  ;# whole-TDC decks skip gmin stepping
     variable library [file normalize [info script]]
     variable searches [dict create]    ;# closed-loop deck searches by name
     variable costs [dict create]       ;# runs, points and CPU seconds by part
@@ -19,6 +20,7 @@ namespace eval tdc {
     variable sequence 0
 }
 namespace eval tdc::chain {}
+source [file join [file dirname $tdc::library] kadra.tcl]
 if {[info exists ::env(TDC_WORKERS)]} { set tdc::workers $::env(TDC_WORKERS) }
 
 # ARBITER MAP
@@ -218,6 +220,36 @@ proc tdc::search_code {command target top} {
     return [list $high $above]
 }
 
+# As search_code, from both end values, but each next code is taken where the
+# line through the bracket's ends in 1/value meets 1/target, since tau1 falls
+# nearly as the inverse of the trim DAC's current. The values must be positive.
+proc tdc::interpolate_code {command target top} {
+    set low 0
+    set high $top
+    set values [dict create]
+    foreach code [list $low $high] { dict set values $code [{*}$command $code] }
+    dict for {code value} $values {
+        if {![string is double -strict $value] || $value <= 0} { error "value at code $code is not positive: $value" }
+    }
+    if {[dict get $values $low] <= [dict get $values $high]} { error "the value does not fall with the code" }
+    if {[dict get $values $low] < $target} { return [list $low [dict get $values $low]] }
+    if {[dict get $values $high] >= $target} { return [list $high [dict get $values $high]] }
+    while {$high - $low > 1} {
+        set slow [expr {1.0 / [dict get $values $low]}]
+        set fast [expr {1.0 / [dict get $values $high]}]
+        set guess [expr {$low + int(($high - $low) * (1.0 / $target - $slow) / ($fast - $slow))}]
+        set guess [expr {min(max($guess, $low + 1), $high - 1)}]
+        set value [{*}$command $guess]
+        if {![string is double -strict $value] || $value <= 0} { error "value at code $guess is not positive: $value" }
+        dict set values $guess $value
+        if {$value >= $target} { set low $guess } else { set high $guess }
+    }
+    set below [dict get $values $low]
+    set above [dict get $values $high]
+    if {abs($below - $target) <= abs($above - $target)} { return [list $low $below] }
+    return [list $high $above]
+}
+
 # DECKS
 
 proc tdc::trim_sources {code} {
@@ -241,8 +273,14 @@ proc tdc::clock_source {name node delay} {
 # Analysis options. rshunt (1 GOhm from every node to ground) keeps the
 # operating point solvable at the cold corner, where nodes between two off
 # devices have almost no leakage. 1e10 still failed there on the whole TDC.
-proc tdc::options {} {
-    return ".option method=trap rshunt=1e9\n"
+# With source_stepping the operating point skips gmin stepping. On the whole
+# TDC both kinds of gmin stepping fail at every corner before source stepping
+# succeeds, which costs about 40 s a deck, and source stepping alone gives the
+# same operating point to 5 uV at tt, ss and ff.
+proc tdc::options {{source_stepping 0}} {
+    set text ".option method=trap rshunt=1e9"
+    if {$source_stepping} { append text " gminsteps=0" }
+    return "$text\n"
 }
 
 proc tdc::q_list {} {
@@ -257,7 +295,8 @@ proc tdc::q_list {} {
 proc tdc::conversion_deck {preamble trim vctrl stop} {
     variable ref_delay
     variable div_lag
-    set text "tdc conversion\n$preamble[options]"
+    variable conversion_source_stepping
+    set text "tdc conversion\n$preamble[options $conversion_source_stepping]"
     append text "Vdd vdd 0 {vdd}\n"
     append text [clock_source ref ref $ref_delay]
     append text [clock_source div div [expr {$ref_delay + $div_lag}]]
@@ -1096,71 +1135,29 @@ proc tdc::cost_part {name} {
     return $name
 }
 
-# Transistors in a deck, through its subcircuits, from the netlists it
-# includes (files ending in .spice) and its own lines.
+# Transistors in a deck. Its own instance lines go into a subcircuit, counted
+# with the netlists that the deck includes.
 proc tdc::device_count {deck} {
-    set definitions [dict create]
-    set top [subcircuit_lines $deck definitions]
-    set counted [dict create]
-    return [count_devices $top $definitions counted]
-}
-
-# Instance lines outside any .subckt or control section of a netlist text,
-# with continuations joined. Subcircuits found on the way, in this text and in the .spice files
-# it includes, are added to the dict named by definitions.
-proc tdc::subcircuit_lines {text definitions} {
-    upvar 1 $definitions found
-    regsub -all {\n\+} $text " " text
-    set top {}
-    set current ""
+    regsub -all {\n\s*\+} $deck " " deck
+    set body ""
     set control 0
-    foreach line [split $text \n] {
+    foreach line [split $deck \n] {
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} { continue }
-        set words [regexp -all -inline {\S+} $line]
-        switch -nocase -- [lindex $words 0] {
-            .include {
-                set path [string trim [lindex $words 1] {"'}]
-                if {[string match *.spice $path]} {
-                    if {![file exists $path]} { error "no netlist $path" }
-                    subcircuit_lines [spicerun::read_file $path] found
-                }
-            }
-            .subckt { set current [string tolower [lindex $words 1]]; dict set found $current {} }
-            .ends { set current "" }
-            .control { set control 1 }
-            .endc { set control 0 }
-            default {
-                if {$control} { continue }
-                if {$current eq ""} {
-                    lappend top $line
-                } else {
-                    dict lappend found $current $line
-                }
-            }
+        switch -regexp -- [string tolower $line] {
+            {^\.control} { set control 1 }
+            {^\.endc} { set control 0 }
+            {^[nx]} { if {!$control} { append body $line \n } }
         }
     }
-    return $top
-}
-
-proc tdc::count_devices {lines definitions counted} {
-    upvar 1 $counted memo
-    set count 0
-    foreach line $lines {
-        switch -- [string toupper [string index $line 0]] {
-            N - M { incr count }
-            X {
-                set words [lsearch -all -inline -not [lrange [regexp -all -inline {\S+} $line] 1 end] *=*]
-                set cell [string tolower [lindex $words end]]
-                if {![dict exists $memo $cell]} {
-                    if {![dict exists $definitions $cell]} { error "no subcircuit $cell" }
-                    dict set memo $cell [count_devices [dict get $definitions $cell] $definitions memo]
-                }
-                incr count [dict get $memo $cell]
-            }
-        }
+    set includes [join [regexp -all -inline -line {^\.include\s+\S+} $deck] \n]
+    set channel [file tempfile path deck_top.spice]
+    puts $channel ".subckt deck_top\n$body.ends"
+    close $channel
+    try {
+        return [kadra::device_count [concat [kadra::netlist_files $includes] [list $path]] deck_top]
+    } finally {
+        file delete $path
     }
-    return $count
 }
 
 # FORCED LOCK POINT FROM A CLOSE START
@@ -1314,17 +1311,18 @@ proc tdc::line_x_read {folder} {
     return [expr {([crossing $times $x16 $mid rise] - [crossing $times $x0 $mid rise]) / 16.0}]
 }
 
-# Trim code whose tau1 is nearest 9 steps. With ends, both end codes run
-# side by side first, which leaves the search and its result as they are.
+# Trim code whose tau1 is nearest 9 steps, by bisection. With ends, both end
+# codes run side by side first and the search interpolates from them
+# (tdc::interpolate_code), which picks the same code in fewer runs.
 proc tdc::trim_search {preamble {ends 0}} {
     variable step_target
+    set target [expr {9 * $step_target}]
+    if {!$ends} { return [search_code [list tdc::line_x_delay $preamble] $target 31] }
     set known [dict create]
-    if {$ends} {
-        set jobs {}
-        foreach code {0 31} { lappend jobs line_x_$code [line_x_run_deck $preamble $code] }
-        foreach code {0 31} folder [await $jobs] { dict set known $code [line_x_read $folder] }
-    }
-    return [search_code [list tdc::line_x_known $preamble $known] [expr {9 * $step_target}] 31]
+    set jobs {}
+    foreach code {0 31} { lappend jobs line_x_$code [line_x_run_deck $preamble $code] }
+    foreach code {0 31} folder [await $jobs] { dict set known $code [line_x_read $folder] }
+    return [interpolate_code [list tdc::line_x_known $preamble $known] $target 31]
 }
 
 # ARBITER OFFSET
