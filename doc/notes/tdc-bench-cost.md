@@ -46,7 +46,7 @@ The first four follow the whole TDC's lock point. At tt it moved from 0.4014287 
 
 A larger step on the closed-loop deck would cut the DLL runs, the largest part. On one forced cycle at tt (trim 16, vctrl 0.4019 V) a 2.5 ps step took 23 % fewer transient iterations than 1.9 ps and a 3 ps step 34 % fewer, but 9 tau2 on falling edges moved by +0.28 and +0.61 ps and the falling-edge error by -0.11 and -0.15 ps. That would move the closed-loop deck's lock point against the whole TDC's by about 0.15 mV, so the step stays at 1.9 ps. The whole TDC's decks keep 1 ps, because the model bench measured tau1 0.15 % longer at 2 ps, which is 0.3 ps of 8 tau1 in the ratio error.
 
-## Cost now
+## Cost after the chains
 
 Runs of `signoff sim signoff/kadra.toml tdc` on the shared machine. CPU is user plus system time of the whole bench. The load is the range of the one-minute load average during the run, which counts the bench's own one or two runs.
 
@@ -59,4 +59,63 @@ Runs of `signoff sim signoff/kadra.toml tdc` on the shared machine. CPU is user 
 | After (tdc_after_ss) | ss | 28.8 | 15.8 | 1.6 to 8.8 |
 | After (tdc_after_ff) | ff | 25.1 | 14.5 | 1.5 to 5.7 |
 
-The same decks took 30 to 50 % more CPU time under the heavier load of the tt runs after the change (the three conversions 465 s against 343 s), so their wall times are not comparable one to one with the run before. At equal CPU time the chains take about three quarters of the old wall time, and the close start saves one whole-TDC conversion at tt and ff and two at ss. The bench's time-out is 60 minutes, over twice the longest run after the change with a third added for a busier machine. The bench still needs about 25 CPU minutes of an idle core a corner against the plan's 15, because the two DLL runs alone take 11.5 of them at 1.9 ps.
+The same decks took 30 to 50 % more CPU time under the heavier load of the tt runs after the change (the three conversions 465 s against 343 s), so their wall times are not comparable one to one with the run before. At equal CPU time the chains take about three quarters of the old wall time, and the close start saves one whole-TDC conversion at tt and ff and two at ss.
+
+## Operating point and trim search
+
+In the clean-clone sign-off run at 5726fe1 the bench took 46.8 to 51.1 ngspice CPU minutes a corner and 27.4 to 28.0 wall minutes, with 13 to 14 threads on the eight cores. Its parts at tt, in ngspice CPU seconds:
+
+| Part | Runs | Transistors | Time points | CPU s |
+|---|---|---|---|---|
+| DLL closed from the fast rail, 29 cycles | 1 | 436 | 38,796 | 757 |
+| Three conversions | 1 | 1,568 | 7,686 | 660 |
+| Forced search on the whole TDC | 2 | 1,568 | 4,764 | 554 |
+| DLL closed from the slow rail, 21 cycles | 1 | 436 | 28,068 | 497 |
+| Line X trim search | 7 | 730 | 6,048 | 226 |
+| Forced search on the closed-loop deck, seed | 4 | 436 | 5,100 | 151 |
+| Arbiter offsets | 26 | 101 | 27,794 | 94 |
+| Forced search on the closed-loop deck | 3 | 436 | 3,825 | 80 |
+
+### Where the points come from
+
+Every deck runs at its maximum step except just after the source breakpoints (line X at tt, for one, takes 844 of its 864 steps at 1 ps). The three conversions have no fourth `.tran` argument, so ngspice takes the 1 ps print step as the maximum step, and 7,546 of their 7,686 steps are exactly 1 ps. The other 139 are the short steps that follow the 24 pulse corners of REF and DIV. The edges of the 1,568 transistors never shorten the step, because the truncation-error control allows more than the maximum step on them. On one forced cycle of the closed-loop deck at tt (trim 16, vctrl 0.40173 V) trtol=1 gave the same waveform to the last digit at 1.9 ps. With trtol=1 and a 10 ps maximum step the same cycle stopped with "Timestep too small" on start_x at 0.42 ns, so a step that follows the edges is not available from the truncation-error control.
+
+The step itself is not converged on the closed-loop deck. The same forced cycle at 1 ps gave 9 tau2 on falling edges 0.32 ps shorter than at 1.9 ps (198.57 against 198.90 ps), a falling-edge error of -0.188 against -0.256 ps and a net charge of -0.27 against +1.62 aC. The rows that use the closed-loop deck compare it only with itself (the rail gap, and the settled control against the forced search on the same deck), so we left its step at 1.9 ps, but no coarser step should be taken for it either.
+
+### What we changed
+
+- The whole TDC's decks (the forced search and the three conversions) now go straight to source stepping for their operating point (`gminsteps=0`, set by the bench through tdc::conversion_source_stepping). Dynamic and then true gmin stepping failed on the whole TDC at every corner before source stepping succeeded, and cost about 40 s of CPU a deck, a quarter of a forced conversion. Run to 20 ps at tt, the operating point took 51.3 CPU seconds as before and 9.6 s with source stepping alone. The printed operating points agree with those of the sign-off run's forced_1 to 4, 2 and 5 uV at tt, ss and ff. A whole forced conversion at tt took 140.0 s against 186.3 s run beside it, with the same points, tap times within 0.04 fs, the same code and a speed error 1.6e-5 apart.
+- The line X trim search still runs both end codes side by side, then interpolates in 1/tau1 between the ends of its bracket instead of halving it (tdc::interpolate_code), because tau1 falls nearly as the inverse of the trim DAC's current. It returns the same code as the bisection, the largest code whose tau1 is at least 9 steps and then the nearer of it and the next. On the sign-off run's tau1 values it takes 4, 5 and 4 runs at tt, ss and ff against 7. The presets' search without the end codes still bisects.
+- The closed-loop deck keeps its own operating point search. Source stepping alone took 2 s there against 9 s, but the run took the same 21 s of CPU in all.
+- The device counts go through kadra::device_count and kadra::netlist_files. The deck's own instance lines are put in a subcircuit of their own for it, and the counts are unchanged.
+
+### Figures
+
+After is the run tdc_cut_tt at tt, tdc_cut_ss at ss and tdc_cut_ff at ff, and before is the sign-off run at 5726fe1 at the same corner. Every figure that the bench prints kept its last digit at every corner, apart from the cost lines and one figure at ff: the ratio error read 0.8842 ps against 0.8841 ps (signed and unsigned), and it stays above its limit of 0.6 ps as before. The trim search picked codes 16, 9 and 18 as before, in 4, 5 and 4 runs. The time points of every other part are unchanged.
+
+### What we did not change
+
+- The closed-loop runs end once the last 2 keep + margin falling-edge errors (10 cycles) lie in the band. A shorter test ends too early at ss, where the error still drifts by 0.01 ps a cycle after it enters the band. On the sign-off run's errors, keep 2 with no margin would have ended the fast-rail run at cycle 28 and reported settling at cycle 25 instead of 27.
+- The seed search on the closed-loop deck finds the same lock point as the search from the settled control (3 uV apart at every corner), but its sensitivity over 0.40 to 0.41 V is 4 to 7 % smaller. Taken with the seed alone, the lock distance would read 0.0375, 0.0893 and 0.0435 LSB against 0.0381, 0.0946 and 0.0476 at tt, ss and ff, so the second search stays.
+- Running the three conversions at the second point of the whole TDC's search would save one conversion, but that point lies up to 61 uV (0.04 ps of 9 tau2) from the lock point, and the ratio error at ff is already above its limit. The conversions stay at the secant's lock point.
+- A forced conversion cannot be much shorter, since X16 falls at 2.18 ns at tt against the stop at 2.35 ns.
+- The offset searches need their 13 runs each (both ends and 11 halvings from 20 ps to 0.02 ps) and cost 3 % of the bench.
+- The bench keeps its two workers. We have not run it with one. One worker runs the same decks, so it would not lower the CPU time, and its wall time would grow toward the sum of the runs (about 30 minutes at tt), which holds the bench's slot longer against the whole-loop benches.
+
+### Cost after the second pass
+
+Runs of `signoff sim signoff/kadra.toml tdc` on the shared machine, two workers. Bench CPU is user plus system time of the whole `signoff sim` process tree, and the load is the range of the one-minute load average, which counts the bench's own runs (8 on average in the runs after).
+
+| Run | Corner | ngspice CPU minutes | Bench CPU minutes | Wall minutes | Load |
+|---|---|---|---|---|---|
+| Before, sign-off run at 5726fe1 | tt | 50.30 | not recorded | 27.4 | 13 to 14 threads |
+| Before, sign-off run at 5726fe1 | ss | 52.44 | not recorded | 28.0 | 13 to 14 threads |
+| Before, sign-off run at 5726fe1 | ff | 48.42 | not recorded | 27.6 | 13 to 14 threads |
+| Before, code at fb34567 (tdc_base_tt) | tt | 33.95 | 33.1 | 18.5 | 2.1 to 6.5 |
+| After (tdc_cut_tt) | tt | 29.66 | 28.9 | 15.6 | 5.2 to 9.3 |
+| After (tdc_cut_ss) | ss | 34.31 | 33.5 | 20.0 | 4.5 to 9.6 |
+| After (tdc_cut_ff) | ff | 31.75 | 31.2 | 16.9 | 5.2 to 9.4 |
+
+Most of the drop from the sign-off run comes from the lighter load, since the unchanged closed-loop runs took 33 and 38 % less CPU time at tt as well. Against tdc_base_tt, the bench before the change run on the same machine an hour later under a lighter load (5 on average against 8), the bench took 4.3 fewer ngspice minutes (13 %) and 2.9 fewer wall minutes at tt: the forced search 267 s against 389 s, the three conversions 395 s against 452 s and the trim search 103 s against 153 s. tdc_base_tt printed the same figures as the sign-off run. The bench's time-out stays at 60 minutes, three times the longest wall time after the change.
+
+The closed-loop deck now takes more than half of the bench's CPU time (945 of 1,780 s at tt in tdc_cut_tt), its length set by the DLL's settling and its step by accuracy. The bench cannot come down to 15 minutes of one idle core a corner without a faster DLL loop or a coarser closed-loop step, and the figures above do not allow the coarser step.
