@@ -93,3 +93,24 @@ The loop at tt from the committed table took 31.5 ngspice CPU minutes and 32.5 w
 | refloss, for the comparison | ss | 2 ps | 14,452 | 16.6 | 17.6 | 17.6 | 1.0 to 2.8 | build/base/build/signoff/refloss2_ss, at 7ac0c2b |
 | refloss, for the comparison | ff | 2 ps | 14,258 | 16.3 | 17.1 | 17.1 | 1.0 to 3.4 | build/base/build/signoff/refloss2_ff, at 7ac0c2b |
 | loop, 26 cycles, from the table | tt | 3 ps | 25,717 | 31.5 | 32.5 | 32.5 | 2.1 to 3.1 | build/signoff/loopc_tt |
+
+## A 4 ps step, tried and not kept
+
+A 10 ns stretch of the tt loop deck from the sign-off run at 5726fe1, run outside the bench from the same start state, took 2,893 points and 258 CPU seconds at 4 ps against 3,634 points and 335 seconds at 3 ps. The ring's period moved by 0.01 ps and the DIV edges by at most 0.1 ps, so we ran the loop bench at 4 ps at every corner, with the presets searched afresh.
+
+| Figure | tt, 3 ps / 4 ps | ss, 3 ps / 4 ps |
+|---|---|---|
+| lock_ns | 15.0 / 15.0 | 17.5 / 17.5 |
+| code_lag_error_lsb | 1.43 / 1.52 | 1.42 / 1.30 |
+| settled_code | 41.50 / 41.62 | 41.00 / 41.00 |
+| settled_delay_ps | 116.78 / 117.18 | 113.91 / 114.85 |
+| model_error_pct | 5.73 / 9.27 | 2.76 / 3.87 |
+| tdc_step_fit_ps | 2.685 / 2.685 | 2.781 / 2.707 |
+| power_mw | 0.598 / 0.599 | 0.742 / 0.743 |
+| count_errors, sign_errors | 0, 0 / 0, 0 | 0, 0 / 0, 0 |
+| Main transient points | 29,345 / 23,301 | 27,972 / 22,609 |
+| Main transient CPU (min) | 50.4 / 42.3 | 47.9 / 38.8 |
+
+The 3 ps figures are from the clean-clone sign-off run at 5726fe1 (13 to 14 threads on the 8 cores for part of it), the 4 ps ones from `signoff sim` runs at a load of 8 to 10 (build/signoff/loop4_tt and loop4_ss in a copy at fb34567 with only the step changed). The preset fine code moved from 352 to 353 at tt and stayed at 249 at ss.
+
+At ff the main transient stopped with "Timestep too small" at 0.78 ns with 4 ps and at 8.53 ns with 3.5 ps, both after their own preset searches. Since the run at ff is the last whole-loop bench to start in the sign-off run, a coarser step at tt and ss alone would not shorten it, and the model comparison at tt moved by 3.5 points. The loop keeps 3 ps at every corner.
