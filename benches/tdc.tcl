@@ -24,13 +24,15 @@ spicerun::figure trim_code $trim
 spicerun::figure tau1_ps [format %.3f [expr {$tau1 * 1e12}]]
 
 # CHAINS
-# Three chains share the two workers. The DLL closes from the fast rail,
+# Three chains share the workers. The DLL closes from the fast rail,
 # then the closed-loop deck's forced search starts where it settled. The
 # lock chain first finds the closed-loop deck's lock point from 0.40 V, only
 # to start the whole TDC's forced search from it and from the slope of its
 # speed error, then runs the conversions at the whole TDC's lock point beside
-# the arbiter offset searches. The DLL closing from the slow rail fills the
-# other worker.
+# the arbiter offset searches. The DLL closing from the slow rail fills a
+# second worker where TDC_WORKERS gives one. The bench runs one worker by
+# default, because in the sign-off run eight benches already share the eight
+# cores and a second worker only slows the benches beside it.
 #
 # Both closed-loop runs use the DLL's own loop alone (tdc::dll_loop_deck),
 # since the arbiters beyond it only load taps, which dummies of the same

@@ -8,7 +8,7 @@ namespace eval tdc {
     variable lock_code 42
     variable pump_current 8e-6         ;# nominal, sets only the search's path
     variable lock_tolerance 1e-4       ;# V, about 0.1 ps of 9 tau2
-    variable workers 2                 ;# ngspice runs at once, TDC_WORKERS to lower it
+    variable workers 1                 ;# ngspice runs at once, TDC_WORKERS to raise it
     variable loop_step 1.9e-12         ;# maximum step on the DLL's own deck
     variable conversion_source_stepping 0  ;# whole-TDC decks skip gmin stepping
     variable library [file normalize [info script]]

@@ -100,7 +100,7 @@ After is the run tdc_cut_tt at tt, tdc_cut_ss at ss and tdc_cut_ff at ff, and be
 - Running the three conversions at the second point of the whole TDC's search would save one conversion, but that point lies up to 61 uV (0.04 ps of 9 tau2) from the lock point, and the ratio error at ff is already above its limit. The conversions stay at the secant's lock point.
 - A forced conversion cannot be much shorter, since X16 falls at 2.18 ns at tt against the stop at 2.35 ns.
 - The offset searches need their 13 runs each (both ends and 11 halvings from 20 ps to 0.02 ps) and cost 3 % of the bench.
-- The bench keeps its two workers. We have not run it with one. One worker runs the same decks, so it would not lower the CPU time, and its wall time would grow toward the sum of the runs (about 30 minutes at tt), which holds the bench's slot longer against the whole-loop benches.
+- One worker runs the same decks, so it does not lower the CPU time, and its wall time grows toward the sum of the runs (about 30 minutes at tt). The bench kept two workers in this pass. See "One worker in the sign-off run" below for the later change.
 
 ### Cost after the second pass
 
@@ -119,3 +119,9 @@ Runs of `signoff sim signoff/kadra.toml tdc` on the shared machine, two workers.
 Most of the drop from the sign-off run comes from the lighter load, since the unchanged closed-loop runs took 33 and 38 % less CPU time at tt as well. Against tdc_base_tt, the bench before the change run on the same machine an hour later under a lighter load (5 on average against 8), the bench took 4.3 fewer ngspice minutes (13 %) and 2.9 fewer wall minutes at tt: the forced search 267 s against 389 s, the three conversions 395 s against 452 s and the trim search 103 s against 153 s. tdc_base_tt printed the same figures as the sign-off run. The bench's time-out stays at 60 minutes, three times the longest wall time after the change.
 
 The closed-loop deck now takes more than half of the bench's CPU time (945 of 1,780 s at tt in tdc_cut_tt), its length set by the DLL's settling and its step by accuracy. The bench cannot come down to 15 minutes of one idle core a corner without a faster DLL loop or a coarser closed-loop step, and the figures above do not allow the coarser step.
+
+## One worker in the sign-off run
+
+The sign-off run starts the dco, tdc and model benches first, eight runs on the eight cores, and the whole-loop benches only as those end. With two workers in each tdc run and each model run, 13 to 14 threads shared the cores for the first half hour of the run at 5726fe1, so the dco and model runs, whose ends free the slots for the loop at tt, ss and ff, took up to 1.6 times their single-run wall time. The loop at ff started at minute 19 and ended the benches at minute 72.
+
+The bench now runs one worker by default (TDC_WORKERS raises it). Its chains are unchanged and take turns on the one worker. We estimated the schedule with each run's wall time from the single runs above and the model and dco runs, sharing the cores in proportion to threads: the loop at ff starts at about minute 14 instead of 18, and the benches end about 4 minutes sooner, while the tdc runs end later but still some 20 minutes before the loop at ff. The time-out is 100 minutes, twice the 50 that one worker could take at the sign-off run's load.
