@@ -199,20 +199,31 @@ proc tdc::find_zero {command x0 x1 tolerance limit {low -inf} {high inf}} {
 
 # Largest code in 0..top whose value from the command is at least target, for
 # a command falling with the code, then the nearer of it and the next code.
-# Returns {code value}.
-proc tdc::search_code {command target top} {
+# Returns {code value}. With how = interpolate each next code is taken where
+# the line through the bracket's ends in 1/value meets 1/target, since tau1
+# falls nearly as the inverse of the trim DAC's current, and the values must
+# be positive. Otherwise the bracket is halved.
+proc tdc::search_code {command target top {how bisect}} {
+    if {$how ni {bisect interpolate}} { error "no search $how" }
     set low 0
     set high $top
     set values [dict create]
-    foreach code [list $low $high] { dict set values $code [{*}$command $code] }
+    foreach code [list $low $high] { dict set values $code [positive_value $how $code [{*}$command $code]] }
     if {[dict get $values $low] <= [dict get $values $high]} { error "the value does not fall with the code" }
     if {[dict get $values $low] < $target} { return [list $low [dict get $values $low]] }
     if {[dict get $values $high] >= $target} { return [list $high [dict get $values $high]] }
     while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        set value [{*}$command $middle]
-        dict set values $middle $value
-        if {$value >= $target} { set low $middle } else { set high $middle }
+        if {$how eq "interpolate"} {
+            set slow [expr {1.0 / [dict get $values $low]}]
+            set fast [expr {1.0 / [dict get $values $high]}]
+            set next [expr {$low + int(($high - $low) * (1.0 / $target - $slow) / ($fast - $slow))}]
+            set next [expr {min(max($next, $low + 1), $high - 1)}]
+        } else {
+            set next [expr {($low + $high) / 2}]
+        }
+        set value [positive_value $how $next [{*}$command $next]]
+        dict set values $next $value
+        if {$value >= $target} { set low $next } else { set high $next }
     }
     set below [dict get $values $low]
     set above [dict get $values $high]
@@ -220,34 +231,15 @@ proc tdc::search_code {command target top} {
     return [list $high $above]
 }
 
-# As search_code, from both end values, but each next code is taken where the
-# line through the bracket's ends in 1/value meets 1/target, since tau1 falls
-# nearly as the inverse of the trim DAC's current. The values must be positive.
+proc tdc::positive_value {how code value} {
+    if {$how eq "interpolate" && (![string is double -strict $value] || $value <= 0)} {
+        error "value at code $code is not positive: $value"
+    }
+    return $value
+}
+
 proc tdc::interpolate_code {command target top} {
-    set low 0
-    set high $top
-    set values [dict create]
-    foreach code [list $low $high] { dict set values $code [{*}$command $code] }
-    dict for {code value} $values {
-        if {![string is double -strict $value] || $value <= 0} { error "value at code $code is not positive: $value" }
-    }
-    if {[dict get $values $low] <= [dict get $values $high]} { error "the value does not fall with the code" }
-    if {[dict get $values $low] < $target} { return [list $low [dict get $values $low]] }
-    if {[dict get $values $high] >= $target} { return [list $high [dict get $values $high]] }
-    while {$high - $low > 1} {
-        set slow [expr {1.0 / [dict get $values $low]}]
-        set fast [expr {1.0 / [dict get $values $high]}]
-        set guess [expr {$low + int(($high - $low) * (1.0 / $target - $slow) / ($fast - $slow))}]
-        set guess [expr {min(max($guess, $low + 1), $high - 1)}]
-        set value [{*}$command $guess]
-        if {![string is double -strict $value] || $value <= 0} { error "value at code $guess is not positive: $value" }
-        dict set values $guess $value
-        if {$value >= $target} { set low $guess } else { set high $guess }
-    }
-    set below [dict get $values $low]
-    set above [dict get $values $high]
-    if {abs($below - $target) <= abs($above - $target)} { return [list $low $below] }
-    return [list $high $above]
+    return [search_code $command $target $top interpolate]
 }
 
 # DECKS
