@@ -254,10 +254,11 @@ that test where the part is not built yet.
        clean-clone sign-off run. The whole-loop benches take their presets
        from a table keyed by the netlists and both steps (benches/presets.txt),
        the model bench runs its decks two at a time and the logic bench its
-       case groups four at a time. The benches took 75.4 minutes at 67bb450
-       and 72 at 5726fe1, with the loop bench at ff ending last both times,
-       and the two planted faults now run after them. CI is over the
-       specification's aim of 30 minutes and the plan's 75; listed.
+       case groups four at a time. The tdc bench runs one worker, so the
+       first eight runs of the sign-off run carry 10 threads. The clean-clone
+       .ci/run at 15da1b7 took 67 minutes, 54 for the benches and 12 for the
+       two planted faults after them, within the plan's 75; the plan's hour
+       is listed under M9.
    * - L6
      - The DLL's closed-loop settling has never run on transistors, so a late
        lock, its settling time and its dead zone would not show.
@@ -378,8 +379,9 @@ that test where the part is not built yet.
        doc/notes/loop-bench-step.md). In the sign-off run at 5726fe1 the
        tdc and model benches' second workers put 13 to 14 threads on the 8
        cores for the first 28 minutes, and the loop's CPU time a point rose
-       from about 73 to 100 ms. CI within 60 minutes is still to come;
-       listed under L5.
+       from about 73 to 100 ms. With one tdc worker the run at 15da1b7 took
+       67 minutes and the loop 74 to 78 ms a point. CI within 60 minutes is
+       still to come; listed.
    * - M10
      - The loss-of-reference capture is an asynchronous-load flop that the
        flow's synthesis leaves unmapped.

@@ -54,26 +54,25 @@ Benches in the clean-clone sign-off run
 Wall time of each bench in ``signoff run signoff/kadra.toml`` from a clean
 clone through .ci/run, with ../shared beside it and an empty HOME, one ngspice
 thread a run and at most eight benches at once. The latest run is at commit
-5726fe1, on a machine idle before it started. The whole .ci/run took 89
-minutes: the benches 72 (the loop bench at ff ended last) and the two planted
-faults 17 after them, and it failed. The trim DAC fault's entry had no build
-step, so its copy ran the model bench on the unpatched netlists and nothing
-failed; the entry now rebuilds the netlists (``build = "make netlist"``),
-which this run did not test. The tdc bench and the model bench run two workers
-each during their searches, so the machine carried 13 to 14 threads on its 8
-cores for the first 28 minutes, and every run's CPU time grew with it: the
-tdc bench's decks took 48 to 52 ngspice CPU minutes a corner, against 25 to 34
-in single runs at a load of 2 to 8. The previous run is at commit 67bb450
-(78.7 minutes in all, 75.4 for the benches and 1.6 for the one fault then in
-the configuration). Between the two, the dco bench measures its table on the
-model bench's decks, the tdc bench runs its decks in two chains on its two
-workers with a closer start for the whole TDC's lock search, the model's
-starts end once the lock flag has held for 100 cycles, and every whole-loop
-transient takes a 3 ps step (doc/notes/dco-bench-cost.md,
-doc/notes/tdc-bench-cost.md, doc/notes/model-bench-cost.md,
-doc/notes/loop-bench-step.md). Each bench's time-out in signoff/kadra.toml is
-at least twice its wall time in the runs that set it; the divider bench took
-22.2 minutes here against its 70, and the clkmux bench 8.5 against its 15.
+15da1b7, on a machine idle before it started. The whole .ci/run took 67.2
+minutes and ended in SIGNOFF OPEN: the unit tests 1, the benches 54 (the loop
+bench at ff ended last) and the two planted faults 12 after them, both caught.
+The previous run is at commit 5726fe1 (89 minutes in all, 72 for the benches
+and 17 for the faults, failed because the trim DAC fault's entry had no build
+step, doc/notes/fault-netlist-rebuild.md).
+
+Between the two, the tdc bench skips gmin stepping on its whole-TDC decks,
+interpolates the line X trim search and runs one worker in place of two, the
+model bench starts its noise worker, fit and cold starts as soon as their
+inputs exist, the divider bench runs shorter decks and a five-try search, and
+the clkmux bench takes a 2 ps step (doc/notes/tdc-bench-cost.md,
+doc/notes/model-bench-cost.md, doc/notes/divider-bench-cost.md,
+doc/notes/clkmux-bench-cost.md). With one tdc worker the first eight runs put
+10 threads on the cores where they put 13 to 14 before, so the dco and model
+runs ended sooner and the loop at ff started at minute 16 where it started at
+19. The whole-loop transients took 24 to 28 % less CPU time a point at the
+lower load, 74 to 78 ms a point against 101 to 103. Each bench's time-out in
+signoff/kadra.toml is at least twice its wall time here.
 
 .. list-table::
    :header-rows: 1
@@ -84,59 +83,63 @@ at least twice its wall time in the runs that set it; the divider bench took
      - Started in the latest run (min)
      - Time-out (min)
    * - dco
-     - 23.6 / 32.0 / 17.8
      - 10.5 / 14.9 / 7.4
+     - 8.3 / 11.9 / 6.3
      - 1 / 1 / 1
      - 25
    * - tdc
-     - 37.9 / 42.8 / 36.4
      - 27.4 / 28.0 / 27.6
+     - 31.4 / 33.3 / 30.4
      - 1 / 1 / 1
-     - 60
+     - 100
    * - model
-     - 18.8 / 25.6 / 20.3
      - 17.6 / 20.8 / 20.6
-     - 1 / 1 / 9
-     - 45
+     - 14.4 / 17.2 / 15.4
+     - 1 / 1 / 7
+     - 46
    * - loop
-     - 49.8 / 49.3 / 50.1
      - 52.8 / 49.7 / 53.5
-     - 12 / 16 / 19
+     - 39.7 / 36.1 / 39.6
+     - 9 / 13 / 16
      - 120
    * - refloss
-     - 18.0 / 17.0 / 16.8
      - 17.2 / 14.4 / 16.0
-     - 22 / 29 / 29
+     - 13.7 / 12.1 / 13.6
+     - 18 / 23 / 32
      - 60
    * - mux
-     - 18.2 / 18.0 / 16.8
      - 16.7 / 16.1 / 20.1
-     - 29 / 29 / 39
+     - 13.8 / 13.7 / 14.6
+     - 32 / 32 / 34
      - 60
    * - divider
-     - 9.4 / 11.4 / 9.7
      - 18.6 / 22.2 / 20.3
-     - 45 / 45 / 46
-     - 70
+     - 6.5 / 7.1 / 6.1
+     - 37 / 44 / 45
+     - 35
    * - clkmux
-     - 3.5 / 3.7 / 3.4
      - 6.3 / 8.5 / 7.5
-     - 46 / 52 / 59
-     - 15
+     - 1.9 / 2.1 / 1.8
+     - 46 / 46 / 48
+     - 12
    * - logic (no corner)
-     - 1.9
      - 2.7
-     - 43
+     - 2.2
+     - 34
      - 30
 
 Every whole-loop bench took its presets from the table (preset_cached = 1).
-Their main transients took, in ngspice CPU minutes and points: loop 50.4,
-47.9 and 51.4 (29,345, 27,972 and 30,568 at tt, ss and ff); refloss 15.4, 13.1
-and 14.8 (9,730, 9,675 and 10,132); mux 15.5, 14.9 and 19.2 (10,868, 11,022
-and 11,130). The loop's points fell by 28 % against the 2 ps run at 67bb450,
-while its CPU time rose by 6 %, because this run carried more threads than
-cores while the loop ran (about 100 ms a point, against about 70 before and 73
-in a single run at a load of 2).
+Their main transients took, in ngspice CPU minutes and points: loop 38.3,
+34.6 and 37.9 (29,345, 27,972 and 30,568 at tt, ss and ff); refloss 12.4, 11.1
+and 12.8 (9,730, 9,675 and 10,132); mux 12.9, 12.8 and 13.5 (10,868, 11,022
+and 11,130). The tdc bench's ngspice CPU time was 30.9, 32.9 and 30.0 minutes,
+against 50.3, 52.4 and 48.4 in the previous run. From minute 50 to 56 the loop
+at ff ran alone, and the faults started only after it.
+
+The planted faults ran on patched copies after every bench: the trim DAC
+fault ran the model bench at tt, ss and ff on netlists rebuilt from the
+patched sources and failed lock_cold, and the logic fault failed
+freqmon_latency. Together they took 722 seconds.
 
 Whole loop on transistors
 -------------------------

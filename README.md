@@ -59,18 +59,18 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 | TDC reset margin over three conversions (project row) | 0.15 ns or more | 0.365 | 0.174 | 0.491 | tdc | met |
 | Divider, wrong periods (N = 14, 16, 18, 15-16-15, 16-15-16) | 0 | 0 | 0 | 0 | divider | met |
 | Divider, wrong periods at the DCO's lowest frequency (project row) | 0 | 0 | 0 | 0 | divider | met |
-| Divider, highest input at N = 14 (project row) | 14 GHz or more | 22.6 | 16.7 | 28.9 | divider | met |
-| Mux bench, shortest output phase while switching (project row) | 62 ps or more | 75.9 | 74.0 | 72.7 | clkmux | met |
+| Divider, highest input at N = 14 (project row) | 14 GHz or more | 22.6 | 16.7 | 28.5 | divider | met |
+| Mux bench, shortest output phase while switching (project row) | 62 ps or more | 75.9 | 74.0 | 72.6 | clkmux | met |
 
-Every figure is from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit 5726fe1 (doc/runs.rst has its times). Every row below was judged in that run, whose spec check ended open with the rows listed in signoff/pending. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus.
+Every figure is from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit 15da1b7 (doc/runs.rst has its times). Every row below was judged in that run, whose spec check ended open with the rows listed in signoff/pending. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus.
 
 Every whole-loop run started from the preset table (preset_cached = 1 at every corner) and ran at a 3 ps maximum step. The whole loop locked in 15.0, 17.5 and 22.5 ns (tt, ss, ff) and drew 0.598 mW in lock at tt. It starts from an operating point that its own transient solves with every node held at the written state, so the first conversions read the lag as the later ones do (doc/notes/loop-start-charge-kick.md), and the captured code stays within 1.64 steps of the lag over 2.75 ps at every corner. The codes sit about 1.3 steps below that line, mostly because REF reaches input latch A through 2 kOhm with a slower edge than DIV_CLK reaches latch B. The model follows the transistors' phase-step response within 5.7 % at tt, 2.8 % at ss and 6.8 % at ff. Loss of reference was flagged 3.05 periods after the first missing edge at every corner, with FINE held at the code of four updates before. The mux gave no CLK_OUT phase shorter than 71.2 ps (ff) over a switch to REF and back.
 
-The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, the tdc bench's closed runs end two cycles after they settle, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.88 ps) comes mostly from the DLL detector and pump's own offset. The one failing logic-bench case is a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long), studied in doc/notes/trim-dac-range.md. The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault (the trim DAC's top bit drawn with one fin) is aimed at the model's lock_cold row. In the sign-off run at 5726fe1 its entry did not rebuild the netlists, so nothing failed and the run ended in `SIGNOFF FAIL`; the entry now runs `make netlist` on the patched copy.
+The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, the tdc bench's closed runs end two cycles after they settle, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.88 ps) comes mostly from the DLL detector and pump's own offset. The one failing logic-bench case is a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long), studied in doc/notes/trim-dac-range.md. The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault (the trim DAC's top bit drawn with one fin) is aimed at the model's lock_cold row, and its entry rebuilds the netlists of the patched copy with `make netlist`. Both faults were caught in the sign-off run at 15da1b7.
 
 The TDC INL over mismatch, the logic's flow, the circuit fault on a short transistor bench, the layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
 
-Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is signed off. The last sign-off run, at 5726fe1, ended in `SIGNOFF FAIL` on the trim fault's entry above, with every failing row of the spec check listed in signoff/pending with its reason; CI prints that list.
+Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is signed off. The last sign-off run, at 15da1b7, ended in `SIGNOFF OPEN`, with both planted faults caught and every failing row of the spec check listed in signoff/pending with its reason; CI prints that list.
 
 ## Blocks
 
@@ -163,6 +163,8 @@ On a fresh machine of the project's kind (the ASAP7 kit under `$PDK_ROOT`, ngspi
 | `make test` | Runs the project's own tests, then `signoff run signoff/kadra.toml` on every bench at every corner |
 
 `.ci/run` calls `make test`. The project needs the sign-off command `signoff`, which judges every row of the specification from the benches' printed figures. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+
+`make test` took 67 minutes from a clean clone through .ci/run at 15da1b7 on an idle 8-core machine, 54 of them for the benches and 12 for the two planted faults (doc/runs.rst).
 
 Other targets: `make netlist`, `make rtl`, `make unit` (own tests only), `make plots` (regenerates the PNG plots in doc/), `make loop CORNER=ss`.
 
