@@ -420,8 +420,9 @@ proc noise::spectrum {frequencies total flicker} {
 
 # IMPULSE SENSITIVITY
 
-# Length of both transients: the lead, two windows without a kick, one window
-# a kick and one after the last, with 2 % in hand for a DCO below the target.
+# Length of both transients: the start-up time, two windows without a kick,
+# one window a kick and one after the last, with 2 % in hand for a DCO below
+# the target.
 proc noise::run_length {} {
     variable nodes
     variable lead
