@@ -141,6 +141,14 @@ fault ran the model bench at tt, ss and ff on netlists rebuilt from the
 patched sources and failed lock_cold, and the logic fault failed
 freqmon_latency. Together they took 722 seconds.
 
+The same .ci/run was repeated from a clean clone at 6c21aa9, which adds the
+merged line X search procedure, the divider bench's cell list without the mux
+and documents. It took 71.3 minutes (57.5 for the benches and 12.9 for the
+faults), ended in SIGNOFF OPEN with both faults caught, and printed the same
+figures for every row at every corner as the run at 15da1b7. The four minutes
+between the two runs came from the whole-loop benches, which ran longer on the
+same points.
+
 Whole loop on transistors
 -------------------------
 
