@@ -145,9 +145,10 @@ The same .ci/run was repeated from a clean clone at 6c21aa9, which adds the
 merged line X search procedure, the divider bench's cell list without the mux
 and documents. It took 71.3 minutes (57.5 for the benches and 12.9 for the
 faults), ended in SIGNOFF OPEN with both faults caught, and printed the same
-figures for every row at every corner as the run at 15da1b7. The four minutes
-between the two runs came from the whole-loop benches, which ran longer on the
-same points.
+figures for every row at every corner as the run at 15da1b7. The loop bench
+took 43, 39 and 44 wall minutes at tt, ss and ff there (41.2, 38.5 and 43.0
+ngspice CPU minutes on the same points), against 40, 36 and 40, and the loop
+at ff, started at minute 13, again ended the benches.
 
 Whole loop on transistors
 -------------------------
