@@ -88,9 +88,11 @@ module kadra_ctrl #(
     );
 
     // REFERENCE WATCHDOG
-    // The loss is caught by a flop that ref_lost sets directly, because REF
-    // may have stopped. It holds the filter's restored code at the output
+    // The loss is caught by a flop that ref_lost sets asynchronously, because
+    // REF may have stopped. It holds the filter's restored code at the output
     // until the sequencer clears it after REF has returned.
+    logic       lost_set;
+    logic       lost_armed;
     logic       lost_caught;
     logic       lost_clear;
     logic [1:0] caught_sync;
@@ -103,16 +105,25 @@ module kadra_ctrl #(
         .ref_lost (ref_lost)
     );
 
-    // Reset and the loss share the flop's one asynchronous load. The
-    // watchdog holds ref_lost low in reset, so the two never meet.
-    wire lost_load = ref_lost || !rst_n;
-
-    always_ff @(posedge ref_clk or posedge lost_load) begin
-        if (lost_load)
-            lost_caught <= rst_n;
-        else if (lost_clear)
-            lost_caught <= 1'b0;
+    // The set flop has no reset of its own, since the library's flops and
+    // the front end take one asynchronous control. It is cleared on the
+    // first REF edge after reset, and lost_armed masks it until then, so
+    // its state is known even when REF is absent through reset.
+    always_ff @(posedge ref_clk or posedge ref_lost) begin
+        if (ref_lost)
+            lost_set <= 1'b1;
+        else if (lost_clear || !lost_armed)
+            lost_set <= 1'b0;
     end
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            lost_armed <= 1'b0;
+        else
+            lost_armed <= 1'b1;
+    end
+
+    assign lost_caught = lost_set && lost_armed;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
