@@ -143,10 +143,14 @@ module kadra_ctrl #(
     logic [8:0] preset_code;
     logic [8:0] integral;
 
+    logic signed [7:0] error;
+
     tdc_capture #(.BITS(84)) capture (
         .ref_clk     (ref_clk),
         .rst_n       (rst_n),
         .tdc_q       (tdc_q),
+        .target      (target),
+        .error       (error),
         .count       (count),
         .under_range (under_range),
         .over_range  (over_range)
@@ -155,8 +159,7 @@ module kadra_ctrl #(
     loop_filter #(.RESET_CODE(FINE_RESET)) filter (
         .ref_clk     (ref_clk),
         .rst_n       (rst_n),
-        .count       (count),
-        .target      (target),
+        .error       (error),
         .kp          ({3'd0, loop_kp, 5'd0}),
         .ki          ({8'd0, loop_ki}),
         .multiplier  (multiplier),
@@ -168,6 +171,19 @@ module kadra_ctrl #(
         .fine        (fine),
         .integral    (integral)
     );
+
+    // BAND AT REF FALLING
+    // The band leaves on the REF falling edge where the filter registers the
+    // FINE preset that goes with it, so a band step in lock never runs the
+    // DCO for half a cycle on the new band with the old code.
+    logic [6:0] band_step;
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            band <= BAND_RESET;
+        else
+            band <= band_step;
+    end
 
     // FREQUENCY COUNTER
     logic        freq_start;
@@ -218,7 +234,7 @@ module kadra_ctrl #(
         .ref_lost_level  (lost_sync[1]),
         .lost_clear      (lost_clear),
         .state           (state),
-        .band            (band),
+        .band            (band_step),
         .trim            (trim),
         .multiplier      (multiplier),
         .target          (target),
@@ -292,16 +308,19 @@ module kadra_ctrl #(
         end
     end
 
-    logic [2:0] ack_sync;
+    // The acknowledgement waits one more REF cycle after the crossing,
+    // because the count of the conversion that shows the slip reaches the
+    // sequencer a cycle after its REF edge.
+    logic [3:0] ack_sync;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n)
             ack_sync <= '0;
         else
-            ack_sync <= {ack_sync[1:0], slip_ack};
+            ack_sync <= {ack_sync[2:0], slip_ack};
     end
 
-    assign slip_shown = ack_sync[2] != ack_sync[1];
+    assign slip_shown = ack_sync[3] != ack_sync[2];
 
     // DCO ACTIVITY
     // A Gray counter on DIV, sampled on REF. Any change within eight REF

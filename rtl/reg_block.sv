@@ -3,8 +3,8 @@
 
 module reg_block #(
     parameter logic [4:0] DIVN_RESET      = 5'd16,
-    parameter logic [7:0] KP_RESET        = 8'd93,    // 2.906 LSB per code
-    parameter logic [7:0] KI_RESET        = 8'd89,    // 0.0869 LSB per code, zero at 1.9 MHz
+    parameter logic [7:0] KP_RESET        = 8'd82,    // 2.563 LSB per code, G = 0.145 at unity multiplier
+    parameter logic [7:0] KI_RESET        = 8'd70,    // 0.0684 LSB per code, zero at 1.7 MHz
     parameter logic [3:0] THRESHOLD_RESET = 4'd2,     // slips beyond the dead zone
     parameter logic [3:0] HORIZON_RESET   = 4'd10     // 1.0 us
 ) (

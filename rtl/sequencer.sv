@@ -80,13 +80,14 @@ module sequencer #(
     localparam int         TRIM_SETTLE  = SETTLE_CYCLES * 2 / 5;    // DLL after a trim step
     localparam int         GAIN_STEP    = 64;         // fine LSB
     localparam int         GAIN_CYCLES  = 10;
+    localparam logic [9:0] SHOWN        = 10'd3;      // REF edges from a code step to the count that shows it whole
     localparam int         FLL_GAIN     = 12;         // fine LSB per code of slope
     localparam int         COUNT_GAIN   = 96;         // fine LSB per count in 128 cycles
     localparam logic [9:0] UNITY        = 10'd256;
 
-    // Numerator of the multiplier: 0.165 * 2 * GAIN_CYCLES * 32 * 256 per
+    // Numerator of the multiplier: 0.145 * 2 * GAIN_CYCLES * 32 * 256 per
     // fine LSB of the step, so that M = NUMERATOR / (K_P * code swing).
-    localparam int         NUMERATOR    = 27034 * GAIN_STEP;
+    localparam int         NUMERATOR    = 23757 * GAIN_STEP;
 
     // Bank step in fine LSB: the band swing over 2 BAND_CYCLES against the
     // fine swing over 2 GAIN_CYCLES, times the fine step.
@@ -742,7 +743,7 @@ module sequencer #(
                     // With the filter frozen at code 12, FINE goes up by a step
                     // for ten cycles and down by it for ten more. The code
                     // swing gives the DCO gain over the TDC step, and the
-                    // multiplier is set so that G is 0.165 at the final gear.
+                    // multiplier is set so that G is 0.145 at the final gear.
                     // Before that, BAND steps down and up for two cycles each,
                     // and the ratio of the two swings gives the bank step in
                     // fine LSB that a band step in lock must make up; the
@@ -781,7 +782,7 @@ module sequencer #(
                                 timer <= '0;
                                 phase <= 4'd12;
                             end
-                            4'd12: if (timer == 8'd2) begin
+                            4'd12: if (timer == SHOWN) begin
                                 code_band_peak <= count;
                                 bank           <= bank + 5'd1;
                                 timer          <= '0;
@@ -792,7 +793,7 @@ module sequencer #(
                                 timer <= '0;
                                 phase <= 4'd14;
                             end
-                            4'd14: if (timer == 8'd2) begin
+                            4'd14: if (timer == SHOWN) begin
                                 swing = 2 * int'(code_band_peak) - int'(code_band_before) - int'(count);
                                 band_valid  <= code_band_peak != 7'd84 && count != 7'd0 && swing > 4;
                                 band_swing  <= 8'(swing < 0 ? 0 : swing > 255 ? 255 : swing);
@@ -828,7 +829,7 @@ module sequencer #(
                                 timer       <= '0;
                                 phase       <= 4'd4;
                             end
-                            4'd4: if (timer == 8'd2) begin
+                            4'd4: if (timer == SHOWN) begin
                                 code_shifted <= count;
                                 value         = int'(fine_held) - (GAIN_STEP >> halvings);
                                 preset       <= 1'b1;
@@ -842,7 +843,7 @@ module sequencer #(
                                 timer       <= '0;
                                 phase       <= 4'd6;
                             end
-                            4'd6: if (timer == 8'd2) begin
+                            4'd6: if (timer == SHOWN) begin
                                 code_after <= count;
                                 measuring  <= 1'b0;
                                 phase      <= 4'd7;

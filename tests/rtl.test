@@ -30,9 +30,9 @@ proc unit_bench {top sources expected} {
     return $problems
 }
 
-test rtl-tdc-capture {capture, ones count and range flags} -body {
+test rtl-tdc-capture {capture, ones count, error and range flags} -body {
     unit_bench tdc_capture_tb {tdc_capture} {
-        reset known_codes bubble under_range over_range in_range capture_edge count_edge
+        reset known_codes bubble under_range over_range in_range capture_edge count_edge error error_edge
     }
 } -result {}
 
@@ -112,11 +112,11 @@ test rtl-demo-analyse-missing {a missing waveform file fails} -body {
 } -returnCodes error -match glob -result {missing waveform file*}
 
 # CO-SIMULATION IN NGSPICE
-test rtl-cosim-demo {FINE steps down by the expected codes 1.5 cycles after the sampled edge} -body {
+test rtl-cosim-demo {FINE steps down by the expected codes 2.5 cycles after the sampled edge} -body {
     set result [demo::run [file join $scratch demo]]
     list [dict get $result fine_before] [dict get $result fine_after] \
-        [expr {abs([dict get $result delay_cycles] - 1.5) < 0.02}]
-} -output * -match glob -result {256 {226 225 224} 1}
+        [expr {abs([dict get $result delay_cycles] - 2.5) < 0.02}]
+} -output * -match glob -result {256 {230 229 228} 1}
 
 test rtl-cosim-build-parameters {an unknown reset parameter is refused} -body {
     cosim::build [file join $scratch refused] {BAND_RSET 70}

@@ -163,7 +163,7 @@ endtask
 // 5 us of the return with the trims of an uninterrupted start. After a
 // dropout past the FLL, edge search and wide phase lock must come before the
 // calibration resumes. The trim code must be within one of the uninterrupted
-// start's, and the multiplier within 5 % of the one that gives G = 0.165.
+// start's, and the multiplier within 5 % of the one that gives G = 0.145.
 bit seen_holdover, seen_edge, seen_wide, calibration_before_lock_path;
 
 task automatic case_dropout(int step, string name);
@@ -204,9 +204,11 @@ task automatic case_dropout(int step, string name);
 endtask
 
 // S1: 3 % DRIFT OVER 100 US
+// Every band step in lock must keep the code within 2 steps of the lock
+// target over the 16 cycles that follow.
 task automatic case_drift(real rate_ppm_per_us);
     bit  ok;
-    int  unlocked = 0, band_steps = 0;
+    int  unlocked = 0, band_steps = 0, watch = 0, hit = 0, worst_hit = 0;
     logic [6:0] last_band;
     use_corner(0);
     lock_loop(16, ok);
@@ -216,15 +218,25 @@ task automatic case_drift(real rate_ppm_per_us);
         @(posedge ref_clk);
         if (!locked)
             unlocked++;
-        if (band != last_band)
+        if (watch > 0) begin
+            hit = int'(ctrl.count) - LOCK_CODE;
+            if (hit < 0)
+                hit = -hit;
+            if (hit > worst_hit)
+                worst_hit = hit;
+            watch--;
+        end
+        if (band != last_band) begin
             band_steps++;
+            watch = 16;
+        end
         last_band = band;
     end
     set_drift_ppm_per_us(0.0);
     report_case(rate_ppm_per_us > 0 ? "s1_drift_up" : "s1_drift_down",
-                ok && unlocked == 0 && !lost_lock && !cal_fail && band_steps > 0,
-                $sformatf("locked first %b, %0d cycles unlocked, lost_lock %b, cal_fail %b, %0d band steps, offset %.2f %%",
-                          ok, unlocked, lost_lock, cal_fail, band_steps, model.offset * 100.0));
+                ok && unlocked == 0 && !lost_lock && !cal_fail && band_steps > 0 && worst_hit <= 2,
+                $sformatf("locked first %b, %0d cycles unlocked, lost_lock %b, cal_fail %b, %0d band steps, largest code offset after a step %0d, offset %.2f %%",
+                          ok, unlocked, lost_lock, cal_fail, band_steps, worst_hit, model.offset * 100.0));
 endtask
 
 // S3: NEW N IN LOCK

@@ -6,6 +6,7 @@ module kadra_logic_tb;
     localparam real PERIOD      = 2500.0;
     localparam int  LOCK_CYCLES = 2000;          // 5 us
     localparam int  SETTLE      = 80;            // kadra_ctrl's default SETTLE_CYCLES
+    localparam int  LOCK_CODE   = 42;            // the sequencer's lock target
 
     // STATES OF THE SEQUENCER
     localparam int BANK_SEARCH = 2;
@@ -181,12 +182,12 @@ module kadra_logic_tb;
         return int'(ctrl.divn_request);
     endfunction
 
-    // Multiplier that gives G = 0.165 at the final gear with the model's
+    // Multiplier that gives G = 0.145 at the final gear with the model's
     // gains at the present codes
     function automatic real ideal_multiplier();
         real slope;
         slope = PERIOD * model.fine_gain_ghz() / (1000.0 / model.period * model.step_ps(trim));
-        return 0.165 / (slope * ctrl.loop_kp / 32.0) * 256.0;
+        return 0.145 / (slope * ctrl.loop_kp / 32.0) * 256.0;
     endfunction
 
     // Trim code whose step is nearest 2.75 ps

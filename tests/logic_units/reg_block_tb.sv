@@ -68,7 +68,7 @@ module reg_block_tb;
 
         // Reset values
         expect_register("reset_ctrl", 4'd0, 16'h00A1);
-        expect_register("reset_loop", 4'd4, 16'h595D);
+        expect_register("reset_loop", 4'd4, 16'h4652);
         expect_register("reset_monitor", 4'd5, 16'h00A2);
         expect_register("reset_status", 4'd1, 16'h0000);
 

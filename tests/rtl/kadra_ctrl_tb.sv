@@ -43,7 +43,7 @@ module kadra_ctrl_tb;
         .dco_en(), .dll_en(), .bypass(), .locked(), .lost_lock(), .ref_lost(), .freq_alarm(), .cal_fail()
     );
 
-    kadra_ctrl #(.PRESET_LOCK(1'b1), .PRESET_HOLD(2)) held (
+    kadra_ctrl #(.PRESET_LOCK(1'b1), .PRESET_HOLD(3)) held (
         .ref_clk, .div_clk, .rst_n, .reg_addr(4'd0), .reg_wdata(16'd0), .reg_write(1'b0),
         .reg_rdata(), .tdc_q(far_q), .mux_state(1'b0), .band(), .fine(held_fine), .divn(), .trim(),
         .dco_en(), .dll_en(), .bypass(), .locked(), .lost_lock(), .ref_lost(), .freq_alarm(), .cal_fail()
@@ -77,15 +77,15 @@ module kadra_ctrl_tb;
         // A steady code 42 locks the preset build in 16 cycles; the cold
         // build leaves its settle step only after SETTLE_CYCLES. Code 52,
         // captured at the first falling edge after release, moves FINE at
-        // the second, and PRESET_HOLD 2 puts that off to the third.
+        // the third, and PRESET_HOLD 3 puts that off to the fourth.
         @(posedge ref_clk) #300 rst_n = 1'b1;
-        repeat (2) @(negedge ref_clk);
+        repeat (3) @(negedge ref_clk);
         #10;
         check("preset_hold", free_fine != 9'd256 && held_fine == 9'd256,
-              $sformatf("after two falling edges FINE %0d without hold, %0d with", free_fine, held_fine));
+              $sformatf("after three falling edges FINE %0d without hold, %0d with", free_fine, held_fine));
         @(negedge ref_clk);
         #10;
-        check("preset_hold", held_fine != 9'd256, $sformatf("FINE %0d with hold after the third", held_fine));
+        check("preset_hold", held_fine != 9'd256, $sformatf("FINE %0d with hold after the fourth", held_fine));
         @(posedge ref_clk);
         #10;
         check("cold_settle", cold.state == 5'd0 && cold_dll && cold_dco,

@@ -4,11 +4,11 @@
 module loop_filter_tb;
 
     localparam int PERIOD = 2500;
-    localparam int DELAY  = 3 * PERIOD / 2;    // sampled REF rising to FINE
+    localparam int DELAY  = 5 * PERIOD / 2;    // sampled REF rising to FINE
 
-    // Gains as kadra_ctrl sets them at reset, 2.906 and 0.0869 LSB per code.
-    localparam logic [15:0] KP = 16'd2976;
-    localparam logic [15:0] KI = 16'd89;
+    // Gains as kadra_ctrl sets them at reset, 2.563 and 0.0684 LSB per code.
+    localparam logic [15:0] KP = 16'd2624;
+    localparam logic [15:0] KI = 16'd70;
 
     logic        ref_clk     = 1'b0;
     logic        rst_n       = 1'b0;
@@ -20,15 +20,16 @@ module loop_filter_tb;
     logic [1:0]  gear        = 2'd3;
     logic        restore     = 1'b0;
     logic [6:0]  count;
+    logic signed [7:0] error;
     logic        under_range, over_range;
     logic [8:0]  fine;
 
     tdc_capture capture (
-        .ref_clk, .rst_n, .tdc_q, .count, .under_range, .over_range
+        .ref_clk, .rst_n, .tdc_q, .target(7'd42), .error, .count, .under_range, .over_range
     );
 
     loop_filter #(.RESET_CODE(9'd256)) dut (
-        .ref_clk, .rst_n, .count, .target(7'd42), .kp(KP), .ki(KI),
+        .ref_clk, .rst_n, .error, .kp(KP), .ki(KI),
         .multiplier, .gear, .preset, .preset_code, .hold, .restore, .fine, .integral()
     );
 
@@ -69,6 +70,18 @@ module loop_filter_tb;
         #10;
     endtask
 
+    // Runs code 42 until it has reached the error stage, then loads VALUE
+    // into FINE and the integrator at a REF falling edge.
+    task automatic load(logic [8:0] value);
+        time load_edge;
+        step_code(42, load_edge);
+        settle(2);
+        preset_code = value;
+        preset = 1'b1;
+        @(negedge ref_clk);
+        #10 preset = 1'b0;
+    endtask
+
     time        edge_time;
     logic [8:0] held_start, held_end, previous;
     logic       monotonic;
@@ -81,44 +94,37 @@ module loop_filter_tb;
         check("reset", fine == 9'd256, $sformatf("FINE %0d after reset, expected 256", fine));
 
         // LOOP DELAY AND SIGN
-        // Error +10 with the gains above gives 226, 225, 224 on successive cycles.
+        // Error +10 with the gains above gives 230, 229, 228 on successive cycles.
         step_code(52, edge_time);
         #(PERIOD / 2 + 20);
         check("loop_delay", fine == 9'd256, $sformatf("FINE %0d after the capture edge", fine));
-        #(PERIOD / 2);
+        #(PERIOD);
         check("loop_delay", fine == 9'd256, $sformatf("FINE %0d after the count edge", fine));
-        #(DELAY - PERIOD - 40);
+        #(DELAY - 3 * PERIOD / 2 - 40);
         check("loop_delay", fine == 9'd256, $sformatf("FINE %0d 20 ps before the delay", fine));
         #40;
-        check("loop_delay", fine == 9'd226, $sformatf("FINE %0d 20 ps after the delay", fine));
+        check("loop_delay", fine == 9'd230, $sformatf("FINE %0d 20 ps after the delay", fine));
         check("sign", fine < 9'd256, "a count above the target raised FINE");
         #(PERIOD);
-        check("proportional_integral", fine == 9'd225, $sformatf("second cycle FINE %0d, expected 225", fine));
+        check("proportional_integral", fine == 9'd229, $sformatf("second cycle FINE %0d, expected 229", fine));
         #(PERIOD);
-        check("proportional_integral", fine == 9'd224, $sformatf("third cycle FINE %0d, expected 224", fine));
+        check("proportional_integral", fine == 9'd228, $sformatf("third cycle FINE %0d, expected 228", fine));
 
         // The opposite error from a fresh preset must raise FINE by the same amount.
-        step_code(42, edge_time);
-        preset_code = 9'd256;
-        preset = 1'b1;
-        @(negedge ref_clk);
-        #10 preset = 1'b0;
-        settle(2);
+        load(9'd256);
+        settle(3);
         step_code(32, edge_time);
-        settle(2);
-        check("sign", fine == 9'd286, $sformatf("error -10 gave FINE %0d, expected 286", fine));
+        settle(3);
+        check("sign", fine == 9'd282, $sformatf("error -10 gave FINE %0d, expected 282", fine));
 
         // GAIN MULTIPLIER
-        // M = 2.0 doubles both gains, so error +10 from 256 gives 196.
-        step_code(42, edge_time);
-        preset = 1'b1;
+        // M = 2.0 doubles both gains, so error +10 from 256 gives 203.
         multiplier = 10'd512;
-        @(negedge ref_clk);
-        #10 preset = 1'b0;
-        settle(2);
+        load(9'd256);
+        settle(3);
         step_code(52, edge_time);
-        settle(2);
-        check("multiplier", fine == 9'd196, $sformatf("M = 2 gave FINE %0d, expected 196", fine));
+        settle(3);
+        check("multiplier", fine == 9'd203, $sformatf("M = 2 gave FINE %0d, expected 203", fine));
         multiplier = 10'd256;
 
         // SATURATION
@@ -126,7 +132,7 @@ module loop_filter_tb;
         // integrator must stop at 0 too, so one code below the target then
         // gives 3 at once.
         step_code(84, edge_time);
-        settle(2);
+        settle(3);
         monotonic = 1'b1;
         previous  = fine;
         repeat (250) begin
@@ -140,11 +146,11 @@ module loop_filter_tb;
         settle(3);
         check("saturation", fine == 9'd0, $sformatf("FINE %0d at zero error after saturation", fine));
         step_code(41, edge_time);
-        settle(2);
+        settle(3);
         check("saturation", fine == 9'd3, $sformatf("FINE %0d one code under, expected 3", fine));
 
         step_code(0, edge_time);
-        settle(2);
+        settle(3);
         monotonic = 1'b1;
         previous  = fine;
         repeat (250) begin
@@ -157,28 +163,20 @@ module loop_filter_tb;
 
         // PRESET
         // The preset code loads FINE and the integrator. Error +1 then gives
-        // 300 - 0.087 - 2.906, which rounds to 297.
-        step_code(42, edge_time);
-        preset_code = 9'd300;
-        preset = 1'b1;
-        @(negedge ref_clk);
-        #10;
+        // 300 - 0.068 - 2.563, which rounds to 297.
+        load(9'd300);
         check("preset", fine == 9'd300, $sformatf("FINE %0d after preset", fine));
-        preset = 1'b0;
         settle(3);
         check("preset", fine == 9'd300, $sformatf("FINE %0d at zero error after preset", fine));
         step_code(43, edge_time);
-        settle(2);
+        settle(3);
         check("preset", fine == 9'd297, $sformatf("FINE %0d, expected 297", fine));
 
         // HOLD
         // Five cycles of error +18 under hold must leave the integrator at 300.
         // Had it run, FINE would return to 292 rather than 300.
-        step_code(42, edge_time);
-        preset = 1'b1;
-        @(negedge ref_clk);
-        #10 preset = 1'b0;
-        settle(2);
+        load(9'd300);
+        settle(3);
         hold = 1'b1;
         held_start = fine;
         step_code(60, edge_time);
@@ -186,35 +184,27 @@ module loop_filter_tb;
         held_end = fine;
         check("hold", held_start == 9'd300 && held_end == 9'd300, $sformatf("FINE %0d under hold", held_end));
         step_code(42, edge_time);
-        settle(2);
+        settle(3);
         hold = 1'b0;
         settle(3);
         check("hold", fine == 9'd300, $sformatf("FINE %0d after hold, expected 300", fine));
 
         // GEARS
-        // The wide gear doubles K_P and takes four times K_I, so error +10
-        // from 256 gives 256 - 58.1 - 3.5, which rounds to 194.
-        step_code(42, edge_time);
-        preset_code = 9'd256;
-        preset = 1'b1;
-        @(negedge ref_clk);
-        #10 preset = 1'b0;
+        // The wide gear takes 1.5 times K_P and 2.25 times K_I, so error +10
+        // from 256 gives 256 - 38.4 - 1.5, which rounds to 216.
         gear = 2'd0;
+        load(9'd256);
         settle(3);
         step_code(52, edge_time);
-        settle(2);
-        check("gear", fine == 9'd194, $sformatf("wide gear gave FINE %0d, expected 194", fine));
+        settle(3);
+        check("gear", fine == 9'd216, $sformatf("wide gear gave FINE %0d, expected 216", fine));
         gear = 2'd3;
 
         // RESTORE
         // A ramp of distinct codes, then restore between two edges: FINE must
         // at once show the code of four updates back, keep it while the
         // errors go on, and start from it once restore falls.
-        step_code(42, edge_time);
-        preset_code = 9'd300;
-        preset = 1'b1;
-        @(negedge ref_clk);
-        #10 preset = 1'b0;
+        load(9'd300);
         settle(3);
         step_code(84, edge_time);
         for (int i = 0; i < 8; i++) begin
@@ -229,7 +219,7 @@ module loop_filter_tb;
         settle(3);
         check("restore", fine == ramp[3], $sformatf("FINE %0d under restore, expected %0d", fine, ramp[3]));
         step_code(42, edge_time);
-        settle(2);
+        settle(3);
         #(PERIOD / 4);
         restore = 1'b0;
         settle(3);

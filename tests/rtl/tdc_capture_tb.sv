@@ -8,6 +8,8 @@ module tdc_capture_tb;
     logic        ref_clk = 1'b0;
     logic        rst_n   = 1'b0;
     logic [83:0] tdc_q   = '0;
+    logic [6:0]  target  = 7'd42;
+    logic signed [7:0] error;
     logic [6:0]  count;
     logic        under_range, over_range;
 
@@ -29,14 +31,14 @@ module tdc_capture_tb;
     endtask
 
     // Code present from 0.4 ns after REF rising to 0.4 ns after REF falling,
-    // as the latch matrix gives it, then the count one REF rising later.
+    // as the latch matrix gives it, then the count two REF risings later.
     task automatic convert(logic [83:0] code, output logic [6:0] result,
                            output logic low, output logic high);
         @(posedge ref_clk);
         #400 tdc_q = code;
         @(negedge ref_clk);
         #400 tdc_q = '0;
-        @(posedge ref_clk);
+        repeat (2) @(posedge ref_clk);
         #10;
         result = count;
         low    = under_range;
@@ -96,7 +98,7 @@ module tdc_capture_tb;
         @(negedge ref_clk);
         #50 tdc_q = thermometer(60);
         #350 tdc_q = '0;
-        @(posedge ref_clk);
+        repeat (2) @(posedge ref_clk);
         #10;
         check("capture_edge", count == 7'd30, $sformatf("read %0d, expected 30", count));
 
@@ -106,22 +108,46 @@ module tdc_capture_tb;
         @(negedge ref_clk);
         #300 tdc_q = '0;
         #100 tdc_q = thermometer(70);
-        @(posedge ref_clk);
+        repeat (2) @(posedge ref_clk);
         #10;
         check("capture_edge", count == 7'd20, $sformatf("read %0d, expected 20", count));
         tdc_q = '0;
 
         // COUNT EDGE
-        // The count changes at REF rising, not at the capture edge.
+        // The count changes at the second REF rising after the conversion,
+        // not at the capture edge or the first rising edge.
         @(posedge ref_clk);
         #400 tdc_q = thermometer(10);
         @(negedge ref_clk);
         #400 tdc_q = '0;
-        #(PERIOD / 2 - 500);
-        check("count_edge", count != 7'd10, "count changed before REF rising");
+        @(posedge ref_clk);
+        #10;
+        check("count_edge", count != 7'd10, "count changed one REF rising after the conversion");
         @(posedge ref_clk);
         #10;
         check("count_edge", count == 7'd10, $sformatf("read %0d, expected 10", count));
+
+        // ERROR
+        // Count less target, registered at the REF falling edge after the
+        // capture, with its sign, for unequal targets on both sides.
+        target = 7'd12;
+        @(posedge ref_clk);
+        #400 tdc_q = thermometer(30);
+        @(negedge ref_clk);
+        #400 tdc_q = '0;
+        @(negedge ref_clk);
+        #10;
+        check("error", error == 8'sd18, $sformatf("code 30 against 12 gave %0d, expected 18", error));
+        target = 7'd50;
+        @(posedge ref_clk);
+        #400 tdc_q = thermometer(17);
+        @(negedge ref_clk);
+        #10;
+        check("error_edge", error != -8'sd33, "error showed the code at its own capture edge");
+        #390 tdc_q = '0;
+        @(negedge ref_clk);
+        #10;
+        check("error", error == -8'sd33, $sformatf("code 17 against 50 gave %0d, expected -33", error));
 
         $display("DONE");
         $finish;
