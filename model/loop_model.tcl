@@ -270,9 +270,9 @@ proc model::phase_step {set band fine trim args} {
     run $folder [dict get $options -name] $deck
     lassign [spicerun::read_table [file join $folder model.txt]] times lag_ps finecode
 
-    # The first FINE change comes 1.5 cycles after the edge whose code it acts on.
+    # The first FINE change comes 2.5 cycles after the edge whose code it acts on.
     set change [first_change $times $finecode $ref_delay]
-    set first [expr {int(floor(($change - 1.5 * $ref_period - $ref_delay) / $ref_period + 0.01))}]
+    set first [expr {int(floor(($change - 2.5 * $ref_period - $ref_delay) / $ref_period + 0.01))}]
     if {$first < 0 || $first > $settle} { error "FINE first moves at [format %.4g $change] s, no acted-on edge found" }
     return [lags $times $lag_ps $first $cycles]
 }

@@ -203,7 +203,7 @@ test open-output {a status output the logic lacks stops the bench} -body {
 } -returnCodes error -match glob -result {*no output node ref_gone}
 
 # DIV EDGES AGAINST THE PRESET
-# DIV edges at 1.0, 3.5 and 6.0 ns; the first update lands at 5.25 ns.
+# DIV edges at 1.0, 3.5 and 6.0 ns; the first update lands at 7.75 ns.
 
 test edges-match {edges within the tolerance pass and print their distance} -setup {
     set env(SIGNOFF_VDD) 0.7

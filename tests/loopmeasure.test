@@ -302,15 +302,15 @@ test model-set-row {the model row reproduces the fitted periods} -body {
 # FIRST FINE UPDATE
 
 test first-update-on-time {FINE first moves at the update from the placed edge} -body {
-    kadra::check_first_update [file join $here cases loop_fine_move.txt] 3.5e-9 1
+    kadra::check_first_update [file join $here cases loop_fine_move.txt] 1e-9 1
 } -result {}
 
 test first-update-early {a move before the placed edge's update fails} -body {
-    kadra::check_first_update [file join $here cases loop_fine_move.txt] 5e-9
+    kadra::check_first_update [file join $here cases loop_fine_move.txt] 2.5e-9
 } -returnCodes error -match glob -result {FINE first moved at 7.260 ns*}
 
 test first-update-late {with STRICT a first move after that update fails} -body {
-    kadra::check_first_update [file join $here cases loop_fine_move.txt] 2e-9 1
+    kadra::check_first_update [file join $here cases loop_fine_move.txt] 0 1
 } -returnCodes error -match glob -result {FINE first moved at 7.260 ns*}
 
 test first-update-garbled {a garbled waveform fails} -body {

@@ -73,12 +73,12 @@ proc inlock::start {{extra {}}} {
 }
 
 # DIV edges of the main run against the free run's, up to the first FINE
-# update, 1.5 cycles after the first REF edge that the filter acts on.
+# update after the first REF edge that the filter acts on.
 proc inlock::check_edges {state times div} {
     variable edge_tolerance
     variable ref_period
     set edges [loopmeasure::crossings $times $div [expr {[spicerun::setting vdd] / 2.0}] rise]
-    set until [expr {[dict get $state tref0] + 1.5 * $ref_period}]
+    set until [expr {[dict get $state tref0] + $kadra::update_cycles * $ref_period}]
     set distance [kadra::edge_distance [dict get $state div_edges] $edges $until]
     spicerun::figure preset_edge_error_ps [format %.3f [expr {$distance * 1e12}]]
     if {$distance > $edge_tolerance} {

@@ -11,6 +11,7 @@ namespace eval kadra {
     variable options ".option rshunt=1e9 xmu=0.45\n"
     variable step_ps 2.75
     variable ref_period 2.5e-9
+    variable update_cycles 2.5          ;# sampled REF rising edge to its FINE update
     variable recorded {}
 }
 
@@ -402,9 +403,10 @@ proc kadra::capture_codes {time code ref_edges} {
 # Count and correction sign from the whole loop's waveforms, which hold the
 # DCO output in their last column. DIV periods are counted from the first
 # acted-on cycle on, and FINE is read 0.3 ns either side of the REF falling
-# edge at which each cycle's update lands (1.5 cycles after its REF edge).
+# edge at which each cycle's update lands.
 proc kadra::cycle_figures {path cycles modulus skip} {
     variable ref_period
+    variable update_cycles
     set half [expr {[spicerun::setting vdd] / 2.0}]
     set columns [spicerun::read_table $path]
     lassign $columns time vref vdiv code finecode
@@ -424,7 +426,7 @@ proc kadra::cycle_figures {path cycles modulus skip} {
     set before {}
     set after {}
     foreach tref $ref_edges {
-        set update [expr {$tref + 1.5 * $ref_period}]
+        set update [expr {$tref + $update_cycles * $ref_period}]
         if {$update + 0.3e-9 > [lindex $time end]} break
         lappend codes [loopmeasure::sample $time $code [expr {$tref + $ref_period / 2 - 50e-12}]]
         lappend before [loopmeasure::sample $time $finecode [expr {$update - 0.3e-9}]]
@@ -579,9 +581,10 @@ proc kadra::model_set {corner fit step_ps offset_ps delay_ps source} {
 # more than a TDC step.
 proc kadra::check_first_update {path tref0 {strict 0}} {
     variable ref_period
+    variable update_cycles
     lassign [spicerun::read_table $path] time vref vdiv code finecode
     set initial [lindex $finecode 0]
-    set update [expr {$tref0 + 1.5 * $ref_period}]
+    set update [expr {$tref0 + $update_cycles * $ref_period}]
     foreach t $time value $finecode {
         if {$t < 0.1e-9} { set initial $value; continue }
         if {abs($value - $initial) > 0.5} {
