@@ -17,8 +17,8 @@ KADRA is a 6.4 GHz integer-N all-digital PLL that makes the forwarded clock of a
                  +----------------------------------------------------------------------+      |
                        ^ BAND FINE DIVN TRIM DCO_EN DLL_EN BYPASS                                |
                  +---- kadra_ctrl (SystemVerilog, co-simulated through d_cosim) -------------<--+
-                 |  tdc_capture: capture at REF falling, ones count at REF rising               |
-                 |  loop_filter: PI filter, FINE registered at REF falling (1.5-cycle delay)    |
+                 |  tdc_capture: capture at REF falling, ones count at the next REF falling     |
+                 |  loop_filter: PI filter, FINE registered at REF falling (2.5-cycle delay)    |
                  +------------------------------------------------------------------------------+
 ```
 
@@ -105,7 +105,7 @@ The whole analog macro, kadra_analog, holds 1,755 transistors.
 
 ## Logic
 
-The TDC code is captured at REF falling and its ones count is registered at the next REF rising. The PI filter registers FINE at the following REF falling, so FINE moves 1.5 reference cycles after the sampled REF edge. A count above the lock target of 42 lowers FINE, which speeds the DCO up. The filter has four gears (K_P times 2, 1.5, 1.25 and 1, K_I times 4, 2.25, 1.5 and 1), and the final gear with unity multiplier gives K_P = 93/32 and K_I = 89/1024, a zero at 1.9 MHz. K_P and K_I are multiplied by the gain multiplier whenever the gear or the multiplier changes.
+The TDC code is captured at REF falling. Its ones count and the error against the target are registered at the next REF falling, and the PI sum registers FINE at the REF falling after that, so FINE moves 2.5 reference cycles after the sampled REF edge and every stage has a whole cycle on the kit's slow library. The sequencer reads the count at REF rising, two cycles after the conversion. A count above the lock target of 42 lowers FINE, which speeds the DCO up. The filter has four gears (K_P times 1.5, 1.25, 1.125 and 1, K_I times 2.25, 1.5, 1.25 and 1), and the final gear with unity multiplier gives K_P = 82/32 and K_I = 70/1024, a loop gain G of 0.145 a cycle and a zero at 1.7 MHz. K_P and K_I are multiplied by the gain multiplier whenever the gear or the multiplier changes. The band leaves the logic at REF falling, on the same edge as the FINE preset that offsets a band step in lock (doc/notes/filter-pipeline.md).
 
 From reset the sequencer runs the steps below, each setting a done flag that only reset clears. After a reference dropout it resumes at the first unfinished step, with edge search and wide phase lock first. An accepted write of a new N restarts from band search. In lock, FINE near an end steps the band by one with the integrator shifted by the measured bank step, and a lost lock with the reference present restarts from the FLL. cal_fail is raised when FINE stays pinned on an end band, when the trim search ends on an end code, or when a step takes twice its budget. On loss of reference the filter restores the FINE code of four updates before and holds it, so the output keeps running.
 
@@ -118,7 +118,7 @@ From reset the sequencer runs the steps below, each setting a done flag that onl
 | 4 | Edge search | One N±1 step, then a wait for the conversion that shows it |
 | 5 | Wide phase lock | Widest gear, target code 42 |
 | 6 | TDC gain calibration | Target code 12, one N+1 cycle per trial, line X trim searched in 5 steps |
-| 7 | DCO gain trim | Filter frozen, FINE stepped, code slope measured, multiplier set for G = 0.165 |
+| 7 | DCO gain trim | Filter frozen, FINE stepped, code slope measured, multiplier set for G = 0.145 |
 | 8 | Gear shift | Three steps to the final gear |
 | 9 | Lock detect | Code within ±2 of target for 16 cycles |
 | 10 | Locked | |
@@ -149,7 +149,7 @@ The refloss and mux benches start the whole transistor loop in lock the same way
 
 ## Model
 
-The model bench (model/bench.tcl) measures the blocks at its corner on transistors (every band at fine 0 and 511, line X's step at trim codes 0 to 31, forced conversions of the whole TDC at the DLL's lock point, the divider's delay), fits the model and runs it. The model is a phase-domain ngspice loop with a Verilog-A DCO and divider compiled by OpenVAF, 84 comparators at the measured thresholds and the project's RTL in d_cosim. Its decks run two at a time, each in a folder of its own. It prints the closed-loop bandwidth and peaking from the fitted gains, the RTL's 1.5-cycle delay and the trimmed multiplier, checked against its own phase-step response, the cold-start and relock times, and the integrated jitter from the noise budget (model/noise.tcl and model/noise_budget.py). The jitter is an estimate from the DCO's simulated impulse sensitivity (40 charge kicks in one transient) and device noise from .noise at 16 points of the cycle, with the TDC, DLL, divider, mux and buffer terms estimated from their devices' noise. ngspice's devices are silent in transient, so no run gives random jitter directly. doc/phase_noise.png shows the phase noise by source and doc/dco_tuning.png the DCO's tuning curves.
+The model bench (model/bench.tcl) measures the blocks at its corner on transistors (every band at fine 0 and 511, line X's step at trim codes 0 to 31, forced conversions of the whole TDC at the DLL's lock point, the divider's delay), fits the model and runs it. The model is a phase-domain ngspice loop with a Verilog-A DCO and divider compiled by OpenVAF, 84 comparators at the measured thresholds and the project's RTL in d_cosim. Its decks run two at a time, each in a folder of its own. It prints the closed-loop bandwidth and peaking from the fitted gains, the RTL's 2.5-cycle delay and the trimmed multiplier, checked against its own phase-step response, the cold-start and relock times, and the integrated jitter from the noise budget (model/noise.tcl and model/noise_budget.py). The jitter is an estimate from the DCO's simulated impulse sensitivity (40 charge kicks in one transient) and device noise from .noise at 16 points of the cycle, with the TDC, DLL, divider, mux and buffer terms estimated from their devices' noise. ngspice's devices are silent in transient, so no run gives random jitter directly. doc/phase_noise.png shows the phase noise by source and doc/dco_tuning.png the DCO's tuning curves.
 
 The logic bench (benches/logic.tcl) is self-checking SystemVerilog in Icarus. It closes the loops around a real-number model of the macro with the model's equations and the three parameter sets that the model bench fitted at tt, ss and ff (tests/cases/logic_params_*.txt), so 100 µs of lock takes seconds. Each case prints one line, and the case groups run side by side in four simulators.
 
