@@ -9,9 +9,10 @@ namespace eval model {
     variable check_first 1e-6          ;# first look at the lock flag in a start
     variable check_interval 0.25e-6    ;# 100 reference cycles
     variable lock_code 42
-    variable kp [expr {93 / 32.0}]
-    variable ki [expr {89 / 1024.0}]
-    variable target_gain 0.165
+    variable kp [expr {82 / 32.0}]
+    variable ki [expr {70 / 1024.0}]
+    variable loop_delay 2.5            ;# sampled REF edge to the FINE change, reference cycles
+    variable target_gain 0.145
     variable multiplier_bits 8
 }
 
@@ -239,6 +240,7 @@ proc model::phase_step {set band fine trim args} {
     variable ref_delay
     variable ref_edge
     variable lock_code
+    variable loop_delay
     set options [dict merge {-modulus 16 -lock_code 42 -error 30e-12 -cycles 30 -offset_ppm 0 -name step} $args]
     foreach key [dict keys $options] {
         if {$key ni {-modulus -lock_code -error -cycles -offset_ppm -name}} { error "unknown option $key" }
@@ -270,9 +272,9 @@ proc model::phase_step {set band fine trim args} {
     run $folder [dict get $options -name] $deck
     lassign [spicerun::read_table [file join $folder model.txt]] times lag_ps finecode
 
-    # The first FINE change comes 1.5 cycles after the edge whose code it acts on.
+    # The first FINE change comes 2.5 cycles after the edge whose code it acts on.
     set change [first_change $times $finecode $ref_delay]
-    set first [expr {int(floor(($change - 1.5 * $ref_period - $ref_delay) / $ref_period + 0.01))}]
+    set first [expr {int(floor(($change - $loop_delay * $ref_period - $ref_delay) / $ref_period + 0.01))}]
     if {$first < 0 || $first > $settle} { error "FINE first moves at [format %.4g $change] s, no acted-on edge found" }
     return [lags $times $lag_ps $first $cycles]
 }
@@ -415,13 +417,15 @@ proc model::split {lag} {
 }
 
 # Closed-loop response |H| at frequency f (Hz) for gain g (lag change a cycle
-# per code, multiplier included), the PI ratio and the split a.
+# per code, multiplier included), the PI ratio and the split a. The code of
+# edge k reaches FINE at the REF falling edge inside DIV period k + 2, so the
+# open loop is g (K_P + K_I z / (z - 1)) (a z^-2 + (1 - a) z^-3) / (z - 1).
 proc model::response {g kp ki a f} {
     variable ref_period
     set theta [expr {2 * acos(-1) * $f * $ref_period}]
-    # z^-1 and z^-2
-    set c1 [expr {cos($theta)}]; set s1 [expr {-sin($theta)}]
+    # z^-2 and z^-3
     set c2 [expr {cos(2 * $theta)}]; set s2 [expr {-sin(2 * $theta)}]
+    set c3 [expr {cos(3 * $theta)}]; set s3 [expr {-sin(3 * $theta)}]
     # 1 / (z - 1) and z / (z - 1)
     set dr [expr {cos($theta) - 1}]; set di [expr {sin($theta)}]
     set den [expr {$dr * $dr + $di * $di}]
@@ -431,7 +435,7 @@ proc model::response {g kp ki a f} {
     # PI, delay and phase accumulation
     set pr [expr {$kp + $ki * $zr}]; set pi [expr {$ki * $zi}]
     set b [expr {1 - $a}]
-    set qr [expr {$a * $c1 + $b * $c2}]; set qi [expr {$a * $s1 + $b * $s2}]
+    set qr [expr {$a * $c2 + $b * $c3}]; set qi [expr {$a * $s2 + $b * $s3}]
     set xr [expr {$pr * $qr - $pi * $qi}]; set xi [expr {$pr * $qi + $pi * $qr}]
     set lr [expr {$g * ($xr * $ir - $xi * $ii)}]; set li [expr {$g * ($xr * $ii + $xi * $ir)}]
     set nr [expr {1 + $lr}]; set ni $li
@@ -454,17 +458,18 @@ proc model::bandwidth {g kp ki a} {
 }
 
 # Lag errors of the linear loop from an initial error, one a cycle, with the
-# FINE change split at REF falling as in the RTL.
+# FINE change split at REF falling as in the RTL: DIV period k runs on the
+# change of edge k - 3 until REF falling and on that of edge k - 2 after it.
 proc model::linear_step {g kp ki a initial cycles} {
     set errors [list $initial]
-    set changes {0.0 0.0}
+    set changes {0.0 0.0 0.0}
     set sum 0.0
     set b [expr {1 - $a}]
     for {set k 0} {$k < $cycles - 1} {incr k} {
         set code [lindex $errors end]
         set sum [expr {$sum + $code}]
         lappend changes [expr {-$g * ($kp * $code + $ki * $sum)}]
-        set next [expr {$code + $a * [lindex $changes end-1] + $b * [lindex $changes end-2]}]
+        set next [expr {$code + $a * [lindex $changes end-2] + $b * [lindex $changes end-3]}]
         lappend errors $next
     }
     return $errors
@@ -476,15 +481,17 @@ proc model::linear_step {g kp ki a initial cycles} {
 proc model::quantized_step {set band fine trim modulus multiplier lag0 cycles} {
     variable ref_period
     variable lock_code
-    set kp_scaled [expr {round(2976 * $multiplier)}]
-    set ki_scaled [expr {round(89 * $multiplier)}]
+    variable kp
+    variable ki
+    set kp_scaled [expr {round($kp * 1024 * $multiplier)}]
+    set ki_scaled [expr {round($ki * 1024 * $multiplier)}]
     set step [expr {1e-12 * [params::step $set $trim]}]
     set offset [expr {1e-12 * [dict get $set tdc_offset_ps]}]
     lassign [lindex [dict get $set table] $band] high low
     set slope [expr {(1.0 / $low - 1.0 / $high) / 511.0 * 1e-9}]
     set pinned [expr {$ref_period / $modulus}]
     set integrator [expr {$fine * 1024}]
-    set codes [list $fine $fine]
+    set codes [list $fine $fine $fine]
     set lags [list $lag0]
     for {set k 0} {$k < $cycles - 1} {incr k} {
         set lag [lindex $lags end]
@@ -494,10 +501,10 @@ proc model::quantized_step {set band fine trim modulus multiplier lag0 cycles} {
         set value [expr {$integrator - $error * $kp_scaled}]
         lappend codes [expr {min(511, max(0, ($value + 512) >> 10))}]
 
-        # N DCO periods from this DIV edge, the code of two conversions back
-        # giving way at REF falling to the code of the last one
-        set before [expr {$pinned + $slope * ([lindex $codes end-2] - $fine)}]
-        set after [expr {$pinned + $slope * ([lindex $codes end-1] - $fine)}]
+        # N DCO periods from this DIV edge, the code of three conversions back
+        # giving way at REF falling to the code of two back
+        set before [expr {$pinned + $slope * ([lindex $codes end-3] - $fine)}]
+        set after [expr {$pinned + $slope * ([lindex $codes end-2] - $fine)}]
         set head [expr {$ref_period / 2 - $lag}]
         set tail [expr {($modulus - $head / $before) * $after}]
         lappend lags [expr {$tail - $ref_period / 2}]

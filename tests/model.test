@@ -180,29 +180,43 @@ test model-edge-delay-one "a single output edge fails" -body {
 
 # LINEAR LOOP
 
-test model-bandwidth-nominal "G = 0.165, even split: 19.6 MHz and 1.2 dB" -body {
-    lassign [model::bandwidth [expr {0.165 / $model::kp}] $model::kp $model::ki 0.5] bandwidth peaking
-    list [near $bandwidth 19.65e6 0.2e6] [near $peaking 1.24 0.05]
+test model-loop-gains "the RTL's final-gear gains at reset, a zero at 1.7 MHz" -body {
+    set zero [expr {log(1 + $model::ki / $model::kp) / (2 * acos(-1) * 2.5e-9)}]
+    list $model::kp $model::ki $model::target_gain $model::loop_delay [near $zero 1.676e6 0.005e6]
+} -result {2.5625 0.068359375 0.145 2.5 1}
+
+test model-bandwidth-nominal "G = 0.145, 2.5 cycles, even split: 20.3 MHz and 1.44 dB" -body {
+    lassign [model::bandwidth [expr {0.145 / $model::kp}] $model::kp $model::ki 0.5] bandwidth peaking
+    list [near $bandwidth 20.33e6 0.1e6] [near $peaking 1.44 0.03]
 } -result {1 1}
 
 test model-bandwidth-gain "twice the gain is wider and peaks more" -body {
-    lassign [model::bandwidth [expr {0.33 / $model::kp}] $model::kp $model::ki 0.5] bandwidth peaking
-    list [expr {$bandwidth > 30e6}] [expr {$peaking > 2.0}]
+    lassign [model::bandwidth [expr {0.29 / $model::kp}] $model::kp $model::ki 0.5] bandwidth peaking
+    list [expr {$bandwidth > 30e6}] [expr {$peaking > 4.0}]
 } -result {1 1}
 
-test model-linear-step-first "the first change lands in the third cycle with the split" -body {
-    set errors [model::linear_step 0.1 2.0 0.5 0.6 30.0 4]
-    list [lindex $errors 0] [lindex $errors 1] [near [lindex $errors 2] [expr {30 - 0.6 * 0.1 * 2.5 * 30}] 1e-9]
-} -result {30.0 30.0 1}
+test model-bandwidth-split "more of the DIV period on the newer code is less delay and less peaking" -body {
+    set g [expr {0.145 / $model::kp}]
+    lassign [model::bandwidth $g $model::kp $model::ki 0.9] early_width early_peak
+    lassign [model::bandwidth $g $model::kp $model::ki 0.1] late_width late_peak
+    list [near $early_peak 1.33 0.03] [near $late_peak 1.60 0.03] [expr {$early_width < $late_width}]
+} -result {1 1 1}
+
+test model-linear-step-first "the first change lands in the fourth cycle with the split" -body {
+    set errors [model::linear_step 0.1 2.0 0.5 0.6 30.0 5]
+    # edge 0 changes by -0.1 (2.0 + 0.5) 30 = -7.5, edge 1 by -0.1 (2.0 30 + 0.5 60) = -9
+    list [lrange $errors 0 2] [near [lindex $errors 3] [expr {30 - 0.6 * 7.5}] 1e-9] \
+        [near [lindex $errors 4] [expr {30 - 0.6 * 7.5 - 0.6 * 9 - 0.4 * 7.5}] 1e-9]
+} -result {{30.0 30.0 30.0} 1 1}
 
 test model-linear-step-sign "a positive error falls" -body {
-    set errors [model::linear_step 0.06 2.906 0.087 0.55 30.0 12]
+    set errors [model::linear_step [expr {0.145 / $model::kp}] $model::kp $model::ki 0.55 30.0 12]
     expr {[lindex $errors end] < 5 && [lindex $errors 3] < [lindex $errors 2]}
 } -result 1
 
-test model-multiplier "0.165 over the unity gain in 8 fractional bits" -body {
-    list [model::multiplier 0.33] [model::multiplier 0.165] [model::multiplier 0.2]
-} -result {0.5 1.0 0.82421875}
+test model-multiplier "0.145 over the unity gain in 8 fractional bits" -body {
+    list [model::multiplier 0.29] [model::multiplier 0.145] [model::multiplier 0.2]
+} -result {0.5 1.0 0.7265625}
 
 test model-largest-difference "share of the first initial value, either order" -body {
     list [near [model::largest_difference {30 20 10} {30 24 9}] [expr {4 / 30.0}] 1e-12] \
@@ -226,16 +240,25 @@ test model-quantized-still "a lag inside code 42 stays where it is" -body {
     expr {abs([lindex $lags end] - $lag) < 1e-18}
 } -result 1
 
-test model-quantized-first-change "late DIV: unchanged for one cycle, then earlier by the split share" -body {
+test model-quantized-first-change "late DIV: unchanged for two cycles, then earlier by the split share" -body {
     set set [params::read [file join $cases model_params_good.txt]]
     set lag [expr {(2.0 + 42 * 2.75 + 30) * 1e-12}]
-    set lags [model::quantized_step $set 57 256 16 16 1.0 $lag 3]
-    # code 53, FINE down by round(11 * 2976 + 11 * 89) / 1024 = 33
+    set lags [model::quantized_step $set 57 256 16 16 1.0 $lag 4]
+    # code 53, FINE down by round((11 * 2624 + 11 * 70) / 1024) = 29
     lassign [lindex [dict get $set table] 57] high low
     set slope [expr {(1.0 / $low - 1.0 / $high) / 511.0 * 1e-9}]
-    set expected [expr {$lag - (0.5 + $lag / 2.5e-9) * 16 * 33 * $slope}]
-    list [near [lindex $lags 1] $lag 1e-18] [near [lindex $lags 2] $expected 0.02e-12]
-} -result {1 1}
+    set expected [expr {$lag - (0.5 + $lag / 2.5e-9) * 16 * 29 * $slope}]
+    list [near [lindex $lags 1] $lag 1e-18] [near [lindex $lags 2] $lag 1e-18] [near [lindex $lags 3] $expected 0.02e-12]
+} -result {1 1 1}
+
+test model-quantized-multiplier "twice the multiplier moves FINE by 58 where one moves it by 29" -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    set lag [expr {(2.0 + 42 * 2.75 + 30) * 1e-12}]
+    set lags [model::quantized_step $set 57 256 16 16 2.0 $lag 4]
+    lassign [lindex [dict get $set table] 57] high low
+    set slope [expr {(1.0 / $low - 1.0 / $high) / 511.0 * 1e-9}]
+    near [lindex $lags 3] [expr {$lag - (0.5 + $lag / 2.5e-9) * 16 * 58 * $slope}] 0.02e-12
+} -result 1
 
 test model-start-figures-locked "lock and relock in microseconds" -body {
     model::start_figures cold 8.5e-6 {release 3.6e-9 lock 2.5e-6 relock 0.4e-6 cal_fail 0 dropout {5e-6 6e-6}}
@@ -458,6 +481,21 @@ test model-queue-jobs-priority "a priority that is not an integer fails" -body {
 
 # PHASE-DOMAIN RUN
 
+test model-phase-step-discrete "the phase-domain loop follows the discrete loop within 5 % of the step" -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] model_phase_step]
+    set ::env(SIGNOFF_VDD) 0.7
+} -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    set lags [model::phase_step $set 57 256 16 -cycles 16]
+    set discrete [model::quantized_step $set 57 256 16 16 1.0 [lindex $lags 0] 16]
+    expr {[model::largest_difference $discrete $lags] < 0.05 * 30e-12 / [lindex $discrete 0]}
+} -cleanup {
+    remove_folder [file join [temporaryDirectory] model_phase_step]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -result 1
+
 test model-phase-step-start "the first lags sit at the placed error" -setup {
     set saved [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] model_phase_step]
@@ -473,7 +511,7 @@ test model-phase-step-start "the first lags sit at the placed error" -setup {
     array set ::env $saved
 } -result {12 1 1}
 
-test model-phase-step-offset "a start 1000 ppm slow drifts 2.5 ps later before the first update" -setup {
+test model-phase-step-offset "a start 1000 ppm slow drifts 2.5 ps a cycle later over the two cycles before the first update" -setup {
     set saved [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] model_phase_step]
     set ::env(SIGNOFF_VDD) 0.7
@@ -482,12 +520,14 @@ test model-phase-step-offset "a start 1000 ppm slow drifts 2.5 ps later before t
     set slow [model::phase_step $set 57 256 16 -cycles 3 -offset_ppm -1000]
     set fast [model::phase_step $set 57 256 16 -cycles 3 -offset_ppm 1000]
     list [near [expr {[lindex $slow 1] - [lindex $slow 0]}] 2.5e-12 0.2e-12] \
-        [near [expr {[lindex $fast 1] - [lindex $fast 0]}] -2.5e-12 0.2e-12]
+        [near [expr {[lindex $slow 2] - [lindex $slow 1]}] 2.5e-12 0.2e-12] \
+        [near [expr {[lindex $fast 1] - [lindex $fast 0]}] -2.5e-12 0.2e-12] \
+        [near [expr {[lindex $fast 2] - [lindex $fast 1]}] -2.5e-12 0.2e-12]
 } -cleanup {
     remove_folder [file join [temporaryDirectory] model_phase_step]
     array unset ::env SIGNOFF_*
     array set ::env $saved
-} -result {1 1}
+} -result {1 1 1 1}
 
 test model-phase-step-offset-garbled "a frequency offset that is not a number fails" -body {
     model::phase_step [params::read [file join $cases model_params_good.txt]] 57 256 16 -offset_ppm 10O
