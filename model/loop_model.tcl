@@ -49,6 +49,21 @@ proc model::run {folder name deck} {
 
 # DECK
 
+# The co-simulated logic with the multiplier's bits added. The wrapper puts
+# the multiplier after the status bits, past the nodes that the loop benches
+# give the logic, so only the model's instance carries them. d_cosim drops
+# an output bit beyond an instance's nodes, with a warning.
+proc model::logic {vvp} {
+    set text [cosim::netlist $vvp]
+    set nodes {}
+    for {set bit 9} {$bit >= 0} {incr bit -1} { lappend nodes multiplier$bit }
+    set drivers [lmap node $nodes { string cat cosim_out_ $node }]
+    set count [regsub -line {^(acosim \[[^]]*\] \[[^]]*)\] cosim_logic$} $text "\\1 [join $drivers]\] cosim_logic" text]
+    if {$count != 1} { error "the co-simulation netlist has no single logic instance line" }
+    append text "acosim_multiplier \[[join $drivers]\] \[[join $nodes]\] cosim_dac\n"
+    return $text
+}
+
 proc model::code_source {name node bits} {
     set terms {}
     for {set bit 0} {$bit < $bits} {incr bit} {
@@ -81,7 +96,7 @@ proc model::deck {set options} {
     set vdd [spicerun::setting vdd]
     set scale [dict get $options scale]
     set text "kadra phase-domain loop\n.param vdd=$vdd\n"
-    append text [cosim::netlist [dict get $options vvp]]
+    append text [logic [dict get $options vvp]]
 
     # REFERENCE AND RESET
     set high [expr {$ref_period / 2 - $ref_edge}]
@@ -102,6 +117,7 @@ proc model::deck {set options} {
     append text [code_source fine finecode 9]
     append text [code_source trim trimcode 5]
     append text [code_source divn divncode 5]
+    append text [code_source multiplier multipliercode 10]
     append text "Vgate gate 0 pwl(0 0 $start 0 [expr {$start + 1e-12}] $vdd)\n"
     append text "Benable enable 0 V = v(gate) * v(dco_en) / {vdd}\n"
 
@@ -282,11 +298,12 @@ proc model::phase_step {set band fine trim args} {
 # COLD START AND RELOCK
 # The RTL runs its own start-up from reset. Returns a dict: lock (reset
 # release to the first lock flag, s, or {} with none), relock (reference
-# return to the next lock flag, or {}), cal_fail (1 if raised), trim and
-# band at the end of the run.
+# return to the next lock flag, or {}), cal_fail (1 if raised), and band,
+# fine, trim and the gain multiplier (as a factor) at the end of the run.
 proc model::cold_start {set args} {
     variable ref_period
     variable ref_delay
+    variable multiplier_bits
     set options [dict merge {-modulus 16 -trim {} -stop 6e-6 -dropout {} -name cold} $args]
     foreach key [dict keys $options] {
         if {$key ni {-modulus -trim -stop -dropout -name}} { error "unknown option $key" }
@@ -308,7 +325,7 @@ proc model::cold_start {set args} {
     }
     set stop [dict get $options -stop]
     set deck [deck $set [dict create vvp $vvp osdi $osdi stop $stop phase0 0 release $release \
-        dropout $dropout scale {} vectors {v(locked) v(cal_fail) v(bandcode) v(finecode) v(trimcode)}]]
+        dropout $dropout scale {} vectors {v(locked) v(cal_fail) v(bandcode) v(finecode) v(trimcode) v(multipliercode)}]]
     # Output every 0.5 ns is enough for flags read in microseconds.
     set deck [string map [list ".tran 1p $stop" ".options interp\n.tran 0.5n $stop"] $deck]
     set vdd [spicerun::setting vdd]
@@ -317,9 +334,10 @@ proc model::cold_start {set args} {
     set count [regsub "\nrun\n" $deck "\n[lock_control $stop $after $level]" deck]
     if {$count != 1} { error "the start's deck has no single run line" }
     run $folder [dict get $options -name] $deck
-    lassign [spicerun::read_table [file join $folder model.txt]] times locked cal_fail band fine trim
+    lassign [spicerun::read_table [file join $folder model.txt]] times locked cal_fail band fine trim multiplier
     set result [dict create release $release lock {} relock {} cal_fail [expr {[tcl::mathfunc::max {*}$cal_fail] > $level}] \
-        band [expr {round([lindex $band end])}] fine [expr {round([lindex $fine end])}] trim [expr {round([lindex $trim end])}]]
+        band [expr {round([lindex $band end])}] fine [expr {round([lindex $fine end])}] trim [expr {round([lindex $trim end])}] \
+        multiplier [expr {round([lindex $multiplier end]) / double(1 << $multiplier_bits)}]]
     set first [first_rise $times $locked $level $release]
     if {$first ne ""} { dict set result lock [expr {$first - $release}] }
     if {[llength $dropout]} {

@@ -45,7 +45,7 @@ test cosim-scripted-writes {two writes at REF edges 2 and 7 after release} -body
     set log [exec vvp -n $vvp 2>@1]
     if {![regexp -line {^DONE$} $log]} { error "bench did not finish: $log" }
     list [regexp -all -inline -line {^write .*$} $log] [regexp -inline -line {^status .*$} $log] \
-        [regexp -inline -line {^registers .*$} $log]
-} -result {{{write 1 at edge 2 address 5 data 00c3} {write 2 at edge 7 address 4 data 1234}} {{status 00000}} {{registers 12 3}}}
+        [regexp -inline -line {^registers .*$} $log] [regexp -inline -line {^multiplier .*$} $log]
+} -result {{{write 1 at edge 2 address 5 data 00c3} {write 2 at edge 7 address 4 data 1234}} {{status 00000}} {{registers 12 3}} {{multiplier 256}}}
 
 cleanupTests

@@ -496,6 +496,38 @@ test model-phase-step-discrete "the phase-domain loop follows the discrete loop 
     array set ::env $saved
 } -result 1
 
+test model-deck-multiplier "the logic's multiplier, band and trim reach the deck, most significant bit first" -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] model_deck]
+    set ::env(SIGNOFF_VDD) 0.7
+} -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    set folder [file join $::env(SIGNOFF_DIR) multiplier]
+    file mkdir $folder
+    set vvp [cosim::build $folder {BAND_RESET 57 FINE_RESET 256 TRIM_RESET 21 PRESET_LOCK 1}]
+    set deck [model::deck $set [dict create vvp $vvp osdi [model::compile $folder] stop 8e-9 phase0 0 \
+        release 4e-9 dropout {} scale {} vectors {v(multipliercode) v(bandcode) v(trimcode)}]]
+    model::run $folder multiplier $deck
+    lassign [spicerun::read_table [file join $folder model.txt]] times multiplier band trim
+    lmap column [list $multiplier $band $trim] { expr {round([lindex $column end])} }
+} -cleanup {
+    remove_folder [file join [temporaryDirectory] model_deck]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -result {256 57 21}
+
+test model-logic-instance "the model's logic instance ends in the multiplier's ten bits" -setup {
+    set folder [file join [temporaryDirectory] model_logic]
+    file mkdir $folder
+    close [open [file join $folder kadra_cosim.vvp] w]
+} -body {
+    set text [model::logic [file join $folder kadra_cosim.vvp]]
+    regexp -line {^acosim \[[^]]*\] \[([^]]*)\] cosim_logic$} $text -> drivers
+    list [llength $drivers] [lrange $drivers end-10 end] [regexp -all -line {^acosim_multiplier } $text]
+} -cleanup {
+    file delete -force $folder
+} -result {44 {cosim_out_cal_fail cosim_out_multiplier9 cosim_out_multiplier8 cosim_out_multiplier7 cosim_out_multiplier6 cosim_out_multiplier5 cosim_out_multiplier4 cosim_out_multiplier3 cosim_out_multiplier2 cosim_out_multiplier1 cosim_out_multiplier0} 1}
+
 test model-phase-step-start "the first lags sit at the placed error" -setup {
     set saved [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] model_phase_step]

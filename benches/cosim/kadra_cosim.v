@@ -3,7 +3,9 @@
 
 // The Icarus shim of d_cosim keeps each port in one 32-bit word, so a wider
 // port never sees its inputs. It takes the ports in declaration order, most
-// significant bit first, which gives one input and one output vector.
+// significant bit first, which gives one input and one output vector. The
+// multiplier comes last, so an instance that lists only the bits up to the
+// status keeps every bit in place and drops the multiplier.
 module kadra_cosim #(
     parameter [6:0]  BAND_RESET   = 7'd64,
     parameter [8:0]  FINE_RESET   = 9'd256,
@@ -27,7 +29,8 @@ module kadra_cosim #(
     output wire [4:0]  divn,
     output wire [4:0]  trim,
     output wire [2:0]  enables,    // dco_en, dll_en, bypass
-    output wire [4:0]  status      // locked, lost_lock, ref_lost, freq_alarm, cal_fail
+    output wire [4:0]  status,     // locked, lost_lock, ref_lost, freq_alarm, cal_fail
+    output wire [9:0]  multiplier  // loop gain multiplier, 8 fractional bits
 );
 
     // SCRIPTED WRITES
@@ -48,6 +51,8 @@ module kadra_cosim #(
 
     wire [3:0]  reg_addr  = write1 ? WRITE1_ADDR : write2 ? WRITE2_ADDR : 4'd0;
     wire [15:0] reg_wdata = write1 ? WRITE1_DATA : write2 ? WRITE2_DATA : 16'd0;
+
+    assign multiplier = ctrl.multiplier;
 
     // CONTROL
     kadra_ctrl #(

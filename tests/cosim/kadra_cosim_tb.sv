@@ -11,6 +11,7 @@ module kadra_cosim_tb;
     wire  [4:0]  divn, trim;
     wire  [2:0]  enables;
     wire  [4:0]  status;
+    wire  [9:0]  multiplier;
 
     kadra_cosim #(
         .PRESET_LOCK  (1'b1),
@@ -31,7 +32,8 @@ module kadra_cosim_tb;
         .divn      (divn),
         .trim      (trim),
         .enables   (enables),
-        .status    (status)
+        .status    (status),
+        .multiplier (multiplier)
     );
 
     // Clocks start only after the reset release, as in the transistor benches.
@@ -66,6 +68,7 @@ module kadra_cosim_tb;
         repeat (24) @(posedge ref_clk);
         #1;
         $display("status %b", status);
+        $display("multiplier %0d", multiplier);
         $display("registers %h %h", dut.ctrl.registers.loop_ki, dut.ctrl.registers.monitor_threshold);
         $display("DONE");
         $finish;
