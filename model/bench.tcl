@@ -162,31 +162,22 @@ proc fit_blocks {} {
     spicerun::figure divider_delay_ps [format %.2f [expr {$divider_delay * 1e12}]]
 }
 
-# LOOP GAIN, TRANSFER AND PHASE STEP
-# The gain trim sets the multiplier from the measured gains, as the RTL
-# computes it. The FINE change at REF falling splits the DIV period after the
-# sampled edge by the lock lag. The phase-step check runs the phase-domain
-# loop with the RTL in preset lock, at a multiplier of one, against the
-# discrete loop that gives the transfer, with the TDC's thresholds and the
-# RTL's rounding added. Both start 30 ps behind the lock code's nominal lag.
+# PHASE STEP
+# The FINE change at REF falling splits the DIV period after the sampled
+# edge by the lock lag. The phase-step check runs the phase-domain loop with
+# the RTL in preset lock, at a multiplier of one, against the discrete loop
+# that gives the transfer, with the TDC's thresholds and the RTL's rounding
+# added. Both start 30 ps behind the lock code's nominal lag.
 proc loop_figures {} {
-    global fit dir modulus lock_band lock_fine lock_trim gain
+    global fit dir modulus lock_band lock_fine lock_trim
     spicerun::figure lock_band $lock_band
     spicerun::figure lock_fine $lock_fine
     spicerun::figure kdco_mhz_per_lsb [format %.4f [expr {1e3 * [params::fine_gain $fit $lock_band $lock_fine]}]]
 
     set code_gain [model::code_gain $fit $lock_band $lock_fine $lock_trim $modulus]
-    set unity_gain [expr {$code_gain * $model::kp}]
-    set multiplier [model::multiplier $unity_gain]
-    set gain [expr {$unity_gain * $multiplier}]
     set lock_lag [expr {1e-12 * ([dict get $fit tdc_offset_ps] + $model::lock_code * [params::step $fit $lock_trim])}]
     set split [model::split $lock_lag]
-    lassign [model::bandwidth [expr {$code_gain * $multiplier}] $model::kp $model::ki $split] bandwidth peaking
-    spicerun::figure gain_unity [format %.4f $unity_gain]
-    spicerun::figure multiplier [format %.4f $multiplier]
-    spicerun::figure gain [format %.4f $gain]
-    spicerun::figure bw_mhz [format %.2f [expr {$bandwidth / 1e6}]]
-    spicerun::figure peaking_db [format %.3f $peaking]
+    spicerun::figure gain_unity [format %.4f [expr {$code_gain * $model::kp}]]
 
     set step_error 30e-12
     set step_cycles 30
@@ -292,6 +283,7 @@ if {[llength $argv] == 1} {
 puts "noise runs and starts done ([elapsed])"
 
 # STARTS
+set gains {}
 foreach start $starts {
     set options [dict merge {-stop 6e-6} $start]
     set name [dict get $options -name]
@@ -300,24 +292,33 @@ foreach start $starts {
     foreach line [model::start_figures $name [dict get $options -stop] $result] { puts $line }
     if {[dict get $result lock] eq ""} { continue }
 
-    # Bandwidth after the calibrations at the codes this start settled on
+    # Loop gain after the calibrations
+    # The multiplier is the one that the RTL's gain trim set in this start,
+    # and the gains are the fit's at the codes it settled on. The multiplier
+    # that the fit gives for G = 0.145 is printed beside it for comparison.
     set band [dict get $result band]
     set fine [dict get $result fine]
     set trim [dict get $result trim]
-    set modulus_here [dict get $options -modulus]
-    set code_gain_here [model::code_gain $fit $band $fine $trim $modulus_here]
-    set multiplier_here [model::multiplier [expr {$code_gain_here * $model::kp}]]
-    set lag_here [expr {1e-12 * ([dict get $fit tdc_offset_ps] + $model::lock_code * [params::step $fit $trim])}]
-    lassign [model::bandwidth [expr {$code_gain_here * $multiplier_here}] $model::kp $model::ki [model::split $lag_here]] bandwidth peaking
-    puts "$name settles on band $band, fine $fine, trim $trim, multiplier [format %.4f $multiplier_here]"
+    set multiplier [dict get $result multiplier]
+    set code_gain [model::code_gain $fit $band $fine $trim [dict get $options -modulus]]
+    set ideal [model::multiplier [expr {$code_gain * $model::kp}]]
+    set lag [expr {1e-12 * ([dict get $fit tdc_offset_ps] + $model::lock_code * [params::step $fit $trim])}]
+    lassign [model::bandwidth [expr {$code_gain * $multiplier}] $model::kp $model::ki [model::split $lag]] bandwidth peaking
+    dict set gains $name [expr {$code_gain * $model::kp * $multiplier}]
+    puts "$name settles on band $band, fine $fine, trim $trim, multiplier [format %.4f $multiplier]"
+    spicerun::figure multiplier [format %.4f $multiplier]
+    spicerun::figure multiplier_ideal [format %.4f $ideal]
+    spicerun::figure gain [format %.4f [dict get $gains $name]]
     spicerun::figure bw_mhz [format %.2f [expr {$bandwidth / 1e6}]]
     spicerun::figure peaking_db [format %.3f $peaking]
 }
 
 # NOISE BUDGET
+# The loop gain is the N = 16 start's, where the noise was measured.
+if {![dict exists $gains cold16]} { error "the noise budget has no loop gain, because the N = 16 start never locked" }
 source [file join $root model noise.tcl]
 set zero [expr {log(1 + $model::ki / $model::kp) / (2 * acos(-1) * $ref_period)}]
-set report [noise::budget $inputs [dict create gain $gain zero_hz $zero delay_cycles 1.5 \
+set report [noise::budget $inputs [dict create gain [dict get $gains cold16] zero_hz $zero delay_cycles $model::loop_delay \
     step_ps [params::step $fit $lock_trim] fine_step_hz [expr {1e9 * [params::fine_gain $fit $lock_band $lock_fine]}]] \
     [file join $dir noise phase_noise.txt]]
 puts $report

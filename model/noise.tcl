@@ -647,7 +647,7 @@ proc noise::measure_here {band fine trim} {
 # output names which.
 proc noise::budget {inputs parameters {table ""}} {
     variable root
-    set plan {gain 0.165 zero_hz 1.9e6 delay_cycles 1.5 step_ps 2.75 fine_step_hz 0.4e6}
+    set plan {gain 0.145 zero_hz 1.7e6 delay_cycles 2.5 step_ps 2.75 fine_step_hz 0.4e6}
     set arguments {}
     set planned {}
     dict for {key value} $plan {

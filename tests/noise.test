@@ -196,7 +196,7 @@ test noise-budget-key "an unknown loop parameter is an error" -body {
 } -returnCodes error -result "unknown budget parameter bandwidth"
 
 test noise-budget-origin "parameters left out come from the plan and say so" -body {
-    set report [noise::budget [file join $cases noise_white.txt] {gain 0.165}]
+    set report [noise::budget [file join $cases noise_white.txt] {gain 0.145}]
     list [regexp {zero_hz, delay_cycles, step_ps, fine_step_hz from the plan} $report] [regexp {jitter_ps = [0-9.]+} $report]
 } -result {1 1}
 

@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import noise_budget  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
-PLAN = {"gain": 0.165, "zero_hz": 1.9e6, "delay_cycles": 1.5, "step_ps": 2.75, "fine_step_hz": 0.4e6}
+PLAN = {"gain": 0.145, "zero_hz": 1.7e6, "delay_cycles": 2.5, "step_ps": 2.75, "fine_step_hz": 0.4e6}
 
 
 def case(name):
@@ -59,13 +59,16 @@ class KnownAnswers(unittest.TestCase):
         self.assertTrue(0.25e-12 < small < 0.4e-12, small)
 
     def test_plan_loop(self):
-        # the plan's loop has a 19.6 MHz closed-loop bandwidth and 1.2 dB of peaking
+        # the plan's loop has a 20.3 MHz closed-loop bandwidth and 1.44 dB of peaking
         width, peak = noise_budget.bandwidth(PLAN, 4e8)
-        self.assertAlmostEqual(width / 1e6, 19.6, delta=1.0)
-        self.assertAlmostEqual(peak, 1.2, delta=0.3)
+        self.assertAlmostEqual(width / 1e6, 20.3, delta=0.3)
+        self.assertAlmostEqual(peak, 1.44, delta=0.1)
         # one more cycle of delay raises the peaking well clear of the plan's
-        later = noise_budget.bandwidth(dict(PLAN, delay_cycles=2.5), 4e8)[1]
-        self.assertGreater(later, peak + 0.3)
+        later = noise_budget.bandwidth(dict(PLAN, delay_cycles=3.5), 4e8)[1]
+        self.assertGreater(later, peak + 0.5)
+        # one cycle less lowers the bandwidth at the same gain
+        earlier = noise_budget.bandwidth(dict(PLAN, delay_cycles=1.5), 4e8)[0]
+        self.assertLess(earlier, width - 3e6)
 
     def test_signs(self):
         # n1's flicker cancels over the cycle and n2's between its two nodes; n1's white stays
@@ -90,7 +93,7 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(noise_budget.linearity(tables, checks), 0.02, places=9)
 
     def test_report(self):
-        text = run([case("noise_white.txt"), "--gain", "0.165", "--zero-hz", "1.9e6", "--delay-cycles", "1.5",
+        text = run([case("noise_white.txt"), "--gain", "0.145", "--zero-hz", "1.7e6", "--delay-cycles", "2.5",
                     "--step-ps", "2.75", "--fine-step-hz", "0.4e6"])
         self.assertIn("estimate", text)
         self.assertRegex(text, r"\njitter_ps = [0-9.]+\n")
@@ -113,7 +116,7 @@ class BadInputs(unittest.TestCase):
 
     def test_bad_parameter(self):
         with self.assertRaises(SystemExit):
-            run([case("noise_white.txt"), "--gain", "0", "--zero-hz", "1.9e6", "--delay-cycles", "1.5",
+            run([case("noise_white.txt"), "--gain", "0", "--zero-hz", "1.7e6", "--delay-cycles", "2.5",
                  "--step-ps", "2.75", "--fine-step-hz", "0.4e6"])
 
 
