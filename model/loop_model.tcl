@@ -9,9 +9,10 @@ namespace eval model {
     variable check_first 1e-6          ;# first look at the lock flag in a start
     variable check_interval 0.25e-6    ;# 100 reference cycles
     variable lock_code 42
-    variable kp [expr {93 / 32.0}]
-    variable ki [expr {89 / 1024.0}]
-    variable target_gain 0.165
+    variable kp [expr {82 / 32.0}]
+    variable ki [expr {70 / 1024.0}]
+    variable loop_delay 2.5            ;# sampled REF edge to the FINE change, reference cycles
+    variable target_gain 0.145
     variable multiplier_bits 8
 }
 
@@ -48,6 +49,21 @@ proc model::run {folder name deck} {
 
 # DECK
 
+# The co-simulated logic with the multiplier's bits added. The wrapper puts
+# the multiplier after the status bits, past the nodes that the loop benches
+# give the logic, so only the model's instance carries them. d_cosim drops
+# an output bit beyond an instance's nodes, with a warning.
+proc model::logic {vvp} {
+    set text [cosim::netlist $vvp]
+    set nodes {}
+    for {set bit 9} {$bit >= 0} {incr bit -1} { lappend nodes multiplier$bit }
+    set drivers [lmap node $nodes { string cat cosim_out_ $node }]
+    set count [regsub -line {^(acosim \[[^]]*\] \[[^]]*)\] cosim_logic$} $text "\\1 [join $drivers]\] cosim_logic" text]
+    if {$count != 1} { error "the co-simulation netlist has no single logic instance line" }
+    append text "acosim_multiplier \[[join $drivers]\] \[[join $nodes]\] cosim_dac\n"
+    return $text
+}
+
 proc model::code_source {name node bits} {
     set terms {}
     for {set bit 0} {$bit < $bits} {incr bit} {
@@ -80,7 +96,7 @@ proc model::deck {set options} {
     set vdd [spicerun::setting vdd]
     set scale [dict get $options scale]
     set text "kadra phase-domain loop\n.param vdd=$vdd\n"
-    append text [cosim::netlist [dict get $options vvp]]
+    append text [logic [dict get $options vvp]]
 
     # REFERENCE AND RESET
     set high [expr {$ref_period / 2 - $ref_edge}]
@@ -101,6 +117,7 @@ proc model::deck {set options} {
     append text [code_source fine finecode 9]
     append text [code_source trim trimcode 5]
     append text [code_source divn divncode 5]
+    append text [code_source multiplier multipliercode 10]
     append text "Vgate gate 0 pwl(0 0 $start 0 [expr {$start + 1e-12}] $vdd)\n"
     append text "Benable enable 0 V = v(gate) * v(dco_en) / {vdd}\n"
 
@@ -239,6 +256,7 @@ proc model::phase_step {set band fine trim args} {
     variable ref_delay
     variable ref_edge
     variable lock_code
+    variable loop_delay
     set options [dict merge {-modulus 16 -lock_code 42 -error 30e-12 -cycles 30 -offset_ppm 0 -name step} $args]
     foreach key [dict keys $options] {
         if {$key ni {-modulus -lock_code -error -cycles -offset_ppm -name}} { error "unknown option $key" }
@@ -272,7 +290,7 @@ proc model::phase_step {set band fine trim args} {
 
     # The first FINE change comes 2.5 cycles after the edge whose code it acts on.
     set change [first_change $times $finecode $ref_delay]
-    set first [expr {int(floor(($change - 2.5 * $ref_period - $ref_delay) / $ref_period + 0.01))}]
+    set first [expr {int(floor(($change - $loop_delay * $ref_period - $ref_delay) / $ref_period + 0.01))}]
     if {$first < 0 || $first > $settle} { error "FINE first moves at [format %.4g $change] s, no acted-on edge found" }
     return [lags $times $lag_ps $first $cycles]
 }
@@ -280,11 +298,12 @@ proc model::phase_step {set band fine trim args} {
 # COLD START AND RELOCK
 # The RTL runs its own start-up from reset. Returns a dict: lock (reset
 # release to the first lock flag, s, or {} with none), relock (reference
-# return to the next lock flag, or {}), cal_fail (1 if raised), trim and
-# band at the end of the run.
+# return to the next lock flag, or {}), cal_fail (1 if raised), and band,
+# fine, trim and the gain multiplier (as a factor) at the end of the run.
 proc model::cold_start {set args} {
     variable ref_period
     variable ref_delay
+    variable multiplier_bits
     set options [dict merge {-modulus 16 -trim {} -stop 6e-6 -dropout {} -name cold} $args]
     foreach key [dict keys $options] {
         if {$key ni {-modulus -trim -stop -dropout -name}} { error "unknown option $key" }
@@ -306,7 +325,7 @@ proc model::cold_start {set args} {
     }
     set stop [dict get $options -stop]
     set deck [deck $set [dict create vvp $vvp osdi $osdi stop $stop phase0 0 release $release \
-        dropout $dropout scale {} vectors {v(locked) v(cal_fail) v(bandcode) v(finecode) v(trimcode)}]]
+        dropout $dropout scale {} vectors {v(locked) v(cal_fail) v(bandcode) v(finecode) v(trimcode) v(multipliercode)}]]
     # Output every 0.5 ns is enough for flags read in microseconds.
     set deck [string map [list ".tran 1p $stop" ".options interp\n.tran 0.5n $stop"] $deck]
     set vdd [spicerun::setting vdd]
@@ -315,9 +334,10 @@ proc model::cold_start {set args} {
     set count [regsub "\nrun\n" $deck "\n[lock_control $stop $after $level]" deck]
     if {$count != 1} { error "the start's deck has no single run line" }
     run $folder [dict get $options -name] $deck
-    lassign [spicerun::read_table [file join $folder model.txt]] times locked cal_fail band fine trim
+    lassign [spicerun::read_table [file join $folder model.txt]] times locked cal_fail band fine trim multiplier
     set result [dict create release $release lock {} relock {} cal_fail [expr {[tcl::mathfunc::max {*}$cal_fail] > $level}] \
-        band [expr {round([lindex $band end])}] fine [expr {round([lindex $fine end])}] trim [expr {round([lindex $trim end])}]]
+        band [expr {round([lindex $band end])}] fine [expr {round([lindex $fine end])}] trim [expr {round([lindex $trim end])}] \
+        multiplier [expr {round([lindex $multiplier end]) / double(1 << $multiplier_bits)}]]
     set first [first_rise $times $locked $level $release]
     if {$first ne ""} { dict set result lock [expr {$first - $release}] }
     if {[llength $dropout]} {
@@ -415,13 +435,15 @@ proc model::split {lag} {
 }
 
 # Closed-loop response |H| at frequency f (Hz) for gain g (lag change a cycle
-# per code, multiplier included), the PI ratio and the split a.
+# per code, multiplier included), the PI ratio and the split a. The code of
+# edge k reaches FINE at the REF falling edge inside DIV period k + 2, so the
+# open loop is g (K_P + K_I z / (z - 1)) (a z^-2 + (1 - a) z^-3) / (z - 1).
 proc model::response {g kp ki a f} {
     variable ref_period
     set theta [expr {2 * acos(-1) * $f * $ref_period}]
-    # z^-1 and z^-2
-    set c1 [expr {cos($theta)}]; set s1 [expr {-sin($theta)}]
+    # z^-2 and z^-3
     set c2 [expr {cos(2 * $theta)}]; set s2 [expr {-sin(2 * $theta)}]
+    set c3 [expr {cos(3 * $theta)}]; set s3 [expr {-sin(3 * $theta)}]
     # 1 / (z - 1) and z / (z - 1)
     set dr [expr {cos($theta) - 1}]; set di [expr {sin($theta)}]
     set den [expr {$dr * $dr + $di * $di}]
@@ -431,7 +453,7 @@ proc model::response {g kp ki a f} {
     # PI, delay and phase accumulation
     set pr [expr {$kp + $ki * $zr}]; set pi [expr {$ki * $zi}]
     set b [expr {1 - $a}]
-    set qr [expr {$a * $c1 + $b * $c2}]; set qi [expr {$a * $s1 + $b * $s2}]
+    set qr [expr {$a * $c2 + $b * $c3}]; set qi [expr {$a * $s2 + $b * $s3}]
     set xr [expr {$pr * $qr - $pi * $qi}]; set xi [expr {$pr * $qi + $pi * $qr}]
     set lr [expr {$g * ($xr * $ir - $xi * $ii)}]; set li [expr {$g * ($xr * $ii + $xi * $ir)}]
     set nr [expr {1 + $lr}]; set ni $li
@@ -454,17 +476,18 @@ proc model::bandwidth {g kp ki a} {
 }
 
 # Lag errors of the linear loop from an initial error, one a cycle, with the
-# FINE change split at REF falling as in the RTL.
+# FINE change split at REF falling as in the RTL: DIV period k runs on the
+# change of edge k - 3 until REF falling and on that of edge k - 2 after it.
 proc model::linear_step {g kp ki a initial cycles} {
     set errors [list $initial]
-    set changes {0.0 0.0}
+    set changes {0.0 0.0 0.0}
     set sum 0.0
     set b [expr {1 - $a}]
     for {set k 0} {$k < $cycles - 1} {incr k} {
         set code [lindex $errors end]
         set sum [expr {$sum + $code}]
         lappend changes [expr {-$g * ($kp * $code + $ki * $sum)}]
-        set next [expr {$code + $a * [lindex $changes end-1] + $b * [lindex $changes end-2]}]
+        set next [expr {$code + $a * [lindex $changes end-2] + $b * [lindex $changes end-3]}]
         lappend errors $next
     }
     return $errors
@@ -476,15 +499,17 @@ proc model::linear_step {g kp ki a initial cycles} {
 proc model::quantized_step {set band fine trim modulus multiplier lag0 cycles} {
     variable ref_period
     variable lock_code
-    set kp_scaled [expr {round(2976 * $multiplier)}]
-    set ki_scaled [expr {round(89 * $multiplier)}]
+    variable kp
+    variable ki
+    set kp_scaled [expr {round($kp * 1024 * $multiplier)}]
+    set ki_scaled [expr {round($ki * 1024 * $multiplier)}]
     set step [expr {1e-12 * [params::step $set $trim]}]
     set offset [expr {1e-12 * [dict get $set tdc_offset_ps]}]
     lassign [lindex [dict get $set table] $band] high low
     set slope [expr {(1.0 / $low - 1.0 / $high) / 511.0 * 1e-9}]
     set pinned [expr {$ref_period / $modulus}]
     set integrator [expr {$fine * 1024}]
-    set codes [list $fine $fine]
+    set codes [list $fine $fine $fine]
     set lags [list $lag0]
     for {set k 0} {$k < $cycles - 1} {incr k} {
         set lag [lindex $lags end]
@@ -494,10 +519,10 @@ proc model::quantized_step {set band fine trim modulus multiplier lag0 cycles} {
         set value [expr {$integrator - $error * $kp_scaled}]
         lappend codes [expr {min(511, max(0, ($value + 512) >> 10))}]
 
-        # N DCO periods from this DIV edge, the code of two conversions back
-        # giving way at REF falling to the code of the last one
-        set before [expr {$pinned + $slope * ([lindex $codes end-2] - $fine)}]
-        set after [expr {$pinned + $slope * ([lindex $codes end-1] - $fine)}]
+        # N DCO periods from this DIV edge, the code of three conversions back
+        # giving way at REF falling to the code of two back
+        set before [expr {$pinned + $slope * ([lindex $codes end-3] - $fine)}]
+        set after [expr {$pinned + $slope * ([lindex $codes end-2] - $fine)}]
         set head [expr {$ref_period / 2 - $lag}]
         set tail [expr {($modulus - $head / $before) * $after}]
         lappend lags [expr {$tail - $ref_period / 2}]
