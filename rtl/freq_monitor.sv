@@ -9,11 +9,15 @@
 // beyond a dead zone of one DIV cycle. A 1 % error slips one DIV cycle in
 // 100 REF cycles, so the defaults (threshold 2, horizon 1 us) flag it within
 // 300 REF cycles plus the crossing, and never flag an error below 0.5 %.
+// While the reference is lost the monitor is held, and on the return it
+// starts a new horizon, so the DIV cycles that ran during a dropout of any
+// length are never taken as slips.
 module freq_monitor (
     input  logic              ref_clk,
     input  logic              div_clk,
     input  logic              rst_n,
     input  logic              enable,
+    input  logic              ref_lost,     // caught loss of reference on REF, held past the return
     input  logic [3:0]        threshold,    // slips beyond the dead zone, 0 acts as 1
     input  logic [3:0]        horizon,      // units of 40 REF cycles, 0 acts as 1
     input  logic [4:0]        divn,         // requested N
@@ -93,23 +97,26 @@ module freq_monitor (
     wire [7:0] quarter        = horizon_used * 8'd10;
 
     // The boundaries follow the phase for eight cycles after enable, so a
-    // step still in the crossing and pipeline is not taken as a slip. More
-    // than four DIV edges in one REF cycle can only follow a gap in REF, and
-    // the DIV cycles that ran during it start the eight cycles again. The
-    // count is ten bits wide, so a gap within four DIV cycles of a multiple
-    // of 1024 is missed here. The enable must cover that case by falling
-    // while the watchdog flags the loss.
+    // step still in the crossing and pipeline is not taken as a slip. A
+    // caught loss of reference holds them the same way. kadra_ctrl has it
+    // here by the third REF edge of the return at the latest, while the DIV
+    // cycles of the dropout could raise the alarm from the sixth on, and it
+    // stays up until the sequencer clears it after the return. So any gap
+    // that the watchdog flags (two periods or more in lock) ends in a new
+    // horizon whatever the ten-bit count made of it. More than four DIV
+    // edges in one REF cycle can only follow a gap in REF too, and also
+    // restart the eight cycles, for a gap that no flag covers.
     logic [3:0]             settle;
     logic                   tracking;
     logic [7:0]             elapsed;
     logic signed [WIDE-1:0] boundary [4];
 
-    assign tracking = enable && settle == 4'd8;
+    assign tracking = enable && !ref_lost && settle == 4'd8;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n)
             settle <= '0;
-        else if (!enable || gap)
+        else if (!enable || ref_lost || gap)
             settle <= '0;
         else if (settle != 4'd8)
             settle <= settle + 4'd1;

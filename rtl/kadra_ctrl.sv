@@ -238,11 +238,14 @@ module kadra_ctrl #(
     );
 
     // FREQUENCY MONITOR
+    // Held by the caught loss of reference, which stays up until the
+    // sequencer clears it after the return, so it starts a new horizon then.
     freq_monitor monitor (
         .ref_clk     (ref_clk),
         .div_clk     (div_clk),
         .rst_n       (rst_n),
         .enable      (monitor_enable && lock_reached),
+        .ref_lost    (caught_sync[1]),
         .threshold   (monitor_threshold),
         .horizon     (monitor_horizon),
         .divn        (divn_request),

@@ -20,9 +20,10 @@
 //
 // Limits. With DIV at the REF frequency the flag rises within four REF
 // periods of the first missing edge, and within three periods plus the DIV
-// lag in lock. A slower DIV flags within five DIV periods of the last REF
-// edge. Until the first ratio measurement, 16 DIV cycles after reset, QUIET
-// is QUIET_RESET. A reference that never starts after reset is not flagged.
+// lag in lock, also for a second loss soon after a return. A slower DIV
+// flags within five DIV periods of the last REF edge. Until the first ratio
+// measurement, 16 DIV cycles after reset, QUIET is QUIET_RESET. A reference
+// that never starts after reset is not flagged.
 // A stopped DIV freezes the flag, so a reference that stops or returns while
 // the DCO is off is seen only once DIV runs again. The REF count is five bits
 // wide, so DIV must stay above 12.5 MHz for every sample to see it move.
@@ -89,21 +90,31 @@ module ref_watchdog #(
             return 4'd15;
     endfunction
 
-    // The class is taken only from a window whose last sample saw an edge,
-    // so a window cut short by a loss cannot raise QUIET and delay the flag.
+    // The class is taken only from a window whose last sample saw an edge
+    // and in which the flag never stood, so neither a window cut short by a
+    // loss nor one that straddles the return can raise QUIET and delay the
+    // flag. After a return QUIET is the one from before the loss, which is
+    // steady lock's when the loss came in lock, until a whole window of the
+    // returned reference measures it again.
+    logic clean;
+
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
             cycle       <= '0;
             seen        <= '0;
+            clean       <= 1'b1;
             quiet_limit <= QUIET_RESET;
         end else begin
             cycle <= cycle + 4'd1;
             if (cycle == 4'd15) begin
-                seen <= '0;
-                if (changed)
+                seen  <= '0;
+                clean <= !ref_lost;
+                if (changed && clean && !ref_lost)
                     quiet_limit <= limit_for(seen_next[5] ? 5'd31 : seen_next[4:0]);
             end else begin
                 seen <= seen_next[5] ? 5'd31 : seen_next[4:0];
+                if (ref_lost)
+                    clean <= 1'b0;
             end
         end
     end

@@ -35,18 +35,20 @@ test logic-freq-counter {window length, count, single valid pulse} -body {
     }
 } -result {}
 
-test logic-ref-watchdog {no flag with REF running, flag within four periods, return} -body {
+test logic-ref-watchdog {no flag with REF running, flag within four periods, also soon after a return} -body {
     set cases {absent preset_loss quiet_lock quiet_slow quiet_half quiet_near quiet_fast quiet_faster
         quiet_top quiet_step_up quiet_step_down quiet_restart loss_lock loss_lock_return
         loss_late_phase loss_late_phase_return loss_slow loss_slow_return}
     for {set phase 0} {$phase < 8} {incr phase} { lappend cases loss_fll_$phase loss_fll_${phase}_return }
+    for {set returned 1} {$returned <= 20} {incr returned} { lappend cases second_loss_$returned }
     logic_unit_bench ref_watchdog_tb {ref_watchdog gray_crossing reset_sync} $cases
 } -result {}
 
-test logic-freq-monitor {1 % flagged both ways within 1 us, quiet in lock and below 0.5 %} -body {
+test logic-freq-monitor {1 % flagged both ways within 1 us, quiet in lock, below 0.5 % and after a held gap} -body {
     set cases {quiet_lock quiet_on_edge quiet_small_error quiet_small_error_slow latency_floor
         threshold_one short_horizon_quiet short_horizon_two_percent slips_sign disable
-        modulus_later modulus_earlier modulus_n14 modulus_edge_search modulus_edge_search_quiet quiet_ref_gap}
+        modulus_later modulus_earlier modulus_n14 modulus_edge_search modulus_edge_search_quiet quiet_ref_gap
+        held_gap_3 held_gap_4 held_gap_1021 held_gap_1027 held_gap_2051 unheld_gap_3 alarm_after_hold}
     foreach lag {0 1 2} {
         foreach offset {0 37 74} { lappend cases fast_${lag}_$offset slow_${lag}_$offset }
     }

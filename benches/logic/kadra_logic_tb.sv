@@ -256,6 +256,7 @@ module kadra_logic_tb;
         use_corner(0);
         if (wanted("monitor"))
             run_monitor_cases();
+        run_loss_cases();
         $display("failures = %0d", failures);
         $display("DONE");
         $finish;

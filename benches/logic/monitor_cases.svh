@@ -266,6 +266,108 @@ task automatic case_registers();
                 $sformatf("STATUS %h in lock", data));
 endtask
 
+// DROPOUTS AND THE FREQUENCY ALARM
+// From lock, REF misses GAP edges and returns on its old phase, while the
+// DCO holds its frequency. The monitor must take no slip from the DIV cycles
+// of the dropout, whatever its ten-bit count made of them (3 and 4 periods
+// lie inside its old gap test, 1,021, 1,027 and 2,051 wrap to -3, 3 and 3),
+// so no alarm may rise from the gap to 2 us after the return, STATUS must
+// keep no alarm, and the loop must lock again.
+task automatic case_dropout_alarm();
+    int gaps [5] = '{3, 4, 1021, 1027, 2051};
+    bit ok, alarm_seen, flagged;
+    int cycles;
+    logic [15:0] status;
+
+    lock_for_case("dropout_alarm", ok);
+    if (!ok)
+        return;
+    foreach (gaps[index]) begin
+        wait_lock(LOCK_CYCLES, cycles);
+        wait_ref(600);
+        write_register(ADDR_CLEAR, 16'd0);
+        wait_ref(2);
+        alarm_seen = freq_alarm;
+        flagged    = 1'b0;
+        fork
+            forever @(posedge freq_alarm) alarm_seen = 1'b1;
+            forever @(posedge ref_lost) flagged = 1'b1;
+            begin
+                @(posedge ref_clk);
+                #1;
+                stop_reference();
+                #(gaps[index] * PERIOD - 1);
+                start_reference();
+                wait_ref(800);
+            end
+        join_any
+        disable fork;
+        read_register(ADDR_STATUS, status);
+        report_case($sformatf("dropout_%0d_no_alarm", gaps[index]), !alarm_seen && !status[3] && locked,
+                    $sformatf("alarm %b, STATUS %h, loss flagged %b, locked %b 2 us after the return",
+                              alarm_seen, status, flagged, locked));
+        $display("dropout of %0d periods: loss flagged %b, alarm %b, locked %b 2 us after the return",
+                 gaps[index], flagged, alarm_seen, locked);
+    end
+endtask
+
+// SECOND LOSS SOON AFTER A RETURN
+// From lock, REF stops for 20 periods, returns for 1 to 20 periods (one run
+// each) and stops again. The watchdog's flag must stand within four periods
+// of the second loss's first missing edge, whether it fell in between or
+// not; the loop relocks between runs.
+realtime ref_lost_rise = 0;
+
+always @(posedge ref_lost) ref_lost_rise = $realtime;
+
+task automatic case_second_loss();
+    bit ok, all_ok = 1'b1;
+    int cycles;
+    real periods, worst = 0.0;
+    realtime missing;
+    string detail = "";
+
+    lock_for_case("second_loss", ok);
+    if (!ok)
+        return;
+    for (int returned = 1; returned <= 20; returned++) begin
+        wait_lock(LOCK_CYCLES, cycles);
+        wait_ref(200);
+        @(posedge ref_clk);
+        #1;
+        stop_reference();
+        #(20 * PERIOD - 1);
+        start_reference();
+        repeat (returned) @(posedge ref_clk);
+        #1;
+        stop_reference();
+        missing = $realtime - 1 + PERIOD;
+        #(missing + 4.0 * PERIOD + 1 - $realtime);
+        if (!ref_lost) begin
+            periods = 99.0;
+            all_ok  = 1'b0;
+        end else begin
+            periods = ref_lost_rise > missing ? (ref_lost_rise - missing) / PERIOD : 0.0;
+        end
+        if (periods > worst)
+            worst = periods;
+        detail = {detail, $sformatf(" %0d: %.2f", returned, periods)};
+        #(10 * PERIOD);
+        start_reference();
+    end
+    wait_lock(LOCK_CYCLES, cycles);
+    report_case("second_loss", all_ok && locked,
+                $sformatf("worst %.2f periods, locked %b at the end, periods by returned periods:%s", worst, locked, detail));
+    $display("second loss: flag after the first missing edge in periods by returned periods:%s", detail);
+endtask
+
+task automatic run_loss_cases();
+    if (wanted("dropout_alarm"))
+        case_dropout_alarm();
+    if (wanted("second_loss"))
+        case_second_loss();
+endtask
+
 task automatic run_monitor_cases();
     real latency_us;
     int  flags;

@@ -6,6 +6,7 @@ module freq_monitor_tb;
     logic              div_clk = 1'b0;
     logic              rst_n = 1'b1;
     logic              enable = 1'b0;
+    logic              ref_lost = 1'b0;
     logic [3:0]        threshold = 4'd2;
     logic [3:0]        horizon = 4'd10;
     logic [4:0]        divn = 5'd16;
@@ -19,6 +20,7 @@ module freq_monitor_tb;
         .div_clk     (div_clk),
         .rst_n       (rst_n),
         .enable      (enable),
+        .ref_lost    (ref_lost),
         .threshold   (threshold),
         .horizon     (horizon),
         .divn        (divn),
@@ -136,8 +138,34 @@ module freq_monitor_tb;
             $display("PASS %s", name);
     endtask
 
+    // REF GAP
+    // Drops REF for the given number of periods after a rising edge, with
+    // DIV running on. With hold set, ref_lost rises as kadra_ctrl's caught
+    // loss does at the latest, after the third REF edge of the return, and
+    // falls eight cycles later, after the sequencer has cleared the loss.
+    // Returns the alarms seen from the gap to 800 cycles after the return.
+    task automatic gap_case(input int periods, input bit hold, output int alarms_seen);
+        int      alarms_before;
+        restart(115);
+        repeat (400) @(posedge ref_clk);
+        alarms_before = alarms;
+        #1 ref_run = 1'b0;
+        #(periods * 2500.0 + 1300 - 1);
+        ref_run = 1'b1;
+        if (hold) begin
+            repeat (3) @(posedge ref_clk);
+            #1 ref_lost = 1'b1;
+            repeat (8) @(posedge ref_clk);
+            #1 ref_lost = 1'b0;
+        end
+        repeat (800) @(posedge ref_clk);
+        alarms_seen = alarms - alarms_before;
+    endtask
+
     real     latency;
     real     worst;
+    int      gap_alarms;
+    int      gaps [5] = '{3, 4, 1021, 1027, 2051};
     int      alarms_before_gap;
     realtime lags [3] = '{115, 1250, 2450};
 
@@ -211,6 +239,40 @@ module freq_monitor_tb;
             $display("FAIL quiet_ref_gap: %0d alarms after the gap", alarms - alarms_before_gap);
         else
             $display("PASS quiet_ref_gap");
+
+        // A held gap of any length raises no alarm after the return, where
+        // an unheld one of three periods does
+        foreach (gaps[index]) begin
+            gap_case(gaps[index], 1'b1, gap_alarms);
+            if (gap_alarms != 0)
+                $display("FAIL held_gap_%0d: %0d alarms after the return", gaps[index], gap_alarms);
+            else
+                $display("PASS held_gap_%0d", gaps[index]);
+        end
+        gap_case(3, 1'b0, gap_alarms);
+        if (gap_alarms == 0)
+            $display("FAIL unheld_gap_3: no alarm, so the held cases show nothing");
+        else
+            $display("PASS unheld_gap_3");
+
+        // After a held gap the new horizon still flags 1 %
+        gap_case(1027, 1'b1, gap_alarms);
+        begin
+            realtime start;
+            start = $realtime;
+            div_period = 2500.0 / 0.99;
+            fork
+                @(posedge alarm);
+                #(3000000);
+            join_any
+            disable fork;
+            latency = alarm ? ($realtime - start) / 1.0e6 : 99.0;
+            if (latency > 1.0)
+                $display("FAIL alarm_after_hold: %0.3f us", latency);
+            else
+                $display("PASS alarm_after_hold");
+            div_period = 2500;
+        end
 
         // Disable drops the alarm
         enable = 1'b0;

@@ -99,7 +99,39 @@ module ref_watchdog_tb;
             $display("PASS %s_return", name);
     endtask
 
+    // SECOND LOSS SOON AFTER A RETURN
+    // From lock, REF stops for 20 periods, returns for RETURNED periods and
+    // stops again. The flag must stand within four periods of the second
+    // loss's first missing edge, whether it fell in between or not.
+    realtime last_rise = 0;
+
+    always @(posedge ref_lost) last_rise = $realtime;
+
+    task automatic second_loss_case(input int returned, output real periods);
+        realtime missing;
+        bit      standing;
+        @(posedge ref_clk);
+        #1 ref_run = 1'b0;
+        #(20 * 2500 + 100);
+        ref_run = 1'b1;
+        repeat (returned) @(posedge ref_clk);
+        #1 ref_run = 1'b0;
+        missing = $realtime - 1 + 2500;
+        #(missing + 4 * 2500 + 1 - $realtime);
+        standing = ref_lost;
+        periods = !standing ? 99.0 : last_rise > missing ? (last_rise - missing) / 2500.0 : 0.0;
+        if (!standing)
+            $display("FAIL second_loss_%0d: no flag four periods after the first missing edge", returned);
+        else
+            $display("PASS second_loss_%0d", returned);
+        $display("second_loss_%0d_periods = %0.3f", returned, periods);
+        #(10 * 2500);
+        ref_run = 1'b1;
+        repeat (100) @(posedge ref_clk);
+    endtask
+
     real periods;
+    real second_worst;
 
     initial begin
         // No reference at all after reset
@@ -160,6 +192,15 @@ module ref_watchdog_tb;
         start_div(115);
         repeat (100) @(posedge ref_clk);
         loss_case("loss_lock", 3.1, periods);
+
+        // Second loss after 1 to 20 returned periods, in lock
+        second_worst = 0.0;
+        for (int returned = 1; returned <= 20; returned++) begin
+            second_loss_case(returned, periods);
+            if (periods > second_worst)
+                second_worst = periods;
+        end
+        $display("second_loss_worst_periods = %0.3f", second_worst);
         repeat (20) @(posedge ref_clk);
         div_run = 1'b0;
         #3000;

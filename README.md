@@ -125,7 +125,7 @@ From reset the sequencer runs the steps below, each setting a done flag that onl
 | 11 | Holdover | Reference lost, FINE held |
 | 12 | Failed | cal_fail raised |
 
-The reference watchdog runs in the DIV domain and flags a missing reference within four reference periods (3.05 periods in lock in the logic bench). The frequency monitor counts the phase slip of the DCO against N times REF, in DCO cycles, with a ±1 dead zone over its horizon, and raises the frequency alarm when the slip passes the threshold. With its reset settings (threshold 2 slips, horizon 1 µs) the logic bench saw a 1 % frequency error flagged within 0.53 µs (+1 %) and 0.75 µs (−1 %). By construction it never flags an error below 0.5 %. The bypass request reaches the mux only while both REF and the DCO run.
+The reference watchdog runs in the DIV domain and flags a missing reference within four reference periods (3.05 periods in lock in the logic bench). Its limit is measured only over DIV windows in which it raised no flag, so a second loss soon after a return is flagged as fast as the first (3.05 periods after 1 to 20 returned periods in the logic bench). The frequency monitor counts the phase slip of the DCO against N times REF, in DCO cycles, with a ±1 dead zone over its horizon, and raises the frequency alarm when the slip passes the threshold. It is held while the reference is lost and starts a new horizon on its return, so a dropout of any length raises no alarm. With its reset settings (threshold 2 slips, horizon 1 µs) the logic bench saw a 1 % frequency error flagged within 0.53 µs (+1 %) and 0.75 µs (−1 %). By construction it never flags an error below 0.5 %. The bypass request reaches the mux only while both REF and the DCO run.
 
 | Address | Register | Access | Fields |
 |---|---|---|---|
