@@ -92,7 +92,12 @@ module sequencer #(
     // fine swing over 2 GAIN_CYCLES, times the fine step.
     localparam int         BAND_NUMERATOR = GAIN_STEP * GAIN_CYCLES / BAND_CYCLES;
 
-    // Budgets in reference cycles; twice the budget raises cal_fail.
+    // Budgets in reference cycles; twice the budget raises cal_fail. Each
+    // budgeted step counts its own cycles in a slot of its own, summed over
+    // its entries since the sequence began (reset, an accepted N, the return
+    // of the reference, a lost lock or a band hand-over from phase lock back
+    // to the FLL, which cal_fail limits to two), so a loop between two steps
+    // also ends in cal_fail. Range and bank search share one slot.
     function automatic int budget(logic [4:0] step);
         case (step)
             RANGE_SEARCH, BANK_SEARCH: return 500;
@@ -106,6 +111,21 @@ module sequencer #(
             default:                   return 0;
         endcase
     endfunction
+
+    function automatic logic [2:0] budget_slot(logic [4:0] step);
+        case (step)
+            FLL:         return 3'd1;
+            EDGE_SEARCH: return 3'd2;
+            WIDE_LOCK:   return 3'd3;
+            TDC_CAL:     return 3'd4;
+            GAIN_TRIM:   return 3'd5;
+            GEAR_SHIFT:  return 3'd6;
+            LOCK_DETECT: return 3'd7;
+            default:     return 3'd0;
+        endcase
+    endfunction
+
+    localparam logic [2:0] GAIN_SLOT = 3'd5;
 
     // Code jump of an N+1 step and back, 2 T_ref / (N * 2.75 ps)
     function automatic int expected_swing(logic [4:0] n);
@@ -130,7 +150,7 @@ module sequencer #(
     endfunction
 
     // REGISTERS
-    logic [10:0] step_cycles;
+    logic [7:0][10:0] spent;       // cycles of each budget slot
     logic [9:0]  timer;
     logic [3:0]  phase;
     logic [3:0]  hush;
@@ -234,14 +254,14 @@ module sequencer #(
     always_ff @(posedge ref_clk or negedge rst_n) begin : sequence_block
         logic       go;
         logic [4:0] go_to;
-        logic       keep_budget;
+        logic       new_sequence;
         int         slope, swing, value;
         logic [27:0] trial;
         logic [17:0] band_trial;
 
         go          = 1'b0;
         go_to       = state;
-        keep_budget = 1'b0;
+        new_sequence = 1'b0;
         slope       = 0;
         swing       = 0;
         value       = 0;
@@ -250,7 +270,7 @@ module sequencer #(
 
         if (!rst_n) begin
             state          <= PRESET_LOCK ? LOCK_DETECT : SETTLE;
-            step_cycles    <= '0;
+            spent          <= '0;
             timer          <= '0;
             phase          <= '0;
             hush           <= '0;
@@ -327,8 +347,8 @@ module sequencer #(
             dll_en     <= 1'b1;
             if (timer != 10'h3ff)
                 timer <= timer + 10'd1;
-            if (step_cycles != 11'h7ff && enable)
-                step_cycles <= step_cycles + 11'd1;
+            if (budget(state) != 0 && spent[budget_slot(state)] != 11'h7ff && enable)
+                spent[budget_slot(state)] <= spent[budget_slot(state)] + 11'd1;
             if (clear)
                 lost_lock <= 1'b0;
             if (slip_shown)
@@ -359,15 +379,23 @@ module sequencer #(
                 measuring  <= 1'b0;
                 go          = 1'b1;
                 go_to       = HOLDOVER;
-            end else if (divn_accepted && state != FAILED) begin
-                done_band    <= 1'b0;
-                done_fll     <= 1'b0;
-                done_gain    <= 1'b0;
-                locked       <= 1'b0;
-                lock_reached <= 1'b0;
-                measuring    <= 1'b0;
-                go            = 1'b1;
-                go_to         = done_settle ? RANGE_SEARCH : SETTLE;
+            end else if (divn_accepted) begin
+                // A new N restarts from band search, from the failed state
+                // too, which clears cal_fail: the flag stands for the failed
+                // state, and only this write or reset leaves it.
+                done_band      <= 1'b0;
+                done_fll       <= 1'b0;
+                done_gain      <= 1'b0;
+                locked         <= 1'b0;
+                lock_reached   <= 1'b0;
+                measuring      <= 1'b0;
+                cal_fail       <= 1'b0;
+                fail_hold      <= 1'b1;
+                handovers      <= '0;
+                keep_handovers <= 1'b0;
+                new_sequence    = 1'b1;
+                go              = 1'b1;
+                go_to           = done_settle ? RANGE_SEARCH : SETTLE;
             end else if (!enable) begin
                 timer <= timer;
             end else if (band_return) begin
@@ -385,10 +413,11 @@ module sequencer #(
                     keep_handovers <= 1'b1;
                     done_fll       <= 1'b0;
                     measuring      <= 1'b0;
+                    new_sequence    = 1'b1;
                     go              = 1'b1;
                     go_to           = FLL;
                 end
-            end else if (budget(state) != 0 && int'(step_cycles) > 2 * budget(state)) begin
+            end else if (budget(state) != 0 && int'(spent[budget_slot(state)]) > 2 * budget(state)) begin
                 cal_fail  <= 1'b1;
                 locked    <= 1'b0;
                 measuring <= 1'b0;
@@ -432,7 +461,6 @@ module sequencer #(
                             end
                             default: if (freq_valid) begin
                                 if (freq_count > 12'd16 || range_code == 2'd3) begin
-                                    keep_budget = 1'b1;
                                     go          = 1'b1;
                                     go_to       = BANK_SEARCH;
                                 end else begin
@@ -750,7 +778,7 @@ module sequencer #(
                     // from the first fine step.
                     GAIN_TRIM: begin
                         if (phase < 4'd2 || phase >= 4'd10)
-                            step_cycles <= '0;
+                            spent[GAIN_SLOT] <= '0;
                         case (phase)
                             4'd0: begin
                                 halvings <= '0;
@@ -772,7 +800,7 @@ module sequencer #(
                                     timer            <= '0;
                                     phase            <= 4'd11;
                                 end else begin
-                                    step_cycles <= '0;
+                                    spent[GAIN_SLOT] <= '0;
                                     phase       <= 4'd2;
                                 end
                             end
@@ -801,7 +829,7 @@ module sequencer #(
                                 phase       <= 4'd15;
                             end
                             4'd15: if (timer == 8'd16) begin
-                                step_cycles <= '0;
+                                spent[GAIN_SLOT] <= '0;
                                 phase       <= 4'd2;
                             end
                             4'd2: begin
@@ -1017,13 +1045,17 @@ module sequencer #(
                 endcase
             end
 
+            // A sequence ends in lock and begins at an accepted N, at the
+            // resume after a dropout, at a lost lock and at a hand-over back
+            // to the FLL (at most two, then cal_fail), and every budget
+            // starts afresh; a lock holds none spent.
             if (go) begin
                 state <= go_to;
                 timer <= '0;
                 phase <= '0;
                 hush  <= '0;
-                if (!keep_budget)
-                    step_cycles <= '0;
+                if (new_sequence || go_to == LOCKED || state == HOLDOVER || state == LOCKED)
+                    spent <= '0;
             end
         end
     end

@@ -304,6 +304,109 @@ task automatic case_impossible_trim();
     model.step_scale = 1.0;
 endtask
 
+// GAINS OF ZERO
+// K_P and K_I written 0 through LOOP leave phase lock nothing to act with,
+// so edge search and wide phase lock would hand over to each other for ever
+// if each entry restarted the step's budget. Each step's budget counts from
+// its first entry, so the loop must end in cal_fail, without a lock.
+localparam int SETTLE_STATE = 0;
+localparam int RANGE_SEARCH = 1;
+localparam int FAILED       = 12;
+
+task automatic case_zero_gains(output bit failed);
+    int cycles = 0, lock_seen = 0, entries = 0;
+    logic [4:0] last_state, before_fail;
+    use_corner(0);
+    reset_loop(16);
+    write_register(4'd4, 16'h0000);
+    last_state  = ctrl.state;
+    before_fail = ctrl.state;
+    while (!cal_fail && cycles < 4 * LOCK_CYCLES) begin
+        @(posedge ref_clk);
+        cycles++;
+        if (locked)
+            lock_seen++;
+        if (ctrl.state != last_state) begin
+            if (ctrl.state == EDGE_SEARCH || ctrl.state == WIDE_LOCK)
+                entries++;
+            if (ctrl.state == FAILED)
+                before_fail = last_state;
+            last_state = ctrl.state;
+        end
+    end
+    failed = cal_fail;
+    $display("zero gains: cal_fail %b after %0d cycles, failed in state %0d after %0d entries of edge search and wide phase lock",
+             cal_fail, cycles, before_fail, entries);
+    report_case("cal_fail_zero_gains", cal_fail && lock_seen == 0 && ctrl.state == FAILED,
+                $sformatf("cal_fail %b after %0d cycles, state %0d (from %0d), %0d entries of edge search and wide phase lock, locked for %0d cycles",
+                          cal_fail, cycles, ctrl.state, before_fail, entries, lock_seen));
+endtask
+
+// NEW N IN THE FAILED STATE
+// From the failed state, a write that is not an accepted new N (here LOOP
+// back at its reset gains) leaves it failed. A new valid N restarts from
+// band search, where cal_fail falls, since it stands for the failed state,
+// and the loop must lock at the new N with cal_fail low throughout.
+task automatic check_failed_restart(string name, int n);
+    int   cycles = 0, fail_seen = 0, restart_cycles = 0;
+    bit   stayed, restarted;
+    real  error;
+    logic [15:0] status;
+    write_register(4'd4, {8'd89, 8'd93});
+    wait_ref(20);
+    stayed = ctrl.state == FAILED && cal_fail;
+    write_register(4'd0, {8'd0, monitor_on, 1'b0, 5'(n), 1'b1});
+    restarted = 1'b0;
+    while (!restarted && restart_cycles < 8) begin
+        @(posedge ref_clk);
+        restart_cycles++;
+        restarted = ctrl.state == RANGE_SEARCH && !cal_fail;
+    end
+    while (!locked && cycles < LOCK_CYCLES) begin
+        @(posedge ref_clk);
+        cycles++;
+        if (cal_fail)
+            fail_seen++;
+    end
+    error = frequency_error();
+    read_register(4'd1, status);
+    report_case(name, stayed && restarted && locked && fail_seen == 0 && !status[4] && status[15:11] == 5'd10
+                && divn == 5'(n) && error < 1.0e-3 && error > -1.0e-3,
+                $sformatf("failed kept over a LOOP write %b, band search %0d cycles after N = %0d %b, locked %b after %0d cycles, cal_fail up for %0d of them, STATUS %h, divn %0d, frequency error %.4f %%",
+                          stayed, restart_cycles, n, restarted, locked, cycles, fail_seen, status, divn, error * 100.0));
+    if (locked)
+        $display("%s: N = %0d restarted from band search and locked in %0d cycles, band %0d fine %0d trim %0d",
+                 name, n, cycles, band, fine, trim);
+endtask
+
+task automatic case_failed_new_n_zero_gains();
+    bit failed;
+    case_zero_gains(failed);
+    if (failed)
+        check_failed_restart("failed_new_n_after_zero_gains", 15);
+    else
+        report_case("failed_new_n_after_zero_gains", 1'b0, "no failed state to start from");
+endtask
+
+// The other failure: 0.3 % beyond the top band at N = 18, then N = 16.
+task automatic case_failed_new_n_end_band();
+    int  cycles = 0;
+    real target, edge_ghz;
+    use_corner(0);
+    reset_loop(18);
+    target   = 18 * 0.4;
+    edge_ghz = 1000.0 / (model.dco_period(127, 0) * (1.0 + model.offset));
+    model.offset = target / (edge_ghz * 1.003) - 1.0;
+    while (!cal_fail && cycles < 2 * LOCK_CYCLES) begin
+        @(posedge ref_clk);
+        cycles++;
+    end
+    if (cal_fail)
+        check_failed_restart("failed_new_n_after_end_band", 16);
+    else
+        report_case("failed_new_n_after_end_band", 1'b0, $sformatf("no cal_fail at N = 18 after %0d cycles", cycles));
+endtask
+
 // +cases=NAME runs one group of cases alone.
 // GROUPS
 // +cases=GROUP runs one group alone, so the bench can run its groups side by
@@ -311,7 +414,8 @@ endtask
 // The longest come first.
 string groups [$] = '{"band_step_14", "band_step_16", "band_step_18", "settle", "cold_start", "end_band",
                       "edge_search", "gain_trim", "dropout", "drift", "new_n", "fast_n14", "reset",
-                      "impossible", "monitor", "dropout_alarm", "second_loss"};
+                      "impossible", "monitor", "dropout_alarm", "second_loss",
+                      "zero_gains", "failed_new_n"};
 
 function automatic bit wanted(string group);
     string only;
@@ -372,6 +476,10 @@ task automatic run_cases();
         case_reset_in_band_search();
     if (wanted("impossible"))
         case_impossible_trim();
+    if (wanted("zero_gains"))
+        case_failed_new_n_zero_gains();
+    if (wanted("failed_new_n"))
+        case_failed_new_n_end_band();
     for (int n = 14; n <= 18; n += 2)
         if (wanted($sformatf("band_step_%0d", n)))
             case_band_step(n);

@@ -107,7 +107,7 @@ The whole analog macro, kadra_analog, holds 1,755 transistors.
 
 The TDC code is captured at REF falling and its ones count is registered at the next REF rising. The PI filter registers FINE at the following REF falling, so FINE moves 1.5 reference cycles after the sampled REF edge. A count above the lock target of 42 lowers FINE, which speeds the DCO up. The filter has four gears (K_P times 2, 1.5, 1.25 and 1, K_I times 4, 2.25, 1.5 and 1), and the final gear with unity multiplier gives K_P = 93/32 and K_I = 89/1024, a zero at 1.9 MHz. K_P and K_I are multiplied by the gain multiplier whenever the gear or the multiplier changes.
 
-From reset the sequencer runs the steps below, each setting a done flag that only reset clears. After a reference dropout it resumes at the first unfinished step, with edge search and wide phase lock first. An accepted write of a new N restarts from band search. In lock, FINE near an end steps the band by one with the integrator shifted by the measured bank step, and a lost lock with the reference present restarts from the FLL. cal_fail is raised when FINE stays pinned on an end band, when the trim search ends on an end code, or when a step takes twice its budget. On loss of reference the filter restores the FINE code of four updates before and holds it, so the output keeps running.
+From reset the sequencer runs the steps below, each setting a done flag. Reset clears them all. An accepted write of a new N clears those of band search, the FLL and the DCO gain trim and restarts from band search, from the failed state too. After a reference dropout it resumes at the first unfinished step, with edge search and wide phase lock first. In lock, FINE near an end steps the band by one with the integrator shifted by the measured bank step, and a lost lock with the reference present restarts from the FLL. cal_fail is raised when FINE stays pinned on an end band, when the trim search ends on an end code, or when a step's cycles pass twice its budget. A step counts its cycles from its first entry, summed over its entries, until the sequence locks or begins again (at reset, a new N, the return of the reference, a lost lock, or a band hand-over back to the FLL, of which there are at most two), so a loop between two steps also ends in cal_fail. cal_fail stands for the failed state and stays up until reset or an accepted new N, which clears it as the sequence restarts; CLEAR does not touch it. On loss of reference the filter restores the FINE code of four updates before and holds it, so the output keeps running.
 
 | Code | State (STATUS 15:11) | What happens |
 |---|---|---|
