@@ -98,6 +98,10 @@ module kadra_ctrl #(
     logic [1:0] caught_sync;
     logic [1:0] lost_sync;
 
+    // A preset lock starts the watchdog with steady lock's QUIET of 2, the
+    // class of a window with DIV at the REF rate. Its arming waits for the
+    // first REF edge, as after any reset; in lock that flags a loss at the
+    // same DIV sample as a long lock does.
     ref_watchdog #(.QUIET_RESET(PRESET_LOCK ? 4'd2 : 4'd15)) watchdog (
         .ref_clk  (ref_clk),
         .div_clk  (div_clk),
@@ -240,6 +244,9 @@ module kadra_ctrl #(
     // FREQUENCY MONITOR
     // Held by the caught loss of reference, which stays up until the
     // sequencer clears it after the return, so it starts a new horizon then.
+    // A preset lock has lock_reached from reset, as a long lock has, so the
+    // monitor runs from the release; its first eight cycles follow the phase
+    // while its crossing fills, where a long lock's would already track.
     freq_monitor monitor (
         .ref_clk     (ref_clk),
         .div_clk     (div_clk),
@@ -308,7 +315,8 @@ module kadra_ctrl #(
 
     // DCO ACTIVITY
     // A Gray counter on DIV, sampled on REF. Any change within eight REF
-    // cycles counts as a running DCO.
+    // cycles counts as a running DCO. A preset lock starts with the DCO
+    // running, as a long lock leaves it.
     logic [2:0] div_count;
     logic [2:0] div_count_last;
     logic [3:0] quiet_cycles;
@@ -325,7 +333,7 @@ module kadra_ctrl #(
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             div_count_last <= '0;
-            quiet_cycles   <= 4'd8;
+            quiet_cycles   <= PRESET_LOCK ? 4'd0 : 4'd8;
         end else begin
             div_count_last <= div_count;
             if (div_count != div_count_last)

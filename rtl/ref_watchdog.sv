@@ -28,7 +28,7 @@
 // the DCO is off is seen only once DIV runs again. The REF count is five bits
 // wide, so DIV must stay above 12.5 MHz for every sample to see it move.
 module ref_watchdog #(
-    parameter logic [3:0] QUIET_RESET = 4'd15    // 2 where DIV is known to start at the REF rate
+    parameter logic [3:0] QUIET_RESET = 4'd15    // 2, steady lock's, where DIV starts at the REF rate
 ) (
     input  logic ref_clk,
     input  logic div_clk,

@@ -243,6 +243,9 @@ module sequencer #(
     // PRESET HOLD
     // Counted on REF falling, where FINE is registered, so exactly
     // PRESET_HOLD updates are skipped whatever the phase of the release.
+    // It holds FINE at the preset code through a bench's first updates and
+    // is the one preset effect that no lock leaves; it is 0 unless a bench
+    // asks for it, and over once it has run out.
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n)
             preset_left <= PRESET_LOCK ? 4'(PRESET_HOLD) : 4'd0;
@@ -268,8 +271,15 @@ module sequencer #(
         trial       = '0;
         band_trial  = '0;
 
+        // PRESET LOCK
+        // PRESET_LOCK starts the sequencer in the state that a long lock at
+        // the preset codes leaves: locked, every step done, the final gear,
+        // target 42, no band stepped and no budget spent. A long lock also holds values it
+        // measured, which the preset cannot know: it keeps the multiplier at
+        // unity (the LOOP gains as written) and the bank step at BAND_STEP,
+        // and counts no FLL hand-over.
         if (!rst_n) begin
-            state          <= PRESET_LOCK ? LOCK_DETECT : SETTLE;
+            state          <= PRESET_LOCK ? LOCKED : SETTLE;
             spent          <= '0;
             timer          <= '0;
             phase          <= '0;
@@ -335,10 +345,10 @@ module sequencer #(
             lost_clear     <= 1'b0;
             dco_en         <= PRESET_LOCK;
             dll_en         <= PRESET_LOCK;
-            locked         <= 1'b0;
+            locked         <= PRESET_LOCK;
             lost_lock      <= 1'b0;
             cal_fail       <= 1'b0;
-            lock_reached   <= 1'b0;
+            lock_reached   <= PRESET_LOCK;
         end else begin
             preset     <= 1'b0;
             freq_start <= 1'b0;

@@ -36,7 +36,9 @@ test cosim-build-garbled {a value that is not a number is refused} -body {
 # SCRIPTED WRITES
 # The wrapper is built with both writes and run in Icarus with the clocks
 # starting after the reset release. Each write must reach kadra_ctrl at its
-# own REF edge, once, and the registers must hold the data.
+# own REF edge, once, and the registers must hold the data. The code stays 0,
+# which the preset lock, locked from reset as a long lock, takes as a lost lock
+# after four cycles.
 test cosim-scripted-writes {two writes at REF edges 2 and 7 after release} -body {
     set vvp [file join $scratch kadra_cosim_tb.vvp]
     set files [list [file join $root tests cosim kadra_cosim_tb.sv] [file join $root benches cosim kadra_cosim.v]]
@@ -46,6 +48,6 @@ test cosim-scripted-writes {two writes at REF edges 2 and 7 after release} -body
     if {![regexp -line {^DONE$} $log]} { error "bench did not finish: $log" }
     list [regexp -all -inline -line {^write .*$} $log] [regexp -inline -line {^status .*$} $log] \
         [regexp -inline -line {^registers .*$} $log]
-} -result {{{write 1 at edge 2 address 5 data 00c3} {write 2 at edge 7 address 4 data 1234}} {{status 00000}} {{registers 12 3}}}
+} -result {{{write 1 at edge 2 address 5 data 00c3} {write 2 at edge 7 address 4 data 1234}} {{status 01000}} {{registers 12 3}}}
 
 cleanupTests

@@ -44,7 +44,7 @@ test rtl-loop-filter {loop delay, sign, gains, saturation, preset, hold, gears a
 
 test rtl-kadra-ctrl {reset state with and without PRESET_LOCK, settle, preset lock and hold} -body {
     unit_bench kadra_ctrl_tb {kadra_ctrl reg_block tdc_capture loop_filter sequencer freq_counter ref_watchdog freq_monitor gray_crossing reset_sync} {
-        preset_reset cold_reset cold_settle preset_lock preset_hold
+        preset_reset cold_reset cold_settle preset_lock preset_hold preset_quiet
     }
 } -result {}
 

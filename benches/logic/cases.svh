@@ -414,7 +414,7 @@ endtask
 // The longest come first.
 string groups [$] = '{"band_step_14", "band_step_16", "band_step_18", "settle", "cold_start", "end_band",
                       "edge_search", "gain_trim", "dropout", "drift", "new_n", "fast_n14", "reset",
-                      "impossible", "monitor", "dropout_alarm", "second_loss",
+                      "impossible", "monitor", "dropout_alarm", "second_loss", "preset_watchdog",
                       "zero_gains", "failed_new_n"};
 
 function automatic bit wanted(string group);

@@ -41,6 +41,22 @@ module kadra_logic_tb;
         .div_clk, .tdc_q, .mux_state
     );
 
+    // PRESET BUILD
+    // A kadra_ctrl built for a preset lock beside the product, on the
+    // product's REF, DIV and code, so that its state can be held against a
+    // long lock's. Its clocks run only in the case that compares them, and
+    // its outputs drive nothing.
+    bit   preset_on    = 1'b0;
+    logic preset_rst_n = 1'b0;
+    wire  preset_ref   = preset_on && ref_clk;
+    wire  preset_div   = preset_on && div_clk;
+
+    kadra_ctrl #(.PRESET_LOCK(1'b1)) preset_ctrl (
+        .ref_clk(preset_ref), .div_clk(preset_div), .rst_n(preset_rst_n), .reg_addr(4'd0), .reg_wdata(16'd0),
+        .reg_write(1'b0), .reg_rdata(), .tdc_q, .mux_state, .band(), .fine(), .divn(), .trim(), .dco_en(),
+        .dll_en(), .bypass(), .locked(), .lost_lock(), .ref_lost(), .freq_alarm(), .cal_fail()
+    );
+
     // REFERENCE
     bit  ref_running          = 1'b1;
     real ref_restart_shift_ps = 0.0;

@@ -361,11 +361,127 @@ task automatic case_second_loss();
     $display("second loss: flag after the first missing edge in periods by returned periods:%s", detail);
 endtask
 
+// PRESET LOCK AGAINST A LONG LOCK
+// preset_ctrl, built with PRESET_LOCK, runs on the product's REF, DIV and
+// code. It is released from reset with the product long locked, as the
+// whole-loop benches release theirs (half a nanosecond before a REF rising
+// edge), runs LEAD REF cycles (the refloss bench runs four) and REF stops.
+// Both builds must hold the same sequencer, activity and watchdog state at
+// the loss, flag the loss at the same DIV sample, and both take it as a lost
+// lock and go to holdover when REF returns; the preset build's monitor, on
+// from reset, must raise no alarm up to then. The measured
+// multiplier and bank step, a band step or hand-over in the product's
+// history, and the monitor's first eight cycles are printed, not compared.
+int preset_alarms = 0;
+
+always @(posedge preset_ctrl.freq_alarm) preset_alarms++;
+
+// Adds a field that differs between the two builds to the list.
+task automatic same(string name, logic [127:0] product, logic [127:0] preset, inout string differences);
+    if (product !== preset)
+        differences = {differences, $sformatf(" %s %0d/%0d", name, product, preset)};
+endtask
+
+task automatic case_preset_watchdog();
+    int  leads [3] = '{4, 20, 100};
+    bit  ok, all_ok = 1'b1;
+    int  cycles;
+    realtime missing, product_rise, preset_rise;
+    string detail = "", differences;
+
+    lock_for_case("preset_watchdog", ok);
+    if (!ok)
+        return;
+    foreach (leads[index]) begin
+        wait_lock(LOCK_CYCLES, cycles);
+        write_register(ADDR_CLEAR, 16'd0);
+        wait_ref(400);
+        @(negedge ref_clk);
+        preset_rst_n = 1'b0;
+        preset_on    = 1'b1;
+        wait_ref(2);
+        @(negedge ref_clk);
+        #(PERIOD / 2 - 500);
+        preset_rst_n = 1'b1;
+        preset_alarms = 0;
+        wait_ref(leads[index]);
+        #1;
+        stop_reference();
+        missing = $realtime - 1 + PERIOD;
+
+        differences = "";
+        same("state", ctrl.state, preset_ctrl.state, differences);
+        same("locked", ctrl.locked, preset_ctrl.locked, differences);
+        same("lost_lock", ctrl.lost_lock, preset_ctrl.lost_lock, differences);
+        same("cal_fail", ctrl.cal_fail, preset_ctrl.cal_fail, differences);
+        same("lock_reached", ctrl.lock_reached, preset_ctrl.lock_reached, differences);
+        same("gear", ctrl.gear, preset_ctrl.gear, differences);
+        same("target", ctrl.target, preset_ctrl.target, differences);
+        same("steps.target_goal", ctrl.steps.target_goal, preset_ctrl.steps.target_goal, differences);
+        same("steps.done_settle", ctrl.steps.done_settle, preset_ctrl.steps.done_settle, differences);
+        same("steps.done_band", ctrl.steps.done_band, preset_ctrl.steps.done_band, differences);
+        same("steps.done_fll", ctrl.steps.done_fll, preset_ctrl.steps.done_fll, differences);
+        same("steps.done_tdc", ctrl.steps.done_tdc, preset_ctrl.steps.done_tdc, differences);
+        same("steps.done_gain", ctrl.steps.done_gain, preset_ctrl.steps.done_gain, differences);
+        same("steps.spent", ctrl.steps.spent, preset_ctrl.steps.spent, differences);
+        same("hold", ctrl.hold, preset_ctrl.hold, differences);
+        same("dco_en", ctrl.dco_en, preset_ctrl.dco_en, differences);
+        same("dll_en", ctrl.dll_en, preset_ctrl.dll_en, differences);
+        same("dco_running", ctrl.dco_running, preset_ctrl.dco_running, differences);
+        same("bypass", ctrl.bypass, preset_ctrl.bypass, differences);
+        same("monitor.enable", ctrl.monitor.enable, preset_ctrl.monitor.enable, differences);
+        same("watchdog.quiet_limit", ctrl.watchdog.quiet_limit, preset_ctrl.watchdog.quiet_limit, differences);
+        $display("preset lock, lead %0d: multiplier %0d/%0d, bank step %0d/%0d, stepped %b/%b, hand-overs %0d/%0d, monitor tracking %b/%b, watchdog armed %b/%b (product/preset)",
+                 leads[index], ctrl.multiplier, preset_ctrl.multiplier, ctrl.steps.band_step, preset_ctrl.steps.band_step,
+                 ctrl.steps.stepped, preset_ctrl.steps.stepped, ctrl.steps.handovers, preset_ctrl.steps.handovers,
+                 ctrl.monitor.tracking, preset_ctrl.monitor.tracking, ctrl.watchdog.armed, preset_ctrl.watchdog.armed);
+
+        product_rise = -1;
+        preset_rise  = -1;
+        fork
+            begin
+                @(posedge ref_lost);
+                product_rise = $realtime;
+            end
+            begin
+                @(posedge preset_ctrl.ref_lost);
+                preset_rise = $realtime;
+            end
+        join_none
+        #(20 * PERIOD);
+        disable fork;
+        // The sequencer sees the caught loss on REF, once it is back.
+        start_reference();
+        wait_ref(4);
+        if (preset_alarms != 0)
+            differences = {differences, $sformatf(" %0d frequency alarms of the preset build", preset_alarms)};
+        if (ctrl.state != HOLDOVER || preset_ctrl.state != HOLDOVER || !lost_lock || !preset_ctrl.lost_lock)
+            differences = {differences, $sformatf(" after the return state %0d/%0d lost_lock %b/%b",
+                                                  ctrl.state, preset_ctrl.state, lost_lock, preset_ctrl.lost_lock)};
+        if (differences.len() != 0 || product_rise < 0 || preset_rise != product_rise || product_rise - missing > 4.0 * PERIOD)
+            all_ok = 1'b0;
+        if (differences.len() == 0)
+            differences = " none";
+        detail = {detail, $sformatf(" lead %0d: flags at %.2f and %.2f periods, differences:%s;", leads[index],
+                                    product_rise < 0 ? 99.0 : (product_rise - missing) / PERIOD,
+                                    preset_rise < 0 ? 99.0 : (preset_rise - missing) / PERIOD, differences)};
+        @(negedge ref_clk);
+        preset_rst_n = 1'b0;
+        wait_ref(1);
+        @(negedge ref_clk);
+        preset_on = 1'b0;
+    end
+    report_case("preset_watchdog", all_ok, $sformatf("product against preset:%s", detail));
+    $display("preset lock against a long lock:%s", detail);
+endtask
+
 task automatic run_loss_cases();
     if (wanted("dropout_alarm"))
         case_dropout_alarm();
     if (wanted("second_loss"))
         case_second_loss();
+    if (wanted("preset_watchdog"))
+        case_preset_watchdog();
 endtask
 
 task automatic run_monitor_cases();

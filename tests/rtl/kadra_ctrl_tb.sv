@@ -49,6 +49,12 @@ module kadra_ctrl_tb;
         .dco_en(), .dll_en(), .bypass(), .locked(), .lost_lock(), .ref_lost(), .freq_alarm(), .cal_fail()
     );
 
+    // The preset build runs its monitor and watchdog from reset, as a long
+    // lock does; neither may flag the start.
+    int preset_alarms = 0;
+
+    always @(posedge preset_flags[1] or posedge preset_flags[2]) preset_alarms++;
+
     always #(PERIOD / 2) ref_clk = ~ref_clk;
     always #(PERIOD / 2) div_clk = ~div_clk;
 
@@ -64,18 +70,23 @@ module kadra_ctrl_tb;
         #(4 * PERIOD);
 
         // IN RESET
-        check("preset_reset", preset.state == 5'd9 && preset.gear == 2'd3 && preset_dll && preset_dco
-              && preset_band == 7'd70 && preset_trim == 5'd12 && preset.multiplier == 10'd256,
-              $sformatf("state %0d gear %0d dll_en %b dco_en %b band %0d trim %0d multiplier %0d",
-                        preset.state, preset.gear, preset_dll, preset_dco, preset_band, preset_trim, preset.multiplier));
+        // A preset lock holds what a long lock leaves: locked, every step
+        // done, the final gear, the DCO running, the watchdog's lock class.
+        check("preset_reset", preset.state == 5'd10 && preset.gear == 2'd3 && preset_dll && preset_dco
+              && preset_band == 7'd70 && preset_trim == 5'd12 && preset.multiplier == 10'd256
+              && preset_flags == 5'b10000 && preset.lock_reached && preset.dco_running
+              && preset.watchdog.quiet_limit == 4'd2,
+              $sformatf("state %0d gear %0d dll_en %b dco_en %b band %0d trim %0d multiplier %0d flags %b lock_reached %b dco_running %b quiet_limit %0d",
+                        preset.state, preset.gear, preset_dll, preset_dco, preset_band, preset_trim, preset.multiplier,
+                        preset_flags, preset.lock_reached, preset.dco_running, preset.watchdog.quiet_limit));
         check("cold_reset", cold.state == 5'd0 && !cold_dll && !cold_dco && cold_band == 7'd64
               && cold_fine == 9'd256 && cold_divn == 5'd16,
               $sformatf("state %0d dll_en %b dco_en %b band %0d fine %0d divn %0d",
                         cold.state, cold_dll, cold_dco, cold_band, cold_fine, cold_divn));
 
         // AFTER RELEASE
-        // A steady code 42 locks the preset build in 16 cycles; the cold
-        // build leaves its settle step only after SETTLE_CYCLES. Code 52,
+        // A steady code 42 keeps the preset build locked; the cold build
+        // leaves its settle step only after SETTLE_CYCLES. Code 52,
         // captured at the first falling edge after release, moves FINE at
         // the second, and PRESET_HOLD 2 puts that off to the third.
         @(posedge ref_clk) #300 rst_n = 1'b1;
@@ -96,6 +107,10 @@ module kadra_ctrl_tb;
               $sformatf("locked %b state %0d cal_fail %b", preset_flags[4], preset.state, preset_flags[0]));
         check("cold_settle", cold.state == 5'd1 && !cold_flags[4],
               $sformatf("state %0d after 24 cycles, locked %b", cold.state, cold_flags[4]));
+        repeat (400) @(posedge ref_clk);
+        check("preset_quiet", preset_alarms == 0 && preset_flags == 5'b10000 && preset.monitor.tracking,
+              $sformatf("%0d flags in 425 cycles, flags %b, monitor tracking %b", preset_alarms, preset_flags,
+                        preset.monitor.tracking));
 
         $display("DONE");
         $finish;
