@@ -107,7 +107,7 @@ The whole analog macro, kadra_analog, holds 1,755 transistors.
 
 The TDC code is captured at REF falling. Its ones count and the error against the target are registered at the next REF falling, and the PI sum registers FINE at the REF falling after that, so FINE moves 2.5 reference cycles after the sampled REF edge and every stage has a whole cycle on the kit's slow library. The sequencer reads the count at REF rising, two cycles after the conversion. A count above the lock target of 42 lowers FINE, which speeds the DCO up. The filter has four gears (K_P times 1.5, 1.25, 1.125 and 1, K_I times 2.25, 1.5, 1.25 and 1), and the final gear with unity multiplier gives K_P = 82/32 and K_I = 70/1024, a loop gain G of 0.145 a cycle and a zero at 1.7 MHz. K_P and K_I are multiplied by the gain multiplier whenever the gear or the multiplier changes. The band leaves the logic at REF falling, on the same edge as the FINE preset that offsets a band step in lock (doc/notes/filter-pipeline.md).
 
-From reset the sequencer runs the steps below, each setting a done flag that only reset clears. After a reference dropout it resumes at the first unfinished step, with edge search and wide phase lock first. An accepted write of a new N restarts from band search. In lock, FINE near an end steps the band by one with the integrator shifted by the measured bank step, and a lost lock with the reference present restarts from the FLL. cal_fail is raised when FINE stays pinned on an end band, when the trim search ends on an end code, or when a step takes twice its budget. On loss of reference the filter restores the FINE code of four updates before and holds it, so the output keeps running.
+From reset the sequencer runs the steps below, each setting a done flag. Reset clears them all. An accepted write of a new N clears those of band search, the FLL and the DCO gain trim and restarts from band search, from the failed state too. After a reference dropout it resumes at the first unfinished step, with edge search and wide phase lock first. In lock, FINE near an end steps the band by one with the integrator shifted by the measured bank step, and a lost lock with the reference present restarts from the FLL. cal_fail is raised when FINE stays pinned on an end band, when the trim search ends on an end code, or when a step's cycles pass twice its budget. A step counts its cycles from its first entry, summed over its entries, until the sequence locks or begins again (at reset, a new N, the return of the reference, a lost lock, or a band hand-over back to the FLL, of which there are at most two), so a loop between two steps also ends in cal_fail. cal_fail stands for the failed state and stays up until reset or an accepted new N, which clears it as the sequence restarts; CLEAR does not touch it. On loss of reference the filter restores the FINE code of four updates before and holds it, so the output keeps running.
 
 | Code | State (STATUS 15:11) | What happens |
 |---|---|---|
@@ -125,7 +125,7 @@ From reset the sequencer runs the steps below, each setting a done flag that onl
 | 11 | Holdover | Reference lost, FINE held |
 | 12 | Failed | cal_fail raised |
 
-The reference watchdog runs in the DIV domain and flags a missing reference within four reference periods (3.05 periods in lock in the logic bench). The frequency monitor counts the phase slip of the DCO against N times REF, in DCO cycles, with a ±1 dead zone over its horizon, and raises the frequency alarm when the slip passes the threshold. With its reset settings (threshold 2 slips, horizon 1 µs) the logic bench saw a 1 % frequency error flagged within 0.53 µs (+1 %) and 0.75 µs (−1 %). By construction it never flags an error below 0.5 %. The bypass request reaches the mux only while both REF and the DCO run.
+The reference watchdog runs in the DIV domain and flags a missing reference within four reference periods (3.05 periods in lock in the logic bench). Its limit is measured only over DIV windows in which it raised no flag, so a second loss soon after a return is flagged as fast as the first (3.05 periods after 1 to 20 returned periods in the logic bench). The frequency monitor counts the phase slip of the DCO against N times REF, in DCO cycles, with a ±1 dead zone over its horizon, and raises the frequency alarm when the slip passes the threshold. It is held while the reference is lost and starts a new horizon on its return, so a dropout of any length raises no alarm. With its reset settings (threshold 2 slips, horizon 1 µs) the logic bench saw a 1 % frequency error flagged within 0.53 µs (+1 %) and 0.75 µs (−1 %). By construction it never flags an error below 0.5 %. The bypass request reaches the mux only while both REF and the DCO run.
 
 | Address | Register | Access | Fields |
 |---|---|---|---|
@@ -141,7 +141,7 @@ Reads return one REF cycle after the address is set, and unused addresses read 0
 
 ## How the loop benches run
 
-The loop bench (benches/loop.tcl) runs the macro with the logic co-simulated in Icarus through d_cosim and the logic built with PRESET_LOCK, which starts it in phase lock at the final gear on the preset codes. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges behind the same resistance. The bench stands in for the logic's calibrations with preset codes: the band and fine code for 6.4 GHz, refined on a free run of the whole macro, the trim that line X's search picks at the corner, and the DLL's lock point from a secant search. These searches cost about 20 minutes a run, so their results are kept in a table (benches/presets.txt, written by scripts/presets.tcl from the runs' own preset.txt files), one entry a corner, keyed by a hash of the netlists' content, the corner's header and the searches' settings. A run whose key matches takes the entry and prints preset_cached = 1. Any other run searches afresh and prints preset_cached = 0, and every run checks its DIV edges against the entry's free run up to the first FINE update. The macro alone, with the logic's reset codes on fixed sources, the ring node held low and the DLL control at its lock point, is solved for its operating point, which ngspice's wrnodev writes as .ic lines for every node. The loop's transient then solves its own operating point with every node held at that state, so the devices' charges start where the voltages are (with `uic` they start from nothing and the first step kicks every bias line, doc/notes/loop-start-charge-kick.md). REF runs two cycles with the logic in reset, and the first REF edge that the filter acts on is placed 30 ps behind the nominal lag of the lock code (42 steps of 2.75 ps). Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of its settled value for the rest of the run, at least 16 cycles. The bench also prints code_lag_error_lsb, count_errors (DIV periods that are not N DCO periods) and sign_errors (cycles whose FINE update does not oppose a move of the code), and model_error_pct against the model's response to the same step.
+The loop bench (benches/loop.tcl) runs the macro with the logic co-simulated in Icarus through d_cosim and the logic built with PRESET_LOCK, which starts it in phase lock at the final gear on the preset codes, in the state a long lock leaves (locked, every step done, the DCO running, the watchdog's lock limit), with the gain multiplier at unity and the bank step at its unmeasured default, which only a lock can measure. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges behind the same resistance. The bench stands in for the logic's calibrations with preset codes: the band and fine code for 6.4 GHz, refined on a free run of the whole macro, the trim that line X's search picks at the corner, and the DLL's lock point from a secant search. These searches cost about 20 minutes a run, so their results are kept in a table (benches/presets.txt, written by scripts/presets.tcl from the runs' own preset.txt files), one entry a corner, keyed by a hash of the netlists' content, the corner's header and the searches' settings. A run whose key matches takes the entry and prints preset_cached = 1. Any other run searches afresh and prints preset_cached = 0, and every run checks its DIV edges against the entry's free run up to the first FINE update. The macro alone, with the logic's reset codes on fixed sources, the ring node held low and the DLL control at its lock point, is solved for its operating point, which ngspice's wrnodev writes as .ic lines for every node. The loop's transient then solves its own operating point with every node held at that state, so the devices' charges start where the voltages are (with `uic` they start from nothing and the first step kicks every bias line, doc/notes/loop-start-charge-kick.md). REF runs two cycles with the logic in reset, and the first REF edge that the filter acts on is placed 30 ps behind the nominal lag of the lock code (42 steps of 2.75 ps). Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of its settled value for the rest of the run, at least 16 cycles. The bench also prints code_lag_error_lsb, count_errors (DIV periods that are not N DCO periods) and sign_errors (cycles whose FINE update does not oppose a move of the code), and model_error_pct against the model's response to the same step.
 
 The whole transistor loop runs 30 acted-on cycles at every corner, the span of the model comparison, which also leaves 16 cycles of hold after lock at ff (cycle 9). It takes over the 30 CPU minutes a corner after which the specification allows two shorter runs in its place, but those two runs (a settling run with the DCO and divider event-driven, and ten whole-loop cycles started in lock) took more CPU time together than the whole loop, so they were dropped. The whole-loop transients (loop, refloss, mux and the presets' free run) take a 3 ps maximum step, and the block decks of the preset searches 2 ps, all with a damped trapezoid (`.option xmu=0.45`). At 3 ps the codes of each cycle stayed within one code of a 2 ps run at every corner (doc/notes/loop-bench-step.md).
 
