@@ -19,9 +19,9 @@ set kadra::ring_node $kadra::transistor_ring_node
 # acted-on REF edge placed ERROR behind the lock code's nominal lag, for
 # COUNT cycles from there. DIV must follow the preset's free run until the
 # first update. Returns the time of that REF edge and the log.
-proc whole_loop {band fine trim start div_edges error count} {
+proc whole_loop {band fine trim multiplier start div_edges error count} {
     global dir lock_code settle
-    set vvp [inlock::logic $dir $band $fine $trim]
+    set vvp [inlock::logic $dir $band $fine $trim $multiplier]
     set tref0 [kadra::reference_time $div_edges [expr {$lock_code * $kadra::step_ps * 1e-12 + $error}] $settle]
     set tfirst [expr {$tref0 - $settle * $kadra::ref_period}]
     set tstop [expr {$tref0 + $count * $kadra::ref_period}]
@@ -43,6 +43,8 @@ spicerun::figure divider_delay_ps [format %.2f [expr {$delay * 1e12}]]
 set offset_ppm [expr {($dco_hz / ($modulus / $kadra::ref_period) - 1) * 1e6}]
 
 set start [kadra::operating_point $band $fine $modulus $trim $initial]
+set multiplier [presets::multiplier $fit $tau1 $modulus]
+spicerun::figure preset_multiplier $multiplier
 
 # Phase-error response of the model, started at the transistor run's initial
 # error, and its largest difference from that run's response. The model's
@@ -56,7 +58,7 @@ proc model_error {run lags codes delay} {
     set initial [expr {[lindex $lags 0] - [tcl::mathop::+ {*}[lrange $lags end-7 end]] / 8.0}]
     set error $initial
     foreach pass {first second} {
-        set model [model::phase_step $set $::band $::fine $::trim -error $error -cycles $cycles \
+        set model [model::phase_step $set $::band $::fine $::trim -multiplier $::multiplier -error $error -cycles $cycles \
             -lock_code $lock_code -offset_ppm $::offset_ppm -name model_${run}_$pass]
         set settled [expr {[tcl::mathop::+ {*}[lrange $model end-7 end]] / 8.0}]
         set error [expr {$error + $initial - ([lindex $model 0] - $settled)}]
@@ -71,7 +73,7 @@ proc model_error {run lags codes delay} {
 # REF runs two cycles with the logic in reset, because the first conversion
 # after the start reads no code, and the first REF edge that the filter acts
 # on is placed 30 ps behind the lock code's nominal lag.
-lassign [whole_loop $band $fine $trim $start $div_edges $step_error $cycles] tref0 log
+lassign [whole_loop $band $fine $trim $multiplier $start $div_edges $step_error $cycles] tref0 log
 puts "lock_ns, power_mw, model_error_pct, code_lag_error_lsb, count_errors and sign_errors come from the whole transistor loop"
 set path [file join $dir loop.txt]
 kadra::check_first_update $path $tref0 1

@@ -9,16 +9,16 @@ namespace eval model {
     variable check_first 1e-6          ;# first look at the lock flag in a start
     variable check_interval 0.25e-6    ;# 100 reference cycles
     variable lock_code 42
-    variable kp [expr {82 / 32.0}]
-    variable ki [expr {70 / 1024.0}]
     variable loop_delay 2.5            ;# sampled REF edge to the FINE change, reference cycles
-    variable target_gain 0.145
     variable multiplier_bits 8
 }
 
 foreach library {spicerun cosim} {
     source [file join $model::root benches lib $library.tcl]
 }
+set model::kp [expr {$cosim::kp_reset / 32.0}]
+set model::ki [expr {$cosim::ki_reset / 1024.0}]
+set model::target_gain $cosim::loop_gain
 source [file join $model::root model params.tcl]
 
 # BUILD
@@ -257,9 +257,9 @@ proc model::phase_step {set band fine trim args} {
     variable ref_edge
     variable lock_code
     variable loop_delay
-    set options [dict merge {-modulus 16 -lock_code 42 -error 30e-12 -cycles 30 -offset_ppm 0 -name step} $args]
+    set options [dict merge {-modulus 16 -lock_code 42 -error 30e-12 -cycles 30 -offset_ppm 0 -multiplier 256 -name step} $args]
     foreach key [dict keys $options] {
-        if {$key ni {-modulus -lock_code -error -cycles -offset_ppm -name}} { error "unknown option $key" }
+        if {$key ni {-modulus -lock_code -error -cycles -offset_ppm -multiplier -name}} { error "unknown option $key" }
     }
     set offset_ppm [dict get $options -offset_ppm]
     if {![string is double -strict $offset_ppm] || abs($offset_ppm) >= 1e5} { error "bad frequency offset '$offset_ppm' ppm" }
@@ -269,7 +269,7 @@ proc model::phase_step {set band fine trim args} {
     file mkdir $folder
 
     set logic_params [list BAND_RESET $band FINE_RESET $fine DIVN_RESET $modulus TRIM_RESET $trim]
-    if {"PRESET_LOCK" in $cosim::parameters} { lappend logic_params PRESET_LOCK 1 }
+    if {"PRESET_LOCK" in $cosim::parameters} { lappend logic_params PRESET_LOCK 1 MULTIPLIER_RESET [dict get $options -multiplier] }
     set vvp [cosim::build $folder $logic_params]
     set osdi [compile $folder]
 

@@ -8,7 +8,8 @@ module kadra_ctrl #(
     parameter logic [4:0] TRIM_RESET    = 5'd16,
     parameter bit         PRESET_LOCK   = 1'b0,
     parameter int         PRESET_HOLD   = 0,
-    parameter int         SETTLE_CYCLES = 80        // DLL from reset, 66.7 ns at ss, three times over
+    parameter int         SETTLE_CYCLES = 80,       // DLL from reset, 66.7 ns at ss, three times over
+    parameter logic [9:0] MULTIPLIER_RESET = 10'd256    // gain multiplier before the first trim, 8 fractional bits
 ) (
     input  logic        ref_clk,
     input  logic        div_clk,
@@ -215,6 +216,7 @@ module kadra_ctrl #(
         .PRESET_LOCK   (PRESET_LOCK),
         .PRESET_HOLD   (PRESET_HOLD),
         .SETTLE_CYCLES (SETTLE_CYCLES),
+        .MULTIPLIER_RESET (MULTIPLIER_RESET),
         .BAND_RESET    (BAND_RESET),
         .TRIM_RESET    (TRIM_RESET)
     ) steps (

@@ -6,7 +6,8 @@ module sequencer #(
     parameter int         PRESET_HOLD   = 0,      // REF falling edges after reset with FINE held
     parameter int         SETTLE_CYCLES = 80,
     parameter logic [6:0] BAND_RESET    = 7'd64,
-    parameter logic [4:0] TRIM_RESET    = 5'd16
+    parameter logic [4:0] TRIM_RESET    = 5'd16,
+    parameter logic [9:0] MULTIPLIER_RESET = 10'd256   // 8 fractional bits
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -275,10 +276,11 @@ module sequencer #(
         // PRESET LOCK
         // PRESET_LOCK starts the sequencer in the state that a long lock at
         // the preset codes leaves: locked, every step done, the final gear,
-        // target 42, no band stepped and no budget spent. A long lock also holds values it
-        // measured, which the preset cannot know: it keeps the multiplier at
-        // unity (the LOOP gains as written) and the bank step at BAND_STEP,
-        // and counts no FLL hand-over.
+        // target 42, no band stepped and no budget spent. Of the values a
+        // long lock measured, the multiplier comes from MULTIPLIER_RESET,
+        // which the bench sets to what the gain trim would give at the
+        // preset codes; the bank step stays at BAND_STEP, and no FLL
+        // hand-over is counted.
         if (!rst_n) begin
             state          <= PRESET_LOCK ? LOCKED : SETTLE;
             spent          <= '0;
@@ -334,7 +336,7 @@ module sequencer #(
             band_holdoff   <= '0;
             fail_hold      <= 1'b1;
             measuring      <= 1'b0;
-            multiplier     <= UNITY;
+            multiplier     <= MULTIPLIER_RESET;
             target         <= LOCK_TARGET;
             target_goal    <= LOCK_TARGET;
             gear           <= PRESET_LOCK ? 2'd3 : 2'd0;

@@ -12,6 +12,7 @@ module kadra_cosim #(
     parameter [4:0]  DIVN_RESET   = 5'd16,
     parameter [4:0]  TRIM_RESET   = 5'd16,
     parameter [0:0]  PRESET_LOCK  = 1'b0,
+    parameter [9:0]  MULTIPLIER_RESET = 10'd256,
     parameter [15:0] WRITE1_CYCLE = 16'd0,    // REF rising edge after reset release, 0 for none
     parameter [3:0]  WRITE1_ADDR  = 4'd0,
     parameter [15:0] WRITE1_DATA  = 16'd0,
@@ -60,7 +61,8 @@ module kadra_cosim #(
         .FINE_RESET  (FINE_RESET),
         .DIVN_RESET  (DIVN_RESET),
         .TRIM_RESET  (TRIM_RESET),
-        .PRESET_LOCK (PRESET_LOCK)
+        .PRESET_LOCK (PRESET_LOCK),
+        .MULTIPLIER_RESET (MULTIPLIER_RESET)
     ) ctrl (
         .ref_clk    (clocks[2]),
         .div_clk    (clocks[1]),

@@ -2,12 +2,16 @@ namespace eval cosim {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     # Parameters of the wrapper and the bits each may use
     variable widths {
-        BAND_RESET 7 FINE_RESET 9 DIVN_RESET 5 TRIM_RESET 5 PRESET_LOCK 1
+        BAND_RESET 7 FINE_RESET 9 DIVN_RESET 5 TRIM_RESET 5 PRESET_LOCK 1 MULTIPLIER_RESET 10
         WRITE1_CYCLE 16 WRITE1_ADDR 4 WRITE1_DATA 16
         WRITE2_CYCLE 16 WRITE2_ADDR 4 WRITE2_DATA 16
     }
     variable parameters [dict keys $widths]
     variable resistance 2k
+    # Final-gear gains at reset (reg_block) and the loop gain the gain trim sets
+    variable kp_reset 82                ;# K_P in 1/32 fine LSB per code
+    variable ki_reset 70                ;# K_I in 1/1024 fine LSB per code
+    variable loop_gain 0.145
 }
 
 # Analog nodes in vector order, most significant bit first

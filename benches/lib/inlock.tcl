@@ -32,14 +32,16 @@ proc inlock::open_bench {parameters outputs} {
     return [spicerun::folder]
 }
 
-# Compiles the logic started in phase lock at the preset codes, with any
-# further wrapper parameters (the scripted register writes).
-proc inlock::logic {dir band fine trim {extra {}}} {
+# Compiles the logic started in phase lock at the preset codes and gain
+# multiplier, with any further wrapper parameters (the scripted register
+# writes).
+proc inlock::logic {dir band fine trim multiplier {extra {}}} {
     variable modulus
     if {"PRESET_LOCK" ni $cosim::parameters} {
         error "the co-simulated logic has no PRESET_LOCK parameter, so it cannot start in lock"
     }
-    set params [list PRESET_LOCK 1 BAND_RESET $band FINE_RESET $fine DIVN_RESET $modulus TRIM_RESET $trim]
+    set params [list PRESET_LOCK 1 BAND_RESET $band FINE_RESET $fine DIVN_RESET $modulus TRIM_RESET $trim \
+        MULTIPLIER_RESET $multiplier]
     return [cosim::build $dir [concat $params $extra]]
 }
 
@@ -61,12 +63,15 @@ proc inlock::start {{extra {}}} {
     dict with state {}
     set initial "v(Xana.vctrl)=$vctrl"
     set start [kadra::operating_point $band $fine $modulus $trim $initial]
-    set vvp [logic $dir $band $fine $trim $extra]
+    set multiplier [presets::multiplier $fit $tau1 $modulus]
+    spicerun::figure preset_multiplier $multiplier
+    set vvp [logic $dir $band $fine $trim $multiplier $extra]
     set tref0 [kadra::reference_time $div_edges [expr {$lock_code * $kadra::step_ps * 1e-12}] $settle]
 
     dict set state initial $initial
     dict set state start $start
     dict set state vvp $vvp
+    dict set state multiplier $multiplier
     dict set state tref0 $tref0
     dict set state first_edge [expr {$tref0 - $settle * $ref_period}]
     return $state

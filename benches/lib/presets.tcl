@@ -281,6 +281,19 @@ proc presets::search {corner key hint} {
         div_edges_ns [lmap t [dict get $free div_edges] { format %.6f [expr {$t * 1e9}] }]]
 }
 
+# Multiplier code that the gain trim would set at the preset codes, from the
+# band's period slope over the fine code and the TDC step at the preset trim
+# (tau1 / 9, since the DLL holds 9 tau2 = 8 tau1).
+proc presets::multiplier {fit tau1 modulus} {
+    dict with fit {}
+    set slope [expr {1e-15 * ($PERIOD_HIGH_FS - $PERIOD_LOW_FS) / double($FINE_HIGH - $FINE_LOW)}]
+    if {$slope <= 0 || $tau1 <= 0} { error "no loop gain from a period slope of $slope s and tau1 of $tau1 s" }
+    set unity [expr {$cosim::kp_reset / 32.0 * $modulus * $slope / ($tau1 / 9.0)}]
+    set code [expr {round(256 * $cosim::loop_gain / $unity)}]
+    if {$code < 1 || $code > 1023} { error "multiplier code $code out of range" }
+    return $code
+}
+
 # Operating point and free run of the whole macro at a set of codes.
 proc presets::free_run {band fine trim vctrl} {
     variable modulus
@@ -288,7 +301,8 @@ proc presets::free_run {band fine trim vctrl} {
     set dir [spicerun::setting dir]
     set initial "v(Xana.vctrl)=$vctrl"
     set start [kadra::operating_point $band $fine $modulus $trim $initial]
-    set vvp [inlock::logic $dir $band $fine $trim]
+    # The logic stays in reset through the free run, so its multiplier is moot.
+    set vvp [inlock::logic $dir $band $fine $trim 256]
     return [kadra::free_run $vvp $start $free_stop]
 }
 
@@ -326,7 +340,7 @@ proc presets::corner {} {
     lassign $fit low high period_low period_high
     return [dict create band $band fine $fine trim $trim vctrl $vctrl_v \
         fit [dict create FINE_LOW $low FINE_HIGH $high PERIOD_LOW_FS $period_low PERIOD_HIGH_FS $period_high] \
-        delay [expr {$divider_delay_ps * 1e-12}] dco_hz [expr {$dco_ghz * 1e9}] \
+        delay [expr {$divider_delay_ps * 1e-12}] dco_hz [expr {$dco_ghz * 1e9}] tau1 [expr {$tau1_ps * 1e-12}] \
         div_edges [lmap t $div_edges_ns { expr {$t * 1e-9} }] key $key]
 }
 
