@@ -319,26 +319,32 @@ that test where the part is not built yet.
      - In lock the band steps at REF rising and its FINE preset lands at the
        next REF falling, which moved the code by 8 to 10 steps.
      - Serious
-     - Band and FINE preset change on the same edge.
-     - Still to come with the logic's pipelined filter; the drift cases of
-       the logic bench will fail on a band step that moves the code by more
-       than 2 steps.
+     - Band and FINE preset change on the same edge: the band leaves the
+       logic at REF falling, where the filter registers the preset.
+     - Drift cases of the logic bench (``s1_drift_up``, ``s1_drift_down``),
+       which fail when a band step in lock takes the code more than 2 steps
+       from 42 over the next 16 cycles. They pass; the first filter's timing
+       gave 8 and 10 steps in the same cases.
    * - M4
      - Reference dropouts of 3, 4, 1,027 and 1,028 periods left a false,
        sticky frequency alarm.
      - Serious
      - The monitor is held while the reference is lost and starts a new
        horizon on its return.
-     - Still to come, a logic-bench case with dropouts of 3, 4, 1,021, 1,027
-       and 2,051 periods.
+     - Logic-bench cases ``dropout_3_no_alarm`` to ``dropout_2051_no_alarm``
+       from lock (3, 4, 1,021, 1,027 and 2,051 periods), and the monitor's
+       unit bench. They pass; the RTL before the fix raised the alarm in all
+       five.
    * - M5
      - A second loss of reference soon after a return was flagged up to 16
        periods after its first missing edge.
      - Serious
      - The watchdog's quiet limit after a return is never wider than steady
        lock's.
-     - Still to come, a logic-bench case with a second loss after 1 to 20
-       returned periods.
+     - Logic-bench case ``second_loss`` (a second loss after 1 to 20
+       returned periods, every flag within four periods of its first missing
+       edge) and the watchdog's unit bench. Every flag came at 3.04 to 3.05
+       periods; the RTL before the fix missed 7 of the 20.
    * - M6
      - model_agreement compared the transistors with a model fitted to the
        same run's codes.
@@ -386,21 +392,70 @@ that test where the part is not built yet.
      - The loss-of-reference capture is an asynchronous-load flop that the
        flow's synthesis leaves unmapped.
      - Serious
-     - A capture flop that the kit's cells and the slang front end both take.
-     - Still to come with the flow bench.
+     - The loss sets a flop through its one asynchronous set. It is cleared
+       on REF edges, and a flop reset by rst_n masks it until the first REF
+       edge after reset.
+     - The flow bench's synthesis maps every flop (``flow_violations``,
+       ``flow_setup`` and ``flow_hold``), and the Icarus reset test finds no
+       unknown output with REF absent through reset.
    * - M11
      - The filter's half-cycle PI stage arrives 1.8 ns late at the slow
        library.
      - Serious
-     - Full-cycle pipeline stages with the loop retuned to their delay.
-     - Still to come with the flow bench, ``flow_setup``.
-   * - M, smaller
-     - Smaller cases: the refloss bench's preset logic starts the watchdog
-       with a quiet limit of 2, the preset key does not hash the search code,
-       the logic bench's parameter sets are compared with nothing, the DCO's
-       phase noise estimate has no independent check, the model's bandwidth
-       takes its multiplier from a Tcl copy of the trim, and K_P and K_I
-       written 0 loop between two steps without cal_fail.
+     - The count and error, and the PI sum and clamp, each take a whole REF
+       cycle, so FINE moves 2.5 cycles after its edge. The loop is retuned to
+       G = 0.145 with a 1.7 MHz zero and a widest gear of 1.5 times
+       (doc/notes/filter-pipeline.md).
+     - ``flow_setup`` at the slow and fast libraries, the model's
+       ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` from the RTL's
+       own trimmed multiplier, and ``lock_typical`` and ``lock_corners`` on
+       the whole transistor loop (doc/runs.rst).
+   * - M, smaller 1
+     - The refloss bench's preset logic started the watchdog with a quiet
+       limit of 2 and the sequencer in lock detect, a state the product
+       never holds after a long lock.
+     - Minor
+     - The preset lock sets only what a long lock at the preset codes
+       leaves: the locked state, every step done, the watchdog's steady
+       limit, the monitor running and the multiplier that the gain trim
+       would set at the preset codes.
+     - Logic-bench case ``preset_watchdog`` (a preset build and a long-locked
+       build flag a loss at the same sample and take the same state), and
+       the whole-loop benches, which print ``preset_multiplier``.
+   * - M, smaller 2
+     - The preset table's key does not hash the bench code that runs the
+       searches.
      - Minor
      - Each as the review gives it.
-     - Still to come.
+     - Still to come with the loop benches' rework; listed.
+   * - M, smaller 3
+     - The logic bench's parameter sets are copies of one-off model runs,
+       compared with nothing.
+     - Minor
+     - The model bench prints its largest difference from the committed set
+       of its corner.
+     - Still to come with the loop benches' rework; listed.
+   * - M, smaller 4
+     - The DCO's phase noise estimate (about −163 dB of figure of merit) has
+       no independent check.
+     - Minor
+     - A transient of the DCO with seeded noise currents sized from .noise.
+     - Still to come with the loop benches' rework; listed.
+   * - M, smaller 5
+     - The model's bandwidth and peaking took the multiplier from a Tcl copy
+       of the RTL's trim arithmetic.
+     - Minor
+     - The model bench reads the multiplier that the RTL's gain trim set in
+       its cold starts, and computes bandwidth and peaking at each start's
+       settled codes.
+     - ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` (model bench,
+       which also prints the ideal multiplier as information).
+   * - M, smaller 6
+     - With K_P and K_I written 0 the sequencer alternated between edge
+       search and wide phase lock without cal_fail, and a new N written in
+       the failed state was ignored.
+     - Minor
+     - Each step's budget counts from its first entry in a sequence, and an
+       accepted new N restarts from band search out of the failed state.
+     - Logic-bench cases ``cal_fail_zero_gains``,
+       ``failed_new_n_after_zero_gains`` and ``failed_new_n_after_end_band``.
