@@ -5,7 +5,7 @@ TCLSH ?= tclsh
 CONFIG := signoff/kadra.toml
 CORNER ?= tt
 
-.PHONY: all setup netlist rtl loop test unit signoff plots clean
+.PHONY: all setup netlist rtl loop flow test unit signoff plots clean
 
 all: netlist rtl loop
 
@@ -21,6 +21,10 @@ rtl: setup
 # Whole transistor loop at one corner, the main job
 loop: netlist rtl
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# The logic's stock OpenROAD flow (asap7, two threads) in build/flow
+flow:
+	$(TCLSH) scripts/flow.tcl build/flow
 
 test: netlist rtl unit signoff
 
