@@ -32,10 +32,10 @@ file delete [file join $dir flow_time.txt] [file join $dir flow.log]
 
 set log [file join $dir flow.log]
 set times [file join $dir flow_time.txt]
-set command [list /usr/bin/time -f "wall_s %e\nuser_s %U\nsys_s %S" -o $times \
-    make -C $env(FLOW_HOME) WORK_HOME=$dir DESIGN_CONFIG=[file join $dir config.mk] \
+set make [list make -C $env(FLOW_HOME) WORK_HOME=$dir DESIGN_CONFIG=[file join $dir config.mk] \
     KADRA_RTL=$rtl]
-puts "flow: [join $command { }]"
+set command [list /usr/bin/time -f "wall_s %e\nuser_s %U\nsys_s %S" -o $times {*}$make]
+puts "flow: [join $make { }]"
 set status [catch {exec {*}$command >& $log} message]
 
 set wall ""

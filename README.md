@@ -68,7 +68,7 @@ Every whole-loop run started from the preset table (preset_cached = 1 at every c
 
 The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, the tdc bench's closed runs end two cycles after they settle, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.88 ps) comes mostly from the DLL detector and pump's own offset. The one failing logic-bench case is a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long), studied in doc/notes/trim-dac-range.md. The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault (the trim DAC's top bit drawn with one fin) is aimed at the model's lock_cold row, and its entry rebuilds the netlists of the patched copy with `make netlist`. Both faults were caught in the sign-off run at 15da1b7.
 
-The TDC INL over mismatch, the logic's flow, the circuit fault on a short transistor bench, the layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
+The TDC INL over mismatch, the circuit fault on a short transistor bench, the layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
 
 Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is signed off. The last sign-off run, at 15da1b7, ended in `SIGNOFF OPEN`, with both planted faults caught and every failing row of the spec check listed in signoff/pending with its reason; CI prints that list.
 
@@ -153,6 +153,8 @@ The model bench (model/bench.tcl) measures the blocks at its corner on transisto
 
 The logic bench (benches/logic.tcl) is self-checking SystemVerilog in Icarus. It closes the loops around a real-number model of the macro with the model's equations and the three parameter sets that the model bench fitted at tt, ss and ff (tests/cases/logic_params_*.txt), so 100 µs of lock takes seconds. Each case prints one line, and the case groups run side by side in four simulators.
 
+The flow bench (benches/flow.tcl) runs OpenROAD-flow-scripts' stock flow for kadra_ctrl on asap7 with two threads (scripts/flow.tcl, settings, SDC and final-report hook in flow/), then reads the flow's own reports. It prints the routing DRC and antenna violations, the worst setup and hold slack over the slow and fast libraries with a 5 % derate, the cells, their area and the power with both clocks at 400 MHz. Its first runs at f57200c's RTL routed cleanly and met hold, but missed setup by 1.08 ns at the slow library on the filter's half-cycle path (doc/notes/logic-flow.md). A run takes about 22 minutes and 39 CPU minutes.
+
 ## Using it
 
 On a fresh machine of the project's kind (the ASAP7 kit under `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog, Yosys and the sign-off command `signoff` installed):
@@ -166,7 +168,7 @@ On a fresh machine of the project's kind (the ASAP7 kit under `$PDK_ROOT`, ngspi
 
 `make test` took 67 minutes from a clean clone through .ci/run at 15da1b7 on an idle 8-core machine, 54 of them for the benches and 12 for the two planted faults (doc/runs.rst).
 
-Other targets: `make netlist`, `make rtl`, `make unit` (own tests only), `make plots` (regenerates the PNG plots in doc/), `make loop CORNER=ss`.
+Other targets: `make netlist`, `make rtl`, `make flow` (the logic's stock OpenROAD flow in build/flow), `make unit` (own tests only), `make plots` (regenerates the PNG plots in doc/), `make loop CORNER=ss`.
 
 ## Layout of the repository
 
@@ -176,6 +178,7 @@ Other targets: `make netlist`, `make rtl`, `make unit` (own tests only), `make p
 | xschem/*.sch | Leaf schematics, generated from the descriptions by scripts/schgen.tcl |
 | spice/ | Hand-written levels above the leaves: tdc, divider, kadra_analog |
 | rtl/ | Synthesisable SystemVerilog of the logic |
+| flow/ | Settings, SDC and final-report hook of the logic's stock OpenROAD flow |
 | benches/ | Command benches run by `signoff`, and their measurement code in benches/lib |
 | model/ | Phase-domain loop model (Verilog-A DCO and divider, block measurements and fit) and noise budget |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
