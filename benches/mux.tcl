@@ -4,10 +4,11 @@ source [file join [file dirname [file normalize [info script]]] lib inlock.tcl]
 # Cycles count REF rising edges after reset release, which comes SETTLE
 # cycles after REF starts. Each CTRL write keeps enable, N = 16 and the
 # monitor enable at their reset values and changes only the bypass request
-# (bit 6). The logic passes the first request on only at the fifth edge,
-# once its DCO activity detector has seen DIV run since reset, and REF
-# reaches CLK_OUT two edges later.
-set write_bypass 1
+# (bit 6), and REF reaches CLK_OUT about two edges after a write. The first
+# write waits for the fourth edge: written at the first, the run at ff
+# stopped with "Timestep too small" in the switch back to the DCO
+# (doc/notes/mux-write-timing.md).
+set write_bypass 4
 set write_dco 8
 set after 3
 set ctrl_reset [expr {1 | ($inlock::modulus << 1) | (1 << 7)}]
