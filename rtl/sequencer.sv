@@ -72,6 +72,7 @@ module sequencer #(
     localparam logic [6:0] LOCK_TARGET  = 7'd42;
     localparam logic [6:0] CAL_TARGET   = 7'd12;
     localparam logic [8:0] FINE_MID     = 9'd256;
+    localparam logic [4:0] TRIM_MID     = 5'd16;
     localparam logic [8:0] FINE_LOW     = 9'd51;      // 10 % of the fine span
     localparam logic [8:0] FINE_HIGH    = 9'd460;
     localparam logic [8:0] PIN_LOW      = 9'd5;       // a step back needs FINE at an end
@@ -104,7 +105,7 @@ module sequencer #(
         case (step)
             RANGE_SEARCH, BANK_SEARCH: return 500;
             FLL:                       return 320;
-            EDGE_SEARCH:               return 68;
+            EDGE_SEARCH:               return 80;      // ten N+-1 steps of 8 cycles
             WIDE_LOCK:                 return 40;
             TDC_CAL:                   return 320;
             GAIN_TRIM:                 return 24;
@@ -442,10 +443,14 @@ module sequencer #(
 
                     // SETTLE
                     // Bias, DCO and DLL start here, the DLL from its fast end.
+                    // The trim goes to mid-scale, where the trim search starts,
+                    // because an end code can leave the TDC window narrower
+                    // than a DCO period, which edge search may step across.
                     SETTLE: begin
                         if (phase == 0) begin
                             preset      <= 1'b1;
                             preset_code <= FINE_MID;
+                            trim        <= TRIM_MID;
                             phase       <= 4'd1;
                         end else if (int'(timer) >= SETTLE_CYCLES) begin
                             done_settle <= 1'b1;
