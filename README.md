@@ -153,7 +153,7 @@ The model bench (model/bench.tcl) measures the blocks at its corner on transisto
 
 The logic bench (benches/logic.tcl) is self-checking SystemVerilog in Icarus. It closes the loops around a real-number model of the macro with the model's equations and the three parameter sets that the model bench fitted at tt, ss and ff (tests/cases/logic_params_*.txt), so 100 µs of lock takes seconds. Each case prints one line, and the case groups run side by side in four simulators.
 
-The flow bench (benches/flow.tcl) runs OpenROAD-flow-scripts' stock flow for kadra_ctrl on asap7 with two threads (scripts/flow.tcl, settings, SDC and final-report hook in flow/), then reads the flow's own reports. It prints the routing DRC and antenna violations, the worst setup and hold slack over the slow and fast libraries with a 5 % derate, the cells, their area and the power with both clocks at 400 MHz. Its first runs at f57200c's RTL routed cleanly and met hold, but missed setup by 1.08 ns at the slow library on the filter's half-cycle path (doc/notes/logic-flow.md). A run takes about 22 minutes and 39 CPU minutes.
+The flow bench (benches/flow.tcl) runs OpenROAD-flow-scripts' stock flow for kadra_ctrl on asap7 with two threads (scripts/flow.tcl, settings, SDC and final-report hook in flow/), then reads the flow's own reports. It prints the routing DRC and antenna violations, the worst setup and hold slack over the slow and fast libraries with a 5 % derate, the cells, their area and the power with both clocks at 400 MHz. On the pipelined filter it routes with no violation and meets setup by 0.34 ns and hold by 0.02 ns over both libraries (doc/notes/logic-flow.md). A run takes about 23 minutes and 40 CPU minutes.
 
 ## Using it
 

@@ -1,4 +1,4 @@
-# The logic's first stock flow run: clean routing and hold, setup missed by 1.08 ns on the filter's half cycle
+# The logic's stock flow: setup missed on the filter's half cycle, then met with full-cycle stages
 
 kadra_ctrl went through OpenROAD-flow-scripts' stock flow on asap7 (`make flow`, scripts/flow.tcl with flow/config.mk, flow/kadra_ctrl.sdc and flow/final_corners.tcl) twice with the same result. The first run, at f57200c with the flow files not yet committed, stopped in its final report step on a fault in the report hook, and after the fix only that step was repeated. The second run, the flow bench through `signoff sim signoff/kadra.toml flow -j 1` at b8d46bc, went from the RTL to the final reports in one go. The RTL is f57200c's in both runs.
 
@@ -15,4 +15,19 @@ Settings: the kit's LVT cells (the IP's devices are LVT), synthesis at the slow 
 - Power is the flow's vectorless estimate with OpenSTA's default activities, so it overstates a locked loop, where few TDC bits move. architecture.md's budget line ("about 0.5 mW") needs activities from a simulation before the two can be compared.
 - Time at two threads: 21.7 minutes wall and 38.8 CPU minutes (second run; the first took 20.2 and 36.6 up to its final report step). Detailed routing takes 12.4 minutes wall and 24 CPU minutes of that, global routing 3.1 and CTS with its timing repair 1.8. The architecture's CPU budget for the flow is 15 core-minutes.
 
-The bench's rows: flow.violations 0 and flow.hold_slack_ns 0.0198 are met; flow.setup_slack_ns −1.0847 is not. The 28 failing endpoints are all in the filter's half-cycle path from REF rising to REF falling, as review M11 found. steps.target[0] and capture.count[0] go through the error, its products with kp_scaled and ki_scaled, the integrator sum and clamp, the output sum, rounding and clamp into filter.fine_register[0..8]. Data arrives 2.43 ns after REF rises against a required 1.35 ns. The integral alone (to filter.integrator[17]) arrives at 1.71 ns, a slack of −0.36 ns. The half cycle the other way, from capture.captured at REF falling through the ones count to capture.count and over_range at REF rising, meets by only 73 ps at the slow library. The full path list is in /work/runs/flow_paths.txt of this run, and the filter's full-cycle pipeline is being built in the RTL.
+The bench's rows: flow.violations 0 and flow.hold_slack_ns 0.0198 are met; flow.setup_slack_ns −1.0847 is not. The 28 failing endpoints are all in the filter's half-cycle path from REF rising to REF falling, as review M11 found. steps.target[0] and capture.count[0] go through the error, its products with kp_scaled and ki_scaled, the integrator sum and clamp, the output sum, rounding and clamp into filter.fine_register[0..8]. Data arrives 2.43 ns after REF rises against a required 1.35 ns. The integral alone (to filter.integrator[17]) arrives at 1.71 ns, a slack of −0.36 ns. The half cycle the other way, from capture.captured at REF falling through the ones count to capture.count and over_range at REF rising, meets by only 73 ps at the slow library. The filter's half-cycle stage was then replaced by full-cycle stages (doc/notes/filter-pipeline.md).
+
+## Run on the pipelined filter
+
+The flow bench ran again on the RTL with the count and error at one REF falling edge and the PI sum at the next (`signoff sim signoff/kadra.toml flow -j 2`, at the commit before the cold start's mid-scale trim, which touches only the sequencer's settle step). Every row was met.
+
+| | slow library | fast library |
+|---|---|---|
+| worst setup slack | +0.3361 ns | +0.6685 ns |
+| worst hold slack | +0.0401 ns | +0.0198 ns |
+| power, both clocks at 400 MHz | 3.86 mW | 5.82 mW |
+
+- Routing: 0 DRC and 0 antenna violations.
+- Cells: 12,247 standard cells, 1,431.2 µm².
+- The worst setup path is now the PI stage, from capture.error at one REF falling edge to filter.fine_register at the next, through both products, the sums and the clamps.
+- Time at two threads: 22.7 minutes wall and 39.8 CPU minutes, with other benches running beside it.
