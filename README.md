@@ -111,11 +111,11 @@ From reset the sequencer runs the steps below, each setting a done flag. Reset c
 
 | Code | State (STATUS 15:11) | What happens |
 |---|---|---|
-| 0 | Settle | DLL and bias start from reset, 80 reference cycles |
+| 0 | Settle | DLL and bias start from reset, trim at mid-scale, 80 reference cycles |
 | 1 | Range search | 16-cycle counts, range from the lowest upward |
 | 2 | Bank search | Seven steps of a radix-below-2 search over the 5-bit bank, 56-cycle counts |
 | 3 | FLL | Frequency loop on FINE from the code's slope and the counter, band hand-over at most twice |
-| 4 | Edge search | One N±1 step, then a wait for the conversion that shows it |
+| 4 | Edge search | One N±1 step, then a wait for the conversion that shows it, 8 cycles a step |
 | 5 | Wide phase lock | Widest gear, target code 42 |
 | 6 | TDC gain calibration | Target code 12, one N+1 cycle per trial, line X trim searched in 5 steps |
 | 7 | DCO gain trim | Filter frozen, FINE stepped, code slope measured, multiplier set for G = 0.145 |
@@ -133,7 +133,7 @@ The reference watchdog runs in the DIV domain and flags a missing reference with
 | 1 | STATUS | RO | 0 locked, 1 lost lock (sticky), 2 reference lost (sticky), 3 frequency alarm (sticky), 4 calibration failed, 5 mux state, 6 N refused (sticky), 8 code 0, 9 code 84, 15:11 sequencer state |
 | 2 | CODES | RO | 15:9 band, 8:0 fine |
 | 3 | TRIMS | RO | 14:5 gain multiplier, 4:0 trim |
-| 4 | LOOP | RW | 7:0 K_P (5 fractional bits, reset 93), 15:8 K_I (10 fractional bits, reset 89) |
+| 4 | LOOP | RW | 7:0 K_P (5 fractional bits, reset 82), 15:8 K_I (10 fractional bits, reset 70) |
 | 5 | MONITOR | RW | 3:0 alarm threshold in slips beyond the dead zone (reset 2), 7:4 horizon in 0.1 µs (reset 10) |
 | 6 | CLEAR | WO | Any write clears the sticky flags whose source is low |
 
