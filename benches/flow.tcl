@@ -1,26 +1,7 @@
-# The logic's stock OpenROAD flow as a bench: runs scripts/flow.tcl in the
-# run folder ($SIGNOFF_DIR, or build/flow by hand) and prints, each read
-# from a report that the flow wrote:
-#
-#   violations      routing DRC (5_route_drc.rpt, checked against the
-#                   router's last count in 5_2_route.log) plus antenna net
-#                   violations (the last check_antennas in 5_2_route.log,
-#                   checked against drt_antennas.log)
-#   setup_slack_ns  worst setup and hold slack over the slow and fast
-#   hold_slack_ns   libraries, 5 % derate, routed and extracted
-#   cells           standard cells but fill and tap (report_cell_usage in
-#   area_um2        6_report.log) and their area
-#   power_mw        the larger of the two libraries' total power with both
-#                   clocks at 400 MHz, OpenSTA's default activities
-#
 # The stock 6_finish.rpt gives only the worst over both libraries, so the
 # flow's final report step also runs flow/final_corners.tcl, which writes
 # each library's worst paths and the power at 400 MHz into
-# 6_kadra_corners.rpt on the same routed, extracted design in the same
-# session.
-#
-#   tclsh benches/flow.tcl               run the flow, then read it
-#   tclsh benches/flow.tcl --read DIR    read a finished run in DIR
+# 6_kadra_corners.rpt on the same routed, extracted design.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib spicerun.tcl]

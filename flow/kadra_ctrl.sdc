@@ -1,6 +1,5 @@
-# Timing of kadra_ctrl for OpenROAD-flow-scripts on asap7: times in ps,
-# capacitances in fF. The names below are the flat names of the
-# synthesised netlist (OpenSTA glob patterns; brackets are literal).
+# Times in ps and capacitances in fF, as the asap7 platform wants. Names are
+# the flat names of the synthesised netlist.
 
 # CLOCKS
 # REF at 400 MHz. TDC_Q is captured at REF falling and the filter's

@@ -1,12 +1,4 @@
-# Runs OpenROAD-flow-scripts' stock flow for kadra_ctrl on asap7, from
-# rtl/*.sv through routing and the final reports, in one folder:
-#
-#   tclsh scripts/flow.tcl [DIR]        (default build/flow)
-#
-# The flow's own settings, SDC and final-report hook are in flow/; they are
-# copied into DIR, and the flow writes DIR/{logs,objects,reports,results}.
-# The run's wall and CPU seconds (make and every tool under it) go to
-# DIR/flow_time.txt, the flow's output to DIR/flow.log.
+# Usage: tclsh scripts/flow.tcl [DIR]   (default build/flow)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set dir [file join $root build flow]

@@ -1,6 +1,4 @@
-# Readers of the reports that OpenROAD-flow-scripts writes for kadra_ctrl
-# (benches/flow.tcl). Each takes the text of a report or log and returns
-# numbers, or raises an error that names what is missing or unreadable, so
+# Each reader raises an error that names what is missing or unreadable, so
 # that no figure ever defaults to zero.
 
 namespace eval flowreport {}
