@@ -313,3 +313,42 @@ same deck run by hand where said) with eight to ten threads on the 8 cores.
   cal_fail (lock_us 8.496, relock_us 2.497, both lower bounds); at ss, whose
   lock trim is 9, the search settled on code 24, which the fault makes nine
   units, and every model row was met (lock_us 3.59 and 3.62, relock_us 0.476).
+
+The filter pipelined in full cycles
+-----------------------------------
+
+Single benches run through ``signoff sim signoff/kadra.toml BENCH --corner
+C`` while the filter, the logic faults and the flow were built, several at a
+time on the 8 cores, so their CPU minutes carry some load. Every whole-loop
+run started from the preset table (``preset_cached = 1``).
+
+* loop at tt with the pipelined filter at unity multiplier (858b611, before
+  the preset multiplier): lock 17.5 ns, model_error_pct 6.18,
+  code_lag_error_lsb 1.42, no count or sign error, 29,353 points in 21.3 CPU
+  minutes. The unity multiplier gave G of about 0.19 at tt, 1.3 times the
+  plan, which led to the preset multiplier below.
+* loop at tt, ss and ff at 6673695, with the preset multiplier (196, 224
+  and 256): lock 22.5, 22.5 and 27.5 ns; model_error_pct 4.18, 4.82 and
+  5.02; code_lag_error_lsb 1.46, 1.43 and 1.63; power 0.598, 0.742 and 0.660
+  mW; no count or sign error. Main transients 29,346, 27,977 and 30,531
+  points in 22.2, 20.5 and 24.2 CPU minutes.
+* refloss at tt (6673695), ss and ff (d129744): ref_lost 3.05, 3.049 and
+  3.051 periods; code_lag_error_lsb 0.73, 0.63 and 1.54; FINE held at the
+  preset code in every run (6.4 to 8.5 CPU minutes).
+* mux with the first write at the first edge (d129744): 74.5 ps at tt and
+  74.47 ps at ss, and at ff the transient stopped with "Timestep too small"
+  (doc/notes/mux-write-timing.md). With the first write at the fourth edge
+  (3d27876): 74.45, 74.5 and 71.22 ps, both switches ending on the selected
+  clock (8.1 to 9.5 CPU minutes).
+* model at tt on the model's branch (528c714): bw_mhz 19.49, peaking_db
+  1.437, jitter_ps 1.437, lock_us 2.74, relock_us 0.476, the RTL's
+  multiplier 0.738 against 0.754 ideal, 5.0 wall and 8.6 CPU minutes. At ss
+  on the merged logic (d129744) the cold start from trim 31 raised cal_fail
+  (doc/notes/edge-search-narrow-window.md).
+* flow at 7cb76bd (the pipelined filter, before the settle step's trim):
+  no routing or antenna violation, setup slack +0.336 ns (slow library) and
+  +0.669 ns (fast), hold +0.040 and +0.020 ns, 12,247 cells, 1,431 µm²,
+  22.7 wall and 39.8 CPU minutes at two threads (doc/notes/logic-flow.md).
+* logic at 7cbd78e: 63 cases, one failed (``r7_untrimmed_13``, listed),
+  freqmon_latency_us 0.7525, no false flag. The logic fault's patch on a
+  copy gave freqmon_latency_us 5.
