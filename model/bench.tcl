@@ -314,11 +314,18 @@ foreach start $starts {
 }
 
 # NOISE BUDGET
-# The loop gain is the N = 16 start's, where the noise was measured.
-if {![dict exists $gains cold16]} { error "the noise budget has no loop gain, because the N = 16 start never locked" }
+# The loop gain is the N = 16 start's, where the noise was measured. A start
+# that never locked set no multiplier, and the budget then takes the gain
+# that the trim aims at, so that the lock rows still print beside it.
+if {[dict exists $gains cold16]} {
+    set noise_gain [dict get $gains cold16]
+} else {
+    set noise_gain $model::target_gain
+    puts "the N = 16 start never locked, so the noise budget takes G = $noise_gain, the gain trim's aim"
+}
 source [file join $root model noise.tcl]
 set zero [expr {log(1 + $model::ki / $model::kp) / (2 * acos(-1) * $ref_period)}]
-set report [noise::budget $inputs [dict create gain [dict get $gains cold16] zero_hz $zero delay_cycles $model::loop_delay \
+set report [noise::budget $inputs [dict create gain $noise_gain zero_hz $zero delay_cycles $model::loop_delay \
     step_ps [params::step $fit $lock_trim] fine_step_hz [expr {1e9 * [params::fine_gain $fit $lock_band $lock_fine]}]] \
     [file join $dir noise phase_noise.txt]]
 puts $report
