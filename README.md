@@ -28,23 +28,26 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| Whole loop, lock from a phase error | 150 ns | 15.0 | 17.5 | 22.5 | loop | met |
+| Whole loop, lock from a phase error | 150 ns | 22.5 | 22.5 | 27.5 | loop | met |
 | Whole loop, power in lock at 6.4 GHz | 32 mW | 0.598 | | | loop | met |
-| Model against transistors, phase-step response | 20 % | 5.73 | 2.76 | 6.77 | loop | met |
-| Whole loop, captured code against lag (project row) | 2 LSB | 1.43 | 1.42 | 1.64 | loop | met |
+| Model against transistors, phase-step response | 20 % | 4.18 | 4.82 | 5.02 | loop | met |
+| Whole loop, captured code against lag (project row) | 2 LSB | 1.46 | 1.43 | 1.63 | loop | met |
 | Whole loop, DIV periods not N DCO periods (project row) | 0 | 0 | 0 | 0 | loop | met |
 | Whole loop, corrections of the wrong sign (project row) | 0 | 0 | 0 | 0 | loop | met |
 | Loss of reference flagged, from the first missing REF edge | 4 periods or less | 3.05 | 3.05 | 3.05 | refloss | met |
-| Mux on the whole loop, shortest CLK_OUT phase over both switches | 62 ps or more | 74.5 | 74.6 | 71.2 | mux | met |
-| Model, closed-loop bandwidth after gain trim | 14 to 26 MHz | 19.34 to 19.38 | 19.42 | 19.34 to 19.42 | model | met |
-| Model, peaking | 2 dB | 1.23 | 1.23 | 1.23 | model | met |
-| Model, integrated jitter 1 to 200 MHz (estimate from device noise) | 5 ps (stretch 3.5) | 1.25 | 0.98 | 1.44 | model | met, stretch met |
-| Model, lock from cold start (worst start) | 5 µs | 2.74 | 3.64 | 2.97 | model | met |
-| Model, relock after a 1 µs dropout | 2 µs | 0.48 | 0.48 | 0.48 | model | met |
+| Mux on the whole loop, shortest CLK_OUT phase over both switches | 62 ps or more | 74.45 | 74.5 | 71.22 | mux | met |
+| Model, closed-loop bandwidth after gain trim | 14 to 26 MHz | 19.49 | 20.01 to 20.29 | 19.69 to 20.53 | model | met |
+| Model, peaking | 2 dB | 1.44 | 1.43 | 1.43 | model | met |
+| Model, integrated jitter 1 to 200 MHz (estimate from device noise) | 5 ps (stretch 3.5) | 1.44 | 1.11 | 1.65 | model | met, stretch met |
+| Model, lock from cold start (worst start) | 5 µs | 2.74 | 3.50 | 2.96 | model | met |
+| Model, relock after a 1 µs dropout | 2 µs | 0.48 | 0.50 | 0.48 | model | met |
 | Logic bench, failed cases | 0 | 1 | | | logic (Icarus) | missed, listed |
 | Frequency monitor, 1 % error flagged | 1 µs | 0.75 | | | logic (Icarus) | met |
 | Frequency monitor, flags over 100 µs of lock | 0 | 0 | | | logic (Icarus) | met |
 | Logic, outputs unknown after reset | 0 | 0 | | | reset (Icarus) | met |
+| Logic flow, routing and antenna violations | 0 | 0 | | | flow | met |
+| Logic flow, worst setup slack over the slow and fast libraries, 5 % derate | 0 ns or more | 0.326 | | | flow | met |
+| Logic flow, worst hold slack over the slow and fast libraries, 5 % derate | 0 ns or more | 0.020 | | | flow | met |
 | DCO lowest frequency | 5.6 GHz or less | 2.885 | 1.795 | 4.927 | dco | met |
 | DCO highest frequency | 7.2 GHz or more | 14.448 | 8.944 | 23.342 | dco | met |
 | DCO least band overlap | 10 % or more | 47.9 | 53.5 | 38.3 | dco | met |
@@ -62,15 +65,17 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 | Divider, highest input at N = 14 (project row) | 14 GHz or more | 22.6 | 16.7 | 28.5 | divider | met |
 | Mux bench, shortest output phase while switching (project row) | 62 ps or more | 75.9 | 74.0 | 72.6 | clkmux | met |
 
-Every figure is from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit 15da1b7 (doc/runs.rst has its times). Every row below was judged in that run, whose spec check ended open with the rows listed in signoff/pending. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus.
+Every figure is from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit e7187bf (doc/runs.rst has its times). Its spec check ended open with the rows listed in signoff/pending, and only the trim fault's entry failed, for a reason given below. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, with the RTL co-simulated, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus, and the flow rows from the stock OpenROAD flow's own reports.
 
-Every whole-loop run started from the preset table (preset_cached = 1 at every corner) and ran at a 3 ps maximum step. The whole loop locked in 15.0, 17.5 and 22.5 ns (tt, ss, ff) and drew 0.598 mW in lock at tt. It starts from an operating point that its own transient solves with every node held at the written state, so the first conversions read the lag as the later ones do (doc/notes/loop-start-charge-kick.md), and the captured code stays within 1.64 steps of the lag over 2.75 ps at every corner. The codes sit about 1.3 steps below that line, mostly because REF reaches input latch A through 2 kOhm with a slower edge than DIV_CLK reaches latch B. The model follows the transistors' phase-step response within 5.7 % at tt, 2.8 % at ss and 6.8 % at ff. Loss of reference was flagged 3.05 periods after the first missing edge at every corner, with FINE held at the code of four updates before. The mux gave no CLK_OUT phase shorter than 71.2 ps (ff) over a switch to REF and back.
+The filter now runs in whole REF cycles, so FINE moves 2.5 reference cycles after the sampled edge, and the loop is tuned to G = 0.145 with a 1.7 MHz zero (doc/notes/filter-pipeline.md). Every whole-loop run started from the preset table (preset_cached = 1 at every corner), with the logic in the state that a long lock at the preset codes leaves, the gain multiplier included (196, 224 and 256 at tt, ss and ff), and ran at a 3 ps maximum step. The whole loop locked in 22.5, 22.5 and 27.5 ns (tt, ss, ff) and drew 0.598 mW in lock at tt. It starts from an operating point that its own transient solves with every node held at the written state (doc/notes/loop-start-charge-kick.md), and the captured code stays within 1.63 steps of the lag over 2.75 ps at every corner. The codes sit about 1.3 steps below that line, mostly because REF reaches input latch A through 2 kOhm with a slower edge than DIV_CLK reaches latch B. The model follows the transistors' phase-step response within 4.2 % at tt, 4.8 % at ss and 5.0 % at ff. Loss of reference was flagged 3.05 periods after the first missing edge at every corner, with FINE held at the code of four updates before. The mux gave no CLK_OUT phase shorter than 71.2 ps (ff) over a switch to REF and back.
 
-The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, the tdc bench's closed runs end two cycles after they settle, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.88 ps) comes mostly from the DLL detector and pump's own offset. The one failing logic-bench case is a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long), studied in doc/notes/trim-dac-range.md. The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault (the trim DAC's top bit drawn with one fin) is aimed at the model's lock_cold row, and its entry rebuilds the netlists of the patched copy with `make netlist`. Both faults were caught in the sign-off run at 15da1b7.
+The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.88 ps) comes mostly from the DLL detector and pump's own offset. The one failing logic-bench case is a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long), studied in doc/notes/trim-dac-range.md. The logic flow routed kadra_ctrl with 12,247 cells and no violation, and met setup by 0.33 ns and hold by 0.02 ns over both libraries.
+
+The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault (the trim DAC's top bit drawn with one fin) is aimed at the model's lock_cold row. In the run at e7187bf its model bench stopped without printing lock_cold, because the noise budget needed the multiplier of an N = 16 start that never locked, so the entry failed. The bench now takes the trim's aimed gain in that case, and on a patched copy at tt and ff it printed lock_cold 8.496 µs (missed) at both. The clean-clone run at 3fa6ad1 is recorded in doc/runs.rst.
 
 The TDC INL over mismatch, the circuit fault on a short transistor bench, the layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
 
-Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is signed off. The last sign-off run, at 15da1b7, ended in `SIGNOFF OPEN`, with both planted faults caught and every failing row of the spec check listed in signoff/pending with its reason; CI prints that list.
+Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is signed off. The sign-off runs here end at best in `SIGNOFF OPEN`, with every failing row of the spec check listed in signoff/pending with its reason; CI prints that list.
 
 ## Blocks
 
