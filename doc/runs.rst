@@ -352,3 +352,72 @@ run started from the preset table (``preset_cached = 1``).
 * logic at 7cbd78e: 63 cases, one failed (``r7_untrimmed_13``, listed),
   freqmon_latency_us 0.7525, no false flag. The logic fault's patch on a
   copy gave freqmon_latency_us 5.
+
+Clean-clone run at e7187bf
+--------------------------
+
+.ci/run in a clean clone with ../shared beside it and an empty HOME, on a
+machine idle before it started: 45.2 minutes (2,710 s) in all, the unit
+tests about 1 minute (510 passed), the spec check 37.9 minutes and the two
+planted faults 6.7 minutes. The spec check ended open, 35 of 38 items met and
+the three others listed in signoff/pending (tdc_inl, logic_bench with
+``r7_untrimmed_13``, tdc_ratio_error at ff). The faults check failed: the
+logic fault was caught (freqmon_latency), but the trim DAC fault's model
+bench stopped at tt and ff without printing lock_cold, because its noise
+budget needed the multiplier of an N = 16 start that never locked. 3fa6ad1
+mends the bench, and the patched copy then printed lock_cold 8.496 µs at tt
+and ff (``signoff sim`` on a copy, model bench only).
+
+Minute at which each bench's run ended, counted from the start of .ci/run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - dco
+     - 4.2
+     - 5.7
+     - 3.3
+   * - model
+     - 7.7
+     - 9.7
+     - 11.1
+   * - tdc
+     - 16.1
+     - 16.8
+     - 15.4
+   * - refloss
+     - 17.4
+     - 18.4
+     - 23.3
+   * - mux
+     - 24.4
+     - 24.8
+     - 26.2
+   * - loop
+     - 26.9
+     - 26.3
+     - 30.8
+   * - divider
+     - 27.2
+     - 29.0
+     - 29.1
+   * - clkmux
+     - 27.5
+     - 27.6
+     - 28.2
+   * - logic, reset
+     - 19.5, 19.6
+     -
+     -
+   * - flow
+     - 38.5
+     -
+     -
+
+The flow bench ended last, more than seven minutes after the last ngspice
+bench, because it is listed after the corner benches and starts only when a
+slot frees; it took about 23 wall minutes at two threads in the single runs.
