@@ -421,3 +421,12 @@ Minute at which each bench's run ended, counted from the start of .ci/run:
 The flow bench ended last, more than seven minutes after the last ngspice
 bench, because it is listed after the corner benches and starts only when a
 slot frees; it took about 23 wall minutes at two threads in the single runs.
+
+Clean-clone run at 3fa6ad1
+--------------------------
+
+The same .ci/run after the model bench's mend: 50.9 minutes (3,054 s) in
+all, exit 0, ending in SIGNOFF OPEN. The spec check took 42.5 minutes and
+met the same 35 of 38 items, the three others listed in signoff/pending. Both
+planted faults were caught in 7.6 minutes: the trim DAC fault by lock_cold
+and the frequency monitor's one-sided compare by freqmon_latency.

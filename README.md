@@ -71,7 +71,7 @@ The filter now runs in whole REF cycles, so FINE moves 2.5 reference cycles afte
 
 The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.88 ps) comes mostly from the DLL detector and pump's own offset. The one failing logic-bench case is a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long), studied in doc/notes/trim-dac-range.md. The logic flow routed kadra_ctrl with 12,247 cells and no violation, and met setup by 0.33 ns and hold by 0.02 ns over both libraries.
 
-The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault (the trim DAC's top bit drawn with one fin) is aimed at the model's lock_cold row. In the run at e7187bf its model bench stopped without printing lock_cold, because the noise budget needed the multiplier of an N = 16 start that never locked, so the entry failed. The bench now takes the trim's aimed gain in that case, and on a patched copy at tt and ff it printed lock_cold 8.496 µs (missed) at both. The clean-clone run at 3fa6ad1 is recorded in doc/runs.rst.
+The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault (the trim DAC's top bit drawn with one fin) is aimed at the model's lock_cold row. In the run at e7187bf its model bench stopped without printing lock_cold, because the noise budget needed the multiplier of an N = 16 start that never locked, so the entry failed. The bench now takes the trim's aimed gain in that case, and on a patched copy at tt and ff it printed lock_cold 8.496 µs (missed) at both. In the clean-clone run at 3fa6ad1 both planted faults were caught and the spec check ended open as at e7187bf (doc/runs.rst).
 
 The TDC INL over mismatch, the circuit fault on a short transistor bench, the layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
 
