@@ -1,5 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib inlock.tcl]
+source [file join $here lib blocks.tcl]
 source [file join $here .. model loop_model.tcl]
 
 # The model comparison spans 30 reference cycles from the phase step, which
@@ -25,7 +26,7 @@ proc whole_loop {band fine trim multiplier start div_edges error count} {
     set tref0 [kadra::reference_time $div_edges [expr {$lock_code * $kadra::step_ps * 1e-12 + $error}] $settle]
     set tfirst [expr {$tref0 - $settle * $kadra::ref_period}]
     set tstop [expr {$tref0 + $count * $kadra::ref_period}]
-    set deck [kadra::loop_deck $vvp $tfirst [expr {$tref0 - 0.5e-9}] $tstop loop $start {v(Xana.dco_out)}]
+    set deck [kadra::loop_deck $vvp $tfirst [expr {$tref0 - 0.5e-9}] $tstop loop $start {v(Xana.vctrl) v(Xana.dco_out)}]
     set log [spicerun::run loop $deck]
     lassign [spicerun::read_table [file join $dir loop.txt]] time vref vdiv
     inlock::check_edges [dict create tref0 $tref0 div_edges $div_edges] $time $vdiv
@@ -38,6 +39,12 @@ proc whole_loop {band fine trim multiplier start div_edges error count} {
 # searches that stand in for the logic's own calibrations.
 set presets [presets::corner]
 dict with presets {}
+
+# BLOCKS
+# The TDC at the preset trim and DLL point, the DCO's gain at the preset codes
+# and the divider's delay, measured in a worker beside the whole loop.
+set worker [blocks::start [file join $dir blocks] $band $fine $trim $vctrl $modulus $lock_code]
+
 set initial "v(Xana.vctrl)=$vctrl"
 spicerun::figure divider_delay_ps [format %.2f [expr {$delay * 1e12}]]
 set offset_ppm [expr {($dco_hz / ($modulus / $kadra::ref_period) - 1) * 1e6}]
@@ -46,15 +53,41 @@ set start [kadra::operating_point $band $fine $modulus $trim $initial]
 set multiplier [presets::multiplier $fit $tau1 $modulus]
 spicerun::figure preset_multiplier $multiplier
 
+# Each cycle's code less the code that the blocks' thresholds give its lag,
+# as the mean over the first three conversions and over the rest, and the
+# DLL control's move from the preset over the run.
+proc code_offsets {path lags codes blocks} {
+    global vctrl
+    set step [expr {[dict get $blocks step_ps] * 1e-12}]
+    set offset [expr {[dict get $blocks offset_ps] * 1e-12}]
+    set differences {}
+    foreach lag $lags code $codes {
+        set static [expr {max(0, min(84, int(floor(($lag - $offset) / $step)) + 1))}]
+        lappend differences [expr {$code - $static}]
+    }
+    set first [lrange $differences 0 2]
+    set rest [lrange $differences 3 end]
+    puts "code offsets by cycle, against the blocks' thresholds: [join [lmap d $differences { format %.0f $d }]]"
+    spicerun::figure start_code_offset_lsb [format %.2f [expr {[tcl::mathop::+ {*}$first] / double([llength $first])}]]
+    spicerun::figure settled_code_offset_lsb [format %.2f [expr {[tcl::mathop::+ {*}$rest] / double([llength $rest])}]]
+    set columns [spicerun::read_table $path]
+    set control [lindex $columns 6]
+    spicerun::figure vctrl_move_mv [format %.2f [expr {([lindex $control end] - $vctrl) * 1e3}]]
+    spicerun::figure vctrl_swing_mv [format %.2f [expr {([tcl::mathfunc::max {*}$control] - [tcl::mathfunc::min {*}$control]) * 1e3}]]
+}
+
 # Phase-error response of the model, started at the transistor run's initial
 # error, and its largest difference from that run's response. The model's
-# TDC settles a few ps from the nominal lag it is placed against, so a first
-# run finds its settled lag and a second starts the same error from there.
-proc model_error {run lags codes delay} {
-    global corner fit lock_code cycles
-    lassign [loopmeasure::step_fit $codes $lags 84] step offset
-    set set [kadra::model_set $corner $fit [expr {$step * 1e12}] [expr {$offset * 1e12}] \
-        [expr {$delay * 1e12}] "$run run of the loop bench at $corner"]
+# parameters are the blocks' own, measured at the preset codes beside the
+# whole loop. Its TDC settles a few ps from the nominal lag it is placed
+# against, so a first run finds its settled lag and a second starts the same
+# error from there.
+proc model_error {run lags blocks} {
+    global corner lock_code cycles
+    set fit [dict create FINE_LOW [dict get $blocks fine_low] FINE_HIGH [dict get $blocks fine_high] \
+        PERIOD_LOW_FS [dict get $blocks period_low_fs] PERIOD_HIGH_FS [dict get $blocks period_high_fs]]
+    set set [kadra::model_set $corner $fit [dict get $blocks step_ps] [dict get $blocks offset_ps] \
+        [dict get $blocks divider_delay_ps] "block measurements of the loop bench at $corner"]
     set initial [expr {[lindex $lags 0] - [tcl::mathop::+ {*}[lrange $lags end-7 end]] / 8.0}]
     set error $initial
     foreach pass {first second} {
@@ -63,17 +96,31 @@ proc model_error {run lags codes delay} {
         set settled [expr {[tcl::mathop::+ {*}[lrange $model end-7 end]] / 8.0}]
         set error [expr {$error + $initial - ([lindex $model 0] - $settled)}]
     }
-    spicerun::figure tdc_step_fit_ps [format %.3f [expr {$step * 1e12}]]
     spicerun::figure model_initial_error_ps [format %.2f [expr {([lindex $model 0] - $settled) * 1e12}]]
-    puts "model_error_pct comes from the $run run against the phase-domain model started at the same error"
+    puts "model_error_pct comes from the $run run against the phase-domain model with the measured blocks, started at the same error"
     spicerun::figure model_error_pct [format %.2f [loopmeasure::response_error $lags $model 8]]
+}
+
+# Step of the whole loop's TDC, fitted to its codes and lags after the first
+# three conversions, against the TDC's static step from the blocks.
+proc gain_error {lags codes blocks} {
+    lassign [loopmeasure::step_fit [lrange $codes 3 end] [lrange $lags 3 end] 84] step offset
+    set static [expr {[dict get $blocks step_ps] * 1e-12}]
+    puts "tdc_step_fit_ps is fitted to the whole loop's codes from the fourth conversion on, for information"
+    spicerun::figure tdc_step_fit_ps [format %.3f [expr {$step * 1e12}]]
+    spicerun::figure tdc_offset_fit_ps [format %.2f [expr {$offset * 1e12}]]
+    spicerun::figure tdc_gain_error_pct [format %.2f [expr {100.0 * abs($step - $static) / $static}]]
 }
 
 # WHOLE LOOP
 # REF runs two cycles with the logic in reset, because the first conversion
 # after the start reads no code, and the first REF edge that the filter acts
 # on is placed 30 ps behind the lock code's nominal lag.
-lassign [whole_loop $band $fine $trim $multiplier $start $div_edges $step_error $cycles] tref0 log
+if {[catch {whole_loop $band $fine $trim $multiplier $start $div_edges $step_error $cycles} result options]} {
+    blocks::stop $worker
+    return -options $options $result
+}
+lassign $result tref0 log
 puts "lock_ns, power_mw, model_error_pct, code_lag_error_lsb, count_errors and sign_errors come from the whole transistor loop"
 set path [file join $dir loop.txt]
 kadra::check_first_update $path $tref0 1
@@ -81,4 +128,14 @@ lassign [kadra::loop_figures $path $cycles $lock_code $settle] lags codes
 kadra::cycle_figures $path $cycles $modulus $settle
 kadra::run_statistics $log
 spicerun::figure loop_devices [kadra::device_count [kadra::netlist_files $kadra::includes] kadra_analog]
-model_error whole_loop $lags $codes $delay
+
+set blocks [blocks::finish $worker]
+foreach field {step_ps offset_ps inl_lsb arbiter_offset_ps arbiter0_offset_ps lag42_ps divider_delay_ps} {
+    spicerun::figure block_$field [format %.4f [dict get $blocks $field]]
+}
+spicerun::figure block_kdco_fs_per_lsb [format %.4f [expr {([dict get $blocks period_high_fs] - [dict get $blocks period_low_fs]) \
+    / ([dict get $blocks fine_high] - [dict get $blocks fine_low])}]]
+spicerun::figure block_cpu_minutes [format %.2f [expr {[dict get $blocks cpu_s] / 60.0}]]
+gain_error $lags $codes $blocks
+code_offsets $path $lags $codes $blocks
+model_error whole_loop $lags $blocks

@@ -160,6 +160,12 @@ proc fit_blocks {} {
     spicerun::figure vctrl_lock_v [format %.4f [dict get $search vctrl]]
     spicerun::figure dll_settle_ns [format %.2f [expr {$settle * 1e9}]]
     spicerun::figure divider_delay_ps [format %.2f [expr {$divider_delay * 1e12}]]
+
+    # The logic bench's committed set for this corner must still match.
+    set committed [file join $root tests cases logic_params_$corner.txt]
+    lassign [params::difference $fit [params::read $committed]] percent field
+    puts "largest difference from the logic bench's set [file tail $committed]: $field"
+    spicerun::figure logic_params_diff_pct [format %.3f $percent]
 }
 
 # PHASE STEP

@@ -149,3 +149,42 @@ proc params::step {set code} {
         set y0 $y1
     }
 }
+
+# Largest relative difference of set from reference, in percent, as
+# {percent field}: every band's two frequencies, the trim steps at the codes
+# that both hold, the divider delay and the DLL settling, and the TDC offset
+# as a share of the reference's step at mid trim.
+proc params::difference {set reference} {
+    set worst 0.0
+    set where none
+    set compared {}
+    set band 0
+    foreach row [dict get $set table] other [dict get $reference table] {
+        foreach value $row base $other end {fine0 fine511} {
+            lappend compared "band $band $end" $value $base
+        }
+        incr band
+    }
+    dict for {code step} [dict get $set trims] {
+        if {[dict exists [dict get $reference trims] $code]} {
+            lappend compared "trim $code" $step [dict get [dict get $reference trims] $code]
+        }
+    }
+    foreach key {divider_delay_ps dll_settle_ns} {
+        lappend compared $key [dict get $set $key] [dict get $reference $key]
+    }
+    foreach {field value base} $compared {
+        if {$base == 0} { error "reference $field is zero, so no relative difference" }
+        set percent [expr {100.0 * abs($value - $base) / abs($base)}]
+        if {$percent > $worst} {
+            set worst $percent
+            set where $field
+        }
+    }
+    set offset [expr {100.0 * abs([dict get $set tdc_offset_ps] - [dict get $reference tdc_offset_ps]) / [step $reference 16]}]
+    if {$offset > $worst} {
+        set worst $offset
+        set where tdc_offset_ps
+    }
+    return [list $worst $where]
+}

@@ -92,6 +92,39 @@ test model-params-missing-trim "a set without a step for trim 8 fails" -body {
 
 # MEASUREMENT PROCS
 
+test model-params-difference-same "a set against itself differs by nothing" -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    params::difference $set $set
+} -result {0.0 none}
+
+test model-params-difference-band "one band end 3 % fast shows as 3 % at that end" -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    set table [dict get $set table]
+    lset table 40 0 [expr {[lindex $table 40 0] * 1.03}]
+    lassign [params::difference [dict replace $set table $table] $set] percent field
+    list [format %.2f $percent] $field
+} -result {3.00 {band 40 fine0}}
+
+test model-params-difference-offset "the TDC offset counts as a share of the step" -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    set moved [dict replace $set tdc_offset_ps [expr {[dict get $set tdc_offset_ps] + 0.275}]]
+    lassign [params::difference $moved $set] percent field
+    list [format %.1f $percent] $field
+} -result {10.0 tdc_offset_ps}
+
+test model-params-difference-settle "a DLL settling one cycle longer shows" -body {
+    set set [params::read [file join $cases model_params_good.txt]]
+    set slower [dict replace $set dll_settle_ns [expr {[dict get $set dll_settle_ns] + 2.5}]]
+    lindex [params::difference $slower $set] 1
+} -result dll_settle_ns
+
+test model-params-difference-committed "the committed logic bench sets read and compare" -body {
+    lmap corner {tt ss ff} {
+        set set [params::read [file join $cases logic_params_$corner.txt]]
+        lindex [params::difference $set $set] 0
+    }
+} -result {0.0 0.0 0.0}
+
 test model-nearest-trim "nearest step to the target whatever the order" -body {
     list [measure::nearest_trim {0 3.3 16 2.7 31 2.2} 2.75e0] [measure::nearest_trim {31 2.2 16 2.7 0 3.3} 2.75] \
         [measure::nearest_trim {0 2.9 8 2.8} 2.75] [measure::nearest_trim {8 2.8 0 2.9} 2.75]

@@ -36,8 +36,9 @@ proc presets::digest {text} {
 }
 
 # Hash of what the searches depend on: the content of every netlist file, in
-# any order and at any path, the corner's header lines and the settings.
-proc presets::key {files header settings} {
+# any order and at any path, the corner's header lines, the settings and the
+# Tcl code that runs the searches, without its comment lines.
+proc presets::key {files header settings {code {}}} {
     if {![llength $files]} { error "no netlist files to key the presets on" }
     set digests {}
     foreach path $files {
@@ -48,7 +49,28 @@ proc presets::key {files header settings} {
     set text "netlists [lsort $digests]\n"
     append text "header [clean [spicerun::read_file $header]]\n"
     append text "settings $settings\n"
+    foreach path $code {
+        if {![file readable $path]} { error "cannot read search code $path" }
+        append text "code [file tail $path] [digest [code_text [spicerun::read_file $path]]]\n"
+    }
     return [digest $text]
+}
+
+proc presets::code_text {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# Libraries whose procs run the searches
+proc presets::search_code {} {
+    variable library
+    set folder [file dirname $library]
+    return [lmap name {presets kadra tdc cosim loopmeasure inlock spicerun} { file join $folder $name.tcl }]
 }
 
 proc presets::settings {} {
@@ -313,7 +335,7 @@ proc presets::corner {} {
     variable table
     set corner [spicerun::setting corner]
     set dir [spicerun::setting dir]
-    set key [key [kadra::netlist_files $kadra::includes] [spicerun::setting header] [settings]]
+    set key [key [kadra::netlist_files $kadra::includes] [spicerun::setting header] [settings] [search_code]]
     set entries [read_table $table]
     set entry [lookup $entries $corner $key]
     if {[dict size $entry]} {

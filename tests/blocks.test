@@ -1,0 +1,65 @@
+package require tcltest 2.5
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib blocks.tcl]
+
+proc blocks_file {name text} {
+    return [makeFile [string trimright $text \n] $name]
+}
+
+proc full_text {} {
+    set text ""
+    set value 1.5
+    foreach field $blocks::fields {
+        append text "$field $value\n"
+        set value [expr {$value + 1}]
+    }
+    return $text
+}
+
+# THRESHOLD LINE
+
+test line-straight {thresholds on a line give its step and its lag at code 0} -body {
+    set thresholds [lmap m [kadra::range 84] { expr {5e-12 + $m * 2.75e-12} }]
+    lassign [blocks::threshold_line $thresholds] step offset worst
+    list [format %.4f [expr {$step * 1e12}]] [format %.4f [expr {$offset * 1e12}]] [format %.4f $worst]
+} -result {2.7500 5.0000 0.0000}
+
+test line-bent {one threshold a step off shows as one step of worst distance} -body {
+    set thresholds [lmap m [kadra::range 84] { expr {$m * 2.75e-12 + ($m == 40 ? 2.75e-12 : 0)} }]
+    lassign [blocks::threshold_line $thresholds] step offset worst
+    expr {$worst > 0.95 && $worst < 1.0 && abs($step - 2.75e-12) < 0.01e-12}
+} -result 1
+
+test line-falling {thresholds that fall with the code fail} -body {
+    blocks::threshold_line [lmap m [kadra::range 84] { expr {-$m * 1e-12} }]
+} -returnCodes error -match glob -result {thresholds do not rise*}
+
+# READER
+
+test read-full {every field read as a number} -body {
+    set values [blocks::read [blocks_file full.txt [full_text]]]
+    list [dict size $values] [dict get $values step_ps]
+} -result [list [llength $blocks::fields] 1.5]
+
+test read-missing {a missing field fails} -body {
+    blocks::read [blocks_file missing.txt [join [lrange [split [full_text] \n] 1 end] \n]]
+} -returnCodes error -match glob -result {*no step_ps}
+
+test read-twice {a field given twice fails} -body {
+    blocks::read [blocks_file twice.txt "[full_text]step_ps 2.0\n"]
+} -returnCodes error -match glob -result {*step_ps given twice}
+
+test read-garbled {a line that is not a field and a number fails} -body {
+    blocks::read [blocks_file garbled.txt "[full_text]the worker stopped\n"]
+} -returnCodes error -match glob -result {*unparsed line*}
+
+test read-nan {a value that is not a finite number fails} -body {
+    blocks::read [blocks_file nan.txt [string map {"step_ps 1.5" "step_ps nan"} [full_text]]]
+} -returnCodes error -match glob -result {*step_ps is not a number*}
+
+test read-absent {no file fails} -body {
+    blocks::read [file join [temporaryDirectory] none.txt]
+} -returnCodes error -match glob -result {no block measurements*}
+
+cleanupTests
