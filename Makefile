@@ -5,7 +5,7 @@ TCLSH ?= tclsh
 CONFIG := signoff/kadra.toml
 CORNER ?= tt
 
-.PHONY: all setup netlist rtl loop flow test unit signoff plots clean
+.PHONY: all setup netlist rtl loop flow test unit signoff plots noise-check clean
 
 all: netlist rtl loop
 
@@ -38,6 +38,10 @@ signoff:
 
 plots: netlist rtl
 	$(TCLSH) scripts/plots.tcl
+
+# DCO period jitter with injected device noise against the noise budget, outside CI
+noise-check: netlist
+	$(TCLSH) scripts/dco_noise_check.tcl $(CORNER)
 
 clean:
 	rm -rf build spec
