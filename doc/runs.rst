@@ -430,3 +430,99 @@ all, exit 0, ending in SIGNOFF OPEN. The spec check took 42.5 minutes and
 met the same 35 of 38 items, the three others listed in signoff/pending. Both
 planted faults were caught in 7.6 minutes: the trim DAC fault by lock_cold
 and the frequency monitor's one-sided compare by freqmon_latency.
+
+DCO phase noise, independent check
+----------------------------------
+
+The noise budget turns the DCO's impulse sensitivity and the .noise densities
+of its devices into phase noise. We checked that conversion with a transient
+in which the devices do make noise. The DCO runs alone at the tt preset (band
+58, fine 352) in the budget's own deck (codes through 2 kΩ, the divider's and
+the mux's gates as load), with trap and a 1 ps maximum step. Each of its 83
+devices gets a current source from drain to source, a seeded ``trrandom``
+draw (Gaussian, 2 ps hold, seed 11) scaled by a B source. trnoise was not
+used because it does not repeat under a fixed seed.
+
+* The densities come from a copy of each device held at its terminal
+  voltages at 64 phases of a noiseless cycle, by .noise at 1 GHz with the
+  flicker part taken out. Only white noise is injected.
+* The 2 ps hold gives a one-sided density of 2σ²·2 ps, flat to within 1.3 %
+  up to the fifth harmonic of 6.4 GHz.
+* The stationary run gives every device its mean density over the cycle.
+  In the cyclostationary run the density follows the ring's phase, read as
+  the angle of the three ring nodes taken as a three-phase set, through a
+  pwl() table. The angle was checked to turn one way through the cycle.
+* Period jitter is the spread of the periods between rising crossings of
+  ring1 at mid-swing over 400 cycles, less the noiseless run's spread in
+  quadrature. For white FM noise the budget's phase noise implies
+  σ_T² = L(Δf)·Δf²/f0³.
+
+Command ``make noise-check CORNER=tt`` (``tclsh scripts/dco_noise_check.tcl
+tt``), run outside CI from the content of commit 47c156d. It also reruns the
+budget's noise measurement (model/noise.tcl at a 1 ps step, as the model
+bench runs it) at the same codes, and reads the white part of the budget's
+phase noise from its inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt, 6.3936 GHz
+     - Period jitter (fs rms)
+     - L at 10 MHz (dBc/Hz)
+   * - Noise budget, white and flicker
+     - 138.3 (implied)
+     - −103.01
+   * - Noise budget, white part
+     - 121.8 (implied)
+     - −104.12
+   * - Transient, cyclostationary sources
+     - 131.2 (129.4 cycle to cycle)
+     - −103.47
+   * - Budget's ISF with stationary densities
+     - 197.3 (implied)
+     - −99.93
+   * - Transient, stationary sources
+     - 214.2 (218.1 cycle to cycle)
+     - −99.21
+   * - Noiseless run, numerical floor
+     - 25.7 (2.8 cycle to cycle)
+     -
+   * - Budget's own noiseless period spread
+     - 30.8 (cycle to cycle)
+     -
+
+The estimate holds. The cyclostationary transient lies 0.46 dB below the
+budget's −103.01 dBc/Hz and 0.65 dB above its white part, which is what the
+transient injects. The stationary run lies 0.72 dB above what the budget's
+ISF predicts for the same stationary densities, so the impulse sensitivity,
+its units and the weighting agree with direct injection. With 400 periods
+the spread itself is known to about 3.5 % (0.3 dB).
+
+The accumulated jitter per root of the length, over 1, 2, 4, 8, 16 and 32
+periods, was 131, 134, 137, 147, 164 and 170 fs in the cyclostationary run
+and 214, 210, 205, 197, 204 and 180 fs in the stationary one. At 32 periods
+a 400-cycle run holds about 12 independent spans, so neither trend is
+resolved.
+
+Notes on the figures:
+
+* The check confirms how the budget converts device noise into phase
+  noise. It shares the kit's BSIM-CMG noise model with the budget and cannot
+  judge it, and the budget's flicker part (1.1 dB at 10 MHz) is not checked.
+* The DCO drew 0.236 mW in the noiseless run at band 58, including its
+  output buffer and the load gates. With that power the figure of merit is
+  −165.4 dB for the budget and −165.9 dB for the transient. The 0.38 mW
+  behind the earlier figure of about −163 dB is the dco bench's power in
+  band 68, the band nearest 6.4 GHz in that bench.
+* At the buffered output the period jitter was 336 fs in the cyclostationary
+  run. Taken as the ring's 131 fs plus an independent error on each edge,
+  that is about 220 fs rms an edge from the output buffer, against the
+  budget's path estimates of 91 fs (buffer and divider) and 85 fs (buffer
+  and output chain). This was not pursued. Integrated from 1 to 200 MHz it
+  would add about 55 fs to the jitter row.
+
+Run cost at tt: 8.6 ngspice CPU minutes by the logs' analysis times (budget
+1.5, noiseless run 0.6, densities 0.1, the two noisy runs 3.1 and 3.3 side by
+side) and 12.2 CPU minutes for the whole command, which includes writing the
+density files. Wall time 9.1 minutes. At 32 µs a device-point each noisy run
+was planned as 7.2 minutes (85 devices, 158,000 points).

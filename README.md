@@ -173,7 +173,7 @@ On a fresh machine of the project's kind (the ASAP7 kit under `$PDK_ROOT`, ngspi
 
 `make test` took 67 minutes from a clean clone through .ci/run at 15da1b7 on an idle 8-core machine, 54 of them for the benches and 12 for the two planted faults (doc/runs.rst).
 
-Other targets: `make netlist`, `make rtl`, `make flow` (the logic's stock OpenROAD flow in build/flow), `make unit` (own tests only), `make plots` (regenerates the PNG plots in doc/), `make loop CORNER=ss`.
+Other targets: `make netlist`, `make rtl`, `make flow` (the logic's stock OpenROAD flow in build/flow), `make unit` (own tests only), `make plots` (regenerates the PNG plots in doc/), `make loop CORNER=ss`, `make noise-check CORNER=tt` (the DCO's period jitter with injected device noise against the noise budget, outside CI; doc/runs.rst).
 
 ## Layout of the repository
 
