@@ -101,14 +101,15 @@ proc model_error {run lags blocks} {
     spicerun::figure model_error_pct [format %.2f [loopmeasure::response_error $lags $model 8]]
 }
 
-# Step of the whole loop's TDC, fitted to its codes and lags after the first
-# three conversions, against the TDC's static step from the blocks.
+# Step of the whole loop's TDC, the inverse slope of its codes on their lags
+# after the first three conversions, against the TDC's static step from the
+# blocks. The code is the quantized one, so it is fitted to the lag and not
+# the other way round.
 proc gain_error {lags codes blocks} {
-    lassign [loopmeasure::step_fit [lrange $codes 3 end] [lrange $lags 3 end] 84] step offset
+    set step [loopmeasure::code_step [lrange $codes 3 end] [lrange $lags 3 end] 84]
     set static [expr {[dict get $blocks step_ps] * 1e-12}]
-    puts "tdc_step_fit_ps is fitted to the whole loop's codes from the fourth conversion on, for information"
+    puts "tdc_step_fit_ps is fitted to the whole loop's codes from the fourth conversion on"
     spicerun::figure tdc_step_fit_ps [format %.3f [expr {$step * 1e12}]]
-    spicerun::figure tdc_offset_fit_ps [format %.2f [expr {$offset * 1e12}]]
     spicerun::figure tdc_gain_error_pct [format %.2f [expr {100.0 * abs($step - $static) / $static}]]
 }
 
@@ -134,7 +135,7 @@ foreach field {step_ps offset_ps inl_lsb arbiter_offset_ps arbiter0_offset_ps la
     spicerun::figure block_$field [format %.4f [dict get $blocks $field]]
 }
 spicerun::figure block_kdco_fs_per_lsb [format %.4f [expr {([dict get $blocks period_high_fs] - [dict get $blocks period_low_fs]) \
-    / ([dict get $blocks fine_high] - [dict get $blocks fine_low])}]]
+    / double([dict get $blocks fine_high] - [dict get $blocks fine_low])}]]
 spicerun::figure block_cpu_minutes [format %.2f [expr {[dict get $blocks cpu_s] / 60.0}]]
 gain_error $lags $codes $blocks
 code_offsets $path $lags $codes $blocks

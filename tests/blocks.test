@@ -62,4 +62,18 @@ test read-absent {no file fails} -body {
     blocks::read [file join [temporaryDirectory] none.txt]
 } -returnCodes error -match glob -result {no block measurements*}
 
+# WORKER
+
+test finish-reads {a worker that ended well leaves its measurements to read} -body {
+    set folder [makeDirectory worker]
+    makeFile [string trimright [full_text] \n] blocks.txt $folder
+    set values [blocks::finish [list [open "|[list [info nameofexecutable]] << {puts done}" r] $folder]]
+    dict get $values divider_delay_ps
+} -result [expr {1.5 + [lsearch $blocks::fields divider_delay_ps]}]
+
+test finish-failed {a worker that failed fails the bench with its output} -body {
+    set folder [makeDirectory failed]
+    blocks::finish [list [open "|[list [info nameofexecutable]] << {puts {no conversion}; exit 1}" r] $folder]
+} -returnCodes error -match glob -result {block measurements failed: no conversion*}
+
 cleanupTests

@@ -264,16 +264,30 @@ test response-lengths {responses of different length fail} -body {
     loopmeasure::response_error {1 2 3} {1 2} 1
 } -returnCodes error -match glob -result {*measured cycles for*}
 
-test step-fit-known {codes at 2.75 ps steps from a 3 ps offset} -body {
+test code-step-known {codes at 2.75 ps steps from a 3 ps offset, ends outside the window left out} -body {
     set codes {30 35 40 45 0 84}
     set lags [lmap c $codes { expr {3e-12 + 2.75e-12 * $c} }]
-    lassign [loopmeasure::step_fit $codes $lags 84] step offset
-    list [format %.3f [expr {$step * 1e12}]] [format %.3f [expr {$offset * 1e12}]]
-} -result {2.750 3.000}
+    format %.3f [expr {[loopmeasure::code_step $codes $lags 84] * 1e12}]
+} -result 2.750
 
-test step-fit-flat {codes that never move fail} -body {
-    loopmeasure::step_fit {42 42 42} {115e-12 116e-12 117e-12} 84
+test code-step-quantized {codes rounded from lags spread over ten steps give the step within 1 %} -body {
+    set lags {}
+    set codes {}
+    for {set k 0} {$k < 200} {incr k} {
+        set lag [expr {110e-12 + 27.5e-12 * $k / 200.0}]
+        lappend lags $lag
+        lappend codes [expr {floor(($lag - 1.3e-12) / 2.75e-12) + 1}]
+    }
+    expr {abs([loopmeasure::code_step $codes $lags 84] - 2.75e-12) < 0.0275e-12}
+} -result 1
+
+test code-step-flat {lags that never move fail} -body {
+    loopmeasure::code_step {41 42 43} {115e-12 115e-12 115e-12} 84
 } -returnCodes error -match glob -result {*do not vary}
+
+test code-step-falling {codes that fall as the lag rises fail} -body {
+    loopmeasure::code_step {43 42 41} {115e-12 116e-12 117e-12} 84
+} -returnCodes error -match glob -result {*do not rise*}
 
 # DCO PERIOD FIT
 

@@ -130,7 +130,7 @@ proc blocks::start {dir band fine trim vctrl modulus lock_code} {
 
 proc blocks::finish {handle} {
     lassign $handle channel dir
-    set output [read $channel]
+    set output [::read $channel]
     if {[catch {close $channel} message]} { error "block measurements failed: [string trim "$output $message"]" }
     return [read [file join $dir blocks.txt]]
 }

@@ -230,15 +230,14 @@ proc loopmeasure::response_error {measured model settled} {
     return [expr {100.0 * $worst / abs($initial)}]
 }
 
-# TDC step from the captured codes against their lags, by a least-squares
-# line over the cycles whose code lies inside the window. Returns {step
-# offset}, the offset being the lag at code 0.
-proc loopmeasure::step_fit {codes lags top} {
+# TDC step as the inverse slope of a least-squares line of the codes on
+# their lags, over the cycles whose code lies inside the window.
+proc loopmeasure::code_step {codes lags top} {
     if {[llength $codes] != [llength $lags]} { error "[llength $codes] codes for [llength $lags] lags" }
     set points {}
     foreach code $codes lag $lags {
         if {![string is double -strict $code] || ![string is double -strict $lag]} { error "not a number among the codes and lags" }
-        if {$code > 0 && $code < $top} { lappend points [list $code $lag] }
+        if {$code > 0 && $code < $top} { lappend points [list $lag $code] }
     }
     set n [llength $points]
     if {$n < 3} { error "only $n codes inside the window" }
@@ -254,7 +253,8 @@ proc loopmeasure::step_fit {codes lags top} {
         set sxy [expr {$sxy + $x * $y}]
     }
     set spread [expr {$n * $sxx - $sx * $sx}]
-    if {$spread <= 0} { error "the codes inside the window do not vary" }
-    set step [expr {($n * $sxy - $sx * $sy) / $spread}]
-    return [list $step [expr {($sy - $step * $sx) / $n}]]
+    if {$spread <= 1e-9 * $n * $sxx} { error "the lags inside the window do not vary" }
+    set slope [expr {($n * $sxy - $sx * $sy) / $spread}]
+    if {$slope <= 0} { error "the codes do not rise with the lag" }
+    return [expr {1.0 / $slope}]
 }
