@@ -146,7 +146,9 @@ Reads return one REF cycle after the address is set, and unused addresses read 0
 
 ## How the loop benches run
 
-The loop bench (benches/loop.tcl) runs the macro with the logic co-simulated in Icarus through d_cosim and the logic built with PRESET_LOCK, which starts it in phase lock at the final gear on the preset codes, in the state a long lock leaves (locked, every step done, the DCO running, the watchdog's lock limit), with the gain multiplier at unity and the bank step at its unmeasured default, which only a lock can measure. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges behind the same resistance. The bench stands in for the logic's calibrations with preset codes: the band and fine code for 6.4 GHz, refined on a free run of the whole macro, the trim that line X's search picks at the corner, and the DLL's lock point from a secant search. These searches cost about 20 minutes a run, so their results are kept in a table (benches/presets.txt, written by scripts/presets.tcl from the runs' own preset.txt files), one entry a corner, keyed by a hash of the netlists' content, the corner's header and the searches' settings. A run whose key matches takes the entry and prints preset_cached = 1. Any other run searches afresh and prints preset_cached = 0, and every run checks its DIV edges against the entry's free run up to the first FINE update. The macro alone, with the logic's reset codes on fixed sources, the ring node held low and the DLL control at its lock point, is solved for its operating point, which ngspice's wrnodev writes as .ic lines for every node. The loop's transient then solves its own operating point with every node held at that state, so the devices' charges start where the voltages are (with `uic` they start from nothing and the first step kicks every bias line, doc/notes/loop-start-charge-kick.md). REF runs two cycles with the logic in reset, and the first REF edge that the filter acts on is placed 30 ps behind the nominal lag of the lock code (42 steps of 2.75 ps). Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of its settled value for the rest of the run, at least 16 cycles. The bench also prints code_lag_error_lsb, count_errors (DIV periods that are not N DCO periods) and sign_errors (cycles whose FINE update does not oppose a move of the code), and model_error_pct against the model's response to the same step.
+The loop bench (benches/loop.tcl) runs the macro with the logic co-simulated in Icarus through d_cosim and the logic built with PRESET_LOCK, which starts it in phase lock at the final gear on the preset codes, in the state a long lock leaves (locked, every step done, the DCO running, the watchdog's lock limit), with the gain multiplier at unity and the bank step at its unmeasured default, which only a lock can measure. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges behind the same resistance. The bench stands in for the logic's calibrations with preset codes: the band and fine code for 6.4 GHz, refined on a free run of the whole macro, the trim that line X's search picks at the corner, and the DLL's lock point from a secant search. These searches cost about 20 minutes a run, so their results are kept in a table (benches/presets.txt, written by scripts/presets.tcl from the runs' own preset.txt files), one entry a corner, keyed by a hash of the netlists' content, the corner's header, the searches' settings and the Tcl libraries that run the searches. A run whose key matches takes the entry and prints preset_cached = 1. Any other run searches afresh and prints preset_cached = 0, and every run checks its DIV edges against the entry's free run up to the first FINE update. The macro alone, with the logic's reset codes on fixed sources, the ring node held low and the DLL control at its lock point, is solved for its operating point, which ngspice's wrnodev writes as .ic lines for every node. The loop's transient then solves its own operating point with every node held at that state, so the devices' charges start where the voltages are (with `uic` they start from nothing and the first step kicks every bias line, doc/notes/loop-start-charge-kick.md). REF runs two cycles with the logic in reset, and the first REF edge that the filter acts on is placed 30 ps behind the nominal lag of the lock code (42 steps of 2.75 ps). Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of its settled value for the rest of the run, at least 16 cycles. The bench also prints code_lag_error_lsb, count_errors (DIV periods that are not N DCO periods) and sign_errors (cycles whose FINE update does not oppose a move of the code).
+
+Beside the whole-loop transient a worker (benches/lib/blocks.tcl) measures the blocks at the preset codes: the TDC's thresholds from one whole-TDC conversion's tap times at the preset trim and DLL control with the arbiter offsets searched on their own decks, the DCO's period 48 fine codes either side of the preset, and the divider's delay. The phase-domain model built from these alone gives model_error_pct against the transistor run's response to the same step. The TDC step that the whole loop shows, the inverse slope of its codes on their lags from the fourth conversion on, is compared with the worker's static step as tdc_gain_error_pct. The bench also prints each cycle's code against the code that the worker's thresholds give its lag (doc/notes/loop-start-charge-kick.md).
 
 The whole transistor loop runs 30 acted-on cycles at every corner, the span of the model comparison, which also leaves 16 cycles of hold after lock at ff (cycle 9). It takes over the 30 CPU minutes a corner after which the specification allows two shorter runs in its place, but those two runs (a settling run with the DCO and divider event-driven, and ten whole-loop cycles started in lock) took more CPU time together than the whole loop, so they were dropped. The whole-loop transients (loop, refloss, mux and the presets' free run) take a 3 ps maximum step, and the block decks of the preset searches 2 ps, all with a damped trapezoid (`.option xmu=0.45`). At 3 ps the codes of each cycle stayed within one code of a 2 ps run at every corner (doc/notes/loop-bench-step.md).
 
