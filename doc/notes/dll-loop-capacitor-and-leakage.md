@@ -45,6 +45,8 @@ The balance device matches a PMOS's leakage with an NMOS's, and their ratio chan
 
 In the closed loop vctrl now falls by about 0.1 mV/ns between pulses at all three corners, about 2 to 3 nA, which includes gate current of the line Y bias's input device and the 1 GΩ shunt that the bench puts on every node.
 
+The 6-fin NMOS balance has since been replaced by a 2-fin PMOS, and the reset stack's middle node is grounded while dll_en is high, as described in the note on DLL control leakage in a reference dropout. That note also shows that most of the 2 to 3 nA was the simulator's shunt on vctrl and on the internal nodes of the devices there, and that the line Y bias's gate current is below 0.1 pA.
+
 ## Lock search
 
 The forced searches integrated the pump current only from just before the falling edges to the end of the run, about 0.7 ns of the 2.5 ns period, so they missed the leakage of the rest of the cycle. tdc::period_charge now adds, for the rest of the period, the mean current over the quiet 0.5 ns before the falling edges. Both the conversion decks and the DLL's own deck use it, so their lock points include the leakage, as the closed loop does.
