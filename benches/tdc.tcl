@@ -9,6 +9,8 @@ set keep 4                              ;# cycles averaged for a final value
 set band [expr {0.1 * $step_target}]    ;# settled falling-edge error
 set margin 2                            ;# settled cycles beyond the 2 keep needed
 set conversions 3
+set dropout_length 1e-6                 ;# reference stopped
+set dropout_code 42
 set tdc::conversion_source_stepping 1
 
 namespace eval bench {}
@@ -46,12 +48,20 @@ spicerun::figure tau1_ps [format %.3f [expr {$tau1 * 1e12}]]
 proc bench::closed_loop {rail} {
     upvar #0 preamble preamble trim trim loop_cycles cycles band band keep keep margin margin
     upvar #0 loop loop after after search search
+    upvar #0 dropout_length dropout_length dropout dropout dropout_start dropout_start
     set deck [tdc::dll_loop_deck $preamble $trim $rail $cycles 0.2e-9 {} [list $band $keep $margin]]
     set folder [tdc::run_deck dll_$rail $deck]
     set loop($rail) [tdc::read_dll_loop [file join $folder dll_loop.txt]]
     set after($rail) [lindex [dict get $loop($rail) vctrl] end]
     if {$rail ne "fast"} { return }
-    if {[catch {settled_control fast} start]} { set start $after(fast) }
+
+    # An unsettled run leaves the dropout unrun and its row unprinted.
+    if {[catch {settled_control fast} start]} {
+        set start $after(fast)
+    } else {
+        set dropout_start $start
+        set dropout [tdc::run_deck dropout [tdc::dropout_deck $preamble $trim $start $dropout_length]]
+    }
     set search [tdc::dll_loop_lock $preamble $trim $start [expr {$start - 0.002}] forced_loop]
 }
 
@@ -162,6 +172,19 @@ set ratio_error [tdc::ratio_error $rise_x $rise_y]
 spicerun::figure ratio_error_ps [format %.4f [expr {abs($ratio_error) * 1e12}]]
 spicerun::figure ratio_error_signed_ps [format %.4f [expr {$ratio_error * 1e12}]]
 
+# REFERENCE DROPOUT
+# The control's drift over the dropout from the settled lock point, and the
+# move that it gives code 42's threshold (tau2 through the sensitivity of the
+# whole TDC's forced search), in TDC steps, against where it was.
+if {[info exists dropout]} {
+    lassign [tdc::read_dropout [file join $dropout dropout.txt] $dropout_start $dropout_length] drift
+    set sensitivity [dict get $forced sensitivity]
+    spicerun::figure dll_dropout_drift_mv [format %.4f [expr {$drift * 1e3}]]
+    spicerun::figure dll_dropout_tau2_ps [format %.4f [expr {$sensitivity * $drift / 9.0 * 1e12}]]
+    set shift [tdc::threshold_shift $drift $sensitivity $step $dropout_code]
+    spicerun::figure dll_dropout_code${dropout_code}_lsb [format %.4f [expr {abs($shift)}]]
+}
+
 # DLL LOCK POINTS
 # The closed loop's settled falling-edge errors from both rails are compared
 # with each other, and its settled control from each rail with the forced
@@ -192,6 +215,7 @@ spicerun::figure ngspice_cpu_min [format %.2f [expr {$total / 60.0}]]
 foreach {kind deck} [list \
     line_x [tdc::line_x_deck $preamble $trim 1e-9] \
     dll_loop [tdc::dll_loop_deck $preamble $trim fast 1] \
+    dropout [tdc::dropout_deck $preamble $trim 0.4 1e-9] \
     conversion [tdc::conversion_deck $preamble $trim $vctrl 1e-9] \
     offset [tdc::offset_deck $preamble $trim $vctrl a 0 1e-9]] {
     spicerun::figure devices_$kind [tdc::device_count $deck]

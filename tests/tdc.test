@@ -754,4 +754,63 @@ test tdc-devices-missing "an instance of an unknown subcircuit fails" -body {
     tdc::device_count "deck\nXp in out vdd 0 nothing\n.end\n"
 } -returnCodes error -match glob -result "no subcircuit nothing*"
 
+# REFERENCE DROPOUT
+# tdc_dropout.txt: vctrl falls from 0.400 V at 0 to 0.399 V at 0.5 us and
+# 0.398 V at 1 us.
+
+test tdc-dropout-read "drift at a time and at the run's end" -setup {
+    set ::env(SIGNOFF_VDD) 0.7
+} -body {
+    lassign [tdc::read_dropout [file join $cases tdc_dropout.txt] 0.4 0.25e-6] drift last
+    list [near $drift -0.5e-3 1e-9] [near $last -2e-3 1e-9]
+} -result {1 1}
+
+test tdc-dropout-start "a run that starts away from the lock point fails" -body {
+    tdc::read_dropout [file join $cases tdc_dropout.txt] 0.41 1e-6
+} -returnCodes error -match glob -result "*starts at 0.4* V, not at 0.41 V"
+
+test tdc-dropout-short "a run shorter than the dropout fails" -body {
+    tdc::read_dropout [file join $cases tdc_dropout.txt] 0.4 2e-6
+} -returnCodes error -match glob -result "*before 2e-6 s"
+
+test tdc-dropout-missing "a missing run fails" -body {
+    tdc::read_dropout [file join $cases no_dropout.txt] 0.4 1e-6
+} -returnCodes error -match glob -result "missing waveform file*"
+
+test tdc-dropout-deck "the reference is held low and vctrl starts at the lock point" -setup {
+    set ::env(SIGNOFF_VDD) 0.7
+} -body {
+    set deck [tdc::dropout_deck "* preamble\n" 16 0.4014 1e-6]
+    list [regexp {rshunt=1e14} $deck] [regexp {pulse|pwl} $deck] [regexp {\.ic [^\n]*v\(vctrl\)=0.4014} $deck] \
+        [regexp {\nVdll_en dll_en_source 0 \{vdd\}} $deck] [regexp {\n\.tran 1n 1e-6 } $deck]
+} -result {1 0 1 1 1}
+
+test tdc-dropout-length "a dropout of no length fails" -body {
+    tdc::dropout_deck "* preamble\n" 16 0.4 0
+} -returnCodes error -match glob -result "length must be positive*"
+
+# Code 42 is X10 against Y6. 9 tau2 falls by 0.72 ps a mV, so a drift of
+# -10 mV lengthens tau2 by 0.8 ps and lowers the threshold by 4.8 ps, 1.745
+# steps of 2.75 ps.
+test tdc-threshold-shift "code 42 moves by six times the change of tau2" -body {
+    near [tdc::threshold_shift -10e-3 -0.72e-9 2.75e-12 42] -1.7455 1e-4
+} -result 1
+
+test tdc-threshold-shift-sign "a rising control raises the threshold" -body {
+    expr {[tdc::threshold_shift 10e-3 -0.72e-9 2.75e-12 42] > 0}
+} -result 1
+
+test tdc-threshold-shift-rows "the shift follows each code's line Y tap" -body {
+    list [tdc::threshold_shift -10e-3 -0.72e-9 2.75e-12 0] \
+        [near [tdc::threshold_shift -10e-3 -0.72e-9 2.75e-12 83] [expr {-1.7455 / 3}] 1e-4]
+} -result {0.0 1}
+
+test tdc-threshold-shift-code "a code with no arbiter fails" -body {
+    tdc::threshold_shift -10e-3 -0.72e-9 2.75e-12 84
+} -returnCodes error -result "no arbiter for code 84"
+
+test tdc-threshold-shift-step "a step of zero fails" -body {
+    tdc::threshold_shift -10e-3 -0.72e-9 0 42
+} -returnCodes error -match glob -result "step must be positive*"
+
 cleanupTests

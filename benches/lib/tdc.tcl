@@ -10,6 +10,8 @@ namespace eval tdc {
     variable lock_tolerance 1e-4       ;# V, about 0.1 ps of 9 tau2
     variable workers 1                 ;# ngspice runs at once, TDC_WORKERS to raise it
     variable loop_step 1.9e-12         ;# maximum step on the DLL's own deck
+    variable dropout_shunt 1e14        ;# rshunt of the dropout deck
+    variable dropout_step 2e-9         ;# maximum step with the reference stopped
     variable conversion_source_stepping 0  ;# whole-TDC decks skip gmin stepping
     variable library [file normalize [info script]]
     variable searches [dict create]    ;# closed-loop deck searches by name
@@ -269,8 +271,8 @@ proc tdc::clock_source {name node delay} {
 # TDC both kinds of gmin stepping fail at every corner before source stepping
 # succeeds, which costs about 40 s a deck, and source stepping alone gives the
 # same operating point to 5 uV at tt, ss and ff.
-proc tdc::options {{source_stepping 0}} {
-    set text ".option method=trap rshunt=1e9"
+proc tdc::options {{source_stepping 0} {shunt 1e9}} {
+    set text ".option method=trap rshunt=$shunt"
     if {$source_stepping} { append text " gminsteps=0" }
     return "$text\n"
 }
@@ -617,6 +619,32 @@ proc tdc::dll_loop_deck {preamble trim start cycles {en_time 0.2e-9} {force {}} 
         append text "Vdll_en dll_en_source 0 {vdd}\n"
     }
     append text "Rdll_en dll_en_source dll_en $source_resistance\n"
+    append text [dll_loop_circuit]
+    set state ".ic v(xdetector.up)=0 v(xdetector.down)=0"
+    if {$force ne ""} {
+        append text "Vforce vctrl 0 $force\n"
+    } elseif {$start eq "slow"} {
+        append state " v(vctrl)=0"
+    }
+    append text "$state\n"
+    # A 2 ps step stopped on a source breakpoint at 7.55 ns ("Timestep too
+    # small"), so the step is held just below it.
+    append text ".tran 1p [loop_stop $cycles] 0 $loop_step\n"
+    set vectors "v(vctrl) v(x8) v(y9) v(dll_en)"
+    if {$force ne ""} { append vectors " v(x0) v(y0) i(Vforce)" }
+    if {$settle eq ""} {
+        append text ".control\nrun\nwrdata dll_loop.txt $vectors\n.endc\n.end\n"
+    } else {
+        if {$force ne ""} { error "a forced control does not settle" }
+        append text "[settle_control $cycles $vectors {*}$settle].end\n"
+    }
+    return $text
+}
+
+# Transistors of the DLL's own deck, from the bias block to the wire loads,
+# for sources that drive start_x, start_y, dll_en and the trim bits.
+proc tdc::dll_loop_circuit {} {
+    set text ""
     append text "Xbias vbiasn vbiasp vdd 0 bias\n"
     append text "Xdrive_x start_x x0 vbny vbpy vdd 0 tdc_buf\n"
     append text "Xdrive_y start_y y0 vbny vbpy vdd 0 tdc_buf\n"
@@ -639,25 +667,68 @@ proc tdc::dll_loop_deck {preamble trim start cycles {en_time 0.2e-9} {force {}} 
     set nets {start_x start_y dll_en vbnx vbpx vbny vbpy y_end upb dn vctrl}
     for {set k 0} {$k <= 9} {incr k} { lappend nets x$k y$k }
     foreach net $nets { append text "Cwire_$net $net 0 {cwire}\n" }
-    set state ".ic v(xdetector.up)=0 v(xdetector.down)=0"
-    if {$force ne ""} {
-        append text "Vforce vctrl 0 $force\n"
-    } elseif {$start eq "slow"} {
-        append state " v(vctrl)=0"
-    }
-    append text "$state\n"
-    # A 2 ps step stopped on a source breakpoint at 7.55 ns ("Timestep too
-    # small"), so the step is held just below it.
-    append text ".tran 1p [loop_stop $cycles] 0 $loop_step\n"
-    set vectors "v(vctrl) v(x8) v(y9) v(dll_en)"
-    if {$force ne ""} { append vectors " v(x0) v(y0) i(Vforce)" }
-    if {$settle eq ""} {
-        append text ".control\nrun\nwrdata dll_loop.txt $vectors\n.endc\n.end\n"
-    } else {
-        if {$force ne ""} { error "a forced control does not settle" }
-        append text "[settle_control $cycles $vectors {*}$settle].end\n"
-    }
     return $text
+}
+
+# DLL IN A REFERENCE DROPOUT
+
+# The DLL's own deck with the reference stopped: REF and DIV held low behind
+# their source resistance, dll_en high, vctrl starting at start from an
+# operating point that holds it there, for length seconds.
+#
+# ngspice hangs rshunt on every node, the devices' internal nodes included,
+# so at 1 GOhm vctrl and each of the four devices on it lose V/rshunt, about
+# 2 nA in all, against the pump's own 0.2 to 0.4 nA. This deck raises rshunt
+# to dropout_shunt, at which its operating point solves at every corner.
+proc tdc::dropout_deck {preamble trim start length} {
+    variable dropout_shunt
+    variable dropout_step
+    variable source_resistance
+    foreach {name value} [list start $start length $length] {
+        if {![string is double -strict $value]} { error "$name is not a number: $value" }
+    }
+    if {$length <= 0} { error "length must be positive, not $length" }
+    set text "dll dropout\n$preamble[options 0 $dropout_shunt]"
+    append text "Vdd vdd 0 {vdd}\n"
+    foreach line {x y} {
+        append text "Vstart_$line start_${line}_source 0 0\n"
+        append text "Rstart_$line start_${line}_source start_$line $source_resistance\n"
+    }
+    append text [trim_sources $trim]
+    append text "Vdll_en dll_en_source 0 {vdd}\nRdll_en dll_en_source dll_en $source_resistance\n"
+    append text [dll_loop_circuit]
+    append text ".ic v(xdetector.up)=0 v(xdetector.down)=0 v(vctrl)=$start\n"
+    append text ".tran 1n $length 0 $dropout_step\n"
+    append text ".control\nrun\nwrdata dropout.txt v(vctrl)\n.endc\n.end\n"
+    return $text
+}
+
+# Drift of vctrl in a dropout run against the control it started from, at
+# after seconds, as {drift end_drift}: the value at after and at the run's end.
+proc tdc::read_dropout {path start after} {
+    lassign [spicerun::read_table $path] times vctrl
+    foreach {name value} [list start $start after $after] {
+        if {![string is double -strict $value]} { error "$name is not a number: $value" }
+    }
+    if {[lindex $times end] < $after} { error "the dropout run ends at [lindex $times end] s, before $after s" }
+    if {abs([lindex $vctrl 0] - $start) > 1e-4} {
+        error "the dropout run starts at [format %.6f [lindex $vctrl 0]] V, not at $start V"
+    }
+    return [list [expr {[sample $times $vctrl $after] - $start}] [expr {[lindex $vctrl end] - $start}]]
+}
+
+# Move of threshold code, in TDC steps, for a drift of vctrl (V). The
+# threshold of arbiter (i, j) is i tau1 - j tau2, so it moves by -j times the
+# change of tau2, and sensitivity is that of 9 tau2 to vctrl (s/V).
+proc tdc::threshold_shift {drift sensitivity step code} {
+    foreach value [list $drift $sensitivity $step] {
+        if {![string is double -strict $value]} { error "not a number: $value" }
+    }
+    if {$step <= 0} { error "step must be positive, not $step" }
+    set pair [lsearch -inline -index 0 [arbiters] $code]
+    if {$pair eq ""} { error "no arbiter for code $code" }
+    set j [lindex $pair 2]
+    return [expr {-$j * $sensitivity * $drift / 9.0 / $step}]
 }
 
 # End of a closed-loop run of cycles reference cycles: 0.08 of a period
