@@ -140,12 +140,15 @@ proc fit_blocks {} {
     set settle [measure::dll_settle [dict get $search evaluations] $capacitance $ref_period \
         [expr {$measure::dll_tolerance_lsb * $lock_step}]]
     puts "dll lock point [format %.4f [dict get $search vctrl]] V after [llength [dict get $search evaluations]] conversions"
+    set drift [dict get $search drift]
+    set rate [measure::tau2_rate [dict get $search evaluations] [dict get $search vctrl] $drift $measure::dropout_length]
 
     set fit [dict create source "model bench, corner $corner, block measurements" corner $corner \
         table $table trims $ps_trims tdc_codes 84]
     dict set fit tdc_offset_ps [expr {$offset * 1e12}]
     dict set fit divider_delay_ps [expr {$divider_delay * 1e12}]
     dict set fit dll_settle_ns [expr {$settle * 1e9}]
+    dict set fit dll_dropout_ps_per_us [expr {$rate * 1e6}]
     params::write [file join $dir model_params.txt] $fit
     set fit [params::read [file join $dir model_params.txt]]
 
@@ -159,6 +162,9 @@ proc fit_blocks {} {
     spicerun::figure tdc_offset_ps [format %.3f [expr {$offset * 1e12}]]
     spicerun::figure vctrl_lock_v [format %.4f [dict get $search vctrl]]
     spicerun::figure dll_settle_ns [format %.2f [expr {$settle * 1e9}]]
+    spicerun::figure dll_dropout_drift_mv [format %.4f [expr {$drift * 1e3}]]
+    spicerun::figure dll_dropout_ps_per_us [format %.5f [expr {$rate * 1e6}]]
+    spicerun::figure dll_dropout_cpu_s [format %.1f [dict get $search dropout_seconds]]
     spicerun::figure divider_delay_ps [format %.2f [expr {$divider_delay * 1e12}]]
 }
 

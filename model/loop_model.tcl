@@ -13,7 +13,7 @@ namespace eval model {
     variable multiplier_bits 8
 }
 
-foreach library {spicerun cosim} {
+foreach library {spicerun cosim tdc} {
     source [file join $model::root benches lib $library.tcl]
 }
 set model::kp [expr {$cosim::kp_reset / 32.0}]
@@ -166,8 +166,16 @@ proc model::deck {set options} {
     set speeds [lmap i $order { lindex $speeds $i }]
     append text "Bstep step 0 V = 1 / pwl(v(trimcode)\n[pwl_text $trim_codes $speeds]+ )\n"
     set offset [dict get $set tdc_offset_ps]
-    for {set m 0} {$m < 84} {incr m} {
-        append text "Bq$m q$m 0 V = v(lag) > $offset + $m * v(step) ? {vdd} : 0\n"
+    if {[llength $dropout]} {
+        append text [dropout_drift $set {*}$dropout]
+        foreach pair [tdc::arbiters] {
+            lassign $pair m i j
+            append text "Bq$m q$m 0 V = v(lag) > $offset + $m * v(step) - $j * v(tau2_drift) ? {vdd} : 0\n"
+        }
+    } else {
+        for {set m 0} {$m < 84} {incr m} {
+            append text "Bq$m q$m 0 V = v(lag) > $offset + $m * v(step) ? {vdd} : 0\n"
+        }
     }
 
     append text ".options method=trap\n"
@@ -175,6 +183,19 @@ proc model::deck {set options} {
     append text ".control\npre_osdi [dict get $options osdi]\nrun\n"
     append text "wrdata model.txt [join [dict get $options vectors]]\n.endc\n.end\n"
     return $text
+}
+
+# Change of tau2 in ps over a dropout from from to to: the measured drift
+# while the reference is away, then a first-order return with a time
+# constant of a sixth of the DLL's settling time once it is back, as in the
+# logic bench's macro model.
+proc model::dropout_drift {set from to} {
+    set rate [expr {[dict get $set dll_dropout_ps_per_us] * 1e6}]
+    set constant [expr {[dict get $set dll_settle_ns] * 1e-9 / 6.0}]
+    if {$constant <= 0} { error "a dropout needs a positive dll_settle_ns" }
+    if {$to <= $from} { error "the dropout ends at $to s, before it starts at $from s" }
+    set held [format %.6g [expr {$rate * ($to - $from)}]]
+    return "Btau2_drift tau2_drift 0 V = time < $from ? 0 : (time < $to ? [format %.6g $rate] * (time - $from) : $held * exp(-(time - $to) / [format %.6g $constant]))\n"
 }
 
 # Divided phase at the oscillator's start that puts DIV lag seconds behind

@@ -8,6 +8,7 @@ namespace eval measure {
     variable dll_tolerance_lsb 0.1
     variable dll_cycle_limit 2000
     variable dll_limit 5
+    variable dropout_length 1e-6
     variable tdc_step 2p
     variable workers 2
     variable poll_ms 200
@@ -281,7 +282,7 @@ proc measure::dll_converted {x name stop folder} {
     if {[llength $bracket] && [llength $points] >= 3} {
         lassign $bracket x0 f0 x1 f1
         dict set dll vctrl [expr {$x0 - $f0 * ($x1 - $x0) / ($f1 - $f0)}]
-        return {}
+        return [list [dropout_job]]
     }
     if {[llength $points] >= $dll_limit} {
         error "DLL search: no lock point in $dll_limit conversions: [dict get $dll evaluations]"
@@ -293,10 +294,57 @@ proc measure::dll_converted {x name stop folder} {
     return [dll_round [list [expr {min(max($x1 - $f1 * ($x1 - $x0) / ($f1 - $f0), 0.0), $vdd)}]]]
 }
 
-# True once the DLL search has found its lock point.
+# True once the DLL search has found its lock point and its dropout has run.
 proc measure::dll_measured {} {
     variable dll
-    return [expr {[info exists dll] && [dict get $dll vctrl] ne ""}]
+    return [expr {[info exists dll] && [dict get $dll vctrl] ne "" && [dict exists $dll drift]}]
+}
+
+# DLL IN A DROPOUT
+# The DLL's own deck started at the lock point with the reference stopped.
+
+proc measure::dropout_job {} {
+    variable dll
+    variable dropout_length
+    set deck [tdc::dropout_deck [dict get $dll preamble] [dict get $dll trim] [dict get $dll vctrl] $dropout_length]
+    return [deck_job dropout [tdc::with_rusage $deck] measure::dropout_measured]
+}
+
+proc measure::dropout_measured {folder} {
+    variable dll
+    variable dropout_length
+    lassign [tdc::read_dropout [file join $folder dropout.txt] [dict get $dll vctrl] $dropout_length] drift
+    dict set dll drift $drift
+    set log [spicerun::read_file [file join $folder dropout.log]]
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} { error "no analysis time in the dropout log" }
+    dict set dll dropout_seconds $seconds
+    return {}
+}
+
+# Change of tau2 a second in a dropout, from the control's drift over length
+# and the slope of 9 tau2 between the two conversions nearest the lock point
+# on either side of it (evaluations as {vctrl charge delay}).
+proc measure::tau2_rate {evaluations vctrl drift length} {
+    foreach value [list $vctrl $drift $length] {
+        if {![string is double -strict $value]} { error "not a number: $value" }
+    }
+    if {$length <= 0} { error "length must be positive, not $length" }
+    set below {}
+    set above {}
+    foreach evaluation $evaluations {
+        if {[llength $evaluation] != 3} { error "DLL conversion '$evaluation' is not {vctrl charge delay}" }
+        lassign $evaluation x charge delay
+        foreach value [list $x $delay] {
+            if {![string is double -strict $value]} { error "DLL conversion has a non-number '$value'" }
+        }
+        if {$x <= $vctrl && ($below eq "" || $x > [lindex $below 0])} { set below [list $x $delay] }
+        if {$x > $vctrl && ($above eq "" || $x < [lindex $above 0])} { set above [list $x $delay] }
+    }
+    if {$below eq "" || $above eq ""} { error "no conversions on both sides of the lock point $vctrl V" }
+    lassign $below x0 d0
+    lassign $above x1 d1
+    set sensitivity [expr {($d1 - $d0) / ($x1 - $x0)}]
+    return [expr {$sensitivity * $drift / 9.0 / $length}]
 }
 
 proc measure::dll_result {} {
@@ -310,7 +358,8 @@ proc measure::dll_result {} {
         if {abs([lindex $point 0] - $vctrl) < abs([lindex $points $nearest 0] - $vctrl)} { set nearest $index }
         incr index
     }
-    return [dict create vctrl $vctrl evaluations [dict get $dll evaluations] last [lindex [dict get $dll conversions] $nearest]]
+    return [dict create vctrl $vctrl evaluations [dict get $dll evaluations] last [lindex [dict get $dll conversions] $nearest] \
+        drift [dict get $dll drift] dropout_seconds [dict get $dll dropout_seconds]]
 }
 
 # The closest pair of points {x f} whose f differ in sign, as {x0 f0 x1 f1},

@@ -11,7 +11,9 @@ foreach library {spicerun dco} {
 
 # Writes a parameter set. The dict holds source, corner, table (a list
 # indexed by band of {f_fine0_ghz f_fine511_ghz}), trims (code and step in
-# ps, in pairs), tdc_offset_ps, divider_delay_ps and dll_settle_ns.
+# ps, in pairs), tdc_offset_ps, divider_delay_ps, dll_settle_ns and
+# dll_dropout_ps_per_us (the change of tau2 a microsecond with the reference
+# stopped).
 proc params::write {path set} {
     check $set
     set out [open $path w]
@@ -30,6 +32,7 @@ proc params::write {path set} {
     puts $out "tdc_codes [dict get $set tdc_codes]"
     puts $out "divider_delay_ps [format %.3f [dict get $set divider_delay_ps]]"
     puts $out "dll_settle_ns [format %.3f [dict get $set dll_settle_ns]]"
+    puts $out "dll_dropout_ps_per_us [format %.5f [dict get $set dll_dropout_ps_per_us]]"
     close $out
 }
 
@@ -50,7 +53,7 @@ proc params::read {path} {
         if {![llength $fields]} { error "$path line $number: empty line" }
         set key [lindex $fields 0]
         set values [lrange $fields 1 end]
-        set counts {corner 1 band 3 trim 2 tdc_offset_ps 1 tdc_codes 1 divider_delay_ps 1 dll_settle_ns 1}
+        set counts {corner 1 band 3 trim 2 tdc_offset_ps 1 tdc_codes 1 divider_delay_ps 1 dll_settle_ns 1 dll_dropout_ps_per_us 1}
         if {![dict exists $counts $key]} { error "$path line $number: unknown key '$key'" }
         if {[llength $values] != [dict get $counts $key]} {
             error "$path line $number: $key takes [dict get $counts $key] values, not [llength $values]"
@@ -80,7 +83,7 @@ proc params::read {path} {
         }
     }
     dict set set table $table
-    foreach key {corner tdc_offset_ps tdc_codes divider_delay_ps dll_settle_ns} {
+    foreach key {corner tdc_offset_ps tdc_codes divider_delay_ps dll_settle_ns dll_dropout_ps_per_us} {
         if {![dict exists $set $key]} { error "$path: no $key line" }
     }
     check $set
@@ -91,7 +94,7 @@ proc params::check {set} {
     variable bands
     variable codes
     variable required_trims
-    foreach key {source corner table trims tdc_offset_ps tdc_codes divider_delay_ps dll_settle_ns} {
+    foreach key {source corner table trims tdc_offset_ps tdc_codes divider_delay_ps dll_settle_ns dll_dropout_ps_per_us} {
         if {![dict exists $set $key]} { error "parameter set has no $key" }
     }
     if {[dict get $set corner] ni {tt ss ff}} { error "unknown corner '[dict get $set corner]'" }

@@ -24,7 +24,7 @@ proc write_set {name corner {skip {}} {extra {}}} {
         if {"trim $code" in $skip} { continue }
         puts $out "trim $code $step"
     }
-    foreach {key value} {tdc_offset_ps 2.5 tdc_codes 84 divider_delay_ps 40 dll_settle_ns 150} {
+    foreach {key value} {tdc_offset_ps 2.5 tdc_codes 84 divider_delay_ps 40 dll_settle_ns 150 dll_dropout_ps_per_us 0.2} {
         if {$key in $skip} { continue }
         puts $out "$key $value"
     }
@@ -70,6 +70,15 @@ test logic-params-missing-trim {a set without trim code 24 fails} -body {
 test logic-params-missing-scalar {a set without dll_settle_ns fails} -body {
     logicparams::read [write_set no_settle.txt tt {dll_settle_ns}] tt
 } -returnCodes error -match glob -result {*no dll_settle_ns line}
+
+test logic-params-missing-dropout {a set without the dropout drift fails} -body {
+    logicparams::read [write_set no_dropout.txt tt {dll_dropout_ps_per_us}] tt
+} -returnCodes error -match glob -result {*no dll_dropout_ps_per_us line}
+
+test logic-params-include-dropout {the dropout drift reaches the macro model} -body {
+    set text [logicparams::include [list [logicparams::read [write_set good.txt tt] tt]]]
+    list [regexp {real dll_dropout \[1\];} $text] [regexp {dll_dropout\[0\] = 0.2;} $text]
+} -result {1 1}
 
 test logic-params-swapped {fine 511 faster than fine 0 fails} -body {
     logicparams::read [write_set swapped.txt tt {{band 5}} {{band 5 3.0 3.1}}] tt

@@ -454,16 +454,61 @@ test model-dco-measured "the table counts as measured once all four ranges are r
     set measure::dco $saved
 } -result {0 0 1}
 
-test model-dll-measured "the DLL search counts as measured once it has a lock point" -setup {
+test model-dll-measured "the DLL counts as measured once it has a lock point and a dropout drift" -setup {
     set saved [expr {[info exists measure::dll] ? $measure::dll : ""}]
 } -body {
     set measure::dll [dict create vctrl {}]
     set before [measure::dll_measured]
     dict set measure::dll vctrl 0.43
-    list $before [measure::dll_measured]
+    set searched [measure::dll_measured]
+    dict set measure::dll drift -1e-4
+    list $before $searched [measure::dll_measured]
 } -cleanup {
     set measure::dll $saved
-} -result {0 1}
+} -result {0 0 1}
+
+# DLL IN A DROPOUT
+# 9 tau2 falls by 0.9 ps a mV about 0.40 V, so a drift of -2 mV in 1 us moves
+# tau2 by +0.2 ps, 2e-7 seconds a second.
+
+proc drift_conversions {} {
+    return {{0.45 -3e-15 150e-12} {0.41 -1e-15 186e-12} {0.39 2e-15 204e-12} {0.30 5e-15 285e-12}}
+}
+
+test model-tau2-rate "tau2's rate from the conversions either side of the lock point" -body {
+    expr {abs([measure::tau2_rate [drift_conversions] 0.40 -2e-3 1e-6] - 2e-7) < 1e-12}
+} -result 1
+
+test model-tau2-rate-order "the conversions' order does not matter" -body {
+    expr {abs([measure::tau2_rate [lreverse [drift_conversions]] 0.40 -2e-3 1e-6] - 2e-7) < 1e-12}
+} -result 1
+
+test model-tau2-rate-sign "a rising control shortens tau2" -body {
+    expr {[measure::tau2_rate [drift_conversions] 0.40 2e-3 1e-6] < 0}
+} -result 1
+
+test model-tau2-rate-one-side "conversions on one side of the lock point fail" -body {
+    measure::tau2_rate {{0.45 -3e-15 150e-12} {0.41 -1e-15 186e-12}} 0.40 -2e-3 1e-6
+} -returnCodes error -match glob -result "no conversions on both sides*"
+
+test model-tau2-rate-garbled "a garbled conversion fails" -body {
+    measure::tau2_rate {{0.45 -3e-15 x} {0.39 2e-15 204e-12}} 0.40 -2e-3 1e-6
+} -returnCodes error -match glob -result "*non-number 'x'*"
+
+test model-dropout-drift-source "the drift source ramps over the dropout and decays after it" -body {
+    set set [dict create dll_dropout_ps_per_us 0.2 dll_settle_ns 60]
+    set line [model::dropout_drift $set 5e-6 6e-6]
+    list [regexp {time < 5e-6 \? 0 } $line] [regexp {200000 \* \(time - 5e-6\)} $line] \
+        [regexp {: 0.2 \* exp\(-\(time - 6e-6\) / 1e-08\)} $line]
+} -result {1 1 1}
+
+test model-dropout-drift-settle "a dropout needs a settling time" -body {
+    model::dropout_drift [dict create dll_dropout_ps_per_us 0.2 dll_settle_ns 0] 5e-6 6e-6
+} -returnCodes error -match glob -result "*positive dll_settle_ns*"
+
+test model-dropout-drift-order "a dropout that ends before it starts fails" -body {
+    model::dropout_drift [dict create dll_dropout_ps_per_us 0.2 dll_settle_ns 60] 6e-6 5e-6
+} -returnCodes error -match glob -result "*before it starts*"
 
 test model-run-jobs-bad "a job that is not name, deck and callback fails" -body {
     measure::run_jobs {{lonely}}

@@ -563,7 +563,8 @@ proc kadra::divider_delay {band fine modulus} {
 }
 
 # Phase-domain model set for the preset band alone: the band's row comes from
-# the two fitted periods, the TDC step is the one the run itself gives.
+# the two fitted periods, the TDC step is the one the run itself gives. The
+# compared run has no dropout, so the set carries no drift.
 proc kadra::model_set {corner fit step_ps offset_ps delay_ps source} {
     dict with fit {}
     set slope [expr {($PERIOD_HIGH_FS - $PERIOD_LOW_FS) / double($FINE_HIGH - $FINE_LOW)}]
@@ -572,7 +573,7 @@ proc kadra::model_set {corner fit step_ps offset_ps delay_ps source} {
     set trims {}
     foreach code {0 8 16 24 31} { lappend trims $code $step_ps }
     return [dict create source $source corner $corner table [lrepeat 128 [list $fast $slow]] \
-        trims $trims tdc_offset_ps $offset_ps tdc_codes 84 divider_delay_ps $delay_ps dll_settle_ns 0]
+        trims $trims tdc_offset_ps $offset_ps tdc_codes 84 divider_delay_ps $delay_ps dll_settle_ns 0 dll_dropout_ps_per_us 0]
 }
 
 # The logic must leave FINE alone until the update from the REF edge at

@@ -40,6 +40,8 @@ module macro_model (
     // Line X is 9 steps a stage at once; the DLL brings line Y to 8 steps a
     // stage, first order, from its fast end at 0.6 of that.
     real tau_y       = 0.0;      // line Y stage delay, ps
+    real tau_drift   = 0.0;      // change of tau2 left by a reference dropout, ps
+    real last_ref    = -1.0;     // previous REF edge, ps
 
     initial begin
         div_clk   = 1'b0;
@@ -84,6 +86,14 @@ module macro_model (
         disable waiting;
     endtask
 
+    // Line Y tap j of arbiter m, whose threshold is i tau1 - j tau2
+    function automatic int line_y_tap(int m);
+        for (int i = 0; i <= 16; i++)
+            if ((9 * i - m) % 8 == 0 && (9 * i - m) / 8 >= 0 && (9 * i - m) / 8 <= 8)
+                return (9 * i - m) / 8;
+        return 0;
+    endfunction
+
     task automatic restart();
         running     = dco_en && !stopped;
         last_update = $realtime;
@@ -91,6 +101,8 @@ module macro_model (
         cycles_left = start_delay / period;
         next_edge   = $realtime + start_delay;
         tau_y       = 0.0;
+        tau_drift   = 0.0;
+        last_ref    = -1.0;
         div_clk     = 1'b0;
         foreach (div_times[i])
             div_times[i] = -1.0e9;
@@ -179,6 +191,17 @@ module macro_model (
         else
             tau_y = tau_y + (8.0 * step_ps(trim) - tau_y) * (1.0 - $exp(-2500.0 / dll_time_constant));
 
+        // DROPOUT DRIFT
+        // The control drifts while REF is away, and the DLL takes the drift
+        // back at its own rate from the first edge after the return.
+        if (!dll_en)
+            tau_drift = 0.0;
+        else if (last_ref >= 0.0 && ref_time - last_ref > 3750.0)
+            tau_drift = tau_drift + dll_dropout[corner] * (ref_time - last_ref - 2500.0) * 1.0e-6;
+        else
+            tau_drift = tau_drift * $exp(-2500.0 / dll_time_constant);
+        last_ref = ref_time;
+
         #1000;
         lag = 1.0e9;
         for (int i = 3; i >= 0; i--) begin
@@ -193,7 +216,13 @@ module macro_model (
         threshold = tdc_offset[corner];
         if (lag > 1.0e8)
             code = 84;
-        else if (lag <= threshold)
+        else if (tau_drift != 0.0) begin
+            // threshold m moves by j(m) times the change of tau2
+            code = 0;
+            for (int m = 0; m < 84; m++)
+                if (lag > threshold + m * step - line_y_tap(m) * tau_drift)
+                    code++;
+        end else if (lag <= threshold)
             code = 0;
         else
             code = ($rtoi((lag - threshold) / step) + 1 > 84) ? 84 : $rtoi((lag - threshold) / step) + 1;

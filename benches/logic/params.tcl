@@ -4,8 +4,9 @@ namespace eval logicparams {
 
 # Reads one model parameter set and returns a dict with corner, run, band
 # (128 pairs of GHz at fine 0 and 511), trim (32 steps in ps, interpolated
-# between the listed codes), tdc_offset_ps, divider_delay_ps and
-# dll_settle_ns. Any missing, repeated or unreadable line is an error.
+# between the listed codes), tdc_offset_ps, divider_delay_ps, dll_settle_ns
+# and dll_dropout_ps_per_us. Any missing, repeated or unreadable line is an
+# error.
 proc logicparams::read {path corner} {
     variable required_trims
     if {![file exists $path]} { error "missing parameter set $path" }
@@ -60,7 +61,7 @@ proc logicparams::read {path corner} {
                 if {$step <= 0} { error "$path line $number: trim step must be positive" }
                 dict set trims $code $step
             }
-            tdc_offset_ps - divider_delay_ps - dll_settle_ns - tdc_codes {
+            tdc_offset_ps - divider_delay_ps - dll_settle_ns - dll_dropout_ps_per_us - tdc_codes {
                 if {[llength $values] != 1} { error "$path line $number: $key takes one number" }
                 if {[dict exists $result $key]} { error "$path line $number: $key given twice" }
                 dict set result $key [lindex $values 0]
@@ -69,7 +70,7 @@ proc logicparams::read {path corner} {
         }
     }
 
-    foreach key {corner tdc_offset_ps tdc_codes divider_delay_ps dll_settle_ns} {
+    foreach key {corner tdc_offset_ps tdc_codes divider_delay_ps dll_settle_ns dll_dropout_ps_per_us} {
         if {![dict exists $result $key]} { error "$path: no $key line" }
     }
     if {[dict get $result corner] ne $corner} {
@@ -113,7 +114,7 @@ proc logicparams::include {sets} {
     append text "real band_fast \[[expr {$count * 128}]\];\n"
     append text "real band_slow \[[expr {$count * 128}]\];\n"
     append text "real trim_step \[[expr {$count * 32}]\];\n"
-    foreach name {tdc_offset divider_delay dll_settle} {
+    foreach name {tdc_offset divider_delay dll_settle dll_dropout} {
         append text "real $name \[$count\];\n"
     }
     append text "initial begin\n"
@@ -134,6 +135,7 @@ proc logicparams::include {sets} {
         append text "    tdc_offset\[$index\] = [dict get $set tdc_offset_ps];\n"
         append text "    divider_delay\[$index\] = [dict get $set divider_delay_ps];\n"
         append text "    dll_settle\[$index\] = [dict get $set dll_settle_ns];\n"
+        append text "    dll_dropout\[$index\] = [dict get $set dll_dropout_ps_per_us];\n"
         incr index
     }
     append text "end\n"
