@@ -370,10 +370,17 @@ that test where the part is not built yet.
      - With the reference stopped the DLL control falls by about 90 mV in
        1 µs at tt, and neither model carries the drift.
      - Serious
-     - Find and mend the leak, or hold the control or wait for the DLL after
-       the return, and give the models the measured drift.
-     - Still to come, the tdc bench's control drift over 1 µs as a row and
-       relock with the drift.
+     - About 2 nA of the 2.5 nA was ngspice's 1 GΩ shunt on vctrl and on the
+       internal nodes of the four devices there, and the rest the NMOS
+       leakage balance. The balance is now a 2-fin PMOS that tracks the up
+       switch, and the reset stack's middle node is grounded while enabled
+       (0.21, −0.34 and 0.02 nA at tt, ss and ff). The dropout deck runs with
+       rshunt = 1e14. Both models shift the thresholds by j times the
+       measured change of tau2 during a dropout (note "DLL control leakage in
+       a reference dropout").
+     - ``tdc_dll_dropout`` (code 42's move after 1 µs, at most 2 LSB): 1.39
+       LSB at tt in ``signoff sim`` on the branch; ``relock`` in the model
+       bench with the drift.
    * - M9
      - The stand-in runs at ss and ff cost as much as the whole loop, and CI
        took 45 to 111 minutes on machines of one kind.
