@@ -378,9 +378,10 @@ that test where the part is not built yet.
        rshunt = 1e14. Both models shift the thresholds by j times the
        measured change of tau2 during a dropout (note "DLL control leakage in
        a reference dropout").
-     - ``tdc_dll_dropout`` (code 42's move after 1 µs, at most 2 LSB): 1.39
-       LSB at tt in ``signoff sim`` on the branch; ``relock`` in the model
-       bench with the drift.
+     - ``tdc_dll_dropout`` (code 42's move after 1 µs, at most 2 LSB): 1.39,
+       0.86 and 0.19 LSB at tt, ss and ff; ``relock`` in the model bench with
+       the drift, 0.476 µs at every corner (``signoff sim`` runs on the
+       m8-dll branch).
    * - M9
      - The stand-in runs at ss and ff cost as much as the whole loop, and CI
        took 45 to 111 minutes on machines of one kind.

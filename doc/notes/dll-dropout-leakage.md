@@ -1,6 +1,6 @@
 # DLL control leakage in a reference dropout
 
-With REF and DIV held low and dll_en high, the DLL's control vctrl holds only what its 25 fF capacitor keeps. On the DLL's own deck, started at its lock point, vctrl fell by 89 mV in 1 µs at tt, 42 mV at ss and 88 mV at ff. At tt that moved τ2 from 22.0 to 32.4 ps, so after a 1 µs dropout code 42 sat 40 to 50 ps away from where it was. Most of that drift came from the simulator, and the rest from the leakage balance in the pump.
+With REF and DIV held low and dll_en high, the DLL's control vctrl holds only what its 25 fF capacitor keeps. On the DLL's own deck, started at its lock point, vctrl fell by 89 mV in 1 µs at tt, 42 mV at ss and 88 mV at ff. Through the whole TDC's forced sensitivity (0.71 ps of 9·τ2 a mV at tt) that is about 7 ps of τ2, so after a 1 µs dropout code 42's threshold sat about 15 TDC steps from where it was. Most of that drift came from the simulator, and the rest from the leakage balance in the pump.
 
 ## Where the current went
 
@@ -71,8 +71,14 @@ The tdc bench now prints the drift (dll_dropout_drift_mv), the change of τ2 it 
 | tdc, 1 worker | ss | 0.864 LSB (+7.21 mV) | ratio error 0.315 ps, INL 0.047 LSB, settled in 27 cycles | 15.8 | 15.8 |
 | tdc, 1 worker | ff | 0.185 LSB (−0.86 mV) | ratio error 0.888 ps (0.884 before), INL 0.227 LSB, settled in 14 cycles | 14.2 | 14.3 |
 | model, 1 worker | tt | drift −9.24 mV, 0.707 ps of τ2 a µs | relock 0.476 µs, cold lock 2.74 µs | 10.4 | 10.4 |
+| model, 1 worker | ss | drift −3.94 mV, 0.176 ps of τ2 a µs | relock 0.476 µs, cold lock 3.46 to 3.50 µs | 13.8 | 13.9 |
+| model, 1 worker | ff | drift −1.37 mV, 0.164 ps of τ2 a µs | relock 0.476 µs, cold lock 2.95 to 2.96 µs | 13.9 | 14.0 |
 | logic | | | 63 cases, r7_untrimmed_13 failed as before | 3.6 | 1.0 |
 
-CPU is the user and system time of the whole `signoff sim` command. The ss, ff and model runs shared the machine with three whole-loop runs of another tree. Every other row of the tdc bench met its limit at all three corners, and the ratio error at ff still misses its 0.6 ps as it did. The ratio error was 0.296, 0.380 and 0.884 ps at tt, ss and ff in the clean-clone run at 15da1b7. It moved little, since the pump's dynamics are unchanged and its lock points moved by the smaller leakage alone, but at ff it is 0.004 ps worse.
+CPU is the user and system time of the whole `signoff sim` command. Every row of the model bench met its limit at all three corners.
 
-The logic bench was also run once outside the sign-off with the old pump's drift (7.06 ps of τ2 a µs) in every parameter set. It gave the same 63 cases with the same single failure, so the sequencer's relock does not depend on the smaller drift.
+The model bench starts its dropout deck at its own DLL lock point, which its search of three conversions puts at 0.4315, 0.4179 and 0.5075 V at tt, ss and ff, against 0.4015, 0.3980 and 0.3983 V from the tdc bench. Its drift therefore differs from the tdc bench's (at ss it even has the other sign), and the logic bench's parameter sets take the ss and ff drift from the tdc bench instead. The ss, ff and model runs shared the machine with three whole-loop runs of another tree. Every other row of the tdc bench met its limit at all three corners, and the ratio error at ff still misses its 0.6 ps as it did. The ratio error was 0.296, 0.380 and 0.884 ps at tt, ss and ff in the clean-clone run at 15da1b7. It moved little, since the pump's dynamics are unchanged and its lock points moved by the smaller leakage alone, but at ff it is 0.004 ps worse.
+
+The logic bench was also run once outside the sign-off with the old pump's drift (7.06 ps of τ2 a µs) in every parameter set. It gave the same 63 cases with the same single failure, so the bench's dropout cases pass with either drift.
+
+The model bench at tt was also rerun outside the sign-off from its own parameter set with the old drift typed in (7.06 ps of τ2 a µs, so code 42 moved by about 42 ps in the dropout). Relock took 0.476 µs, the same as with the measured drift, because the DLL's return (a time constant of 7.9 ns at tt) ends well before edge search and lock detect do. We therefore left the sequencer as it is.
