@@ -380,8 +380,8 @@ that test where the part is not built yet.
        a reference dropout").
      - ``tdc_dll_dropout`` (code 42's move after 1 µs, at most 2 LSB): 1.39,
        0.86 and 0.19 LSB at tt, ss and ff; ``relock`` in the model bench with
-       the drift, 0.476 µs at every corner (``signoff sim`` runs on the
-       m8-dll branch).
+       the drift, 0.476 µs at every corner (``signoff sim`` runs at
+       a7f869b).
    * - M9
      - The stand-in runs at ss and ff cost as much as the whole loop, and CI
        took 45 to 111 minutes on machines of one kind.

@@ -340,7 +340,7 @@ run started from the preset table (``preset_cached = 1``).
   (doc/notes/mux-write-timing.md). With the first write at the fourth edge
   (3d27876): 74.45, 74.5 and 71.22 ps, both switches ending on the selected
   clock (8.1 to 9.5 CPU minutes).
-* model at tt on the model's branch (528c714): bw_mhz 19.49, peaking_db
+* model at tt at 528c714: bw_mhz 19.49, peaking_db
   1.437, jitter_ps 1.437, lock_us 2.74, relock_us 0.476, the RTL's
   multiplier 0.738 against 0.754 ideal, 5.0 wall and 8.6 CPU minutes. At ss
   on the merged logic (d129744) the cold start from trim 31 raised cal_fail

@@ -64,7 +64,7 @@ So the shunt moves the DLL's own offset by −0.27 to −0.38 ps. If the whole T
 
 The tdc bench now prints the drift (dll_dropout_drift_mv), the change of τ2 it gives through the whole TDC's forced sensitivity (dll_dropout_tau2_ps), and the move of code 42's threshold in TDC steps (dll_dropout_code42_lsb, the project row tdc_dll_dropout, at most 2). Code 42 is the arbiter X10 against Y6, so its threshold moves by six times the change of τ2. The dropout deck is the DLL's own deck, one 1 µs run a corner from the settled control of the closed loop from the fast rail, with 509 time points and 3.3 CPU seconds at tt.
 
-| Bench run on the branch (`signoff sim`) | Corner | tdc_dll_dropout | Other figures | CPU minutes | Wall minutes |
+| Bench run (`signoff sim`, at 375a121 to a7f869b) | Corner | tdc_dll_dropout | Other figures | CPU minutes | Wall minutes |
 |---|---|---|---|---|---|
 | tdc, stacked switches (not kept), 2 workers | tt | 0.022 LSB | ratio error 2.32 ps, INL 0.37 LSB (both missed) | 12.7 | 6.8 |
 | tdc, 2 workers | tt | 1.393 LSB (−7.99 mV) | ratio error 0.232 ps, INL 0.048 LSB, settled in 20 cycles | 12.7 | 7.0 |
@@ -77,7 +77,7 @@ The tdc bench now prints the drift (dll_dropout_drift_mv), the change of τ2 it 
 
 CPU is the user and system time of the whole `signoff sim` command. Every row of the model bench met its limit at all three corners.
 
-The model bench starts its dropout deck at its own DLL lock point, which its search of three conversions puts at 0.4315, 0.4179 and 0.5075 V at tt, ss and ff, against 0.4015, 0.3980 and 0.3983 V from the tdc bench. Its drift therefore differs from the tdc bench's (at ss it even has the other sign), and the logic bench's parameter sets take the ss and ff drift from the tdc bench instead. The ss, ff and model runs shared the machine with three whole-loop runs of another tree. Every other row of the tdc bench met its limit at all three corners, and the ratio error at ff still misses its 0.6 ps as it did. The ratio error was 0.296, 0.380 and 0.884 ps at tt, ss and ff in the clean-clone run at 15da1b7. It moved little, since the pump's dynamics are unchanged and its lock points moved by the smaller leakage alone, but at ff it is 0.004 ps worse.
+The model bench starts its dropout deck at its own DLL lock point, which its search of three conversions puts at 0.4315, 0.4179 and 0.5075 V at tt, ss and ff, against 0.4015, 0.3980 and 0.3983 V from the tdc bench. Its drift therefore differs from the tdc bench's (at ss it even has the other sign), and the logic bench's parameter sets take the ss and ff drift from the tdc bench instead. The ss, ff and model runs shared the machine with three whole-loop runs, which inflates their CPU times. Every other row of the tdc bench met its limit at all three corners, and the ratio error at ff still misses its 0.6 ps as it did. The ratio error was 0.296, 0.380 and 0.884 ps at tt, ss and ff in the clean-clone run at 15da1b7. It moved little, since the pump's dynamics are unchanged and its lock points moved by the smaller leakage alone, but at ff it is 0.004 ps worse.
 
 The logic bench was also run once outside the sign-off with the old pump's drift (7.06 ps of τ2 a µs) in every parameter set. It gave the same 63 cases with the same single failure, so the bench's dropout cases pass with either drift.
 
