@@ -37,6 +37,7 @@ proc params::write {path set} {
 }
 
 # Reads a parameter set. Any missing, repeated or garbled line is an error.
+# A comment line after the first names the source of the line below it.
 proc params::read {path} {
     variable bands
     if {![file exists $path]} { error "no model parameter file $path" }
@@ -51,6 +52,7 @@ proc params::read {path} {
         incr number
         set fields [regexp -all -inline {\S+} $line]
         if {![llength $fields]} { error "$path line $number: empty line" }
+        if {[string index [lindex $fields 0] 0] eq "#"} continue
         set key [lindex $fields 0]
         set values [lrange $fields 1 end]
         set counts {corner 1 band 3 trim 2 tdc_offset_ps 1 tdc_codes 1 divider_delay_ps 1 dll_settle_ns 1 dll_dropout_ps_per_us 1}
