@@ -125,3 +125,7 @@ set power_mw [expr {-[divider::mean $times [dict get $data supply] [expr {$power
 spicerun::figure mux_min_phase_ps [format %.2f [expr {$shortest * 1e12}]]
 spicerun::figure mux_errors $errors
 spicerun::figure mux_power_mw [format %.4f $power_mw]
+
+# BENCH CPU
+source [file join [file dirname [file normalize [info script]]] lib cost.tcl]
+cost::report

@@ -159,3 +159,7 @@ spicerun::figure power_mw [format %.4f $power]
 spicerun::figure high_min_ps [format %.2f [expr {$high_min * 1e12}]]
 spicerun::figure low_min_ps [format %.2f [expr {$low_min * 1e12}]]
 spicerun::figure duty_pct [format %.2f $duty]
+
+# BENCH CPU
+source [file join [file dirname [file normalize [info script]]] lib cost.tcl]
+cost::report

@@ -236,3 +236,7 @@ spicerun::figure div_fmax_ghz [format %.2f [expr {$low / 1e9}]]
 spicerun::figure div_power_mw [format %.4f $power_mw]
 spicerun::figure fmin_ghz [format %.4f [expr {1e-9 / $fmin_period}]]
 spicerun::figure fmin_errors $fmin_errors
+
+# BENCH CPU
+source [file join [file dirname [file normalize [info script]]] lib cost.tcl]
+cost::report

@@ -140,3 +140,7 @@ spicerun::figure block_cpu_minutes [format %.2f [expr {[dict get $blocks cpu_s] 
 gain_error $lags $codes $blocks
 code_offsets $path $lags $codes $blocks
 model_error whole_loop $lags $blocks
+
+# BENCH CPU
+source [file join [file dirname [file normalize [info script]]] lib cost.tcl]
+cost::report

@@ -67,3 +67,7 @@ puts "TDC codes at the writes: [lmap t [list $first_write $second_write] {
 spicerun::figure min_phase_ps [format %.2f [expr {$shortest * 1e12}]]
 spicerun::figure errors $errors
 kadra::run_statistics $log
+
+# BENCH CPU
+source [file join [file dirname [file normalize [info script]]] lib cost.tcl]
+cost::report

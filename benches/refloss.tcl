@@ -75,3 +75,7 @@ spicerun::figure held_fine $held
 spicerun::figure fine_changes $changes
 spicerun::figure restore_error_lsb [expr {$held - [lindex $fine_codes end-3]}]
 kadra::run_statistics $log
+
+# BENCH CPU
+source [file join [file dirname [file normalize [info script]]] lib cost.tcl]
+cost::report

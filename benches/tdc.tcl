@@ -233,3 +233,7 @@ foreach threshold $thresholds {
 spicerun::figure code_ones $ones
 spicerun::figure code_expected $expected
 if {abs($ones - $expected) > 1} { error "the arbiters read $ones ones where the thresholds give $expected" }
+
+# BENCH CPU
+source [file join [file dirname [file normalize [info script]]] lib cost.tcl]
+cost::report

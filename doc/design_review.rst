@@ -350,9 +350,14 @@ that test where the part is not built yet.
        same run's codes.
      - Serious
      - The compared model takes its parameters from block measurements made
-       at the corner beside the whole-loop transient.
-     - Still to come, with a planted 30 % TDC gain error that must fail
-       ``model_agreement``.
+       at the corner by a worker beside the whole-loop transient
+       (benches/lib/blocks.tcl): the TDC's thresholds from tap times at the
+       preset trim and DLL control and the arbiter offsets, the DCO's period
+       48 fine codes either side of the preset and the divider's delay.
+     - ``model_agreement`` at every corner against the model from the
+       blocks, and one recorded run on a copy whose blocks are measured two
+       trim codes off, so that the model's TDC gain is about 0.7 times the
+       transistors' (tests/faults/loop_tdc_gain.patch, doc/runs.rst).
    * - M7
      - The first conversions after the start read 2 to 4 codes off at a
        constant lag, and the loop's gain fit and ``code_lag_error`` took them
@@ -364,8 +369,13 @@ that test where the part is not built yet.
        node held at the written state (doc/notes/loop-start-charge-kick.md,
        which also explains the steady offset of about 1.3 codes).
      - ``loop_code_lag`` at every corner, from every cycle the filter acts
-       on: 1.39, 1.30 and 1.65 at tt, ss and ff in the clean-clone run at
-       67bb450. The ``loop.tdc_gain_error_pct`` row is still to come.
+       on, and ``loop_tdc_gain``, the whole loop's step from its codes on
+       their lags after the first three conversions against the worker's
+       static step, at most 5 %. The bench prints each cycle's code against
+       the worker's thresholds, and the first three conversions read no
+       further from them than the rest (figures in doc/runs.rst). The steady
+       offset of 0.8 to 0.9 steps comes from DIV_CLK's faster edge at the
+       input latches (doc/notes/loop-start-charge-kick.md).
    * - M8
      - With the reference stopped the DLL control falls by about 90 mV in
        1 µs at tt, and neither model carries the drift.
@@ -434,21 +444,30 @@ that test where the part is not built yet.
      - The preset table's key does not hash the bench code that runs the
        searches.
      - Minor
-     - Each as the review gives it.
-     - Still to come with the loop benches' rework; listed.
+     - The key also hashes the Tcl libraries whose procs run the searches,
+       without their comment lines.
+     - Unit tests ``key-code``, ``key-code-missing`` and ``key-code-list``
+       (tests/presets.test).
    * - M, smaller 3
      - The logic bench's parameter sets are copies of one-off model runs,
        compared with nothing.
      - Minor
      - The model bench prints its largest difference from the committed set
-       of its corner.
-     - Still to come with the loop benches' rework; listed.
+       of its corner: band frequencies, trim steps, divider delay and DLL
+       settling as shares of their values, and the TDC offset as a share of
+       the step.
+     - Project row ``model_logic_params`` (at most 2 %) at every corner, and
+       the unit tests ``model-params-difference-*`` (tests/model.test).
    * - M, smaller 4
      - The DCO's phase noise estimate (about −163 dB of figure of merit) has
        no independent check.
      - Minor
      - A transient of the DCO with seeded noise currents sized from .noise.
-     - Still to come with the loop benches' rework; listed.
+     - ``make noise-check`` at tt (scripts/dco_noise_check.tcl, recorded in
+       doc/runs.rst): −103.47 dBc/Hz at 10 MHz against the budget's
+       −103.01, and 131 fs of period jitter against 138 fs implied. The
+       DCO's power in the lock band is 0.236 mW, a figure of merit of about
+       −165 dB. The jitter at the buffered output is listed as an open item.
    * - M, smaller 5
      - The model's bandwidth and peaking took the multiplier from a Tcl copy
        of the RTL's trim arithmetic.

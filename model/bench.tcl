@@ -343,3 +343,7 @@ set report [noise::budget $inputs [dict create gain $noise_gain zero_hz $zero de
 puts $report
 if {![regexp -line {^jitter_ps = } $report]} { error "the noise budget printed no jitter_ps" }
 puts "noise budget done ([elapsed])"
+
+# BENCH CPU
+source [file join $root benches lib cost.tcl]
+cost::report

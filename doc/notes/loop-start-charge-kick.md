@@ -11,3 +11,10 @@ Every whole-loop deck (loop, refloss, mux and the presets' free run) now starts 
 ## Steady offset against the lag
 
 From the first good conversion on, the codes sit about 1.3 steps below the lag over 2.75 ps (code 39 at 111.1 ps at tt). Input latch A's output follows REF by 47.8 ps and input latch B's follows DIV_CLK by 45.3 ps. REF reaches the macro through the 2 kOhm source with a 12.5 ps 20-80 % edge, while DIV_CLK comes from the retiming flop with a 2.9 ps edge, and the slower edge delays latch A by 2.5 ps, about 0.9 of a step. The rest is the line ratio and the arbiters' own offsets, which the tdc bench prints as ratio_error_ps and arbiter_offset_ps. The offset is a fixed phase between REF and DIV_CLK in lock and does not change the loop's gain.
+
+## Offset against the blocks' thresholds
+
+The loop bench now measures the TDC beside the whole loop, at the preset trim and DLL control, and prints each cycle's code less the code that those thresholds give the cycle's lag. The first three conversions after the start sit no further from the thresholds than the later ones, so nothing is left of the misread start. The later ones read 0.8 to 0.9 of a step low on average, the same offset as above seen from the thresholds' side (figures by corner in doc/runs.rst).
+
+The offset comes from the edge rates at the input latches. The worker's conversion, like the tdc bench's, drives REF and DIV from sources with 20 ps edges behind 2 kOhm, which gives 8.1 ps from 10 % to 50 % at the TDC's div input. In the loop the retiming flop drives DIV_CLK with 2.1 ps from 10 % to 50 %. Lags are taken at mid-supply, and the input latches switch above it, so a slower edge reaches them later. A one-off conversion at tt (trim 16, control 0.40141 V) with DIV from a 3 ps edge behind 100 Ohm (1.2 ps from 10 % to 50 %) moved every line Y tap 3.0 ps earlier against DIV's mid-supply crossing, and line X not at all. That raises every threshold by 3.0 ps, about 1.1 steps. The loop's DIV_CLK edge lies between the two, which fits the 0.8 to 0.9 step seen. The offset is the same for every code, so the step and the loop's gain are unchanged, which the whole loop's fitted step confirms (loop_tdc_gain).
+
