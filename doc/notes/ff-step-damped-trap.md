@@ -21,7 +21,7 @@ The loop bench now runs a 2 ps maximum step at every corner with xmu = 0.45 in e
 
 The whole-loop transients and the presets' free run have since moved to 3 ps, while the band search and the other block decks keep 2 ps. The fine code is refined on the free run, so it absorbs the ring's offset at 3 ps as well (note "Whole-loop step and length").
 
-The settling run at ss and ff, whose oscillator and divider are event-driven, keeps 2 ps as well. With 4 and 5 ps the TDC read 54 and 50 in the first two conversions at tt where 2 ps read 47 and 42 at the same lags, and 10 ps stopped at the first REF edge.
+The settling run at ss and ff, whose oscillator and divider were event-driven, kept 2 ps as well until the whole transistor loop replaced it. With 4 and 5 ps the TDC read 54 and 50 in the first two conversions at tt where 2 ps read 47 and 42 at the same lags, and 10 ps stopped at the first REF edge.
 
 ## Divider bench
 
