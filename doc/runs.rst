@@ -431,6 +431,83 @@ met the same 35 of 38 items, the three others listed in signoff/pending. Both
 planted faults were caught in 7.6 minutes: the trim DAC fault by lock_cold
 and the frequency monitor's one-sided compare by freqmon_latency.
 
+The loop bench's model from block measurements
+----------------------------------------------
+
+Single benches at 5afb2ad, with the DLL pump's PMOS leakage balance, through
+``signoff sim signoff/kadra.toml BENCH --corner C``, the three loop runs and
+the three model runs (one model worker each) side by side on the 8 cores.
+The loop runs searched their presets afresh, since the key now hashes the
+search code, and made the preset table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - model_error_pct, model from the worker's blocks
+     - 3.55
+     - 6.17
+     - 6.19
+   * - tdc_gain_error_pct (whole loop's step against the worker's)
+     - 2.72
+     - 2.72
+     - 0.65
+   * - Whole loop's step from its codes on their lags (ps)
+     - 2.681
+     - 2.683
+     - 2.745
+   * - Worker's static step (ps)
+     - 2.7557
+     - 2.7579
+     - 2.7626
+   * - Worker's lag for code 42 (ps)
+     - 115.69
+     - 115.92
+     - 116.43
+   * - Code less the worker's code, mean of the first three conversions
+     - 0.00
+     - 0.00
+     - −1.00
+   * - Code less the worker's code, mean of the rest
+     - −0.82
+     - −0.78
+     - −0.93
+   * - code_lag_error_lsb
+     - 1.48
+     - 1.40
+     - 1.63
+   * - lock_ns
+     - 22.5
+     - 22.5
+     - 27.5
+   * - DCO gain at the preset codes (fs a fine step)
+     - 12.69
+     - 10.89
+     - 9.79
+   * - Main transient, CPU minutes (points)
+     - 18.0 (29,358)
+     - 16.8 (27,977)
+     - 19.6 (30,531)
+   * - Worker, ngspice CPU minutes
+     - 0.98
+     - 1.04
+     - 0.95
+   * - Bench wall minutes, with the preset search
+     - 26.4
+     - 29.1
+     - 28.4
+
+Every loop row was met at every corner, with no count or sign error. At the
+fast corner the first three conversions read one step under the worker's
+thresholds and the later ones 0.93 under on average, so the start reads as
+the steady loop does (doc/notes/loop-start-charge-kick.md). The model bench
+at the same commit met every row at every corner and printed
+logic_params_diff_pct 0, 0.163 (the TDC offset) and 0 at tt, ss and ff, in
+9.6, 12.8 and 12.8 wall minutes.
+
 DCO phase noise, independent check
 ----------------------------------
 
