@@ -156,9 +156,9 @@ The refloss and mux benches start the whole transistor loop in lock the same way
 
 ## Model
 
-The model bench (model/bench.tcl) measures the blocks at its corner on transistors (every band at fine 0 and 511, line X's step at trim codes 0 to 31, forced conversions of the whole TDC at the DLL's lock point, the divider's delay), fits the model and runs it. The model is a phase-domain ngspice loop with a Verilog-A DCO and divider compiled by OpenVAF, 84 comparators at the measured thresholds and the project's RTL in d_cosim. Its decks run two at a time, each in a folder of its own. It prints the closed-loop bandwidth and peaking from the fitted gains, the RTL's 2.5-cycle delay and the trimmed multiplier, checked against its own phase-step response, the cold-start and relock times, and the integrated jitter from the noise budget (model/noise.tcl and model/noise_budget.py). The jitter is an estimate from the DCO's simulated impulse sensitivity (40 charge kicks in one transient) and device noise from .noise at 16 points of the cycle, with the TDC, DLL, divider, mux and buffer terms estimated from their devices' noise. ngspice's devices are silent in transient, so no run gives random jitter directly. doc/phase_noise.png shows the phase noise by source and doc/dco_tuning.png the DCO's tuning curves.
+The model bench (model/bench.tcl) measures the blocks at its corner on transistors (every band at fine 0 and 511, line X's step at trim codes 0 to 31, forced conversions of the whole TDC at the DLL's lock point, the divider's delay), fits the model and runs it. The model is a phase-domain ngspice loop with a Verilog-A DCO and divider compiled by OpenVAF, 84 comparators at the measured thresholds and the project's RTL in d_cosim. Its decks run two at a time, each in a folder of its own. It prints the closed-loop bandwidth and peaking from the fitted gains, the RTL's 2.5-cycle delay and the trimmed multiplier, checked against its own phase-step response, the cold-start and relock times, and the integrated jitter from the noise budget (model/noise.tcl and model/noise_budget.py). The jitter is an estimate from the DCO's simulated impulse sensitivity (40 charge kicks in one transient) and device noise from .noise at 16 points of the cycle, with the TDC, DLL, divider, mux and buffer terms estimated from their devices' noise. ngspice's devices are silent in transient, so no bench run gives random jitter directly; `make noise-check` runs the DCO with seeded device noise currents as an independent check of the estimate (doc/runs.rst). The model bench also prints its largest difference from the logic bench's committed parameter set for its corner (logic_params_diff_pct). doc/phase_noise.png shows the phase noise by source and doc/dco_tuning.png the DCO's tuning curves.
 
-The logic bench (benches/logic.tcl) is self-checking SystemVerilog in Icarus. It closes the loops around a real-number model of the macro with the model's equations and the three parameter sets that the model bench fitted at tt, ss and ff (tests/cases/logic_params_*.txt), so 100 µs of lock takes seconds. Each case prints one line, and the case groups run side by side in four simulators.
+The logic bench (benches/logic.tcl) is self-checking SystemVerilog in Icarus. It closes the loops around a real-number model of the macro with the model's equations and the three parameter sets that the model bench fitted at tt, ss and ff (tests/cases/logic_params_*.txt, with the DLL's dropout drift at ss and ff from the tdc bench), so 100 µs of lock takes seconds. Each case prints one line, and the case groups run side by side in four simulators.
 
 The flow bench (benches/flow.tcl) runs OpenROAD-flow-scripts' stock flow for kadra_ctrl on asap7 with two threads (scripts/flow.tcl, settings, SDC and final-report hook in flow/), then reads the flow's own reports. It prints the routing DRC and antenna violations, the worst setup and hold slack over the slow and fast libraries with a 5 % derate, the cells, their area and the power with both clocks at 400 MHz. On the pipelined filter it routes with no violation and meets setup by 0.34 ns and hold by 0.02 ns over both libraries (doc/notes/logic-flow.md). A run takes about 23 minutes and 40 CPU minutes.
 
