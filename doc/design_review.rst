@@ -355,9 +355,11 @@ that test where the part is not built yet.
        preset trim and DLL control and the arbiter offsets, the DCO's period
        48 fine codes either side of the preset and the divider's delay.
      - ``model_agreement`` at every corner against the model from the
-       blocks, and one recorded run on a copy whose blocks are measured two
-       trim codes off, so that the model's TDC gain is about 0.7 times the
-       transistors' (tests/faults/loop_tdc_gain.patch, doc/runs.rst).
+       blocks, and a recorded run on a copy whose whole loop runs line X's
+       trim at code 2 with its own DLL point, a TDC gain 0.65 times the
+       model's: ``model_agreement`` failed with 22.26 % and
+       ``loop_tdc_gain`` with 53.62 % (tests/faults/loop_tdc_gain.patch,
+       doc/runs.rst).
    * - M7
      - The first conversions after the start read 2 to 4 codes off at a
        constant lag, and the loop's gain fit and ``code_lag_error`` took them

@@ -508,6 +508,32 @@ at the same commit met every row at every corner and printed
 logic_params_diff_pct 0, 0.163 (the TDC offset) and 0 at tt, ss and ff, in
 9.6, 12.8 and 12.8 wall minutes.
 
+The model comparison on a copy with the TDC gain off
+----------------------------------------------------
+
+Two runs of the loop bench at tt on patched copies of 88be703, each through
+``signoff sim signoff/kadra.toml loop --corner tt`` from the preset table.
+
+* tests/faults/loop_tdc_gain.patch: the whole loop runs line X's trim at code
+  2 with the DLL's lock point searched for it (0.32845 V), while the worker
+  measures the blocks at the preset trim 16. The loop's codes on their lags
+  gave a step of 4.233 ps against the worker's 2.7557 ps, so the loop's TDC
+  gain was 0.65 times the model's. ``model_agreement`` failed with 22.26 %
+  (at most 20), ``loop_tdc_gain`` with 53.62 % and ``loop_code_lag`` with
+  18.88 LSB. Lock took 35 ns at code 43.5. 25.7 CPU minutes in all, the
+  main transient 22.5.
+* An earlier form of the copy measured the blocks two trim codes below the
+  preset with the DLL control held at the preset's lock point. In the
+  two-dimensional Vernier a change of tau1 alone bends the thresholds rather
+  than scaling them (the worker's INL rose to 1.22 LSB), and their fitted step
+  moved only to 2.8627 ps. ``loop_tdc_gain`` failed with 6.36 %, and
+  ``model_agreement`` stayed met at 7.42 %.
+
+The model-against-model runs of the same phase step at tt put the limit of
+``model_agreement`` between a TDC gain of 0.77 times the model's (19.8 %) and
+0.7 times (27.1 %), so a gain error of about 30 % is near its edge.
+``loop_tdc_gain``, at 5 %, is the finer test of the loop's TDC gain.
+
 DCO phase noise, independent check
 ----------------------------------
 
