@@ -529,9 +529,11 @@ Two runs of the loop bench at tt on patched copies of 88be703, each through
   moved only to 2.8627 ps. ``loop_tdc_gain`` failed with 6.36 %, and
   ``model_agreement`` stayed met at 7.42 %.
 
-The model-against-model runs of the same phase step at tt put the limit of
-``model_agreement`` between a TDC gain of 0.77 times the model's (19.8 %) and
-0.7 times (27.1 %), so a gain error of about 30 % is near its edge.
+One-off runs of the model alone at tt (``model::phase_step`` with the blocks
+that the loop bench's worker measured at 6676b0e, the TDC step scaled, a
+27 ps step) differed from the unscaled model by 19.8 % at 0.77 times the TDC
+gain and by 27.1 % at 0.7 times, so a gain error of about 30 % lies at the
+edge of ``model_agreement``.
 ``loop_tdc_gain``, at 5 %, is the finer test of the loop's TDC gain.
 
 DCO phase noise, independent check
