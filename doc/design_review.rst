@@ -398,16 +398,17 @@ that test where the part is not built yet.
      - The stand-in runs at ss and ff cost as much as the whole loop, and CI
        took 45 to 111 minutes on machines of one kind.
      - Serious
-     - The whole loop at every corner, DLL runs ended once settled, the
-       longest benches first and about one thread a core.
-     - The whole loop runs at every corner at a 3 ps step, and the tdc
-       bench's DLL runs end two cycles after they settle (doc/runs.rst,
-       doc/notes/loop-bench-step.md). In the sign-off run at 5726fe1 the
-       tdc and model benches' second workers put 13 to 14 threads on the 8
-       cores for the first 28 minutes, and the loop's CPU time a point rose
-       from about 73 to 100 ms. With one tdc worker the run at 15da1b7 took
-       67 minutes and the loop 74 to 78 ms a point. CI within 60 minutes is
-       still to come; listed.
+     - The whole loop at every corner, DLL runs ended once settled, about one
+       thread a core, every bench printing its own CPU minutes, and the
+       circuit fault on a model row back in the configuration.
+     - The whole loop runs at every corner at a 3 ps step from its operating
+       point, the tdc bench's DLL runs end two cycles after they settle, and
+       the event-driven settling run has left the project. The clean-clone
+       .ci/run at 725c150 took 45.9 minutes with both planted faults caught,
+       every bench within its CPU budget except the flow (doc/runs.rst).
+       Which bench starts first is set by signoff from the locked rows' order,
+       not by the configuration, and CI within the hour with every part in
+       place is still to come; both listed.
    * - M10
      - The loss-of-reference capture is an asynchronous-load flop that the
        flow's synthesis leaves unmapped.

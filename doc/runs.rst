@@ -431,6 +431,112 @@ met the same 35 of 38 items, the three others listed in signoff/pending. Both
 planted faults were caught in 7.6 minutes: the trim DAC fault by lock_cold
 and the frequency monitor's one-sided compare by freqmon_latency.
 
+Clean-clone run at 725c150
+--------------------------
+
+.ci/run from a clean clone of 725c150, with ../shared beside it and an empty
+HOME: 45.9 minutes (2,752 s) in all, exit 0, ending in SIGNOFF OPEN. The spec
+check took 37.9 minutes and met 38 of 41 items, the three others (tdc_inl,
+logic_bench and tdc_ratio_error at ff) listed in signoff/pending. Both planted
+faults were caught in 7.4 minutes: the trim DAC fault by lock_cold and the
+frequency monitor's one-sided compare by freqmon_latency. One loop run of
+the TDC gain copy (one ngspice thread) shared the machine for the first 20
+minutes. Every whole-loop bench took its presets from the table.
+
+The table gives each bench's CPU minutes (``bench_cpu_minutes``, the bench
+process and every child it waited for, so the model bench's workers and the
+loop bench's block worker are in), against the CPU budget in the plan, and
+its wall minutes and start, from ``tclsh scripts/bench_cost.tcl
+build/signoff/kadra/spec``. The flow bench prints no CPU figure; its own
+flow_time.txt gives 31.0 CPU minutes (1,762 s user and 97 s system) over
+18.2 wall minutes at two threads. Each bench's time-out in signoff/kadra.toml
+is at least twice its wall time here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget (CPU min a corner)
+     - CPU, tt / ss / ff (min)
+     - Wall, tt / ss / ff (min)
+     - Started (min)
+     - Time-out (min)
+   * - loop
+     - 35
+     - 19.9 / 18.8 / 21.6
+     - 22.2 / 20.4 / 22.4
+     - 3.7 / 5.4 / 7.4
+     - 120
+   * - tdc
+     - 15
+     - 11.4 / 12.3 / 10.9
+     - 15.1 / 16.4 / 14.7
+     - 0 / 0 / 0
+     - 100
+   * - model
+     - 15
+     - 8.5 / 11.0 / 11.0
+     - 7.4 / 8.5 / 8.9
+     - 0 / 0 / 2.7
+     - 46
+   * - refloss
+     - 13
+     - 6.0 / 5.9 / 6.9
+     - 7.3 / 6.6 / 7.8
+     - 8.5 / 11.6 / 14.7
+     - 60
+   * - mux
+     - 14
+     - 7.1 / 7.2 / 7.6
+     - 8.0 / 8.2 / 8.7
+     - 15.1 / 15.8 / 16.4
+     - 60
+   * - dco
+     - 9
+     - 2.6 / 3.8 / 2.0
+     - 3.7 / 5.4 / 2.7
+     - 0 / 0 / 0
+     - 25
+   * - divider
+     - 8
+     - 3.5 / 4.2 / 3.7
+     - 3.8 / 4.5 / 3.9
+     - 22.5 / 23.1 / 24.0
+     - 35
+   * - clkmux
+     - 2
+     - 1.1 / 1.1 / 1.1
+     - 1.2 / 1.2 / 1.1
+     - 25.1 / 25.8 / 26.0
+     - 12
+   * - flow (no corner)
+     - 15 in all
+     - 31.0
+     - 18.2
+     - 19.7
+     - 60
+   * - logic, reset (no corner)
+     - 4 in all
+     - not printed
+     - 1.4, 0.1
+     - 18.2, 19.6
+     - 30, none
+   * - faults (two)
+     - 40 in all
+     - not printed
+     - 7.4 in all
+     - 37.9
+     -
+
+The corner benches took about 189 CPU minutes against the plan's 333 for
+the same benches, and the flow 31 against its 15. The tdc_mismatch and
+tdc_buffer benches and two faults are still to come. signoff starts the
+runs in the order of the first rows that need them, and the locked limits
+list the dco, tdc and model rows before the loop's, so the loop started only
+as the dco runs ended, and the flow, whose rows come after the logic's, at
+minute 19.7. The flow was the last bench to end (minute 37.9), and the
+faults ran after it.
+
 The loop bench's model from block measurements
 ----------------------------------------------
 

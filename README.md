@@ -30,8 +30,9 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 |---|---|---|---|---|---|---|
 | Whole loop, lock from a phase error | 150 ns | 22.5 | 22.5 | 27.5 | loop | met |
 | Whole loop, power in lock at 6.4 GHz | 32 mW | 0.598 | | | loop | met |
-| Model against transistors, phase-step response | 20 % | 4.18 | 4.82 | 5.02 | loop | met |
-| Whole loop, captured code against lag (project row) | 2 LSB | 1.46 | 1.43 | 1.63 | loop | met |
+| Model from block measurements against transistors, phase-step response | 20 % | 3.55 | 6.17 | 6.19 | loop | met |
+| Whole loop, captured code against lag (project row) | 2 LSB | 1.48 | 1.40 | 1.63 | loop | met |
+| Whole loop's TDC step against the blocks' static step (project row) | 5 % | 2.72 | 2.72 | 0.65 | loop | met |
 | Whole loop, DIV periods not N DCO periods (project row) | 0 | 0 | 0 | 0 | loop | met |
 | Whole loop, corrections of the wrong sign (project row) | 0 | 0 | 0 | 0 | loop | met |
 | Loss of reference flagged, from the first missing REF edge | 4 periods or less | 3.05 | 3.05 | 3.05 | refloss | met |
@@ -40,7 +41,8 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 | Model, peaking | 2 dB | 1.44 | 1.43 | 1.43 | model | met |
 | Model, integrated jitter 1 to 200 MHz (estimate from device noise) | 5 ps (stretch 3.5) | 1.44 | 1.11 | 1.65 | model | met, stretch met |
 | Model, lock from cold start (worst start) | 5 µs | 2.74 | 3.50 | 2.96 | model | met |
-| Model, relock after a 1 µs dropout | 2 µs | 0.48 | 0.50 | 0.48 | model | met |
+| Model, relock after a 1 µs dropout, with the DLL's drift | 2 µs | 0.48 | 0.48 | 0.48 | model | met |
+| Model bench's fit against the logic bench's parameter set (project row) | 2 % | 0 | 0.163 | 0 | model | met |
 | Logic bench, failed cases | 0 | 1 | | | logic (Icarus) | missed, listed |
 | Frequency monitor, 1 % error flagged | 1 µs | 0.75 | | | logic (Icarus) | met |
 | Frequency monitor, flags over 100 µs of lock | 0 | 0 | | | logic (Icarus) | met |
@@ -54,10 +56,11 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 | DCO at 6.4 GHz, shortest high / low phase on its loads (printed) | | 76.4 / 75.3 | 79.7 / 71.7 | 72.5 / 83.7 | dco | |
 | TDC step after DLL settling | 3.0 ps or less | 2.758 | 2.759 | 2.769 | tdc | met |
 | TDC range | 200 ps or more | 228.9 | 229.0 | 229.8 | tdc | met |
-| TDC INL with no mismatch (project row) | 0.3 LSB | 0.058 | 0.044 | 0.226 | tdc | met |
-| TDC rising-edge ratio error (project row) | 0.6 ps | 0.296 | 0.380 | 0.884 | tdc | missed at ff, listed |
-| DLL closed-loop lock points from both rails (project row) | 0.2 LSB | 0.000 | 0.022 | 0.000 | tdc | met |
-| DLL closed-loop lock point against the forced search (project row) | 0.2 LSB | 0.038 | 0.095 | 0.048 | tdc | met |
+| TDC INL with no mismatch (project row) | 0.3 LSB | 0.048 | 0.047 | 0.227 | tdc | met |
+| TDC rising-edge ratio error (project row) | 0.6 ps | 0.232 | 0.315 | 0.888 | tdc | missed at ff, listed |
+| DLL closed-loop lock points from both rails (project row) | 0.2 LSB | 0.000 | 0.023 | 0.000 | tdc | met |
+| DLL closed-loop lock point against the forced search (project row) | 0.2 LSB | 0.031 | 0.027 | 0.047 | tdc | met |
+| Code 42's move after 1 µs with the reference stopped (project row) | 2 LSB | 1.39 | 0.86 | 0.19 | tdc | met |
 | DLL settling from reset, fast rail (printed) | | 49.2 ns | 66.7 ns | 34.2 ns | tdc | |
 | TDC reset margin over three conversions (project row) | 0.15 ns or more | 0.365 | 0.174 | 0.491 | tdc | met |
 | Divider, wrong periods (N = 14, 16, 18, 15-16-15, 16-15-16) | 0 | 0 | 0 | 0 | divider | met |
@@ -65,13 +68,13 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 | Divider, highest input at N = 14 (project row) | 14 GHz or more | 22.6 | 16.7 | 28.5 | divider | met |
 | Mux bench, shortest output phase while switching (project row) | 62 ps or more | 75.9 | 74.0 | 72.6 | clkmux | met |
 
-Every figure is from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit e7187bf (doc/runs.rst has its times). Its spec check ended open with the rows listed in signoff/pending, and only the trim fault's entry failed, for a reason given below. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, with the RTL co-simulated, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus, and the flow rows from the stock OpenROAD flow's own reports.
+Every figure is from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit 725c150, which took 45.9 minutes (doc/runs.rst has each bench's times). Its spec check ended open with the three failing rows listed in signoff/pending, and both planted faults were caught. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, and the loop bench's model comparison from blocks measured beside its own run, with the RTL co-simulated, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus, and the flow rows from the stock OpenROAD flow's own reports.
 
-The filter now runs in whole REF cycles, so FINE moves 2.5 reference cycles after the sampled edge, and the loop is tuned to G = 0.145 with a 1.7 MHz zero (doc/notes/filter-pipeline.md). Every whole-loop run started from the preset table (preset_cached = 1 at every corner), with the logic in the state that a long lock at the preset codes leaves, the gain multiplier included (196, 224 and 256 at tt, ss and ff), and ran at a 3 ps maximum step. The whole loop locked in 22.5, 22.5 and 27.5 ns (tt, ss, ff) and drew 0.598 mW in lock at tt. It starts from an operating point that its own transient solves with every node held at the written state (doc/notes/loop-start-charge-kick.md), and the captured code stays within 1.63 steps of the lag over 2.75 ps at every corner. The codes sit about 1.3 steps below that line, mostly because REF reaches input latch A through 2 kOhm with a slower edge than DIV_CLK reaches latch B. The model follows the transistors' phase-step response within 4.2 % at tt, 4.8 % at ss and 5.0 % at ff. Loss of reference was flagged 3.05 periods after the first missing edge at every corner, with FINE held at the code of four updates before. The mux gave no CLK_OUT phase shorter than 71.2 ps (ff) over a switch to REF and back.
+The filter now runs in whole REF cycles, so FINE moves 2.5 reference cycles after the sampled edge, and the loop is tuned to G = 0.145 with a 1.7 MHz zero (doc/notes/filter-pipeline.md). Every whole-loop run started from the preset table (preset_cached = 1 at every corner), with the logic in the state that a long lock at the preset codes leaves, the gain multiplier included (196, 224 and 256 at tt, ss and ff), and ran at a 3 ps maximum step. The whole loop locked in 22.5, 22.5 and 27.5 ns (tt, ss, ff) and drew 0.598 mW in lock at tt. It starts from an operating point that its own transient solves with every node held at the written state (doc/notes/loop-start-charge-kick.md), and the captured code stays within 1.63 steps of the lag over 2.75 ps at every corner. Against the thresholds that the bench's worker measures at the preset codes, the first three conversions read as the later ones do, and all sit 0.8 to 0.9 steps low because DIV_CLK's edge at the input latch is faster than the sources' that the thresholds are measured with (doc/notes/loop-start-charge-kick.md). The whole loop's TDC step is within 2.7 % of the worker's static step, and the model built from the worker's blocks alone follows the transistors' phase-step response within 3.6 % at tt and 6.2 % at ss and ff. On a copy whose loop ran a TDC gain 0.65 times the model's, model_agreement failed with 22.3 % (doc/runs.rst). Loss of reference was flagged 3.05 periods after the first missing edge at every corner, with FINE held at the code of four updates before. The mux gave no CLK_OUT phase shorter than 71.2 ps (ff) over a switch to REF and back.
 
-The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.88 ps) comes mostly from the DLL detector and pump's own offset. With the reference stopped for 1 µs the DLL's control drifts by −8.0, +7.2 and −0.9 mV (tt, ss, ff), which moves code 42's threshold by 1.39, 0.86 and 0.19 TDC steps against a limit of 2 (tdc bench runs at a7f869b, before the next clean-clone run). The one failing logic-bench case is a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long), studied in doc/notes/trim-dac-range.md. The logic flow routed kadra_ctrl with 12,247 cells and no violation, and met setup by 0.33 ns and hold by 0.02 ns over both libraries.
+The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.88 ps) comes mostly from the DLL detector and pump's own offset. With the reference stopped for 1 µs the DLL's control drifts by −8.0, +7.2 and −0.9 mV (tt, ss, ff), which moves code 42's threshold by 1.39, 0.86 and 0.19 TDC steps against a limit of 2 (the DLL pump's leakage is now balanced by a PMOS, doc/notes/dll-dropout-leakage.md). The one failing logic-bench case is a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long), studied in doc/notes/trim-dac-range.md. The logic flow routed kadra_ctrl with 12,153 cells and no violation, and met setup by 0.33 ns and hold by 0.02 ns over both libraries.
 
-The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault (the trim DAC's top bit drawn with one fin) is aimed at the model's lock_cold row. In the run at e7187bf its model bench stopped without printing lock_cold, because the noise budget needed the multiplier of an N = 16 start that never locked, so the entry failed. The bench now takes the trim's aimed gain in that case, and on a patched copy at tt and ff it printed lock_cold 8.496 µs (missed) at both. In the clean-clone run at 3fa6ad1 both planted faults were caught and the spec check ended open as at e7187bf (doc/runs.rst).
+The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault (the trim DAC's top bit drawn with one fin) is aimed at the model's lock_cold row. In the run at e7187bf its model bench stopped without printing lock_cold, because the noise budget needed the multiplier of an N = 16 start that never locked, so the entry failed. The bench now takes the trim's aimed gain in that case, and on a patched copy at tt and ff it printed lock_cold 8.496 µs (missed) at both. In the clean-clone runs at 3fa6ad1 and 725c150 both planted faults were caught (doc/runs.rst).
 
 The TDC INL over mismatch, the circuit fault on a short transistor bench, the layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
 
