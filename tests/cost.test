@@ -13,4 +13,31 @@ test cost-report {the report is a figure line} -body {
     regexp {^bench_cpu_minutes = [0-9]+\.[0-9]{2}$} [string trim [exec [info nameofexecutable] << "source [file join $here .. benches lib cost.tcl]; cost::report"]]
 } -result 1
 
+# RUN SUMMARY
+
+set script [file join $here .. scripts bench_cost.tcl]
+
+test summary-rows {one row a run, with its printed CPU and a dash where none was printed} -setup {
+    set spec [makeDirectory spec_summary]
+    foreach {bench corner text} {loop tt "lock_ns = 22.5\nbench_cpu_minutes = 19.94\n" flow tt "violations = 0\n"} {
+        set folder [file join $spec $bench $corner]
+        file mkdir $folder
+        makeFile "cd /x && tclsh benches/$bench.tcl" command.log.cmd $folder
+        makeFile $text command.log $folder
+    }
+} -body {
+    set lines [split [string trim [exec [info nameofexecutable] $script $spec]] \n]
+    list [llength $lines] [lsort [lmap line [lrange $lines 1 end] { lrange $line 0 2 }]]
+} -cleanup {
+    file delete -force $spec
+} -result {3 {{flow tt -} {loop tt 19.94}}}
+
+test summary-empty {a folder with no runs fails} -setup {
+    set spec [makeDirectory spec_empty]
+} -body {
+    exec [info nameofexecutable] $script $spec
+} -cleanup {
+    file delete -force $spec
+} -returnCodes error -match glob -result {*no bench runs under*}
+
 cleanupTests
