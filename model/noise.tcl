@@ -31,7 +31,7 @@ proc noise::netlist_text {} {
     return $text
 }
 
-# Ports and devices of one subcircuit. A device is {name drain gate source model nfin}.
+# Ports and devices of one subcircuit. A device is {name drain gate source model nfin bulk}.
 proc noise::subckt {text cell} {
     regsub -all {\n\s*\+} $text " " text
     set ports {}
@@ -50,7 +50,7 @@ proc noise::subckt {text cell} {
         if {![string match n* [lindex $fields 0]]} continue
         if {![regexp {nfin=([0-9]+)} $line -> fins]} { error "device without nfin in $cell: $line" }
         lassign $fields name drain gate source bulk model
-        lappend devices [list $name $drain $gate $source $model $fins]
+        lappend devices [list $name $drain $gate $source $model $fins $bulk]
     }
     if {![llength $ports]} { error "no subcircuit $cell in the netlist" }
     return [list $ports $devices]

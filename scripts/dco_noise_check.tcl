@@ -113,35 +113,6 @@ proc noisecheck::prepare {corner} {
 
 # DEVICES
 
-# Devices of one subcircuit as {name drain gate source bulk model fins}, and its ports.
-proc noisecheck::devices {text cell} {
-    regsub -all {\n\s*\+} $text " " text
-    set ports {}
-    set found {}
-    set inside 0
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} [string tolower $line]]
-        if {![llength $fields] || [string index [lindex $fields 0] 0] eq "*"} continue
-        if {[lindex $fields 0] eq ".subckt"} {
-            if {[lindex $fields 1] eq [string tolower $cell]} {
-                set inside 1
-                set ports [lmap port [lrange $fields 2 end] { if {[string first = $port] >= 0} break; set port }]
-            }
-            continue
-        }
-        if {!$inside} continue
-        if {[string match .ends* [lindex $fields 0]]} { set inside 0; break }
-        if {[string index [lindex $fields 0] 0] ne "n"} continue
-        if {[llength $fields] < 7 || ![regexp {^nfin=([0-9]+)$} [lindex $fields 6] -> fins]} {
-            error "cannot read device line in $cell: $line"
-        }
-        lappend found [list {*}[lrange $fields 0 5] $fins]
-    }
-    if {$inside} { error "subcircuit $cell has no .ends" }
-    if {![llength $found]} { error "no devices in subcircuit $cell" }
-    return [list $ports $found]
-}
-
 # Top-level name of each net of the instance: ports through the instance line,
 # inner nets with the instance prefix, and ground as 0.
 proc noisecheck::net_map {ports connections instance nets} {
@@ -250,28 +221,9 @@ proc noisecheck::group_mean {group} {
 
 # EDGES AND JITTER
 
-proc noisecheck::crossings {times values threshold} {
-    if {[llength $times] != [llength $values] || [llength $times] < 2} { error "waveform columns are short or unequal" }
-    set found {}
-    set t0 [lindex $times 0]
-    set v0 [expr {[lindex $values 0] - $threshold}]
-    foreach t1 [lrange $times 1 end] value [lrange $values 1 end] {
-        set v1 [expr {$value - $threshold}]
-        if {$v0 < 0 && $v1 >= 0} { lappend found [expr {$t0 - $v0 / ($v1 - $v0) * ($t1 - $t0)}] }
-        set t0 $t1
-        set v0 $v1
-    }
-    return $found
-}
-
-proc noisecheck::mean {values} {
-    if {![llength $values]} { error "mean of no values" }
-    return [expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}]
-}
-
 proc noisecheck::deviation {values} {
     if {[llength $values] < 2} { error "spread of fewer than two values" }
-    set average [mean $values]
+    set average [noise::mean $values]
     set sum 0.0
     foreach value $values { set sum [expr {$sum + ($value - $average) ** 2}] }
     return [expr {sqrt($sum / ([llength $values] - 1))}]
@@ -295,7 +247,7 @@ proc noisecheck::period_figures {edges} {
     foreach t0 [lrange $edges 0 end-1] t1 [lrange $edges 1 end] { lappend periods [expr {$t1 - $t0}] }
     set steps {}
     foreach p0 [lrange $periods 0 end-1] p1 [lrange $periods 1 end] { lappend steps [expr {$p1 - $p0}] }
-    return [list [mean $periods] [deviation $periods] [expr {[deviation $steps] / sqrt(2)}]]
+    return [list [noise::mean $periods] [deviation $periods] [expr {[deviation $steps] / sqrt(2)}]]
 }
 
 # Spread left after the noiseless run's own, in quadrature.
@@ -355,7 +307,7 @@ proc noisecheck::deck_nets {deck ports devices} {
     if {![regexp -line {^Xdco\s+(.*)\s+dco\s*$} $deck -> connections]} { error "the deck has no Xdco line" }
     set nets {}
     foreach device $devices {
-        foreach net [lrange $device 1 4] { if {$net ni $nets} { lappend nets $net } }
+        foreach net [concat [lrange $device 1 3] [lindex $device 6]] { if {$net ni $nets} { lappend nets $net } }
     }
     return [net_map $ports [regexp -all -inline {\S+} $connections] xdco $nets]
 }
@@ -368,7 +320,7 @@ proc noisecheck::reference_run {band fine} {
     variable lead
     variable reference_cycles
     set dir [spicerun::setting dir]
-    lassign [devices [noise::netlist_text] dco] ports devices
+    lassign [noise::subckt [noise::netlist_text] dco] ports devices
     set stop [expr {$lead + ($reference_cycles + 2) / 6.4e9}]
     set deck [base_deck "DCO noiseless reference" $band $fine $stop]
     set map [deck_nets $deck $ports $devices]
@@ -395,17 +347,7 @@ proc noisecheck::threshold {waves net} {
 
 proc noisecheck::edges {times values threshold} {
     variable lead
-    return [lmap edge [crossings $times $values $threshold] { if {$edge < $lead} continue; set edge }]
-}
-
-proc noisecheck::value_at {times values time} {
-    set index [lsearch -sorted -real -bisect $times $time]
-    if {$index < 0 || $index >= [llength $times] - 1} { error "time [format %.4g $time] s is outside the waveform" }
-    set t0 [lindex $times $index]
-    set t1 [lindex $times $index+1]
-    set v0 [lindex $values $index]
-    if {$t1 == $t0} { return $v0 }
-    return [expr {$v0 + ([lindex $values $index+1] - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    return [lmap edge [noise::crossings $times $values $threshold rise] { if {$edge < $lead} continue; set edge }]
 }
 
 # Net voltages and ring angle at evenly spaced phases of the last whole cycle
@@ -431,7 +373,7 @@ proc noisecheck::bias_samples {waves edges period} {
         set voltages [dict create 0 0.0]
         dict for {net values} $waves {
             if {$net in {time supply}} continue
-            dict set voltages $net [value_at $times $values $time]
+            dict set voltages $net [noise::sample $times $values $time]
         }
         set angle [theta {*}[lmap net $rings { dict get $voltages $net }]]
         lappend samples [list $angle $voltages]
@@ -453,7 +395,7 @@ proc noisecheck::densities {devices map samples} {
     foreach sample $samples index [lsearch -all [lrepeat [llength $samples] x] x] {
         set voltages [lindex $sample 1]
         foreach device $devices {
-            lassign $device name drain gate source bulk model fins
+            lassign $device name drain gate source model fins bulk
             set copy ncopy_${index}_$name
             set terminals {}
             foreach role {d g s b} net [list $drain $gate $source $bulk] {
@@ -513,7 +455,7 @@ proc noisecheck::noise_sources {devices map samples densities kind} {
         set amplitudes [lmap white $whites { expr {sqrt($white / (2.0 * $sample_time))} }]
         append text "Vunit_$name unit_$name 0 trrandom(2 [format %g $sample_time] 0 1 0)\n"
         if {$kind eq "stationary"} {
-            set scale [format %.6e [expr {sqrt([mean $whites] / (2.0 * $sample_time))}]]
+            set scale [format %.6e [expr {sqrt([noise::mean $whites] / (2.0 * $sample_time))}]]
         } elseif {$kind eq "cyclostationary"} {
             set points {}
             foreach pair [angle_table $angles $amplitudes $merge_radians] {

@@ -155,6 +155,10 @@ test noise-gate-port "a port the cell lacks is an error" -body {
     noise::gate_fins [spicerun::read_file [file join $cases noise_cells.spice]] clkmux clk
 } -returnCodes error -match glob -result "clkmux has no port clk"
 
+test noise-subckt-named "devices of the named subcircuit only, continuation lines joined, bulk last" -body {
+    noise::subckt ".subckt other a b\nN1 a b 0 0 nmos_lvt nfin=9\n.ends\n.subckt dco en out vdd vss\nN1 mid en vdd vdd pmos_lvt nfin=4\nN2 out mid vss\n+ vss nmos_lvt nfin=2\nC1 mid vss 1f\n.ends\n" dco
+} -result {{en out vdd vss} {{n1 mid en vdd pmos_lvt 4 vdd} {n2 out mid vss nmos_lvt 2 vss}}}
+
 test noise-subckt-fins "a device without nfin is an error" -body {
     noise::subckt [spicerun::read_file [file join $cases noise_cells.spice]] nofins
 } -returnCodes error -match glob -result "device without nfin*"

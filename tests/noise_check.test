@@ -48,16 +48,6 @@ test check-cells-missing {a configuration without a cell list fails} -body {
 
 # DEVICES
 
-set subckt ".subckt other a b\nN1 a b 0 0 nmos_lvt nfin=9\n.ends\n.subckt dco en out vdd vss\nN1 mid en vdd vdd pmos_lvt nfin=4\nN2 out mid vss\n+ vss nmos_lvt nfin=2\nC1 mid vss 1f\n.ends\n"
-
-test check-devices {devices of the named subcircuit only, with continuation lines} -body {
-    noisecheck::devices $subckt dco
-} -result {{en out vdd vss} {{n1 mid en vdd vdd pmos_lvt 4} {n2 out mid vss vss nmos_lvt 2}}}
-
-test check-devices-garbled {a device without nfin fails} -body {
-    noisecheck::devices ".subckt dco a\nN1 a a 0 0 nmos_lvt\n.ends\n" dco
-} -returnCodes error -match glob -result {cannot read device line*}
-
 test check-net-map {ports through the instance, inner nets prefixed, ground as 0} -body {
     set map [noisecheck::net_map {en out vdd vss} {enable clk vdd 0} xdco {mid en vss out}]
     list [dict get $map mid] [dict get $map en] [dict get $map vss] [dict get $map out]
@@ -109,10 +99,6 @@ test check-angle-table-short {fewer than three pairs fail} -body {
 } -returnCodes error -result {angle table needs three or more pairs}
 
 # EDGES AND JITTER
-
-test check-crossings {rising crossings only, interpolated} -body {
-    lmap edge [noisecheck::crossings {0 1 2 3 4 5} {0 1 0 1 0 1} 0.25] { format %.3f $edge }
-} -result {0.250 2.250 4.250}
 
 test check-period-figures {alternating periods of 100 and 102 ps} -body {
     set edges {0}
