@@ -737,3 +737,8 @@ Run cost at tt: 8.6 ngspice CPU minutes by the logs' analysis times (budget
 side) and 12.2 CPU minutes for the whole command, which includes writing the
 density files. Wall time 9.1 minutes. At 32 µs a device-point each noisy run
 was planned as 7.2 minutes (85 devices, 158,000 points).
+
+The check was run again at c1a9ba4, where the script reads the netlist, finds
+its crossings and samples its waveforms with model/noise.tcl's own procedures,
+and printed the same figures (−103.47 dBc/Hz at 10 MHz, 8.1 CPU and 8.9 wall
+minutes).
