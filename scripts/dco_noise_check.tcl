@@ -335,8 +335,8 @@ proc noisecheck::reference_run {band fine} {
     return [list $waves $map $devices [run_figures $log]]
 }
 
-# Rising edges after the lead on one net, at the middle of its swing over the
-# last half of the noiseless run.
+# Rising edges after the start-up interval on one net, at the middle of its
+# swing over the last half of the noiseless run.
 proc noisecheck::threshold {waves net} {
     set times [dict get $waves time]
     set values [dict get $waves $net]
