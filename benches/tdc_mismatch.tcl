@@ -1,0 +1,147 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib spicerun.tcl]
+source [file join $here lib lines.tcl]
+
+set preamble [spicerun::preamble tdc]
+set seeds {1 2 3 4 5 6 7 8 9 10}
+set check_seed 1
+set check_codes {10 42 74}
+set offset_span 3e-12                   ;# arbiter bracket about the nominal offset
+if {![info exists ::env(TDC_WORKERS)]} { set tdc::workers 2 }
+spicerun::figure mismatch_sigma_mv [expr {$mismatch::sigma * 1e3}]
+
+namespace eval bench {}
+
+# NOMINAL TDC
+# The trim and DLL point with no offsets start every seed's searches, and
+# the nominal arbiter offsets centre their brackets.
+proc bench::nominal {} {
+    upvar #0 preamble preamble nominal nominal seeds seeds
+    lassign [lines::nominal_trim $preamble 0.40 nominal_trim] trim known slope
+    set dll [lines::dll_lock $preamble $trim 0 0.40 0.41 {} nominal_dll]
+    set vctrl [dict get $dll vctrl]
+    lassign [bench::lines $trim $vctrl 0 nominal] x y
+    set offsets [lines::arbiter_offsets $preamble [dict get $x edges] [dict get $y edges] 0 \
+        [lrepeat 84 -2e-12] [lrepeat 84 6e-12] nominal_arbiters]
+    set nominal [dict create trim $trim slope $slope vctrl $vctrl dll_slope [dict get $dll slope] x $x y $y offsets $offsets]
+    foreach seed $seeds { tdc::spawn seed$seed 1 [list bench::seed $seed] }
+}
+
+# Both lines at one trim and control, side by side.
+
+# Both lines at one trim and control, side by side.
+proc bench::lines {trim vctrl seed tag} {
+    upvar #0 preamble preamble
+    set jobs {}
+    foreach side {x y} {
+        lappend jobs ${tag}_$side [lines::with_seed $preamble [lines::deck $preamble $side $trim $vctrl] $seed]
+    }
+    lassign [tdc::await $jobs] folder_x folder_y
+    return [list [lines::read [file join $folder_x line_x.txt] x] [lines::read [file join $folder_y line_y.txt] y]]
+}
+
+# ONE SEED
+# The trim as the calibration picks it, the DLL's lock point on its own
+# deck, both lines' taps there and every arbiter's offset, each with the
+# seed's offsets on every device.
+#
+# Line X's buffers run on the trim DAC's bias, and only its tap-0 driver on
+# line Y's, so the trim search's run at the chosen code, made at the nominal
+# control, gives every seed but the checked one its line X taps. The
+# control's move shifts every threshold alike through that driver, which
+# leaves step and INL as they are. The checked seed runs line X again at its
+# own control, so that its thresholds can be held against conversions.
+proc bench::seed {seed} {
+    upvar #0 preamble preamble nominal nominal result result offset_span span check_seed check_seed
+    set vctrl0 [dict get $nominal vctrl]
+    lassign [lines::trim_search $preamble $vctrl0 $seed [dict get $nominal trim] [dict get $nominal slope] seed${seed}_trim] trim known trials
+    set dll [lines::dll_lock $preamble $trim $seed $vctrl0 {} [dict get $nominal dll_slope] seed${seed}_dll]
+    set vctrl [dict get $dll vctrl]
+    if {$seed == $check_seed} {
+        lassign [bench::lines $trim $vctrl $seed seed$seed] x y
+    } else {
+        set x [dict get $trials $trim]
+        set y [lines::line_y $preamble $trim $vctrl $seed seed${seed}_y]
+    }
+    set low [lmap offset [dict get $nominal offsets] { expr {$offset - $span} }]
+    set high [lmap offset [dict get $nominal offsets] { expr {$offset + $span} }]
+    set offsets [lines::arbiter_offsets $preamble [dict get $x edges] [dict get $y edges] $seed $low $high seed${seed}_arbiters]
+    set thresholds [lines::thresholds [dict get $x taps] [dict get $y taps] $offsets]
+    set result($seed) [dict create trim $trim vctrl $vctrl thresholds $thresholds offsets $offsets \
+        linearity [tdc::linearity $thresholds] x [dict get $x taps] y [dict get $y taps]]
+    if {$seed == $check_seed} { bench::check $seed }
+}
+
+# COMPOSITION CHECK
+# Whole-TDC conversions with the same seed's offsets, at the trim and DLL
+# point that the seed's searches chose, each with DIV halfway between two
+# composed thresholds.
+proc bench::check {seed} {
+    upvar #0 preamble preamble result result check_codes codes check check
+    set entry $result($seed)
+    set thresholds [dict get $entry thresholds]
+    set lags [lmap code $codes { expr {([lindex $thresholds $code-1] + [lindex $thresholds $code]) / 2.0} }]
+    set deck [lines::conversions_deck $preamble [dict get $entry trim] [dict get $entry vctrl] $lags $seed]
+    set folder [tdc::run_deck seed${seed}_conversions $deck]
+    lassign [tdc::read_conversions [file join $folder conversion.txt] [llength $codes]] results
+    set step [dict get $entry linearity fit_step]
+    lassign [lines::compare $thresholds [dict get $entry offsets] $step $results] worst misses
+    set ones [lmap conversion $results { tcl::mathop::+ {*}[dict get $conversion code] }]
+    set check [dict create worst $worst misses $misses ones $ones lags $lags]
+}
+
+tdc::run_chains {nominal 2 bench::nominal}
+
+# NOMINAL FIGURES
+set linearity [tdc::linearity [lines::thresholds [dict get $nominal x taps] [dict get $nominal y taps] [dict get $nominal offsets]]]
+spicerun::figure nominal_trim [dict get $nominal trim]
+spicerun::figure nominal_vctrl_v [format %.4f [dict get $nominal vctrl]]
+spicerun::figure nominal_step_ps [format %.4f [expr {[dict get $linearity fit_step] * 1e12}]]
+spicerun::figure nominal_inl_lsb [format %.4f [expr {abs([dict get $linearity inl])}]]
+
+# SEEDS
+puts "seed  trim  vctrl_v  step_ps  inl_lsb  worst_code"
+set worst 0.0
+set worst_seed ""
+set table [open [file join [spicerun::setting dir] inl_by_code.csv] w]
+puts $table "code,[join [lmap seed $seeds { format seed%d $seed }] ,]"
+set columns {}
+foreach seed $seeds {
+    set entry $result($seed)
+    set fit [dict get $entry linearity]
+    set inl [expr {abs([dict get $fit inl])}]
+    puts [format "%4d  %4d  %.4f  %.4f  %7.3f  %4d" $seed [dict get $entry trim] [dict get $entry vctrl] \
+        [expr {[dict get $fit fit_step] * 1e12}] [dict get $fit inl] [dict get $fit inl_code]]
+    if {$worst_seed eq "" || $inl > $worst} {
+        set worst $inl
+        set worst_seed $seed
+    }
+    lappend columns [lines::inl_by_code [dict get $entry thresholds]]
+}
+for {set code 0} {$code < 84} {incr code} {
+    puts $table "$code,[join [lmap column $columns { format %.4f [lindex $column $code] }] ,]"
+}
+close $table
+spicerun::figure inl_lsb [format %.4f $worst]
+spicerun::figure worst_seed $worst_seed
+spicerun::figure seeds [llength $seeds]
+
+# CHECK FIGURES
+puts "composition check on seed $check_seed: conversions at codes [join $check_codes {, }] read [join [dict get $check ones] {, }] ones"
+spicerun::figure composition_error_lsb [format %.4f [dict get $check worst]]
+spicerun::figure composition_decision_misses [dict get $check misses]
+
+# RUN COST
+set total 0.0
+dict for {part cost} $tdc::costs { set total [expr {$total + [dict get $cost seconds]}] }
+spicerun::figure ngspice_cpu_min [format %.2f [expr {$total / 60.0}]]
+foreach {kind deck} [list \
+    line_x [lines::deck $preamble x 16 0.4] \
+    line_y [lines::deck $preamble y 16 0.4] \
+    arbiters [lines::arbiter_deck $preamble [lrepeat 17 {-1e-12 0 1e-12 0.7}] [lrepeat 10 {-1e-12 0 1e-12 0.7}] [lrepeat 84 0] 1e-10]] {
+    spicerun::figure devices_$kind [tdc::device_count $deck]
+}
+
+# BENCH CPU
+source [file join $here lib cost.tcl]
+cost::report
