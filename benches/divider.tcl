@@ -10,18 +10,24 @@ set bits {4 3 2 1 0}
 
 # Moduli of the sequence run, one per output cycle. The first output period
 # after the operating point can be short (4 input cycles at tt and ff), so the
-# first modulus only covers start-up. Each modulus is checked on the period
-# that loads it and on one held period, and 16 is held for four periods for
-# the power figure.
+# first modulus only covers start-up. Each held modulus is checked on the
+# period that loads it and on one held period, and 16 is held for four periods
+# for the power figure. The single periods of 13, 17 and 19 are the N-1 and
+# N+1 slips that edge search and TDC gain calibration apply at N = 14, 16 and
+# 18, and they make the first cell divide by three.
 set sequence {
     16 16
-    14 14
-    16 16 16 16
-    18 18
+    14 14 13 14
+    16 16 16 16 17 16
+    18 18 19 18
     15 15 16 15 15
     16 16 15 16 16
 }
 set startup 1
+set sequence_patterns {
+    {14 14} {14 13 14} {16 16} {16 17 16} {18 18} {18 19 18}
+    {15 15 16 15 15} {16 16 15 16 16}
+}
 
 # DECK
 # The DCO stand-in has dco_out's duty at this corner.
@@ -124,8 +130,8 @@ set moduli [lrange $moduli $startup end]
 if {[llength $periods] < [llength $sequence] - $startup} {
     error "only [llength $periods] checked periods, the sequence has [expr {[llength $sequence] - $startup}]"
 }
-foreach pattern {{14 14} {16 16} {18 18} {15 15 16 15 15} {16 16 15 16 16}} {
-    if {[string first " $pattern " " $moduli "] < 0} { error "the run never applied moduli $pattern" }
+foreach pattern $sequence_patterns {
+    if {![divider::applied $moduli $pattern]} { error "the run never applied moduli $pattern" }
 }
 set errors [divider::period_errors $periods $moduli $unit]
 puts "sequence periods in DCO cycles: [lmap p $periods { format %.2f [expr {$p / $unit}] }]"
@@ -143,31 +149,40 @@ if {$index < 0} { error "no four periods at N = 16 for the power figure" }
 set current [divider::mean [dict get $data time] [dict get $data supply] [lindex $edges $index] [lindex $edges [expr {$index + 4}]]]
 set power_mw [expr {-$current * $supply * 1e3}]
 
-# HIGHEST FREQUENCY AT N = 14
+# HIGHEST FREQUENCY
 # Bisection between 6.4 and 30 GHz until the edge is bracketed to 0.75 GHz
 # and the bracket does not hold the row's 14 GHz, at most eight tries. A try
-# passes when its last three output periods after the start-up period are 14
-# input periods each. A failing divider stops toggling within two output
-# edges. The first edge can come 15 input cycles into the run (ss), so each
-# try runs for six periods of 14.
-set low 6.4e9
-set high 30e9
-set fmax_limit 14e9
-set fmax_resolution 0.75e9
-for {set try 0} {$try < 8 && ![divider::search_done $low $high $fmax_limit $fmax_resolution]} {incr try} {
-    set frequency [expr {($low + $high) / 2.0}]
-    set unit [expr {1.0 / $frequency}]
-    set data [run_divider fmax$try $frequency [expr {(6 * 14 + 0.3) * $unit}] [static_modulus 14]]
-    set edges [divider::crossings [dict get $data time] [dict get $data out] $level rise]
-    set periods [lrange [divider::differences $edges] 1 end]
-    set pass [expr {[llength $periods] >= 3}]
-    if {$pass} {
-        set periods [lrange $periods end-2 end]
-        set pass [expr {[divider::period_errors $periods {14 14 14} $unit] == 0}]
+# passes when its last three output periods after the start-up period are
+# the modulus in input periods each. A failing divider stops toggling within
+# two output edges. The first edge can come a modulus of input cycles into
+# the run (15 at ss for N = 14), so each try runs for six output periods.
+proc fmax_search {modulus} {
+    set low 6.4e9
+    set high 30e9
+    set fmax_limit 14e9
+    set fmax_resolution 0.75e9
+    for {set try 0} {$try < 8 && ![divider::search_done $low $high $fmax_limit $fmax_resolution]} {incr try} {
+        set frequency [expr {($low + $high) / 2.0}]
+        set unit [expr {1.0 / $frequency}]
+        set data [run_divider fmax${modulus}_$try $frequency [expr {(6 * $modulus + 0.3) * $unit}] [static_modulus $modulus]]
+        set edges [divider::crossings [dict get $data time] [dict get $data out] $::level rise]
+        set pass [divider::holds_count $edges $modulus $unit]
+        puts "fmax at N = $modulus, try $try: [format %.2f [expr {$frequency / 1e9}]] GHz [expr {$pass ? "divides" : "fails"}]"
+        if {$pass} { set low $frequency } else { set high $frequency }
     }
-    puts "fmax try $try: [format %.2f [expr {$frequency / 1e9}]] GHz [expr {$pass ? "divides" : "fails"}]"
-    if {$pass} { set low $frequency } else { set high $frequency }
+    return $low
 }
+
+# At N = 14 the first cell only ever divides by two. N = 17 makes it divide
+# by three once an output period and keeps the fourth cell counting, as it
+# does at N = 18, where band search takes the DCO highest.
+set fmax_even_modulus 14
+set fmax_odd_modulus 17
+set fmax [dict create]
+foreach modulus [list $fmax_even_modulus $fmax_odd_modulus] {
+    dict set fmax $modulus [fmax_search $modulus]
+}
+set fmax_modulus [divider::slowest $fmax]
 
 # LOWEST FREQUENCY
 # The DCO itself at its slowest setting drives the divider, with the mux input
@@ -226,13 +241,18 @@ set clock_edges [divider::crossings [dict get $data time] [dict get $data dco] $
 set counts [lrange [divider::cycle_counts $edges $clock_edges] $fmin_startup end]
 set moduli [lrange $moduli $fmin_startup end]
 foreach pattern {16 {18 18} 14} {
-    if {[string first " $pattern " " $moduli "] < 0} { error "the lowest-frequency run never applied moduli $pattern" }
+    if {![divider::applied $moduli $pattern]} { error "the lowest-frequency run never applied moduli $pattern" }
 }
 set fmin_errors [divider::period_errors $counts $moduli 1]
 puts "lowest DCO frequency [format %.3f [expr {1e-9 / $fmin_period}]] GHz, DCO cycles per DIV period: $counts for moduli $moduli"
 
 spicerun::figure div_errors $errors
-spicerun::figure div_fmax_ghz [format %.2f [expr {$low / 1e9}]]
+spicerun::figure div_fmax_ghz [format %.2f [expr {[dict get $fmax $fmax_modulus] / 1e9}]]
+spicerun::figure div_fmax_modulus $fmax_modulus
+spicerun::figure div_fmax_even_ghz [format %.2f [expr {[dict get $fmax $fmax_even_modulus] / 1e9}]]
+spicerun::figure div_fmax_even_modulus $fmax_even_modulus
+spicerun::figure div_fmax_odd_ghz [format %.2f [expr {[dict get $fmax $fmax_odd_modulus] / 1e9}]]
+spicerun::figure div_fmax_odd_modulus $fmax_odd_modulus
 spicerun::figure div_power_mw [format %.4f $power_mw]
 spicerun::figure fmin_ghz [format %.4f [expr {1e-9 / $fmin_period}]]
 spicerun::figure fmin_errors $fmin_errors

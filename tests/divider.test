@@ -217,4 +217,100 @@ test search-garbled {a non-numeric end is an error} -body {
     divider::search_done 22e9 high 14e9 0.75e9
 } -returnCodes error -match glob -result {high end is not a number*}
 
+# MODULUS PATTERNS
+test applied-slip {a slip is found as consecutive periods} -body {
+    set moduli {16 14 14 13 14 16 16 17 16}
+    list [divider::applied $moduli {16 17 16}] [divider::applied $moduli {14 13 14}] [divider::applied $moduli {18 19 18}]
+} -result {1 1 0}
+
+test applied-not-scattered {the pattern's moduli apart from each other are not a slip} -body {
+    divider::applied {16 16 17 17 16} {16 17 16}
+} -result 0
+
+test applied-ends {a pattern at either end of the run is found} -body {
+    list [divider::applied {13 14 16 16} {13 14}] [divider::applied {16 16 18 19} {18 19}] [divider::applied {16 18} {18 19}]
+} -result {1 1 0}
+
+test applied-whole-numbers {16 is not found inside 116} -body {
+    divider::applied {116 17 16} {16 17 16}
+} -result 0
+
+test applied-garbled {a non-numeric modulus is an error} -body {
+    divider::applied {16 x 16} {16}
+} -returnCodes error -match glob -result {modulus is not a positive whole number*}
+
+test applied-empty-pattern {an empty pattern is an error} -body {
+    divider::applied {16 16} {}
+} -returnCodes error -result {empty modulus pattern}
+
+# HELD COUNT IN A SEARCH TRY
+proc output_edges {first periods unit} {
+    set edges [list $first]
+    foreach count $periods { lappend edges [expr {[lindex $edges end] + $count * $unit}] }
+    return $edges
+}
+
+test holds-count-odd {five periods of 17 after a short start pass at N = 17} -body {
+    divider::holds_count [output_edges 0.3e-9 {17 17 17 17} 50e-12] 17 50e-12
+} -result 1
+
+test holds-count-missed-swallow {a period of 16 at N = 17 fails, first or last of the three} -body {
+    list [divider::holds_count [output_edges 0.3e-9 {5 16 17 17} 50e-12] 17 50e-12] \
+        [divider::holds_count [output_edges 0.3e-9 {5 17 17 16} 50e-12] 17 50e-12]
+} -result {0 0}
+
+test holds-count-doubled {periods of 34 fail at N = 17 and periods of 17 fail at N = 34} -body {
+    list [divider::holds_count [output_edges 0 {34 34 34 34} 50e-12] 17 50e-12] \
+        [divider::holds_count [output_edges 0 {17 17 17 17} 50e-12] 34 50e-12]
+} -result {0 0}
+
+test holds-count-start-up-left-out {a wrong first period is start-up and a wrong second is not} -body {
+    list [divider::holds_count [output_edges 0 {9 17 17 17} 50e-12] 17 50e-12] \
+        [divider::holds_count [output_edges 0 {17 9 17 17} 50e-12] 17 50e-12]
+} -result {1 0}
+
+test holds-count-stopped {an output that stops after three edges fails} -body {
+    divider::holds_count [output_edges 0.3e-9 {17 17} 50e-12] 17 50e-12
+} -result 0
+
+test holds-count-from-wave {edges found on a clock of 17 periods of 50 ps pass at 17 and fail at 16} -body {
+    lassign [square [expr {17 * 50e-12}] 400e-12 6] times values
+    set edges [divider::crossings $times $values 0.5 rise]
+    list [llength $edges] [divider::holds_count $edges 17 50e-12] [divider::holds_count $edges 16 50e-12]
+} -result {6 1 0}
+
+test holds-count-garbled {a non-numeric edge is an error} -body {
+    divider::holds_count {0 1e-9 x 3e-9 4e-9} 17 50e-12
+} -returnCodes error -match glob -result {output edge is not a number*}
+
+test holds-count-order {edges out of order are an error} -body {
+    divider::holds_count {0 2e-9 1e-9 3e-9 4e-9} 17 50e-12
+} -returnCodes error -match glob -result {output edges out of order*}
+
+test holds-count-bad-modulus {a modulus that is not a whole number is an error} -body {
+    divider::holds_count {0 1e-9 2e-9 3e-9} 16.5 50e-12
+} -returnCodes error -match glob -result {modulus is not a positive whole number*}
+
+# LOWER OF THE SEARCHES
+test slowest-both-orders {the lower frequency wins whichever search is listed first} -body {
+    list [divider::slowest {14 16.73e9 17 15.99e9}] [divider::slowest {17 15.99e9 14 16.73e9}] \
+        [divider::slowest {14 15.99e9 17 16.73e9}] [divider::slowest {17 16.73e9 14 15.99e9}]
+} -result {17 17 14 14}
+
+test slowest-tie {on a tie the first search listed is taken} -body {
+    divider::slowest {14 22.62e9 17 22.62e9}
+} -result 14
+
+test slowest-empty {no results is an error} -body {
+    divider::slowest {}
+} -returnCodes error -result {no search results}
+
+test slowest-unpaired {a modulus without its frequency is an error} -body {
+    divider::slowest {14 22.62e9 17}
+} -returnCodes error -match glob -result {*not modulus and frequency pairs}
+
+test slowest-garbled {a non-numeric frequency is an error} -body {
+    divider::slowest {14 22.62e9 17 fast}
+} -returnCodes error -match glob -result {highest frequency at N = 17 is not a number*}
+
 cleanupTests

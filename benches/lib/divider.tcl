@@ -181,3 +181,56 @@ proc divider::search_done {low high limit resolution} {
     if {$high - $low > $resolution} { return 0 }
     return [expr {$low >= $limit || $high <= $limit}]
 }
+
+proc divider::whole {value what} {
+    if {![string is integer -strict $value] || [scan $value %d] < 1} {
+        error "$what is not a positive whole number: '$value'"
+    }
+    return [scan $value %d]
+}
+
+# Whether the moduli hold the pattern as consecutive periods.
+proc divider::applied {moduli pattern} {
+    if {![llength $pattern]} { error "empty modulus pattern" }
+    set moduli [lmap value $moduli { whole $value "modulus" }]
+    set pattern [lmap value $pattern { whole $value "pattern modulus" }]
+    set length [llength $pattern]
+    for {set k 0} {$k + $length <= [llength $moduli]} {incr k} {
+        if {[lrange $moduli $k [expr {$k + $length - 1}]] eq $pattern} { return 1 }
+    }
+    return 0
+}
+
+# A try at a held modulus passes when the output's periods after the first,
+# which covers start-up, number at least three and the last three are each
+# the modulus in input periods. A divider that stops toggling leaves too few
+# periods, and that is a failed try rather than an error.
+proc divider::holds_count {edges modulus unit} {
+    set modulus [whole $modulus "modulus"]
+    set last ""
+    foreach edge $edges {
+        number $edge "output edge"
+        if {$last ne "" && $edge < $last} { error "output edges out of order at $edge" }
+        set last $edge
+    }
+    set periods [lrange [differences $edges] 1 end]
+    if {[llength $periods] < 3} { return 0 }
+    return [expr {[period_errors [lrange $periods end-2 end] [lrepeat 3 $modulus] $unit] == 0}]
+}
+
+# Modulus whose search gave the lowest frequency, the first one listed on a
+# tie. The results are modulus and frequency pairs.
+proc divider::slowest {results} {
+    if {![llength $results]} { error "no search results" }
+    if {[llength $results] % 2} { error "search results are not modulus and frequency pairs" }
+    set worst ""
+    foreach {modulus frequency} $results {
+        set modulus [whole $modulus "searched modulus"]
+        number $frequency "highest frequency at N = $modulus"
+        if {$worst eq "" || $frequency < $lowest} {
+            set worst $modulus
+            set lowest $frequency
+        }
+    }
+    return $worst
+}
