@@ -742,3 +742,69 @@ The check was run again at c1a9ba4, where the script reads the netlist, finds
 its crossings and samples its waveforms with model/noise.tcl's own procedures,
 and printed the same figures (−103.47 dBc/Hz at 10 MHz, 8.1 CPU and 8.9 wall
 minutes).
+
+Divider bench with the odd moduli
+---------------------------------
+
+The divider bench's sequence now slips single periods of N = 13, 17 and 19
+into N = 14, 16 and 18, as edge search and TDC gain calibration do, and its
+highest-input search runs at N = 17 as well as at N = 14. At N = 14 the
+first cell only ever divides by two, while N = 17 makes it divide by three
+once an output period with the fourth cell counting. div_fmax_ghz is the
+lower of the two searches. We ran the bench at commit aaadb9e through
+``signoff sim signoff/kadra.toml divider --corner C``, at tt and ss side by
+side, with other runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - div_errors
+     - 0
+     - 0
+   * - div_fmax_ghz (limiting modulus)
+     - 22.62 (14)
+     - 16.73 (14)
+   * - div_fmax_even_ghz at N = 14
+     - 22.62
+     - 16.73
+   * - div_fmax_odd_ghz at N = 17
+     - 22.62
+     - 16.73
+   * - div_power_mw
+     - 0.0202
+     - 0.0181
+   * - fmin_ghz
+     - 2.8858
+     - 1.7952
+   * - fmin_errors
+     - 0
+     - 0
+   * - bench_cpu_minutes
+     - 5.30
+     - 6.19
+   * - Wall minutes
+     - 5.3
+     - 6.2
+
+Every checked period of the sequence held its modulus in DCO cycles, the
+single periods of 13, 17 and 19 included. Both searches passed and failed at
+the same tries, so each ends in the bracket 22.62 to 23.36 GHz at tt and
+16.73 to 17.46 GHz at ss. A failing try gave one output edge and then
+stopped, at either modulus. The power figure moved in its last digit
+because the four periods at 16 now follow a slip to 13.
+
+The decks' analysis times were, in ngspice CPU seconds at tt and ss: the
+sequence 90.6 and 91.2, the five tries at N = 14 61.2 and 67.9, the five at
+N = 17 76.0 and 82.6, the lowest-frequency probe 7.0 and 12.2, and its count
+75.1 and 110.1. Both corners stay within the bench's budget of 8 CPU minutes.
+
+A one-off run of the bench's own try deck, with only the stand-in's frequency
+and the modulus sources changed (the script was not kept), put a finer grid
+inside the brackets. At ss, 16.90 GHz divided at N = 14, 15 and 17, 17.10 GHz
+stopped at N = 14 but divided at 15 and 17, and 17.30 GHz stopped at all
+three. At tt all three stopped at 22.80 GHz. At this resolution the
+divide-by-three does not limit the first cell, and the search at N = 14
+stays the lower one.
