@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib spicerun.tcl]
 source [file join $here lib tdc.tcl]
+source [file join $here lib lines.tcl]
 
 set preamble [spicerun::preamble tdc]
 set step_target $tdc::step_target
@@ -80,13 +81,21 @@ proc bench::lock {} {
     set start [dict get $seed vctrl]
     set forced [tdc::forced_lock_near $preamble $trim $start [dict get $seed slope]]
     set vctrl [dict get $forced vctrl]
-    tdc::spawn offsets 0 bench::offsets
+    tdc::spawn lines 0 bench::lines
     set judged [tdc::run_deck judged [tdc::conversions_deck $preamble $trim $vctrl $conversions]]
 }
 
-proc bench::offsets {} {
-    upvar #0 preamble preamble trim trim vctrl vctrl offsets offsets
-    set offsets [tdc::arbiter_offsets $preamble $trim $vctrl]
+# Both lines' taps at the lock point, and every arbiter's offset on copies
+# of its own taps' edges.
+proc bench::lines {} {
+    upvar #0 preamble preamble trim trim vctrl vctrl offsets offsets x x y y
+    set jobs {}
+    foreach side {x y} { lappend jobs line_$side [lines::deck $preamble $side $trim $vctrl] }
+    lassign [tdc::await $jobs] folder_x folder_y
+    set x [lines::read [file join $folder_x line_x.txt] x]
+    set y [lines::read [file join $folder_y line_y.txt] y]
+    set offsets [lines::arbiter_offsets $preamble [dict get $x edges] [dict get $y edges] 0 \
+        [lrepeat 84 -2e-12] [lrepeat 84 6e-12]]
 }
 
 tdc::run_chains {
@@ -145,7 +154,9 @@ spicerun::figure dll_ripple_tau2_ps [format %.4f [expr {abs($excursion * [dict g
 # CONVERSIONS IN A ROW AND ARBITER OFFSETS
 lassign [tdc::read_conversions [file join $judged conversion.txt] $conversions] results edges
 set lock [lindex $results end]
-spicerun::figure arbiter_offset_ps [format %.3f [expr {[lindex $offsets 1] * 1e12}]]
+set others [lrange $offsets 1 end]
+spicerun::figure arbiter_offset_ps [format %.3f [expr {[tcl::mathop::+ {*}$others] / [llength $others] * 1e12}]]
+spicerun::figure arbiter_offset_spread_ps [format %.3f [expr {([tcl::mathfunc::max {*}$others] - [tcl::mathfunc::min {*}$others]) * 1e12}]]
 spicerun::figure arbiter0_offset_ps [format %.3f [expr {[lindex $offsets 0] * 1e12}]]
 
 # RESET WINDOW
@@ -156,16 +167,20 @@ lassign [tdc::reset_margin $ends $edges] margin margin_conversion
 spicerun::figure reset_margin_ns [format %.3f [expr {$margin * 1e9}]]
 spicerun::figure reset_margin_conversion $margin_conversion
 
-# THRESHOLDS OF THE LAST CONVERSION
-set rise_x [dict get $lock rise_x]
-set rise_y [dict get $lock rise_y]
-set thresholds [tdc::thresholds $rise_x $rise_y $offsets]
+# COMPOSED THRESHOLDS
+# Tap times from both line decks and each arbiter's own offset, held against
+# the last conversion's own tap times with the same offsets.
+set rise_x [dict get $x taps]
+set rise_y [dict get $y taps]
+set thresholds [lines::thresholds $rise_x $rise_y $offsets]
 set linearity [tdc::linearity $thresholds]
 set step [dict get $linearity step]
 spicerun::figure step_ps [format %.4f [expr {$step * 1e12}]]
 spicerun::figure range_ps [format %.2f [expr {[dict get $linearity range] * 1e12}]]
 spicerun::figure inl_nominal_lsb [format %.4f [expr {abs([dict get $linearity inl])}]]
 spicerun::figure inl_worst_code [dict get $linearity inl_code]
+lassign [lines::compare $thresholds $offsets [dict get $linearity fit_step] [list $lock]] composition misses
+spicerun::figure composition_error_lsb [format %.4f $composition]
 spicerun::figure power_tdc_uw [format %.1f [expr {[dict get $lock power] * 1e6}]]
 spicerun::figure power_bias_uw [format %.2f [expr {[dict get $lock bias_power] * 1e6}]]
 set ratio_error [tdc::ratio_error $rise_x $rise_y]
@@ -217,7 +232,8 @@ foreach {kind deck} [list \
     dll_loop [tdc::dll_loop_deck $preamble $trim fast 1] \
     dropout [tdc::dropout_deck $preamble $trim 0.4 1e-9] \
     conversion [tdc::conversion_deck $preamble $trim $vctrl 1e-9] \
-    offset [tdc::offset_deck $preamble $trim $vctrl a 0 1e-9]] {
+    line_x_taps [lines::deck $preamble x $trim $vctrl] \
+    line_y_taps [lines::deck $preamble y $trim $vctrl]] {
     spicerun::figure devices_$kind [tdc::device_count $deck]
 }
 

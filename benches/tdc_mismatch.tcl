@@ -67,7 +67,8 @@ proc bench::seed {seed} {
     set high [lmap offset [dict get $nominal offsets] { expr {$offset + $span} }]
     set offsets [lines::arbiter_offsets $preamble [dict get $x edges] [dict get $y edges] $seed $low $high seed${seed}_arbiters]
     set thresholds [lines::thresholds [dict get $x taps] [dict get $y taps] $offsets]
-    set result($seed) [dict create trim $trim vctrl $vctrl thresholds $thresholds offsets $offsets \
+    set rail [expr {$vctrl < 0.005 || $vctrl > [spicerun::setting vdd] - 0.005}]
+    set result($seed) [dict create trim $trim vctrl $vctrl rail $rail thresholds $thresholds offsets $offsets \
         linearity [tdc::linearity $thresholds] x [dict get $x taps] y [dict get $y taps]]
     if {$seed == $check_seed} { bench::check $seed }
 }
@@ -100,9 +101,11 @@ spicerun::figure nominal_step_ps [format %.4f [expr {[dict get $linearity fit_st
 spicerun::figure nominal_inl_lsb [format %.4f [expr {abs([dict get $linearity inl])}]]
 
 # SEEDS
-puts "seed  trim  vctrl_v  step_ps  inl_lsb  worst_code"
+puts "seed  trim  vctrl_v  step_ps  inl_lsb  worst_code  note"
 set worst 0.0
 set worst_seed ""
+set trim_ends 0
+set dll_rails 0
 set table [open [file join [spicerun::setting dir] inl_by_code.csv] w]
 puts $table "code,[join [lmap seed $seeds { format seed%d $seed }] ,]"
 set columns {}
@@ -110,8 +113,13 @@ foreach seed $seeds {
     set entry $result($seed)
     set fit [dict get $entry linearity]
     set inl [expr {abs([dict get $fit inl])}]
-    puts [format "%4d  %4d  %.4f  %.4f  %7.3f  %4d" $seed [dict get $entry trim] [dict get $entry vctrl] \
-        [expr {[dict get $fit fit_step] * 1e12}] [dict get $fit inl] [dict get $fit inl_code]]
+    set notes {}
+    if {[dict get $entry trim] in {0 31}} { lappend notes "trim at its end" }
+    if {[dict get $entry rail]} { lappend notes "DLL at a rail" }
+    puts [format "%4d  %4d  %.4f  %.4f  %7.3f  %4d  %s" $seed [dict get $entry trim] [dict get $entry vctrl] \
+        [expr {[dict get $fit fit_step] * 1e12}] [dict get $fit inl] [dict get $fit inl_code] [join $notes ", "]]
+    if {[dict get $entry trim] in {0 31}} { incr trim_ends }
+    if {[dict get $entry rail]} { incr dll_rails }
     if {$worst_seed eq "" || $inl > $worst} {
         set worst $inl
         set worst_seed $seed
@@ -125,6 +133,8 @@ close $table
 spicerun::figure inl_lsb [format %.4f $worst]
 spicerun::figure worst_seed $worst_seed
 spicerun::figure seeds [llength $seeds]
+spicerun::figure seeds_trim_at_end $trim_ends
+spicerun::figure seeds_dll_at_rail $dll_rails
 
 # CHECK FIGURES
 puts "composition check on seed $check_seed: conversions at codes [join $check_codes {, }] read [join [dict get $check ones] {, }] ones"

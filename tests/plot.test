@@ -106,5 +106,39 @@ test plot-nonfinite {a NaN fails} -setup {
     plot_lock [file join $scratch nan.txt] [file join $scratch nan.png]
 } -returnCodes error -match glob -result {*line 2: non-finite value*}
 
+# TDC INL BY CODE
+
+set inl_script [file join $root scripts plot_tdc_inl.py]
+
+proc inl_table {path {rows 84} {bad {}}} {
+    set out [open $path w]
+    puts $out "code,seed1,seed2"
+    for {set code 0} {$code < $rows} {incr code} {
+        set value [expr {$code == 40 && $bad ne "" ? $bad : 0.01 * $code}]
+        puts $out "$code,[format %s $value],-0.5"
+    }
+    close $out
+}
+
+test plot-inl-png {a PNG of the INL by code} -body {
+    inl_table [file join $scratch inl.csv]
+    exec python3 $inl_script [file join $scratch inl.csv] [file join $scratch inl.png] --title test 2>@1
+    png_size [file join $scratch inl.png]
+} -result {750 420}
+
+test plot-inl-short {a table with a code missing fails} -body {
+    inl_table [file join $scratch inl_short.csv] 83
+    exec python3 $inl_script [file join $scratch inl_short.csv] [file join $scratch inl_short.png] --title test 2>@1
+} -returnCodes error -match glob -result {*83 codes, expected 84*}
+
+test plot-inl-garbled {a value that is not a number fails} -body {
+    inl_table [file join $scratch inl_bad.csv] 84 0.3x
+    exec python3 $inl_script [file join $scratch inl_bad.csv] [file join $scratch inl_bad.png] --title test 2>@1
+} -returnCodes error -match glob -result {*line 42: not a number*}
+
+test plot-inl-missing {a missing table fails} -body {
+    exec python3 $inl_script [file join $scratch absent.csv] [file join $scratch absent.png] --title test 2>@1
+} -returnCodes error -match glob -result {*cannot read*}
+
 file delete -force $scratch
 cleanupTests

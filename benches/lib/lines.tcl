@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] tdc.tcl]
+if {![namespace exists ::tdc]} { source [file join [file dirname [file normalize [info script]]] tdc.tcl] }
 source [file join [file dirname [file normalize [info script]]] mismatch.tcl]
 
 namespace eval lines {
@@ -7,6 +7,7 @@ namespace eval lines {
     variable arbiter_resolution 0.05e-12
     variable arbiter_settle 150e-12     ;# decision read this long after X
     variable arbiter_start 40e-12       ;# X input's mid crossing
+    variable searches [dict create]     ;# DLL searches by tag
 }
 
 # TDC ASSEMBLY
@@ -417,29 +418,40 @@ proc lines::nominal_trim {preamble vctrl {tag trim}} {
 # falling edges to vctrl between the first two and the speed error's slope
 # between the last two.
 proc lines::dll_lock {preamble trim seed first {second {}} {slope {}} {tag dll}} {
-    variable dll
-    set dll [dict create preamble $preamble trim $trim seed $seed tag $tag count 0 charges {} delays {} speeds {}]
-    if {$second eq ""} {
-        if {![string is double -strict $slope] || $slope == 0} { error "a search from one point needs the slope of the speed error" }
-        set second [expr {$first + [tdc::newton_step [dll_error $first] $slope $tdc::lock_tolerance 0.01]}]
+    variable searches
+    if {[dict exists $searches $tag]} { error "a DLL search $tag is running" }
+    dict set searches $tag [dict create preamble $preamble trim $trim seed $seed count 0 charges {} delays {} speeds {}]
+    try {
+        if {$second eq ""} {
+            if {![string is double -strict $slope] || $slope == 0} { error "a search from one point needs the slope of the speed error" }
+            set second [expr {$first + [tdc::newton_step [dll_error $tag $first] $slope $tdc::lock_tolerance 0.01]}]
+        }
+        set command [list lines::dll_error $tag]
+        lassign [tdc::find_zero $command $first $second $tdc::lock_tolerance 8 0.0 [spicerun::setting vdd]] vctrl
+        set search [dict get $searches $tag]
+    } finally {
+        dict unset searches $tag
     }
-    lassign [tdc::find_zero lines::dll_error $first $second $tdc::lock_tolerance 8 0.0 [spicerun::setting vdd]] vctrl
-    lassign [lindex [dict get $dll delays] 0] v0 d0
-    lassign [lindex [dict get $dll delays] 1] v1 d1
-    lassign [lindex [dict get $dll speeds] end-1] v2 f2
-    lassign [lindex [dict get $dll speeds] end] v3 f3
-    return [dict create vctrl $vctrl evaluations [dict get $dll charges] \
+    lassign [lindex [dict get $search delays] 0] v0 d0
+    lassign [lindex [dict get $search delays] 1] v1 d1
+    lassign [lindex [dict get $search speeds] end-1] v2 f2
+    lassign [lindex [dict get $search speeds] end] v3 f3
+    return [dict create vctrl $vctrl evaluations [dict get $search charges] \
         sensitivity [expr {($d1 - $d0) / ($v1 - $v0)}] slope [expr {($f3 - $f2) / ($v3 - $v2)}]]
 }
 
-# Speed error of line Y at a forced control, each control run once.
-proc lines::dll_error {vctrl} {
-    variable dll
-    foreach entry [dict get $dll speeds] {
+# Speed error of line Y at a forced control, each control run once. Each
+# search keeps its own state under its tag, because the seeds' searches run
+# side by side as chains.
+proc lines::dll_error {tag vctrl} {
+    variable searches
+    foreach entry [dict get $searches $tag speeds] {
         if {[lindex $entry 0] == $vctrl} { return [lindex $entry 1] }
     }
-    dict incr dll count
-    dict with dll {}
+    dict set searches $tag count [set count [expr {[dict get $searches $tag count] + 1}]]
+    set preamble [dict get $searches $tag preamble]
+    set trim [dict get $searches $tag trim]
+    set seed [dict get $searches $tag seed]
     set name ${tag}_$count
     set deck [with_seed $preamble [tdc::dll_loop_deck $preamble $trim fast 1 0.2e-9 $vctrl] $seed]
     set folder [tdc::run_deck $name $deck]
@@ -448,11 +460,21 @@ proc lines::dll_error {vctrl} {
         set result [tdc::read_dll_forced [file join [tdc::run_deck ${name}_long $deck] dll_loop.txt]]
     }
     lassign $result charge delay error
-    set speed [tdc::speed_error $delay $charge $tdc::pump_current]
-    dict lappend dll charges [list $vctrl $charge $delay $error]
-    dict lappend dll delays [list $vctrl $delay]
-    dict lappend dll speeds [list $vctrl $speed]
+    set speed [speed_error $delay $charge $tdc::pump_current]
+    dict set searches $tag charges [linsert [dict get $searches $tag charges] end [list $vctrl $charge $delay $error]]
+    dict set searches $tag delays [linsert [dict get $searches $tag delays] end [list $vctrl $delay]]
+    dict set searches $tag speeds [linsert [dict get $searches $tag speeds] end [list $vctrl $speed]]
     return $speed
+}
+
+# tdc::speed_error, carried on where the charge asks for a line Y faster
+# than any delay. With offsets the DLL can lack a lock point inside its
+# control range, and the search must then end at the rail that the pump
+# drives it to rather than fail.
+proc lines::speed_error {delay charge current} {
+    if {$delay <= 0} { error "line Y's delay is not positive: $delay" }
+    if {$delay - $charge / $current > 0} { return [tdc::speed_error $delay $charge $current] }
+    return [expr {-10.0 / $delay}]
 }
 
 # COMPOSITION CHECK
