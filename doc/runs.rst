@@ -742,3 +742,83 @@ The check was run again at c1a9ba4, where the script reads the netlist, finds
 its crossings and samples its waveforms with model/noise.tcl's own procedures,
 and printed the same figures (−103.47 dBc/Hz at 10 MHz, 8.1 CPU and 8.9 wall
 minutes).
+
+One line buffer under mismatch
+------------------------------
+
+The tdc_buffer bench runs the line X buffer that drives tap x9, fed by the
+buffer before it and loaded by the next buffer, the tap's four arbiters that
+fire at code 42 (latches with Y low), six dummy inputs and the wire load. Each
+copy has its own trim DAC from one bias block, at the trim code that the
+corner's own line X search finds. Every device of the buffers and loads
+carries delvtrand drawn at 10 mV from its seed and its path in the assembled
+TDC, and the trim DAC and bias block carry none. Seeds 1 to 100 run as ten
+decks of ten copies, with a nominal copy in the first deck. Each corner was
+run alone with ``signoff sim signoff/kadra.toml tdc_buffer --corner C`` at
+commit 493b749, one ngspice process at a time, while other simulations used
+about three of the eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - Nominal delay, rise / fall (ps)
+     - Spread, rise / fall (%)
+     - Spread of rise less fall (%)
+     - buffer_sigma_pct
+   * - tt
+     - 16
+     - 24.718 / 24.770
+     - 13.068 / 10.077
+     - 17.874
+     - 13.068
+   * - ss
+     - 9
+     - 24.756 / 24.823
+     - 8.484 / 6.855
+     - 12.010
+     - 8.484
+   * - ff
+     - 18
+     - 24.720 / 24.805
+     - 18.101 / 13.360
+     - 24.153
+     - 18.101
+
+The row tdc_buffer_sigma (at most 1.5 %) misses at every corner, as expected
+of the starved buffers, and is listed in signoff/pending
+(doc/notes/tdc-buffer-mismatch.md). The mean delay over the seeds lies 2.8 %
+(tt), 1.6 % (ss) and 4.3 % (ff) above the nominal one on rising edges.
+
+Run cost, from the bench's own figures and the command's time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim search (runs, CPU s)
+     - Seeded decks (CPU s)
+     - Bench CPU (min)
+     - Wall (min)
+   * - tt
+     - 4, 39.2
+     - 60.7
+     - 1.69
+     - 1.70
+   * - ss
+     - 5, 47.2
+     - 61.2
+     - 1.83
+     - 1.84
+   * - ff
+     - 4, 36.8
+     - 62.9
+     - 1.68
+     - 1.69
+
+The seeded decks take about one core-minute a corner (102 devices a copy,
+225 time points a deck), the budget for this bench in KADRA architecture (CPU
+budget), and the trim search adds 0.6 to 0.8 minutes. One trim DAC for all ten copies of a deck
+would save 14 devices a copy, but with ten copies switching together its
+kick cut the nominal delay by 4 % at tt.

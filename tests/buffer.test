@@ -77,7 +77,7 @@ test buffer-spreads-missing "a missing falling delay fails" -body {
 } -returnCodes error -result "3 rising and 2 falling delays"
 
 # DELAYS FROM A WAVEFORM FILE
-# Two copies: inputs cross half the supply at 20 and 110 ps, the first
+# The cases are written by tests/cases/buffer_waves.tcl. Two copies: inputs cross half the supply at 20 and 110 ps, the first
 # output at 50 and 145 ps, the second at 55 and 138 ps.
 
 test buffer-read "delays of each copy, rising then falling" -setup {
