@@ -79,26 +79,32 @@ proc code_offsets {path lags codes blocks} {
 # Phase-error response of the model, started at the transistor run's initial
 # error, and its largest difference from that run's response. The model's
 # parameters are the blocks' own, measured at the preset codes beside the
-# whole loop. Its TDC settles a few ps from the nominal lag it is placed
-# against, so a first run finds its settled lag and a second starts the same
-# error from there.
-proc model_error {run lags blocks} {
+# whole loop. Each response is taken from its own code 42 lag: the block
+# thresholds' for the transistors and the centre of the model's straight-line
+# code 42 for the model. phase_step places its first lag against the model's
+# threshold above code 42, and a second run corrects any miss of the start.
+proc model_error {run lags blocks reference} {
     global corner lock_code cycles
     set fit [dict create FINE_LOW [dict get $blocks fine_low] FINE_HIGH [dict get $blocks fine_high] \
         PERIOD_LOW_FS [dict get $blocks period_low_fs] PERIOD_HIGH_FS [dict get $blocks period_high_fs]]
     set set [kadra::model_set $corner $fit [dict get $blocks step_ps] [dict get $blocks offset_ps] \
         [dict get $blocks divider_delay_ps] "block measurements of the loop bench at $corner"]
-    set initial [expr {[lindex $lags 0] - [tcl::mathop::+ {*}[lrange $lags end-7 end]] / 8.0}]
-    set error $initial
+    set step [expr {[dict get $blocks step_ps] * 1e-12}]
+    set model_reference [expr {[dict get $blocks offset_ps] * 1e-12 + ($lock_code - 0.5) * $step}]
+    set initial [expr {[lindex $lags 0] - $reference}]
+    set error [expr {$initial - 0.5 * $step}]
     foreach pass {first second} {
         set model [model::phase_step $set $::band $::fine $::trim -multiplier $::multiplier -error $error -cycles $cycles \
             -lock_code $lock_code -offset_ppm $::offset_ppm -name model_${run}_$pass]
-        set settled [expr {[tcl::mathop::+ {*}[lrange $model end-7 end]] / 8.0}]
-        set error [expr {$error + $initial - ([lindex $model 0] - $settled)}]
+        set miss [expr {$initial - ([lindex $model 0] - $model_reference)}]
+        if {abs($miss) < 0.05e-12} break
+        set error [expr {$error + $miss}]
     }
-    spicerun::figure model_initial_error_ps [format %.2f [expr {([lindex $model 0] - $settled) * 1e12}]]
-    puts "model_error_pct comes from the $run run against the phase-domain model with the measured blocks, started at the same error"
-    spicerun::figure model_error_pct [format %.2f [loopmeasure::response_error $lags $model 8]]
+    spicerun::figure model_reference_lag_ps [format %.2f [expr {$model_reference * 1e12}]]
+    spicerun::figure model_initial_error_ps [format %.2f [expr {([lindex $model 0] - $model_reference) * 1e12}]]
+    spicerun::figure model_residual_ps [format %.2f [expr {([lindex $model end] - $model_reference) * 1e12}]]
+    puts "model_error_pct comes from the $run run against the phase-domain model with the measured blocks, started at the same error, each against its own code 42 lag"
+    spicerun::figure model_error_pct [format %.2f [loopmeasure::response_error $lags $model $reference $model_reference]]
 }
 
 # Step of the whole loop's TDC, the inverse slope of its codes on their lags
@@ -122,24 +128,38 @@ if {[catch {whole_loop $band $fine $trim $multiplier $start $div_edges $step_err
     return -options $options $result
 }
 lassign $result tref0 log
-puts "lock_ns, power_mw, model_error_pct, code_lag_error_lsb, count_errors and sign_errors come from the whole transistor loop"
 set path [file join $dir loop.txt]
 kadra::check_first_update $path $tref0 1
-lassign [kadra::loop_figures $path $cycles $lock_code $settle] lags codes
-kadra::cycle_figures $path $cycles $modulus $settle
-kadra::run_statistics $log
-spicerun::figure loop_devices [kadra::device_count [kadra::netlist_files $kadra::includes] kadra_analog]
-
 set blocks [blocks::finish $worker]
-foreach field {step_ps offset_ps inl_lsb arbiter_offset_ps arbiter0_offset_ps lag42_ps divider_delay_ps} {
+foreach field {step_ps offset_ps inl_lsb arbiter_offset_ps arbiter0_offset_ps lag42_ps ref_edge_ps div_edge_ps divider_delay_ps} {
     spicerun::figure block_$field [format %.4f [dict get $blocks $field]]
 }
 spicerun::figure block_kdco_fs_per_lsb [format %.4f [expr {([dict get $blocks period_high_fs] - [dict get $blocks period_low_fs]) \
     / double([dict get $blocks fine_high] - [dict get $blocks fine_low])}]]
 spicerun::figure block_cpu_minutes [format %.2f [expr {[dict get $blocks cpu_s] / 60.0}]]
+
+# REF and DIV_CLK at the TDC inputs, 10 % to 50 % of the supply, on the first
+# acted-on cycle, beside the worker's block_ref_edge_ps and block_div_edge_ps
+lassign [spicerun::read_table $path] time vref vdiv
+set vdd [spicerun::setting vdd]
+foreach name {ref div} wave [list $vref $vdiv] {
+    set edge [loopmeasure::rise_time $time $wave [expr {0.1 * $vdd}] [expr {0.5 * $vdd}] [expr {$tref0 - 0.1e-9}]]
+    spicerun::figure ${name}_edge_ps [format %.2f [expr {$edge * 1e12}]]
+}
+
+# Lock, the initial error and the residual are taken against code 42's lag
+# from the worker's block measurement, a fixed reference.
+puts "lock_ns, power_mw, model_error_pct, code_lag_error_lsb, count_errors and sign_errors come from the whole transistor loop"
+set reference [expr {[dict get $blocks lag42_ps] * 1e-12}]
+lassign [kadra::loop_figures $path $cycles $lock_code $settle $reference] lags codes
+spicerun::figure residual_lsb [format %.2f [expr {([lindex $lags end] - $reference) / ([dict get $blocks step_ps] * 1e-12)}]]
+kadra::cycle_figures $path $cycles $modulus $settle
+kadra::run_statistics $log
+spicerun::figure loop_devices [kadra::device_count [kadra::netlist_files $kadra::includes] kadra_analog]
+
 gain_error $lags $codes $blocks
 code_offsets $path $lags $codes $blocks
-model_error whole_loop $lags $blocks
+model_error whole_loop $lags $blocks $reference
 
 # BENCH CPU
 source [file join [file dirname [file normalize [info script]]] lib cost.tcl]

@@ -35,6 +35,42 @@ test line-falling {thresholds that fall with the code fail} -body {
     blocks::threshold_line [lmap m [kadra::range 84] { expr {-$m * 1e-12} }]
 } -returnCodes error -match glob -result {thresholds do not rise*}
 
+# TDC INPUTS
+
+proc pwl_value {points t} {
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$t >= $t0 && $t <= $t1} { return [expr {$v0 eq "vdd"}] }
+    }
+    return [expr {[lindex $points end] eq "vdd"}]
+}
+
+test inputs-div-driver {DIV comes from the retiming flop, its clock edge 20 ps before the nominal DIV edge} -body {
+    set deck [blocks::loop_inputs [tdc::conversion_deck "* cells\n" 16 0.4 2.7e-9]]
+    regexp {Vdiv_clock div_clock_source 0 pulse\(0 \{vdd\} (\S+) (\S+) \S+ \S+ (\S+)\)} $deck -> first edge period
+    set target [expr {$blocks::ref_delay + $tdc::div_lag - 20e-12}]
+    set cycles [expr {($target - $first) / $period}]
+    list [string first "Vdiv div_source" $deck] [regexp {\nXretime div_clock div_data \S+ div vdd 0 div_retime\n} $deck] \
+        [expr {abs($cycles - round($cycles)) < 1e-6 && $first >= 0 && $first < $period}] [format %.2f [expr {$period * 1e12}]]
+} -result {-1 1 1 156.25}
+
+test inputs-div-data {the flop's data is high at the clock edge before the DIV edge and low at it} -body {
+    set deck [blocks::loop_inputs [tdc::conversion_deck "* cells\n" 16 0.4 2.7e-9]]
+    regexp {Vdiv_data div_data_source 0 pwl\(([^)]*)\)} $deck -> points
+    set edge [expr {$blocks::ref_delay + $tdc::div_lag - 20e-12}]
+    list [pwl_value $points [expr {$edge - $blocks::clock_period}]] [pwl_value $points $edge] \
+        [pwl_value $points [expr {$edge + 0.4 * $tdc::ref_period}]] [pwl_value $points [expr {$edge + 0.6 * $tdc::ref_period}]]
+} -result {1 0 0 1}
+
+test inputs-ref-load {REF carries the mux's input inverter} -body {
+    set deck [blocks::loop_inputs [tdc::conversion_deck "* cells\n" 16 0.4 2.7e-9]]
+    list [regexp {\nNmux_ref_p \S+ ref vdd_load vdd_load pmos_lvt nfin=2\n} $deck] [regexp {\nNmux_ref_n \S+ ref 0 0 nmos_lvt nfin=2\n} $deck] \
+        [regexp {\nVref ref_source 0 pulse} $deck]
+} -result {1 1 1}
+
+test inputs-no-source {a deck without the DIV source fails} -body {
+    blocks::loop_inputs "tdc conversion\nVref ref_source 0 0\n.end\n"
+} -returnCodes error -match glob -result {no DIV source*}
+
 # READER
 
 test read-full {every field read as a number} -body {

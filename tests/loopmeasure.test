@@ -63,38 +63,79 @@ test phase-missing {a missing DIV edge fails} -body {
     loopmeasure::phase_errors {1e-9 3.5e-9} {1.2e-9} 0.5e-9 1.5e-9
 } -returnCodes error -match glob -result {REF edge 1*0 DIV edges*}
 
-test lock-decay {30 ps decaying by 0.7 a cycle enters 5.5 ps at cycle 5} -body {
+test lock-decay {30 ps decaying by 0.7 a cycle enters 5.5 ps of a 115 ps reference at cycle 5} -body {
     lassign [loop_edges 30e-12 0.7 40] ref div
     set errors [lmap p [loopmeasure::phase_errors $ref $div 0.5e-9 1.5e-9] { lindex $p 1 }]
-    lassign [loopmeasure::lock_cycle $errors 5.5e-12 16 8] cycle target
-    list $cycle [format %.1f [expr {$target * 1e12}]]
-} -result {5 115.0}
+    loopmeasure::lock_cycle $errors 115e-12 5.5e-12 16
+} -result 5
 
 test lock-slow {twice the decay time takes about twice as long} -body {
     lassign [loop_edges 30e-12 [expr {sqrt(0.7)}] 40] ref div
     set errors [lmap p [loopmeasure::phase_errors $ref $div 0.5e-9 1.5e-9] { lindex $p 1 }]
-    lindex [loopmeasure::lock_cycle $errors 5.5e-12 16 8] 0
+    loopmeasure::lock_cycle $errors 115e-12 5.5e-12 16
 } -result 10
+
+test lock-reference-fixed {the reference, not the run's end, sets the lock cycle} -body {
+    set errors [lmap k [kadra::range 40] { expr {115e-12 + 30e-12 * pow(0.7, $k)} }]
+    list [loopmeasure::lock_cycle $errors 119e-12 5.5e-12 16] [loopmeasure::lock_cycle $errors 111e-12 5.5e-12 16]
+} -result {4 9}
+
+test lock-reference-away {a run that ends 6 ps from the reference on either side is not locked} -body {
+    set errors [lrepeat 40 115e-12]
+    list [catch {loopmeasure::lock_cycle $errors 121e-12 5.5e-12 16}] [catch {loopmeasure::lock_cycle $errors 109e-12 5.5e-12 16}]
+} -result {1 1}
 
 test lock-late-positive {a late excursion above restarts the count} -body {
     set errors [lrepeat 40 0.0]
     lset errors 0 30e-12
     lset errors 12 6e-12
-    lindex [loopmeasure::lock_cycle $errors 5.5e-12 16 8] 0
+    loopmeasure::lock_cycle $errors 0.0 5.5e-12 16
 } -result 13
 
 test lock-late-negative {a late excursion below restarts the count} -body {
     set errors [lrepeat 40 0.0]
     lset errors 0 -30e-12
     lset errors 12 -6e-12
-    lindex [loopmeasure::lock_cycle $errors 5.5e-12 16 8] 0
+    loopmeasure::lock_cycle $errors 0.0 5.5e-12 16
 } -result 13
 
 test lock-short {too few settled cycles fail} -body {
     set errors [lrepeat 40 0.0]
     lset errors 30 20e-12
-    loopmeasure::lock_cycle $errors 5.5e-12 16 8
+    loopmeasure::lock_cycle $errors 0.0 5.5e-12 16
 } -returnCodes error -match glob -result {not locked*}
+
+test lock-garbled {a reference or error that is not a number fails} -body {
+    list [catch {loopmeasure::lock_cycle {1e-12 x} 0.0 5.5e-12 1}] [catch {loopmeasure::lock_cycle {1e-12 0} {} 5.5e-12 1}] \
+        [catch {loopmeasure::lock_cycle {} 0.0 5.5e-12 1}]
+} -result {1 1 1}
+
+# RISE TIME
+
+test rise-known {a 1 ps ramp to 0.7 V takes 0.4 ps from 10 % to 50 %} -body {
+    set times {0 1e-12 2e-12 3e-12}
+    set values {0 0 0.7 0.7}
+    format %.3f [expr {[loopmeasure::rise_time $times $values 0.07 0.35 0] * 1e12}]
+} -result 0.400
+
+test rise-after {the first edge after the given time is taken} -body {
+    set times {0 1e-12 2e-12 5e-12 10e-12 11e-12 15e-12}
+    set values {0 0 0.7 0.7 0 0 0.7}
+    list [format %.2f [expr {[loopmeasure::rise_time $times $values 0.07 0.35 0] * 1e12}]] \
+        [format %.2f [expr {[loopmeasure::rise_time $times $values 0.07 0.35 3e-12] * 1e12}]]
+} -result {0.40 1.60}
+
+test rise-levels {levels the wrong way round fail} -body {
+    loopmeasure::rise_time {0 1e-12 2e-12} {0 0 0.7} 0.35 0.07 0
+} -returnCodes error -match glob -result {*upper level*}
+
+test rise-none {no rising edge after the time fails} -body {
+    loopmeasure::rise_time {0 1e-12 2e-12} {0 0.7 0.7} 0.07 0.35 1.5e-12
+} -returnCodes error -match glob -result {no rising edge*}
+
+test rise-short {an edge that never reaches the upper level fails} -body {
+    loopmeasure::rise_time {0 1e-12 2e-12} {0 0.2 0.2} 0.07 0.35 0
+} -returnCodes error -match glob -result {*never reaches*}
 
 test average-ramp {average of a ramp over a window} -body {
     format %.3f [loopmeasure::average {0 1 2 3 4} {0 1 2 3 4} 1 3]
@@ -229,19 +270,25 @@ test sign-lengths {unequal lists fail} -body {
 
 test response-same {identical responses agree} -body {
     set a [lmap k [kadra::range 30] { expr {115e-12 + 30e-12 * pow(0.7, $k)} }]
-    loopmeasure::response_error $a $a 8
+    loopmeasure::response_error $a $a 115e-12 115e-12
 } -result 0.0
 
-test response-offset {a model settled elsewhere is taken from its own end} -body {
+test response-references {each response is taken from its own reference} -body {
     set a [lmap k [kadra::range 30] { expr {115e-12 + 30e-12 * pow(0.7, $k)} }]
     set b [lmap x $a { expr {$x + 5e-12} }]
-    format %.3f [loopmeasure::response_error $a $b 8]
-} -result 0.000
+    list [format %.3f [loopmeasure::response_error $a $b 115e-12 120e-12]] [format %.1f [loopmeasure::response_error $a $b 115e-12 115e-12]]
+} -result {0.000 16.7}
+
+test response-tail {a run that has not settled is judged against the fixed reference} -body {
+    set a [lmap k [kadra::range 30] { expr {115e-12 + 30e-12 * pow(0.7, $k) - 3e-12 * ($k > 0)} }]
+    set b [lmap k [kadra::range 30] { expr {115e-12 + 30e-12 * pow(0.7, $k)} }]
+    format %.1f [loopmeasure::response_error $a $b 115e-12 115e-12]
+} -result 10.0
 
 test response-half {a model with half the step differs by half the initial error} -body {
     set a [lmap k [kadra::range 30] { expr {115e-12 + 30e-12 * pow(0.7, $k)} }]
     set b [lmap k [kadra::range 30] { expr {115e-12 + 15e-12 * pow(0.7, $k)} }]
-    format %.1f [loopmeasure::response_error $a $b 8]
+    format %.1f [loopmeasure::response_error $a $b 115e-12 115e-12]
 } -result 50.0
 
 test response-worst-either-order {the worst cycle counts wherever it lies} -body {
@@ -251,18 +298,26 @@ test response-worst-either-order {the worst cycle counts wherever it lies} -body
     lset early 1 6e-12
     set late $a
     lset late 20 -6e-12
-    list [format %.1f [loopmeasure::response_error $a $early 8]] [format %.1f [loopmeasure::response_error $a $late 8]]
+    list [format %.1f [loopmeasure::response_error $a $early 0 0]] [format %.1f [loopmeasure::response_error $a $late 0 0]]
 } -result {20.0 20.0}
 
 test response-sign {a response of the wrong sign shows as twice the error} -body {
     set a [lmap k [kadra::range 30] { expr {30e-12 * pow(0.7, $k)} }]
     set b [lmap x $a { expr {-$x} }]
-    format %.0f [loopmeasure::response_error $a $b 8]
+    format %.0f [loopmeasure::response_error $a $b 0 0]
 } -result 200
 
 test response-lengths {responses of different length fail} -body {
-    loopmeasure::response_error {1 2 3} {1 2} 1
+    loopmeasure::response_error {1 2 3} {1 2} 0 0
 } -returnCodes error -match glob -result {*measured cycles for*}
+
+test response-garbled {a reference that is not a number fails} -body {
+    loopmeasure::response_error {1 2 3} {1 2 3} 0 nan
+} -returnCodes error -match glob -result {not a number*}
+
+test response-no-error {a response that starts at its reference fails} -body {
+    loopmeasure::response_error {1 2 3} {1 2 3} 1 1
+} -returnCodes error -match glob -result {*no initial error}
 
 test code-step-known {codes at 2.75 ps steps from a 3 ps offset, ends outside the window left out} -body {
     set codes {30 35 40 45 0 84}

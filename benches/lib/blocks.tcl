@@ -9,8 +9,71 @@ namespace eval blocks {
     variable dco_span 48               ;# fine codes either side of the preset
     variable dco_stop 3.2e-9
     variable offset_resolution 0.05e-12
+    variable ref_delay 400e-12         ;# first REF edge, after two DIV clock edges
+    variable clock_period 156.25e-12   ;# retiming clock, 6.4 GHz
+    variable clock_edge 10e-12
     variable fields {step_ps offset_ps inl_lsb arbiter_offset_ps arbiter0_offset_ps lag42_ps
-        period_low_fs period_high_fs fine_low fine_high divider_delay_ps cpu_s}
+        ref_edge_ps div_edge_ps period_low_fs period_high_fs fine_low fine_high divider_delay_ps cpu_s}
+}
+
+# TDC INPUTS AS IN THE LOOP
+# In the loop REF reaches the TDC from its 2 kOhm source with the mux's input
+# inverter on the same net, and DIV_CLK from the divider's retiming flop. The
+# tdc bench's DIV source (20 ps behind 2 kOhm, 8.1 ps from 10 % to 50 %) put
+# every line Y tap 2.5 ps late at tt against the flop's 1.6 ps edge, almost a
+# step on code 42's lag. The conversion here therefore replaces that source by
+# the retiming flop, clocked at 6.4 GHz with its data low for one DIV pulse,
+# and loads REF with the mux's inverter.
+proc blocks::loop_inputs {deck} {
+    variable ref_delay
+    variable clock_period
+    variable clock_edge
+    set pattern {Vdiv div_source 0 [^\n]*\nRdiv div_source div [^\n]*\n}
+    set edge [expr {$ref_delay + $tdc::div_lag - 20e-12}]
+    set first [expr {$edge - floor($edge / $clock_period) * $clock_period}]
+    set fall [expr {$edge - 0.4 * $clock_period}]
+    set rise [expr {$edge + 0.5 * $tdc::ref_period}]
+    set high [format %.4e [expr {$clock_period / 2 - $clock_edge}]]
+    set driver "Vdiv_clock div_clock_source 0 pulse(0 {vdd} [format %.4e $first] $clock_edge $clock_edge $high [format %.4e $clock_period])\n"
+    append driver "Rdiv_clock div_clock_source div_clock $tdc::source_resistance\n"
+    append driver "Vdiv_data div_data_source 0 pwl(0 {vdd} [format %.4e $fall] {vdd} [format %.4e [expr {$fall + 20e-12}]] 0"
+    append driver " [format %.4e $rise] 0 [format %.4e [expr {$rise + 20e-12}]] {vdd})\n"
+    append driver "Rdiv_data div_data_source div_data $tdc::source_resistance\n"
+    append driver "Xretime div_clock div_data div_retime_clock div vdd 0 div_retime\n"
+    append driver "Nmux_ref_p mux_refb ref vdd_load vdd_load pmos_lvt nfin=2\n"
+    append driver "Nmux_ref_n mux_refb ref 0 0 nmos_lvt nfin=2\n"
+    if {[regsub $pattern $deck [string map {\\ \\\\ & \\&} $driver] deck] != 1} {
+        error "no DIV source in the TDC conversion deck to replace"
+    }
+    return $deck
+}
+
+# One conversion with the loop's inputs at the forced DLL control, as
+# tdc::evaluate with its deck, and the REF and DIV edges at the TDC inputs
+# from 10 % to 50 % of the supply.
+proc blocks::conversion {preamble trim vctrl} {
+    variable ref_delay
+    set stop [expr {$ref_delay + 0.92 * $tdc::ref_period}]
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        set saved $tdc::ref_delay
+        set tdc::ref_delay $ref_delay
+        set deck [loop_inputs [tdc::conversion_deck $preamble $trim $vctrl $stop]]
+        set tdc::ref_delay $saved
+        set folder [tdc::run_deck conversion $deck]
+        set table [spicerun::read_table [file join $folder conversion.txt]]
+        set result [tdc::read_conversion $table]
+        if {[dict get $result settled]} {
+            lassign $table times ref div
+            set vdd [spicerun::setting vdd]
+            foreach name {ref div} {
+                set values [set $name]
+                dict set result ${name}_edge [loopmeasure::rise_time $times $values [expr {0.1 * $vdd}] [expr {0.5 * $vdd}] $ref_delay]
+            }
+            return $result
+        }
+        set stop [expr {$stop + 0.5 * $tdc::ref_period}]
+    }
+    error "detector still active at $stop s with vctrl = $vctrl"
 }
 
 # TDC
@@ -20,12 +83,13 @@ proc blocks::tdc {trim vctrl} {
     variable offset_resolution
     set preamble [spicerun::preamble tdc]
     set tdc::conversion_source_stepping 1
-    set conversion [tdc::evaluate $preamble $trim $vctrl conversion]
+    set conversion [conversion $preamble $trim $vctrl]
     set offsets [list [tdc::arbiter_offset $preamble $trim $vctrl b 20e-12 $offset_resolution]]
     set line [tdc::arbiter_offset $preamble $trim $vctrl a 20e-12 $offset_resolution]
     lappend offsets {*}[lrepeat 83 $line]
     set thresholds [tdc::thresholds [dict get $conversion rise_x] [dict get $conversion rise_y] $offsets]
-    return [dict create thresholds $thresholds offsets [lrange $offsets 0 1]]
+    return [dict create thresholds $thresholds offsets [lrange $offsets 0 1] \
+        ref_edge [dict get $conversion ref_edge] div_edge [dict get $conversion div_edge]]
 }
 
 # Least-squares line through the thresholds, as {step offset worst}: the
@@ -89,6 +153,7 @@ proc blocks::measure {band fine trim vctrl modulus lock_code} {
         arbiter0_offset_ps [expr {[lindex [dict get $tdc offsets] 0] * 1e12}] \
         arbiter_offset_ps [expr {[lindex [dict get $tdc offsets] 1] * 1e12}] \
         lag42_ps [expr {([lindex [dict get $tdc thresholds] $lock_code-1] + [lindex [dict get $tdc thresholds] $lock_code]) / 2.0 * 1e12}] \
+        ref_edge_ps [expr {[dict get $tdc ref_edge] * 1e12}] div_edge_ps [expr {[dict get $tdc div_edge] * 1e12}] \
         period_low_fs [expr {[dict get $dco period_low] * 1e15}] period_high_fs [expr {[dict get $dco period_high] * 1e15}] \
         fine_low [dict get $dco fine_low] fine_high [dict get $dco fine_high] \
         divider_delay_ps [expr {[dict get $dco delay] * 1e12}] cpu_s [cpu_seconds $dir]]

@@ -356,11 +356,14 @@ proc kadra::run_statistics {log {name loop}} {
     spicerun::figure ${name}_time_points $found(time_points)
 }
 
-# Lock time, settled point and supply power from the loop's waveforms (time,
-# REF, DIV at the TDC inputs, TDC code, fine code and, where it was probed,
-# the supply current). The lock time is printed as lock_ns whatever the run,
-# the other figures with PREFIX. Returns the lags and codes of the cycles.
-proc kadra::loop_figures {path cycles lock_code skip {prefix ""}} {
+# Lock time, residual and supply power from the loop's waveforms (time, REF,
+# DIV at the TDC inputs, TDC code, fine code and, where it was probed, the
+# supply current). Lock and the initial error are taken against REFERENCE,
+# the lag of the lock code from the TDC's own block measurement, because the
+# integrator's tail is still moving at the end of the run. The mean of the
+# last eight cycles is printed for information only. Returns the lags and
+# codes of the cycles.
+proc kadra::loop_figures {path cycles lock_code skip reference} {
     variable step_ps
     variable ref_period
     set vdd [spicerun::setting vdd]
@@ -372,25 +375,29 @@ proc kadra::loop_figures {path cycles lock_code skip {prefix ""}} {
     set div_edges [loopmeasure::crossings $time $vdiv $half rise]
     set pairs [loopmeasure::phase_errors $ref_edges $div_edges 0.5e-9 1.5e-9]
     set errors [lmap pair $pairs { lindex $pair 1 }]
-    lassign [loopmeasure::lock_cycle $errors [expr {2 * $step_ps * 1e-12}] 16 8] first settled
+    set first [loopmeasure::lock_cycle $errors $reference [expr {2 * $step_ps * 1e-12}] 16]
 
     # Code just before the capture edge at REF falling
     set codes [capture_codes $time $code $ref_edges]
     set last [lrange $codes end-7 end]
     set mean_code [expr {[tcl::mathop::+ {*}$last] / double([llength $last])}]
+    set tail [lrange $errors end-7 end]
+    set mean_lag [expr {[tcl::mathop::+ {*}$tail] / double([llength $tail])}]
     set lag_error [loopmeasure::code_lag_error $codes $errors [expr {$step_ps * 1e-12}] 83]
     if {abs($mean_code - $lock_code) > 2} {
         error "settled at code [format %.1f $mean_code], not at the lock target $lock_code"
     }
 
-    spicerun::figure ${prefix}initial_error_ps [format %.2f [expr {([lindex $errors 0] - $settled) * 1e12}]]
-    spicerun::figure ${prefix}settled_delay_ps [format %.2f [expr {$settled * 1e12}]]
-    spicerun::figure ${prefix}settled_code [format %.2f $mean_code]
-    spicerun::figure ${prefix}code_lag_error_lsb [format %.2f $lag_error]
+    spicerun::figure reference_lag_ps [format %.2f [expr {$reference * 1e12}]]
+    spicerun::figure initial_error_ps [format %.2f [expr {([lindex $errors 0] - $reference) * 1e12}]]
+    spicerun::figure residual_ps [format %.2f [expr {([lindex $errors end] - $reference) * 1e12}]]
+    spicerun::figure last8_lag_ps [format %.2f [expr {$mean_lag * 1e12}]]
+    spicerun::figure last8_code [format %.2f $mean_code]
+    spicerun::figure code_lag_error_lsb [format %.2f $lag_error]
     spicerun::figure lock_ns [format %.2f [expr {([lindex $ref_edges $first] - [lindex $ref_edges 0]) * 1e9}]]
     if {$idd ne ""} {
         set current [loopmeasure::average $time $idd [lindex $ref_edges end-8] [lindex $ref_edges end]]
-        spicerun::figure ${prefix}power_mw [format %.3f [expr {-$current * $vdd * 1e3}]]
+        spicerun::figure power_mw [format %.3f [expr {-$current * $vdd * 1e3}]]
     }
     return [list $errors $codes]
 }

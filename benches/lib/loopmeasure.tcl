@@ -27,6 +27,20 @@ proc loopmeasure::crossings {times values level direction} {
     return $edges
 }
 
+# Time from the first rising crossing of LOW after AFTER to the next
+# crossing of HIGH.
+proc loopmeasure::rise_time {times values low high after} {
+    if {$high <= $low} { error "the upper level must lie above the lower" }
+    foreach start [crossings $times $values $low rise] {
+        if {$start < $after} continue
+        foreach stop [crossings $times $values $high rise] {
+            if {$stop >= $start} { return [expr {$stop - $start}] }
+        }
+        error "the edge from [format %.4g $start] s never reaches $high"
+    }
+    error "no rising edge after [format %.4g $after] s"
+}
+
 # DIV edge minus REF edge for every REF edge, taking the one DIV edge that
 # falls between EARLY before and LATE after it. Returns {tref error} pairs.
 proc loopmeasure::phase_errors {ref_edges div_edges early late} {
@@ -50,24 +64,23 @@ proc loopmeasure::phase_errors {ref_edges div_edges early late} {
     return $pairs
 }
 
-# First cycle from which every error stays within TOLERANCE of the settled
-# value (the mean of the last SETTLED errors) to the end of the run, with at
-# least HOLD cycles from there. Returns {cycle settled}.
-proc loopmeasure::lock_cycle {errors tolerance hold settled} {
+# First cycle from which every error stays within TOLERANCE of the fixed
+# REFERENCE to the end of the run, with at least HOLD cycles from there.
+proc loopmeasure::lock_cycle {errors reference tolerance hold} {
     set count [llength $errors]
-    if {$settled < 1 || $settled > $count} { error "cannot settle over $settled of $count cycles" }
-    set sum 0.0
-    foreach e [lrange $errors end-[expr {$settled - 1}] end] { set sum [expr {$sum + $e}] }
-    set target [expr {$sum / $settled}]
+    if {!$count} { error "no phase errors" }
+    foreach e [concat $errors [list $reference $tolerance]] {
+        if {![string is double -strict $e] || [string match -nocase *n* $e]} { error "not a number: $e" }
+    }
     set first $count
     for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
-        if {abs([lindex $errors $k] - $target) > $tolerance} { break }
+        if {abs([lindex $errors $k] - $reference) > $tolerance} { break }
         set first $k
     }
     if {$count - $first < $hold} {
         error "not locked: within tolerance for only [expr {$count - $first}] of $hold cycles"
     }
-    return [list $first $target]
+    return $first
 }
 
 # Largest difference, in steps, between each captured code and its cycle's
@@ -205,27 +218,20 @@ proc loopmeasure::sign_errors {codes before after} {
 }
 
 # Largest difference of two phase-error responses, each taken from its own
-# settled value (the mean of its last SETTLED entries), as a percentage of the
-# first response's initial error.
-proc loopmeasure::response_error {measured model settled} {
+# fixed reference, as a percentage of the first response's initial error.
+proc loopmeasure::response_error {measured model measured_reference model_reference} {
     if {[llength $measured] != [llength $model]} {
         error "[llength $measured] measured cycles for [llength $model] model cycles"
     }
-    if {$settled < 1 || $settled > [llength $measured]} { error "cannot settle over $settled cycles" }
-    foreach x [concat $measured $model] {
-        if {![string is double -strict $x]} { error "not a number: $x" }
+    if {![llength $measured]} { error "no cycles to compare" }
+    foreach x [concat $measured $model [list $measured_reference $model_reference]] {
+        if {![string is double -strict $x] || [string match -nocase *n* $x]} { error "not a number: $x" }
     }
-    set ends {}
-    foreach response [list $measured $model] {
-        set tail [lrange $response end-[expr {$settled - 1}] end]
-        lappend ends [expr {[tcl::mathop::+ {*}$tail] / double($settled)}]
-    }
-    lassign $ends end_measured end_model
-    set initial [expr {[lindex $measured 0] - $end_measured}]
+    set initial [expr {[lindex $measured 0] - $measured_reference}]
     if {$initial == 0} { error "the measured response has no initial error" }
     set worst 0.0
     foreach a $measured b $model {
-        set worst [expr {max($worst, abs(($a - $end_measured) - ($b - $end_model)))}]
+        set worst [expr {max($worst, abs(($a - $measured_reference) - ($b - $model_reference)))}]
     }
     return [expr {100.0 * $worst / abs($initial)}]
 }
