@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand. A second reading of the plan added five more
 cases (S1 to S5), a reading of the first whole loop and its sign-off run
-added L1 to L9, and a reading of the calibration work added M1 to M11 and six
-smaller cases. Every case below failed the design as it then stood. The table
+added L1 to L9, a reading of the calibration work added M1 to M11 and six
+smaller cases, and a reading of the cost work added C2. Every case below failed the design as it then stood. The table
 gives the fix and the test or run that covers it, or the part that will carry
 that test where the part is not built yet.
 
@@ -489,3 +489,17 @@ that test where the part is not built yet.
        accepted new N restarts from band search out of the failed state.
      - Logic-bench cases ``cal_fail_zero_gains``,
        ``failed_new_n_after_zero_gains`` and ``failed_new_n_after_end_band``.
+   * - C2
+     - The whole-loop run of 30 cycles ends inside the integrator's tail (the
+       zero's time constant is about 34 cycles), yet lock and the model
+       comparison were taken against the mean of its last eight cycles,
+       about a step off the final phase.
+     - Serious
+     - Lock, the initial error and the model comparison refer to code 42's
+       lag from the worker's block measurement, and the worker converts with
+       DIV from the retiming flop as the loop does
+       (doc/notes/loop-moving-reference.md). The bench prints the last
+       cycle's residual.
+     - ``lock_typical``, ``lock_corners`` and ``model_agreement`` against
+       that reference. At tt lock took 22.5 ns, the residual was −2.14 ps and
+       model_error_pct 11.72 (doc/runs.rst).

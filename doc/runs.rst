@@ -742,3 +742,70 @@ The check was run again at c1a9ba4, where the script reads the netlist, finds
 its crossings and samples its waveforms with model/noise.tcl's own procedures,
 and printed the same figures (−103.47 dBc/Hz at 10 MHz, 8.1 CPU and 8.9 wall
 minutes).
+
+The loop bench against code 42's lag from its worker
+----------------------------------------------------
+
+Single bench at 412b7df through ``signoff sim signoff/kadra.toml loop
+--corner tt``. Lock, the initial error and the model comparison now refer to
+the worker's code 42 lag, and the worker converts with DIV from the divider's
+retiming flop and the mux's inverter on REF, as the loop drives the TDC
+(doc/notes/loop-moving-reference.md). The library change moved the preset
+key, so the run searched its presets afresh and found the table's codes
+(band 58, fine 352, trim 16, 0.40150 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - lock_ns, against the worker's code 42 lag
+     - 22.5
+   * - Worker's lag for code 42 (``block_lag42_ps``)
+     - 118.25 ps
+   * - Initial error against it
+     - 25.92 ps
+   * - Residual at the last cycle (``residual_ps``)
+     - −2.14 ps (−0.78 step)
+   * - Mean lag of the last eight cycles, information
+     - 116.80 ps (code 41.50)
+   * - model_error_pct
+     - 11.72
+   * - Model's residual at its 30th cycle, against its own code 42 lag
+     - −3.26 ps
+   * - REF edge at the TDC, 10 % to 50 %, loop / worker
+     - 8.36 / 8.48 ps
+   * - DIV edge at the TDC, 10 % to 50 %, loop / worker
+     - 2.09 / 1.56 ps
+   * - Code less the worker's code, first three conversions / the rest
+     - +1.00 / +0.04
+   * - code_lag_error_lsb, tdc_gain_error_pct
+     - 1.48, 2.72
+   * - count_errors, sign_errors
+     - 0, 0
+   * - Main transient, CPU minutes (points)
+     - 19.1 (29,358)
+   * - Worker, ngspice CPU minutes
+     - 1.27
+   * - bench_cpu_minutes, wall minutes with the preset search
+     - 30.13, 27.3
+
+Every loop row was met. With the worker's inputs matched to the loop's, the
+later conversions sit 0.04 step from the worker's thresholds instead of 0.82
+step low, and code 42's lag rose from 115.69 to 118.25 ps with the step
+unchanged at 2.7557 ps. The first three conversions still read one code above
+the later ones against the same thresholds, as they did before (0.00 against
+−0.82).
+
+model_error_pct rose from 3.55 to 11.72 %. Taken from their own last cycles,
+the two responses had hidden a difference in the tail. Against the fixed
+references the model undershoots to −5.06 ps at cycle 19, where the
+transistors reach only −2.45 ps at cycle 16 and hold code 41, and the largest
+difference, about 3.1 ps, lies in cycles 19 to 24. The two runs also leave
+their start differently. Before the first update the transistors' lag grows
+by 0.12 to 0.16 ps a cycle, a DCO about 55 ppm slow, while the model, given
+the preset's +27.5 ppm, loses 0.07 ps a cycle. The difference is about one
+fine step. A start frequency off by more moved the figure the same way before
+(doc/notes/model-start-frequency.md), and whether it accounts for this tail
+was not checked. The recorded run on the copy with the TDC gain off (above) was
+judged on the old basis and was not repeated.

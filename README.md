@@ -70,7 +70,7 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 
 Every figure is from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit 725c150, which took 45.9 minutes (doc/runs.rst has each bench's times). Its spec check ended open with the three failing rows listed in signoff/pending, and both planted faults were caught. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, and the loop bench's model comparison from blocks measured beside its own run, with the RTL co-simulated, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus, and the flow rows from the stock OpenROAD flow's own reports.
 
-The filter now runs in whole REF cycles, so FINE moves 2.5 reference cycles after the sampled edge, and the loop is tuned to G = 0.145 with a 1.7 MHz zero (doc/notes/filter-pipeline.md). Every whole-loop run started from the preset table (preset_cached = 1 at every corner), with the logic in the state that a long lock at the preset codes leaves, the gain multiplier included (196, 224 and 256 at tt, ss and ff), and ran at a 3 ps maximum step. The whole loop locked in 22.5, 22.5 and 27.5 ns (tt, ss, ff) and drew 0.598 mW in lock at tt. It starts from an operating point that its own transient solves with every node held at the written state (doc/notes/loop-start-charge-kick.md), and the captured code stays within 1.63 steps of the lag over 2.75 ps at every corner. Against the thresholds that the bench's worker measures at the preset codes, the first three conversions read as the later ones do, and all sit 0.8 to 0.9 steps low because DIV_CLK's edge at the input latch is faster than the sources' that the thresholds are measured with (doc/notes/loop-start-charge-kick.md). The whole loop's TDC step is within 2.7 % of the worker's static step, and the model built from the worker's blocks alone follows the transistors' phase-step response within 3.6 % at tt and 6.2 % at ss and ff. On a copy whose loop ran a TDC gain 0.65 times the model's, model_agreement failed with 22.3 % (doc/runs.rst). Loss of reference was flagged 3.05 periods after the first missing edge at every corner, with FINE held at the code of four updates before. The mux gave no CLK_OUT phase shorter than 71.2 ps (ff) over a switch to REF and back.
+The filter now runs in whole REF cycles, so FINE moves 2.5 reference cycles after the sampled edge, and the loop is tuned to G = 0.145 with a 1.7 MHz zero (doc/notes/filter-pipeline.md). Every whole-loop run started from the preset table (preset_cached = 1 at every corner), with the logic in the state that a long lock at the preset codes leaves, the gain multiplier included (196, 224 and 256 at tt, ss and ff), and ran at a 3 ps maximum step. The whole loop locked in 22.5, 22.5 and 27.5 ns (tt, ss, ff) and drew 0.598 mW in lock at tt. It starts from an operating point that its own transient solves with every node held at the written state (doc/notes/loop-start-charge-kick.md), and the captured code stays within 1.63 steps of the lag over 2.75 ps at every corner. The bench's worker measures the TDC at the preset codes with DIV from the divider's retiming flop, as the loop drives it, and at tt the later conversions sit 0.04 step from its thresholds while the first three read one code above them (with the tdc bench's slower DIV source all sat 0.8 to 0.9 steps low, doc/notes/loop-start-charge-kick.md). The whole loop's TDC step is within 2.7 % of the worker's static step, and the model built from the worker's blocks alone follows the transistors' phase-step response within 3.6 % at tt and 6.2 % at ss and ff with each response taken from its own last cycles, and within 11.7 % at tt with both taken from code 42's lag (doc/runs.rst). On a copy whose loop ran a TDC gain 0.65 times the model's, model_agreement failed with 22.3 % (doc/runs.rst). Loss of reference was flagged 3.05 periods after the first missing edge at every corner, with FINE held at the code of four updates before. The mux gave no CLK_OUT phase shorter than 71.2 ps (ff) over a switch to REF and back.
 
 The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.88 ps) comes mostly from the DLL detector and pump's own offset. With the reference stopped for 1 µs the DLL's control drifts by −8.0, +7.2 and −0.9 mV (tt, ss, ff), which moves code 42's threshold by 1.39, 0.86 and 0.19 TDC steps against a limit of 2 (the DLL pump's leakage is now balanced by a PMOS, doc/notes/dll-dropout-leakage.md). The one failing logic-bench case is a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long), studied in doc/notes/trim-dac-range.md. The logic flow routed kadra_ctrl with 12,153 cells and no violation, and met setup by 0.33 ns and hold by 0.02 ns over both libraries.
 
@@ -149,9 +149,9 @@ Reads return one REF cycle after the address is set, and unused addresses read 0
 
 ## How the loop benches run
 
-The loop bench (benches/loop.tcl) runs the macro with the logic co-simulated in Icarus through d_cosim and the logic built with PRESET_LOCK, which starts it in phase lock at the final gear on the preset codes, in the state a long lock leaves (locked, every step done, the DCO running, the watchdog's lock limit), with the gain multiplier at unity and the bank step at its unmeasured default, which only a lock can measure. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges behind the same resistance. The bench stands in for the logic's calibrations with preset codes: the band and fine code for 6.4 GHz, refined on a free run of the whole macro, the trim that line X's search picks at the corner, and the DLL's lock point from a secant search. These searches cost about 20 minutes a run, so their results are kept in a table (benches/presets.txt, written by scripts/presets.tcl from the runs' own preset.txt files), one entry a corner, keyed by a hash of the netlists' content, the corner's header, the searches' settings and the Tcl libraries that run the searches. A run whose key matches takes the entry and prints preset_cached = 1. Any other run searches afresh and prints preset_cached = 0, and every run checks its DIV edges against the entry's free run up to the first FINE update. The macro alone, with the logic's reset codes on fixed sources, the ring node held low and the DLL control at its lock point, is solved for its operating point, which ngspice's wrnodev writes as .ic lines for every node. The loop's transient then solves its own operating point with every node held at that state, so the devices' charges start where the voltages are (with `uic` they start from nothing and the first step kicks every bias line, doc/notes/loop-start-charge-kick.md). REF runs two cycles with the logic in reset, and the first REF edge that the filter acts on is placed 30 ps behind the nominal lag of the lock code (42 steps of 2.75 ps). Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of its settled value for the rest of the run, at least 16 cycles. The bench also prints code_lag_error_lsb, count_errors (DIV periods that are not N DCO periods) and sign_errors (cycles whose FINE update does not oppose a move of the code).
+The loop bench (benches/loop.tcl) runs the macro with the logic co-simulated in Icarus through d_cosim and the logic built with PRESET_LOCK, which starts it in phase lock at the final gear on the preset codes, in the state a long lock leaves (locked, every step done, the DCO running, the watchdog's lock limit), with the gain multiplier at unity and the bank step at its unmeasured default, which only a lock can measure. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges behind the same resistance. The bench stands in for the logic's calibrations with preset codes: the band and fine code for 6.4 GHz, refined on a free run of the whole macro, the trim that line X's search picks at the corner, and the DLL's lock point from a secant search. These searches cost about 20 minutes a run, so their results are kept in a table (benches/presets.txt, written by scripts/presets.tcl from the runs' own preset.txt files), one entry a corner, keyed by a hash of the netlists' content, the corner's header, the searches' settings and the Tcl libraries that run the searches. A run whose key matches takes the entry and prints preset_cached = 1. Any other run searches afresh and prints preset_cached = 0, and every run checks its DIV edges against the entry's free run up to the first FINE update. The macro alone, with the logic's reset codes on fixed sources, the ring node held low and the DLL control at its lock point, is solved for its operating point, which ngspice's wrnodev writes as .ic lines for every node. The loop's transient then solves its own operating point with every node held at that state, so the devices' charges start where the voltages are (with `uic` they start from nothing and the first step kicks every bias line, doc/notes/loop-start-charge-kick.md). REF runs two cycles with the logic in reset, and the first REF edge that the filter acts on is placed 30 ps behind the nominal lag of the lock code (42 steps of 2.75 ps). Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of code 42's lag from the worker's block measurement for the rest of the run, at least 16 cycles. The run ends inside the integrator's tail, so its own last cycles are no reference, and the bench prints the last cycle's distance from code 42's lag as residual_ps (doc/notes/loop-moving-reference.md). The bench also prints code_lag_error_lsb, count_errors (DIV periods that are not N DCO periods) and sign_errors (cycles whose FINE update does not oppose a move of the code).
 
-Beside the whole-loop transient a worker (benches/lib/blocks.tcl) measures the blocks at the preset codes: the TDC's thresholds from one whole-TDC conversion's tap times at the preset trim and DLL control with the arbiter offsets searched on their own decks, the DCO's period 48 fine codes either side of the preset, and the divider's delay. The phase-domain model built from these alone gives model_error_pct against the transistor run's response to the same step. The TDC step that the whole loop shows, the inverse slope of its codes on their lags from the fourth conversion on, is compared with the worker's static step as tdc_gain_error_pct. The bench also prints each cycle's code against the code that the worker's thresholds give its lag (doc/notes/loop-start-charge-kick.md).
+Beside the whole-loop transient a worker (benches/lib/blocks.tcl) measures the blocks at the preset codes: the TDC's thresholds from one whole-TDC conversion's tap times at the preset trim and DLL control, with DIV from the divider's retiming flop and the mux's input on REF as in the loop, and the arbiter offsets searched on their own decks, the DCO's period 48 fine codes either side of the preset, and the divider's delay. The phase-domain model built from these alone gives model_error_pct against the transistor run's response to the same step, each response taken from its own code 42 lag. The TDC step that the whole loop shows, the inverse slope of its codes on their lags from the fourth conversion on, is compared with the worker's static step as tdc_gain_error_pct. The bench also prints each cycle's code against the code that the worker's thresholds give its lag (doc/notes/loop-start-charge-kick.md).
 
 The whole transistor loop runs 30 acted-on cycles at every corner, the span of the model comparison, which also leaves 16 cycles of hold after lock at ff (cycle 9). It takes over the 30 CPU minutes a corner after which the specification allows two shorter runs in its place, but those two runs (a settling run with the DCO and divider event-driven, and ten whole-loop cycles started in lock) took more CPU time together than the whole loop, so they were dropped. The whole-loop transients (loop, refloss, mux and the presets' free run) take a 3 ps maximum step, and the block decks of the preset searches 2 ps, all with a damped trapezoid (`.option xmu=0.45`). At 3 ps the codes of each cycle stayed within one code of a 2 ps run at every corner (doc/notes/loop-bench-step.md).
 

@@ -18,3 +18,4 @@ The loop bench now measures the TDC beside the whole loop, at the preset trim an
 
 The offset comes from the edge rates at the input latches. The worker's conversion, like the tdc bench's, drives REF and DIV from sources with 20 ps edges behind 2 kOhm, which gives 8.1 ps from 10 % to 50 % at the TDC's div input. In the loop the retiming flop drives DIV_CLK with 2.1 ps from 10 % to 50 %. Lags are taken at mid-supply, and the input latches switch above it, so a slower edge reaches them later. A one-off conversion at tt (trim 16, control 0.40141 V) with DIV from a 3 ps edge behind 100 Ohm (1.2 ps from 10 % to 50 %) moved every line Y tap 3.0 ps earlier against DIV's mid-supply crossing, and line X not at all. That raises every threshold by 3.0 ps, about 1.1 steps. The loop's DIV_CLK edge lies between the two, which fits the 0.8 to 0.9 step seen. The offset is the same for every code, so the step and the loop's gain are unchanged, which the whole loop's fitted step confirms (loop_tdc_gain).
 
+The worker's conversion now drives DIV from the divider's retiming flop and loads REF with the mux's inverter, as the loop does (doc/notes/loop-moving-reference.md). At tt the later conversions then sat 0.04 step from the worker's thresholds, and the first three still read one code above the later ones.
