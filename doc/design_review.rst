@@ -501,5 +501,6 @@ that test where the part is not built yet.
        (doc/notes/loop-moving-reference.md). The bench prints the last
        cycle's residual.
      - ``lock_typical``, ``lock_corners`` and ``model_agreement`` against
-       that reference. At tt lock took 22.5 ns, the residual was −2.14 ps and
-       model_error_pct 11.72 (doc/runs.rst).
+       that reference. Lock took 22.5 and 20 ns at tt and ss, the residual
+       was −2.14 and −2.69 ps, and model_error_pct 11.72 and 7.39
+       (doc/runs.rst).

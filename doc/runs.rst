@@ -746,66 +746,89 @@ minutes).
 The loop bench against code 42's lag from its worker
 ----------------------------------------------------
 
-Single bench at 412b7df through ``signoff sim signoff/kadra.toml loop
---corner tt``. Lock, the initial error and the model comparison now refer to
+Single benches at 412b7df through ``signoff sim signoff/kadra.toml loop
+--corner C``, tt and ss side by side (at most three ngspice runs between
+them). Lock, the initial error and the model comparison now refer to
 the worker's code 42 lag, and the worker converts with DIV from the divider's
 retiming flop and the mux's inverter on REF, as the loop drives the TDC
 (doc/notes/loop-moving-reference.md). The library change moved the preset
-key, so the run searched its presets afresh and found the table's codes
-(band 58, fine 352, trim 16, 0.40150 V).
+key, so both runs searched their presets afresh and found the table's codes
+(band 58, fine 352, trim 16, 0.40150 V at tt and band 110, fine 244, trim 9,
+0.39799 V at ss).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
    * - lock_ns, against the worker's code 42 lag
      - 22.5
+     - 20.0
    * - Worker's lag for code 42 (``block_lag42_ps``)
      - 118.25 ps
+     - 118.13 ps
    * - Initial error against it
      - 25.92 ps
+     - 26.07 ps
    * - Residual at the last cycle (``residual_ps``)
      - −2.14 ps (−0.78 step)
+     - −2.69 ps (−0.98 step)
    * - Mean lag of the last eight cycles, information
      - 116.80 ps (code 41.50)
+     - 115.30 ps (code 41.00)
    * - model_error_pct
      - 11.72
+     - 7.39
    * - Model's residual at its 30th cycle, against its own code 42 lag
      - −3.26 ps
+     - −3.94 ps
    * - REF edge at the TDC, 10 % to 50 %, loop / worker
      - 8.36 / 8.48 ps
+     - 8.34 / 8.41 ps
    * - DIV edge at the TDC, 10 % to 50 %, loop / worker
      - 2.09 / 1.56 ps
+     - 3.09 / 2.15 ps
    * - Code less the worker's code, first three conversions / the rest
+     - +1.00 / +0.04
      - +1.00 / +0.04
    * - code_lag_error_lsb, tdc_gain_error_pct
      - 1.48, 2.72
+     - 1.40, 2.71
    * - count_errors, sign_errors
+     - 0, 0
      - 0, 0
    * - Main transient, CPU minutes (points)
      - 19.1 (29,358)
+     - 18.2 (27,977)
    * - Worker, ngspice CPU minutes
      - 1.27
+     - 1.45
    * - bench_cpu_minutes, wall minutes with the preset search
      - 30.13, 27.3
+     - 33.63, 30.1
 
-Every loop row was met. With the worker's inputs matched to the loop's, the
-later conversions sit 0.04 step from the worker's thresholds instead of 0.82
-step low, and code 42's lag rose from 115.69 to 118.25 ps with the step
-unchanged at 2.7557 ps. The first three conversions still read one code above
-the later ones against the same thresholds, as they did before (0.00 against
-−0.82).
+Every loop row was met at both corners. With the worker's inputs matched to
+the loop's, the later conversions sit 0.04 step from the worker's thresholds
+instead of 0.82 and 0.78 step low, and code 42's lag rose from 115.69 to
+118.25 ps at tt and from 115.92 to 118.13 ps at ss, with the step unchanged.
+At ss the run ends about a step short of code 42, as the mean of its last
+cycles (code 41.00) had hidden. The loop's DIV_CLK edge is 0.5 ps (tt) and 0.9
+ps (ss) slower than the worker's, and the later codes show no offset from the
+worker's thresholds for it. The first three conversions still read one code
+above the later ones against the same thresholds, as they did before (0.00
+against −0.82 at tt).
 
-model_error_pct rose from 3.55 to 11.72 %. Taken from their own last cycles,
-the two responses had hidden a difference in the tail. Against the fixed
-references the model undershoots to −5.06 ps at cycle 19, where the
-transistors reach only −2.45 ps at cycle 16 and hold code 41, and the largest
-difference, about 3.1 ps, lies in cycles 19 to 24. The two runs also leave
-their start differently. Before the first update the transistors' lag grows
-by 0.12 to 0.16 ps a cycle, a DCO about 55 ppm slow, while the model, given
-the preset's +27.5 ppm, loses 0.07 ps a cycle. The difference is about one
-fine step. A start frequency off by more moved the figure the same way before
-(doc/notes/model-start-frequency.md), and whether it accounts for this tail
-was not checked. The recorded run on the copy with the TDC gain off (above) was
-judged on the old basis and was not repeated.
+model_error_pct rose from 3.55 to 11.72 % at tt and from 6.17 to 7.39 % at ss.
+At tt, taken from their own last cycles, the two responses had hidden a
+difference in the tail. Against the fixed references the model undershoots to
+−5.06 ps at cycle 19, where the transistors reach only −2.45 ps at cycle 16
+and hold code 41, and the largest difference, about 3.1 ps, lies in cycles 19
+to 24. The two runs also leave their start differently. Before the first
+update the transistors' lag grows by 0.12 to 0.16 ps a cycle, a DCO about 55
+ppm slow, while the model, given the preset's +27.5 ppm, loses 0.07 ps a
+cycle. The difference is about one fine step. A start frequency off by more
+moved the figure the same way before (doc/notes/model-start-frequency.md), and
+whether it accounts for this tail was not checked. The recorded run on the
+copy with the TDC gain off (above) was judged on the old basis and was not
+repeated.
