@@ -179,8 +179,9 @@ spicerun::figure step_ps [format %.4f [expr {$step * 1e12}]]
 spicerun::figure range_ps [format %.2f [expr {[dict get $linearity range] * 1e12}]]
 spicerun::figure inl_nominal_lsb [format %.4f [expr {abs([dict get $linearity inl])}]]
 spicerun::figure inl_worst_code [dict get $linearity inl_code]
-lassign [lines::compare $thresholds $offsets [dict get $linearity fit_step] [list $lock]] composition misses
+lassign [lines::compare $thresholds $offsets [dict get $linearity fit_step] [list $lock]] composition composition_all misses
 spicerun::figure composition_error_lsb [format %.4f $composition]
+spicerun::figure composition_error_all_codes_lsb [format %.4f $composition_all]
 spicerun::figure power_tdc_uw [format %.1f [expr {[dict get $lock power] * 1e6}]]
 spicerun::figure power_bias_uw [format %.2f [expr {[dict get $lock bias_power] * 1e6}]]
 set ratio_error [tdc::ratio_error $rise_x $rise_y]

@@ -86,9 +86,9 @@ proc bench::check {seed} {
     set folder [tdc::run_deck seed${seed}_conversions $deck]
     lassign [tdc::read_conversions [file join $folder conversion.txt] [llength $codes]] results
     set step [dict get $entry linearity fit_step]
-    lassign [lines::compare $thresholds [dict get $entry offsets] $step $results] worst misses
+    lassign [lines::compare $thresholds [dict get $entry offsets] $step $results] worst worst_all misses
     set ones [lmap conversion $results { tcl::mathop::+ {*}[dict get $conversion code] }]
-    set check [dict create worst $worst misses $misses ones $ones lags $lags]
+    set check [dict create worst $worst worst_all $worst_all misses $misses ones $ones lags $lags]
 }
 
 tdc::run_chains {nominal 2 bench::nominal}
@@ -138,7 +138,9 @@ spicerun::figure seeds_dll_at_rail $dll_rails
 
 # CHECK FIGURES
 puts "composition check on seed $check_seed: conversions at codes [join $check_codes {, }] read [join [dict get $check ones] {, }] ones"
+puts "composition_error_lsb is taken over the thresholds within 4 codes of each conversion's code"
 spicerun::figure composition_error_lsb [format %.4f [dict get $check worst]]
+spicerun::figure composition_error_all_codes_lsb [format %.4f [dict get $check worst_all]]
 spicerun::figure composition_decision_misses [dict get $check misses]
 
 # RUN COST

@@ -5,9 +5,11 @@ The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand. A second reading of the plan added five more
 cases (S1 to S5), a reading of the first whole loop and its sign-off run
 added L1 to L9, a reading of the calibration work added M1 to M11 and six
-smaller cases, and a reading of the cost work added C2. Every case below failed the design as it then stood. The table
-gives the fix and the test or run that covers it, or the part that will carry
-that test where the part is not built yet.
+smaller cases, and a reading of the cost work added C1 to C4 and three
+smaller cases. Every case below failed the design as it then stood. The
+table gives the fix and the test or run that covers it, or the part that
+will carry that test where the part is not built yet. Figures name their
+run, and doc/runs.rst holds the later ones.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +27,9 @@ that test where the part is not built yet.
      - Every tap and both input latches drive 10 latch inputs, with dummy
        inputs making up the difference, and each line ends in a dummy stage.
      - tdc bench, ``tdc_inl_nominal`` row (``inl_nominal_lsb`` at most
-       0.3 LSB at every corner). Met at tt and ss, missed at ff (0.307 LSB)
-       and listed.
+       0.3 LSB at every corner). The clean-clone run at 725c150 gave 0.048,
+       0.047 and 0.227 LSB at tt, ss and ff, all met. Later runs are in
+       doc/runs.rst.
    * - R2
      - Single-device starved buffers vary by 3 to 7 % each, and summed over a
        line the worst INL over 10 seeds reached 1.7 to 3.4 LSB.
@@ -43,8 +46,9 @@ that test where the part is not built yet.
      - Both inverters of a line buffer have the same P/N ratio, fanout and
        share of starving, so their asymmetries cancel.
      - tdc bench, ``tdc_ratio_error`` row (``ratio_error_ps`` at most
-       0.6 ps at every corner). Met at tt (0.04 ps), missed at ss (0.66 ps)
-       and ff (1.02 ps) and listed.
+       0.6 ps at every corner). The clean-clone run at 725c150 gave 0.232,
+       0.315 and 0.888 ps at tt, ss and ff, so ff is missed and listed.
+       Later runs are in doc/runs.rst.
    * - R4
      - Started with line Y at its slow end, the DLL could pair edges of
        different cycles and hold a lock one reference period late.
@@ -489,6 +493,26 @@ that test where the part is not built yet.
        accepted new N restarts from band search out of the failed state.
      - Logic-bench cases ``cal_fail_zero_gains``,
        ``failed_new_n_after_zero_gains`` and ``failed_new_n_after_end_band``.
+   * - C1
+     - With the mismatch benches, the flow and the faults in place, the
+       benches would take 580 to 770 core-minutes, 72 to 96 minutes on
+       8 idle cores, and the trim DAC fault reran the whole model bench at
+       every corner.
+     - Serious
+     - The TDC's thresholds are composed from small decks: each line's tap
+       times from a deck cut from the assembled TDC (input latch, driver,
+       line, tap loads at code 42) and every arbiter's offset from one deck
+       of the 84 arbiters, bisected together on copies of their own taps'
+       edges (benches/lib/lines.tcl). tdc_mismatch composes each seed's
+       thresholds so and checks them against whole-TDC conversions on one
+       seed. The tdc bench composes inl_nominal, step, range and ratio error
+       the same way and keeps whole-TDC conversions for the lock search and
+       the reset margin, and the model bench takes its TDC from line decks
+       at the lock trim and the DLL deck's lock point. The trim DAC fault
+       reruns a short calibration bench.
+     - Each bench's CPU and wall minutes in doc/runs.rst against the CPU
+       budget of the architecture, the composition check
+       (``tdc_composition``, at most 0.2 LSB), and the clean-clone CI time.
    * - C2
      - The whole-loop run of 30 cycles ends inside the integrator's tail (the
        zero's time constant is about 34 cycles), yet lock and the model
@@ -504,3 +528,46 @@ that test where the part is not built yet.
        that reference. Lock took 22.5 and 20 ns at tt and ss, the residual
        was −2.14 and −2.69 ps, and model_error_pct 11.72 and 7.39
        (doc/runs.rst).
+   * - C3
+     - The divider bench never counted N = 17, and its top-frequency search
+       at N = 14 never made the first cell divide by three.
+     - Serious
+     - The sequence adds a 16-17-16 slip and single periods of N = 13 and
+       19, and the top-frequency search also runs at N = 17, where every
+       cell counts and the first divides by three. div_fmax_ghz is the lower
+       of the two searches.
+     - ``divider_count`` and ``divider_fmax``. At aaadb9e every period
+       matched at tt and ss, and both searches ended at 22.62 and 16.73 GHz
+       (doc/runs.rst).
+   * - C4
+     - The plan's retune for a deeper filter put the zero at 0.9 MHz, which
+       would double the integrator's tail after a band step or a drift.
+     - Serious
+     - The zero stays near 1.7 MHz for every delay, and the pipeline is no
+       deeper than the slow library needs (M11).
+     - The model's ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` with
+       the RTL's own delay, and ``lock_corners`` on the whole transistor
+       loop.
+   * - C, smaller 1
+     - .ci/run installed matplotlib with pip, which a system Python marked as
+       externally managed refuses.
+     - Minor
+     - Where pip is refused, .ci/run installs the distribution's
+       python3-matplotlib and python3-numpy and puts the distribution's
+       python3 first on the path for the run.
+     - .ci/run in a clean clone with an empty HOME. The fallback was run on
+       its own with a python3 whose pip refuses, and the plots then came
+       from the distribution's package.
+   * - C, smaller 2
+     - This table quoted figures older than the run records without naming
+       their run (R1 and R3).
+     - Minor
+     - Every figure here names its run, and later runs are in doc/runs.rst.
+     - Reading this table against doc/runs.rst.
+   * - C, smaller 3
+     - The trim DAC fault is caught at tt and ff only, because at ss the
+       faulty DAC's search ends near code 25 without cal_fail.
+     - Minor
+     - None needed; a fault must be caught, and it is, at two corners.
+     - The fault's entry in the configuration, whose catch the sign-off run
+       reports.

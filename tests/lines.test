@@ -89,22 +89,31 @@ test trim-next {the secant in 1/tau from the two nearest codes, and a step past 
         [lines::next_trim [dict create 16 20.0] 24.75 -0.5]
 } -result {1 27 7}
 
+test trim-next-known {past known codes toward the target, and none left at the end} -body {
+    list [lines::next_trim [dict create 14 27.0 15 25.2 16 26.5] 24.75 -0.5] \
+        [lines::next_trim [dict create 29 25.6 30 25.2 31 26.5] 24.75 -0.5]
+} -result {17 {}}
+
 # ARBITERS AND COMPOSITION
 
-test compare-worst {the largest threshold difference in steps, and decision misses beyond the margin} -body {
+test compare-worst {the largest threshold difference near the code and over all, and decision misses beyond the margin} -body {
     set offsets [lrepeat 84 0.0]
     set x {}; set y {}
     for {set i 0} {$i <= 16} {incr i} { lappend x [expr {$i * 9.0}] }
     for {set j 0} {$j <= 9} {incr j} { lappend y [expr {$j * 8.0}] }
     set thresholds [tdc::thresholds $x $y $offsets]
     set moved $x
-    lset moved 3 [expr {[lindex $x 3] + 0.5}]
+    lset moved 10 [expr {[lindex $x 10] + 0.5}]
     set code {}
     foreach t $thresholds { lappend code [expr {40.5 > $t}] }
     lset code 60 1
     set conversion [dict create rise_x $moved rise_y $y lag 40.5 code $code]
-    lines::compare $thresholds $offsets 1.0 [list $conversion]
-} -result {0.5 1}
+    set near [lines::compare $thresholds $offsets 1.0 [list $conversion]]
+    set moved $x
+    lset moved 16 [expr {[lindex $x 16] + 0.5}]
+    dict set conversion rise_x $moved
+    list $near [lines::compare $thresholds $offsets 1.0 [list $conversion]]
+} -result {{0.5 0.5 1} {0.0 0.5 1}}
 
 test compare-order {the worst is found whichever conversion holds it} -body {
     set offsets [lrepeat 84 0.0]
@@ -118,7 +127,7 @@ test compare-order {the worst is found whichever conversion holds it} -body {
     set large $y; lset large 5 [expr {[lindex $y 5] + 0.7}]
     set a [dict create rise_x $x rise_y $small lag 40.5 code $code]
     set b [dict create rise_x $x rise_y $large lag 40.5 code $code]
-    list [format %.3f [lindex [lines::compare $thresholds $offsets 1.0 [list $a $b]] 0]] [format %.3f [lindex [lines::compare $thresholds $offsets 1.0 [list $b $a]] 0]]
+    list [format %.3f [lindex [lines::compare $thresholds $offsets 1.0 [list $a $b]] 1]] [format %.3f [lindex [lines::compare $thresholds $offsets 1.0 [list $b $a]] 1]]
 } -result {0.700 0.700}
 
 test inl-by-code {INL of a straight line with one code moved by half a step} -body {

@@ -6,7 +6,7 @@ namespace eval lines {
     variable arbiter_span 3e-12         ;# bisection half-span about a start
     variable arbiter_resolution 0.05e-12
     variable arbiter_settle 150e-12     ;# decision read this long after X
-    variable arbiter_start 40e-12       ;# X input's mid crossing
+    variable arbiter_start 80e-12       ;# X input's mid crossing
     variable searches [dict create]     ;# DLL searches by tag
 }
 
@@ -111,7 +111,12 @@ proc lines::deck {preamble side trim vctrl {code 42} {length {}}} {
         }
     }
     set taps [expr {$side eq "x" ? 16 : 9}]
-    append text ".ic v(xlatch_[expr {$side eq "x" ? "a" : "b"}].qa)=0\n"
+    # The input latch starts cleared. Its whole state is given, down to the
+    # line's start, because qa alone left the operating point unsolved at ff
+    # with some seeds' offsets.
+    set latch xlatch_[expr {$side eq "x" ? "a" : "b"}]
+    set vdd [spicerun::setting vdd]
+    append text ".ic v($latch.qa)=0 v($latch.qb)=$vdd v($latch.qab)=$vdd v(start_$side)=0\n"
     append text ".tran 1p [expr {$tdc::ref_delay + $length}]\n"
     set vectors [list v(ref)]
     if {$side eq "y"} { lappend vectors v(div) }
@@ -226,7 +231,7 @@ proc lines::trim_search {preamble vctrl seed start slope {tag trim} {known {}}} 
     if {![string is double -strict $slope] || $slope >= 0} { error "tau1 must fall with the trim code, slope $slope" }
     set code $start
     set runs [dict create]
-    for {set run 0} {$run < 8} {incr run} {
+    while {[dict size $runs] < 8} {
         if {![dict exists $known $code]} {
             dict set runs $code [line_x $preamble $code $vctrl $seed ${tag}_$code]
             dict set known $code [dict get $runs $code tau]
@@ -235,8 +240,13 @@ proc lines::trim_search {preamble vctrl seed start slope {tag trim} {known {}}} 
         if {$best eq "" && abs([dict get $known $code] - $target) <= 0.5 * abs($slope)} { set best $code }
         if {$best ne ""} { return [list $best $known $runs] }
         set code [next_trim $known $target $slope]
+        if {$code eq ""} break
     }
-    error "the trim search did not bracket tau1 = [format %.2f [expr {$target * 1e12}]] ps in eight runs"
+
+    # A DAC that is not monotonic under offsets can leave no bracket; the
+    # nearest code run then stands.
+    set ranked [lsort -real -index 1 [lmap run [dict keys $runs] { list $run [expr {abs([dict get $known $run] - $target)}] }]]
+    return [list [lindex $ranked 0 0] $known $runs]
 }
 
 # The nearer of two neighbouring codes that bracket the target, an end code
@@ -274,8 +284,12 @@ proc lines::next_trim {known target slope} {
         set guess [expr {$near + ($target - $tau) / $slope}]
     }
     set next [expr {max(0, min(31, round($guess)))}]
-    if {[dict exists $known $next]} { set next [expr {$tau > $target ? $near + 1 : $near - 1}] }
-    return [expr {max(0, min(31, $next))}]
+    if {![dict exists $known $next]} { return $next }
+    set direction [expr {$tau > $target ? 1 : -1}]
+    for {set next [expr {$near + $direction}]} {$next >= 0 && $next <= 31} {incr next $direction} {
+        if {![dict exists $known $next]} { return $next }
+    }
+    return ""
 }
 
 # ARBITER OFFSETS
@@ -313,8 +327,10 @@ proc lines::pwl {edge at} {
 
 # Skew of Y after X at which each arbiter balances, by bisection between
 # low and high (lists of 84), every arbiter in the same runs. An arbiter that
-# decided the same way at every trial lies beyond its bracket, which moves
-# one bracket width out, at most twice, while the others are held.
+# decided the same way at every trial may lie beyond its bracket, which then
+# grows by its first width on that side, at most twice, while the others are
+# held. The grown bracket keeps the last trial's interval, where the offset
+# can still lie.
 proc lines::arbiter_offsets {preamble xedges yedges seed low high {tag arbiters}} {
     variable arbiter_resolution
     variable arbiter_settle
@@ -349,11 +365,9 @@ proc lines::arbiter_offsets {preamble xedges yedges seed low high {tag arbiters}
             set span [lindex $width $k]
             if {$span <= $arbiter_resolution} continue
             if {![lindex $held_seen $k]} {
-                lset high $k [lindex $low $k]
                 lset low $k [expr {[lindex $low $k] - $span}]
                 incr outside
             } elseif {![lindex $fired_seen $k]} {
-                lset low $k [lindex $high $k]
                 lset high $k [expr {[lindex $high $k] + $span}]
                 incr outside
             }
@@ -427,7 +441,7 @@ proc lines::dll_lock {preamble trim seed first {second {}} {slope {}} {tag dll}}
             set second [expr {$first + [tdc::newton_step [dll_error $tag $first] $slope $tdc::lock_tolerance 0.01]}]
         }
         set command [list lines::dll_error $tag]
-        lassign [tdc::find_zero $command $first $second $tdc::lock_tolerance 8 0.0 [spicerun::setting vdd]] vctrl
+        lassign [tdc::find_zero $command $first $second $tdc::lock_tolerance 16 0.0 [spicerun::setting vdd]] vctrl
         set search [dict get $searches $tag]
     } finally {
         dict unset searches $tag
@@ -480,7 +494,8 @@ proc lines::speed_error {delay charge current} {
 # COMPOSITION CHECK
 # Whole-TDC conversions in a row, each at its own DIV lag, with one seed's
 # offsets on every device. The deck is the tdc bench's conversion deck with
-# DIV's source replaced.
+# DIV's source replaced and both input latches' whole state given, as in
+# the line decks.
 proc lines::conversions_deck {preamble trim vctrl lags seed} {
     set count [llength $lags]
     set stop [expr {$tdc::ref_delay + $count * $tdc::ref_period + 50e-12}]
@@ -500,21 +515,36 @@ proc lines::conversions_deck {preamble trim vctrl lags seed} {
         if {[string match "Vdiv div_source *" $line]} { incr found; set source } else { set line }
     }]
     if {$found != 1} { error "no DIV source in the conversion deck" }
+    set state ".ic"
+    foreach {latch line} {xlatch_a x xlatch_b y} {
+        append state " v(xtdc.$latch.qb)=$vdd v(xtdc.$latch.qab)=$vdd v(xtdc.start_$line)=0"
+    }
+    set lines [linsert $lines [lsearch -glob $lines ".tran *"] $state]
     set deck [join $lines \n]
     return [with_seed $preamble $deck $seed]
 }
 
 # Largest difference of the composed thresholds from those of each
-# conversion's own tap times (with the composed offsets), in steps, and the
-# arbiters whose decision disagrees with a composed threshold that lies more
-# than margin steps from the conversion's lag.
-proc lines::compare {thresholds offsets step results {margin 0.2}} {
+# conversion's own tap times (with the composed offsets), in steps, over
+# the thresholds within near codes of the conversion's own code, and over
+# all 84, and the arbiters whose decision disagrees with a composed
+# threshold that lies more than margin steps from the conversion's lag.
+# Which arbiters have fired loads the taps, so a conversion's taps give the
+# thresholds that decide its own code; a threshold far from its lag only
+# acts when the lag is near it, with other arbiters fired.
+proc lines::compare {thresholds offsets step results {near 4} {margin 0.2}} {
     set worst 0.0
+    set worst_all 0.0
     set misses 0
     foreach result $results {
         set own [tdc::thresholds [dict get $result rise_x] [dict get $result rise_y] $offsets]
+        set code [tcl::mathop::+ {*}[dict get $result code]]
+        set m 0
         foreach a $thresholds b $own {
-            set worst [expr {max($worst, abs($a - $b) / $step)}]
+            set difference [expr {abs($a - $b) / $step}]
+            set worst_all [expr {max($worst_all, $difference)}]
+            if {abs($m - $code) <= $near} { set worst [expr {max($worst, $difference)}] }
+            incr m
         }
         set lag [dict get $result lag]
         foreach threshold $thresholds bit [dict get $result code] {
@@ -522,7 +552,7 @@ proc lines::compare {thresholds offsets step results {margin 0.2}} {
             if {abs($distance) > $margin && ($distance > 0) != $bit} { incr misses }
         }
     }
-    return [list $worst $misses]
+    return [list $worst $worst_all $misses]
 }
 
 # INL of every code against the least-squares line, in fitted steps.
