@@ -1,5 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {spicerun dco tdc} {
+foreach library {spicerun dco lines} {
     source [file join $root benches lib $library.tcl]
 }
 foreach library {measure params loop_model} {
@@ -12,8 +12,16 @@ foreach library {measure params loop_model} {
 # as 0.5 ps at tt, in half the time, while 1.5 and 2 ps raised it by 3 and
 # 4 %, from the larger numerical floor of the impulse sensitivity. Run as
 # `bench.tcl start PARAMETER_SET OPTIONS`, it runs one start of the model and
-# writes its result into that start's folder.
+# writes its result into that start's folder. Run as `bench.tcl lines TRIM`,
+# it runs the DLL, line and arbiter decks at that trim in the lines folder.
 switch -- [lindex $argv 0] {
+    lines {
+        set ::env(SIGNOFF_DIR) [file join [spicerun::setting dir] lines]
+        set folder [spicerun::folder]
+        set result [measure::line_decks [spicerun::preamble tdc] [lindex $argv 1] [spicerun::setting vdd]]
+        measure::write_lines [file join $folder lines_result.txt] $result
+        exit
+    }
     noise {
         source [file join $root model noise.tcl]
         set noise::max_step 1e-12
@@ -128,20 +136,28 @@ proc fit_blocks {} {
     set divider_delay $measure::divider_delay
     puts "blocks measured ([elapsed])"
 
-    set search [measure::dll_result]
-    set last [dict get $search last]
-    set rise_x [dict get $last rise_x]
-    set rise_y [dict get $last rise_y]
-    # q0 compares X0 with Y0, both on line Y's bias, so its threshold moves
-    # little with the control and the conversion nearest the lock point serves.
-    set offset [expr {[lindex $rise_x 0] - [lindex $rise_y 0]}]
-    set lock_step [expr {[dict get $ps_trims $lock_trim] * 1e-12}]
+    # TDC thresholds at the lock trim and DLL point
+    # The model's thresholds are the least-squares line through those composed
+    # from both lines' taps and every arbiter's offset, so each lies within the
+    # INL of the TDC's own, arbiter offsets included.
+    set lines $measure::lines
+    set vctrl [dict get $lines vctrl]
+    set thresholds [tdc::thresholds [dict get $lines xtaps] [dict get $lines ytaps] [dict get $lines offsets]]
+    set linearity [tdc::linearity $thresholds]
+    lassign [measure::threshold_line $thresholds] lock_step offset
+    set trim_deck_step [dict get $ps_trims $lock_trim]
+    dict set ps_trims $lock_trim [expr {$lock_step * 1e12}]
+    set single [expr {[lindex [dict get $lines xtaps] 0] - [lindex [dict get $lines ytaps] 0]}]
+
+    # DLL settling and dropout
+    set evaluations [dict get $lines evaluations]
     set capacitance [measure::pump_capacitance [file join $root build netlist dll_cp.spice] [spicerun::setting cscale]]
-    set settle [measure::dll_settle [dict get $search evaluations] $capacitance $ref_period \
+    set settle [measure::dll_settle $evaluations $capacitance $ref_period \
         [expr {$measure::dll_tolerance_lsb * $lock_step}]]
-    puts "dll lock point [format %.4f [dict get $search vctrl]] V after [llength [dict get $search evaluations]] conversions"
-    set drift [dict get $search drift]
-    set rate [measure::tau2_rate [dict get $search evaluations] [dict get $search vctrl] $drift $measure::dropout_length]
+    puts "dll lock point [format %.4f $vctrl] V, [llength $evaluations] forced runs of the DLL's deck"
+    set drift [dict get $lines drift]
+    set sensitivity [measure::delay_slope $evaluations $vctrl]
+    set rate [measure::tau2_rate $evaluations $vctrl $drift $measure::dropout_length]
 
     set fit [dict create source "model bench, corner $corner, block measurements" corner $corner \
         table $table trims $ps_trims tdc_codes 84]
@@ -158,13 +174,17 @@ proc fit_blocks {} {
     spicerun::figure f_max_ghz [format %.4f [tcl::mathfunc::max {*}$high_ends]]
     spicerun::figure lock_trim $lock_trim
     spicerun::figure step_ps [format %.4f [expr {$lock_step * 1e12}]]
+    spicerun::figure step_trim_deck_ps [format %.4f $trim_deck_step]
     spicerun::figure range_ps [format %.2f [expr {83 * $lock_step * 1e12}]]
     spicerun::figure tdc_offset_ps [format %.3f [expr {$offset * 1e12}]]
-    spicerun::figure vctrl_lock_v [format %.4f [dict get $search vctrl]]
+    spicerun::figure tdc_x0_y0_ps [format %.3f [expr {$single * 1e12}]]
+    spicerun::figure tdc_inl_lsb [format %.4f [dict get $linearity inl]]
+    spicerun::figure vctrl_lock_v [format %.4f $vctrl]
+    spicerun::figure line_y_sensitivity_ps_per_mv [format %.4f [expr {$sensitivity * 1e9}]]
     spicerun::figure dll_settle_ns [format %.2f [expr {$settle * 1e9}]]
     spicerun::figure dll_dropout_drift_mv [format %.4f [expr {$drift * 1e3}]]
     spicerun::figure dll_dropout_ps_per_us [format %.5f [expr {$rate * 1e6}]]
-    spicerun::figure dll_dropout_cpu_s [format %.1f [dict get $search dropout_seconds]]
+    spicerun::figure dll_dropout_cpu_s [format %.1f [dict get $lines dropout_seconds]]
     spicerun::figure divider_delay_ps [format %.2f [expr {$divider_delay * 1e12}]]
 
     # The logic bench's committed set for this corner must still match.
@@ -231,28 +251,20 @@ if {[llength $argv] == 1} {
     # Decks run two at a time in folders of their own. DCO: the DCO with two
     # inverter loads, codes stepped behind 2 kOhm, each band at fine 0 and 511
     # for 1.2 settling periods and 2 measured periods. Line X: alone with its
-    # bias, trim DAC and tap loads, one conversion a code. DLL: the whole TDC
-    # with its bias and flop loads, one conversion with the control forced,
-    # from the fast rail toward the lock point. Divider: at N = 16 from a
-    # 6.4 GHz stand-in behind two inverters. The divider goes first beside
-    # line X. After that the decks a finished one queues go ahead of older
-    # ones, so the DLL search and the DCO table each move on as soon as a deck
-    # is read.
+    # bias, trim DAC and tap loads, one conversion a code. TDC at the lock
+    # trim: one worker with the DLL's own deck, the line decks cut from the
+    # assembly and the arbiter deck (measure::line_decks). Divider: at N = 16
+    # from a 6.4 GHz stand-in behind two inverters. The divider goes first
+    # beside line X. After that the decks a finished one queues go ahead of
+    # older ones, so the DCO table moves on as soon as a deck is read.
     set tdc_preamble [spicerun::preamble tdc]
     set lock_trim {}
     proc ::trims_done {code} {
         global trim_codes step_target tdc_preamble vdd lock_trim
         if {[dict size $measure::steps] < [llength $trim_codes]} { return {} }
         if {$code in $trim_codes} {
-            set fit [dict create trims [dict map {code step} $measure::steps { expr {$step * 1e12} }]]
-            set best inf
-            for {set candidate 0} {$candidate <= 31} {incr candidate} {
-                set distance [expr {abs([params::step $fit $candidate] - $step_target * 1e12)}]
-                if {$distance < $best} {
-                    set best $distance
-                    set nearest $candidate
-                }
-            }
+            set trims [dict map {code step} $measure::steps { expr {$step * 1e12} }]
+            set nearest [measure::target_trim $trims [expr {$step_target * 1e12}]]
             if {$nearest ni $trim_codes} {
                 set lock_trim $nearest
                 return [measure::trim_jobs $tdc_preamble $nearest ::trims_done]
@@ -261,7 +273,7 @@ if {[llength $argv] == 1} {
         }
         set ::trims_measured 1
         puts "trim steps measured ([elapsed])"
-        return [measure::dll_jobs $tdc_preamble $lock_trim $vdd]
+        return [list [measure::lines_job $::script $lock_trim]]
     }
 
     # The noise goes as soon as the lock codes are known, from the table as

@@ -7,12 +7,14 @@ namespace eval measure {
     variable cycles 2
     variable dll_tolerance_lsb 0.1
     variable dll_cycle_limit 2000
-    variable dll_limit 5
+    variable rail_steps {0 0.08 0.16 0.24}  ;# settling walk's forced runs, V below the rail
     variable dropout_length 1e-6
+    variable codes 84
     variable tdc_step 2p
     variable workers 2
     variable poll_ms 200
     variable steps {}
+    variable lines {}
     variable divider_delay {}
 }
 if {[info exists ::env(MODEL_WORKERS)]} { set measure::workers $::env(MODEL_WORKERS) }
@@ -190,11 +192,16 @@ proc measure::trim_jobs {preamble codes done} {
 # with the code and may queue more jobs.
 proc measure::trim_measured {code done folder} {
     variable steps
+    dict set steps $code [line_x_step $folder]
+    return [{*}$done $code]
+}
+
+# tau1 / 9 from a line X run's X0 and X16.
+proc measure::line_x_step {folder} {
     lassign [spicerun::read_table [file join $folder line_x.txt]] times x0 x16
     set mid [expr {[spicerun::setting vdd] / 2.0}]
     set tau1 [expr {([tdc::crossing $times $x16 $mid rise] - [tdc::crossing $times $x0 $mid rise]) / 16.0}]
-    dict set steps $code [expr {$tau1 / 9.0}]
-    return [{*}$done $code]
+    return [expr {$tau1 / 9.0}]
 }
 
 # Trim code whose step lies nearest the target.
@@ -209,157 +216,162 @@ proc measure::nearest_trim {steps target} {
     return [lindex $best 0]
 }
 
-# DLL LOCK POINT AND SETTLING
-
-# 1/D - 1/(D - Q/I), where D is 9 tau2 on falling edges and Q the pump's net
-# charge a cycle. It is close to linear in the control voltage and is zero
-# where the charge is.
-proc measure::speed_error {delay charge current} {
-    set target [expr {$delay - $charge / $current}]
-    if {$delay <= 0 || $target <= 0} { error "no line Y delay matches a charge of $charge C" }
-    return [expr {1.0 / $delay - 1.0 / $target}]
-}
-
-# Conversions from the fast rail, where the DLL starts, toward the lock
-# point, each with the control forced. The first two are queued together.
-# The search stops once the speed error changes sign between two conversions
-# after at least three, and the lock point is the zero of the line between
-# those two. dll_result gives the lock point, the evaluations as {vctrl
-# charge delay} and the conversion nearest the lock point.
-proc measure::dll_jobs {preamble trim vdd {current 8e-6}} {
-    variable dll
-    set dll [dict create preamble $preamble trim $trim vdd $vdd current $current \
-        pending 0 round {} points {} evaluations {} conversions {} vctrl {}]
-    return [dll_round [list $vdd [expr {$vdd - 0.15}]]]
-}
-
-proc measure::dll_round {voltages} {
-    variable dll
-    set jobs {}
-    foreach x $voltages {
-        set index [llength [dict get $dll evaluations]]
-        incr index [dict get $dll pending]
-        dict incr dll pending
-        lappend jobs [conversion_job $x dll_$index [expr {$tdc::ref_delay + 0.92 * $tdc::ref_period}]]
+# Code whose step, interpolated as the model does between the measured codes
+# (code and step in ps, in pairs), lies nearest the target.
+proc measure::target_trim {trims target} {
+    set set [dict create trims $trims]
+    set codes [lsort -integer [dict keys $trims]]
+    set best {}
+    for {set code [lindex $codes 0]} {$code <= [lindex $codes end]} {incr code} {
+        set distance [expr {abs([params::step $set $code] - $target)}]
+        if {![llength $best] || $distance < [lindex $best 1]} { set best [list $code $distance] }
     }
-    return $jobs
+    return [lindex $best 0]
 }
 
-proc measure::conversion_job {x name stop} {
-    variable dll
-    set deck [coarse [tdc::conversion_deck [dict get $dll preamble] [dict get $dll trim] $x $stop]]
-    return [deck_job $name $deck [list measure::dll_converted $x $name $stop]]
+# DLL LOCK POINT, LINES AND ARBITERS
+# One worker runs the TDC's small decks at the lock trim one after another:
+# the forced search for the DLL's lock point on its own deck, forced runs of
+# the same deck from the fast rail down for the settling walk, both line
+# decks and the arbiter deck at the lock point, and the dropout deck started
+# there. The worker writes what it measured as lines_result.txt.
+proc measure::lines_job {script trim} {
+    set folder [file join [spicerun::setting dir] lines]
+    return [script_job lines $folder $script [list lines $trim] measure::lines_measured 2]
 }
 
-# One conversion read. The slow end of line Y can leave the detector busy
-# past the stop time, and such a conversion is run again half a cycle longer.
-proc measure::dll_converted {x name stop folder} {
-    variable dll
-    variable dll_limit
-    set result [tdc::read_conversion [spicerun::read_table [file join $folder conversion.txt]]]
-    if {![dict get $result settled]} {
-        if {[string match *_long $name]} { error "detector still active at $stop s with vctrl = $x" }
-        return [list [conversion_job $x ${name}_long [expr {$stop + 0.5 * $tdc::ref_period}]]]
-    }
-    dict lappend dll round [list $x $result]
-    dict incr dll pending -1
-    if {[dict get $dll pending]} { return {} }
-
-    # A round's conversions are taken in falling vctrl, whichever ended first
-    foreach entry [lsort -real -decreasing -index 0 [dict get $dll round]] {
-        lassign $entry x result
-        set fall_y [dict get $result fall_y]
-        set delay [expr {[lindex $fall_y 9] - [lindex $fall_y 0]}]
-        set charge [dict get $result charge]
-        dict lappend dll evaluations [list $x $charge $delay]
-        dict lappend dll points [list $x [speed_error $delay $charge [dict get $dll current]]]
-        dict lappend dll conversions $result
-    }
-    dict set dll round {}
-
-    set points [dict get $dll points]
-    set bracket [bracket $points]
-    if {[llength $bracket] && [llength $points] >= 3} {
-        lassign $bracket x0 f0 x1 f1
-        dict set dll vctrl [expr {$x0 - $f0 * ($x1 - $x0) / ($f1 - $f0)}]
-        return [list [dropout_job]]
-    }
-    if {[llength $points] >= $dll_limit} {
-        error "DLL search: no lock point in $dll_limit conversions: [dict get $dll evaluations]"
-    }
-    lassign [lindex $points end-1] x0 f0
-    lassign [lindex $points end] x1 f1
-    if {$f1 == $f0} { error "DLL search: flat speed error at $x0 and $x1 V" }
-    set vdd [dict get $dll vdd]
-    return [dll_round [list [expr {min(max($x1 - $f1 * ($x1 - $x0) / ($f1 - $f0), 0.0), $vdd)}]]]
-}
-
-# True once the DLL search has found its lock point and its dropout has run.
-proc measure::dll_measured {} {
-    variable dll
-    return [expr {[info exists dll] && [dict get $dll vctrl] ne "" && [dict exists $dll drift]}]
-}
-
-# DLL IN A DROPOUT
-# The DLL's own deck started at the lock point with the reference stopped.
-
-proc measure::dropout_job {} {
-    variable dll
-    variable dropout_length
-    set deck [tdc::dropout_deck [dict get $dll preamble] [dict get $dll trim] [dict get $dll vctrl] $dropout_length]
-    return [deck_job dropout [tdc::with_rusage $deck] measure::dropout_measured]
-}
-
-proc measure::dropout_measured {folder} {
-    variable dll
-    variable dropout_length
-    lassign [tdc::read_dropout [file join $folder dropout.txt] [dict get $dll vctrl] $dropout_length] drift
-    dict set dll drift $drift
-    set log [spicerun::read_file [file join $folder dropout.log]]
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} { error "no analysis time in the dropout log" }
-    dict set dll dropout_seconds $seconds
+proc measure::lines_measured {folder} {
+    variable lines
+    set lines [read_lines [file join $folder lines_result.txt]]
     return {}
 }
 
+# True once the worker's result has been read.
+proc measure::dll_measured {} {
+    variable lines
+    return [expr {[info exists lines] && [dict size $lines]}]
+}
+
+# Runs the worker's decks in the folder SIGNOFF_DIR names and returns the
+# result as read_lines gives it.
+proc measure::line_decks {preamble trim vdd} {
+    variable rail_steps
+    variable dropout_length
+    set search [lines::dll_lock $preamble $trim 0 0.40 0.41 {} dll]
+    set vctrl [dict get $search vctrl]
+    set rail {}
+    set index 0
+    foreach below $rail_steps {
+        lappend rail [dll_forced $preamble $trim [expr {$vdd - $below}] rail_[incr index]]
+    }
+    set x [lines::line_x $preamble $trim $vctrl 0 line_x]
+    set y [lines::line_y $preamble $trim $vctrl 0 line_y]
+    set offsets [lines::arbiter_offsets $preamble [dict get $x edges] [dict get $y edges] 0 \
+        [lrepeat 84 -2e-12] [lrepeat 84 6e-12] arbiters]
+    set folder [tdc::run_deck dropout [tdc::dropout_deck $preamble $trim $vctrl $dropout_length]]
+    lassign [tdc::read_dropout [file join $folder dropout.txt] $vctrl $dropout_length] drift
+    return [dict create vctrl $vctrl evaluations [concat [dict get $search evaluations] $rail] \
+        xtaps [dict get $x taps] ytaps [dict get $y taps] offsets $offsets drift $drift \
+        dropout_seconds [dict get $tdc::costs dropout seconds]]
+}
+
+# {vctrl charge delay error} of the DLL's own deck with the control forced,
+# run again for 1.4 cycles where Y9 falls after the first one's stop.
+proc measure::dll_forced {preamble trim vctrl name} {
+    set folder [tdc::run_deck $name [tdc::dll_loop_deck $preamble $trim fast 1 0.2e-9 $vctrl]]
+    if {[catch {tdc::read_dll_forced [file join $folder dll_loop.txt]} result]} {
+        set folder [tdc::run_deck ${name}_long [tdc::dll_loop_deck $preamble $trim fast 1.4 0.2e-9 $vctrl]]
+        set result [tdc::read_dll_forced [file join $folder dll_loop.txt]]
+    }
+    return [list $vctrl {*}$result]
+}
+
+proc measure::write_lines {path result} {
+    set out [open $path w]
+    foreach key {vctrl drift dropout_seconds xtaps ytaps offsets evaluations} {
+        puts $out [list $key [dict get $result $key]]
+    }
+    close $out
+}
+
+# The worker's result, every field checked: a number for vctrl, drift and
+# dropout_seconds, 17 X and 10 Y tap times, 84 arbiter offsets and evaluations
+# as {vctrl charge delay error}.
+proc measure::read_lines {path} {
+    if {![file exists $path]} { error "no line deck result $path" }
+    set result [dict create]
+    foreach line [split [string trim [spicerun::read_file $path]] \n] {
+        if {[catch {llength $line} count] || $count != 2} { error "$path: unreadable line '$line'" }
+        lassign $line key value
+        if {[dict exists $result $key]} { error "$path: $key repeated" }
+        dict set result $key $value
+    }
+    foreach {key count} {vctrl 1 drift 1 dropout_seconds 1 xtaps 17 ytaps 10 offsets 84 evaluations {}} {
+        if {![dict exists $result $key]} { error "$path: no $key" }
+        set values [dict get $result $key]
+        if {$key eq "evaluations"} {
+            set flat {}
+            if {[llength $values] < 2} { error "$path: fewer than two DLL evaluations" }
+            foreach evaluation $values {
+                if {[llength $evaluation] != 4} { error "$path: DLL evaluation '$evaluation' is not {vctrl charge delay error}" }
+                lappend flat {*}$evaluation
+            }
+            set values $flat
+        } elseif {[llength $values] != $count} {
+            error "$path: $key holds [llength $values] values, not $count"
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "$path: $key has a non-number '$value'"
+            }
+        }
+    }
+    return $result
+}
+
+# Least-squares line through the thresholds, as {step offset}: its slope and
+# its value at code 0.
+proc measure::threshold_line {thresholds} {
+    variable codes
+    if {[llength $thresholds] != $codes} { error "need $codes thresholds, got [llength $thresholds]" }
+    set step [dict get [tdc::linearity $thresholds] fit_step]
+    set mean [expr {[tcl::mathop::+ {*}$thresholds] / double($codes)}]
+    return [list $step [expr {$mean - $step * ($codes - 1) / 2.0}]]
+}
+
+# DLL SETTLING AND DROPOUT
+# Slope of 9 tau2 on the control (s/V) from the evaluation nearest the lock
+# point and the nearest other one at least gap away from it. The secant's
+# last evaluations lie within a fraction of a millivolt of each other, too
+# close for a slope.
+proc measure::delay_slope {evaluations vctrl {gap 5e-3}} {
+    if {![string is double -strict $vctrl]} { error "not a number: $vctrl" }
+    set ranked {}
+    foreach evaluation $evaluations {
+        if {[llength $evaluation] ni {3 4}} { error "DLL evaluation '$evaluation' is not {vctrl charge delay ?error?}" }
+        lassign $evaluation x charge delay
+        foreach value [list $x $delay] {
+            if {![string is double -strict $value]} { error "DLL evaluation has a non-number '$value'" }
+        }
+        lappend ranked [list [expr {abs($x - $vctrl)}] $x $delay]
+    }
+    set ranked [lsort -real -index 0 $ranked]
+    lassign [lindex $ranked 0] distance x0 d0
+    foreach entry [lrange $ranked 1 end] {
+        lassign $entry distance x1 d1
+        if {abs($x1 - $x0) >= $gap} { return [expr {($d1 - $d0) / ($x1 - $x0)}] }
+    }
+    error "no two DLL evaluations near $vctrl V lie $gap V apart"
+}
+
 # Change of tau2 a second in a dropout, from the control's drift over length
-# and the slope of 9 tau2 between the two conversions nearest the lock point
-# on either side of it (evaluations as {vctrl charge delay}).
+# and the slope of 9 tau2 on the control near the lock point.
 proc measure::tau2_rate {evaluations vctrl drift length} {
     foreach value [list $vctrl $drift $length] {
         if {![string is double -strict $value]} { error "not a number: $value" }
     }
     if {$length <= 0} { error "length must be positive, not $length" }
-    set below {}
-    set above {}
-    foreach evaluation $evaluations {
-        if {[llength $evaluation] != 3} { error "DLL conversion '$evaluation' is not {vctrl charge delay}" }
-        lassign $evaluation x charge delay
-        foreach value [list $x $delay] {
-            if {![string is double -strict $value]} { error "DLL conversion has a non-number '$value'" }
-        }
-        if {$x <= $vctrl && ($below eq "" || $x > [lindex $below 0])} { set below [list $x $delay] }
-        if {$x > $vctrl && ($above eq "" || $x < [lindex $above 0])} { set above [list $x $delay] }
-    }
-    if {$below eq "" || $above eq ""} { error "no conversions on both sides of the lock point $vctrl V" }
-    lassign $below x0 d0
-    lassign $above x1 d1
-    set sensitivity [expr {($d1 - $d0) / ($x1 - $x0)}]
-    return [expr {$sensitivity * $drift / 9.0 / $length}]
-}
-
-proc measure::dll_result {} {
-    variable dll
-    set vctrl [dict get $dll vctrl]
-    if {$vctrl eq ""} { error "the DLL search has not ended" }
-    set points [dict get $dll points]
-    set nearest 0
-    set index 0
-    foreach point $points {
-        if {abs([lindex $point 0] - $vctrl) < abs([lindex $points $nearest 0] - $vctrl)} { set nearest $index }
-        incr index
-    }
-    return [dict create vctrl $vctrl evaluations [dict get $dll evaluations] last [lindex [dict get $dll conversions] $nearest] \
-        drift [dict get $dll drift] dropout_seconds [dict get $dll dropout_seconds]]
+    return [expr {[delay_slope $evaluations $vctrl] * $drift / 9.0 / $length}]
 }
 
 # The closest pair of points {x f} whose f differ in sign, as {x0 f0 x1 f1},
@@ -395,17 +407,18 @@ proc measure::interpolate {points x} {
 # Time for the control to walk from the fast rail to within the tolerance of
 # its lock point, cycle by cycle, each cycle moving it by the measured charge
 # over the loop capacitor. Charge and 9 tau2 are interpolated between the
-# conversions, and the lock point is where the interpolated charge is zero.
+# forced evaluations {vctrl charge delay ?error?}, and the lock point is where
+# the interpolated charge is zero.
 proc measure::dll_settle {evaluations capacitance period delay_tolerance} {
     variable dll_cycle_limit
-    if {[llength $evaluations] < 2} { error "DLL settling needs at least two conversions" }
+    if {[llength $evaluations] < 2} { error "DLL settling needs at least two evaluations" }
     if {$capacitance <= 0} { error "loop capacitance must be positive" }
     set charges {}
     set delays {}
     foreach evaluation $evaluations {
-        if {[llength $evaluation] != 3} { error "DLL conversion '$evaluation' is not {vctrl charge delay}" }
+        if {[llength $evaluation] ni {3 4}} { error "DLL evaluation '$evaluation' is not {vctrl charge delay ?error?}" }
         foreach value $evaluation {
-            if {![string is double -strict $value]} { error "DLL conversion has a non-number '$value'" }
+            if {![string is double -strict $value]} { error "DLL evaluation has a non-number '$value'" }
         }
         lassign $evaluation vctrl charge delay
         lappend charges [list $vctrl $charge]
@@ -413,7 +426,7 @@ proc measure::dll_settle {evaluations capacitance period delay_tolerance} {
     }
     set charges [lsort -real -index 0 $charges]
     set lock [bracket $charges]
-    if {![llength $lock]} { error "the pump's charge does not change sign over the conversions" }
+    if {![llength $lock]} { error "the pump's charge does not change sign over the evaluations" }
     lassign $lock x0 q0 x1 q1
     set lock [expr {$x0 - $q0 * ($x1 - $x0) / ($q1 - $q0)}]
     set target [interpolate $delays $lock]

@@ -134,6 +134,20 @@ test model-nearest-trim-garbled "a step that is not a number fails" -body {
     measure::nearest_trim {0 3.3 16 x} 2.75
 } -returnCodes error -result "trim 16: bad step 'x'"
 
+# Steps of 2.4, 2.9 and 3.4 ps at codes 16, 8 and 0: 1/step is linear in
+# the code between them, so 2.75 ps lies at code 10.4 and 10 is nearest.
+test model-target-trim "the code nearest the target between measured codes" -body {
+    list [measure::target_trim {0 3.4 8 2.9 16 2.4} 2.75] [measure::target_trim {16 2.4 0 3.4 8 2.9} 2.75]
+} -result {10 10}
+
+test model-target-trim-end "a target beyond the slowest code gives code 0" -body {
+    measure::target_trim {0 3.4 8 2.9 16 2.4 31 2.0} 3.6
+} -result 0
+
+test model-target-trim-garbled "a step that is not a number fails" -body {
+    measure::target_trim {0 3.4 8 x 16 2.4 31 2.0} 2.75
+} -returnCodes error -match glob -result "*non-numeric string*"
+
 test model-bracket-closest "the narrowest sign change, whatever the order" -body {
     list [measure::bracket {{0.7 -3} {0.3 2} {0.45 -1}}] [measure::bracket {{0.45 -1} {0.3 2} {0.7 -3}}]
 } -result {{0.3 2 0.45 -1} {0.3 2 0.45 -1}}
@@ -172,11 +186,20 @@ test model-dll-settle-garbled "a conversion that is not a number fails" -body {
 
 test model-dll-settle-one "one conversion is not enough" -body {
     measure::dll_settle {{0.7 -1e-15 3e-10}} 100e-15 2.5e-9 1e-12
-} -returnCodes error -result "DLL settling needs at least two conversions"
+} -returnCodes error -result "DLL settling needs at least two evaluations"
 
 test model-dll-settle-no-lock "a charge of one sign has no lock point" -body {
     measure::dll_settle {{0.7 1e-15 3e-10} {0.4 1e-15 2e-10}} 100e-15 2.5e-9 1e-12
-} -returnCodes error -result "the pump's charge does not change sign over the conversions"
+} -returnCodes error -result "the pump's charge does not change sign over the evaluations"
+
+test model-dll-settle-four "evaluations of the DLL's deck carry the falling-edge error as well" -body {
+    set evaluations [lmap evaluation [pump_conversions] { linsert $evaluation end 1e-12 }]
+    near [measure::dll_settle $evaluations 100e-15 2.5e-9 1e-12] 17.5e-9 1e-15
+} -result 1
+
+test model-dll-settle-five "an evaluation of five fields fails" -body {
+    measure::dll_settle {{0.7 -1e-15 3e-10 0 0} {0.4 1e-15 2e-10 0 0}} 100e-15 2.5e-9 1e-12
+} -returnCodes error -match glob -result "*is not {vctrl charge delay ?error?}"
 
 test model-pump-capacitance "loop capacitor read and scaled" -body {
     near [measure::pump_capacitance [file join $cases model_pump.spice] 1.2] 120e-15 1e-20
@@ -487,18 +510,30 @@ test model-dco-measured "the table counts as measured once all four ranges are r
     set measure::dco $saved
 } -result {0 0 1}
 
-test model-dll-measured "the DLL counts as measured once it has a lock point and a dropout drift" -setup {
-    set saved [expr {[info exists measure::dll] ? $measure::dll : ""}]
+# A line deck result as the worker writes it: taps 24 ps apart on line X
+# and 22 ps on line Y, every arbiter 1.5 ps late.
+proc lines_result {} {
+    set xtaps [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} { expr {10e-12 + $k * 24e-12} }]
+    set ytaps [lmap k {0 1 2 3 4 5 6 7 8 9} { expr {12e-12 + $k * 22e-12} }]
+    return [dict create vctrl 0.4015 drift -8e-3 dropout_seconds 5.5 xtaps $xtaps ytaps $ytaps \
+        offsets [lrepeat 84 1.5e-12] evaluations {{0.40 1e-16 200.7e-12 1e-13} {0.41 -2e-16 193.5e-12 -1e-13} {0.7 -9e-15 80e-12 -5e-11}}]
+}
+
+test model-dll-measured "the DLL counts as measured once the line decks' result is read" -setup {
+    set saved $measure::lines
+    set saved_env [array get ::env SIGNOFF_*]
+    set folder [file join [temporaryDirectory] model_lines]
+    file mkdir $folder
 } -body {
-    set measure::dll [dict create vctrl {}]
+    set measure::lines {}
     set before [measure::dll_measured]
-    dict set measure::dll vctrl 0.43
-    set searched [measure::dll_measured]
-    dict set measure::dll drift -1e-4
-    list $before $searched [measure::dll_measured]
+    measure::write_lines [file join $folder lines_result.txt] [lines_result]
+    measure::lines_measured $folder
+    list $before [measure::dll_measured] [dict get $measure::lines vctrl]
 } -cleanup {
-    set measure::dll $saved
-} -result {0 0 1}
+    set measure::lines $saved
+    file delete -force $folder
+} -result {0 1 0.4015}
 
 # DLL IN A DROPOUT
 # 9 tau2 falls by 0.9 ps a mV about 0.40 V, so a drift of -2 mV in 1 us moves
@@ -520,13 +555,123 @@ test model-tau2-rate-sign "a rising control shortens tau2" -body {
     expr {[measure::tau2_rate [drift_conversions] 0.40 2e-3 1e-6] < 0}
 } -result 1
 
-test model-tau2-rate-one-side "conversions on one side of the lock point fail" -body {
-    measure::tau2_rate {{0.45 -3e-15 150e-12} {0.41 -1e-15 186e-12}} 0.40 -2e-3 1e-6
-} -returnCodes error -match glob -result "no conversions on both sides*"
+test model-tau2-rate-close "evaluations closer together than 5 mV give no slope" -body {
+    measure::tau2_rate {{0.4015 -1e-18 200e-12 0} {0.4016 1e-18 199.9e-12 0}} 0.40155 -2e-3 1e-6
+} -returnCodes error -match glob -result "no two DLL evaluations near*"
+
+test model-tau2-rate-length "a dropout of no length fails" -body {
+    measure::tau2_rate [drift_conversions] 0.40 -2e-3 0
+} -returnCodes error -result "length must be positive, not 0"
 
 test model-tau2-rate-garbled "a garbled conversion fails" -body {
     measure::tau2_rate {{0.45 -3e-15 x} {0.39 2e-15 204e-12}} 0.40 -2e-3 1e-6
 } -returnCodes error -match glob -result "*non-number 'x'*"
+
+# The secant's last runs lie 0.1 mV apart about the lock point; the slope
+# comes from the nearest and the next one 5 mV or more from it.
+proc secant_evaluations {} {
+    return {{0.40 1e-16 201.0e-12 0} {0.41 -7e-16 192.0e-12 0} {0.4011 1e-18 200.01e-12 0} {0.4012 -1e-18 199.95e-12 0} {0.7 -9e-15 80e-12 0}}
+}
+
+test model-delay-slope "the slope skips evaluations closer than 5 mV to the nearest" -body {
+    near [measure::delay_slope [secant_evaluations] 0.40115] [expr {(192.0e-12 - 200.01e-12) / (0.41 - 0.4011)}] 1e-15
+} -result 1
+
+test model-delay-slope-order "the evaluations' order does not matter" -body {
+    near [measure::delay_slope [lreverse [secant_evaluations]] 0.40115] [expr {(192.0e-12 - 199.95e-12) / (0.41 - 0.4012)}] 1e-12
+} -result 1
+
+test model-delay-slope-sign "a line that slows with the control gives a positive slope" -body {
+    expr {[measure::delay_slope {{0.40 0 200e-12} {0.41 0 209e-12}} 0.402] > 0}
+} -result 1
+
+test model-delay-slope-garbled "an evaluation that is not a number fails" -body {
+    measure::delay_slope {{0.40 0 x 0} {0.41 0 209e-12 0}} 0.402
+} -returnCodes error -match glob -result "*non-number 'x'*"
+
+test model-tau2-rate-dll-deck "tau2's rate from the DLL deck's evaluations, the far rail run left out" -body {
+    set slope [expr {(192.0e-12 - 200.01e-12) / (0.41 - 0.4011)}]
+    near [measure::tau2_rate [secant_evaluations] 0.40115 -8e-3 1e-6] [expr {$slope * -8e-3 / 9.0 / 1e-6}] 1e-12
+} -result 1
+
+# THRESHOLD LINE
+
+proc ramp_thresholds {offset step} {
+    set result {}
+    for {set m 0} {$m < 84} {incr m} {
+        lappend result [expr {$offset + $m * $step + ($m % 2 ? 0.1e-12 : -0.1e-12)}]
+    }
+    return $result
+}
+
+test model-threshold-line "step and code 0 of the least-squares line" -body {
+    lassign [measure::threshold_line [ramp_thresholds 1.4e-12 2.75e-12]] step offset
+    list [near $step 2.75e-12 1e-15] [near $offset 1.4e-12 0.01e-12]
+} -result {1 1}
+
+test model-threshold-line-negative "an offset below zero keeps its sign" -body {
+    lassign [measure::threshold_line [ramp_thresholds -1.4e-12 2.75e-12]] step offset
+    near $offset -1.4e-12 0.01e-12
+} -result 1
+
+test model-threshold-line-count "83 thresholds fail" -body {
+    measure::threshold_line [lrange [ramp_thresholds 0 2.75e-12] 1 end]
+} -returnCodes error -result "need 84 thresholds, got 83"
+
+test model-threshold-line-garbled "a threshold that is not a number fails" -body {
+    measure::threshold_line [lreplace [ramp_thresholds 0 2.75e-12] 5 5 x]
+} -returnCodes error -match glob -result "*not a number: x"
+
+# LINE DECK RESULT
+
+test model-lines-round-trip "the worker's result reads back whole" -setup {
+    set path [file join [temporaryDirectory] lines_result.txt]
+} -body {
+    measure::write_lines $path [lines_result]
+    set back [measure::read_lines $path]
+    list [dict get $back vctrl] [format %.4g [lindex [dict get $back xtaps] 16]] [llength [dict get $back offsets]] [llength [dict get $back evaluations]]
+} -cleanup {
+    file delete $path
+} -result {0.4015 3.94e-10 84 3}
+
+proc broken_lines {key value} {
+    set path [file join [temporaryDirectory] lines_result.txt]
+    measure::write_lines $path [dict replace [lines_result] $key $value]
+    return $path
+}
+
+test model-lines-short "16 X taps fail" -body {
+    measure::read_lines [broken_lines xtaps [lrange [dict get [lines_result] xtaps] 1 end]]
+} -cleanup {
+    file delete [file join [temporaryDirectory] lines_result.txt]
+} -returnCodes error -match glob -result "*xtaps holds 16 values, not 17"
+
+test model-lines-garbled "an offset that is not a number fails" -body {
+    measure::read_lines [broken_lines offsets [lreplace [lrepeat 84 1e-12] 3 3 nan]]
+} -cleanup {
+    file delete [file join [temporaryDirectory] lines_result.txt]
+} -returnCodes error -match glob -result "*offsets has a non-number 'nan'"
+
+test model-lines-evaluation "an evaluation of three fields fails" -body {
+    measure::read_lines [broken_lines evaluations {{0.40 0 2e-10 0} {0.41 0 2e-10}}]
+} -cleanup {
+    file delete [file join [temporaryDirectory] lines_result.txt]
+} -returnCodes error -match glob -result "*is not {vctrl charge delay error}"
+
+test model-lines-missing "a result without its drift fails" -setup {
+    set path [file join [temporaryDirectory] lines_result.txt]
+    set out [open $path w]
+    foreach {key value} [dict remove [lines_result] drift] { puts $out [list $key $value] }
+    close $out
+} -body {
+    measure::read_lines $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result "*: no drift"
+
+test model-lines-no-file "a missing result fails" -body {
+    measure::read_lines [file join [temporaryDirectory] no_such_lines.txt]
+} -returnCodes error -match glob -result "no line deck result*"
 
 test model-dropout-drift-source "the drift source ramps over the dropout and decays after it" -body {
     set set [dict create dll_dropout_ps_per_us 0.2 dll_settle_ns 60]
