@@ -153,7 +153,7 @@ proc fit_blocks {} {
     set evaluations [dict get $lines evaluations]
     set capacitance [measure::pump_capacitance [file join $root build netlist dll_cp.spice] [spicerun::setting cscale]]
     set settle [measure::dll_settle $evaluations $capacitance $ref_period \
-        [expr {$measure::dll_tolerance_lsb * $lock_step}]]
+        [expr {$measure::dll_tolerance_lsb * $lock_step}] $vctrl]
     puts "dll lock point [format %.4f $vctrl] V, [llength $evaluations] forced runs of the DLL's deck"
     set drift [dict get $lines drift]
     set sensitivity [measure::delay_slope $evaluations $vctrl]

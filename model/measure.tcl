@@ -407,9 +407,10 @@ proc measure::interpolate {points x} {
 # Time for the control to walk from the fast rail to within the tolerance of
 # its lock point, cycle by cycle, each cycle moving it by the measured charge
 # over the loop capacitor. Charge and 9 tau2 are interpolated between the
-# forced evaluations {vctrl charge delay ?error?}, and the lock point is where
-# the interpolated charge is zero.
-proc measure::dll_settle {evaluations capacitance period delay_tolerance} {
+# forced evaluations {vctrl charge delay ?error?}. The lock point is lock
+# where given, since a secant search can end on one side of the charge's
+# zero, and otherwise where the interpolated charge is zero.
+proc measure::dll_settle {evaluations capacitance period delay_tolerance {lock {}}} {
     variable dll_cycle_limit
     if {[llength $evaluations] < 2} { error "DLL settling needs at least two evaluations" }
     if {$capacitance <= 0} { error "loop capacitance must be positive" }
@@ -425,10 +426,16 @@ proc measure::dll_settle {evaluations capacitance period delay_tolerance} {
         lappend delays [list $vctrl $delay]
     }
     set charges [lsort -real -index 0 $charges]
-    set lock [bracket $charges]
-    if {![llength $lock]} { error "the pump's charge does not change sign over the evaluations" }
-    lassign $lock x0 q0 x1 q1
-    set lock [expr {$x0 - $q0 * ($x1 - $x0) / ($q1 - $q0)}]
+    if {$lock eq ""} {
+        set lock [bracket $charges]
+        if {![llength $lock]} { error "the pump's charge does not change sign over the evaluations" }
+        lassign $lock x0 q0 x1 q1
+        set lock [expr {$x0 - $q0 * ($x1 - $x0) / ($q1 - $q0)}]
+    } elseif {![string is double -strict $lock]} {
+        error "lock point is not a number: $lock"
+    } elseif {$lock < [lindex $charges 0 0] || $lock > [lindex $charges end 0]} {
+        error "lock point $lock V lies outside the evaluations"
+    }
     set target [interpolate $delays $lock]
     set voltage [lindex $charges end 0]
     for {set cycle 0} {$cycle < $dll_cycle_limit} {incr cycle} {

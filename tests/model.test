@@ -197,6 +197,21 @@ test model-dll-settle-four "evaluations of the DLL's deck carry the falling-edge
     near [measure::dll_settle $evaluations 100e-15 2.5e-9 1e-12] 17.5e-9 1e-15
 } -result 1
 
+# Every evaluation above the lock point, as a secant search can leave them.
+test model-dll-settle-lock-given "a lock point given needs no sign change of the charge" -body {
+    set evaluations [lrange [pump_conversions] 0 1]
+    lappend evaluations [list 0.4001 [expr {-0.5 * 100e-15 * 0.0001}] [expr {200e-12 + 100e-12 * 0.0001 / 0.3}]]
+    near [measure::dll_settle $evaluations 100e-15 2.5e-9 1e-12 0.4001] 17.5e-9 1e-15
+} -result 1
+
+test model-dll-settle-lock-outside "a lock point outside the evaluations fails" -body {
+    measure::dll_settle [pump_conversions] 100e-15 2.5e-9 1e-12 0.35
+} -returnCodes error -result "lock point 0.35 V lies outside the evaluations"
+
+test model-dll-settle-lock-garbled "a lock point that is not a number fails" -body {
+    measure::dll_settle [pump_conversions] 100e-15 2.5e-9 1e-12 0.4x
+} -returnCodes error -result "lock point is not a number: 0.4x"
+
 test model-dll-settle-five "an evaluation of five fields fails" -body {
     measure::dll_settle {{0.7 -1e-15 3e-10 0 0} {0.4 1e-15 2e-10 0 0}} 100e-15 2.5e-9 1e-12
 } -returnCodes error -match glob -result "*is not {vctrl charge delay ?error?}"
