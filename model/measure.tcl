@@ -407,9 +407,10 @@ proc measure::interpolate {points x} {
 # Time for the control to walk from the fast rail to within the tolerance of
 # its lock point, cycle by cycle, each cycle moving it by the measured charge
 # over the loop capacitor. Charge and 9 tau2 are interpolated between the
-# forced evaluations {vctrl charge delay ?error?}. The lock point is lock
-# where given, since a secant search can end on one side of the charge's
-# zero, and otherwise where the interpolated charge is zero.
+# forced evaluations {vctrl charge delay ?error?} and held beyond them. The
+# lock point is lock where given, since a secant search can end on one side
+# of the charge's zero and a fraction of a millivolt past its last
+# evaluation, and otherwise where the interpolated charge is zero.
 proc measure::dll_settle {evaluations capacitance period delay_tolerance {lock {}}} {
     variable dll_cycle_limit
     if {[llength $evaluations] < 2} { error "DLL settling needs at least two evaluations" }
@@ -433,8 +434,8 @@ proc measure::dll_settle {evaluations capacitance period delay_tolerance {lock {
         set lock [expr {$x0 - $q0 * ($x1 - $x0) / ($q1 - $q0)}]
     } elseif {![string is double -strict $lock]} {
         error "lock point is not a number: $lock"
-    } elseif {$lock < [lindex $charges 0 0] || $lock > [lindex $charges end 0]} {
-        error "lock point $lock V lies outside the evaluations"
+    } elseif {$lock < [lindex $charges 0 0] - 1e-3 || $lock > [lindex $charges end 0] + 1e-3} {
+        error "lock point $lock V lies more than 1 mV outside the evaluations"
     }
     set target [interpolate $delays $lock]
     set voltage [lindex $charges end 0]

@@ -206,7 +206,11 @@ test model-dll-settle-lock-given "a lock point given needs no sign change of the
 
 test model-dll-settle-lock-outside "a lock point outside the evaluations fails" -body {
     measure::dll_settle [pump_conversions] 100e-15 2.5e-9 1e-12 0.35
-} -returnCodes error -result "lock point 0.35 V lies outside the evaluations"
+} -returnCodes error -result "lock point 0.35 V lies more than 1 mV outside the evaluations"
+
+test model-dll-settle-lock-past "a lock point a fraction of a millivolt past the evaluations holds the nearest delay" -body {
+    near [measure::dll_settle [pump_conversions] 100e-15 2.5e-9 1e-12 0.3998] 17.5e-9 1e-15
+} -result 1
 
 test model-dll-settle-lock-garbled "a lock point that is not a number fails" -body {
     measure::dll_settle [pump_conversions] 100e-15 2.5e-9 1e-12 0.4x
