@@ -489,3 +489,16 @@ that test where the part is not built yet.
        accepted new N restarts from band search out of the failed state.
      - Logic-bench cases ``cal_fail_zero_gains``,
        ``failed_new_n_after_zero_gains`` and ``failed_new_n_after_end_band``.
+   * - C1, fault part
+     - The trim DAC fault reran the model bench at every corner, about 30
+       core-minutes, because its row was lock_cold.
+     - Serious
+     - The fault is aimed at ``calibration_fail`` of the calibration bench,
+       which measures line X's step at the trim codes the model uses and runs
+       the RTL's TDC gain calibration from reset in the phase-domain model,
+       about 1.5 CPU minutes a corner. The patch is unchanged.
+     - On a patched copy the calibration ended on code 31 with cal_fail at
+       tt and ff (``calibration_fail`` missed, and ``calibration_step`` at ff
+       with 4.21 %), while the clean design met both rows at every corner.
+       At ss the faulty DAC reaches 2.75 ps near code 25 without cal_fail,
+       so the fault is caught at tt and ff only (doc/runs.rst).

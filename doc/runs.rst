@@ -742,3 +742,161 @@ The check was run again at c1a9ba4, where the script reads the netlist, finds
 its crossings and samples its waveforms with model/noise.tcl's own procedures,
 and printed the same figures (−103.47 dBc/Hz at 10 MHz, 8.1 CPU and 8.9 wall
 minutes).
+
+Model bench from line decks, and the calibration bench
+-------------------------------------------------------
+
+Single benches through ``signoff sim signoff/kadra.toml BENCH --corner C``
+on the shared 8-core machine, which other work loaded with two to four
+ngspice runs beside ours. The model bench ran at 52f0f5f (ss and ff) and at
+52f0f5f with documentation changes only (tt), each corner alone with its two
+workers, before the logic bench's parameter sets were regenerated, so each
+missed ``model_logic_params`` against the old sets. The calibration bench ran
+one ngspice at a time (``TDC_WORKERS=1``) beside a model run, at tt on
+52f0f5f, at ss on 953faec and at ff on 3490976, which differ only in the
+model bench's DLL settling.
+
+The model bench now takes the DLL's lock point from the forced search on
+the DLL's own deck and the TDC's step and offset from the least-squares line
+through the thresholds composed from both line decks and every arbiter's
+offset at that point (doc/notes/model-dll-lock-point.md). The old figures
+are from the clean-clone run at 725c150.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, old / new
+     - ss, old / new
+     - ff, old / new
+   * - vctrl_lock_v (tdc bench's forced search on the DLL deck 0.4019, 0.3985, 0.3987)
+     - 0.4315 / 0.4020
+     - 0.4179 / 0.3985
+     - 0.5075 / 0.3987
+   * - step_ps
+     - 2.7584 / 2.7531
+     - 2.7597 / 2.7547
+     - 2.7617 / 2.7599
+   * - tdc_offset_ps (X0 less Y0 before, the fitted line's code 0 now)
+     - 0.027 / 1.625
+     - 0.108 / 1.698
+     - −0.017 / 1.898
+   * - tdc_x0_y0_ps at the new lock point
+     - 0.060
+     - 0.063
+     - −0.004
+   * - tdc_inl_lsb of the composed thresholds
+     - −0.154
+     - −0.123
+     - 0.299
+   * - dll_settle_ns (tdc bench's closed loop 49.2, 66.7, 34.2)
+     - 47.50 / 50.00
+     - 72.50 / 72.50
+     - 22.50 / 32.50
+   * - dll_dropout_ps_per_us (tdc bench 0.640, −0.397, 0.086)
+     - 0.707 / 0.602
+     - 0.176 / −0.366
+     - 0.164 / 0.078
+   * - bw_mhz, lowest and highest start
+     - 19.49 / 19.97
+     - 20.01 to 20.29 / 20.05 to 20.49
+     - 19.69 to 20.53 / 19.69 to 20.53
+   * - peaking_db, worst start
+     - 1.437 / 1.428
+     - 1.427 / 1.427
+     - 1.433 / 1.432
+   * - jitter_ps
+     - 1.437 / 1.430
+     - 1.111 / 1.108
+     - 1.645 / 1.645
+   * - lock_us, slowest start
+     - 2.740 / 2.782
+     - 3.502 / 3.505
+     - 2.960 / 2.960
+   * - relock_us
+     - 0.476 / 0.499
+     - 0.476 / 0.499
+     - 0.476 / 0.499
+   * - bench_cpu_minutes
+     - 8.46 / 8.89
+     - 11.04 / 10.90
+     - 11.00 / 10.57
+   * - wall minutes (old under the whole sign-off's load)
+     - 7.4 / 4.9
+     - 8.5 / 5.6
+     - 8.9 / 5.5
+
+Every model row met before was met again at every corner. The one worker
+that runs the TDC's decks at the lock trim took 130 and 106 ngspice CPU
+seconds at tt and ss, against 358 s for the three whole-TDC conversions it
+replaces. The bench's CPU is about the same as before because the other jobs
+ran beside more of the other work's runs.
+
+The offset moved by 1.6 to 1.9 ps, about 0.6 of a step, because X0 less Y0
+left out the arbiters' own offsets. The parameter sets in
+tests/cases/logic_params_{tt,ss,ff}.txt were regenerated from these runs'
+model_params.txt, the ss and ff dropout rates now from the model bench as
+well. The logic bench (``signoff sim signoff/kadra.toml logic``, 1.1 wall
+minutes) then failed r7_untrimmed_13 as before and s1_drift_down with a
+code offset of 4 steps after a band step (doc/notes/logic-drift-band-step-margin.md).
+freqmon_latency (0.7525 µs) and freqmon_quiet (0) were met as before.
+
+The calibration bench measures line X's step at trim codes 0, 8, 16, 24 and
+31 and at the code nearest 2.75 ps, and runs the RTL from reset at N = 16 in
+the phase-domain model with those steps and the rest of the committed
+parameter set for the corner. The planted trim DAC fault ran on a copy of
+953faec with tests/faults/trim_msb_one_fin.patch applied and
+``make netlist`` rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - cal_trim
+     - cal_fail
+     - cal_step_error_pct
+     - CPU (min)
+     - Wall (min)
+   * - clean, tt
+     - 17
+     - 0
+     - 1.446
+     - 1.31
+     - 1.3
+   * - clean, ss
+     - 9
+     - 0
+     - 0.353
+     - 1.39
+     - 1.4
+   * - clean, ff
+     - 18
+     - 0
+     - 0.425
+     - 1.38
+     - 1.4
+   * - trim fault, tt
+     - 31
+     - 1
+     - 0.286
+     - 1.32
+     - 1.3
+   * - trim fault, ss
+     - 25
+     - 0
+     - 1.419
+     - 1.26
+     - 1.3
+   * - trim fault, ff
+     - 31
+     - 1
+     - 4.211
+     - 1.71
+     - 1.7
+
+The clean design met ``calibration_fail`` and ``calibration_step`` at every
+corner. The fault missed ``calibration_fail`` at tt and ff, and
+``calibration_step`` at ff. At ss the faulty DAC reaches 2.75 ps near code
+25 without cal_fail, so the fault is caught at tt and ff only. The fault
+entry now reruns about 4.5 CPU minutes over the three corners instead of the
+model bench's 30.

@@ -74,7 +74,7 @@ The filter now runs in whole REF cycles, so FINE moves 2.5 reference cycles afte
 
 The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.88 ps) comes mostly from the DLL detector and pump's own offset. With the reference stopped for 1 µs the DLL's control drifts by −8.0, +7.2 and −0.9 mV (tt, ss, ff), which moves code 42's threshold by 1.39, 0.86 and 0.19 TDC steps against a limit of 2 (the DLL pump's leakage is now balanced by a PMOS, doc/notes/dll-dropout-leakage.md). The one failing logic-bench case is a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long), studied in doc/notes/trim-dac-range.md. The logic flow routed kadra_ctrl with 12,153 cells and no violation, and met setup by 0.33 ns and hold by 0.02 ns over both libraries.
 
-The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault (the trim DAC's top bit drawn with one fin) is aimed at the model's lock_cold row. In the run at e7187bf its model bench stopped without printing lock_cold, because the noise budget needed the multiplier of an N = 16 start that never locked, so the entry failed. The bench now takes the trim's aimed gain in that case, and on a patched copy at tt and ff it printed lock_cold 8.496 µs (missed) at both. In the clean-clone runs at 3fa6ad1 and 725c150 both planted faults were caught (doc/runs.rst).
+The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault (the trim DAC's top bit drawn with one fin) is aimed at the calibration bench's calibration_fail row, which reruns a bench of about 1.5 CPU minutes a corner instead of the model bench. On a patched copy the RTL's TDC gain calibration ended on code 31 and raised cal_fail at tt and ff. At ss the faulty DAC still reaches 2.75 ps near code 25, so the fault is caught at tt and ff only (doc/runs.rst).
 
 The TDC INL over mismatch, the circuit fault on a short transistor bench, the layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
 
@@ -159,9 +159,11 @@ The refloss and mux benches start the whole transistor loop in lock the same way
 
 ## Model
 
-The model bench (model/bench.tcl) measures the blocks at its corner on transistors (every band at fine 0 and 511, line X's step at trim codes 0 to 31, forced conversions of the whole TDC at the DLL's lock point, the divider's delay), fits the model and runs it. The model is a phase-domain ngspice loop with a Verilog-A DCO and divider compiled by OpenVAF, 84 comparators at the measured thresholds and the project's RTL in d_cosim. Its decks run two at a time, each in a folder of its own. It prints the closed-loop bandwidth and peaking from the fitted gains, the RTL's 2.5-cycle delay and the trimmed multiplier, checked against its own phase-step response, the cold-start and relock times, and the integrated jitter from the noise budget (model/noise.tcl and model/noise_budget.py). The jitter is an estimate from the DCO's simulated impulse sensitivity (40 charge kicks in one transient) and device noise from .noise at 16 points of the cycle, with the TDC, DLL, divider, mux and buffer terms estimated from their devices' noise. ngspice's devices are silent in transient, so no bench run gives random jitter directly; `make noise-check` runs the DCO with seeded device noise currents as an independent check of the estimate (doc/runs.rst). The model bench also prints its largest difference from the logic bench's committed parameter set for its corner (logic_params_diff_pct). doc/phase_noise.png shows the phase noise by source and doc/dco_tuning.png the DCO's tuning curves.
+The model bench (model/bench.tcl) measures the blocks at its corner on transistors (every band at fine 0 and 511, line X's step at trim codes 0 to 31, the divider's delay, and at the lock trim the DLL's lock point on its own deck, both line decks and every arbiter's offset), fits the model and runs it. The model's TDC thresholds are the least-squares line through the thresholds composed from the line decks' tap times and the arbiter offsets (doc/notes/model-dll-lock-point.md). The model is a phase-domain ngspice loop with a Verilog-A DCO and divider compiled by OpenVAF, 84 comparators at the measured thresholds and the project's RTL in d_cosim. Its decks run two at a time, each in a folder of its own. It prints the closed-loop bandwidth and peaking from the fitted gains, the RTL's 2.5-cycle delay and the trimmed multiplier, checked against its own phase-step response, the cold-start and relock times, and the integrated jitter from the noise budget (model/noise.tcl and model/noise_budget.py). The jitter is an estimate from the DCO's simulated impulse sensitivity (40 charge kicks in one transient) and device noise from .noise at 16 points of the cycle, with the TDC, DLL, divider, mux and buffer terms estimated from their devices' noise. ngspice's devices are silent in transient, so no bench run gives random jitter directly; `make noise-check` runs the DCO with seeded device noise currents as an independent check of the estimate (doc/runs.rst). The model bench also prints its largest difference from the logic bench's committed parameter set for its corner (logic_params_diff_pct). doc/phase_noise.png shows the phase noise by source and doc/dco_tuning.png the DCO's tuning curves.
 
-The logic bench (benches/logic.tcl) is self-checking SystemVerilog in Icarus. It closes the loops around a real-number model of the macro with the model's equations and the three parameter sets that the model bench fitted at tt, ss and ff (tests/cases/logic_params_*.txt, with the DLL's dropout drift at ss and ff from the tdc bench), so 100 µs of lock takes seconds. Each case prints one line, and the case groups run side by side in four simulators.
+The calibration bench (benches/calibration.tcl) measures line X's step at trim codes 0, 8, 16, 24 and 31 and at the code nearest 2.75 ps, and runs the RTL from reset at N = 16 in the phase-domain model with those steps and the rest of the logic bench's parameter set for the corner. It prints the trim code that the TDC gain calibration reached, cal_fail and the step at that code from its own line X deck against 2.75 ps.
+
+The logic bench (benches/logic.tcl) is self-checking SystemVerilog in Icarus. It closes the loops around a real-number model of the macro with the model's equations and the three parameter sets that the model bench fitted at tt, ss and ff (tests/cases/logic_params_*.txt, copied from the model bench's model_params.txt), so 100 µs of lock takes seconds. Each case prints one line, and the case groups run side by side in four simulators.
 
 The flow bench (benches/flow.tcl) runs OpenROAD-flow-scripts' stock flow for kadra_ctrl on asap7 with two threads (scripts/flow.tcl, settings, SDC and final-report hook in flow/), then reads the flow's own reports. It prints the routing DRC and antenna violations, the worst setup and hold slack over the slow and fast libraries with a 5 % derate, the cells, their area and the power with both clocks at 400 MHz. On the pipelined filter it routes with no violation and meets setup by 0.34 ns and hold by 0.02 ns over both libraries (doc/notes/logic-flow.md). A run takes about 23 minutes and 40 CPU minutes.
 

@@ -9,11 +9,11 @@ The model bench measures the blocks at the corner, fits the phase-domain model, 
 | Line X at trim codes 0, 8, 16, 24 and 31, and the lock trim code where it lies between them, 2 ps (1 ps at ff) | 730 | nothing | 68 |
 | Divider delay, 50 DCO periods at 1 ps | 188 | nothing | 40 |
 | DCO probe, then the four range decks, 2 ps or less | 87 | nothing | 21 and 248 |
-| Three TDC conversions for the DLL, 2.35 ns each at 2 ps (1 ps at ff) | 1,568 | the lock trim | 358 |
+| At the lock trim, one after another: the DLL's lock search on its own deck (four runs), four forced runs of that deck from the fast rail, line X, line Y, seven arbiter decks and the dropout deck | 437, 979, 829, 840 | the lock trim | 130 |
 | Noise: unkicked and kicked DCO transients at 1 ps, .noise at 16 bias points, stage noise | 85 | the lock trim and the DCO table | 212 |
 | Model starts (cold16 at every corner, cold18, trim0 and trim31 at ss, cold14, trim0 and trim31 at ff) | behavioural | every block | 105 at tt, 276 at ss |
 
-The ngspice CPU is that of run model_after_tt (ss for the starts), read per process while the bench ran, at a load of 4 to 9 threads. The DLL search is a chain. The conversions at the fast rail and 0.15 V below it go first, then one at the secant's zero, and the lock point is the zero between the two conversions that bracket it. The noise needs only the lock codes, which come from the DCO table and the lock trim.
+The ngspice CPU is that of run model_after_tt (ss for the starts), read per process while the bench ran, at a load of 4 to 9 threads. The TDC decks at the lock trim run in one worker (measure::line_decks), which replaced three whole-TDC conversions of 358 s at tt; their line at tt is from the run at 7ac9288. The noise needs only the lock codes, which come from the DCO table and the lock trim.
 
 ## Where the time went
 
