@@ -900,3 +900,17 @@ corner. The fault missed ``calibration_fail`` at tt and ff, and
 25 without cal_fail, so the fault is caught at tt and ff only. The fault
 entry now reruns about 4.5 CPU minutes over the three corners instead of the
 model bench's 30.
+
+The same benches again at a7d8ad8, with the regenerated parameter sets, the
+same way, under a heavier load of other work (six other bench runs):
+
+* model at tt, ss and ff: every figure as above, apart from the dropout
+  deck's CPU seconds, and ``model_logic_params`` met with 0 % at every
+  corner; 8.23, 11.67 and 9.94 CPU minutes, 5.0, 6.5 and 5.2 wall minutes.
+* calibration at tt, ss and ff: cal_trim 17, 9 and 18, cal_fail 0 and
+  cal_step_error_pct 1.446, 0.353 and 0.425, as with the old sets; 1.11,
+  1.37 and 1.45 CPU minutes, 1.2, 1.4 and 1.5 wall minutes.
+* calibration on the trim fault's copy of a7d8ad8, rebuilt with
+  ``make netlist``: at tt cal_trim 31 with cal_fail (1.38 CPU and 1.4 wall
+  minutes), at ff cal_trim 31 with cal_fail and 4.211 % (1.72 and 1.8),
+  as before.

@@ -139,7 +139,8 @@ proc fit_blocks {} {
     # TDC thresholds at the lock trim and DLL point
     # The model's thresholds are the least-squares line through those composed
     # from both lines' taps and every arbiter's offset, so each lies within the
-    # INL of the TDC's own, arbiter offsets included.
+    # INL of the TDC's own, arbiter offsets included. Its step stands for the
+    # lock trim's in the trim table, and the other codes keep tau1 / 9.
     set lines $measure::lines
     set vctrl [dict get $lines vctrl]
     set thresholds [tdc::thresholds [dict get $lines xtaps] [dict get $lines ytaps] [dict get $lines offsets]]

@@ -593,11 +593,11 @@ proc secant_evaluations {} {
 }
 
 test model-delay-slope "the slope skips evaluations closer than 5 mV to the nearest" -body {
-    near [measure::delay_slope [secant_evaluations] 0.40115] [expr {(192.0e-12 - 200.01e-12) / (0.41 - 0.4011)}] 1e-15
+    near [measure::delay_slope [secant_evaluations] 0.40112] [expr {(192.0e-12 - 200.01e-12) / (0.41 - 0.4011)}] 1e-15
 } -result 1
 
 test model-delay-slope-order "the evaluations' order does not matter" -body {
-    near [measure::delay_slope [lreverse [secant_evaluations]] 0.40115] [expr {(192.0e-12 - 199.95e-12) / (0.41 - 0.4012)}] 1e-12
+    near [measure::delay_slope [lreverse [secant_evaluations]] 0.40112] [expr {(192.0e-12 - 200.01e-12) / (0.41 - 0.4011)}] 1e-15
 } -result 1
 
 test model-delay-slope-sign "a line that slows with the control gives a positive slope" -body {
