@@ -513,6 +513,19 @@ run, and doc/runs.rst holds the later ones.
      - Each bench's CPU and wall minutes in doc/runs.rst against the CPU
        budget of the architecture, the composition check
        (``tdc_composition``, at most 0.2 LSB), and the clean-clone CI time.
+   * - C1, fault part
+     - The trim DAC fault reran the model bench at every corner, about 30
+       core-minutes, because its row was lock_cold.
+     - Serious
+     - The fault is aimed at ``calibration_fail`` of the calibration bench,
+       which measures line X's step at the trim codes the model uses and runs
+       the RTL's TDC gain calibration from reset in the phase-domain model,
+       about 1.5 CPU minutes a corner. The patch is unchanged.
+     - On a patched copy the calibration ended on code 31 with cal_fail at
+       tt and ff (``calibration_fail`` missed, and ``calibration_step`` at ff
+       with 4.21 %), while the clean design met both rows at every corner.
+       At ss the faulty DAC reaches 2.75 ps near code 25 without cal_fail,
+       so the fault is caught at tt and ff only (doc/runs.rst).
    * - C2
      - The whole-loop run of 30 cycles ends inside the integrator's tail (the
        zero's time constant is about 34 cycles), yet lock and the model
