@@ -67,9 +67,11 @@ proc bench::seed {seed} {
     set high [lmap offset [dict get $nominal offsets] { expr {$offset + $span} }]
     set offsets [lines::arbiter_offsets $preamble [dict get $x edges] [dict get $y edges] $seed $low $high seed${seed}_arbiters]
     set thresholds [lines::thresholds [dict get $x taps] [dict get $y taps] $offsets]
+    set transitions [lines::transitions $thresholds]
     set rail [expr {$vctrl < 0.005 || $vctrl > [spicerun::setting vdd] - 0.005}]
     set result($seed) [dict create trim $trim vctrl $vctrl rail $rail thresholds $thresholds offsets $offsets \
-        linearity [tdc::linearity $thresholds] x [dict get $x taps] y [dict get $y taps]]
+        transitions $transitions linearity [tdc::linearity $transitions] x [dict get $x taps] y [dict get $y taps] \
+        stuck [expr {84 - [llength $transitions]}]]
     if {$seed == $check_seed} { bench::check $seed }
 }
 
@@ -81,7 +83,8 @@ proc bench::check {seed} {
     upvar #0 preamble preamble result result check_codes codes check check
     set entry $result($seed)
     set thresholds [dict get $entry thresholds]
-    set lags [lmap code $codes { expr {([lindex $thresholds $code-1] + [lindex $thresholds $code]) / 2.0} }]
+    set transitions [dict get $entry transitions]
+    set lags [lmap code $codes { expr {([lindex $transitions $code-1] + [lindex $transitions $code]) / 2.0} }]
     set deck [lines::conversions_deck $preamble [dict get $entry trim] [dict get $entry vctrl] $lags $seed]
     set folder [tdc::run_deck seed${seed}_conversions $deck]
     lassign [tdc::read_conversions [file join $folder conversion.txt] [llength $codes]] results
@@ -101,11 +104,14 @@ spicerun::figure nominal_step_ps [format %.4f [expr {[dict get $linearity fit_st
 spicerun::figure nominal_inl_lsb [format %.4f [expr {abs([dict get $linearity inl])}]]
 
 # SEEDS
+# The code is the ones count of the arbiters, so its transitions are the
+# thresholds in rising order, and the INL is taken over them.
 puts "seed  trim  vctrl_v  step_ps  inl_lsb  worst_code  note"
 set worst 0.0
 set worst_seed ""
 set trim_ends 0
 set dll_rails 0
+set stuck 0
 set table [open [file join [spicerun::setting dir] inl_by_code.csv] w]
 puts $table "code,[join [lmap seed $seeds { format seed%d $seed }] ,]"
 set columns {}
@@ -116,18 +122,20 @@ foreach seed $seeds {
     set notes {}
     if {[dict get $entry trim] in {0 31}} { lappend notes "trim at its end" }
     if {[dict get $entry rail]} { lappend notes "DLL at a rail" }
+    if {[dict get $entry stuck]} { lappend notes "[dict get $entry stuck] arbiters stuck" }
     puts [format "%4d  %4d  %.4f  %.4f  %7.3f  %4d  %s" $seed [dict get $entry trim] [dict get $entry vctrl] \
         [expr {[dict get $fit fit_step] * 1e12}] [dict get $fit inl] [dict get $fit inl_code] [join $notes ", "]]
     if {[dict get $entry trim] in {0 31}} { incr trim_ends }
     if {[dict get $entry rail]} { incr dll_rails }
+    incr stuck [dict get $entry stuck]
     if {$worst_seed eq "" || $inl > $worst} {
         set worst $inl
         set worst_seed $seed
     }
-    lappend columns [lines::inl_by_code [dict get $entry thresholds]]
+    lappend columns [lines::inl_by_code [dict get $entry transitions]]
 }
 for {set code 0} {$code < 84} {incr code} {
-    puts $table "$code,[join [lmap column $columns { format %.4f [lindex $column $code] }] ,]"
+    puts $table "$code,[join [lmap column $columns { expr {$code < [llength $column] ? [format %.4f [lindex $column $code]] : ""} }] ,]"
 }
 close $table
 spicerun::figure inl_lsb [format %.4f $worst]
@@ -135,6 +143,7 @@ spicerun::figure worst_seed $worst_seed
 spicerun::figure seeds [llength $seeds]
 spicerun::figure seeds_trim_at_end $trim_ends
 spicerun::figure seeds_dll_at_rail $dll_rails
+spicerun::figure stuck_arbiters $stuck
 
 # CHECK FIGURES
 puts "composition check on seed $check_seed: conversions at codes [join $check_codes {, }] read [join [dict get $check ones] {, }] ones"

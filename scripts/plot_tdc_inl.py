@@ -35,14 +35,15 @@ def read_table(path):
     for number, row in enumerate(rows[1:], 2):
         if len(row) != len(seeds) + 1:
             raise TableError(f"{path} line {number}: {len(row)} fields, expected {len(seeds) + 1}")
+        # An empty field is a code that a seed with stuck arbiters lacks
         try:
             code = int(row[0])
-            values = [float(field) for field in row[1:]]
+            values = [float(field) if field != "" else math.nan for field in row[1:]]
         except ValueError:
             raise TableError(f"{path} line {number}: not a number")
         if code != number - 2:
             raise TableError(f"{path} line {number}: code {code} out of order")
-        if not all(math.isfinite(value) for value in values):
+        if not all(math.isfinite(value) for value, field in zip(values, row[1:]) if field != ""):
             raise TableError(f"{path} line {number}: not a finite number")
         for column, value in zip(columns, values):
             column.append(value)

@@ -163,5 +163,25 @@ test speed-error-rail {a charge beyond any delay keeps the search going toward t
         [catch {lines::speed_error 0 1e-15 8e-6}]
 } -result {1 1 1}
 
+test transitions-sorted {the code's transitions are the finite thresholds in rising order} -body {
+    lines::transitions {3e-12 1e-12 Inf 2e-12 -Inf}
+} -result {1e-12 2e-12 3e-12}
+
+test transitions-garbled {a threshold that is not a number fails} -body {
+    lines::transitions {1e-12 x}
+} -returnCodes error -match glob -result {*not a number*}
+
+test compare-stuck {a stuck arbiter's infinite threshold is left out of the difference} -body {
+    set offsets [lrepeat 84 0.0]
+    set x {}; set y {}
+    for {set i 0} {$i <= 16} {incr i} { lappend x [expr {$i * 9.0}] }
+    for {set j 0} {$j <= 9} {incr j} { lappend y [expr {$j * 8.0}] }
+    set thresholds [tdc::thresholds $x $y $offsets]
+    lset thresholds 42 Inf
+    set code {}
+    foreach t $thresholds { lappend code [expr {40.5 > $t}] }
+    lines::compare $thresholds $offsets 1.0 [list [dict create rise_x $x rise_y $y lag 40.5 code $code]]
+} -result {0.0 0.0 0}
+
 file delete -force $scratch
 cleanupTests

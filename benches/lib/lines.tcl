@@ -330,7 +330,7 @@ proc lines::pwl {edge at} {
 # decided the same way at every trial may lie beyond its bracket, which then
 # grows by its first width on that side, at most twice, while the others are
 # held. The grown bracket keeps the last trial's interval, where the offset
-# can still lie.
+# can still lie. Returns the offsets, Inf or -Inf for a stuck arbiter.
 proc lines::arbiter_offsets {preamble xedges yedges seed low high {tag arbiters}} {
     variable arbiter_resolution
     variable arbiter_settle
@@ -372,7 +372,7 @@ proc lines::arbiter_offsets {preamble xedges yedges seed low high {tag arbiters}
                 incr outside
             }
         }
-        if {!$outside} { return [lmap a $low b $high { expr {($a + $b) / 2.0} }] }
+        if {!$outside} { return [centres $low $high] }
         # Arbiters already resolved keep a zero-width bracket.
         for {set k 0} {$k < 84} {incr k} {
             if {[lindex $high $k] - [lindex $low $k] <= $arbiter_resolution} {
@@ -382,7 +382,31 @@ proc lines::arbiter_offsets {preamble xedges yedges seed low high {tag arbiters}
             }
         }
     }
-    error "$outside arbiters still lie beyond their brackets after two moves"
+
+    # An arbiter that still decides one way at every skew is stuck: its
+    # offset is taken as infinite, on the side it never reached.
+    set offsets [centres $low $high]
+    for {set k 0} {$k < 84} {incr k} {
+        if {[lindex $high $k] - [lindex $low $k] <= $arbiter_resolution} continue
+        if {![lindex $held_seen $k]} { lset offsets $k -Inf }
+        if {![lindex $fired_seen $k]} { lset offsets $k Inf }
+    }
+    return $offsets
+}
+
+proc lines::centres {low high} {
+    return [lmap a $low b $high { expr {($a + $b) / 2.0} }]
+}
+
+# Transitions of the TDC's code, the ones count of the 84 arbiters: the
+# finite thresholds in rising order. A stuck arbiter adds no transition.
+proc lines::transitions {thresholds} {
+    set finite {}
+    foreach threshold $thresholds {
+        if {![string is double -strict $threshold]} { error "threshold is not a number: $threshold" }
+        if {$threshold != Inf && $threshold != -Inf} { lappend finite $threshold }
+    }
+    return [lsort -real $finite]
 }
 
 # Whether each arbiter fired (X first) at the end of an arbiter deck's run.
@@ -541,6 +565,7 @@ proc lines::compare {thresholds offsets step results {near 4} {margin 0.2}} {
         set code [tcl::mathop::+ {*}[dict get $result code]]
         set m 0
         foreach a $thresholds b $own {
+            if {$a == Inf || $a == -Inf} { incr m; continue }
             set difference [expr {abs($a - $b) / $step}]
             set worst_all [expr {max($worst_all, $difference)}]
             if {abs($m - $code) <= $near} { set worst [expr {max($worst, $difference)}] }
