@@ -154,6 +154,9 @@ spicerun::figure dll_ripple_tau2_ps [format %.4f [expr {abs($excursion * [dict g
 # CONVERSIONS IN A ROW AND ARBITER OFFSETS
 lassign [tdc::read_conversions [file join $judged conversion.txt] $conversions] results edges
 set lock [lindex $results end]
+foreach offset $offsets {
+    if {$offset == Inf || $offset == -Inf} { error "an arbiter with no mismatch decided one way at every skew" }
+}
 set others [lrange $offsets 1 end]
 spicerun::figure arbiter_offset_ps [format %.3f [expr {[tcl::mathop::+ {*}$others] / [llength $others] * 1e12}]]
 spicerun::figure arbiter_offset_spread_ps [format %.3f [expr {([tcl::mathfunc::max {*}$others] - [tcl::mathfunc::min {*}$others]) * 1e12}]]

@@ -36,8 +36,10 @@ run, and doc/runs.rst holds the later ones.
      - Serious
      - K = 8, delay-setting devices built from parallel instances, INL
        budgeted as the worst over 84 codes and 10 seeds.
-     - Still to come with the tdc_mismatch bench (``tdc_inl``) and a
-       one-buffer bench over 100 seeds; listed in signoff/pending.
+     - tdc_buffer (``tdc_buffer_sigma``, 100 seeds) and tdc_mismatch
+       (``tdc_inl``, 10 seeds) at every corner. Both miss on today's starved
+       buffers and are listed: 8.5 to 18.1 % a buffer at 493b749, and an INL
+       of many LSB (doc/notes/tdc-line-bias-mismatch.md, doc/runs.rst).
    * - R3
      - The DLL settles falling edges and the TDC converts rising ones, so a
        buffer with unequal rise and fall delays leaves 2.8 to 4.5 ps of ratio
@@ -226,7 +228,9 @@ run, and doc/runs.rst holds the later ones.
      - Serious
      - A one-buffer bench over 100 seeds first, then delay-setting devices and
        arbiter inputs from parallel instances.
-     - Still to come with the tdc_buffer and tdc_mismatch benches; listed.
+     - tdc_buffer and tdc_mismatch run at every corner and show the spread
+       (``tdc_buffer_sigma`` and ``tdc_inl`` missed and listed). The sizing
+       is still to come.
    * - L4
      - The DCO's duty cycle is never measured, while the mux row needs 62 ps
        phases and the ring's pull-ups run through the header alone.
@@ -310,15 +314,19 @@ run, and doc/runs.rst holds the later ones.
      - Serious
      - Line buffers at full overdrive with their delay set by load, and the
        trim and the DLL acting on that load.
-     - Still to come with the tdc_buffer and tdc_mismatch benches; listed.
+     - tdc_buffer gave 13.1, 8.5 and 18.1 % at tt, ss and ff at 493b749, and
+       tdc_mismatch shows the bias chain's mismatch pushing most seeds' trim
+       to an end (doc/notes/tdc-line-bias-mismatch.md). Both rows are
+       listed until the redesign.
    * - M2
      - A falling-edge DLL leaves each die its own rising-edge ratio error,
        since rise and fall delays vary independently under mismatch.
      - Serious
      - A DLL that calibrates the rising edges, or each edge's spread brought to
        about 1.4 %.
-     - Still to come with tdc_mismatch and ``ratio_error_ps`` from rising
-       edges; listed.
+     - tdc_mismatch at every corner (``tdc_inl``, listed) and
+       ``ratio_error_ps`` from rising edges of the line decks in the tdc
+       bench.
    * - M3
      - In lock the band steps at REF rising and its FINE preset lands at the
        next REF falling, which moved the code by 8 to 10 steps.

@@ -1141,3 +1141,58 @@ same way, under a heavier load of other work (six other bench runs):
   ``make netlist``: at tt cal_trim 31 with cal_fail (1.38 CPU and 1.4 wall
   minutes), at ff cal_trim 31 with cal_fail and 4.211 % (1.72 and 1.8),
   as before.
+
+TDC thresholds from line decks, and the mismatch bench
+------------------------------------------------------
+
+The tdc bench now composes its thresholds from two line decks cut from the
+assembled TDC (each line from its input latch to its end stage, with the tap
+loads that code 42 gives) and from every arbiter's offset, bisected for all
+84 in one deck driven by copies of their own taps' edges. We ran it with
+``signoff sim signoff/kadra.toml tdc --corner C`` on the working tree after
+62bfd79, at tt and ff, with other runs loading the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff
+   * - step_ps
+     - 2.7560
+     - 2.7643
+   * - inl_nominal_lsb (row at most 0.3)
+     - 0.1042
+     - 0.2535
+   * - ratio_error_ps (row at most 0.6)
+     - 0.0627
+     - 1.0336
+   * - composition_error_lsb against the last whole-TDC conversion
+     - 0.0814
+     - 0.1516
+   * - arbiter0_offset_ps, mean of the others
+     - 1.141, 1.468
+     -
+   * - bench_cpu_minutes
+     - 13.11
+     - 13.00
+
+The line decks' taps run slightly ahead of the conversion's own along the
+line (0.44 ps at X16 and 0.35 ps at Y9 at tt), so the ratio error moved from
+0.232 to 0.063 ps at tt and from 0.888 to 1.034 ps at ff, which stays listed.
+The nominal INL is now worst at code 0, whose arbiter compares X0 and Y0 on
+line Y's bias and balances about 0.3 ps from the others.
+
+The tdc_mismatch bench ran in development at tt and ss before its last
+changes (the INL over the ones count's transitions and the handling of
+stuck arbiters). Each seed's trim search, DLL search, line decks and arbiter
+bisection carry delvtrand drawn at 10 mV from the seed and the device's path
+in the assembled TDC. The worst INL over the seeds was 40.2 LSB at tt and
+7.0 LSB at ss. Nine seeds at tt and six at ss ended their trim search at an
+end code, and two at tt drove the DLL to a rail
+(doc/notes/tdc-line-bias-mismatch.md). The composition check on seed 1 gave
+0.29 LSB at tt and 0.20 LSB at ss over all 84 thresholds. Over the
+thresholds within four codes of each conversion's own code, the ones that
+decide it, the tt run gave about 0.15 LSB. The bench took 29.7 and 32.1 CPU
+minutes with two workers, against the architecture's 20. The sign-off run's
+figures follow in the clean-clone record below.
