@@ -223,14 +223,8 @@ spicerun::figure dll_deck_offset_lsb [format %.4f [tdc::lock_distance $loop_lock
 # RUN COST
 # Time points and ngspice CPU of each part of the bench, and the transistors
 # of each kind of deck.
-set total 0.0
-dict for {part cost} $tdc::costs {
-    spicerun::figure cost_${part}_runs [dict get $cost runs]
-    spicerun::figure cost_${part}_points [dict get $cost points]
-    spicerun::figure cost_${part}_cpu_s [format %.1f [dict get $cost seconds]]
-    set total [expr {$total + [dict get $cost seconds]}]
-}
-spicerun::figure ngspice_cpu_min [format %.2f [expr {$total / 60.0}]]
+source [file join [file dirname [file normalize [info script]]] lib cost.tcl]
+cost::parts $tdc::costs
 foreach {kind deck} [list \
     line_x [tdc::line_x_deck $preamble $trim 1e-9] \
     dll_loop [tdc::dll_loop_deck $preamble $trim fast 1] \
@@ -255,5 +249,4 @@ spicerun::figure code_expected $expected
 if {abs($ones - $expected) > 1} { error "the arbiters read $ones ones where the thresholds give $expected" }
 
 # BENCH CPU
-source [file join [file dirname [file normalize [info script]]] lib cost.tcl]
 cost::report

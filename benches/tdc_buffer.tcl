@@ -48,16 +48,9 @@ spicerun::figure buffer_difference_sigma_pct [format %.3f [dict get $spreads dif
 spicerun::figure buffer_sigma_pct [format %.3f [dict get $spreads worst]]
 
 # RUN COST
-set total 0.0
-dict for {part cost} $tdc::costs {
-    spicerun::figure cost_${part}_runs [dict get $cost runs]
-    spicerun::figure cost_${part}_points [dict get $cost points]
-    spicerun::figure cost_${part}_cpu_s [format %.1f [dict get $cost seconds]]
-    set total [expr {$total + [dict get $cost seconds]}]
-}
-spicerun::figure ngspice_cpu_min [format %.2f [expr {$total / 60.0}]]
+source [file join [file dirname [file normalize [info script]]] lib cost.tcl]
+cost::parts $tdc::costs
 spicerun::figure devices_copy [expr {[tdc::device_count [buffer::deck $preamble $trim {0 0}]] - [tdc::device_count [buffer::deck $preamble $trim 0]]}]
 
 # BENCH CPU
-source [file join $here lib cost.tcl]
 cost::report

@@ -153,9 +153,8 @@ spicerun::figure composition_error_all_codes_lsb [format %.4f [dict get $check w
 spicerun::figure composition_decision_misses [dict get $check misses]
 
 # RUN COST
-set total 0.0
-dict for {part cost} $tdc::costs { set total [expr {$total + [dict get $cost seconds]}] }
-spicerun::figure ngspice_cpu_min [format %.2f [expr {$total / 60.0}]]
+source [file join [file dirname [file normalize [info script]]] lib cost.tcl]
+cost::parts $tdc::costs
 foreach {kind deck} [list \
     line_x [lines::deck $preamble x 16 0.4] \
     line_y [lines::deck $preamble y 16 0.4] \
@@ -164,5 +163,4 @@ foreach {kind deck} [list \
 }
 
 # BENCH CPU
-source [file join $here lib cost.tcl]
 cost::report

@@ -13,6 +13,15 @@ test cost-report {the report is a figure line} -body {
     regexp {^bench_cpu_minutes = [0-9]+\.[0-9]{2}$} [string trim [exec [info nameofexecutable] << "source [file join $here .. benches lib cost.tcl]; cost::report"]]
 } -result 1
 
+test cost-parts {each part's figures and the total in minutes} -body {
+    set text [exec [info nameofexecutable] << "source [file join $here .. benches lib cost.tcl]; cost::parts {line_x {runs 2 points 800 seconds 30.0} arbiters {runs 8 points 1600 seconds 90.0}}"]
+    list [llength [split [string trim $text] \n]] [regexp {cost_arbiters_cpu_s = 90\.0} $text] [regexp {ngspice_cpu_min = 2\.00} $text]
+} -result {7 1 1}
+
+test cost-parts-garbled {a part without a number fails} -body {
+    cost::parts {line_x {runs 2 points x seconds 30.0}}
+} -returnCodes error -match glob -result {*no number for points*}
+
 # RUN SUMMARY
 
 set script [file join $here .. scripts bench_cost.tcl]
