@@ -85,15 +85,11 @@ proc bench::lock {} {
     set judged [tdc::run_deck judged [tdc::conversions_deck $preamble $trim $vctrl $conversions]]
 }
 
-# Both lines' taps at the lock point, and every arbiter's offset on copies
-# of its own taps' edges.
+# Both lines' taps at the lock point from the start of one whole-TDC
+# conversion, and every arbiter's offset on copies of its own taps' edges.
 proc bench::lines {} {
     upvar #0 preamble preamble trim trim vctrl vctrl offsets offsets x x y y
-    set jobs {}
-    foreach side {x y} { lappend jobs line_$side [lines::deck $preamble $side $trim $vctrl] }
-    lassign [tdc::await $jobs] folder_x folder_y
-    set x [lines::read [file join $folder_x line_x.txt] x]
-    set y [lines::read [file join $folder_y line_y.txt] y]
+    lassign [lines::taps $preamble $trim $vctrl 0 taps] x y
     set offsets [lines::arbiter_offsets $preamble [dict get $x edges] [dict get $y edges] 0 \
         [lrepeat 84 -2e-12] [lrepeat 84 6e-12]]
 }
@@ -171,8 +167,8 @@ spicerun::figure reset_margin_ns [format %.3f [expr {$margin * 1e9}]]
 spicerun::figure reset_margin_conversion $margin_conversion
 
 # COMPOSED THRESHOLDS
-# Tap times from both line decks and each arbiter's own offset, held against
-# the last conversion's own tap times with the same offsets.
+# Tap times from the short conversion and each arbiter's own offset, held
+# against the last of three conversions in a row with the same offsets.
 set rise_x [dict get $x taps]
 set rise_y [dict get $y taps]
 set thresholds [lines::thresholds $rise_x $rise_y $offsets]
@@ -230,8 +226,7 @@ foreach {kind deck} [list \
     dll_loop [tdc::dll_loop_deck $preamble $trim fast 1] \
     dropout [tdc::dropout_deck $preamble $trim 0.4 1e-9] \
     conversion [tdc::conversion_deck $preamble $trim $vctrl 1e-9] \
-    line_x_taps [lines::deck $preamble x $trim $vctrl] \
-    line_y_taps [lines::deck $preamble y $trim $vctrl]] {
+    taps [lines::conversions_deck $preamble $trim $vctrl [list $tdc::div_lag] 0 1e-9]] {
     spicerun::figure devices_$kind [tdc::device_count $deck]
 }
 

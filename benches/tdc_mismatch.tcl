@@ -20,49 +20,25 @@ proc bench::nominal {} {
     lassign [lines::nominal_trim $preamble 0.40 nominal_trim] trim known slope
     set dll [lines::dll_lock $preamble $trim 0 0.40 0.41 {} nominal_dll]
     set vctrl [dict get $dll vctrl]
-    lassign [bench::lines $trim $vctrl 0 nominal] x y
+    lassign [lines::taps $preamble $trim $vctrl 0 nominal_taps] x y
     set offsets [lines::arbiter_offsets $preamble [dict get $x edges] [dict get $y edges] 0 \
         [lrepeat 84 -2e-12] [lrepeat 84 6e-12] nominal_arbiters]
     set nominal [dict create trim $trim slope $slope vctrl $vctrl dll_slope [dict get $dll slope] x $x y $y offsets $offsets]
     foreach seed $seeds { tdc::spawn seed$seed 1 [list bench::seed $seed] }
 }
 
-# Both lines at one trim and control, side by side.
-
-# Both lines at one trim and control, side by side.
-proc bench::lines {trim vctrl seed tag} {
-    upvar #0 preamble preamble
-    set jobs {}
-    foreach side {x y} {
-        lappend jobs ${tag}_$side [lines::with_seed $preamble [lines::deck $preamble $side $trim $vctrl] $seed]
-    }
-    lassign [tdc::await $jobs] folder_x folder_y
-    return [list [lines::read [file join $folder_x line_x.txt] x] [lines::read [file join $folder_y line_y.txt] y]]
-}
-
 # ONE SEED
-# The trim as the calibration picks it, the DLL's lock point on its own
-# deck, both lines' taps there and every arbiter's offset, each with the
-# seed's offsets on every device.
-#
-# Line X's buffers run on the trim DAC's bias, and only its tap-0 driver on
-# line Y's, so the trim search's run at the chosen code, made at the nominal
-# control, gives every seed but the checked one its line X taps. The
-# control's move shifts every threshold alike through that driver, which
-# leaves step and INL as they are. The checked seed runs line X again at its
-# own control, so that its thresholds can be held against conversions.
+# The trim as the calibration picks it, on line X's own deck, the DLL's lock
+# point on its own deck, both lines' taps from the start of one whole-TDC
+# conversion there and every arbiter's offset, each with the seed's offsets
+# on every device.
 proc bench::seed {seed} {
     upvar #0 preamble preamble nominal nominal result result offset_span span check_seed check_seed
     set vctrl0 [dict get $nominal vctrl]
     lassign [lines::trim_search $preamble $vctrl0 $seed [dict get $nominal trim] [dict get $nominal slope] seed${seed}_trim] trim known trials
     set dll [lines::dll_lock $preamble $trim $seed $vctrl0 {} [dict get $nominal dll_slope] seed${seed}_dll]
     set vctrl [dict get $dll vctrl]
-    if {$seed == $check_seed} {
-        lassign [bench::lines $trim $vctrl $seed seed$seed] x y
-    } else {
-        set x [dict get $trials $trim]
-        set y [lines::line_y $preamble $trim $vctrl $seed seed${seed}_y]
-    }
+    lassign [lines::taps $preamble $trim $vctrl $seed seed${seed}_taps] x y
     set low [lmap offset [dict get $nominal offsets] { expr {$offset - $span} }]
     set high [lmap offset [dict get $nominal offsets] { expr {$offset + $span} }]
     set offsets [lines::arbiter_offsets $preamble [dict get $x edges] [dict get $y edges] $seed $low $high seed${seed}_arbiters]
@@ -157,7 +133,7 @@ source [file join [file dirname [file normalize [info script]]] lib cost.tcl]
 cost::parts $tdc::costs
 foreach {kind deck} [list \
     line_x [lines::deck $preamble x 16 0.4] \
-    line_y [lines::deck $preamble y 16 0.4] \
+    taps [lines::conversions_deck $preamble 16 0.4 [list $tdc::div_lag] 0 1e-9] \
     arbiters [lines::arbiter_deck $preamble [lrepeat 17 {-1e-12 0 1e-12 0.7}] [lrepeat 10 {-1e-12 0 1e-12 0.7}] [lrepeat 84 0] 1e-10]] {
     spicerun::figure devices_$kind [tdc::device_count $deck]
 }

@@ -507,17 +507,21 @@ run, and doc/runs.rst holds the later ones.
        8 idle cores, and the trim DAC fault reran the whole model bench at
        every corner.
      - Serious
-     - The TDC's thresholds are composed from small decks: each line's tap
-       times from a deck cut from the assembled TDC (input latch, driver,
-       line, tap loads at code 42) and every arbiter's offset from one deck
-       of the 84 arbiters, bisected together on copies of their own taps'
-       edges (benches/lib/lines.tcl). tdc_mismatch composes each seed's
-       thresholds so and checks them against whole-TDC conversions on one
-       seed. The tdc bench composes inl_nominal, step, range and ratio error
-       the same way and keeps whole-TDC conversions for the lock search and
-       the reset margin, and the model bench takes its TDC from line decks
-       at the lock trim and the DLL deck's lock point. The trim DAC fault
-       reruns a short calibration bench.
+     - The TDC's thresholds are composed from tap times and every arbiter's
+       offset, the offsets from one deck of the 84 arbiters bisected
+       together on copies of their own taps' edges (benches/lib/lines.tcl).
+       Line decks cut from the assembled TDC gave taps up to 0.7 ps early at
+       ff, because the other line and the arbiters' real states were
+       missing, so the taps come from the first 0.65 ns of one whole-TDC
+       conversion, which costs what the two line decks cost together. The
+       trim search runs on line X's own deck and the DLL search on the
+       DLL's own deck. tdc_mismatch composes each seed's thresholds so and
+       checks them against three whole-TDC conversions on one seed. The tdc
+       bench composes inl_nominal, step, range and ratio error the same way
+       and keeps whole conversions for the lock search and the reset margin,
+       and the model bench takes its TDC from line decks at the lock trim and
+       the DLL deck's lock point. The trim DAC fault reruns a short
+       calibration bench.
      - Each bench's CPU and wall minutes in doc/runs.rst against the CPU
        budget of the architecture, the composition check
        (``tdc_composition``, at most 0.2 LSB), and the clean-clone CI time.

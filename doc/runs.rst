@@ -1145,7 +1145,7 @@ same way, under a heavier load of other work (six other bench runs):
 TDC thresholds from line decks, and the mismatch bench
 ------------------------------------------------------
 
-The tdc bench now composes its thresholds from two line decks cut from the
+The tdc bench first composed its thresholds from two line decks cut from the
 assembled TDC (each line from its input latch to its end stage, with the tap
 loads that code 42 gives) and from every arbiter's offset, bisected for all
 84 in one deck driven by copies of their own taps' edges. We ran it with
@@ -1170,29 +1170,25 @@ loads that code 42 gives) and from every arbiter's offset, bisected for all
    * - composition_error_lsb against the last whole-TDC conversion
      - 0.0814
      - 0.1516
-   * - arbiter0_offset_ps, mean of the others
-     - 1.141, 1.468
-     -
    * - bench_cpu_minutes
      - 13.11
      - 13.00
 
-The line decks' taps run slightly ahead of the conversion's own along the
-line (0.44 ps at X16 and 0.35 ps at Y9 at tt), so the ratio error moved from
-0.232 to 0.063 ps at tt and from 0.888 to 1.034 ps at ff, which stays listed.
-The nominal INL is now worst at code 0, whose arbiter compares X0 and Y0 on
-line Y's bias and balances about 0.3 ps from the others.
-
-The tdc_mismatch bench ran in development at tt and ss before its last
-changes (the INL over the ones count's transitions and the handling of
-stuck arbiters). Each seed's trim search, DLL search, line decks and arbiter
-bisection carry delvtrand drawn at 10 mV from the seed and the device's path
-in the assembled TDC. The worst INL over the seeds was 40.2 LSB at tt and
-7.0 LSB at ss. Nine seeds at tt and six at ss ended their trim search at an
-end code, and two at tt drove the DLL to a rail
-(doc/notes/tdc-line-bias-mismatch.md). The composition check on seed 1 gave
-0.29 LSB at tt and 0.20 LSB at ss over all 84 thresholds. Over the
-thresholds within four codes of each conversion's own code, the ones that
-decide it, the tt run gave about 0.15 LSB. The bench took 29.7 and 32.1 CPU
-minutes with two workers, against the architecture's 20. The sign-off run's
-figures follow in the clean-clone record below.
+The line decks' taps ran ahead of the conversion's own along the line (0.44
+ps at X16 and 0.35 ps at Y9 at tt, 0.73 and 0.48 ps at ff). Loading the
+arbiters' outputs with their flop inputs changed nothing, so the difference
+comes from what the decks leave out: the other line switching on the shared
+bias lines and the arbiters' real states. The tdc_mismatch bench ran in
+development at tt, ss and ff with the line decks. The worst INL over the
+ones count's transitions was 13.6 LSB at tt and 14.4 LSB at ff (at ss, taken
+before the transitions were sorted, 7.0 LSB). Nine seeds at tt and ff ended
+their trim search at an end code, two at tt and three at ff drove the DLL to
+a rail, and two arbiters at ff were stuck (doc/notes/tdc-line-bias-mismatch.md).
+The composition check on seed 1, over the thresholds within four codes of
+each conversion's own code, gave 0.174 LSB at tt and 0.215 LSB at ff, so ff
+missed the 0.2 LSB row. The benches now take both lines' taps from the first
+0.65 ns of one whole-TDC conversion at code 42's nominal lag (33.5 s of
+ngspice at ff, against about 14 and 10 s for the two line decks), and the
+sign-off run's figures follow in the clean-clone record below. The bench
+took 24.7 to 32.1 CPU minutes a corner with two workers, against the
+architecture's 20.

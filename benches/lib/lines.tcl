@@ -520,9 +520,9 @@ proc lines::speed_error {delay charge current} {
 # offsets on every device. The deck is the tdc bench's conversion deck with
 # DIV's source replaced and both input latches' whole state given, as in
 # the line decks.
-proc lines::conversions_deck {preamble trim vctrl lags seed} {
+proc lines::conversions_deck {preamble trim vctrl lags seed {stop {}}} {
     set count [llength $lags]
-    set stop [expr {$tdc::ref_delay + $count * $tdc::ref_period + 50e-12}]
+    if {$stop eq ""} { set stop [expr {$tdc::ref_delay + $count * $tdc::ref_period + 50e-12}] }
     set deck [tdc::conversion_deck $preamble $trim $vctrl $stop]
     set vdd [spicerun::setting vdd]
     set points [list 0 0]
@@ -593,4 +593,55 @@ proc lines::inl_by_code {thresholds} {
         incr m
         set inl
     }]
+}
+
+# TAPS OF THE WHOLE TDC
+# Both lines' rising taps from the first part of one whole-TDC conversion
+# with DIV at the nominal lag of code 42, up to the last tap's rise. It costs what the
+# two line decks cost together, because the arbiters and fill on the taps
+# are most of either, and it carries what they miss: both lines switching on
+# the shared bias lines, and every arbiter in its real state. Line decks
+# gave taps up to 0.7 ps early at the far end of line X at ff.
+proc lines::taps {preamble trim vctrl seed name {lag {}}} {
+    variable window
+    if {$lag eq ""} { set lag $tdc::div_lag }
+    set length [dict get $window x]
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        set stop [expr {$tdc::ref_delay + $length}]
+        set deck [conversions_deck $preamble $trim $vctrl [list $lag] $seed $stop]
+        set vectors {v(ref) v(div)}
+        for {set i 0} {$i <= 16} {incr i} { lappend vectors v(xtdc.x$i) }
+        for {set j 0} {$j <= 9} {incr j} { lappend vectors v(xtdc.y$j) }
+        set lines [lmap line [split $deck \n] {
+            if {[string match "wrdata *" $line]} { set line "wrdata taps.txt [join $vectors]" } else { set line }
+        }]
+        set folder [tdc::run_deck [expr {$attempt ? "${name}_long" : $name}] [join $lines \n]]
+        if {![catch {read_taps [file join $folder taps.txt]} result]} { return $result }
+        set length [expr {2 * $length}]
+    }
+    error "$name: $result"
+}
+
+# Rising tap times of both lines after their own clock's edge, and each
+# tap's edge about its mid crossing, as dicts like lines::read gives.
+proc lines::read_taps {path} {
+    set table [spicerun::read_table $path]
+    if {[llength $table] != 30} { error "$path has [expr {[llength $table] - 1}] vectors, not 29" }
+    set times [lindex $table 0]
+    set mid [expr {[spicerun::setting vdd] / 2.0}]
+    set ref_rise [lindex [tdc::rising_edges $times [lindex $table 1] $mid] 0]
+    if {$ref_rise eq ""} { error "no REF edge in $path" }
+    set div_rise [tdc::crossing $times [lindex $table 2] $mid rise $ref_rise]
+    set result {}
+    foreach side {x y} first {3 20} last {19 29} clock [list $ref_rise $div_rise] {
+        set taps {}
+        set edges {}
+        foreach wave [lrange $table $first $last] {
+            set up [tdc::crossing $times $wave $mid rise $clock]
+            lappend taps [expr {$up - $clock}]
+            lappend edges [edge $times $wave $up]
+        }
+        lappend result [dict create taps $taps edges $edges]
+    }
+    return $result
 }

@@ -76,7 +76,7 @@ The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop ca
 
 The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault (the trim DAC's top bit drawn with one fin) is aimed at the calibration bench's calibration_fail row, which reruns a bench of about 1.5 CPU minutes a corner instead of the model bench. On a patched copy the RTL's TDC gain calibration ended on code 31 and raised cal_fail at tt and ff. At ss the faulty DAC still reaches 2.75 ps near code 25, so the fault is caught at tt and ff only (doc/runs.rst).
 
-The TDC's mismatch benches run at every corner: tdc_buffer gives one line buffer's delay spread over 100 seeds, and tdc_mismatch composes each of 10 seeds' thresholds from line decks and an arbiter deck at the seed's own trim and DLL point, checked against whole-TDC conversions on one seed. Both rows miss on today's starved line buffers and are listed (doc/notes/tdc-line-bias-mismatch.md). The circuit fault on a short transistor bench, the layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
+The TDC's mismatch benches run at every corner: tdc_buffer gives one line buffer's delay spread over 100 seeds, and tdc_mismatch composes each of 10 seeds' thresholds from the taps of a short whole-TDC run and an arbiter deck at the seed's own trim and DLL point, checked against whole-TDC conversions on one seed. Both rows miss on today's starved line buffers and are listed (doc/notes/tdc-line-bias-mismatch.md). The circuit fault on a short transistor bench, the layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
 
 Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is signed off. The sign-off runs here end at best in `SIGNOFF OPEN`, with every failing row of the spec check listed in signoff/pending with its reason; CI prints that list.
 
