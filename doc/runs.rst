@@ -1192,3 +1192,104 @@ ngspice at ff, against about 14 and 10 s for the two line decks), and the
 sign-off run's figures follow in the clean-clone record below. The bench
 took 24.7 to 32.1 CPU minutes a corner with two workers, against the
 architecture's 20.
+
+Clean-clone run at 9e8e28a
+--------------------------
+
+We ran .ci/run once in a clean clone of 9e8e28a with the shared documents
+beside it and an empty HOME, on this 8-core machine with nothing else
+running. It took 52.1 minutes and exited 0: the spec check took 50.1 minutes
+and ended open with 41 of 45 items passed, the four others listed in
+signoff/pending (tdc_inl, logic_bench, tdc_ratio_error at ff and
+tdc_buffer_sigma). Both planted faults were caught in 1.4 minutes, the trim
+DAC fault now on the calibration bench. Every row met in the run at 725c150
+is met again. The README's table holds the figures.
+
+The tdc_mismatch bench gave a worst INL of 13.68, 4.61 and 14.49 LSB at tt,
+ss and ff, and its composition check 0.163, 0.119 and 0.173 LSB.
+doc/tdc_inl_ss.png shows the INL by code over the seeds at ss, made from
+this run's inl_by_code.csv by ``make tdc-inl-plot`` (scripts/plot_tdc_inl.py).
+
+CPU minutes are the benches' own bench_cpu_minutes, and wall and start
+minutes come from scripts/bench_cost.tcl on the run folder. The flow's CPU is
+its own flow_time.txt (user and system).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget a corner
+     - CPU tt / ss / ff
+     - Wall tt / ss / ff
+     - Started at
+   * - loop
+     - 35
+     - 22.7 / 21.5 / 24.8
+     - 25.3 / 22.4 / 25.6
+     - 14.3 to 18.7
+   * - tdc_mismatch
+     - 20
+     - 30.8 / 30.1 / 35.3
+     - 24.5 / 25.4 / 27.2
+     - 0 to 2.3
+   * - tdc
+     - 15
+     - 13.3 / 14.4 / 12.8
+     - 19.3 / 21.0 / 18.7
+     - 0
+   * - model
+     - 15
+     - 8.2 / 11.7 / 10.2
+     - 6.9 / 9.8 / 8.6
+     - 3.1 to 10.1
+   * - refloss
+     - 13
+     - 7.4 / 7.0 / 7.4
+     - 9.6 / 8.4 / 8.2
+     - 19.3 to 24.5
+   * - mux
+     - 14
+     - 7.5 / 7.4 / 8.1
+     - 8.2 / 8.2 / 8.9
+     - 25.4 to 29.4
+   * - dco
+     - 9
+     - 2.8 / 3.9 / 2.1
+     - 3.1 / 4.4 / 2.3
+     - 0
+   * - divider
+     - 8
+     - 5.6 / 6.4 / 5.8
+     - 6.0 / 6.8 / 6.1
+     - 37.0 to 38.1
+   * - tdc_buffer
+     - 1
+     - 1.8 / 2.0 / 1.8
+     - 1.8 / 2.1 / 2.0
+     - 32.7 to 34.5
+   * - calibration
+     - (none)
+     - 1.1 / 1.2 / 1.4
+     - 1.0 / 1.2 / 1.4
+     - 35.6 to 36.6
+   * - clkmux
+     - 2
+     - 1.2 / 1.3 / 1.4
+     - 1.4 / 1.5 / 1.5
+     - 38.3 to 39.7
+   * - flow (once)
+     - 15
+     - 32.2
+     - 19.2
+     - 30.9
+   * - logic and reset (once)
+     - 4 together
+     - not printed
+     - 1.3 and 0.1
+     - 29.5 and 30.8
+
+tdc_mismatch misses its budget by half and tdc_buffer by the trim search
+(both listed), and the flow takes twice its budget of CPU. The flow, started
+at minute 30.9 once the loop benches had freed their slots, ended last. The
+tdc bench's wall time includes its closed DLL runs, which wait for one
+worker.

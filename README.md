@@ -28,22 +28,24 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| Whole loop, lock from a phase error | 150 ns | 22.5 | 22.5 | 27.5 | loop | met |
+| Whole loop, lock from a phase error, against code 42's lag from its own block measurements | 150 ns | 22.5 | 20.0 | 22.5 | loop | met |
 | Whole loop, power in lock at 6.4 GHz | 32 mW | 0.598 | | | loop | met |
-| Model from block measurements against transistors, phase-step response | 20 % | 3.55 | 6.17 | 6.19 | loop | met |
+| Model from block measurements against transistors, phase-step response | 20 % | 11.72 | 7.39 | 8.79 | loop | met |
 | Whole loop, captured code against lag (project row) | 2 LSB | 1.48 | 1.40 | 1.63 | loop | met |
-| Whole loop's TDC step against the blocks' static step (project row) | 5 % | 2.72 | 2.72 | 0.65 | loop | met |
+| Whole loop's TDC step against the blocks' static step (project row) | 5 % | 2.72 | 2.71 | 0.66 | loop | met |
 | Whole loop, DIV periods not N DCO periods (project row) | 0 | 0 | 0 | 0 | loop | met |
 | Whole loop, corrections of the wrong sign (project row) | 0 | 0 | 0 | 0 | loop | met |
 | Loss of reference flagged, from the first missing REF edge | 4 periods or less | 3.05 | 3.05 | 3.05 | refloss | met |
 | Mux on the whole loop, shortest CLK_OUT phase over both switches | 62 ps or more | 74.45 | 74.5 | 71.22 | mux | met |
-| Model, closed-loop bandwidth after gain trim | 14 to 26 MHz | 19.49 | 20.01 to 20.29 | 19.69 to 20.53 | model | met |
-| Model, peaking | 2 dB | 1.44 | 1.43 | 1.43 | model | met |
-| Model, integrated jitter 1 to 200 MHz (estimate from device noise) | 5 ps (stretch 3.5) | 1.44 | 1.11 | 1.65 | model | met, stretch met |
-| Model, lock from cold start (worst start) | 5 µs | 2.74 | 3.50 | 2.96 | model | met |
-| Model, relock after a 1 µs dropout, with the DLL's drift | 2 µs | 0.48 | 0.48 | 0.48 | model | met |
-| Model bench's fit against the logic bench's parameter set (project row) | 2 % | 0 | 0.163 | 0 | model | met |
-| Logic bench, failed cases | 0 | 1 | | | logic (Icarus) | missed, listed |
+| Model, closed-loop bandwidth after gain trim | 14 to 26 MHz | 19.97 | 20.05 | 19.69 | model | met |
+| Model, peaking | 2 dB | 1.43 | 1.43 | 1.43 | model | met |
+| Model, integrated jitter 1 to 200 MHz (estimate from device noise) | 5 ps (stretch 3.5) | 1.43 | 1.11 | 1.65 | model | met, stretch met |
+| Model, lock from cold start (worst start) | 5 µs | 2.78 | 3.51 | 2.96 | model | met |
+| Model, relock after a 1 µs dropout, with the DLL's drift | 2 µs | 0.48 | 0.50 | 0.50 | model | met |
+| Model bench's fit against the logic bench's parameter set (project row) | 2 % | 0.36 | 0.61 | 0.04 | model | met |
+| TDC gain calibration from reset in the model, cal_fail (project row) | 0 | 0 | 0 | 0 | calibration | met |
+| TDC gain calibration, step at the trim reached against 2.75 ps (project row) | 2.9 % | 1.45 | 0.35 | 0.43 | calibration | met |
+| Logic bench, failed cases | 0 | 2 | | | logic (Icarus) | missed, listed |
 | Frequency monitor, 1 % error flagged | 1 µs | 0.75 | | | logic (Icarus) | met |
 | Frequency monitor, flags over 100 µs of lock | 0 | 0 | | | logic (Icarus) | met |
 | Logic, outputs unknown after reset | 0 | 0 | | | reset (Icarus) | met |
@@ -53,26 +55,27 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 | DCO lowest frequency | 5.6 GHz or less | 2.885 | 1.795 | 4.927 | dco | met |
 | DCO highest frequency | 7.2 GHz or more | 14.448 | 8.944 | 23.342 | dco | met |
 | DCO least band overlap | 10 % or more | 47.9 | 53.5 | 38.3 | dco | met |
-| DCO at 6.4 GHz, shortest high / low phase on its loads (printed) | | 76.4 / 75.3 | 79.7 / 71.7 | 72.5 / 83.7 | dco | |
-| TDC step after DLL settling | 3.0 ps or less | 2.758 | 2.759 | 2.769 | tdc | met |
-| TDC range | 200 ps or more | 228.9 | 229.0 | 229.8 | tdc | met |
-| TDC INL with no mismatch (project row) | 0.3 LSB | 0.048 | 0.047 | 0.227 | tdc | met |
-| TDC rising-edge ratio error (project row) | 0.6 ps | 0.232 | 0.315 | 0.888 | tdc | missed at ff, listed |
+| TDC step after DLL settling | 3.0 ps or less | 2.758 | 2.759 | 2.766 | tdc | met |
+| TDC range | 200 ps or more | 228.9 | 229.0 | 229.6 | tdc | met |
+| TDC INL with no mismatch (project row) | 0.3 LSB | 0.064 | 0.040 | 0.245 | tdc | met |
+| TDC rising-edge ratio error (project row) | 0.6 ps | 0.243 | 0.336 | 0.795 | tdc | missed at ff, listed |
 | DLL closed-loop lock points from both rails (project row) | 0.2 LSB | 0.000 | 0.023 | 0.000 | tdc | met |
 | DLL closed-loop lock point against the forced search (project row) | 0.2 LSB | 0.031 | 0.027 | 0.047 | tdc | met |
 | Code 42's move after 1 µs with the reference stopped (project row) | 2 LSB | 1.39 | 0.86 | 0.19 | tdc | met |
-| DLL settling from reset, fast rail (printed) | | 49.2 ns | 66.7 ns | 34.2 ns | tdc | |
 | TDC reset margin over three conversions (project row) | 0.15 ns or more | 0.365 | 0.174 | 0.491 | tdc | met |
-| Divider, wrong periods (N = 14, 16, 18, 15-16-15, 16-15-16) | 0 | 0 | 0 | 0 | divider | met |
+| TDC INL over 10 mismatch seeds, worst | 1.5 LSB | 13.68 | 4.61 | 14.49 | tdc_mismatch | missed, listed |
+| TDC thresholds composed against whole-TDC conversions, one seed (project row) | 0.2 LSB | 0.163 | 0.119 | 0.173 | tdc_mismatch | met |
+| One line buffer's delay spread over 100 mismatch seeds (project row) | 1.5 % | 13.07 | 8.48 | 18.10 | tdc_buffer | missed, listed |
+| Divider, wrong periods (N = 14, 16, 18, slips to 13, 15, 17 and 19) | 0 | 0 | 0 | 0 | divider | met |
 | Divider, wrong periods at the DCO's lowest frequency (project row) | 0 | 0 | 0 | 0 | divider | met |
-| Divider, highest input at N = 14 (project row) | 14 GHz or more | 22.6 | 16.7 | 28.5 | divider | met |
+| Divider, highest input, lower of N = 14 and N = 17 (project row) | 14 GHz or more | 22.6 | 16.7 | 28.5 | divider | met |
 | Mux bench, shortest output phase while switching (project row) | 62 ps or more | 75.9 | 74.0 | 72.6 | clkmux | met |
 
-Every figure is from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit 725c150, which took 45.9 minutes (doc/runs.rst has each bench's times). Its spec check ended open with the three failing rows listed in signoff/pending, and both planted faults were caught. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, and the loop bench's model comparison from blocks measured beside its own run, with the RTL co-simulated, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus, and the flow rows from the stock OpenROAD flow's own reports.
+Every figure is from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit 9e8e28a, which took 52.1 minutes (doc/runs.rst has each bench's times). Its spec check ended open with the four failing rows listed in signoff/pending, and both planted faults were caught. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, and the loop bench's model comparison from blocks measured beside its own run, with the RTL co-simulated, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus, and the flow rows from the stock OpenROAD flow's own reports.
 
 The filter now runs in whole REF cycles, so FINE moves 2.5 reference cycles after the sampled edge, and the loop is tuned to G = 0.145 with a 1.7 MHz zero (doc/notes/filter-pipeline.md). Every whole-loop run started from the preset table (preset_cached = 1 at every corner), with the logic in the state that a long lock at the preset codes leaves, the gain multiplier included (196, 224 and 256 at tt, ss and ff), and ran at a 3 ps maximum step. The whole loop locked in 22.5, 22.5 and 27.5 ns (tt, ss, ff) and drew 0.598 mW in lock at tt. It starts from an operating point that its own transient solves with every node held at the written state (doc/notes/loop-start-charge-kick.md), and the captured code stays within 1.63 steps of the lag over 2.75 ps at every corner. The bench's worker measures the TDC at the preset codes with DIV from the divider's retiming flop, as the loop drives it, and at tt the later conversions sit 0.04 step from its thresholds while the first three read one code above them (with the tdc bench's slower DIV source all sat 0.8 to 0.9 steps low, doc/notes/loop-start-charge-kick.md). The whole loop's TDC step is within 2.7 % of the worker's static step, and the model built from the worker's blocks alone follows the transistors' phase-step response within 3.6 % at tt and 6.2 % at ss and ff with each response taken from its own last cycles, and within 11.7 % at tt with both taken from code 42's lag (doc/runs.rst). On a copy whose loop ran a TDC gain 0.65 times the model's, model_agreement failed with 22.3 % (doc/runs.rst). Loss of reference was flagged 3.05 periods after the first missing edge at every corner, with FINE held at the code of four updates before. The mux gave no CLK_OUT phase shorter than 71.2 ps (ff) over a switch to REF and back.
 
-The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.88 ps) comes mostly from the DLL detector and pump's own offset. With the reference stopped for 1 µs the DLL's control drifts by −8.0, +7.2 and −0.9 mV (tt, ss, ff), which moves code 42's threshold by 1.39, 0.86 and 0.19 TDC steps against a limit of 2 (the DLL pump's leakage is now balanced by a PMOS, doc/notes/dll-dropout-leakage.md). The one failing logic-bench case is a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long), studied in doc/notes/trim-dac-range.md. The logic flow routed kadra_ctrl with 12,153 cells and no violation, and met setup by 0.33 ns and hold by 0.02 ns over both libraries.
+The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.80 ps from the composed taps at 9e8e28a) comes mostly from the DLL detector and pump's own offset. With the reference stopped for 1 µs the DLL's control drifts by −8.0, +7.2 and −0.9 mV (tt, ss, ff), which moves code 42's threshold by 1.39, 0.86 and 0.19 TDC steps against a limit of 2 (the DLL pump's leakage is now balanced by a PMOS, doc/notes/dll-dropout-leakage.md). Two logic-bench cases fail: a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long, doc/notes/trim-dac-range.md), and s1_drift_down with the parameter sets that the model bench now gives (doc/notes/logic-drift-band-step-margin.md). The logic flow routed kadra_ctrl with 12,153 cells and no violation, and met setup by 0.33 ns and hold by 0.02 ns over both libraries.
 
 The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault (the trim DAC's top bit drawn with one fin) is aimed at the calibration bench's calibration_fail row, which reruns a bench of about 1.5 CPU minutes a corner instead of the model bench. On a patched copy the RTL's TDC gain calibration ended on code 31 and raised cal_fail at tt and ff. At ss the faulty DAC still reaches 2.75 ps near code 25, so the fault is caught at tt and ff only (doc/runs.rst).
 
