@@ -5,7 +5,7 @@ TCLSH ?= tclsh
 CONFIG := signoff/kadra.toml
 CORNER ?= tt
 
-.PHONY: all setup netlist rtl loop flow test unit signoff plots noise-check clean
+.PHONY: all setup netlist rtl loop flow test unit signoff plots tdc-inl-plot noise-check clean
 
 all: netlist rtl loop
 
@@ -38,6 +38,12 @@ signoff:
 
 plots: netlist rtl
 	$(TCLSH) scripts/plots.tcl
+
+# INL by code over the tdc_mismatch seeds of one run folder
+INL_RUN ?= build/signoff/kadra/spec/tdc_mismatch/ss
+INL_TITLE ?= TDC INL by code over 10 mismatch seeds (tdc_mismatch at ss, $(INL_RUN))
+tdc-inl-plot:
+	python3 scripts/plot_tdc_inl.py $(INL_RUN)/inl_by_code.csv doc/tdc_inl_ss.png --title "$(INL_TITLE)"
 
 # DCO period jitter with injected device noise against the noise budget, outside CI
 noise-check: netlist

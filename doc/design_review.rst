@@ -525,6 +525,12 @@ run, and doc/runs.rst holds the later ones.
      - Each bench's CPU and wall minutes in doc/runs.rst against the CPU
        budget of the architecture, the composition check
        (``tdc_composition``, at most 0.2 LSB), and the clean-clone CI time.
+       At 9e8e28a CI took 52.1 minutes with tdc_mismatch, tdc_buffer and
+       the calibration bench in place and both faults caught, the
+       composition check gave 0.163, 0.119 and 0.173 LSB, and tdc_mismatch
+       took 30 to 35 CPU minutes a corner against 20 (listed). The layout
+       fault and a circuit fault on a short transistor bench are still to
+       come.
    * - C1, fault part
      - The trim DAC fault reran the model bench at every corner, about 30
        core-minutes, because its row was lock_cold.
