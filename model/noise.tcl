@@ -503,14 +503,13 @@ proc noise::stage_deck {trim} {
     append text "Ngate_n gate_out gate 0 0 nmos_lvt nfin=1\nVforce_gate gate_out 0 $half\n"
 
     # LINE X BUFFER AT THE LOCK TRIM
-    append text "Xbias vbiasn vbiasp vdd 0 bias\n"
     foreach bit {4 3 2 1 0} {
         set level [expr {(($trim >> $bit) & 1) ? "{vdd}" : "0"}]
         append text "Vtrim$bit trim${bit}_drive 0 $level\nRtrim$bit trim${bit}_drive trim$bit $source_ohms\n"
     }
-    append text "Xtrim trim4 trim3 trim2 trim1 trim0 vbiasn vbn vbp vdd 0 tdc_trim\n"
-    append text "Xbuffer_p vdd line_p vbn vbp vdd 0 tdc_buf\nVforce_line_p line_p 0 $half\n"
-    append text "Xbuffer_n 0 line_n vbn vbp vdd 0 tdc_buf\nVforce_line_n line_n 0 $half\n"
+    append text "Xtrim trim4 trim3 trim2 trim1 trim0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd 0 tdc_trimdrv\n"
+    append text "Xbuffer_p vdd line_p t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd 0 tdc_buf_x\nVforce_line_p line_p 0 $half\n"
+    append text "Xbuffer_n 0 line_n t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd 0 tdc_buf_x\nVforce_line_n line_n 0 $half\n"
     foreach name {p n line_p line_n} {
         append text "Hsense_$name sense_$name 0 Vforce_$name 1\n"
     }

@@ -9,41 +9,42 @@
 Xreset ref rstb setb vdd vss tdc_rstgen
 Xlatch_a ref setb rstb start_x vdd vss tdc_inlatch
 Xlatch_b div setb rstb start_y vdd vss tdc_inlatch
-* The backup set reaches both latches and both tap-0 drivers run on the line Y bias,
-* so that both lines fall at the same time. Latch A is always set by then.
-Xdrive_x start_x x0 vbny vbpy vdd vss tdc_buf
-Xdrive_y start_y y0 vbny vbpy vdd vss tdc_buf
+* The backup set reaches both latches, and both tap-0 drivers are line X buffers,
+* so that both lines fall at the same time and X8 - Y9 = 8 tau1 - 9 tau2.
+* Latch A is always set by then.
+Xdrive_x start_x x0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xdrive_y start_y y0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
 
 * LINE X
-Xline_x1 x0 x1 vbnx vbpx vdd vss tdc_buf
-Xline_x2 x1 x2 vbnx vbpx vdd vss tdc_buf
-Xline_x3 x2 x3 vbnx vbpx vdd vss tdc_buf
-Xline_x4 x3 x4 vbnx vbpx vdd vss tdc_buf
-Xline_x5 x4 x5 vbnx vbpx vdd vss tdc_buf
-Xline_x6 x5 x6 vbnx vbpx vdd vss tdc_buf
-Xline_x7 x6 x7 vbnx vbpx vdd vss tdc_buf
-Xline_x8 x7 x8 vbnx vbpx vdd vss tdc_buf
-Xline_x9 x8 x9 vbnx vbpx vdd vss tdc_buf
-Xline_x10 x9 x10 vbnx vbpx vdd vss tdc_buf
-Xline_x11 x10 x11 vbnx vbpx vdd vss tdc_buf
-Xline_x12 x11 x12 vbnx vbpx vdd vss tdc_buf
-Xline_x13 x12 x13 vbnx vbpx vdd vss tdc_buf
-Xline_x14 x13 x14 vbnx vbpx vdd vss tdc_buf
-Xline_x15 x14 x15 vbnx vbpx vdd vss tdc_buf
-Xline_x16 x15 x16 vbnx vbpx vdd vss tdc_buf
-Xline_x_end x16 x_end vbnx vbpx vdd vss tdc_buf
+Xline_x1 x0 x1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xline_x2 x1 x2 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xline_x3 x2 x3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xline_x4 x3 x4 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xline_x5 x4 x5 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xline_x6 x5 x6 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xline_x7 x6 x7 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xline_x8 x7 x8 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xline_x9 x8 x9 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xline_x10 x9 x10 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xline_x11 x10 x11 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xline_x12 x11 x12 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xline_x13 x12 x13 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xline_x14 x13 x14 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xline_x15 x14 x15 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xline_x16 x15 x16 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xline_x_end x16 vdd vss tdc_end
 
 * LINE Y
-Xline_y1 y0 y1 vbny vbpy vdd vss tdc_buf
-Xline_y2 y1 y2 vbny vbpy vdd vss tdc_buf
-Xline_y3 y2 y3 vbny vbpy vdd vss tdc_buf
-Xline_y4 y3 y4 vbny vbpy vdd vss tdc_buf
-Xline_y5 y4 y5 vbny vbpy vdd vss tdc_buf
-Xline_y6 y5 y6 vbny vbpy vdd vss tdc_buf
-Xline_y7 y6 y7 vbny vbpy vdd vss tdc_buf
-Xline_y8 y7 y8 vbny vbpy vdd vss tdc_buf
-Xline_y9 y8 y9 vbny vbpy vdd vss tdc_buf
-Xline_y_end y9 y_end vbny vbpy vdd vss tdc_buf
+Xline_y1 y0 y1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vce vdd vss tdc_buf_y
+Xline_y2 y1 y2 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vce vdd vss tdc_buf_y
+Xline_y3 y2 y3 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vce vdd vss tdc_buf_y
+Xline_y4 y3 y4 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vce vdd vss tdc_buf_y
+Xline_y5 y4 y5 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vce vdd vss tdc_buf_y
+Xline_y6 y5 y6 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vce vdd vss tdc_buf_y
+Xline_y7 y6 y7 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vce vdd vss tdc_buf_y
+Xline_y8 y7 y8 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vce vdd vss tdc_buf_y
+Xline_y9 y8 y9 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vce vdd vss tdc_buf_y
+Xline_y_end y9 vdd vss tdc_end
 
 * ARBITERS
 Xarbiter0 x0 y0 q0 vdd vss tdc_latch
@@ -169,9 +170,12 @@ Xdy8_1 y8 vdd vss tdc_dummy
 Xdy9_8 y9 vdd vss tdc_dummy8
 Xdy9_1 y9 vdd vss tdc_dummy
 
-* DLL AND BIAS
+* DLL
 Xdetector x8 y9 upb dn vdd vss dll_pd
 Xpump upb dn dll_en vctrl vbiasn vdd vss dll_cp
-Xline_y_bias vctrl vbiasn vbny vbpy vdd vss dll_vi
-Xline_x_bias trim4 trim3 trim2 trim1 trim0 vbiasn vbnx vbpx vdd vss tdc_trim
+Xfollower vctrl vbiasn vce vdd vss dll_follower
+
+* TRIM LINES
+* One bank on every buffer of both lines, so TRIM scales tau1 and tau2 together.
+Xtrim trim4 trim3 trim2 trim1 trim0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_trimdrv
 .ends

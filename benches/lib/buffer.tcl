@@ -80,11 +80,11 @@ proc buffer::instances {index} {
     set previous tap[expr {$tap - 1}]_$index
     set output tap${tap}_$index
     set next tap[expr {$tap + 1}]_$index
-    set bias "vbn_$index vbp_$index"
+    set bank "[tdc::bank_pins] vdd 0 tdc_buf_x"
     set list {}
-    lappend list [list xdrive_$index xtdc.xline_x[expr {$tap - 1}] "in_$index $previous $bias vdd 0 tdc_buf"]
-    lappend list [list xbuffer_$index xtdc.xline_x$tap "$previous $output $bias vdd 0 tdc_buf"]
-    lappend list [list xnext_$index xtdc.xline_x[expr {$tap + 1}] "$output $next $bias vdd 0 tdc_buf"]
+    lappend list [list xdrive_$index xtdc.xline_x[expr {$tap - 1}] "in_$index $previous $bank"]
+    lappend list [list xbuffer_$index xtdc.xline_x$tap "$previous $output $bank"]
+    lappend list [list xnext_$index xtdc.xline_x[expr {$tap + 1}] "$output $next $bank"]
     set fired [firing $tap]
     foreach m $fired {
         lappend list [list xarbiter${m}_$index xtdc.xarbiter$m "$output 0 q${m}_$index vdd 0 tdc_latch"]
@@ -100,11 +100,8 @@ proc buffer::instances {index} {
 }
 
 # Deck of one copy a seed, a seed of 0 being the nominal copy. Every device
-# of a copy carries its draw except the trim DAC's and the bias block's,
-# which serve every buffer of line X, so their offsets move tau1 of the
-# whole line and the trim search takes that out.
-# Each copy has its own trim DAC. With one DAC for ten copies that switch
-# together, the kick on its outputs cut the nominal delay by 4 % at tt.
+# of a copy carries its draw. The trim lines' drivers serve every copy, as
+# they serve every buffer of both lines in the TDC.
 proc buffer::deck {preamble trim seeds} {
     variable rise_at
     variable fall_at
@@ -119,7 +116,7 @@ proc buffer::deck {preamble trim seeds} {
     append text "Vdd vdd 0 {vdd}\n"
     append text "Vin in_source 0 pwl(0 0 $rise_at 0 $rise_end {vdd} $fall_at {vdd} $fall_end 0)\n"
     append text [tdc::trim_sources $trim]
-    append text "Xbias vbiasn vbiasp vdd 0 bias\n"
+    append text [tdc::trim_circuit]
     set definitions ""
     set count 0
     set vectors {}
@@ -127,7 +124,6 @@ proc buffer::deck {preamble trim seeds} {
     foreach seed $seeds {
         incr index
         append text "Rin_$index in_source in_$index $tdc::source_resistance\n"
-        append text "Xtrim_$index trim4 trim3 trim2 trim1 trim0 vbiasn vbn_$index vbp_$index vdd 0 tdc_trim\n"
         foreach entry [instances $index] {
             lassign $entry name path line
             set tokens [regexp -all -inline {\S+} "$name $line"]
@@ -137,7 +133,7 @@ proc buffer::deck {preamble trim seeds} {
             }
             append text "[join $tokens]\n"
         }
-        foreach net [list vbn_$index vbp_$index tap[expr {$tap - 1}]_$index tap${tap}_$index tap[expr {$tap + 1}]_$index] {
+        foreach net [list tap[expr {$tap - 1}]_$index tap${tap}_$index tap[expr {$tap + 1}]_$index] {
             append text "Cwire_$net $net 0 {cwire}\n"
         }
         lappend vectors v(tap[expr {$tap - 1}]_$index) v(tap${tap}_$index)

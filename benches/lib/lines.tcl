@@ -72,7 +72,7 @@ proc lines::tap_loads {preamble side code} {
 
 # LINE DECKS
 # One line from the TDC's own input latch to its end stage, with the reset
-# generator, the bias block, both line biases, the tap fill, the detector on
+# generator, the bias block, the trim lines' drivers, the DLL's follower, the tap fill, the detector on
 # its tap (other input low) and the arbiters as tap_loads gives them. The
 # control is forced to vctrl. The taps' rising times follow REF (line X) or
 # DIV (line Y) as a conversion reads them.
@@ -80,8 +80,8 @@ proc lines::deck {preamble side trim vctrl {code 42} {length {}}} {
     variable window
     if {$length eq ""} { set length [dict get $window $side] }
     if {$side ni {x y}} { error "side must be x or y, not $side" }
-    set keep [expr {$side eq "x" ? {^x(reset|latch_a|drive_x|line_x|dx|line_x_bias|line_y_bias)} \
-        : {^x(reset|latch_b|drive_y|line_y|dy|line_y_bias)}}]
+    set keep [expr {$side eq "x" ? {^x(reset|latch_a|drive_x|line_x|dx|trim|follower)} \
+        : {^x(reset|latch_b|drive_y|line_y|dy|trim|follower)}}]
     set text "tdc line $side\n$preamble[tdc::options]"
     append text "Vdd vdd 0 {vdd}\n"
     append text [tdc::clock_source ref ref $tdc::ref_delay]

@@ -6,7 +6,7 @@ namespace eval tdc {
     variable source_resistance 2k
     variable step_target 2.75e-12
     variable lock_code 42
-    variable pump_current 8e-6         ;# nominal, sets only the search's path
+    variable pump_current 200e-6       ;# nominal, sets only the search's path
     variable lock_tolerance 1e-4       ;# V, about 0.1 ps of 9 tau2
     variable workers 1                 ;# ngspice runs at once, TDC_WORKERS to raise it
     variable loop_step 1.9e-12         ;# maximum step on the DLL's own deck
@@ -216,9 +216,10 @@ proc tdc::search_code {command target top {how bisect}} {
     if {[dict get $values $high] >= $target} { return [list $high [dict get $values $high]] }
     while {$high - $low > 1} {
         if {$how eq "interpolate"} {
-            set slow [expr {1.0 / [dict get $values $low]}]
-            set fast [expr {1.0 / [dict get $values $high]}]
-            set next [expr {$low + int(($high - $low) * (1.0 / $target - $slow) / ($fast - $slow))}]
+            # The bank's load, and so the delay, falls nearly linearly with the code.
+            set slow [dict get $values $low]
+            set fast [dict get $values $high]
+            set next [expr {$low + int(round(($high - $low) * ($slow - $target) / ($slow - $fast)))}]
             set next [expr {min(max($next, $low + 1), $high - 1)}]
         } else {
             set next [expr {($low + $high) / 2}]
@@ -646,15 +647,17 @@ proc tdc::dll_loop_deck {preamble trim start cycles {en_time 0.2e-9} {force {}} 
 proc tdc::dll_loop_circuit {} {
     set text ""
     append text "Xbias vbiasn vbiasp vdd 0 bias\n"
-    append text "Xdrive_x start_x x0 vbny vbpy vdd 0 tdc_buf\n"
-    append text "Xdrive_y start_y y0 vbny vbpy vdd 0 tdc_buf\n"
+    append text [trim_circuit]
+    set bank [bank_pins]
+    append text "Xdrive_x start_x x0 $bank vdd 0 tdc_buf_x\n"
+    append text "Xdrive_y start_y y0 $bank vdd 0 tdc_buf_x\n"
     for {set i 1} {$i <= 9} {incr i} {
-        append text "Xline_x$i x[expr {$i - 1}] x$i vbnx vbpx vdd 0 tdc_buf\n"
+        append text "Xline_x$i x[expr {$i - 1}] x$i $bank vdd 0 tdc_buf_x\n"
     }
     for {set j 1} {$j <= 9} {incr j} {
-        append text "Xline_y$j y[expr {$j - 1}] y$j vbny vbpy vdd 0 tdc_buf\n"
+        append text "Xline_y$j y[expr {$j - 1}] y$j $bank vce vdd 0 tdc_buf_y\n"
     }
-    append text "Xline_y_end y9 y_end vbny vbpy vdd 0 tdc_buf\n"
+    append text "Xline_y_end y9 vdd 0 tdc_end\n"
     foreach line {x y} detector_tap {8 9} {
         for {set k 0} {$k <= 9} {incr k} {
             append text [dummy_fill $line$k [expr {$k == $detector_tap ? 9 : 10}]]
@@ -662,11 +665,22 @@ proc tdc::dll_loop_circuit {} {
     }
     append text "Xdetector x8 y9 upb dn vdd 0 dll_pd\n"
     append text "Xpump upb dn dll_en vctrl vbiasn vdd 0 dll_cp\n"
-    append text "Xline_y_bias vctrl vbiasn vbny vbpy vdd 0 dll_vi\n"
-    append text "Xline_x_bias trim4 trim3 trim2 trim1 trim0 vbiasn vbnx vbpx vdd 0 tdc_trim\n"
-    set nets {start_x start_y dll_en vbnx vbpx vbny vbpy y_end upb dn vctrl}
+    append text "Xfollower vctrl vbiasn vce vdd 0 dll_follower\n"
+    set nets {start_x start_y dll_en upb dn vctrl vce}
     for {set k 0} {$k <= 9} {incr k} { lappend nets x$k y$k }
     foreach net $nets { append text "Cwire_$net $net 0 {cwire}\n" }
+    return $text
+}
+
+# The trim bank's lines: the TRIM bits as trim_sources drives them, through
+# the assembly's own line drivers.
+proc tdc::bank_pins {} {
+    return "t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0"
+}
+
+proc tdc::trim_circuit {} {
+    set text "Xtrim trim4 trim3 trim2 trim1 trim0 [bank_pins] vdd 0 tdc_trimdrv\n"
+    foreach net [bank_pins] { append text "Cwire_$net $net 0 {cwire}\n" }
     return $text
 }
 
@@ -1306,14 +1320,14 @@ proc tdc::line_x_deck {preamble trim stop} {
     append text "Vdd vdd 0 {vdd}\n"
     append text [clock_source ref ref $ref_delay]
     append text [trim_sources $trim]
-    append text "Xbias vbiasn vbiasp vdd 0 bias\n"
-    append text "Xtrim trim4 trim3 trim2 trim1 trim0 vbiasn vbnx vbpx vdd 0 tdc_trim\n"
-    append text "Xdrive ref x_start vbnx vbpx vdd 0 tdc_buf\n"
-    append text "Xdrive0 x_start x0 vbnx vbpx vdd 0 tdc_buf\n"
-    for {set i 1} {$i <= 17} {incr i} {
-        set out [expr {$i == 17 ? "x_end" : "x$i"}]
-        append text "Xline$i x[expr {$i - 1}] $out vbnx vbpx vdd 0 tdc_buf\n"
+    append text [trim_circuit]
+    set bank [bank_pins]
+    append text "Xdrive ref x_start $bank vdd 0 tdc_buf_x\n"
+    append text "Xdrive0 x_start x0 $bank vdd 0 tdc_buf_x\n"
+    for {set i 1} {$i <= 16} {incr i} {
+        append text "Xline$i x[expr {$i - 1}] x$i $bank vdd 0 tdc_buf_x\n"
     }
+    append text "Xline_end x16 vdd 0 tdc_end\n"
 
     # Taps carry the arbiters that fire at the lock code as real arbiters with
     # Y held low, and the rest as dummies, because a firing arbiter loads its
@@ -1331,9 +1345,11 @@ proc tdc::line_x_deck {preamble trim stop} {
         append text [dummy_fill x$i [expr {10 - [lindex $firing $i]}]]
         append text "Cwire_x$i x$i 0 {cwire}\n"
     }
-    append text "Cwire_start x_start 0 {cwire}\nCwire_end x_end 0 {cwire}\n"
+    append text "Cwire_start x_start 0 {cwire}\n"
     append text ".tran 1p $stop\n"
-    append text ".control\nrun\nwrdata line_x.txt v(x0) v(x16)\n.endc\n.end\n"
+    # The run ends once the last tap is high.
+    set high [format %.4g [expr {0.9 * [spicerun::setting vdd]}]]
+    append text ".control\nstop when v(x16) > $high\nrun\nwrdata line_x.txt v(x0) v(x16)\n.endc\n.end\n"
     return $text
 }
 
@@ -1390,10 +1406,10 @@ proc tdc::trim_search {preamble {ends 0}} {
 
 # ARBITER OFFSET
 
-# One arbiter fed by two line buffers on their own biases, each tap carrying
-# the other nine latch inputs and the next buffer. class is a for line X
-# against line Y, b for the tap-0 arbiter, where both inputs come from
-# buffers on the line Y bias.
+# One arbiter fed by two line buffers, each tap carrying the other nine latch
+# inputs and the next buffer. class is a for line X against line Y, b for the
+# tap-0 arbiter, where both inputs come from line X buffers, as the two drivers
+# are.
 proc tdc::offset_deck {preamble trim vctrl class skew stop} {
     variable ref_delay
     set text "arbiter offset\n$preamble[options]"
@@ -1403,13 +1419,15 @@ proc tdc::offset_deck {preamble trim vctrl class skew stop} {
     append text [trim_sources $trim]
     append text "Vforce vctrl 0 $vctrl\n"
     append text "Xbias vbiasn vbiasp vdd 0 bias\n"
-    append text "Xtrim trim4 trim3 trim2 trim1 trim0 vbiasn vbnx vbpx vdd 0 tdc_trim\n"
-    append text "Xline_y_bias vctrl vbiasn vbny vbpy vdd 0 dll_vi\n"
-    set x_bias [expr {$class eq "a" ? "vbnx vbpx" : "vbny vbpy"}]
-    foreach side {x y} bias [list $x_bias "vbny vbpy"] {
-        append text "X${side}1 $side ${side}1 $bias vdd 0 tdc_buf\n"
-        append text "X${side}2 ${side}1 ${side}_tap $bias vdd 0 tdc_buf\n"
-        append text "X${side}3 ${side}_tap ${side}_next $bias vdd 0 tdc_buf\n"
+    append text "Xfollower vctrl vbiasn vce vdd 0 dll_follower\n"
+    append text [trim_circuit]
+    set bank [bank_pins]
+    set x_cell [expr {$class eq "a" ? "$bank vdd 0 tdc_buf_x" : "$bank vdd 0 tdc_buf_x"}]
+    set y_cell [expr {$class eq "a" ? "$bank vce vdd 0 tdc_buf_y" : "$bank vdd 0 tdc_buf_x"}]
+    foreach side {x y} cell [list $x_cell $y_cell] {
+        append text "X${side}1 $side ${side}1 $cell\n"
+        append text "X${side}2 ${side}1 ${side}_tap $cell\n"
+        append text "X${side}3 ${side}_tap ${side}_next $cell\n"
         append text "X${side}_fill8 ${side}_tap vdd 0 tdc_dummy8\nX${side}_fill1 ${side}_tap vdd 0 tdc_dummy\n"
         foreach net [list ${side}1 ${side}_tap ${side}_next] { append text "Cwire_$net $net 0 {cwire}\n" }
     }
@@ -1453,8 +1471,8 @@ proc tdc::arbiter_offset {preamble trim vctrl class {span 20e-12} {resolution 0.
     return [expr {($skew_low + $skew_high) / 2.0}]
 }
 
-# One offset per arbiter: arbiter 0 compares X0 and Y0, both driven on the
-# line Y bias, and every other arbiter a line X tap with a line Y tap.
+# One offset per arbiter: arbiter 0 compares X0 and Y0, both driven by line X
+# buffers, and every other arbiter a line X tap with a line Y tap.
 proc tdc::arbiter_offsets {preamble trim vctrl} {
     set line [arbiter_offset $preamble $trim $vctrl a]
     set tap0 [arbiter_offset $preamble $trim $vctrl b]
