@@ -6,36 +6,47 @@ source [file join $here lib lines.tcl]
 set preamble [spicerun::preamble tdc]
 set step_target $tdc::step_target
 set loop_cycles 40                      ;# most cycles of a closed-loop run
-set keep 4                              ;# cycles averaged for a final value
+set keep 3                              ;# cycles averaged for a final value
 set band [expr {0.1 * $step_target}]    ;# settled falling-edge error
-set margin 2                            ;# settled cycles beyond the 2 keep needed
+set margin 1                            ;# settled cycles beyond the 2 keep needed
 set conversions 3
 set dropout_length 1e-6                 ;# reference stopped
 set dropout_code 42
-set tdc::conversion_source_stepping 1
 
 namespace eval bench {}
 
 # LINE X TRIM
 proc bench::trim {} {
-    upvar #0 preamble preamble trim trim tau1 tau1
+    upvar #0 preamble preamble trim trim tau1 tau1 reach reach
     lassign [tdc::trim_search $preamble 1] trim tau1
+    set jobs {}
+    foreach code {1 30} { lappend jobs line_x_$code [tdc::line_x_run_deck $preamble $code] }
+    set reach [lmap folder [tdc::await $jobs] { tdc::line_x_read $folder }]
 }
 
 tdc::run_chains {trim 0 bench::trim}
 spicerun::figure trim_code $trim
 spicerun::figure tau1_ps [format %.3f [expr {$tau1 * 1e12}]]
 
+# TRIM REACH
+# tau1 at codes 1 and 30, and the margin by which a line 0.8 times as fast
+# (at code 1) or 1.3 times as slow (at code 30) still reaches the window of
+# 2.67 to 2.83 ps a step.
+lassign $reach slowest fastest
+spicerun::figure tau1_code1_ps [format %.3f [expr {$slowest * 1e12}]]
+spicerun::figure tau1_code30_ps [format %.3f [expr {$fastest * 1e12}]]
+spicerun::figure trim_reach_fast_line_pct [format %.2f [expr {(0.8 * $slowest / (9 * 2.67e-12) - 1) * 100}]]
+spicerun::figure trim_reach_slow_line_pct [format %.2f [expr {(1 - 1.3 * $fastest / (9 * 2.83e-12)) * 100}]]
+
 # CHAINS
-# Three chains share the workers. The DLL closes from the fast rail,
-# then the closed-loop deck's forced search starts where it settled. The
-# lock chain first finds the closed-loop deck's lock point from 0.40 V, only
-# to start the whole TDC's forced search from it and from the slope of its
-# speed error, then runs the conversions at the whole TDC's lock point beside
-# the arbiter offset searches. The DLL closing from the slow rail fills a
-# second worker where TDC_WORKERS gives one. The bench runs one worker by
-# default, because in the sign-off run eight benches already share the eight
-# cores and a second worker only slows the benches beside it.
+# Three chains share the workers. The DLL closes from the fast rail and then
+# holds through the dropout. The lock chain finds the closed-loop deck's lock
+# point from 0.40 V, steps the control about it for the edge share, and runs
+# the conversions there beside the arbiter offset searches. The DLL closing
+# from the slow rail fills a second worker where TDC_WORKERS gives one. The
+# bench runs one worker by default, because in the sign-off run eight benches
+# already share the eight cores and a second worker only slows the benches
+# beside it.
 #
 # Both closed-loop runs use the DLL's own loop alone (tdc::dll_loop_deck),
 # since the arbiters beyond it only load taps, which dummies of the same
@@ -48,7 +59,7 @@ spicerun::figure tau1_ps [format %.3f [expr {$tau1 * 1e12}]]
 
 proc bench::closed_loop {rail} {
     upvar #0 preamble preamble trim trim loop_cycles cycles band band keep keep margin margin
-    upvar #0 loop loop after after search search
+    upvar #0 loop loop after after
     upvar #0 dropout_length dropout_length dropout dropout dropout_start dropout_start
     set deck [tdc::dll_loop_deck $preamble $trim $rail $cycles 0.2e-9 {} [list $band $keep $margin]]
     set folder [tdc::run_deck dll_$rail $deck]
@@ -57,13 +68,10 @@ proc bench::closed_loop {rail} {
     if {$rail ne "fast"} { return }
 
     # An unsettled run leaves the dropout unrun and its row unprinted.
-    if {[catch {settled_control fast} start]} {
-        set start $after(fast)
-    } else {
+    if {![catch {settled_control fast} start]} {
         set dropout_start $start
         set dropout [tdc::run_deck dropout [tdc::dropout_deck $preamble $trim $start $dropout_length]]
     }
-    set search [tdc::dll_loop_lock $preamble $trim $start [expr {$start - 0.002}] forced_loop]
 }
 
 # Mean control over the last keep cycles of a settled run.
@@ -76,11 +84,10 @@ proc bench::settled_control {rail} {
 
 proc bench::lock {} {
     upvar #0 preamble preamble trim trim conversions conversions
-    upvar #0 seed seed forced forced vctrl vctrl judged judged
+    upvar #0 seed seed vctrl vctrl judged judged share share
     set seed [tdc::dll_loop_lock $preamble $trim 0.40 0.41 loop_seed]
-    set start [dict get $seed vctrl]
-    set forced [tdc::forced_lock_near $preamble $trim $start [dict get $seed slope]]
-    set vctrl [dict get $forced vctrl]
+    set vctrl [dict get $seed vctrl]
+    set share [tdc::edge_share $preamble $trim $vctrl]
     tdc::spawn lines 0 bench::lines
     set judged [tdc::run_deck judged [tdc::conversions_deck $preamble $trim $vctrl $conversions]]
 }
@@ -124,28 +131,31 @@ foreach rail {fast slow} label {"" _from_slow_rail} {
     set closed($rail) [bench::settled_control $rail]
 }
 
-# FORCED LOCK POINTS
-# The search on the closed-loop deck started where the closed loop settled
-# from the fast rail, and the conversions ran at the whole TDC's lock point.
-set loop_lock [dict get $search vctrl]
+# FORCED LOCK POINT
+# The search on the closed-loop deck, where the conversions ran.
+set loop_lock [dict get $seed vctrl]
 spicerun::figure vctrl_lock_v [format %.4f $vctrl]
-spicerun::figure vctrl_loop_deck_lock_v [format %.4f $loop_lock]
-spicerun::figure vctrl_loop_deck_seed_v [format %.4f [dict get $seed vctrl]]
 if {[info exists closed(slow)]} {
     spicerun::figure vctrl_loop_deck_lock_from_slow_rail_v [format %.4f $closed(slow)]
 }
-spicerun::figure dll_lock_error_ps [format %.4f [expr {[dict get $search error] * 1e12}]]
-spicerun::figure dll_evaluations [llength [dict get $forced evaluations]]
-spicerun::figure dll_loop_deck_evaluations [llength [dict get $search evaluations]]
-spicerun::figure dll_loop_deck_seed_evaluations [llength [dict get $seed evaluations]]
-spicerun::figure line_y_sensitivity_ps_per_mv [format %.4f [expr {[dict get $forced sensitivity] * 1e9}]]
+spicerun::figure dll_lock_error_ps [format %.4f [expr {[dict get $seed error] * 1e12}]]
+spicerun::figure dll_loop_deck_evaluations [llength [dict get $seed evaluations]]
+spicerun::figure line_y_sensitivity_ps_per_mv [format %.4f [expr {[dict get $seed sensitivity] * 1e9}]]
 
 # PUMP RIPPLE
 # The control's swing over the last cycle from the fast rail, and the change
 # of tau2 that its excursion before the comparison gives the rising edges.
 lassign [dict get $loop(fast) ripple] swing excursion
 spicerun::figure dll_ripple_mv [format %.3f [expr {$swing * 1e3}]]
-spicerun::figure dll_ripple_tau2_ps [format %.4f [expr {abs($excursion * [dict get $search sensitivity]) / 9.0 * 1e12}]]
+spicerun::figure dll_ripple_tau2_ps [format %.4f [expr {abs($excursion * [dict get $seed sensitivity]) / 9.0 * 1e12}]]
+
+# CONTROL KICK AND EDGE SHARE
+# The element control's swing from REF to the capture edge in the last cycle
+# from the fast rail, where line Y's elements switch with every tap, and the
+# rising edges' share of a 50 mV control step against the falling edges'.
+spicerun::figure vce_conversion_swing_mv [format %.3f [expr {[dict get $loop(fast) kick] * 1e3}]]
+spicerun::figure dll_edge_share [format %.4f [dict get $share share]]
+spicerun::figure dll_edge_share_error_pct [format %.2f [expr {abs([dict get $share share] - 1.0) * 100}]]
 
 # CONVERSIONS IN A ROW AND ARBITER OFFSETS
 lassign [tdc::read_conversions [file join $judged conversion.txt] $conversions] results edges
@@ -190,10 +200,10 @@ spicerun::figure ratio_error_signed_ps [format %.4f [expr {$ratio_error * 1e12}]
 # REFERENCE DROPOUT
 # The control's drift over the dropout from the settled lock point, and the
 # move that it gives code 42's threshold (tau2 through the sensitivity of the
-# whole TDC's forced search), in TDC steps, against where it was.
+# closed-loop deck's forced search), in TDC steps, against where it was.
 if {[info exists dropout]} {
     lassign [tdc::read_dropout [file join $dropout dropout.txt] $dropout_start $dropout_length] drift
-    set sensitivity [dict get $forced sensitivity]
+    set sensitivity [dict get $seed sensitivity]
     spicerun::figure dll_dropout_drift_mv [format %.4f [expr {$drift * 1e3}]]
     spicerun::figure dll_dropout_tau2_ps [format %.4f [expr {$sensitivity * $drift / 9.0 * 1e12}]]
     set shift [tdc::threshold_shift $drift $sensitivity $step $dropout_code]
@@ -203,18 +213,16 @@ if {[info exists dropout]} {
 # DLL LOCK POINTS
 # The closed loop's settled falling-edge errors from both rails are compared
 # with each other, and its settled control from each rail with the forced
-# search on the same deck, the worse rail printed. The deck's forced lock
-# point is compared with the whole TDC's.
+# search on the same deck, the worse rail printed.
 if {[info exists final_error(fast)] && [info exists final_error(slow)]} {
     spicerun::figure dll_rail_gap_lsb [format %.4f [expr {abs($final_error(fast) - $final_error(slow)) / $step}]]
 }
 if {[info exists closed(fast)] && [info exists closed(slow)]} {
     set distances [lmap rail {fast slow} {
-        tdc::lock_distance $closed($rail) $loop_lock [dict get $search sensitivity] $step
+        tdc::lock_distance $closed($rail) $loop_lock [dict get $seed sensitivity] $step
     }]
     spicerun::figure dll_lock_distance_lsb [format %.4f [tcl::mathfunc::max {*}$distances]]
 }
-spicerun::figure dll_deck_offset_lsb [format %.4f [tdc::lock_distance $loop_lock $vctrl [dict get $forced sensitivity] $step]]
 
 # RUN COST
 # Time points and ngspice CPU of each part of the bench, and the transistors

@@ -306,16 +306,10 @@ test tdc-interpolate-negative "a value that is not positive fails" -body {
     tdc::interpolate_code {expr 10.0 -} 5 31
 } -returnCodes error -match glob -result "*not positive*"
 
-test tdc-options-source-stepping "source stepping skips gmin stepping" -body {
-    list [regexp {gminsteps=0} [tdc::options]] [regexp {gminsteps=0} [tdc::options 1]]
-} -result {0 1}
-
-test tdc-conversion-source-stepping "the conversion deck follows its switch" -body {
-    set tdc::conversion_source_stepping 1
-    set with [regexp {gminsteps=0} [tdc::conversion_deck "" 16 0.4 1e-9]]
-    set tdc::conversion_source_stepping 0
-    list $with [regexp {gminsteps=0} [tdc::conversion_deck "" 16 0.4 1e-9]]
-} -cleanup { set tdc::conversion_source_stepping 0 } -result {1 0}
+test tdc-options-source-stepping "every deck skips gmin stepping" -body {
+    list [regexp {gminsteps=0} [tdc::options]] [regexp {gminsteps=0} [tdc::conversion_deck "" 16 0.4 1e-9]] \
+        [regexp {rshunt=1e14} [tdc::options 1e14]]
+} -result {1 1 1}
 
 test tdc-trim-known "a code already run is not run again" -body {
     tdc::line_x_known "" {0 30e-12 31 20e-12} 31
@@ -550,6 +544,18 @@ test tdc-dll-loop-ripple "the case file's last cycle holds its vctrl step" -body
     lassign [dict get $loop ripple] swing excursion
     list [expr {$swing >= 0}] [expr {$excursion >= 0}]
 } -result {1 1}
+
+test tdc-swing-window "peak to peak inside the window only" -body {
+    near [tdc::swing {0 1 2 3 4 5} {0.2 0.3 0.1 0.25 0.9 0.2} 1 3] 0.2 1e-12
+} -result 1
+
+test tdc-swing-outside "a window beyond the wave fails" -body {
+    tdc::swing {0 1 2} {0 0 0} 1 3
+} -returnCodes error -match glob -result "*outside the waveform"
+
+test tdc-swing-nan "a value that is not a number fails" -body {
+    tdc::swing {0 1 2} {0 nan 0} 0 2
+} -returnCodes error -match glob -result "not a number*"
 
 test tdc-power-later-cycle "a later cycle's power counts from its own start" -body {
     near [tdc::cycle_power {0 2.5e-9 2.6e-9 5e-9} {0 0 -10e-6 -10e-6} 0.7 2.5e-9] [expr {0.7 * 10e-6 * (0.05e-9 + 2.4e-9) / 2.5e-9}] 1e-12

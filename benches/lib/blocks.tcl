@@ -82,7 +82,6 @@ proc blocks::conversion {preamble trim vctrl} {
 proc blocks::tdc {trim vctrl} {
     variable offset_resolution
     set preamble [spicerun::preamble tdc]
-    set tdc::conversion_source_stepping 1
     set conversion [conversion $preamble $trim $vctrl]
     set offsets [list [tdc::arbiter_offset $preamble $trim $vctrl b 20e-12 $offset_resolution]]
     set line [tdc::arbiter_offset $preamble $trim $vctrl a 20e-12 $offset_resolution]

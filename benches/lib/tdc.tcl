@@ -6,13 +6,12 @@ namespace eval tdc {
     variable source_resistance 2k
     variable step_target 2.75e-12
     variable lock_code 42
-    variable pump_current 200e-6       ;# nominal, sets only the search's path
+    variable pump_current 400e-6       ;# nominal, sets only the search's path
     variable lock_tolerance 1e-4       ;# V, about 0.1 ps of 9 tau2
     variable workers 1                 ;# ngspice runs at once, TDC_WORKERS to raise it
     variable loop_step 1.9e-12         ;# maximum step on the DLL's own deck
     variable dropout_shunt 1e14        ;# rshunt of the dropout deck
     variable dropout_step 2e-9         ;# maximum step with the reference stopped
-    variable conversion_source_stepping 0  ;# whole-TDC decks skip gmin stepping
     variable library [file normalize [info script]]
     variable searches [dict create]    ;# closed-loop deck searches by name
     variable costs [dict create]       ;# runs, points and CPU seconds by part
@@ -272,10 +271,10 @@ proc tdc::clock_source {name node delay} {
 # TDC both kinds of gmin stepping fail at every corner before source stepping
 # succeeds, which costs about 40 s a deck, and source stepping alone gives the
 # same operating point to 5 uV at tt, ss and ff.
-proc tdc::options {{source_stepping 0} {shunt 1e9}} {
-    set text ".option method=trap rshunt=$shunt"
-    if {$source_stepping} { append text " gminsteps=0" }
-    return "$text\n"
+# Gmin stepping fails on every TDC deck and costs five times the transient of
+# a line deck before source stepping solves it, so the decks start there.
+proc tdc::options {{shunt 1e9}} {
+    return ".option method=trap rshunt=$shunt gminsteps=0\n"
 }
 
 proc tdc::q_list {} {
@@ -290,8 +289,7 @@ proc tdc::q_list {} {
 proc tdc::conversion_deck {preamble trim vctrl stop} {
     variable ref_delay
     variable div_lag
-    variable conversion_source_stepping
-    set text "tdc conversion\n$preamble[options $conversion_source_stepping]"
+    set text "tdc conversion\n$preamble[options]"
     append text "Vdd vdd 0 {vdd}\n"
     append text [clock_source ref ref $ref_delay]
     append text [clock_source div div [expr {$ref_delay + $div_lag}]]
@@ -633,6 +631,7 @@ proc tdc::dll_loop_deck {preamble trim start cycles {en_time 0.2e-9} {force {}} 
     append text ".tran 1p [loop_stop $cycles] 0 $loop_step\n"
     set vectors "v(vctrl) v(x8) v(y9) v(dll_en)"
     if {$force ne ""} { append vectors " v(x0) v(y0) i(Vforce)" }
+    append vectors " v(vce)"
     if {$settle eq ""} {
         append text ".control\nrun\nwrdata dll_loop.txt $vectors\n.endc\n.end\n"
     } else {
@@ -702,7 +701,7 @@ proc tdc::dropout_deck {preamble trim start length} {
         if {![string is double -strict $value]} { error "$name is not a number: $value" }
     }
     if {$length <= 0} { error "length must be positive, not $length" }
-    set text "dll dropout\n$preamble[options 0 $dropout_shunt]"
+    set text "dll dropout\n$preamble[options $dropout_shunt]"
     append text "Vdd vdd 0 {vdd}\n"
     foreach line {x y} {
         append text "Vstart_$line start_${line}_source 0 0\n"
@@ -845,7 +844,7 @@ proc tdc::settle {values band keep} {
 proc tdc::read_dll_loop {path {cycles {}}} {
     variable ref_delay
     variable ref_period
-    lassign [spicerun::read_table $path] times vctrl x8 y9 en
+    lassign [spicerun::read_table $path] times vctrl x8 y9 en vce
     if {$cycles eq ""} { set cycles [loop_cycles [lindex $times end]] }
     set mid [expr {[spicerun::setting vdd] / 2.0}]
     if {[lindex $en 0] > $mid} {
@@ -861,9 +860,27 @@ proc tdc::read_dll_loop {path {cycles {}}} {
     set last [expr {$ref_delay + ($cycles - 1) * $ref_period}]
     set stop [expr {min($last + $ref_period, [lindex $times end])}]
     set compared [expr {[lindex $edges end 0] - 0.1e-9}]
-    return [dict create enable $enable times [lmap edge $edges {lindex $edge 0}] \
+    set result [dict create enable $enable times [lmap edge $edges {lindex $edge 0}] \
         errors [lmap edge $edges {lindex $edge 1}] vctrl $control \
         ripple [ripple $times $vctrl $last $stop $compared]]
+    if {[llength $vce]} { dict set result kick [swing $times $vce $last [expr {$last + $ref_period / 2}]] }
+    return $result
+}
+
+# Peak-to-peak of a wave from start to stop.
+proc tdc::swing {times values start stop} {
+    if {[lindex $times 0] > $start || [lindex $times end] < $stop} { error "$start to $stop is outside the waveform" }
+    foreach v $values {
+        if {![string is double -strict $v] || [string match -nocase *n* $v]} { error "not a number: $v" }
+    }
+    set low [sample $times $values $start]
+    set high $low
+    foreach t $times v $values {
+        if {$t < $start || $t > $stop} { continue }
+        set low [expr {min($low, $v)}]
+        set high [expr {max($high, $v)}]
+    }
+    return [expr {$high - $low}]
 }
 
 # Number of cycles of a closed-loop run that ends at end, which must be where
@@ -955,15 +972,49 @@ proc tdc::dll_loop_lock {preamble trim first second {name loop_forced} {limit 12
 # vctrl over one period from before the falling edges, 9 tau2 on falling edges and
 # the falling-edge error X8 less Y9.
 proc tdc::read_dll_forced {path} {
+    lassign [read_dll_edges $path] rise fall
     lassign [spicerun::read_table $path] times vctrl x8 y9 en x0 y0 force
     set mid [expr {[spicerun::setting vdd] / 2.0}]
     set falls {}
-    foreach wave [list $x0 $y0 $y9 $x8] {
+    foreach wave [list $x0 $x8] {
         lappend falls [crossing $times $wave $mid fall [crossing $times $wave $mid rise]]
     }
-    lassign $falls fall_x0 fall_y0 fall_y9 fall_x8
+    lassign $falls fall_x0 fall_x8
     set charge [period_charge $times $force [expr {$fall_x0 - 50e-12}] [lindex $times end]]
-    return [list $charge [expr {$fall_y9 - $fall_y0}] [expr {$fall_x8 - $fall_y9}]]
+    set fall_y9 [expr {[dict get $fall y0] + [dict get $fall delay]}]
+    return [list $charge [dict get $fall delay] [expr {$fall_x8 - $fall_y9}]]
+}
+
+# 9 tau2 on rising and on falling edges of a forced closed-loop deck, each as
+# a dict of Y0's edge and the delay to Y9's.
+proc tdc::read_dll_edges {path} {
+    lassign [spicerun::read_table $path] times vctrl x8 y9 en x0 y0
+    set mid [expr {[spicerun::setting vdd] / 2.0}]
+    set edges {}
+    foreach wave [list $y0 $y9] {
+        set rise [crossing $times $wave $mid rise]
+        lappend edges $rise [crossing $times $wave $mid fall $rise]
+    }
+    lassign $edges rise_y0 fall_y0 rise_y9 fall_y9
+    return [list [dict create y0 $rise_y0 delay [expr {$rise_y9 - $rise_y0}]] \
+        [dict create y0 $fall_y0 delay [expr {$fall_y9 - $fall_y0}]]]
+}
+
+# Rising edges' share of a control step against the falling edges': 9 tau2's
+# change on rising edges over its change on falling edges between two forced
+# controls about vctrl, on the DLL's own deck.
+proc tdc::edge_share {preamble trim vctrl {step 0.025}} {
+    set points [list [expr {$vctrl - $step}] [expr {$vctrl + $step}]]
+    set jobs {}
+    foreach point $points side {low high} {
+        lappend jobs share_$side [dll_loop_deck $preamble $trim fast 1.4 0.2e-9 $point]
+    }
+    set results [lmap folder [await $jobs] { read_dll_edges [file join $folder dll_loop.txt] }]
+    lassign $results low high
+    set rise [expr {[dict get [lindex $high 0] delay] - [dict get [lindex $low 0] delay]}]
+    set fall [expr {[dict get [lindex $high 1] delay] - [dict get [lindex $low 1] delay]}]
+    if {$fall == 0} { error "a control step of [expr {2 * $step}] V leaves 9 tau2 unchanged on falling edges" }
+    return [dict create share [expr {$rise / $fall}] rise $rise fall $fall]
 }
 
 # Near the slow end Y9 can fall after one cycle's stop, so such a point runs
