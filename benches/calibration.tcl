@@ -3,6 +3,7 @@ source [file join $root benches lib spicerun.tcl]
 foreach library {measure params loop_model} {
     source [file join $root model $library.tcl]
 }
+source [file join $root benches lib linebench.tcl]
 
 set corner [spicerun::setting corner]
 set dir [spicerun::folder]
@@ -13,15 +14,19 @@ set stop 5e-6
 if {![info exists ::env(TDC_WORKERS)]} { set tdc::workers 2 }
 
 # LINE X STEPS
-# The same line X decks as the model bench's, two at a time.
+# The same line X decks as the model bench's, two at a time. Their operating
+# point skips gmin stepping, which fails on them at every corner and cost
+# more than the transient, and a deck whose source stepping fails runs again
+# with it.
 proc line_x_steps {codes} {
     global preamble
     set jobs {}
     foreach code $codes {
-        lappend jobs line_x_$code [measure::coarse [tdc::line_x_deck $preamble $code [expr {$tdc::ref_delay + 0.8e-9}]]]
+        set deck [measure::coarse [tdc::line_x_deck $preamble $code [expr {$tdc::ref_delay + 0.8e-9}]]]
+        lappend jobs line_x_$code [linebench::quick_start $deck]
     }
     set steps {}
-    foreach code $codes folder [tdc::await $jobs] {
+    foreach code $codes folder [linebench::run $jobs] {
         dict set steps $code [expr {[measure::line_x_step $folder] * 1e12}]
     }
     return $steps

@@ -1293,3 +1293,128 @@ tdc_mismatch misses its budget by half and tdc_buffer by the trim search
 at minute 30.9 once the loop benches had freed their slots, ended last. The
 tdc bench's wall time includes its closed DLL runs, which wait for one
 worker.
+
+Line decks of the full-overdrive TDC, and the two circuit faults
+----------------------------------------------------------------
+
+Single benches through ``signoff sim signoff/kadra.toml BENCH --corner C`` on
+the full-overdrive TDC of 4e9fc0b, with the tdc_lines bench added and the
+calibration bench's line X decks skipping gmin stepping, at a load average
+of about 4 from other work. The tdc_lines bench runs its six decks three at
+a time at trim code 16. Delays are in ps, margins in % of 8/9 tau1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - tau1 rising / falling
+     - 25.239 / 21.609
+     - 32.317 / 28.656
+     - 20.728 / 16.773
+   * - tau2 at vctrl 0 V, rising / falling
+     - 22.858 / 19.962
+     - 29.347 / 26.414
+     - 18.715 / 15.549
+   * - tau2 at vctrl vdd, rising / falling
+     - 21.877 / 18.949
+     - 28.249 / 25.280
+     - 17.775 / 14.572
+   * - dll_reach_rise_pct
+     - 1.885
+     - 1.661
+     - 1.575
+   * - dll_reach_fall_pct
+     - 1.348
+     - 0.754
+     - 2.263
+   * - stage_deviation_ps (LSB)
+     - 0.800 (0.291)
+     - 0.872 (0.317)
+     - 0.789 (0.287)
+   * - CPU / wall (min)
+     - 1.45 / 0.6
+     - 1.31 / 0.6
+     - 1.83 / 1.0
+
+The largest stage deviation is line Y's first stage on falling edges at the
+fast end at every corner. Line X's stages drift steadily along the line on
+both edges (24.60 to 25.75 ps rising at tt), from the kick of the TRIM bank
+on the trim lines (doc/notes/tdc-trim-line-kick.md). At ff the rising line Y
+deck at 0 V failed its operating point by source stepping alone and ran
+again with gmin stepping, which the CPU time includes.
+
+The calibration bench took 4.75 CPU minutes at tt with gmin stepping on its
+line X decks, whose operating points (18 to 40 s each) cost more than their
+transients, and 1.43 without it, with every step equal to four decimals.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - cal_trim
+     - cal_fail
+     - cal_step_error_pct
+     - CPU (min)
+   * - clean, tt
+     - 17
+     - 0
+     - 0.758
+     - 1.43
+   * - clean, ss
+     - 30
+     - 0
+     - 0.276
+     - 2.13
+   * - clean, ff
+     - 9
+     - 0
+     - 0.688
+     - 1.58
+   * - top trim bit inverted, tt
+     - 31
+     - 1
+     - 7.495
+     - 1.88
+   * - top trim bit inverted, ss
+     - 31
+     - 1
+     - 35.848
+     - 1.74
+   * - top trim bit inverted, ff
+     - 25
+     - 0
+     - 0.694
+     - 1.94
+   * - top trim bit at 84 fins, tt
+     - 4
+     - 0
+     - 0.619
+     - 1.53
+   * - top trim bit at 84 fins, ff
+     - 0
+     - 1
+     - 8.636
+     - 1.77
+
+At ss one line X deck ran again with gmin stepping. The clean design reaches
+2.75 ps at ss only at code 30, one code inside the end that raises cal_fail.
+
+The faults ran on copies of the work tree with their patch applied and
+``make netlist`` rerun. With the top trim bit's bank wired to the other line
+of its pair (tests/faults/trim_msb_inverted.patch) every trial of the trim
+search from code 16 up is too slow at tt and ss, and the search ends on code
+31. At ff the calibration needs the slow half of the bank, which the fault
+moves to codes 16 to 31, so it is caught at tt and ss only. A top bit drawn
+at 84 fins in place of 168, on both nodes of both buffers, was tried first
+and not kept: the bank's off devices still load the nodes, so codes 8 and 16
+gave the same step and the search went round it, to code 4 with a right
+step at tt. It raised cal_fail only at ff, where code 0 reached 2.51 ps.
+
+With line Y's second inverter drawn at line X's strength
+(tests/faults/line_y_inverter_x_strength.patch) line Y ran 4 to 5 % slow, and
+tdc_lines gave dll_reach_rise_pct -2.426, -3.523 and -1.092 and
+dll_reach_fall_pct -2.826, -3.308 and -1.954 at tt, ss and ff (1.18, 1.10
+and 0.95 CPU minutes), so the fault is caught at every corner.

@@ -77,9 +77,9 @@ The filter now runs in whole REF cycles, so FINE moves 2.5 reference cycles afte
 
 The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.80 ps from the composed taps at 9e8e28a) comes mostly from the DLL detector and pump's own offset. With the reference stopped for 1 µs the DLL's control drifts by −8.0, +7.2 and −0.9 mV (tt, ss, ff), which moves code 42's threshold by 1.39, 0.86 and 0.19 TDC steps against a limit of 2 (the DLL pump's leakage is now balanced by a PMOS, doc/notes/dll-dropout-leakage.md). Two logic-bench cases fail: a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long, doc/notes/trim-dac-range.md), and s1_drift_down with the parameter sets that the model bench now gives (doc/notes/logic-drift-band-step-margin.md). The logic flow routed kadra_ctrl with 12,153 cells and no violation, and met setup by 0.33 ns and hold by 0.02 ns over both libraries.
 
-The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted circuit fault (the trim DAC's top bit drawn with one fin) is aimed at the calibration bench's calibration_fail row, which reruns a bench of about 1.5 CPU minutes a corner instead of the model bench. On a patched copy the RTL's TDC gain calibration ended on code 31 and raised cal_fail at tt and ff. At ss the faulty DAC still reaches 2.75 ps near code 25, so the fault is caught at tt and ff only (doc/runs.rst).
+The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted trim fault (the bank devices of the top trim bit, in both line buffers, wired to the other line of the bit's pair, so that the bit acts inverted) is aimed at the calibration bench's calibration_fail row. On patched copies run with `signoff sim` the RTL's TDC gain calibration ended on code 31 and raised cal_fail at tt and ss. At ff the calibration needs the slow half of the bank, which the inverted bit moves to codes 16 to 31, and it still reached 2.73 ps at code 25, so the fault is caught at tt and ss only. The planted circuit fault (line Y's second inverter drawn at line X's strength) is aimed at the tdc_lines bench's tdc_lines_reach_rise row. Line Y then runs 4 to 5 % slow, and on patched copies 8/9 tau1 lay 2.4, 3.5 and 1.1 % beyond the fast end of the DLL's reach on rising edges at tt, ss and ff (doc/runs.rst).
 
-The TDC's mismatch benches run at every corner: tdc_buffer gives one line buffer's delay spread over 100 seeds, and tdc_mismatch composes each of 10 seeds' thresholds from the taps of a short whole-TDC run and an arbiter deck at the seed's own trim and DLL point, checked against whole-TDC conversions on one seed. Both rows miss on today's starved line buffers and are listed (doc/notes/tdc-line-bias-mismatch.md). The circuit fault on a short transistor bench, the layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
+The TDC's mismatch benches run at every corner: tdc_buffer gives one line buffer's delay spread over 100 seeds, and tdc_mismatch composes each of 10 seeds' thresholds from the taps of a short whole-TDC run and an arbiter deck at the seed's own trim and DLL point, checked against whole-TDC conversions on one seed. Both rows miss on today's starved line buffers and are listed (doc/notes/tdc-line-bias-mismatch.md). The layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
 
 Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is signed off. The sign-off runs here end at best in `SIGNOFF OPEN`, with every failing row of the spec check listed in signoff/pending with its reason; CI prints that list.
 
@@ -165,6 +165,8 @@ The refloss and mux benches start the whole transistor loop in lock the same way
 The model bench (model/bench.tcl) measures the blocks at its corner on transistors (every band at fine 0 and 511, line X's step at trim codes 0 to 31, the divider's delay, and at the lock trim the DLL's lock point on its own deck, both line decks and every arbiter's offset), fits the model and runs it. The model's TDC thresholds are the least-squares line through the thresholds composed from the line decks' tap times and the arbiter offsets (doc/notes/model-dll-lock-point.md). The model is a phase-domain ngspice loop with a Verilog-A DCO and divider compiled by OpenVAF, 84 comparators at the measured thresholds and the project's RTL in d_cosim. Its decks run two at a time, each in a folder of its own. It prints the closed-loop bandwidth and peaking from the fitted gains, the RTL's 2.5-cycle delay and the trimmed multiplier, checked against its own phase-step response, the cold-start and relock times, and the integrated jitter from the noise budget (model/noise.tcl and model/noise_budget.py). The jitter is an estimate from the DCO's simulated impulse sensitivity (40 charge kicks in one transient) and device noise from .noise at 16 points of the cycle, with the TDC, DLL, divider, mux and buffer terms estimated from their devices' noise. ngspice's devices are silent in transient, so no bench run gives random jitter directly; `make noise-check` runs the DCO with seeded device noise currents as an independent check of the estimate (doc/runs.rst). The model bench also prints its largest difference from the logic bench's committed parameter set for its corner (logic_params_diff_pct). doc/phase_noise.png shows the phase noise by source and doc/dco_tuning.png the DCO's tuning curves.
 
 The calibration bench (benches/calibration.tcl) measures line X's step at trim codes 0, 8, 16, 24 and 31 and at the code nearest 2.75 ps, and runs the RTL from reset at N = 16 in the phase-domain model with those steps and the rest of the logic bench's parameter set for the corner. It prints the trim code that the TDC gain calibration reached, cal_fail and the step at that code from its own line X deck against 2.75 ps.
+
+The tdc_lines bench (benches/tdc_lines.tcl) runs the line decks cut from the TDC's assembly at trim code 16, where the sequencer settles the DLL before the trim search: line X, and line Y with the DLL's control forced to 0 V (the follower off, the slow end) and to vdd (the fast end). Each edge has a deck of its own started at rest, the falling one from an input latch set at the operating point and cleared by a source. The bench prints every stage delay on both edges, tau1 and tau2, the margin by which 8/9 tau1 lies inside line Y's range on each edge, and the largest difference of a stage from its line's mean. In single runs at tt, ss and ff it took 1.45, 1.31 and 1.83 CPU minutes. The stage deviation (0.29 to 0.32 LSB against 0.1) misses at every corner, mostly from the kick of the TRIM bank on the trim lines (doc/notes/tdc-trim-line-kick.md), and the falling-edge reach misses at ss (0.75 % against 1 %). Both are listed in signoff/pending.
 
 The logic bench (benches/logic.tcl) is self-checking SystemVerilog in Icarus. It closes the loops around a real-number model of the macro with the model's equations and the three parameter sets that the model bench fitted at tt, ss and ff (tests/cases/logic_params_*.txt, copied from the model bench's model_params.txt), so 100 µs of lock takes seconds. Each case prints one line, and the case groups run side by side in four simulators.
 
