@@ -14,16 +14,13 @@ set stop 5e-6
 if {![info exists ::env(TDC_WORKERS)]} { set tdc::workers 2 }
 
 # LINE X STEPS
-# The same line X decks as the model bench's, two at a time. Their operating
-# point skips gmin stepping, which fails on them at every corner and cost
-# more than the transient, and a deck whose source stepping fails runs again
-# with it.
+# The same line X decks as the model bench's, two at a time.
 proc line_x_steps {codes} {
     global preamble
     set jobs {}
     foreach code $codes {
         set deck [measure::coarse [tdc::line_x_deck $preamble $code [expr {$tdc::ref_delay + 0.8e-9}]]]
-        lappend jobs line_x_$code [linebench::quick_start $deck]
+        lappend jobs line_x_$code $deck
     }
     set steps {}
     foreach code $codes folder [linebench::run $jobs] {

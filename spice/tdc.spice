@@ -12,8 +12,8 @@ Xlatch_b div setb rstb start_y vdd vss tdc_inlatch
 * The backup set reaches both latches, and both tap-0 drivers are line X buffers,
 * so that both lines fall at the same time and X8 - Y9 = 8 tau1 - 9 tau2.
 * Latch A is always set by then.
-Xdrive_x start_x x0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
-Xdrive_y start_y y0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x
+Xdrive_x start_x x0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_drive
+Xdrive_y start_y y0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_drive
 
 * LINE X
 Xline_x1 x0 x1 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vdd vss tdc_buf_x

@@ -101,21 +101,11 @@ test linebench-reach-delay "a delay that is not positive fails" -body {
 
 # DECKS
 
-test linebench-quick-start "the operating point skips gmin stepping, nothing else changes" -body {
-    set deck "title\n[tdc::options]Vdd vdd 0 0.7\n.end\n"
-    set quick [linebench::quick_start $deck]
-    list [string equal $quick "title\n[tdc::options 1]Vdd vdd 0 0.7\n.end\n"] [regexp {gminsteps=0} $quick]
-} -result {1 1}
-
-test linebench-quick-start-missing "a deck without the usual options fails" -body {
-    linebench::quick_start "title\n.option method=gear\n.end\n"
-} -returnCodes error -result "no analysis options in the line deck"
-
-test linebench-rise-deck "the rising deck is the line deck with the quick start" -body {
+test linebench-rise-deck "the rising deck is the line deck" -body {
     set preamble [preamble]
     set rise [linebench::rise_deck $preamble x 16 0]
     set plain [lines::deck $preamble x 16 0 42 $linebench::length]
-    list [string equal $rise [linebench::quick_start $plain]] [regexp -line {^Xreset ref rstb setb vdd 0 tdc_rstgen$} $rise]
+    list [string equal $rise $plain] [regexp -line {^Xreset ref rstb setb vdd 0 tdc_rstgen$} $rise]
 } -result {1 1}
 
 test linebench-fall-deck "the falling deck starts set and resets from a source" -body {

@@ -18,7 +18,7 @@ namespace eval linebench {
 # Rising deck: lines::deck as it is, run until the last tap is high.
 proc linebench::rise_deck {preamble side trim vctrl} {
     variable length
-    return [quick_start [lines::deck $preamble $side $trim $vctrl 42 $length]]
+    return [lines::deck $preamble $side $trim $vctrl 42 $length]
 }
 
 # Falling deck: the input latch starts set, so that the whole line is high
@@ -65,50 +65,18 @@ proc linebench::fall_deck {preamble side trim vctrl} {
     }
     set expected [dict create reset 1 clock [expr {$side eq "x" ? 1 : 2}] state 1]
     if {$changes ne $expected} { error "the line $side deck is not the one the falling deck expects: $changes" }
-    return [quick_start [join $result \n]]
-}
-
-proc linebench::quick_start {deck} {
-    set options [tdc::options]
-    if {[string first \n$options $deck] < 0} { error "no analysis options in the line deck" }
-    return [string map [list \n$options \n[tdc::options 1]] $deck]
+    return [join $result \n]
 }
 
 # RUNS
-# Name and deck pairs, at most tdc::workers at a time. Source stepping alone
-# can fail, as it did on line Y at ff, so a deck that fails runs once more
-# with gmin stepping. Returns the folders in order.
+# Name and deck pairs, at most tdc::workers at a time. Returns the folders in
+# order.
 proc linebench::run {jobs} {
-    set folders [dict create]
-    set failed {}
-    foreach {name deck} $jobs { dict set decks $name [tdc::with_rusage $deck] }
-    for {set pass 0} {$pass < 2} {incr pass} {
-        set names [expr {$pass ? $failed : [dict keys $decks]}]
-        set failed {}
-        set errors {}
-        for {set first 0} {$first < [llength $names]} {incr first $tdc::workers} {
-            set handles {}
-            foreach name [lrange $names $first [expr {$first + $tdc::workers - 1}]] {
-                set deck [dict get $decks $name]
-                set run [expr {$pass ? "${name}_again" : $name}]
-                if {$pass} { set deck [string map [list [tdc::options 1] [tdc::options]] $deck] }
-                lappend handles $name [tdc::start $run $deck] $run
-            }
-            foreach {name handle run} $handles {
-                if {[catch {tdc::finish $handle} message]} {
-                    lappend failed $name
-                    lappend errors $message
-                    continue
-                }
-                dict set folders $name $message
-                tdc::record_cost $run [file join $message $run.log]
-            }
-        }
-        if {![llength $failed]} break
-        puts "gmin stepping for [join $failed {, }]"
-    }
-    if {[llength $failed]} { error [join $errors \n] }
-    return [lmap name [dict keys $decks] { dict get $folders $name }]
+    set named {}
+    foreach {name deck} $jobs { lappend named $name [tdc::with_rusage $deck] }
+    set folders [tdc::run_parallel $named]
+    foreach {name deck} $named folder $folders { tdc::record_cost $name [file join $folder $name.log] }
+    return $folders
 }
 
 # Falling times of every tap of a falling deck's run.

@@ -273,8 +273,20 @@ proc tdc::clock_source {name node delay} {
 # same operating point to 5 uV at tt, ss and ff.
 # Gmin stepping fails on every TDC deck and costs five times the transient of
 # a line deck before source stepping solves it, so the decks start there.
+# Source stepping alone failed on some whole-TDC and line decks, which then
+# solve with the whole ladder, so tdc::solve runs a failed deck once more
+# with gmin stepping.
 proc tdc::options {{shunt 1e9}} {
     return ".option method=trap rshunt=$shunt gminsteps=0\n"
+}
+
+proc tdc::solve {name deck} {
+    if {![catch {spicerun::run $name $deck} log]} { return $log }
+    set quick [string first " gminsteps=0\n" $deck]
+    if {$quick < 0} { error $log }
+    set dir [spicerun::setting dir]
+    file rename -force [file join $dir $name.log] [file join $dir ${name}_source_stepping.log]
+    return [spicerun::run $name [string replace $deck $quick [expr {$quick + 11}] ""]]
 }
 
 proc tdc::q_list {} {
@@ -648,8 +660,8 @@ proc tdc::dll_loop_circuit {} {
     append text "Xbias vbiasn vbiasp vdd 0 bias\n"
     append text [trim_circuit]
     set bank [bank_pins]
-    append text "Xdrive_x start_x x0 $bank vdd 0 tdc_buf_x\n"
-    append text "Xdrive_y start_y y0 $bank vdd 0 tdc_buf_x\n"
+    append text "Xdrive_x start_x x0 $bank vdd 0 tdc_buf_drive\n"
+    append text "Xdrive_y start_y y0 $bank vdd 0 tdc_buf_drive\n"
     for {set i 1} {$i <= 9} {incr i} {
         append text "Xline_x$i x[expr {$i - 1}] x$i $bank vdd 0 tdc_buf_x\n"
     }
@@ -1109,7 +1121,7 @@ proc tdc::run_deck {name deck} {
     if {[info coroutine] ne ""} {
         return [lindex [await [list $name $deck]] 0]
     }
-    spicerun::run $name $deck
+    solve $name $deck
     set folder [spicerun::setting dir]
     record_cost $name [file join $folder $name.log]
     return $folder
@@ -1374,7 +1386,7 @@ proc tdc::line_x_deck {preamble trim stop} {
     append text [trim_circuit]
     set bank [bank_pins]
     append text "Xdrive ref x_start $bank vdd 0 tdc_buf_x\n"
-    append text "Xdrive0 x_start x0 $bank vdd 0 tdc_buf_x\n"
+    append text "Xdrive0 x_start x0 $bank vdd 0 tdc_buf_drive\n"
     for {set i 1} {$i <= 16} {incr i} {
         append text "Xline$i x[expr {$i - 1}] x$i $bank vdd 0 tdc_buf_x\n"
     }
@@ -1459,8 +1471,7 @@ proc tdc::trim_search {preamble {ends 0}} {
 
 # One arbiter fed by two line buffers, each tap carrying the other nine latch
 # inputs and the next buffer. class is a for line X against line Y, b for the
-# tap-0 arbiter, where both inputs come from line X buffers, as the two drivers
-# are.
+# tap-0 arbiter, whose inputs both come from the tap-0 drivers.
 proc tdc::offset_deck {preamble trim vctrl class skew stop} {
     variable ref_delay
     set text "arbiter offset\n$preamble[options]"
@@ -1473,8 +1484,8 @@ proc tdc::offset_deck {preamble trim vctrl class skew stop} {
     append text "Xfollower vctrl vbiasn vce vdd 0 dll_follower\n"
     append text [trim_circuit]
     set bank [bank_pins]
-    set x_cell [expr {$class eq "a" ? "$bank vdd 0 tdc_buf_x" : "$bank vdd 0 tdc_buf_x"}]
-    set y_cell [expr {$class eq "a" ? "$bank vce vdd 0 tdc_buf_y" : "$bank vdd 0 tdc_buf_x"}]
+    set x_cell [expr {$class eq "a" ? "$bank vdd 0 tdc_buf_x" : "$bank vdd 0 tdc_buf_drive"}]
+    set y_cell [expr {$class eq "a" ? "$bank vce vdd 0 tdc_buf_y" : "$bank vdd 0 tdc_buf_drive"}]
     foreach side {x y} cell [list $x_cell $y_cell] {
         append text "X${side}1 $side ${side}1 $cell\n"
         append text "X${side}2 ${side}1 ${side}_tap $cell\n"
@@ -1522,8 +1533,8 @@ proc tdc::arbiter_offset {preamble trim vctrl class {span 20e-12} {resolution 0.
     return [expr {($skew_low + $skew_high) / 2.0}]
 }
 
-# One offset per arbiter: arbiter 0 compares X0 and Y0, both driven by line X
-# buffers, and every other arbiter a line X tap with a line Y tap.
+# One offset per arbiter: arbiter 0 compares X0 and Y0, both from the tap-0
+# drivers, and every other arbiter a line X tap with a line Y tap.
 proc tdc::arbiter_offsets {preamble trim vctrl} {
     set line [arbiter_offset $preamble $trim $vctrl a]
     set tap0 [arbiter_offset $preamble $trim $vctrl b]
@@ -1535,5 +1546,5 @@ proc tdc::arbiter_offsets {preamble trim vctrl} {
 # $SIGNOFF_DIR under the name given.
 if {[info exists ::argv0] && [file normalize $::argv0] eq $tdc::library} {
     source [file join [file dirname $tdc::library] spicerun.tcl]
-    spicerun::run [lindex $::argv 0] [read stdin]
+    tdc::solve [lindex $::argv 0] [read stdin]
 }

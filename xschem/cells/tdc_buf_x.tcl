@@ -8,22 +8,22 @@ pin io vss
 note "Line X buffer: two equal inverters at full overdrive, so its delay is set by the loads on m and y, not by a bias."
 note "The node loads match (bank, DLL element and fill on m, bank, DLL element and ten latch inputs on y),"
 note "so a rising output edge (m falling, y rising) and a falling one see the same pair of transitions."
-note "Each inverter device is six instances of 4 fins: each instance draws its own mismatch, which six average."
+note "Each inverter device is six instances of 5, 4, 4, 4, 4 and 4 fins: each instance draws its own mismatch, which six average."
 
 # FIRST INVERTER
 foreach k {1 2 3 4 5 6} {
-    pmos N1$k {m a vdd vdd} 4 [expr {$k == 1 ? "six instances, 24 fins, line Y has 27" : ""}]
+    pmos N1$k {m a vdd vdd} [expr {$k == 1 ? 5 : 4}] [expr {$k == 1 ? "six instances, 25 fins, line Y has 28" : ""}]
 }
 foreach k {1 2 3 4 5 6} {
-    nmos N2$k {m a vss vss} 4 [expr {$k == 1 ? "six instances, as the PMOS" : ""}]
+    nmos N2$k {m a vss vss} [expr {$k == 1 ? 5 : 4}] [expr {$k == 1 ? "six instances, as the PMOS" : ""}]
 }
 
 # SECOND INVERTER
 foreach k {1 2 3 4 5 6} {
-    pmos N3$k {y m vdd vdd} 4 [expr {$k == 1 ? "equal to the first inverter" : ""}]
+    pmos N3$k {y m vdd vdd} [expr {$k == 1 ? 5 : 4}] [expr {$k == 1 ? "equal to the first inverter" : ""}]
 }
 foreach k {1 2 3 4 5 6} {
-    nmos N4$k {y m vss vss} 4
+    nmos N4$k {y m vss vss} [expr {$k == 1 ? 5 : 4}]
 }
 
 # TRIM BANK ON M

@@ -9,22 +9,22 @@ pin io vss
 note "Line Y buffer: two equal inverters at full overdrive, so its delay is set by the loads on m and y, not by a bias."
 note "The node loads match (bank, DLL element and fill on m, bank, DLL element and ten latch inputs on y),"
 note "so a rising output edge (m falling, y rising) and a falling one see the same pair of transitions."
-note "Each inverter device is six instances of 5, 5, 5, 4, 4 and 4 fins, 9/8 of line X on the same loads, so tau1/tau2 = 9/8 by construction."
+note "Each inverter device is six instances of 5, 5, 5, 5, 4 and 4 fins, 28 against line X's 25, so tau1/tau2 stays near 9/8 by construction."
 
 # FIRST INVERTER
 foreach k {1 2 3 4 5 6} {
-    pmos N1$k {m a vdd vdd} [expr {$k <= 3 ? 5 : 4}] [expr {$k == 1 ? "six instances, 27 fins, 9/8 of line X" : ""}]
+    pmos N1$k {m a vdd vdd} [expr {$k <= 4 ? 5 : 4}] [expr {$k == 1 ? "six instances, 28 fins, 9/8 of line X within half a percent" : ""}]
 }
 foreach k {1 2 3 4 5 6} {
-    nmos N2$k {m a vss vss} [expr {$k <= 3 ? 5 : 4}] [expr {$k == 1 ? "six instances, as the PMOS" : ""}]
+    nmos N2$k {m a vss vss} [expr {$k <= 4 ? 5 : 4}] [expr {$k == 1 ? "six instances, as the PMOS" : ""}]
 }
 
 # SECOND INVERTER
 foreach k {1 2 3 4 5 6} {
-    pmos N3$k {y m vdd vdd} [expr {$k <= 3 ? 5 : 4}] [expr {$k == 1 ? "equal to the first inverter" : ""}]
+    pmos N3$k {y m vdd vdd} [expr {$k <= 4 ? 5 : 4}] [expr {$k == 1 ? "equal to the first inverter" : ""}]
 }
 foreach k {1 2 3 4 5 6} {
-    nmos N4$k {y m vss vss} [expr {$k <= 3 ? 5 : 4}]
+    nmos N4$k {y m vss vss} [expr {$k <= 4 ? 5 : 4}]
 }
 
 # TRIM BANK ON M
