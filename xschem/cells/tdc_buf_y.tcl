@@ -30,20 +30,20 @@ foreach k {1 2 3 4 5 6} {
 # TRIM BANK ON M
 # NMOS gates with source and drain on the trim bit: a low bit forms the channel
 # while m is above threshold, which covers m's falling edge in a rising conversion.
-nmos N50 {trim0 m trim0 vss} 10 "weights 10, 21, 42, 84, 168 fins: a step of at most 2.6 % at the fast end"
-nmos N51 {trim1 m trim1 vss} 21
-nmos N52 {trim2 m trim2 vss} 42
-nmos N53 {trim3 m trim3 vss} 84
-nmos N54 {trim4 m trim4 vss} 168 "a high bit turns the channel off, so a higher code is faster"
+nmos N50 {trim0 m trim0 vss} 10 "weights 10, 22, 44, 88, 176 fins: each bit above the sum of those below it"
+nmos N51 {trim1 m trim1 vss} 22
+nmos N52 {trim2 m trim2 vss} 44
+nmos N53 {trim3 m trim3 vss} 88
+nmos N54 {trim4 m trim4 vss} 176 "a high bit turns the channel off, so a higher code is faster"
 
 # TRIM BANK ON Y
 # PMOS gates with source and drain on the inverted bit: a low bit forms the channel
 # while y is below vdd less threshold, which covers y's rising edge.
 pmos N60 {trimb0 y trimb0 vdd} 10 "same weights as on m"
-pmos N61 {trimb1 y trimb1 vdd} 21
-pmos N62 {trimb2 y trimb2 vdd} 42
-pmos N63 {trimb3 y trimb3 vdd} 84
-pmos N64 {trimb4 y trimb4 vdd} 168
+pmos N61 {trimb1 y trimb1 vdd} 22
+pmos N62 {trimb2 y trimb2 vdd} 44
+pmos N63 {trimb3 y trimb3 vdd} 88
+pmos N64 {trimb4 y trimb4 vdd} 176
 
 # DLL ELEMENT
 # NMOS gates with source and drain on the DLL's element control: a higher vce
