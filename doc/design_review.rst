@@ -5,8 +5,11 @@ The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand. A second reading of the plan added five more
 cases (S1 to S5), a reading of the first whole loop and its sign-off run
 added L1 to L9, a reading of the calibration work added M1 to M11 and six
-smaller cases, and a reading of the cost work added C1 to C4 and three
-smaller cases. Every case below failed the design as it then stood. The
+smaller cases, a reading of the cost work added C1 to C4 and three smaller
+cases, a reading of the TDC redesign added D1 to D5 and three smaller cases,
+and a reading of the sign-off budget work added E1 to E5 and three smaller
+cases (E1, E4, E5 and their smaller cases come with the margins work). Every
+case below failed the design as it then stood. The
 table gives the fix and the test or run that covers it, or the part that
 will carry that test where the part is not built yet. Figures name their
 run, and doc/runs.rst holds the later ones.
@@ -602,3 +605,94 @@ run, and doc/runs.rst holds the later ones.
      - None needed; a fault must be caught, and it is, at two corners.
      - The fault's entry in the configuration, whose catch the sign-off run
        reports.
+   * - D1
+     - A MOS capacitor with one plate on the DLL's control moves falling
+       edges more than rising ones, so a falling-edge DLL leaves the rising
+       ratio off by 4 to 7 ps where it must add much delay.
+     - Serious
+     - Line Y's inverters are 9/8 as strong as line X's (28 against 25 fins)
+       on the same loads, so the DLL trims only a residual of a few percent.
+       Its element sits on both nodes of every line Y buffer (m falls while
+       y rises), so a control step moves both edges alike
+       (doc/notes/tdc-full-overdrive.md).
+     - tdc bench, ``tdc_edge_share`` (the rising edges' change of 9 tau2 for
+       a 50 mV control step against the falling edges', at most 10 %) and
+       ``tdc_ratio_error``; tdc_lines, ``tdc_lines_reach_rise`` and
+       ``tdc_lines_reach_fall``. Figures in doc/runs.rst.
+   * - D2
+     - Line Y's own edges kick the DLL's control through the element, tens
+       of millivolts a tap on a 25 fF capacitor, one way in the conversion
+       and the other in the comparison.
+     - Serious
+     - A source follower drives the element's control with a 500 fF bypass,
+       and the kicks of each buffer's m and y cancel over a conversion. The
+       pump charges only the 20 fF loop capacitor, four sources of 72 fins,
+       so the DLL settles in 8 to 12 cycles at tt.
+     - tdc bench, ``tdc_control_kick`` (the element control's swing from REF
+       to the capture edge, at most 2 mV).
+   * - D3
+     - A 5-bit bank of ideal capacitors with 3 % steps cannot span the
+       corners, and the plan's trim had no stated reach.
+     - Serious
+     - The bank is MOS gates (NMOS on m, PMOS on y, weights 10, 22, 44, 88
+       and 176 fins), whose capacitance spreads with the transistors. Its
+       reach is stated and tested: codes 1 to 30 at every corner, and at tt
+       for a line 0.8 times fast or 1.3 times slow.
+     - tdc bench, ``tdc_trim_code`` (1 to 30 at every corner),
+       ``tdc_trim_reach_fast`` and ``tdc_trim_reach_slow`` (at tt), and the
+       logic bench's r7_untrimmed cases.
+   * - D4
+     - The INL budget quoted the figure for a rising-edge DLL. With rise and
+       fall independent and the DLL on falling edges, 1.5 % a buffer edge
+       gives 1.53 LSB in all.
+     - Serious
+     - 1.2 % a buffer edge and 0.35 ps arbiter offsets. Each inverter device
+       of a line buffer is six parallel instances.
+     - tdc_buffer, ``tdc_buffer_sigma`` at 1.2 %, and tdc_mismatch,
+       ``tdc_inl``, at every corner.
+   * - D5
+     - The device count left out the arbiters and the trim banks, so the
+       loop benches would grow past their budget.
+     - Serious
+     - The arbiters' offset is measured on the arbiter deck before any device
+       is added, and the run records give the new device counts (TDC 2,200,
+       macro 2,561) and every bench's CPU minutes.
+     - tdc_mismatch's arbiter offset row, and the bench costs in
+       doc/runs.rst against the CPU budget.
+   * - D, smaller 1
+     - The RTL's trim search assumes a higher code is faster.
+     - Minor
+     - A high bit turns its bank devices' channel off, so a higher code is
+       faster, as the cells' notes say.
+     - tdc bench's trim search (codes 0 and 31 at every corner) and the
+       calibration bench.
+   * - D, smaller 2
+     - The plan named a line X trim DAC and asked the DLL to calibrate
+       rising edges.
+     - Minor
+     - The trim is one bank on both lines and the DLL compares falling edges;
+       the trim DAC and the line biases are gone from the netlists.
+     - The netlists (tdc_trimdrv, tdc_buf_x, tdc_buf_y) and the tdc bench.
+   * - D, smaller 3
+     - CLEAR after a loss of lock while still unlocked clears the lost-lock
+       flag.
+     - Minor
+     - Not built yet; it comes with the margins work and stands in
+       signoff/pending.
+     - To come: a logic-bench case.
+   * - E2
+     - The composition check built its reference from the same composed
+       offsets, so it could not see an arbiter offset error.
+     - Serious
+     - Conversions are placed by the lag at the latches' own input nodes,
+       within 0.3 step of chosen composed thresholds, and each is read
+       against the composed code.
+     - tdc_mismatch, the decision misses as a project row on one seed a
+       corner.
+   * - E3
+     - The mismatch row takes each seed's INL against its own line, so a
+       seed whose calibration failed or whose range fell short still passes.
+     - Serious
+     - Project rows for the seeds at an end trim code, the seeds at a DLL
+       rail, and the worst step and range over the seeds.
+     - tdc_mismatch at every corner.

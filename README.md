@@ -88,15 +88,15 @@ Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is sign
 | Block | Cell or level | Devices | What it does |
 |---|---|---|---|
 | DCO | dco | 83 | Three-stage ring with a NAND enable, a 2-bit header range (band6:band5), a 5-bit capacitor bank (band4:band0) and a 9-bit fine array. A larger BAND raises the frequency and a larger FINE lowers it, by about 0.37 MHz a step at 6.4 GHz (tt). |
-| TDC | tdc (hand-written) | 1,394 | Two-dimensional Vernier with K = 8: line X of 16 buffers (tau1 = 24.75 ps, 5-bit trim), line Y of 9 buffers (tau2 = 22 ps, held by the DLL), 84 arbiters at m x 2.75 ps, m = 0 to 83. Every tap drives 10 arbiter inputs. |
-| DLL | dll_pd, dll_cp, dll_vi | inside tdc | Compares the falling edges of X8 and Y9 every cycle and sets line Y's bias. dll_en low holds the control at the fast end. |
+| TDC | tdc (hand-written), tdc_buf_x, tdc_buf_y, tdc_buf_drive, tdc_trimdrv | 2,200 | Two-dimensional Vernier with K = 8: line X of 16 buffers (tau1 = 24.75 ps), line Y of 9 buffers (tau2 = 22 ps), 84 arbiters at m x 2.75 ps, m = 0 to 83. Every tap drives 10 arbiter inputs. Each buffer is two equal inverters at full overdrive whose delay is set by their loads, each inverter device six parallel instances, line Y's 28 fins against line X's 25. One 5-bit bank of MOS gates on both nodes of every buffer of both lines sets tau1 and tau2 together (TRIM, a higher code faster). |
+| DLL | dll_pd, dll_cp, dll_follower | inside tdc | Compares the falling edges of X8 and Y9 every cycle and trims line Y's residual of a few percent through MOS gates on both nodes of every line Y buffer, driven by a source follower from the loop capacitor. dll_en low holds the control at the fast end. |
 | Divider | divider (hand-written) | 182 | Four 2/3 TSPC cells (divides 8 to 31) and a DCO-clocked retiming flop. While N is below 16 the fourth cell is held at the start of a full count. DIV_CLK is a pulse one DCO period wide. |
-| Bias | bias | 6 | Constant-gm reference with a diode start-up. It feeds the line X trim DAC, the line Y bias and the DLL pump. |
+| Bias | bias | 6 | Constant-gm reference with a diode start-up. It feeds the DLL pump and its follower. The TDC's lines take no bias current, and the DCO's header is set by its range bits. |
 | Clock mux | clkmux | 82 | Glitch-free 2:1 mux with two-flop synchronisers on each clock's falling edges. |
 | Output buffer | outbuf | 8 | Taper of 2, 6, 16 and 40 fins into 50 fF. |
 | Logic | rtl/kadra_ctrl.sv | | tdc_capture, loop_filter, sequencer, freq_counter, ref_watchdog, freq_monitor and reg_block, with gray_crossing and reset_sync for the clock-domain crossings. |
 
-The whole analog macro, kadra_analog, holds 1,755 transistors.
+The whole analog macro, kadra_analog, holds 2,561 transistors.
 
 ## Analog macro ports
 
