@@ -5,10 +5,18 @@ source [file join $here lib buffer.tcl]
 set preamble [spicerun::preamble]
 set seeds 100
 set per_deck 10
+set trim_slope -0.42e-12                ;# tau1 a code at tt, the search's first step
+
+# Gmin stepping fails on the line X deck before source stepping solves it,
+# and leaves Sparse an ordering that made the run several times slower. KLU
+# took three times the iterations of Sparse on the buffer decks at ff.
+set lines::solver "gminsteps=0"
 
 # LINE X TRIM
-# The buffer is biased as in the TDC, at the corner's own trim code.
-lassign [tdc::trim_search $preamble 1] trim tau1
+# The buffer runs at the corner's own trim code, as the search on the tdc
+# bench's line X deck finds it.
+lassign [lines::trim_search [list buffer::line_x_tau $preamble] 16 $trim_slope] trim known
+set tau1 [dict get $known $trim]
 spicerun::figure trim_code $trim
 spicerun::figure tau1_ps [format %.3f [expr {$tau1 * 1e12}]]
 

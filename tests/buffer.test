@@ -131,19 +131,35 @@ test buffer-deck-tap "the buffer's tap carries the next buffer, four latches, si
         if {[string match {[xX]*} [lindex $tokens 0]] && [lindex $tokens 1] eq "tap9_1"} { lappend loads [lindex $tokens end] }
     }
     list [lsort $loads] [llength [lsearch -all $lines "Cwire_tap9_1 tap9_1 0 {cwire}"]]
-} -result {{tdc_buf tdc_dummy2 tdc_dummy4 tdc_latch tdc_latch tdc_latch tdc_latch} 1}
+} -result {{tdc_buf_x tdc_dummy2 tdc_dummy4 tdc_latch tdc_latch tdc_latch tdc_latch} 1}
+
+test buffer-trim-lines "a copy's own bank lines at the code, the inverted ones opposite" -body {
+    buffer::trim_lines 17 3
+} -result "Vt4_3 t4_3 0 {vdd}\nVtb4_3 tb4_3 0 0\nVt3_3 t3_3 0 0\nVtb3_3 tb3_3 0 {vdd}\nVt2_3 t2_3 0 0\nVtb2_3 tb2_3 0 {vdd}\nVt1_3 t1_3 0 0\nVtb1_3 tb1_3 0 {vdd}\nVt0_3 t0_3 0 {vdd}\nVtb0_3 tb0_3 0 0\n"
+
+test buffer-trim-lines-code "a code outside 0 to 31 fails" -body {
+    buffer::trim_lines 32 1
+} -returnCodes error -result "trim code must be 0 to 31, not 32"
+
+test buffer-deck-banks "every buffer of a copy sits on that copy's own bank lines, with no shared driver" -body {
+    set lines [deck_lines {0 0}]
+    set banks {}
+    foreach line $lines {
+        if {[regexp {^x(drive|buffer|next)_([0-9]+) \S+ \S+ (\S+)} $line -> kind index first]} { lappend banks $index:$first }
+    }
+    list [lsort -unique $banks] [llength [lsearch -all -glob $lines Xtrim*]] [llength [lsearch -all -glob $lines {Vt[0-4]_*}]]
+} -result {{1:t4_1 2:t4_2} 0 10}
 
 # A seeded copy of the stand-in cells has 26 devices: three buffers of four,
 # four latches of two and six fill dummies of one.
-test buffer-deck-draws "the nominal copy has no draws, a seeded copy its own by TDC path, the trim DAC none" -body {
+test buffer-deck-draws "the nominal copy has no draws, a seeded copy its own by TDC path" -body {
     set text [join [deck_lines {0 7}] \n]
-    regexp {\nxbuffer_2 \S+ \S+ \S+ \S+ \S+ \S+ (\S+)} $text -> copy
+    regexp {\nxbuffer_2 [^\n]* (\S+)\n} $text -> copy
     regexp "\\.subckt $copy \[^\\n\]*\\n(\[^\\n\]*)" $text -> first
     regexp {delvtrand=(\S+)} $first -> drawn
-    list [regexp {\nxbuffer_1 [^\n]* tdc_buf\n} $text] [string match m*_tdc_buf $copy] \
-        [near $drawn [mismatch::draw 7 xtdc.xline_x9.n1] 1e-8] \
-        [regexp {\nXtrim_2 [^\n]* tdc_trim\n} $text] [regexp -all {delvtrand} $text]
-} -result {1 1 1 1 26}
+    list [regexp {\nxbuffer_1 [^\n]* tdc_buf_x\n} $text] [string match m*_tdc_buf_x $copy] \
+        [near $drawn [mismatch::draw 7 xtdc.xline_x9.n1] 1e-8] [regexp -all {delvtrand} $text]
+} -result {1 1 1 26}
 
 test buffer-deck-seeds-apart "two seeds in one deck draw apart" -body {
     set text [join [deck_lines {3 4}] \n]

@@ -69,30 +69,65 @@ test mismatch-no-tran {a deck with no analysis line fails} -body {
     mismatch::apply "t\nXa a b vdd 0 inv\n.end\n" [list $cells] 1
 } -returnCodes error -match glob -result {*no .tran line*}
 
+# SOLVER
+
+test solve-words {the solver's words go on the deck's option line, and a deck without one fails} -body {
+    set lines::solver "gminsteps=0 klu"
+    set deck "title\n.include a\n.option method=trap rshunt=1e9\nR1 a 0 1k\n.end\n"
+    list [lines::solve $deck] [catch {lines::solve "title\nR1 a 0 1k\n.end\n"} message] $message
+} -cleanup {
+    set lines::solver ""
+} -result [list "title\n.include a\n.option method=trap rshunt=1e9 gminsteps=0 klu\nR1 a 0 1k\n.end\n" 1 {the deck has no .option line}]
+
+test solve-none {with no solver words the deck is left as it is} -body {
+    lines::solve "title\nR1 a 0 1k\n.end\n"
+} -result "title\nR1 a 0 1k\n.end\n"
+
 # TRIM SEARCH
 
-test trim-nearest {the nearer of two bracketing neighbours, and none while both lie on one side} -body {
-    set target 24.75
-    list [lines::nearest_trim {15 25.3 16 24.9} $target] [lines::nearest_trim {15 25.3 16 24.4} $target] \
-        [lines::nearest_trim {16 24.4 15 24.9} $target] [lines::nearest_trim {3 26.0 9 24.0} $target]
-} -result {{} 16 15 {}}
+test trim-bracket {the nearer of two neighbours that bracket the target} -body {
+    list [lines::trim_step {17 24.9 18 24.5} 24.75 -0.42] [lines::trim_step {18 24.5 17 25.2} 24.75 -0.42]
+} -result {{done 17} {done 18}}
 
-test trim-ends {an end code that cannot reach the target is the answer} -body {
-    list [lines::nearest_trim {31 28.0} 24.75] [lines::nearest_trim {0 20.0} 24.75] [lines::nearest_trim {0 26.0} 24.75]
-} -result {31 0 {}}
+test trim-ends {an end code that cannot reach the target ends the search} -body {
+    list [lines::trim_step {31 28.0} 24.75 -0.42] [lines::trim_step {0 20.0} 24.75 -0.42] [lines::trim_step {0 26.0} 24.75 -0.42]
+} -result {{done 31} {done 0} {next 3}}
 
-test trim-next {the secant in 1/tau from the two nearest codes, and a step past a known code} -body {
-    # tau = 1000 / (40 + code): code 0 gives 25, code 10 gives 20
-    set known [dict create 0 25.0 10 20.0]
-    set target [expr {1000.0 / 40.5}]
-    list [lines::next_trim $known $target -0.5] [lines::next_trim [dict create 16 30.0] 24.75 -0.5] \
-        [lines::next_trim [dict create 16 20.0] 24.75 -0.5]
-} -result {1 27 7}
+test trim-half-slope {a code within half a slope of the target ends the search} -body {
+    list [lines::trim_step {18 24.9} 24.75 -0.42] [lines::trim_step {18 25.0} 24.75 -0.42] [lines::trim_step {18 24.5} 24.75 -0.42]
+} -result {{done 18} {next 19} {next 17}}
 
-test trim-next-known {past known codes toward the target, and none left at the end} -body {
-    list [lines::next_trim [dict create 14 27.0 15 25.2 16 26.5] 24.75 -0.5] \
-        [lines::next_trim [dict create 29 25.6 30 25.2 31 26.5] 24.75 -0.5]
-} -result {17 {}}
+test trim-newton {the next code is a Newton step on the given slope, or on the secant of the two nearest codes} -body {
+    list [lines::trim_step {16 26.0} 24.75 -0.42] [lines::trim_step {10 28.0 20 24.0} 24.75 -0.42] \
+        [lines::trim_step {16 20.0} 24.75 -0.42] [lines::trim_step {29 25.9} 24.75 -0.42]
+} -result {{next 19} {next 18} {next 5} {next 31}}
+
+test trim-slope-sign {a slope that does not fall fails} -body {
+    lines::trim_step {16 25.0} 24.75 0.42
+} -returnCodes error -match glob -result {*must fall with the trim code*}
+
+proc linear_tau {offset slope code} {
+    lappend ::trim_runs $code
+    return [expr {$offset + $slope * $code}]
+}
+
+test trim-search {the search from the middle, with the runs it took and the slope at the code} -setup {
+    set ::trim_runs {}
+} -body {
+    lassign [lines::trim_search {linear_tau 32.0e-12 -0.42e-12} 16 -0.42e-12] code known slope
+    list $code $::trim_runs [format %.3e $slope]
+} -result {17 {16 17} -4.200e-13}
+
+test trim-search-end {a line too slow for every code ends at code 31} -setup {
+    set ::trim_runs {}
+} -body {
+    lassign [lines::trim_search {linear_tau 40.0e-12 -0.1e-12} 16 -0.42e-12] code
+    list $code $::trim_runs
+} -result {31 {16 31}}
+
+test trim-search-limit {a search that finds no code within its runs fails} -body {
+    lines::trim_search {linear_tau 25.05e-12 0.0} 16 -0.42e-12 3
+} -returnCodes error -match glob -result {trim search: no code after 3 runs*}
 
 # ARBITERS AND COMPOSITION
 
@@ -130,6 +165,79 @@ test compare-order {the worst is found whichever conversion holds it} -body {
     list [format %.3f [lindex [lines::compare $thresholds $offsets 1.0 [list $a $b]] 1]] [format %.3f [lindex [lines::compare $thresholds $offsets 1.0 [list $b $a]] 1]]
 } -result {0.700 0.700}
 
+proc vernier {} {
+    set x {}; set y {}
+    for {set i 0} {$i <= 16} {incr i} { lappend x [expr {$i * 9.0}] }
+    for {set j 0} {$j <= 9} {incr j} { lappend y [expr {$j * 8.0}] }
+    return [list $x $y]
+}
+
+test compare-own-taps {a decision is read against the threshold of the conversion's own taps, the lag at the arbiter's inputs} -body {
+    lassign [vernier] x y
+    set offsets [lrepeat 84 0.0]
+    set thresholds [tdc::thresholds $x $y $offsets]
+    # Y5 late by one step puts arbiter 41 (X9 against Y5) at 40.0, below the lag
+    set late $y
+    lset late 5 [expr {[lindex $y 5] + 1.0}]
+    set code {}
+    foreach t $thresholds { lappend code [expr {40.5 > $t}] }
+    set held [dict create rise_x $x rise_y $late lag 40.5 code $code]
+    lset code 41 1
+    set fired [dict create rise_x $x rise_y $late lag 40.5 code $code]
+    list [lindex [lines::compare $thresholds $offsets 1.0 [list $held]] 2] [lindex [lines::compare $thresholds $offsets 1.0 [list $fired]] 2]
+} -result {1 0}
+
+test placement {a conversion's lag from the own threshold of the arbiter it was placed about, in steps} -body {
+    lassign [vernier] x y
+    set offsets [lrepeat 84 0.0]
+    set late $y
+    lset late 5 [expr {[lindex $y 5] + 1.0}]
+    set a [dict create rise_x $x rise_y $y lag 40.3 code {} arbiter 40]
+    set b [dict create rise_x $x rise_y $late lag 40.3 code {} arbiter 41]
+    list [format %.3f [lines::placement $offsets 2.0 $a]] [format %.3f [lines::placement $offsets 2.0 $b]]
+} -result {0.150 0.150}
+
+# Falling edges of a DLL deck: Y0 at 100 ps, Y9 at 300 ps, X8 at 310 ps; a
+# leakage of -2 nA with a pulse of 1 uA for 20 ps after the edges.
+test read-dll {charge over a period with the operating point's leakage, 9 tau2 and X8 less Y9} -body {
+    set rows {}
+    foreach t {0 50 90 110 290 300 305 315 320 340 360 500} {
+        set fall [lmap at {100 100 310 300} { expr {$t < $at - 10 ? 0.7 : ($t > $at + 10 ? 0.0 : 0.7 * ($at + 10 - $t) / 20.0)} }]
+        set current [expr {$t >= 320 && $t <= 340 ? 1e-6 : -2e-9}]
+        set row {}
+        foreach value [list {*}$fall $current] { lappend row [expr {$t * 1e-12}] $value }
+        lappend rows [join $row " "]
+    }
+    set path [write dll.txt [join $rows \n]]
+    lassign [lines::read_dll $path] charge delay error
+    # The pulse rises over 5 ps, holds 20 ps and falls over 20 ps above the leakage
+    set expected [expr {(1e-6 + 2e-9) * 32.5e-12 - 2e-9 * $tdc::ref_period}]
+    list [expr {abs($charge - $expected) < 1e-21}] [format %.3f [expr {$delay * 1e12}]] [format %.3f [expr {$error * 1e12}]]
+} -result {1 200.000 10.000}
+
+proc rising {at} { list 0 0 [expr {$at - 10}] 0 [expr {$at + 10}] 0.7 400 0.7 }
+
+test read-taps-decisions {taps after their own clocks, the lag at the inputs and the decisions at the end} -body {
+    set waves [list [rising 20] [rising 60]]
+    for {set i 0} {$i <= 16} {incr i} { lappend waves [rising [expr {70 + 10 * $i}]] }
+    for {set j 0} {$j <= 9} {incr j} { lappend waves [rising [expr {100 + 8 * $j}]] }
+    for {set m 0} {$m < 84} {incr m} { lappend waves [list 0 0 400 [expr {$m < 30 ? 0.7 : 0.0}]] }
+    set rows {}
+    for {set t 0} {$t <= 400} {incr t 2} {
+        set row {}
+        foreach wave $waves {
+            foreach {ta va} [lrange $wave 0 end-2] {tb vb} [lrange $wave 2 end] {
+                if {$t >= $ta && $t <= $tb} { set value [expr {$va + ($vb - $va) * ($t - $ta) / double($tb - $ta)}]; break }
+            }
+            lappend row [expr {$t * 1e-12}] $value
+        }
+        lappend rows [join $row " "]
+    }
+    lassign [lines::read_taps [write taps.txt [join $rows \n]]] x y lag code
+    list [format %.1f [expr {[lindex [dict get $x taps] 2] * 1e12}]] [format %.1f [expr {[lindex [dict get $y taps] 1] * 1e12}]] \
+        [format %.1f [expr {$lag * 1e12}]] [tcl::mathop::+ {*}$code] [lindex $code 29] [lindex $code 30]
+} -result {70.0 48.0 40.0 30 1 0}
+
 test inl-by-code {INL of a straight line with one code moved by half a step} -body {
     set thresholds {}
     for {set m 0} {$m < 84} {incr m} { lappend thresholds [expr {2.0 * $m + 5.0}] }
@@ -157,11 +265,6 @@ test decisions-read {the end value of each arbiter's output, and an undecided on
 test pwl-points {an edge placed at a time, and one that would start before 0 fails} -body {
     list [lines::pwl {-2e-12 0.0 0.0 0.35 2e-12 0.7} 40e-12] [catch {lines::pwl {-50e-12 0 0 0.35} 40e-12}]
 } -result {0,0,3.8e-11,0,4e-11,0.35,4.2e-11,0.7 1}
-
-test speed-error-rail {a charge beyond any delay keeps the search going toward the rail} -body {
-    list [expr {[lines::speed_error 200e-12 -1e-15 8e-6] > 0}] [expr {[lines::speed_error 200e-12 2e-15 8e-6] < 0}] \
-        [catch {lines::speed_error 0 1e-15 8e-6}]
-} -result {1 1 1}
 
 test transitions-sorted {the code's transitions are the finite thresholds in rising order} -body {
     lines::transitions {3e-12 1e-12 Inf 2e-12 -Inf}

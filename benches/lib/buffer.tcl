@@ -2,12 +2,11 @@ namespace eval buffer {
     variable library [file normalize [info script]]
     variable tap 9                     ;# line X tap that the buffer drives
     variable rise_at 5e-12             ;# source edges
-    variable fall_at 100e-12
-    variable stop 205e-12
-    variable max_step 1e-12
+    variable fall_at 60e-12
+    variable stop 150e-12
+    variable max_step 1.5e-12          ;# 2 ps stopped at ff with "Timestep too small"
 }
-source [file join [file dirname $buffer::library] tdc.tcl]
-source [file join [file dirname $buffer::library] mismatch.tcl]
+source [file join [file dirname $buffer::library] lines.tcl]
 
 # STATISTICS
 
@@ -57,6 +56,14 @@ proc buffer::spreads {rises falls tau_rise tau_fall} {
         worst [expr {max($rise, $fall)}] edge $edge]
 }
 
+# LINE X TRIM
+
+# tau1 of the tdc bench's line X deck at a code.
+proc buffer::line_x_tau {preamble code} {
+    set folder [tdc::run_deck line_x_$code [lines::solve [tdc::line_x_run_deck $preamble $code]]]
+    return [tdc::line_x_read $folder]
+}
+
 # DECK
 
 # Arbiters on a line X tap that fire at the lock code.
@@ -80,7 +87,7 @@ proc buffer::instances {index} {
     set previous tap[expr {$tap - 1}]_$index
     set output tap${tap}_$index
     set next tap[expr {$tap + 1}]_$index
-    set bank "[tdc::bank_pins] vdd 0 tdc_buf_x"
+    set bank "[lmap pin [tdc::bank_pins] { format %s_%d $pin $index }] vdd 0 tdc_buf_x"
     set list {}
     lappend list [list xdrive_$index xtdc.xline_x[expr {$tap - 1}] "in_$index $previous $bank"]
     lappend list [list xbuffer_$index xtdc.xline_x$tap "$previous $output $bank"]
@@ -99,9 +106,23 @@ proc buffer::instances {index} {
     return $list
 }
 
+# The trim bank's lines of one copy, held at the code by sources.
+proc buffer::trim_lines {trim index} {
+    if {![string is integer -strict $trim] || $trim < 0 || $trim > 31} { error "trim code must be 0 to 31, not $trim" }
+    set text ""
+    foreach bit {4 3 2 1 0} {
+        set on [expr {($trim >> $bit) & 1}]
+        append text "Vt${bit}_$index t${bit}_$index 0 [expr {$on ? "{vdd}" : 0}]\n"
+        append text "Vtb${bit}_$index tb${bit}_$index 0 [expr {$on ? 0 : "{vdd}"}]\n"
+    }
+    return $text
+}
+
 # Deck of one copy a seed, a seed of 0 being the nominal copy. Every device
-# of a copy carries its draw. The trim lines' drivers serve every copy, as
-# they serve every buffer of both lines in the TDC.
+# of a copy carries its draw. Each copy has its own trim lines held by
+# sources. On one driver, ten copies that switch together kicked its lines
+# and cut the nominal delay by 5 % at tt, where in the TDC one buffer
+# switches at a time on lines that carry every buffer's bank.
 proc buffer::deck {preamble trim seeds} {
     variable rise_at
     variable fall_at
@@ -115,8 +136,6 @@ proc buffer::deck {preamble trim seeds} {
     set text "tdc line buffer\n$preamble[tdc::options]"
     append text "Vdd vdd 0 {vdd}\n"
     append text "Vin in_source 0 pwl(0 0 $rise_at 0 $rise_end {vdd} $fall_at {vdd} $fall_end 0)\n"
-    append text [tdc::trim_sources $trim]
-    append text [tdc::trim_circuit]
     set definitions ""
     set count 0
     set vectors {}
@@ -124,6 +143,7 @@ proc buffer::deck {preamble trim seeds} {
     foreach seed $seeds {
         incr index
         append text "Rin_$index in_source in_$index $tdc::source_resistance\n"
+        append text [trim_lines $trim $index]
         foreach entry [instances $index] {
             lassign $entry name path line
             set tokens [regexp -all -inline {\S+} "$name $line"]
@@ -141,7 +161,7 @@ proc buffer::deck {preamble trim seeds} {
     append text $definitions
     append text ".tran 1p $stop 0 $max_step\n"
     append text ".control\nrun\nwrdata buffer.txt [join $vectors]\n.endc\n.end\n"
-    return $text
+    return [lines::solve $text]
 }
 
 # Rising and falling delays of each copy, input tap to output tap at half

@@ -3,10 +3,12 @@ source [file join [file dirname [file normalize [info script]]] mismatch.tcl]
 
 namespace eval lines {
     variable window [dict create x 0.65e-9 y 0.5e-9]  ;# line deck length after REF
-    variable arbiter_span 3e-12         ;# bisection half-span about a start
-    variable arbiter_resolution 0.05e-12
-    variable arbiter_settle 150e-12     ;# decision read this long after X
+    variable solver ""                  ;# words added to the .option line of these decks
+    variable arbiter_resolution 0.15e-12
+    variable arbiter_settle 80e-12      ;# decision read this long after X, about twice the slowest one
     variable arbiter_start 80e-12       ;# X input's mid crossing
+    variable dll_fall 20e-12            ;# both lines start to fall on the falling-edge deck
+    variable dll_length 0.4e-9          ;# falling-edge deck after that, 0.3 ns cut the pump's pulses at ss
     variable searches [dict create]     ;# DLL searches by tag
 }
 
@@ -36,6 +38,14 @@ proc lines::places {preamble} {
 
 proc lines::ground {line} {
     return [join [lmap token [regexp -all -inline {\S+} $line] { expr {$token eq "vss" ? "0" : $token} }]]
+}
+
+# The deck with the solver words on its .option line.
+proc lines::solve {deck} {
+    variable solver
+    if {$solver eq ""} { return $deck }
+    if {![regsub {\n(\.option [^\n]*)} $deck "\n\\1 $solver" deck]} { error "the deck has no .option line" }
+    return $deck
 }
 
 # Arbiter lines of the assembly as {m line i j}.
@@ -72,10 +82,10 @@ proc lines::tap_loads {preamble side code} {
 
 # LINE DECKS
 # One line from the TDC's own input latch to its end stage, with the reset
-# generator, the bias block, the trim lines' drivers, the DLL's follower, the tap fill, the detector on
-# its tap (other input low) and the arbiters as tap_loads gives them. The
-# control is forced to vctrl. The taps' rising times follow REF (line X) or
-# DIV (line Y) as a conversion reads them.
+# generator, the bias block, the trim lines' drivers, the DLL's follower,
+# the tap fill, the detector on its tap (other input low) and the arbiters
+# as tap_loads gives them. The control is forced to vctrl. The taps' rising
+# times follow REF (line X) or DIV (line Y) as a conversion reads them.
 proc lines::deck {preamble side trim vctrl {code 42} {length {}}} {
     variable window
     if {$length eq ""} { set length [dict get $window $side] }
@@ -124,7 +134,7 @@ proc lines::deck {preamble side trim vctrl {code 42} {length {}}} {
     # The run ends once the last tap is high.
     set last "v($side$taps)"
     append text ".control\nstop when $last > [format %.4g [expr {0.9 * [spicerun::setting vdd]}]]\nrun\nwrdata line_$side.txt [join $vectors]\n.endc\n.end\n"
-    return $text
+    return [solve $text]
 }
 
 # The deck with one seed's offsets on every device, or as it is for seed 0.
@@ -181,115 +191,69 @@ proc lines::line_y {preamble trim vctrl seed name} {
     return [run_line $preamble y $trim $vctrl $seed $name]
 }
 
-# A line deck's run, again for longer where the last tap has not risen. With
-# offsets a line can run at twice its nominal delay, so the second run's
-# length follows the taps that the first one reached.
 proc lines::run_line {preamble side trim vctrl seed name} {
-    variable window
-    set length [dict get $window $side]
-    set folder [tdc::run_deck $name [with_seed $preamble [deck $preamble $side $trim $vctrl 42 $length] $seed]]
-    set path [file join $folder line_$side.txt]
-    if {![catch {read $path $side} result]} { return $result }
-    set reached [reached $path $side]
-    if {[llength $reached] < 3} { error "$name: line $side reached only [llength $reached] taps in [format %.2f [expr {$length * 1e9}]] ns" }
-    set stage [expr {([lindex $reached end] - [lindex $reached 0]) / double([llength $reached] - 1)}]
-    set taps [expr {$side eq "x" ? 16 : 9}]
-    set length [expr {[lindex $reached 0] + ($taps + 3) * $stage + ($side eq "y" ? $tdc::div_lag : 0) + 0.1e-9}]
-    set folder [tdc::run_deck ${name}_long [with_seed $preamble [deck $preamble $side $trim $vctrl 42 $length] $seed]]
+    set folder [tdc::run_deck $name [with_seed $preamble [deck $preamble $side $trim $vctrl] $seed]]
     return [read [file join $folder line_$side.txt] $side]
-}
-
-# Rising times of the taps that a line deck's run reached, after its clock.
-proc lines::reached {path side} {
-    set table [spicerun::read_table $path]
-    set times [lindex $table 0]
-    set mid [expr {[spicerun::setting vdd] / 2.0}]
-    set clock [lindex [tdc::rising_edges $times [lindex $table 1] $mid] 0]
-    set column 2
-    if {$side eq "y"} {
-        set clock [tdc::crossing $times [lindex $table 2] $mid rise $clock]
-        incr column
-    }
-    set taps {}
-    foreach wave [lrange $table $column end] {
-        if {[catch {tdc::crossing $times $wave $mid rise $clock} up]} break
-        lappend taps [expr {$up - $clock}]
-    }
-    return $taps
 }
 
 # TRIM
 # The code whose tau1 lies nearest 9 steps, as the calibration picks it. The
-# search runs start, then each next code where the secant through the two
-# codes nearest the target meets it in 1/tau1 (tau1 falls nearly as the
-# inverse of the trim DAC's current), or from one code by the slope of tau1
-# on the code, until two neighbours bracket the target, an end is reached or
-# a code lies within half a step of the slope from the target. Returns the
-# code, tau1 by code and the runs' results by code.
-proc lines::trim_search {preamble vctrl seed start slope {tag trim} {known {}}} {
-    set target [expr {9 * $tdc::step_target}]
+# bank makes tau1 fall with the code, monotonic and nearly linear, so each
+# next code is a Newton step on the slope of the known codes nearest the
+# target (or the given slope while only one is known). The search ends at
+# two neighbours that bracket the target, at an end code that cannot reach
+# it, or at a code within half a slope of it.
+
+# One step of the search over known, a dict of code and tau1: {done code}
+# or {next code}.
+proc lines::trim_step {known target slope} {
     if {![string is double -strict $slope] || $slope >= 0} { error "tau1 must fall with the trim code, slope $slope" }
-    set code $start
-    set runs [dict create]
-    while {[dict size $runs] < 8} {
-        if {![dict exists $known $code]} {
-            dict set runs $code [line_x $preamble $code $vctrl $seed ${tag}_$code]
-            dict set known $code [dict get $runs $code tau]
-        }
-        set best [nearest_trim $known $target]
-        if {$best eq "" && abs([dict get $known $code] - $target) <= 0.5 * abs($slope)} { set best $code }
-        if {$best ne ""} { return [list $best $known $runs] }
-        set code [next_trim $known $target $slope]
-        if {$code eq ""} break
-    }
-
-    # A DAC that is not monotonic under offsets can leave no bracket; the
-    # nearest code run then stands.
-    set ranked [lsort -real -index 1 [lmap run [dict keys $runs] { list $run [expr {abs([dict get $known $run] - $target)}] }]]
-    return [list [lindex $ranked 0 0] $known $runs]
-}
-
-# The nearer of two neighbouring codes that bracket the target, an end code
-# that cannot reach it, or "" while neither is known.
-proc lines::nearest_trim {known target} {
-    foreach code [lsort -integer [dict keys $known]] {
+    set codes [lsort -integer [dict keys $known]]
+    foreach code $codes {
         set tau [dict get $known $code]
-        if {$code == 0 && $tau < $target} { return 0 }
-        if {$code == 31 && $tau > $target} { return 31 }
-        if {[dict exists $known [expr {$code + 1}]]} {
-            set next [dict get $known [expr {$code + 1}]]
-            if {$tau >= $target && $next <= $target} {
-                return [expr {$tau - $target <= $target - $next ? $code : $code + 1}]
-            }
+        if {$code == 0 && $tau < $target} { return {done 0} }
+        if {$code == 31 && $tau > $target} { return {done 31} }
+        set next [expr {$code + 1}]
+        if {[dict exists $known $next] && $tau >= $target && [dict get $known $next] <= $target} {
+            return [list done [expr {$tau - $target <= $target - [dict get $known $next] ? $code : $next}]]
         }
     }
-    return ""
-}
-
-proc lines::next_trim {known target slope} {
-    set ranked [lsort -real -index 1 [lmap code [dict keys $known] {
-        list $code [expr {abs([dict get $known $code] - $target)}]
-    }]]
+    set ranked [lsort -real -index 1 [lmap code $codes { list $code [expr {abs([dict get $known $code] - $target)}] }]]
     set near [lindex $ranked 0 0]
     set tau [dict get $known $near]
     if {[llength $ranked] >= 2} {
         set other [lindex $ranked 1 0]
-        set inverse [expr {1.0 / [dict get $known $other] - 1.0 / $tau}]
-        if {$inverse != 0} {
-            set guess [expr {$near + ($other - $near) * (1.0 / $target - 1.0 / $tau) / $inverse}]
-        } else {
-            set guess [expr {$near + ($target - $tau) / $slope}]
-        }
-    } else {
-        set guess [expr {$near + ($target - $tau) / $slope}]
+        set secant [expr {([dict get $known $other] - $tau) / double($other - $near)}]
+        if {$secant < 0} { set slope $secant }
     }
-    set next [expr {max(0, min(31, round($guess)))}]
-    if {![dict exists $known $next]} { return $next }
+    if {abs($tau - $target) <= 0.5 * abs($slope)} { return [list done $near] }
     set direction [expr {$tau > $target ? 1 : -1}]
-    for {set next [expr {$near + $direction}]} {$next >= 0 && $next <= 31} {incr next $direction} {
-        if {![dict exists $known $next]} { return $next }
+    set next [expr {max(0, min(31, $near + round(($target - $tau) / $slope)))}]
+    if {$next == $near} { set next [expr {$near + $direction}] }
+    while {[dict exists $known $next]} { incr next $direction }
+    if {$next < 0 || $next > 31} { error "no trim code left to try toward $target from $near" }
+    return [list next $next]
+}
+
+# Runs the search with command (called with a code, returning tau1) from
+# start. Returns the code, tau1 by code and the slope at the code.
+proc lines::trim_search {command start slope {limit 6}} {
+    set target [expr {9 * $tdc::step_target}]
+    set known [dict create]
+    set code $start
+    while 1 {
+        if {[dict size $known] >= $limit} { error "trim search: no code after $limit runs: $known" }
+        dict set known $code [{*}$command $code]
+        lassign [trim_step $known $target $slope] state code
+        if {$state eq "done"} break
     }
-    return ""
+    foreach other [list [expr {$code + 1}] [expr {$code - 1}]] {
+        if {[dict exists $known $other]} {
+            set slope [expr {([dict get $known $other] - [dict get $known $code]) / double($other - $code)}]
+            break
+        }
+    }
+    return [list $code $known $slope]
 }
 
 # ARBITER OFFSETS
@@ -312,7 +276,7 @@ proc lines::arbiter_deck {preamble xedges yedges skews stop} {
     append text ".tran 1p $stop\n"
     set vectors [lmap entry [arbiter_lines $preamble] { format v(q%d) [lindex $entry 0] }]
     append text ".control\nrun\nwrdata arbiters.txt [join $vectors]\n.endc\n.end\n"
-    return $text
+    return [solve $text]
 }
 
 # PWL points of an edge placed with its mid crossing at time at.
@@ -326,71 +290,61 @@ proc lines::pwl {edge at} {
 }
 
 # Skew of Y after X at which each arbiter balances, by bisection between
-# low and high (lists of 84), every arbiter in the same runs. An arbiter that
-# decided the same way at every trial may lie beyond its bracket, which then
-# grows by its first width on that side, at most twice, while the others are
-# held. The grown bracket keeps the last trial's interval, where the offset
-# can still lie. Returns the offsets, Inf or -Inf for a stuck arbiter.
+# low and high (lists of 84), every arbiter in the same runs. An arbiter
+# that decided one way at every trial may lie beyond its bracket, which then
+# moves out by its width on that side and is bisected again, at most twice,
+# while the others are held. Returns the offsets, Inf or -Inf for an
+# arbiter that still decided one way.
 proc lines::arbiter_offsets {preamble xedges yedges seed low high {tag arbiters}} {
     variable arbiter_resolution
     variable arbiter_settle
     variable arbiter_start
     set places [places $preamble]
     set run 0
-    for {set round 0} {$round < 3} {incr round} {
+    set open {}
+    for {set k 0} {$k < 84} {incr k} { lappend open $k }
+    for {set round 0} {$round < 3 && [llength $open]} {incr round} {
         set fired_seen [lrepeat 84 0]
         set held_seen [lrepeat 84 0]
         set width [lmap a $low b $high { expr {$b - $a} }]
-        while {[tcl::mathfunc::max {*}[lmap a $low b $high { expr {$b - $a} }]] > $arbiter_resolution} {
-            set skews [lmap a $low b $high { expr {($a + $b) / 2.0} }]
+        while 1 {
+            set active {}
+            foreach k $open {
+                if {[lindex $high $k] - [lindex $low $k] > 1.001 * $arbiter_resolution} { lappend active $k }
+            }
+            if {![llength $active]} break
+            set skews [centres $low $high]
             set stop [expr {$arbiter_start + max(0.0, [tcl::mathfunc::max {*}$skews]) + $arbiter_settle}]
             set deck [arbiter_deck $preamble $xedges $yedges $skews $stop]
             if {$seed != 0} { set deck [mismatch::apply $deck [files $preamble] $seed $places] }
-            set folder [tdc::run_deck ${tag}_[incr run] $deck]
-            set fired [read_decisions [file join $folder arbiters.txt]]
-            for {set k 0} {$k < 84} {incr k} {
-                set middle [lindex $skews $k]
-                if {[lindex $low $k] + $arbiter_resolution >= [lindex $high $k]} continue
+            set fired [read_decisions [file join [tdc::run_deck ${tag}_[incr run] $deck] arbiters.txt]]
+            foreach k $active {
                 if {[lindex $fired $k]} {
-                    lset high $k $middle
+                    lset high $k [lindex $skews $k]
                     lset fired_seen $k 1
                 } else {
-                    lset low $k $middle
+                    lset low $k [lindex $skews $k]
                     lset held_seen $k 1
                 }
             }
         }
-        set outside 0
-        for {set k 0} {$k < 84} {incr k} {
-            set span [lindex $width $k]
-            if {$span <= $arbiter_resolution} continue
-            if {![lindex $held_seen $k]} {
-                lset low $k [expr {[lindex $low $k] - $span}]
-                incr outside
-            } elseif {![lindex $fired_seen $k]} {
-                lset high $k [expr {[lindex $high $k] + $span}]
-                incr outside
-            }
-        }
-        if {!$outside} { return [centres $low $high] }
-        # Arbiters already resolved keep a zero-width bracket.
-        for {set k 0} {$k < 84} {incr k} {
-            if {[lindex $high $k] - [lindex $low $k] <= $arbiter_resolution} {
-                set centre [expr {([lindex $low $k] + [lindex $high $k]) / 2.0}]
-                lset low $k $centre
-                lset high $k $centre
-            }
-        }
-    }
 
-    # An arbiter that still decides one way at every skew is stuck: its
-    # offset is taken as infinite, on the side it never reached.
-    set offsets [centres $low $high]
-    for {set k 0} {$k < 84} {incr k} {
-        if {[lindex $high $k] - [lindex $low $k] <= $arbiter_resolution} continue
-        if {![lindex $held_seen $k]} { lset offsets $k -Inf }
-        if {![lindex $fired_seen $k]} { lset offsets $k Inf }
+        # Brackets that never saw both decisions move out on their side
+        set outside {}
+        foreach k $open {
+            if {![lindex $held_seen $k]} {
+                lset low $k [expr {[lindex $low $k] - [lindex $width $k]}]
+            } elseif {![lindex $fired_seen $k]} {
+                lset high $k [expr {[lindex $high $k] + [lindex $width $k]}]
+            } else {
+                continue
+            }
+            lappend outside $k
+        }
+        set open $outside
     }
+    set offsets [centres $low $high]
+    foreach k $open { lset offsets $k [expr {[lindex $held_seen $k] ? "Inf" : "-Inf"}] }
     return $offsets
 }
 
@@ -412,15 +366,20 @@ proc lines::transitions {thresholds} {
 # Whether each arbiter fired (X first) at the end of an arbiter deck's run.
 proc lines::read_decisions {path} {
     set table [spicerun::read_table $path]
-    set mid [expr {[spicerun::setting vdd] / 2.0}]
-    set fired {}
-    foreach wave [lrange $table 1 end] {
-        set last [lindex $wave end]
-        if {abs($last - $mid) < 0.25 * [spicerun::setting vdd]} { error "an arbiter is still undecided at the end of $path" }
-        lappend fired [expr {$last > $mid}]
-    }
+    set fired [decisions [lrange $table 1 end]]
     if {[llength $fired] != 84} { error "$path holds [llength $fired] arbiters, not 84" }
     return $fired
+}
+
+# Each output's last value as a decision, high for fired.
+proc lines::decisions {waves} {
+    set vdd [spicerun::setting vdd]
+    set mid [expr {$vdd / 2.0}]
+    return [lmap wave $waves {
+        set last [lindex $wave end]
+        if {abs($last - $mid) < 0.25 * $vdd} { error "an arbiter is still undecided at the end of the run" }
+        expr {$last > $mid}
+    }]
 }
 
 # COMPOSITION
@@ -430,42 +389,28 @@ proc lines::thresholds {xtaps ytaps offsets} {
     return [tdc::thresholds $xtaps $ytaps $offsets]
 }
 
-# NOMINAL TRIM
-# From the trim DAC's middle code, with a first slope of about 2 % of tau1 a
-# code, the DAC's design span of 0.8 to 1.47 times over 31 codes. Returns
-# the code, the runs as code -> tau1, and tau1's slope at the code.
-proc lines::nominal_trim {preamble vctrl {tag trim}} {
-    set target [expr {9 * $tdc::step_target}]
-    lassign [trim_search $preamble $vctrl 0 16 [expr {-0.02 * $target}] $tag] code known runs
-    set slope [expr {-0.02 * $target}]
-    foreach other [list [expr {$code + 1}] [expr {$code - 1}]] {
-        if {[dict exists $known $other]} {
-            set slope [expr {([dict get $known $other] - [dict get $known $code]) / double($other - $code)}]
-            break
-        }
-    }
-    return [list $code $known $slope]
-}
-
 # DLL LOCK POINT
-# Forced search on the DLL's own deck (tdc::dll_loop_deck) with one seed's
-# offsets, as tdc::dll_loop_lock runs it: the secant on line Y's speed error
-# that zeroes the pump's net charge over a period, from two points, or from
-# one and a Newton step on a known slope. Returns a dict with vctrl, the
+# Forced search on the DLL's own deck with one seed's offsets: the secant
+# on line Y's speed error that zeroes the pump's net charge over a period,
+# from two points, or from one and a Newton step on a known slope, within
+# tolerance of vctrl. The deck is the whole cycle of tdc::dll_loop_deck or
+# the falling edges alone (lines::dll_deck). Returns a dict with vctrl, the
 # evaluations {vctrl charge delay error}, the sensitivity of 9 tau2 on
-# falling edges to vctrl between the first two and the speed error's slope
-# between the last two.
-proc lines::dll_lock {preamble trim seed first {second {}} {slope {}} {tag dll}} {
+# falling edges to vctrl between the first two, the speed error's slope
+# and the falling-edge error X8 less Y9 at zero charge between the last two.
+proc lines::dll_lock {preamble trim seed first {second {}} {slope {}} {tag dll} {kind cycle} {tolerance {}}} {
     variable searches
+    if {$kind ni {cycle falling}} { error "DLL deck must be cycle or falling, not $kind" }
+    if {$tolerance eq ""} { set tolerance $tdc::lock_tolerance }
     if {[dict exists $searches $tag]} { error "a DLL search $tag is running" }
-    dict set searches $tag [dict create preamble $preamble trim $trim seed $seed count 0 charges {} delays {} speeds {}]
+    dict set searches $tag [dict create preamble $preamble trim $trim seed $seed kind $kind count 0 charges {} delays {} speeds {}]
     try {
         if {$second eq ""} {
             if {![string is double -strict $slope] || $slope == 0} { error "a search from one point needs the slope of the speed error" }
-            set second [expr {$first + [tdc::newton_step [dll_error $tag $first] $slope $tdc::lock_tolerance 0.01]}]
+            set step [tdc::newton_step [dll_error $tag $first] $slope $tolerance 0.15]
+            set second [expr {min(max($first + $step, 0.0), [spicerun::setting vdd])}]
         }
-        set command [list lines::dll_error $tag]
-        lassign [tdc::find_zero $command $first $second $tdc::lock_tolerance 16 0.0 [spicerun::setting vdd]] vctrl
+        lassign [tdc::find_zero [list lines::dll_error $tag] $first $second $tolerance 16 0.0 [spicerun::setting vdd]] vctrl
         set search [dict get $searches $tag]
     } finally {
         dict unset searches $tag
@@ -474,8 +419,11 @@ proc lines::dll_lock {preamble trim seed first {second {}} {slope {}} {tag dll}}
     lassign [lindex [dict get $search delays] 1] v1 d1
     lassign [lindex [dict get $search speeds] end-1] v2 f2
     lassign [lindex [dict get $search speeds] end] v3 f3
+    lassign [lindex [dict get $search charges] end-1] - q0 - e0
+    lassign [lindex [dict get $search charges] end] - q1 - e1
     return [dict create vctrl $vctrl evaluations [dict get $search charges] \
-        sensitivity [expr {($d1 - $d0) / ($v1 - $v0)}] slope [expr {($f3 - $f2) / ($v3 - $v2)}]]
+        sensitivity [expr {($d1 - $d0) / ($v1 - $v0)}] slope [expr {($f3 - $f2) / ($v3 - $v2)}] \
+        error [expr {$q1 == $q0 ? $e1 : $e1 - $q1 * ($e1 - $e0) / ($q1 - $q0)}]]
 }
 
 # Speed error of line Y at a forced control, each control run once. Each
@@ -487,32 +435,59 @@ proc lines::dll_error {tag vctrl} {
         if {[lindex $entry 0] == $vctrl} { return [lindex $entry 1] }
     }
     dict set searches $tag count [set count [expr {[dict get $searches $tag count] + 1}]]
-    set preamble [dict get $searches $tag preamble]
-    set trim [dict get $searches $tag trim]
-    set seed [dict get $searches $tag seed]
-    set name ${tag}_$count
-    set deck [with_seed $preamble [tdc::dll_loop_deck $preamble $trim fast 1 0.2e-9 $vctrl] $seed]
-    set folder [tdc::run_deck $name $deck]
-    if {[catch {tdc::read_dll_forced [file join $folder dll_loop.txt]} result]} {
-        set deck [with_seed $preamble [tdc::dll_loop_deck $preamble $trim fast 1.4 0.2e-9 $vctrl] $seed]
-        set result [tdc::read_dll_forced [file join [tdc::run_deck ${name}_long $deck] dll_loop.txt]]
+    dict with searches $tag {}
+    if {$kind eq "cycle"} {
+        set deck [tdc::dll_loop_deck $preamble $trim fast 1 0.2e-9 $vctrl]
+        set folder [tdc::run_deck ${tag}_$count [with_seed $preamble [solve $deck] $seed]]
+        set result [tdc::read_dll_forced [file join $folder dll_loop.txt]]
+    } else {
+        set folder [tdc::run_deck ${tag}_$count [with_seed $preamble [dll_deck $preamble $trim $vctrl] $seed]]
+        set result [read_dll [file join $folder dll.txt]]
     }
     lassign $result charge delay error
-    set speed [speed_error $delay $charge $tdc::pump_current]
+    set speed [tdc::speed_error $delay $charge $tdc::pump_current]
     dict set searches $tag charges [linsert [dict get $searches $tag charges] end [list $vctrl $charge $delay $error]]
     dict set searches $tag delays [linsert [dict get $searches $tag delays] end [list $vctrl $delay]]
     dict set searches $tag speeds [linsert [dict get $searches $tag speeds] end [list $vctrl $speed]]
     return $speed
 }
 
-# tdc::speed_error, carried on where the charge asks for a line Y faster
-# than any delay. With offsets the DLL can lack a lock point inside its
-# control range, and the search must then end at the rail that the pump
-# drives it to rather than fail.
-proc lines::speed_error {delay charge current} {
-    if {$delay <= 0} { error "line Y's delay is not positive: $delay" }
-    if {$delay - $charge / $current > 0} { return [tdc::speed_error $delay $charge $current] }
-    return [expr {-10.0 / $delay}]
+# The DLL's own circuit with the control forced, for the falling edges of
+# one comparison only: both lines start high at the operating point and
+# fall together, as the input latches' reset lets them. The rest of a cycle
+# holds no pump charge beyond the leakage, which the operating point gives,
+# so the deck costs a quarter of tdc::dll_loop_deck's. At tt both gave the
+# same charge to 0.3 % and falling-edge error to 0.02 ps.
+proc lines::dll_deck {preamble trim vctrl} {
+    variable dll_fall
+    variable dll_length
+    set text "dll falling edges\n$preamble[tdc::options]"
+    append text "Vdd vdd 0 {vdd}\n"
+    foreach line {x y} {
+        append text "Vstart_$line start_${line}_source 0 pwl(0 {vdd} $dll_fall {vdd} [expr {$dll_fall + $tdc::edge}] 0)\n"
+        append text "Rstart_$line start_${line}_source start_$line $tdc::source_resistance\n"
+    }
+    append text [tdc::trim_sources $trim]
+    append text "Vdll_en dll_en_source 0 {vdd}\nRdll_en dll_en_source dll_en $tdc::source_resistance\n"
+    append text [tdc::dll_loop_circuit]
+    append text "Vforce vctrl 0 $vctrl\n"
+    append text ".ic v(xdetector.up)=0 v(xdetector.down)=0\n"
+    append text ".tran 1p [expr {$dll_fall + $dll_length}] 0 $tdc::loop_step\n"
+    append text ".control\nrun\nwrdata dll.txt v(x0) v(y0) v(x8) v(y9) i(Vforce)\n.endc\n.end\n"
+    return [solve $text]
+}
+
+# {charge delay error} of a falling-edge deck, as tdc::read_dll_forced gives
+# them for a whole cycle: the net charge into vctrl over a reference period,
+# the run's own and the operating point's leakage for the rest of it, 9 tau2
+# on falling edges and the falling-edge error X8 less Y9.
+proc lines::read_dll {path} {
+    lassign [spicerun::read_table $path] times x0 y0 x8 y9 current
+    set mid [expr {[spicerun::setting vdd] / 2.0}]
+    lassign [lmap wave [list $y0 $y9 $x8] { tdc::crossing $times $wave $mid fall }] fall_y0 fall_y9 fall_x8
+    set stop [lindex $times end]
+    set charge [expr {[tdc::integral $times $current 0 $stop] + [lindex $current 0] * ($tdc::ref_period - $stop)}]
+    return [list $charge [expr {$fall_y9 - $fall_y0}] [expr {$fall_x8 - $fall_y9}]]
 }
 
 # COMPOSITION CHECK
@@ -544,40 +519,47 @@ proc lines::conversions_deck {preamble trim vctrl lags seed {stop {}}} {
         append state " v(xtdc.$latch.qb)=$vdd v(xtdc.$latch.qab)=$vdd v(xtdc.start_$line)=0"
     }
     set lines [linsert $lines [lsearch -glob $lines ".tran *"] $state]
-    set deck [join $lines \n]
-    return [with_seed $preamble $deck $seed]
+    return [with_seed $preamble [solve [join $lines \n]] $seed]
 }
 
 # Largest difference of the composed thresholds from those of each
 # conversion's own tap times (with the composed offsets), in steps, over
 # the thresholds within near codes of the conversion's own code, and over
-# all 84, and the arbiters whose decision disagrees with a composed
-# threshold that lies more than margin steps from the conversion's lag.
-# Which arbiters have fired loads the taps, so a conversion's taps give the
-# thresholds that decide its own code; a threshold far from its lag only
-# acts when the lag is near it, with other arbiters fired.
-proc lines::compare {thresholds offsets step results {near 4} {margin 0.2}} {
+# all 84, and the decisions that disagree with the own thresholds. Which
+# arbiters have fired loads the taps, so only a conversion's own taps place
+# its lag at each arbiter's inputs: the arbiter fires where Y reaches it
+# later than X by more than its offset, that is where the lag exceeds
+# x_i - y_j + offset.
+proc lines::compare {thresholds offsets step results {near 4}} {
     set worst 0.0
     set worst_all 0.0
     set misses 0
     foreach result $results {
         set own [tdc::thresholds [dict get $result rise_x] [dict get $result rise_y] $offsets]
         set code [tcl::mathop::+ {*}[dict get $result code]]
+        set lag [dict get $result lag]
         set m 0
-        foreach a $thresholds b $own {
-            if {$a == Inf || $a == -Inf} { incr m; continue }
+        foreach a $thresholds b $own bit [dict get $result code] {
+            if {$a == Inf || $a == -Inf} {
+                if {$bit != ($a == -Inf)} { incr misses }
+                incr m
+                continue
+            }
             set difference [expr {abs($a - $b) / $step}]
             set worst_all [expr {max($worst_all, $difference)}]
             if {abs($m - $code) <= $near} { set worst [expr {max($worst, $difference)}] }
+            if {($lag > $b) != $bit} { incr misses }
             incr m
-        }
-        set lag [dict get $result lag]
-        foreach threshold $thresholds bit [dict get $result code] {
-            set distance [expr {($lag - $threshold) / $step}]
-            if {abs($distance) > $margin && ($distance > 0) != $bit} { incr misses }
         }
     }
     return [list $worst $worst_all $misses]
+}
+
+# Distance of a conversion's lag from the threshold of its own taps of the
+# arbiter it was placed about, in steps, positive where the lag is later.
+proc lines::placement {offsets step result} {
+    set own [tdc::thresholds [dict get $result rise_x] [dict get $result rise_y] $offsets]
+    return [expr {([dict get $result lag] - [lindex $own [dict get $result arbiter]]) / $step}]
 }
 
 # INL of every code against the least-squares line, in fitted steps.
@@ -597,36 +579,44 @@ proc lines::inl_by_code {thresholds} {
 
 # TAPS OF THE WHOLE TDC
 # Both lines' rising taps from the first part of one whole-TDC conversion
-# with DIV at the nominal lag of code 42, up to the last tap's rise. It costs what the
-# two line decks cost together, because the arbiters and fill on the taps
-# are most of either, and it carries what they miss: both lines switching on
-# the shared bias lines, and every arbiter in its real state. Line decks
-# gave taps up to 0.7 ps early at the far end of line X at ff.
-proc lines::taps {preamble trim vctrl seed name {lag {}}} {
+# with DIV at lag (code 42's nominal lag unless given), up to length after
+# REF. It carries what the line decks miss, both lines switching together
+# and every arbiter in its real state, which moved taps by up to 0.7 ps.
+# Returns {x y lag} as read_taps gives them.
+proc lines::taps {preamble trim vctrl seed name {lag {}} {length {}}} {
+    set result [conversion $preamble $trim $vctrl $seed $name $lag $length 0]
+    return [list [dict get $result x] [dict get $result y] [dict get $result lag]]
+}
+
+# The same run with every arbiter's output, read at its end. Returns a dict:
+# x and y as read_taps gives them, lag, and with decisions the arbiters'
+# decisions as code, with the tap times as rise_x and rise_y.
+proc lines::conversion {preamble trim vctrl seed name {lag {}} {length {}} {decisions 1}} {
     variable window
     if {$lag eq ""} { set lag $tdc::div_lag }
-    set length [dict get $window x]
-    for {set attempt 0} {$attempt < 2} {incr attempt} {
-        set stop [expr {$tdc::ref_delay + $length}]
-        set deck [conversions_deck $preamble $trim $vctrl [list $lag] $seed $stop]
-        set vectors {v(ref) v(div)}
-        for {set i 0} {$i <= 16} {incr i} { lappend vectors v(xtdc.x$i) }
-        for {set j 0} {$j <= 9} {incr j} { lappend vectors v(xtdc.y$j) }
-        set lines [lmap line [split $deck \n] {
-            if {[string match "wrdata *" $line]} { set line "wrdata taps.txt [join $vectors]" } else { set line }
-        }]
-        set folder [tdc::run_deck [expr {$attempt ? "${name}_long" : $name}] [join $lines \n]]
-        if {![catch {read_taps [file join $folder taps.txt]} result]} { return $result }
-        set length [expr {2 * $length}]
-    }
-    error "$name: $result"
+    if {$length eq ""} { set length [dict get $window x] }
+    set deck [conversions_deck $preamble $trim $vctrl [list $lag] $seed [expr {$tdc::ref_delay + $length}]]
+    set vectors {v(ref) v(div)}
+    for {set i 0} {$i <= 16} {incr i} { lappend vectors v(xtdc.x$i) }
+    for {set j 0} {$j <= 9} {incr j} { lappend vectors v(xtdc.y$j) }
+    if {$decisions} { lappend vectors {*}[lmap q [tdc::q_list] { format v(%s) $q }] }
+    set lines [lmap line [split $deck \n] {
+        if {[string match "wrdata *" $line]} { set line "wrdata taps.txt [join $vectors]" } else { set line }
+    }]
+    set folder [tdc::run_deck $name [join $lines \n]]
+    lassign [read_taps [file join $folder taps.txt]] x y measured code
+    set result [dict create x $x y $y lag $measured]
+    if {$decisions} { set result [dict merge $result [dict create code $code rise_x [dict get $x taps] rise_y [dict get $y taps]]] }
+    return $result
 }
 
 # Rising tap times of both lines after their own clock's edge, and each
-# tap's edge about its mid crossing, as dicts like lines::read gives.
+# tap's edge about its mid crossing, as dicts like lines::read gives, DIV's
+# lag after REF at the TDC's inputs, and the arbiters' decisions at the end
+# where the file holds their outputs, as {x y lag decisions}.
 proc lines::read_taps {path} {
     set table [spicerun::read_table $path]
-    if {[llength $table] != 30} { error "$path has [expr {[llength $table] - 1}] vectors, not 29" }
+    if {[llength $table] ni {30 114}} { error "$path has [expr {[llength $table] - 1}] vectors, not 29 or 113" }
     set times [lindex $table 0]
     set mid [expr {[spicerun::setting vdd] / 2.0}]
     set ref_rise [lindex [tdc::rising_edges $times [lindex $table 1] $mid] 0]
@@ -643,5 +633,7 @@ proc lines::read_taps {path} {
         }
         lappend result [dict create taps $taps edges $edges]
     }
+    lappend result [expr {$div_rise - $ref_rise}]
+    if {[llength $table] == 114} { lappend result [decisions [lrange $table 30 end]] }
     return $result
 }
