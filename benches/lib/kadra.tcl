@@ -8,7 +8,7 @@ namespace eval kadra {
     variable transistor_ring_node ring1
     variable max_step {tt 2p ss 2p ff 2p}
     variable loop_step {tt 3p ss 3p ff 3p}
-    variable options ".option rshunt=1e9 xmu=0.45\n"
+    variable options ".option rshunt=1e9 xmu=0.45 gminsteps=0\n"  ;# source stepping first, see kadra::operating_point
     variable step_ps 2.75
     variable ref_period 2.5e-9
     variable update_cycles 2.5          ;# sampled REF rising edge to its FINE update
@@ -251,8 +251,13 @@ proc kadra::operating_point {band fine modulus trim initial} {
         locked 0 lost_lock 0 ref_lost 0 freq_alarm 0 cal_fail 0]
     set text "Vref ref_drive 0 0\nRref ref_drive ref $kadra::source_ohms\n"
     append text [macro_text]
+    # The TDC's input latches and detector start cleared. Without them the
+    # macro's operating point with the full-overdrive TDC failed at tt
+    # (gmin stepping, then source stepping). With them source stepping alone
+    # solved it in 10 s, against 91 s with gmin stepping tried first.
+    set tdc_state [lmap node {xlatch_a.qa xlatch_b.qa xdetector.up xdetector.down} { format v(Xana.xtdc.%s)=0 $node }]
     return [solve_start "KADRA macro operating point" [cosim::output_nodes] $levels $text \
-        "[ring_start Xana.Xdco] v(Xana.Xmux.m1)={vdd} v(Xana.Xmux.m2)={vdd} $initial" 1000]
+        "[ring_start Xana.Xdco] v(Xana.Xmux.m1)={vdd} v(Xana.Xmux.m2)={vdd} [join $tdc_state] $initial" 1000]
 }
 
 # Solves BODY with every logic output in NODES held at its level in LEVELS
