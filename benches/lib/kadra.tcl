@@ -283,6 +283,18 @@ proc kadra::solve_start {title nodes levels body initial least {name start}} {
     append text $body
     append text ".ic $initial\n"
     append text ".control\ntran 1p 2p\nwrnodev $name.ic\n.endc\n.end\n"
+    # Source stepping alone failed on the macro at ff; the same deck then
+    # runs with gmin stepping first, and the first try's log is kept.
+    if {![catch {start_state $name $text $least} path]} { return $path }
+    set quick [string first " gminsteps=0" $text]
+    if {$quick < 0} { error $path }
+    file rename -force [file join $dir $name.log] [file join $dir ${name}_source_stepping.log]
+    return [start_state $name [string replace $text $quick [expr {$quick + 11}] ""] $least]
+}
+
+# Runs a start deck and checks the .ic lines that it writes. Returns their file.
+proc kadra::start_state {name text least} {
+    set dir [spicerun::setting dir]
     file delete [file join $dir $name.ic]
     spicerun::run $name $text
 
