@@ -88,13 +88,11 @@ proc bench::seed {seed} {
 }
 
 # COMPOSITION CHECK
-# Whole-TDC conversions with the seed's offsets, at its trim and DLL point.
-# A first conversion at a chosen composed threshold gives that arbiter's
-# threshold from its own taps, in the state that the code there leaves the
-# arbiters in, and the next ones are placed about it. The lag at the TDC's
-# inputs differs from the source's, so every placement takes the
-# difference that the seed's taps run shows. Each threshold runs in its own
-# chain.
+# Whole-TDC conversions with the seed's offsets, at its trim and DLL point,
+# placed a fraction of a step either side of chosen composed thresholds
+# (the seed's short whole-TDC run and arbiter deck). The lag at the TDC's
+# inputs differs from the source's, so every placement takes the difference
+# that the seed's taps run shows. Each threshold runs in its own chain.
 proc bench::check {seed} {
     upvar #0 check_codes codes
     foreach code $codes { tdc::spawn check_$code 2 [list bench::check_threshold $seed $code] }
@@ -103,12 +101,10 @@ proc bench::check {seed} {
 proc bench::check_threshold {seed code} {
     upvar #0 result result conversions conversions check_placements placements
     set entry $result($seed)
-    set conversion [convert $seed $code check_${code}_0 [lindex [dict get $entry thresholds] $code]]
-    set conversions($code,probe) $conversion
-    set own [lindex [tdc::thresholds [dict get $conversion rise_x] [dict get $conversion rise_y] [dict get $entry offsets]] $code]
+    set composed [lindex [dict get $entry thresholds] $code]
     set index 0
     foreach placement $placements {
-        set lag [expr {$own + $placement * [dict get $entry linearity fit_step]}]
+        set lag [expr {$composed + $placement * [dict get $entry linearity fit_step]}]
         set conversions($code,$placement) [convert $seed $code check_${code}_[incr index] $lag]
     }
 }
@@ -233,12 +229,12 @@ set placed {}
 puts "composition check on seed $check_seed:"
 puts "arbiter  placement  lag_ps  ones  steps_from_own_threshold"
 foreach code $check_codes {
-    foreach placement [list probe {*}$check_placements] {
+    foreach placement $check_placements {
         if {![info exists conversions($code,$placement)]} { error "the check conversion of arbiter $code at $placement did not run" }
         set conversion $conversions($code,$placement)
         lappend results $conversion
         set distance [lines::placement [dict get $entry offsets] $step $conversion]
-        if {$placement ne "probe"} { lappend placed [expr {abs($distance)}] }
+        lappend placed [expr {abs($distance)}]
         puts [format "%7d  %9s  %7.3f  %4d  %+.3f" $code $placement [expr {[dict get $conversion lag] * 1e12}] \
             [tcl::mathop::+ {*}[dict get $conversion code]] $distance]
     }
@@ -257,7 +253,7 @@ spicerun::figure decision_farthest_lsb [format %.4f [tcl::mathfunc::max {*}$plac
 source [file join [file dirname [file normalize [info script]]] lib cost.tcl]
 set kinds [dict create]
 dict for {part cost} $tdc::costs {
-    regsub {_s[0-9]+(c[0-9]+)?$|^(check)_[0-9]+$} $part {\3} kind
+    regsub {_s[0-9]+(c[0-9]+)?$|^(check)_[0-9]+$} $part {\2} kind
     dict for {key value} $cost { dict set kinds $kind $key [expr {[dict exists $kinds $kind $key] ? [dict get $kinds $kind $key] + $value : $value}] }
 }
 cost::parts $kinds
