@@ -29,3 +29,5 @@ Drivers of 8 fins instead of 4 made source stepping fail on the whole-TDC conver
 ## Line Y's first stage
 
 With the trim lines held, line Y's first stage (Y0 to Y1) was still 0.41 ps (slow end of the DLL's control) to 0.70 ps (fast end) above the line's mean at tt. Both tap-0 drivers were line X buffers, so Y1 saw a slower input edge than the other line Y stages, whose inputs come from line Y buffers. The drivers must be equal for the DLL's comparison of X8 with Y9, so both are now tdc_buf_drive, 27 fins, between line X's 25 and line Y's 28. X1 is then 0.29 ps fast and Y1 0.12 to 0.39 ps slow, and the stage deviation came to 0.141 LSB against 0.1. The last stage of line Y is 0.08 to 0.10 ps fast, since its end load is a line X buffer's input.
+
+A copy of the TDC with each line's own buffer as its tap-0 driver (tdc_buf_x for line X, tdc_buf_y with its element on vce for line Y) gave, in the tdc_lines bench at tt at trim code 16, a largest stage deviation of 0.096 ps (0.035 LSB): line X's first stage within 0.034 ps rising, line Y's within 0.09 ps at both ends of the control, and DLL reach 1.75 % rising and 1.81 % falling. With unequal drivers the falling edges reach X8 after 9 tau1 and Y9 after 10 tau2, so the DLL would hold 9 tau1 = 10 tau2; the detector must then move to X7 and Y8, which compare 8 tau1 with 9 tau2, and the tap fill with it. That change reaches the DLL's decks, the tdc bench's forced and closed DLL runs and the model's noise decks, and is not made yet, so the stage deviation row stays listed.
