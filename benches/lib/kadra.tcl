@@ -255,9 +255,11 @@ proc kadra::operating_point {band fine modulus trim initial} {
     # macro's operating point with the full-overdrive TDC failed at tt
     # (gmin stepping, then source stepping). With them source stepping alone
     # solved it in 10 s, against 91 s with gmin stepping tried first.
+    # The macro writes 936 nodes at tt with this TDC, so fewer than 900
+    # means a cut-short file.
     set tdc_state [lmap node {xlatch_a.qa xlatch_b.qa xdetector.up xdetector.down} { format v(Xana.xtdc.%s)=0 $node }]
     return [solve_start "KADRA macro operating point" [cosim::output_nodes] $levels $text \
-        "[ring_start Xana.Xdco] v(Xana.Xmux.m1)={vdd} v(Xana.Xmux.m2)={vdd} [join $tdc_state] $initial" 1000]
+        "[ring_start Xana.Xdco] v(Xana.Xmux.m1)={vdd} v(Xana.Xmux.m2)={vdd} [join $tdc_state] $initial" 900]
 }
 
 # Solves BODY with every logic output in NODES held at its level in LEVELS

@@ -4,16 +4,16 @@ KADRA is a 6.4 GHz integer-N all-digital PLL that makes the forwarded clock of a
 
 ```
                  +-------------------------- kadra_analog ---------------------------+
-   REF --2k--+-->| input latch A -> line X (16 x tau1, TRIM) --+                        |
+   REF --2k--+-->| input latch A -> line X (16 x tau1) --------+                        |
              |   |                                             +-> 84 SR latches ------+--> TDC_Q[83:0]
              |   |   +-> input latch B -> line Y (9 x tau2) ---+                        |      |
-             |   |   |                      ^ vctrl                                      |      |
+             |   |   |     TRIM on both lines ^ vce                                      |      |
              |   |   |        DLL (X8 vs Y9 falling edges)                               |      |
              |   |   +-- DIV_CLK <-- divider (4 x 2/3 TSPC, retimed) <--+                |      |
              |   |                                                       |                |      |
              |   |   BAND[6:0], FINE[8:0] ---> ring DCO (3 stages) ------+--> clkmux ---> outbuf --> CLK_OUT
              +---+---------------------------------------------------------^ BYPASS     |      |
-                 |   bias: constant-gm, start-up, line X trim DAC, DLL pump             |      |
+                 |   bias: constant-gm, start-up, DCO header, DLL pump                   |      |
                  +----------------------------------------------------------------------+      |
                        ^ BAND FINE DIVN TRIM DCO_EN DLL_EN BYPASS                                |
                  +---- kadra_ctrl (SystemVerilog, co-simulated through d_cosim) -------------<--+
