@@ -6,7 +6,7 @@ source [file join $here lib lines.tcl]
 set preamble [spicerun::preamble tdc]
 set step_target $tdc::step_target
 set loop_cycles 40                      ;# most cycles of a closed-loop run
-set keep 3                              ;# cycles averaged for a final value
+set keep 2                              ;# cycles averaged for a final value; the ripple is 0.001 ps of 9 tau2 at tt
 set band [expr {0.1 * $step_target}]    ;# settled falling-edge error
 set margin 1                            ;# settled cycles beyond the 2 keep needed
 set conversions 3
