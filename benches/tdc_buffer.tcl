@@ -7,10 +7,9 @@ set seeds 100
 set per_deck 10
 set trim_slope -0.42e-12                ;# tau1 a code at tt, the search's first step
 
-# Gmin stepping fails on the line X deck before source stepping solves it,
-# and leaves Sparse an ordering that made the run several times slower. KLU
-# took three times the iterations of Sparse on the buffer decks at ff.
-set lines::solver "gminsteps=0"
+# KLU took three times the iterations of Sparse on the buffer decks at ff,
+# so these decks keep Sparse, with source stepping first as tdc::options
+# has it.
 
 # LINE X TRIM
 # The buffer runs at the corner's own trim code, as the search on the tdc

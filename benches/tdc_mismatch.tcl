@@ -13,11 +13,10 @@ set dll_tolerance 2e-3                  ;# V, about 0.04 ps of 9 tau2
 set tap_margin 70e-12                   ;# run beyond the last tap's rise, for its whole edge
 if {![info exists ::env(TDC_WORKERS)]} { set tdc::workers 2 }
 
-# Gmin stepping fails on every deck of the TDC before source stepping
-# solves it, and leaves Sparse an ordering that took the whole-TDC taps run
-# from 42 to 266 s at tt, so these decks go straight to source stepping.
-# KLU gave the same taps to 1e-5 ps in 31 s.
-set lines::solver "gminsteps=0 klu"
+# Gmin stepping left Sparse an ordering that took the whole-TDC taps run
+# from 42 to 266 s at tt, and KLU gave the same taps to 1e-5 ps in 31 s.
+# tdc::options already starts with source stepping.
+set lines::solver "klu"
 spicerun::figure mismatch_sigma_mv [expr {$mismatch::sigma * 1e3}]
 
 namespace eval bench {}

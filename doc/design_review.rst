@@ -231,9 +231,11 @@ run, and doc/runs.rst holds the later ones.
      - Serious
      - A one-buffer bench over 100 seeds first, then delay-setting devices and
        arbiter inputs from parallel instances.
-     - tdc_buffer and tdc_mismatch run at every corner and show the spread
-       (``tdc_buffer_sigma`` and ``tdc_inl`` missed and listed). The sizing
-       is still to come.
+     - tdc_buffer and tdc_mismatch at every corner. With each line buffer
+       device as six instances, ``tdc_buffer_sigma`` gave 0.67, 0.73 and
+       1.06 % (tt, ss, ff) against 1.2 %, and ``tdc_inl`` 1.27 LSB at tt and
+       1.46 at ss (single runs, doc/runs.rst). The arbiters are still single
+       devices, and their offset row misses (D5).
    * - L4
      - The DCO's duty cycle is never measured, while the mux row needs 62 ps
        phases and the ring's pull-ups run through the header alone.
@@ -317,19 +319,21 @@ run, and doc/runs.rst holds the later ones.
      - Serious
      - Line buffers at full overdrive with their delay set by load, and the
        trim and the DLL acting on that load.
-     - tdc_buffer gave 13.1, 8.5 and 18.1 % at tt, ss and ff at 493b749, and
-       tdc_mismatch shows the bias chain's mismatch pushing most seeds' trim
-       to an end (doc/notes/tdc-line-bias-mismatch.md). Both rows are
-       listed until the redesign.
+     - tdc_buffer gave 13.1, 8.5 and 18.1 % at tt, ss and ff at 493b749 on
+       the starved buffers, and 0.67, 0.73 and 1.06 % on the full-overdrive
+       buffers; tdc_mismatch then ends no seed's trim at an end code and no
+       seed's DLL at a rail at tt and ss (``tdc_mismatch_trim_end``,
+       ``tdc_mismatch_dll_rail``; single runs, doc/runs.rst).
    * - M2
      - A falling-edge DLL leaves each die its own rising-edge ratio error,
        since rise and fall delays vary independently under mismatch.
      - Serious
      - A DLL that calibrates the rising edges, or each edge's spread brought to
        about 1.4 %.
-     - tdc_mismatch at every corner (``tdc_inl``, listed) and
-       ``ratio_error_ps`` from rising edges of the line decks in the tdc
-       bench.
+     - tdc_mismatch at every corner (``tdc_inl``: 1.27 LSB at tt, 1.46 at
+       ss) and the tdc bench's ``tdc_ratio_error`` from rising edges of a
+       whole conversion's taps, which misses (1.36 ps at tt, 1.67 at ss,
+       listed).
    * - M3
      - In lock the band steps at REF rising and its FINE preset lands at the
        next REF falling, which moved the code by 8 to 10 steps.
@@ -616,9 +620,11 @@ run, and doc/runs.rst holds the later ones.
        y rises), so a control step moves both edges alike
        (doc/notes/tdc-full-overdrive.md).
      - tdc bench, ``tdc_edge_share`` (the rising edges' change of 9 tau2 for
-       a 50 mV control step against the falling edges', at most 10 %) and
-       ``tdc_ratio_error``; tdc_lines, ``tdc_lines_reach_rise`` and
-       ``tdc_lines_reach_fall``. Figures in doc/runs.rst.
+       a 50 mV control step against the falling edges', at most 10 %): 3.87 %
+       at tt and 3.86 % at ss; ``tdc_ratio_error`` (missed, listed); tdc_lines,
+       ``tdc_lines_reach_rise`` and ``tdc_lines_reach_fall``, met at tt and ff
+       and missed at ss (0.80 and 0.95 %, listed). Single runs in
+       doc/runs.rst.
    * - D2
      - Line Y's own edges kick the DLL's control through the element, tens
        of millivolts a tap on a 25 fF capacitor, one way in the conversion
@@ -629,7 +635,7 @@ run, and doc/runs.rst holds the later ones.
        pump charges only the 20 fF loop capacitor, four sources of 72 fins,
        so the DLL settles in 8 to 12 cycles at tt.
      - tdc bench, ``tdc_control_kick`` (the element control's swing from REF
-       to the capture edge, at most 2 mV).
+       to the capture edge, at most 2 mV): 1.72 mV at tt and 1.55 mV at ss.
    * - D3
      - A 5-bit bank of ideal capacitors with 3 % steps cannot span the
        corners, and the plan's trim had no stated reach.
@@ -638,9 +644,12 @@ run, and doc/runs.rst holds the later ones.
        and 176 fins), whose capacitance spreads with the transistors. Its
        reach is stated and tested: codes 1 to 30 at every corner, and at tt
        for a line 0.8 times fast or 1.3 times slow.
-     - tdc bench, ``tdc_trim_code`` (1 to 30 at every corner),
-       ``tdc_trim_reach_fast`` and ``tdc_trim_reach_slow`` (at tt), and the
-       logic bench's r7_untrimmed cases.
+     - tdc bench, ``tdc_trim_code`` (1 to 30 at every corner: 16 at tt, 30
+       at ss), ``tdc_trim_reach_fast`` and ``tdc_trim_reach_slow`` (at tt:
+       2.95 and 4.88 % to spare), and the logic bench's r7_untrimmed cases,
+       of which r7_untrimmed_13 passes and r7_untrimmed_7 (a step 0.7 times
+       2.75 ps, beyond the 0.8 times that the trim must reach) ends at code
+       0 with cal_fail (listed).
    * - D4
      - The INL budget quoted the figure for a rising-edge DLL. With rise and
        fall independent and the DLL on falling edges, 1.5 % a buffer edge
@@ -648,8 +657,8 @@ run, and doc/runs.rst holds the later ones.
      - Serious
      - 1.2 % a buffer edge and 0.35 ps arbiter offsets. Each inverter device
        of a line buffer is six parallel instances.
-     - tdc_buffer, ``tdc_buffer_sigma`` at 1.2 %, and tdc_mismatch,
-       ``tdc_inl``, at every corner.
+     - tdc_buffer, ``tdc_buffer_sigma`` at 1.2 % (0.67, 0.73 and 1.06 %),
+       and tdc_mismatch, ``tdc_inl``, at every corner.
    * - D5
      - The device count left out the arbiters and the trim banks, so the
        loop benches would grow past their budget.
@@ -657,8 +666,12 @@ run, and doc/runs.rst holds the later ones.
      - The arbiters' offset is measured on the arbiter deck before any device
        is added, and the run records give the new device counts (TDC 2,200,
        macro 2,561) and every bench's CPU minutes.
-     - tdc_mismatch's arbiter offset row, and the bench costs in
-       doc/runs.rst against the CPU budget.
+     - tdc_mismatch's ``tdc_arbiter_offset``: 0.45 ps at tt and 0.63 ps at
+       ss against 0.35, so the arbiters need more instances; one-off decks
+       put most of the offset on the input NMOS pair
+       (doc/notes/tdc-arbiter-offset.md), and the change waits on stronger
+       line buffers (listed). The bench costs in doc/runs.rst against the CPU
+       budget.
    * - D, smaller 1
      - The RTL's trim search assumes a higher code is faster.
      - Minor
@@ -687,12 +700,16 @@ run, and doc/runs.rst holds the later ones.
      - Conversions are placed by the lag at the latches' own input nodes,
        within 0.3 step of chosen composed thresholds, and each is read
        against the composed code.
-     - tdc_mismatch, the decision misses as a project row on one seed a
-       corner.
+     - tdc_mismatch, ``tdc_decision_misses`` on one seed a corner: six
+       conversions at 0.15 to 0.25 step from their arbiters' own thresholds,
+       no miss at tt or ss.
    * - E3
      - The mismatch row takes each seed's INL against its own line, so a
        seed whose calibration failed or whose range fell short still passes.
      - Serious
      - Project rows for the seeds at an end trim code, the seeds at a DLL
        rail, and the worst step and range over the seeds.
-     - tdc_mismatch at every corner.
+     - tdc_mismatch at every corner, ``tdc_mismatch_trim_end``,
+       ``tdc_mismatch_dll_rail``, ``tdc_mismatch_step`` and
+       ``tdc_mismatch_range``: no seed at an end code or a rail, worst step
+       2.75 and 2.76 ps, least range 225.3 and 226.2 ps at tt and ss.

@@ -71,13 +71,13 @@ test mismatch-no-tran {a deck with no analysis line fails} -body {
 
 # SOLVER
 
-test solve-words {the solver's words go on the deck's option line, and a deck without one fails} -body {
-    set lines::solver "gminsteps=0 klu"
+test solve-words {the solver's words go on an option line of their own after the deck's first, and a deck without one fails} -body {
+    set lines::solver "klu"
     set deck "title\n.include a\n.option method=trap rshunt=1e9\nR1 a 0 1k\n.end\n"
     list [lines::solve $deck] [catch {lines::solve "title\nR1 a 0 1k\n.end\n"} message] $message
 } -cleanup {
     set lines::solver ""
-} -result [list "title\n.include a\n.option method=trap rshunt=1e9 gminsteps=0 klu\nR1 a 0 1k\n.end\n" 1 {the deck has no .option line}]
+} -result [list "title\n.include a\n.option method=trap rshunt=1e9\n.option klu\nR1 a 0 1k\n.end\n" 1 {the deck has no .option line}]
 
 test solve-none {with no solver words the deck is left as it is} -body {
     lines::solve "title\nR1 a 0 1k\n.end\n"

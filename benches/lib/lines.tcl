@@ -40,11 +40,13 @@ proc lines::ground {line} {
     return [join [lmap token [regexp -all -inline {\S+} $line] { expr {$token eq "vss" ? "0" : $token} }]]
 }
 
-# The deck with the solver words on its .option line.
+# The deck with the solver words on an .option line of their own after its
+# first one, which stays as tdc::options wrote it, so that tdc::solve still
+# finds its gminsteps=0 there and can run the deck again with gmin stepping.
 proc lines::solve {deck} {
     variable solver
     if {$solver eq ""} { return $deck }
-    if {![regsub {\n(\.option [^\n]*)} $deck "\n\\1 $solver" deck]} { error "the deck has no .option line" }
+    if {![regsub {\n(\.option [^\n]*)\n} $deck "\n\\1\n.option $solver\n" deck]} { error "the deck has no .option line" }
     return $deck
 }
 
