@@ -70,8 +70,42 @@ proc bench::closed_loop {rail} {
     # An unsettled run leaves the dropout unrun and its row unprinted.
     if {![catch {settled_control fast} start]} {
         set dropout_start $start
-        set dropout [tdc::run_deck dropout [tdc::dropout_deck $preamble $trim $start $dropout_length]]
+        set dropout [dropout_run [tdc::dropout_deck $preamble $trim $start $dropout_length]]
     }
+}
+
+# The dropout deck's operating point with its 1e14 Ohm shunt failed at ff
+# by both gmin and source stepping. The deck then runs from the state that
+# the same deck with a 1e12 Ohm shunt reaches after 2 ps, written by
+# wrnodev, with every other node held by .ic at that state. The 1e12
+# shunt would drain about 0.4 pA from vctrl over the dropout, so it serves
+# only the start.
+proc bench::dropout_run {deck} {
+    if {![catch {tdc::run_deck dropout $deck} folder]} { return $folder }
+    set start $deck
+    if {![regsub {rshunt=\S+} $start rshunt=1e12 start]} { error "the dropout deck has no rshunt option" }
+    if {![regsub {\n\.tran [^\n]*\n\.control\n.*$} $start "\n.control\ntran 1p 2p\nwrnodev dropout_start.ic\n.endc\n.end\n" start]} {
+        error "the dropout deck has no .tran line before its control section"
+    }
+    set folder [tdc::run_deck dropout_start $start]
+    if {![regexp {\n\.ic ([^\n]*)\n\.tran } $deck -> own]} { error "the dropout deck has no .ic line before its .tran line" }
+    set own_nodes [lmap {- node} [regexp -all -inline {v\(([^)]+)\)=} $own] { string tolower $node }]
+    set held ""
+    set count 0
+    foreach line [split [spicerun::read_file [file join $folder dropout_start.ic]] \n] {
+        if {[string match {\**} $line] || [string trim $line] eq ""} continue
+        if {![regexp {^\.ic v\(([^)]+)\) = (\S+)$} $line -> node value] || ![string is double -strict $value]} {
+            error "unexpected line in the dropout's start state: $line"
+        }
+        if {[string tolower $node] in $own_nodes} continue
+        append held ".ic v($node)=$value\n"
+        incr count
+    }
+    if {$count < 100} { error "the dropout's start state holds only $count nodes" }
+    if {![regsub {\n(\.ic [^\n]*\n\.tran )} $deck "\n[string map {\\ \\\\ & \\&} $held]\\1" deck]} {
+        error "the dropout deck has no .ic line before its .tran line"
+    }
+    return [tdc::run_deck dropout_held $deck]
 }
 
 # Mean control over the last keep cycles of a settled run.
