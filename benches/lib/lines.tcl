@@ -278,7 +278,9 @@ proc lines::arbiter_deck {preamble xedges yedges skews stop} {
     append text ".tran 1p $stop\n"
     set vectors [lmap entry [arbiter_lines $preamble] { format v(q%d) [lindex $entry 0] }]
     append text ".control\nrun\nwrdata arbiters.txt [join $vectors]\n.endc\n.end\n"
-    return [solve $text]
+    # No solver words: with KLU one seed's arbiter deck at ff found no
+    # operating point by gmin or source stepping, and Sparse solved it.
+    return $text
 }
 
 # PWL points of an edge placed with its mid crossing at time at.
