@@ -1418,3 +1418,158 @@ With line Y's second inverter drawn at line X's strength
 tdc_lines gave dll_reach_rise_pct -2.426, -3.523 and -1.092 and
 dll_reach_fall_pct -2.826, -3.308 and -1.954 at tt, ss and ff (1.18, 1.10
 and 0.95 CPU minutes), so the fault is caught at every corner.
+
+The full-overdrive TDC at its final sizes, single benches
+---------------------------------------------------------
+
+Single benches through ``signoff sim signoff/kadra.toml BENCH --corner C``
+on the TDC with line X buffers of 25 fins a device, line Y buffers of 28,
+both tap-0 drivers one 27-fin cell, TRIM bank weights 10, 22, 44, 88 and 176
+fins and 4 pF across each trim line pair (TDC 2,374 devices in the tdc
+bench's conversion deck, macro 2,561). The runs shared the machine with one
+another, 6 to 9 threads on its 8 cores, so their CPU minutes run up to about
+1.3 times an idle machine's. Each figure names the commit of its run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench, commit tt / ss / ff)
+     - tt
+     - ss
+     - ff
+   * - tdc: trim code (b87d61c / 8367420 / 787bc19)
+     - 16
+     - 30
+     - 4
+   * - tdc: step, ps
+     - 2.7281
+     - 2.7377
+     - 2.7325
+   * - tdc: range, ps
+     - 226.43
+     - 227.23
+     - 226.79
+   * - tdc: INL with no mismatch, LSB (at most 0.3)
+     - 0.290
+     - 0.307
+     - 0.519
+   * - tdc: rising-edge ratio error, ps (at most 0.6)
+     - 1.362
+     - 1.675
+     - 2.548
+   * - tdc: control kick, mV (at most 2)
+     - 1.722
+     - 1.550
+     - 3.213
+   * - tdc: edge share, % (at most 10)
+     - 3.87
+     - 3.86
+     - 8.87
+   * - tdc: DLL settling from the fast / slow rail, ns
+     - 19.2 / 29.4
+     - 14.2 / 24.4
+     - 16.7 / 19.4
+   * - tdc: closed against forced lock point, LSB
+     - 0.115
+     - 0.152
+     - 0.134
+   * - tdc: code 42 after a 1 µs dropout, LSB
+     - 0.056
+     - 1.269
+     - 0.026
+   * - tdc: reset margin, ns
+     - 0.400
+     - 0.174
+     - 0.562
+   * - tdc: CPU minutes
+     - 35.3 (keep 3)
+     - 26.2
+     - 25.6
+   * - tdc_lines: reach rising / falling, % (16238ed / b87d61c / b87d61c)
+     - 1.461 / 1.613
+     - 0.802 / 0.946
+     - 2.373 / 2.590
+   * - tdc_lines: stage deviation, LSB
+     - 0.143
+     - 0.169
+     - 0.125
+   * - tdc_lines: CPU minutes
+     - 1.82
+     - 2.52
+     - 1.94
+   * - tdc_buffer: spread, % (720bc63 / b87d61c / b87d61c)
+     - 0.670
+     - 0.733
+     - 1.064
+   * - tdc_buffer: CPU minutes
+     - 1.71
+     - 2.74
+     - 3.11
+   * - tdc_mismatch: worst INL over 10 seeds, LSB (720bc63 / 8367420 / 787bc19)
+     - 1.271
+     - 1.458
+     - 1.215
+   * - tdc_mismatch: arbiter offset spread, ps
+     - 0.452
+     - 0.626
+     - 0.371
+   * - tdc_mismatch: worst step, ps / least range, ps
+     - 2.750 / 225.32
+     - 2.762 / 226.24
+     - 2.756 / 225.31
+   * - tdc_mismatch: seeds at an end trim code / at a DLL rail
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - tdc_mismatch: composition error, LSB / decision misses
+     - 0.098 / 0 of 9
+     - 0.050 / 0 of 6
+     - 0.386 / 0 of 6
+   * - tdc_mismatch: CPU minutes
+     - 24.6
+     - 24.3
+     - 18.6
+   * - calibration: trim / step error, % (8367420 / 8367420 / 8367420)
+     - 16 / 0.53
+     - 29 / 2.04
+     - 4 / 0.44
+   * - model: CPU minutes (6129546 / 8367420 / 8367420)
+     - 17.8
+     - 20.8
+     - 19.6
+   * - loop: preset trim / vctrl, V (0c266e8)
+     - 16 / 0.4363
+     - 30 / 0.4235
+     - 4 / 0.4119
+   * - loop: main transient, time points / CPU minutes
+     - 29,332 / 41.2
+     - 27,987 / 36.7
+     - 30,679 / 42.7
+   * - loop: lock, ns
+     - 22.5
+     - not locked (12 of the last 16 cycles in the window)
+     - not locked (1 of 16)
+
+The tt run of tdc_mismatch placed its nine check conversions about each
+arbiter's own threshold from a first conversion there; the later runs place
+six about the composed thresholds, as the bench does now. Under mismatch
+the seeds' DLLs lock with falling-edge errors of −6.7 to +1.9 ps, from the
+detector and pump's own offsets, and their rising-edge ratio errors reach
+6.2, 6.7 and 6.4 ps at tt, ss and ff. At ff the composition check found
+0.386 LSB between the thresholds composed from the seed's taps run and
+those of a conversion's own taps, against 0.2.
+
+The whole loop at tt locked in 22.5 ns and drew 0.839 mW; its model
+comparison gave 5.6 %, its captured code 0.56 LSB from its lag and its TDC
+step 0.34 % from the worker's. At ss and ff it came down from code 52 to 41
+by cycle 14 and sat there (ff: 40 from cycle 25) with FINE back at the
+preset's, 1.7 to 2.2 steps below the worker's lag of code 42, so the bench
+stopped at its lock check. In the loop the DLL's control settled 7.5, 16.5
+and 12 mV below the preset's forced lock point, as the tdc bench's closed
+runs do (9.5 and 13 mV at tt and ss).
+
+The logic bench at 787bc19, with the parameter sets of these model runs,
+failed r7_untrimmed_7 (the trim ends at code 0 with cal_fail) and
+s1_drift_down (3 steps against 2), and passed r7_untrimmed_13. On a patched
+copy at 8367420 the trim fault (top bit inverted) ended the calibration on
+code 31 with cal_fail at tt.
