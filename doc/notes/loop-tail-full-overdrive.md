@@ -6,7 +6,7 @@ With the full-overdrive TDC the whole transistor loop locked at tt (22.5 ns) but
 
 From the 30 ps phase error the loop came down from code 52 to code 41 by cycle 14 at every corner, its captured codes within a step of the lag over 2.75 ps throughout. It then sat on code 41 (at ff on 40 from cycle 25 and back to 41 at cycle 29), with FINE back at the preset's (tt 351 against 352, ss 244 to 246 against 244, ff 376 to 379 against 378). The lag at ff settled at 110.0 to 111.3 ps and at ss at 110.6 to 113.0 ps, 1.7 to 2.2 steps below the reference; at tt it settled at 112.3 to 113.5 ps against 116.3, 1.03 steps short at the last cycle. The run at 9e8e28a ended 0.78 to 0.98 steps short at ss and ff (Design review of the KADRA plan, E5).
 
-In the loop the DLL's control settled 7.5, 16.5 and 12 mV below the preset's forced lock point, as the tdc bench's closed runs do (9.5 and 13 mV below at tt and ss); at 0.023 to 0.025 ps of nine tau2 a millivolt that moves code 42's threshold by under 0.4 ps, so it does not explain the two steps.
+In the loop the DLL's control settled 7.5, 16.5 and 12 mV below the preset's forced lock point, as the tdc bench's closed runs do (9.5 and 13 mV below at tt and ss); at 0.023 to 0.025 ps of nine tau2 a millivolt that moves nine tau2 by at most 0.4 ps, so it does not explain the two steps.
 
 ## Cause, as far as read
 
