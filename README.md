@@ -73,13 +73,13 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 
 Every figure is from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit 9e8e28a, which took 52.1 minutes (doc/runs.rst has each bench's times). Its spec check ended open with the four failing rows listed in signoff/pending, and both planted faults were caught. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, and the loop bench's model comparison from blocks measured beside its own run, with the RTL co-simulated, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus, and the flow rows from the stock OpenROAD flow's own reports.
 
-The filter now runs in whole REF cycles, so FINE moves 2.5 reference cycles after the sampled edge, and the loop is tuned to G = 0.145 with a 1.7 MHz zero (doc/notes/filter-pipeline.md). Every whole-loop run started from the preset table (preset_cached = 1 at every corner), with the logic in the state that a long lock at the preset codes leaves, the gain multiplier included (196, 224 and 256 at tt, ss and ff), and ran at a 3 ps maximum step. The whole loop locked in 22.5, 22.5 and 27.5 ns (tt, ss, ff) and drew 0.598 mW in lock at tt. It starts from an operating point that its own transient solves with every node held at the written state (doc/notes/loop-start-charge-kick.md), and the captured code stays within 1.63 steps of the lag over 2.75 ps at every corner. The bench's worker measures the TDC at the preset codes with DIV from the divider's retiming flop, as the loop drives it, and at tt the later conversions sit 0.04 step from its thresholds while the first three read one code above them (with the tdc bench's slower DIV source all sat 0.8 to 0.9 steps low, doc/notes/loop-start-charge-kick.md). The whole loop's TDC step is within 2.7 % of the worker's static step, and the model built from the worker's blocks alone follows the transistors' phase-step response within 3.6 % at tt and 6.2 % at ss and ff with each response taken from its own last cycles, and within 11.7 % at tt with both taken from code 42's lag (doc/runs.rst). On a copy whose loop ran a TDC gain 0.65 times the model's, model_agreement failed with 22.3 % (doc/runs.rst). Loss of reference was flagged 3.05 periods after the first missing edge at every corner, with FINE held at the code of four updates before. The mux gave no CLK_OUT phase shorter than 71.2 ps (ff) over a switch to REF and back.
+The filter runs in whole REF cycles, so FINE moves 2.5 reference cycles after the sampled edge, and the loop is tuned to G = 0.145 with a 1.7 MHz zero (doc/notes/filter-pipeline.md). Every whole-loop run starts from the preset table (preset_cached = 1), with the logic in the state that a long lock at the preset codes leaves, and runs at a 3 ps maximum step; the table was made again on the full-overdrive TDC (doc/runs.rst). LOOP_PARAGRAPH
 
-The DLL settles from reset in 49, 67 and 34 ns (tt, ss, ff) with a 25 fF loop capacitor, and the closed-loop lock point lies within 0.1 LSB of the forced search's. The TDC's rising-edge ratio error at ff (0.80 ps from the composed taps at 9e8e28a) comes mostly from the DLL detector and pump's own offset. With the reference stopped for 1 µs the DLL's control drifts by −8.0, +7.2 and −0.9 mV (tt, ss, ff), which moves code 42's threshold by 1.39, 0.86 and 0.19 TDC steps against a limit of 2 (the DLL pump's leakage is now balanced by a PMOS, doc/notes/dll-dropout-leakage.md). Two logic-bench cases fail: a trim range limit at tt (line X reaches 2.87 ps at best from a step 1.3 times too long, doc/notes/trim-dac-range.md), and s1_drift_down with the parameter sets that the model bench now gives (doc/notes/logic-drift-band-step-margin.md). The logic flow routed kadra_ctrl with 12,153 cells and no violation, and met setup by 0.33 ns and hold by 0.02 ns over both libraries.
+The TDC's line buffers switch at full overdrive, each inverter device six parallel instances, and one TRIM bank of MOS gates on every buffer of both lines sets tau1 and tau2 together (doc/notes/tdc-full-overdrive.md). TDC_PARAGRAPH
 
-The planted logic fault (the frequency monitor's compare made one-sided) is caught by the freqmon_latency row. The planted trim fault (the bank devices of the top trim bit, in both line buffers, wired to the other line of the bit's pair, so that the bit acts inverted) is aimed at the calibration bench's calibration_fail row. On patched copies run with `signoff sim` the RTL's TDC gain calibration ended on code 31 and raised cal_fail at tt and ss. At ff the calibration needs the slow half of the bank, which the inverted bit moves to codes 16 to 31, and it still reached 2.73 ps at code 25, so the fault is caught at tt and ss only. The planted circuit fault (line Y's second inverter drawn at line X's strength) is aimed at the tdc_lines bench's tdc_lines_reach_rise row. Line Y then runs 4 to 5 % slow, and on patched copies 8/9 tau1 lay 2.4, 3.5 and 1.1 % beyond the fast end of the DLL's reach on rising edges at tt, ss and ff (doc/runs.rst).
+MISMATCH_PARAGRAPH
 
-The TDC's mismatch benches run at every corner: tdc_buffer gives one line buffer's delay spread over 100 seeds, and tdc_mismatch composes each of 10 seeds' thresholds from the taps of a short whole-TDC run and an arbiter deck at the seed's own trim and DLL point, checked against whole-TDC conversions on one seed. Both rows miss on today's starved line buffers and are listed (doc/notes/tdc-line-bias-mismatch.md). The layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
+The planted logic fault (the frequency monitor's compare made one-sided) is aimed at the freqmon_latency row. The planted trim fault (the bank devices of the top trim bit, in both line buffers, wired to the other line of the bit's pair, so that the bit acts inverted) is aimed at the calibration bench's calibration_fail row; on a patched copy at tt the RTL's TDC gain calibration ended on code 31 and raised cal_fail (doc/runs.rst). The planted circuit fault (line Y's second inverter drawn at line X's strength) is aimed at the tdc_lines bench's tdc_lines_reach_rise row. FAULT_RESULT The layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
 
 Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is signed off. The sign-off runs here end at best in `SIGNOFF OPEN`, with every failing row of the spec check listed in signoff/pending with its reason; CI prints that list.
 
