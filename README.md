@@ -71,15 +71,15 @@ Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a cle
 | Divider, highest input, lower of N = 14 and N = 17 (project row) | 14 GHz or more | 22.6 | 16.7 | 28.5 | divider | met |
 | Mux bench, shortest output phase while switching (project row) | 62 ps or more | 75.9 | 74.0 | 72.6 | clkmux | met |
 
-Every figure is from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit 9e8e28a, which took 52.1 minutes (doc/runs.rst has each bench's times). Its spec check ended open with the four failing rows listed in signoff/pending, and both planted faults were caught. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, and the loop bench's model comparison from blocks measured beside its own run, with the RTL co-simulated, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus, and the flow rows from the stock OpenROAD flow's own reports.
+The table's figures are from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit 9e8e28a (52.1 minutes), on the starved TDC, and are not yet refreshed from the run at f2d088d (91.5 minutes, ended red on the line Y fault), whose TDC and loop figures the paragraphs below give. Its spec check ended open with the four failing rows listed in signoff/pending, and both planted faults were caught. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, and the loop bench's model comparison from blocks measured beside its own run, with the RTL co-simulated, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus, and the flow rows from the stock OpenROAD flow's own reports.
 
-The filter runs in whole REF cycles, so FINE moves 2.5 reference cycles after the sampled edge, and the loop is tuned to G = 0.145 with a 1.7 MHz zero (doc/notes/filter-pipeline.md). Every whole-loop run starts from the preset table (preset_cached = 1), with the logic in the state that a long lock at the preset codes leaves, and runs at a 3 ps maximum step; the table was made again on the full-overdrive TDC (doc/runs.rst). LOOP_PARAGRAPH
+The filter runs in whole REF cycles, so FINE moves 2.5 reference cycles after the sampled edge, and the loop is tuned to G = 0.145 with a 1.7 MHz zero (doc/notes/filter-pipeline.md). Every whole-loop run starts from the preset table (preset_cached = 1), with the logic in the state that a long lock at the preset codes leaves, and runs at a 3 ps maximum step; the table was made again on the full-overdrive TDC (doc/runs.rst). In the clean-clone run at f2d088d the whole loop locked at tt in 22.5 ns (model comparison 5.6 %), but at ss and ff it sat on code 41 (ff: 40) 1.7 to 2.2 steps below the worker's lag of code 42 and did not hold the 2-step window for 16 cycles, so the loop bench stopped before its figures there (doc/notes/loop-tail-full-overdrive.md; listed).
 
-The TDC's line buffers switch at full overdrive, each inverter device six parallel instances, and one TRIM bank of MOS gates on every buffer of both lines sets tau1 and tau2 together (doc/notes/tdc-full-overdrive.md). TDC_PARAGRAPH
+The TDC's line buffers switch at full overdrive, each inverter device six parallel instances, and one TRIM bank of MOS gates on every buffer of both lines sets tau1 and tau2 together (doc/notes/tdc-full-overdrive.md). In single runs (doc/runs.rst) the trim lands on codes 16, 30 and 4 at tt, ss and ff, the step is 2.73 to 2.74 ps and the range 226 to 227 ps, and the DLL settles from either rail in 14 to 29 ns with its control kicked by 1.55 to 1.72 mV at tt and ss (3.21 mV at ff, listed). The rising-edge ratio error (1.36, 1.67 and 2.55 ps) and with it the INL with no mismatch at ss and ff miss and are listed, with the tap-0 drivers as the next fix (doc/notes/tdc-trim-line-kick.md).
 
-MISMATCH_PARAGRAPH
+Under mismatch tdc_buffer gives 0.67, 0.73 and 1.06 % a buffer edge against 1.2 %, and tdc_mismatch a worst INL of 1.27, 1.46 and 1.22 LSB over 10 seeds against 1.5, with no seed at an end trim code or a DLL rail. The arbiters' offset spread (0.45, 0.63 and 0.37 ps against 0.35) and the composition check at ff (0.386 LSB) miss and are listed (doc/notes/tdc-arbiter-offset.md).
 
-The planted logic fault (the frequency monitor's compare made one-sided) is aimed at the freqmon_latency row. The planted trim fault (the bank devices of the top trim bit, in both line buffers, wired to the other line of the bit's pair, so that the bit acts inverted) is aimed at the calibration bench's calibration_fail row; on a patched copy at tt the RTL's TDC gain calibration ended on code 31 and raised cal_fail (doc/runs.rst). The planted circuit fault (line Y's second inverter drawn at line X's strength) is aimed at the tdc_lines bench's tdc_lines_reach_rise row. FAULT_RESULT The layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
+The planted logic fault (the frequency monitor's compare made one-sided) is aimed at the freqmon_latency row. The planted trim fault (the bank devices of the top trim bit, in both line buffers, wired to the other line of the bit's pair, so that the bit acts inverted) is aimed at the calibration bench's calibration_fail row; on a patched copy at tt the RTL's TDC gain calibration ended on code 31 and raised cal_fail (doc/runs.rst). The planted circuit fault (line Y's second inverter drawn at line X's strength) is aimed at the tdc_lines bench's tdc_lines_reach_rise row. That row already misses at ss without the fault, so the clean-clone run at f2d088d could not judge the catch, and the fault is listed until the row is met. The layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
 
 Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is signed off. The sign-off runs here end at best in `SIGNOFF OPEN`, with every failing row of the spec check listed in signoff/pending with its reason; CI prints that list.
 
