@@ -8,11 +8,11 @@ added L1 to L9, a reading of the calibration work added M1 to M11 and six
 smaller cases, a reading of the cost work added C1 to C4 and three smaller
 cases, a reading of the TDC redesign added D1 to D5 and three smaller cases,
 and a reading of the sign-off budget work added E1 to E5 and three smaller
-cases (E1, E4, E5 and their smaller cases come with the margins work). Every
-case below failed the design as it then stood. The
-table gives the fix and the test or run that covers it, or the part that
-will carry that test where the part is not built yet. Figures name their
-run, and doc/runs.rst holds the later ones.
+cases (E1, E4, E5 and their smaller cases come with the margins work). A
+reading of the documents against the circuits added F1. Every case below
+failed the design as it then stood. The table gives the fix and the test or
+run that covers it, or the part that will carry that test where the part is
+not built yet. Figures name their run, and doc/runs.rst holds the later ones.
 
 .. list-table::
    :header-rows: 1
@@ -713,3 +713,9 @@ run, and doc/runs.rst holds the later ones.
        ``tdc_mismatch_dll_rail``, ``tdc_mismatch_step`` and
        ``tdc_mismatch_range``: no seed at an end code or a rail, worst step
        2.75 and 2.76 ps, least range 225.3 and 226.2 ps at tt and ss.
+   * - F1
+     - At ss a REF duty cycle a few percent over 50 % holds the TDC's
+       reset past REF rising, so conversions read end codes.
+     - Serious
+     - The ports table asks for a 50 % duty cycle.
+     - Not covered yet, listed.

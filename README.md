@@ -24,62 +24,71 @@ KADRA is a 6.4 GHz integer-N all-digital PLL that makes the forwarded clock of a
 
 ## Results
 
-Figures come from `signoff run signoff/kadra.toml`, run through .ci/run in a clean clone, on schematic transistors with a 0.15 fF wire load on every local net and ideal passives scaled with the corner. Nothing is extracted from a layout yet. The bench is named in each row, and doc/runs.rst has the run records.
+Figures are the benches' printed values on schematic transistors, with a 0.15 fF wire load on every local net and ideal passives scaled with the corner. Nothing is extracted from a layout yet. The tdc, tdc_lines, tdc_buffer, tdc_mismatch, calibration, loop and logic figures come from single-bench runs (`signoff sim signoff/kadra.toml BENCH --corner C`) on the TDC as it is built now, and the Run column gives the commit of each, for tt / ss / ff where they differ. A Status that says earlier TDC marks a figure from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at 9e8e28a, made on the starved TDC that came before, because no run on the current TDC has recorded that row yet. doc/runs.rst has the run records.
 
-| Row | Limit | tt | ss | ff | Bench | Status |
-|---|---|---|---|---|---|---|
-| Whole loop, lock from a phase error, against code 42's lag from its own block measurements | 150 ns | 22.5 | 20.0 | 22.5 | loop | met |
-| Whole loop, power in lock at 6.4 GHz | 32 mW | 0.598 | | | loop | met |
-| Model from block measurements against transistors, phase-step response | 20 % | 11.72 | 7.39 | 8.79 | loop | met |
-| Whole loop, captured code against lag (project row) | 2 LSB | 1.48 | 1.40 | 1.63 | loop | met |
-| Whole loop's TDC step against the blocks' static step (project row) | 5 % | 2.72 | 2.71 | 0.66 | loop | met |
-| Whole loop, DIV periods not N DCO periods (project row) | 0 | 0 | 0 | 0 | loop | met |
-| Whole loop, corrections of the wrong sign (project row) | 0 | 0 | 0 | 0 | loop | met |
-| Loss of reference flagged, from the first missing REF edge | 4 periods or less | 3.05 | 3.05 | 3.05 | refloss | met |
-| Mux on the whole loop, shortest CLK_OUT phase over both switches | 62 ps or more | 74.45 | 74.5 | 71.22 | mux | met |
-| Model, closed-loop bandwidth after gain trim | 14 to 26 MHz | 19.97 | 20.05 | 19.69 | model | met |
-| Model, peaking | 2 dB | 1.43 | 1.43 | 1.43 | model | met |
-| Model, integrated jitter 1 to 200 MHz (estimate from device noise) | 5 ps (stretch 3.5) | 1.43 | 1.11 | 1.65 | model | met, stretch met |
-| Model, lock from cold start (worst start) | 5 µs | 2.78 | 3.51 | 2.96 | model | met |
-| Model, relock after a 1 µs dropout, with the DLL's drift | 2 µs | 0.48 | 0.50 | 0.50 | model | met |
-| Model bench's fit against the logic bench's parameter set (project row) | 2 % | 0.36 | 0.61 | 0.04 | model | met |
-| TDC gain calibration from reset in the model, cal_fail (project row) | 0 | 0 | 0 | 0 | calibration | met |
-| TDC gain calibration, step at the trim reached against 2.75 ps (project row) | 2.9 % | 1.45 | 0.35 | 0.43 | calibration | met |
-| Logic bench, failed cases | 0 | 2 | | | logic (Icarus) | missed, listed |
-| Frequency monitor, 1 % error flagged | 1 µs | 0.75 | | | logic (Icarus) | met |
-| Frequency monitor, flags over 100 µs of lock | 0 | 0 | | | logic (Icarus) | met |
-| Logic, outputs unknown after reset | 0 | 0 | | | reset (Icarus) | met |
-| Logic flow, routing and antenna violations | 0 | 0 | | | flow | met |
-| Logic flow, worst setup slack over the slow and fast libraries, 5 % derate | 0 ns or more | 0.326 | | | flow | met |
-| Logic flow, worst hold slack over the slow and fast libraries, 5 % derate | 0 ns or more | 0.020 | | | flow | met |
-| DCO lowest frequency | 5.6 GHz or less | 2.885 | 1.795 | 4.927 | dco | met |
-| DCO highest frequency | 7.2 GHz or more | 14.448 | 8.944 | 23.342 | dco | met |
-| DCO least band overlap | 10 % or more | 47.9 | 53.5 | 38.3 | dco | met |
-| TDC step after DLL settling | 3.0 ps or less | 2.758 | 2.759 | 2.766 | tdc | met |
-| TDC range | 200 ps or more | 228.9 | 229.0 | 229.6 | tdc | met |
-| TDC INL with no mismatch (project row) | 0.3 LSB | 0.064 | 0.040 | 0.245 | tdc | met |
-| TDC rising-edge ratio error (project row) | 0.6 ps | 0.243 | 0.336 | 0.795 | tdc | missed at ff, listed |
-| DLL closed-loop lock points from both rails (project row) | 0.2 LSB | 0.000 | 0.023 | 0.000 | tdc | met |
-| DLL closed-loop lock point against the forced search (project row) | 0.2 LSB | 0.031 | 0.027 | 0.047 | tdc | met |
-| Code 42's move after 1 µs with the reference stopped (project row) | 2 LSB | 1.39 | 0.86 | 0.19 | tdc | met |
-| TDC reset margin over three conversions (project row) | 0.15 ns or more | 0.365 | 0.174 | 0.491 | tdc | met |
-| TDC INL over 10 mismatch seeds, worst | 1.5 LSB | 13.68 | 4.61 | 14.49 | tdc_mismatch | missed, listed |
-| TDC thresholds composed against whole-TDC conversions, one seed (project row) | 0.2 LSB | 0.163 | 0.119 | 0.173 | tdc_mismatch | met |
-| One line buffer's delay spread over 100 mismatch seeds (project row) | 1.5 % | 13.07 | 8.48 | 18.10 | tdc_buffer | missed, listed |
-| Divider, wrong periods (N = 14, 16, 18, slips to 13, 15, 17 and 19) | 0 | 0 | 0 | 0 | divider | met |
-| Divider, wrong periods at the DCO's lowest frequency (project row) | 0 | 0 | 0 | 0 | divider | met |
-| Divider, highest input, lower of N = 14 and N = 17 (project row) | 14 GHz or more | 22.6 | 16.7 | 28.5 | divider | met |
-| Mux bench, shortest output phase while switching (project row) | 62 ps or more | 75.9 | 74.0 | 72.6 | clkmux | met |
+| Row | Limit | tt | ss | ff | Bench | Run | Status |
+|---|---|---|---|---|---|---|---|
+| Whole loop, lock from a phase error, against code 42's lag from its own block measurements | 150 ns | 22.5 | not locked | not locked | loop | 0c266e8 | met at tt, not locked at ss and ff, listed |
+| Whole loop, power in lock at 6.4 GHz | 32 mW | 0.839 | | | loop | 0c266e8 | met |
+| Model from block measurements against transistors, phase-step response | 20 % | 5.6 | | | loop | 0c266e8 | met at tt, not measured at ss and ff, listed |
+| Whole loop, captured code against lag (project row) | 2 LSB | 0.56 | | | loop | 0c266e8 | met at tt, not measured at ss and ff, listed |
+| Whole loop's TDC step against the blocks' static step (project row) | 5 % | 0.34 | | | loop | 0c266e8 | met at tt, not measured at ss and ff, listed |
+| Whole loop, DIV periods not N DCO periods (project row) | 0 | 0 | | | loop | 0c266e8 | met at tt, not measured at ss and ff, listed |
+| Whole loop, corrections of the wrong sign (project row) | 0 | 0 | | | loop | 0c266e8 | met at tt, not measured at ss and ff, listed |
+| Loss of reference flagged, from the first missing REF edge | 4 periods or less | 3.05 | 3.05 | 3.05 | refloss | 9e8e28a | met, earlier TDC |
+| Mux on the whole loop, shortest CLK_OUT phase over both switches | 62 ps or more | 74.45 | 74.5 | 71.22 | mux | 9e8e28a | met, earlier TDC |
+| Model, closed-loop bandwidth after gain trim | 14 to 26 MHz | 19.97 | 20.05 | 19.69 | model | 9e8e28a | met, earlier TDC |
+| Model, peaking | 2 dB | 1.43 | 1.43 | 1.43 | model | 9e8e28a | met, earlier TDC |
+| Model, integrated jitter 1 to 200 MHz (estimate from device noise) | 5 ps (stretch 3.5) | 1.43 | 1.11 | 1.65 | model | 9e8e28a | met, stretch met, earlier TDC |
+| Model, lock from cold start (worst start) | 5 µs | 2.78 | 3.51 | 2.96 | model | 9e8e28a | met, earlier TDC |
+| Model, relock after a 1 µs dropout, with the DLL's drift | 2 µs | 0.48 | 0.50 | 0.50 | model | 9e8e28a | met, earlier TDC |
+| Model bench's fit against the logic bench's parameter set (project row) | 2 % | 0.36 | 0.61 | 0.04 | model | 9e8e28a | met, earlier TDC |
+| TDC gain calibration from reset in the model, cal_fail (project row) | 0 | 0 | 0 | 0 | calibration | 9e8e28a | met, earlier TDC |
+| TDC gain calibration, step at the trim reached against 2.75 ps (project row) | 2.9 % | 0.53 | 2.04 | 0.44 | calibration | 8367420 | met |
+| Logic bench, failed cases | 0 | 2 | | | logic (Icarus) | 787bc19 | missed, listed |
+| Frequency monitor, 1 % error flagged | 1 µs | 0.75 | | | logic (Icarus) | 9e8e28a | met, earlier TDC |
+| Frequency monitor, flags over 100 µs of lock | 0 | 0 | | | logic (Icarus) | 9e8e28a | met, earlier TDC |
+| Logic, outputs unknown after reset | 0 | 0 | | | reset (Icarus) | 9e8e28a | met, earlier TDC |
+| Logic flow, routing and antenna violations | 0 | 0 | | | flow | 9e8e28a | met, earlier TDC |
+| Logic flow, worst setup slack over the slow and fast libraries, 5 % derate | 0 ns or more | 0.326 | | | flow | 9e8e28a | met, earlier TDC |
+| Logic flow, worst hold slack over the slow and fast libraries, 5 % derate | 0 ns or more | 0.020 | | | flow | 9e8e28a | met, earlier TDC |
+| DCO lowest frequency | 5.6 GHz or less | 2.885 | 1.795 | 4.927 | dco | 9e8e28a | met, earlier TDC |
+| DCO highest frequency | 7.2 GHz or more | 14.448 | 8.944 | 23.342 | dco | 9e8e28a | met, earlier TDC |
+| DCO least band overlap | 10 % or more | 47.9 | 53.5 | 38.3 | dco | 9e8e28a | met, earlier TDC |
+| TDC step after DLL settling | 3.0 ps or less | 2.728 | 2.738 | 2.733 | tdc | b87d61c / 8367420 / 787bc19 | met |
+| TDC range | 200 ps or more | 226.4 | 227.2 | 226.8 | tdc | b87d61c / 8367420 / 787bc19 | met |
+| TDC trim code after DLL settling (project row) | 1 to 30 | 16 | 30 | 4 | tdc | b87d61c / 8367420 / 787bc19 | met |
+| TDC INL with no mismatch (project row) | 0.3 LSB | 0.290 | 0.307 | 0.519 | tdc | b87d61c / 8367420 / 787bc19 | met at tt, missed at ss and ff, listed |
+| TDC rising-edge ratio error (project row) | 0.6 ps | 1.362 | 1.675 | 2.548 | tdc | b87d61c / 8367420 / 787bc19 | missed, listed |
+| DLL control's swing over a conversion (project row) | 2 mV | 1.722 | 1.550 | 3.213 | tdc | b87d61c / 8367420 / 787bc19 | missed at ff, listed |
+| DLL control step's effect on rising against falling edges (project row) | 10 % | 3.87 | 3.86 | 8.87 | tdc | b87d61c / 8367420 / 787bc19 | met |
+| DLL closed-loop lock points from both rails (project row) | 0.2 LSB | 0.000 | 0.023 | 0.000 | tdc | 9e8e28a | met, earlier TDC |
+| DLL closed-loop lock point against the forced search (project row) | 0.2 LSB | 0.115 | 0.152 | 0.134 | tdc | b87d61c / 8367420 / 787bc19 | met |
+| Code 42's move after 1 µs with the reference stopped (project row) | 2 LSB | 0.056 | 1.269 | 0.026 | tdc | b87d61c / 8367420 / 787bc19 | met |
+| TDC reset margin over three conversions (project row) | 0.15 ns or more | 0.400 | 0.174 | 0.562 | tdc | b87d61c / 8367420 / 787bc19 | met |
+| Line Y's reach about 8/9 tau1, rising edges (project row) | 1 % or more | 1.461 | 0.802 | 2.373 | tdc_lines | 16238ed / b87d61c / b87d61c | missed at ss, listed |
+| Line Y's reach about 8/9 tau1, falling edges (project row) | 1 % or more | 1.613 | 0.946 | 2.590 | tdc_lines | 16238ed / b87d61c / b87d61c | missed at ss, listed |
+| Largest stage delay off its line's mean (project row) | 0.1 LSB | 0.143 | 0.169 | 0.125 | tdc_lines | 16238ed / b87d61c / b87d61c | missed, listed |
+| TDC INL over 10 mismatch seeds, worst | 1.5 LSB | 1.271 | 1.458 | 1.215 | tdc_mismatch | 720bc63 / 8367420 / 787bc19 | met |
+| Arbiter offset spread over the seeds (project row) | 0.35 ps | 0.452 | 0.626 | 0.371 | tdc_mismatch | 720bc63 / 8367420 / 787bc19 | missed, listed |
+| TDC step over the seeds, worst (project row) | 3.0 ps or less | 2.750 | 2.762 | 2.756 | tdc_mismatch | 720bc63 / 8367420 / 787bc19 | met |
+| TDC range over the seeds, least (project row) | 200 ps or more | 225.3 | 226.2 | 225.3 | tdc_mismatch | 720bc63 / 8367420 / 787bc19 | met |
+| Seeds at an end trim code / at a DLL rail (project rows) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | tdc_mismatch | 720bc63 / 8367420 / 787bc19 | met |
+| TDC thresholds composed against whole-TDC conversions, one seed (project row) | 0.2 LSB | 0.098 | 0.050 | 0.386 | tdc_mismatch | 720bc63 / 8367420 / 787bc19 | missed at ff, listed |
+| Conversions read against the composed code, misses (project row) | 0 | 0 | 0 | 0 | tdc_mismatch | 720bc63 / 8367420 / 787bc19 | met |
+| One line buffer's delay spread over 100 mismatch seeds (project row) | 1.2 % | 0.670 | 0.733 | 1.064 | tdc_buffer | 720bc63 / b87d61c / b87d61c | met |
+| Divider, wrong periods (N = 14, 16, 18, slips to 13, 15, 17 and 19) | 0 | 0 | 0 | 0 | divider | 9e8e28a | met, earlier TDC |
+| Divider, wrong periods at the DCO's lowest frequency (project row) | 0 | 0 | 0 | 0 | divider | 9e8e28a | met, earlier TDC |
+| Divider, highest input, lower of N = 14 and N = 17 (project row) | 14 GHz or more | 22.6 | 16.7 | 28.5 | divider | 9e8e28a | met, earlier TDC |
+| Mux bench, shortest output phase while switching (project row) | 62 ps or more | 75.9 | 74.0 | 72.6 | clkmux | 9e8e28a | met, earlier TDC |
 
-The table's figures are from the clean-clone `signoff run signoff/kadra.toml` through .ci/run at commit 9e8e28a (52.1 minutes), on the starved TDC, and are not yet refreshed from the run at f2d088d (91.5 minutes, ended red on the line Y fault), whose TDC and loop figures the paragraphs below give. Its spec check ended open with the four failing rows listed in signoff/pending, and both planted faults were caught. The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, and the loop bench's model comparison from blocks measured beside its own run, with the RTL co-simulated, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus, and the flow rows from the stock OpenROAD flow's own reports.
+The loop, refloss and mux rows come from schematic transistors with the logic co-simulated, the whole transistor loop at every corner. The model rows come from the phase-domain model fitted to block measurements made on transistors at the same corner, the loop bench's model comparison from blocks measured beside its own run with the RTL co-simulated, and the jitter is an estimate from simulated sensitivities and device noise. The logic rows come from the logic bench in Icarus, and the flow rows from the stock OpenROAD flow's own reports.
 
-The filter runs in whole REF cycles, so FINE moves 2.5 reference cycles after the sampled edge, and the loop is tuned to G = 0.145 with a 1.7 MHz zero (doc/notes/filter-pipeline.md). Every whole-loop run starts from the preset table (preset_cached = 1), with the logic in the state that a long lock at the preset codes leaves, and runs at a 3 ps maximum step; the table was made again on the full-overdrive TDC (doc/runs.rst). In the clean-clone run at f2d088d the whole loop locked at tt in 22.5 ns (model comparison 5.6 %), but at ss and ff it sat on code 41 (ff: 40) 1.7 to 2.2 steps below the worker's lag of code 42 and did not hold the 2-step window for 16 cycles, so the loop bench stopped before its figures there (doc/notes/loop-tail-full-overdrive.md; listed).
+The filter runs in whole REF cycles, so FINE moves 2.5 reference cycles after the sampled edge, and the loop is tuned to G = 0.145 with a 1.7 MHz zero (doc/notes/filter-pipeline.md). Every whole-loop run starts from the preset table (preset_cached = 1), with the logic in the state that a long lock at the preset codes leaves, and runs at a 3 ps maximum step; the table was made again on the full-overdrive TDC (doc/runs.rst). At ss and ff the loop came down to code 41 (ff: 40) and sat there, 1.7 to 2.2 steps below the worker's lag of code 42, so it did not hold the 2-step window for 16 cycles and the loop bench stopped before its other figures (doc/notes/loop-tail-full-overdrive.md).
 
-The TDC's line buffers switch at full overdrive, each inverter device six parallel instances, and one TRIM bank of MOS gates on every buffer of both lines sets tau1 and tau2 together (doc/notes/tdc-full-overdrive.md). In single runs (doc/runs.rst) the trim lands on codes 16, 30 and 4 at tt, ss and ff, the step is 2.73 to 2.74 ps and the range 226 to 227 ps, and the DLL settles from either rail in 14 to 29 ns with its control kicked by 1.55 to 1.72 mV at tt and ss (3.21 mV at ff, listed). The rising-edge ratio error (1.36, 1.67 and 2.55 ps) and with it the INL with no mismatch at ss and ff miss and are listed, with the tap-0 drivers as the next fix (doc/notes/tdc-trim-line-kick.md).
+The TDC's line buffers switch at full overdrive, each inverter device six parallel instances, and one TRIM bank of MOS gates on every buffer of both lines sets tau1 and tau2 together (doc/notes/tdc-full-overdrive.md). The DLL settles from either rail in 14 to 29 ns. The rising-edge ratio error, and with it the INL with no mismatch at ss and ff, comes from the tap-0 drivers, which are the next fix (doc/notes/tdc-trim-line-kick.md). The arbiters' offset spread is set mostly by their input NMOS pair (doc/notes/tdc-arbiter-offset.md).
 
-Under mismatch tdc_buffer gives 0.67, 0.73 and 1.06 % a buffer edge against 1.2 %, and tdc_mismatch a worst INL of 1.27, 1.46 and 1.22 LSB over 10 seeds against 1.5, with no seed at an end trim code or a DLL rail. The arbiters' offset spread (0.45, 0.63 and 0.37 ps against 0.35) and the composition check at ff (0.386 LSB) miss and are listed (doc/notes/tdc-arbiter-offset.md).
-
-The planted logic fault (the frequency monitor's compare made one-sided) is aimed at the freqmon_latency row. The planted trim fault (the bank devices of the top trim bit, in both line buffers, wired to the other line of the bit's pair, so that the bit acts inverted) is aimed at the calibration bench's calibration_fail row; on a patched copy at tt the RTL's TDC gain calibration ended on code 31 and raised cal_fail (doc/runs.rst). The planted circuit fault (line Y's second inverter drawn at line X's strength) is aimed at the tdc_lines bench's tdc_lines_reach_rise row. That row already misses at ss without the fault, so the clean-clone run at f2d088d could not judge the catch, and the fault is listed until the row is met. The layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed.
+The planted logic fault (the frequency monitor's compare made one-sided) is aimed at the freqmon_latency row. The planted trim fault (the bank devices of the top trim bit, in both line buffers, wired to the other line of the bit's pair, so that the bit acts inverted) is aimed at the calibration bench's calibration_fail row; on a patched copy at tt the RTL's TDC gain calibration ended on code 31 and raised cal_fail (doc/runs.rst). The planted circuit fault (line Y's second inverter drawn at line X's strength) is aimed at the tdc_lines bench's tdc_lines_reach_rise row. That row already misses at ss without the fault, so the clean-clone run at f2d088d could not judge the catch, and the fault is listed until the row is met. The layout fault, the wire-load study, the crossings and the datasheet are not built yet. They stand in signoff/pending with their reasons, with every row still missed. A one-off run at ff and 125 °C, outside the benches, gave a shortest CLK_OUT phase in DCO mode below the mux row's 62 ps before any bypass request, at 0.735 V and at 0.665 V, because the DCO's output duty falls there. It is listed with the crossings.
 
 Only `SIGNOFF PASS` on the last line of `signoff run signoff/kadra.toml` is signed off. The sign-off runs here end at best in `SIGNOFF OPEN`, with every failing row of the spec check listed in signoff/pending with its reason; CI prints that list.
 
@@ -103,7 +112,7 @@ The whole analog macro, kadra_analog, holds 2,561 transistors.
 | Port | Direction | Width | Description |
 |---|---|---|---|
 | vdd, vss | supply | 1 | 0.7 V |
-| ref | in | 1 | 400 MHz reference |
+| ref | in | 1 | 400 MHz reference with a 50 % duty cycle. A longer high phase delays the end of the TDC's reset, and at ss a duty cycle a few percent above 50 % lets the reset cut the REF set. |
 | clk_out | out | 1 | Output clock, loaded by 50 fF |
 | band6 to band0 | in | 7 | Range (band6:band5) and capacitor bank |
 | fine8 to fine0 | in | 9 | Fine code |
@@ -136,7 +145,7 @@ From reset the sequencer runs the steps below, each setting a done flag. Reset c
 | 11 | Holdover | Reference lost, FINE held |
 | 12 | Failed | cal_fail raised |
 
-The reference watchdog runs in the DIV domain and flags a missing reference within four reference periods (3.05 periods in lock in the logic bench). Its limit is measured only over DIV windows in which it raised no flag, so a second loss soon after a return is flagged as fast as the first (3.05 periods after 1 to 20 returned periods in the logic bench). The frequency monitor counts the phase slip of the DCO against N times REF, in DCO cycles, with a ±1 dead zone over its horizon, and raises the frequency alarm when the slip passes the threshold. It is held while the reference is lost and starts a new horizon on its return, so a dropout of any length raises no alarm. With its reset settings (threshold 2 slips, horizon 1 µs) the logic bench saw a 1 % frequency error flagged within 0.53 µs (+1 %) and 0.75 µs (−1 %). By construction it never flags an error below 0.5 %. The bypass request reaches the mux only while both REF and the DCO run.
+The reference watchdog runs in the DIV domain and flags a missing reference within four reference periods while DIV runs at the REF frequency (3.05 periods in lock in the logic bench). Its limit is measured only over DIV windows in which it raised no flag, so a second loss soon after a return is flagged as fast as the first (3.05 periods after 1 to 20 returned periods in the logic bench). The frequency monitor counts the phase slip of the DCO against N times REF, in DCO cycles, with a ±1 dead zone over its horizon, and raises the frequency alarm when the slip passes the threshold. It is held while the reference is lost and starts a new horizon on its return, so a dropout of any length raises no alarm. With its reset settings (threshold 2 slips, horizon 1 µs) the logic bench saw a 1 % frequency error flagged within 0.53 µs (+1 %) and 0.75 µs (−1 %). By construction it never flags an error below 0.5 %. The bypass request reaches the mux only while both REF and the DCO run.
 
 | Address | Register | Access | Fields |
 |---|---|---|---|
@@ -152,7 +161,7 @@ Reads return one REF cycle after the address is set, and unused addresses read 0
 
 ## How the loop benches run
 
-The loop bench (benches/loop.tcl) runs the macro with the logic co-simulated in Icarus through d_cosim and the logic built with PRESET_LOCK, which starts it in phase lock at the final gear on the preset codes, in the state a long lock leaves (locked, every step done, the DCO running, the watchdog's lock limit), with the gain multiplier at unity and the bank step at its unmeasured default, which only a lock can measure. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges behind the same resistance. The bench stands in for the logic's calibrations with preset codes: the band and fine code for 6.4 GHz, refined on a free run of the whole macro, the trim that line X's search picks at the corner, and the DLL's lock point from a secant search. These searches cost about 20 minutes a run, so their results are kept in a table (benches/presets.txt, written by scripts/presets.tcl from the runs' own preset.txt files), one entry a corner, keyed by a hash of the netlists' content, the corner's header, the searches' settings and the Tcl libraries that run the searches. A run whose key matches takes the entry and prints preset_cached = 1. Any other run searches afresh and prints preset_cached = 0, and every run checks its DIV edges against the entry's free run up to the first FINE update. The macro alone, with the logic's reset codes on fixed sources, the ring node held low and the DLL control at its lock point, is solved for its operating point, which ngspice's wrnodev writes as .ic lines for every node. The loop's transient then solves its own operating point with every node held at that state, so the devices' charges start where the voltages are (with `uic` they start from nothing and the first step kicks every bias line, doc/notes/loop-start-charge-kick.md). REF runs two cycles with the logic in reset, and the first REF edge that the filter acts on is placed 30 ps behind the nominal lag of the lock code (42 steps of 2.75 ps). Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of code 42's lag from the worker's block measurement for the rest of the run, at least 16 cycles. The run ends inside the integrator's tail, so its own last cycles are no reference, and the bench prints the last cycle's distance from code 42's lag as residual_ps (doc/notes/loop-moving-reference.md). The bench also prints code_lag_error_lsb, count_errors (DIV periods that are not N DCO periods) and sign_errors (cycles whose FINE update does not oppose a move of the code).
+The loop bench (benches/loop.tcl) runs the macro with the logic co-simulated in Icarus through d_cosim and the logic built with PRESET_LOCK, which starts it in phase lock at the final gear on the preset codes, in the state a long lock leaves (locked, every step done, the DCO running, the watchdog's lock limit), with the gain multiplier at unity and the bank step at its unmeasured default, which only a lock can measure. Its outputs reach the macro through bridges with 10 ps edges behind 2 kOhm, and REF comes from a source with 20 ps edges and a 50 % duty cycle behind the same resistance. The bench stands in for the logic's calibrations with preset codes: the band and fine code for 6.4 GHz, refined on a free run of the whole macro, the trim that line X's search picks at the corner, and the DLL's lock point from a secant search. These searches cost about 20 minutes a run, so their results are kept in a table (benches/presets.txt, written by scripts/presets.tcl from the runs' own preset.txt files), one entry a corner, keyed by a hash of the netlists' content, the corner's header, the searches' settings and the Tcl libraries that run the searches. A run whose key matches takes the entry and prints preset_cached = 1. Any other run searches afresh and prints preset_cached = 0, and every run checks its DIV edges against the entry's free run up to the first FINE update. The macro alone, with the logic's reset codes on fixed sources, the ring node held low and the DLL control at its lock point, is solved for its operating point, which ngspice's wrnodev writes as .ic lines for every node. The loop's transient then solves its own operating point with every node held at that state, so the devices' charges start where the voltages are (with `uic` they start from nothing and the first step kicks every bias line, doc/notes/loop-start-charge-kick.md). REF runs two cycles with the logic in reset, and the first REF edge that the filter acts on is placed 30 ps behind the nominal lag of the lock code (42 steps of 2.75 ps). Lock is the first cycle from which the phase error, taken from the REF and DIV waveforms at the TDC inputs, stays within 2 TDC steps (5.5 ps) of code 42's lag from the worker's block measurement for the rest of the run, at least 16 cycles. The run ends inside the integrator's tail, so its own last cycles are no reference, and the bench prints the last cycle's distance from code 42's lag as residual_ps (doc/notes/loop-moving-reference.md). The bench also prints code_lag_error_lsb, count_errors (DIV periods that are not N DCO periods) and sign_errors (cycles whose FINE update does not oppose a move of the code).
 
 Beside the whole-loop transient a worker (benches/lib/blocks.tcl) measures the blocks at the preset codes: the TDC's thresholds from one whole-TDC conversion's tap times at the preset trim and DLL control, with DIV from the divider's retiming flop and the mux's input on REF as in the loop, and the arbiter offsets searched on their own decks, the DCO's period 48 fine codes either side of the preset, and the divider's delay. The phase-domain model built from these alone gives model_error_pct against the transistor run's response to the same step, each response taken from its own code 42 lag. The TDC step that the whole loop shows, the inverse slope of its codes on their lags from the fourth conversion on, is compared with the worker's static step as tdc_gain_error_pct. The bench also prints each cycle's code against the code that the worker's thresholds give its lag (doc/notes/loop-start-charge-kick.md).
 
